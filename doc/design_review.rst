@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The plan was read once for failures before any design work. This table keeps each finding with its failing case, its severity, the fix, and the test or run that now covers it. Where a later issue builds the fix, the issue is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The kit cards set ``gidlmod=1`` and ``igcmod=1``. An off nmos_rvt at ff carries 11.2 pA of GIDL against 4.3 pA of channel current, and INVx8_R with its input low leaks 1.6 times (tt) and 3.7 times (ff) what the channel gives.
+     - high
+     - GIDL, GISL and gate tunnelling in both implementations, a four-terminal module, sweeps that record ``ids``, ``igidl``, ``igisl``, ``igcs`` and ``igcd`` of the BSIM-CMG instance, and a fit of each to its own current.
+     - PENDING
+   * - R2
+     - INVx8_R at tt with 80 ps and 46.08 fF is 51.8 ps by a straight ramp and 56.4 ps by the kit's driver waveform.
+     - high
+     - The characteriser drives inputs with the unnamed ``normalized_driver_waveform`` read from the kit header and writes the same groups into the merged header.
+     - PENDING
+   * - R3
+     - A CI configuration that builds only tt leaves ``ff/present`` and ``ss/present`` open for ever.
+     - high
+     - The CI sample is characterised at all three corners.
+     - Issue 3 (the FF and SS cards). Until then the two rows stand in ``signoff/pending``.
+   * - R4
+     - ABC cannot map a library that lacks a two-input NAND or NOR.
+     - medium
+     - NAND2xp33 and NOR2xp33 in every flavour and corner, and a Yosys mapping of every merged library.
+     - Issue 4.
+   * - R5
+     - At V_ds = 0, θ of eq. 11b has no effect, so the charge partition is never fitted. C_gd of nmos_rvt at V_gs = 0.7 V falls from 32.8 aF to 11.8 aF as V_ds goes to 0.7 V.
+     - medium
+     - C-V at V_ds = 0, VDD/2 and VDD with the signal on the gate and on the drain, and a charge-partition stage.
+     - PENDING
+   * - R6
+     - An nmos with its drain terminal at 0 V and source terminal at 0.35 V carries 31.9 µA. Referring the charge to the given source is 17 times off.
+     - high
+     - The virtual source sits at the lower-potential end by a smoothed sign of V_dsi.
+     - PENDING
+   * - R7
+     - Eq. 9b as printed gives q_min above q_topx in subthreshold, and NumPy returns NaN for every off device.
+     - high
+     - The guarded form q_min = q_topx - a·(sqrt(1 + 2·q_topx/a) - 1) with a = C_eff·V_dsat1.
+     - PENDING
+   * - R8
+     - ngspice's default abstol of 1 pA gave 2.27e-13 A and 7.60e-13 A for one subthreshold point in two decks.
+     - high
+     - Sweep and agreement decks set abstol at most 1e-18, reltol at most 1e-8 and vntol at most 1e-12, and read the device's own values.
+     - PENDING
+   * - R9
+     - A sky130 device is a subcircuit call with a width and a body that is not its source.
+     - medium
+     - Device width from the parameter table per kit, a body terminal, a V_sb term held at zero for ASAP7.
+     - PENDING
+   * - R10
+     - Five full rebuilds of the sample for the faults alone take 36 minutes on 2 cores.
+     - high
+     - Each fault rebuilds one cell at one corner, refined grids are committed, and CI is timed on two cores.
+     - PENDING
+   * - R11
+     - The full library is about 19 CPU-hours.
+     - high
+     - One flavour an issue, runs that resume from the cache, stop times from neighbouring entries and a speed benchmark.
+     - Issues 5, 7 and 8. Stop times from neighbouring entries and the cache are built (PENDING).
+   * - R12
+     - A 5% device median plus 2.5 ps of interpolation can miss the 5% or 2 ps cell bound.
+     - high
+     - Grid refinement at 1% or 0.4 ps, a 95th percentile and C-V error at each V_ds in the device report, and a cell playback.
+     - PENDING. The cell playback comes in issue 4.
+   * - R13
+     - A count budget sized on a guess ends the fit unconverged.
+     - medium
+     - A benchmark measures one evaluation, and the budgets are set from it and recorded.
+     - PENDING

@@ -1,0 +1,1 @@
+"""Quvana virtual-source models and libraries."""

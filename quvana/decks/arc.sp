@@ -1,0 +1,51 @@
+* arc {{ cell }} {{ related_pin }} to {{ output_pin }} at {{ slew_ps }} ps and {{ load_ff }} fF
+{% if card.path %}
+.include {{ card.path }}
+{% endif %}
+
+* Cell
+{{ netlist.text }}
+
+* Bench
+.temp {{ temperature }}
+.options reltol=1e-5 chgtol=1e-18 itl1=400 itl4=100 noacct
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+VIN {{ related_pin }} 0 PWL(
+{% for time, volts in pwl %}
++ {{ "%.9e" | format(time) }} {{ "%.9g" | format(volts) }}
+{% endfor %}
++ )
+{% for pin, volts in side %}
+VSIDE_{{ pin }} {{ pin }} 0 {{ volts }}
+{% endfor %}
+CLOAD {{ output_pin }} 0 {{ "%.9g" | format(load_ff) }}f
+X1 {{ nodes | join(" ") }} {{ cell }}
+
+* Supply charge
+* Integrate the supply current in the simulator, on 1 F with a 1 ohm shunt. meas integ
+* mixes the trapezoid rule with the backward-Euler steps taken at breakpoints, and it
+* missed the charge of a 1 fF pin by 0.1%.
+FSUPPLY supplied 0 VDD 1
+CSUPPLY supplied 0 1
+RSUPPLY supplied 0 1
+
+.control
+{% if card.osdi %}
+pre_osdi {{ card.osdi }}
+{% endif %}
+tran {{ "%.6e" | format(step) }} {{ "%.9e" | format(stop) }} 0 {{ "%.6e" | format(step) }}
+
+* Edges
+{% for half in halves %}
+meas tran input{{ loop.index }} when v({{ related_pin }})={{ "%.9g" | format(half.input_volts) }} td={{ "%.9e" | format(half.start) }} {{ half.input_edge }}=1
+meas tran output{{ loop.index }} when v({{ output_pin }})={{ "%.9g" | format(half.output_volts) }} td={{ "%.9e" | format(half.start) }} {{ half.output_edge }}=1
+meas tran lower{{ loop.index }} when v({{ output_pin }})={{ "%.9g" | format(half.lower_volts) }} td={{ "%.9e" | format(half.start) }} {{ half.output_edge }}=1
+meas tran upper{{ loop.index }} when v({{ output_pin }})={{ "%.9g" | format(half.upper_volts) }} td={{ "%.9e" | format(half.start) }} {{ half.output_edge }}=1
+meas tran charge_begin{{ loop.index }} find v(supplied) at={{ "%.9e" | format(half.start) }}
+meas tran charge_end{{ loop.index }} find v(supplied) at={{ "%.9e" | format(half.end) }}
+meas tran begin{{ loop.index }} find v({{ output_pin }}) at={{ "%.9e" | format(half.start) }}
+meas tran final{{ loop.index }} find v({{ output_pin }}) at={{ "%.9e" | format(half.end) }}
+{% endfor %}
+.endc
+.end

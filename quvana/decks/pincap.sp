@@ -1,0 +1,48 @@
+* pincap {{ cell }} {{ pin }} at {{ slew_ps }} ps, outputs unloaded
+{% if card.path %}
+.include {{ card.path }}
+{% endif %}
+
+* Cell
+{{ netlist.text }}
+
+* Bench
+.temp {{ temperature }}
+.options reltol=1e-5 chgtol=1e-18 itl1=400 itl4=100 noacct
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+VIN {{ pin }} 0 PWL(
+{% for time, volts in pwl %}
++ {{ "%.9e" | format(time) }} {{ "%.9g" | format(volts) }}
+{% endfor %}
++ )
+{% for side_pin, volts in side %}
+VSIDE_{{ side_pin }} {{ side_pin }} 0 {{ volts }}
+{% endfor %}
+X1 {{ nodes | join(" ") }} {{ cell }}
+
+* Pin charge
+* Integrate the pin current in the simulator, on 1 F with a 1 ohm shunt, as the arc deck
+* integrates the supply current.
+FPIN charge 0 VIN 1
+CPIN charge 0 1
+RPIN charge 0 1
+
+.control
+{% if card.osdi %}
+pre_osdi {{ card.osdi }}
+{% endif %}
+tran {{ "%.6e" | format(step) }} {{ "%.9e" | format(stop) }} 0 {{ "%.6e" | format(step) }}
+
+* Charge into the pin
+{% for half in halves %}
+meas tran charge_begin{{ loop.index }} find v(charge) at={{ "%.9e" | format(half.start) }}
+meas tran charge_end{{ loop.index }} find v(charge) at={{ "%.9e" | format(half.end) }}
+{% set index = loop.index %}
+{% for output in outputs %}
+meas tran begin{{ index }}_{{ output }} find v({{ output }}) at={{ "%.9e" | format(half.start) }}
+meas tran final{{ index }}_{{ output }} find v({{ output }}) at={{ "%.9e" | format(half.end) }}
+{% endfor %}
+{% endfor %}
+.endc
+.end

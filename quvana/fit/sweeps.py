@@ -1,0 +1,324 @@
+"""Device sweeps over bias and temperature"""
+
+import argparse
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from quvana import paths, spice
+
+PROCESSES = ("TT", "FF", "SS")
+TEMPERATURES = (-40.0, 0.0, 25.0, 75.0, 100.0, 125.0)
+
+# Instance operating-point values, read from the device rather than its sources (finding R1).
+# igs and igd are BSIM-CMG's gate-to-source and gate-to-drain overlap tunnelling, which the
+# kit cards turn on with igcmod=1 alongside the channel terms igcs and igcd.
+CURRENTS = ("ids", "igidl", "igisl", "igcs", "igcd", "igs", "igd")
+CAPACITANCES = ("cgg", "cgd", "cdg", "cdd")
+
+# Drain and source terminal currents, kept to check the current balance at every point
+TERMINAL_CURRENTS = ("ideff", "iseff")
+
+# Solver tolerances (finding R8)
+TOLERANCES = {"abstol": 1e-18, "reltol": 1e-8, "vntol": 1e-12}
+
+KIT_INSTANCE = "L=2e-08 nfin=1"
+CV_FREQUENCY = 1e6
+DRIVE_RESISTANCE = 1e-6
+
+# Sign convention written into every sweep file
+CONVENTION = (
+    "bias and currents in the device's own terms: p-device voltages and currents are multiplied by -1;"
+    " currents by terminal, ids from drain to source, gate currents from the gate"
+)
+
+# Check bounds
+# The terminal drives leave each node I*R below its set value, under 1e-10 V at 100 uA.
+# Printed values carry 11 digits, so the current balance is held to 1e-9 of the larger current.
+BIAS_MATCH = 1e-9
+BALANCE_MATCH = 1e-9
+BALANCE_FLOOR = 1e-21
+
+
+class SweepError(Exception):
+    """A sweep that cannot be set up, read or assembled."""
+
+
+@dataclass(frozen=True)
+class Grid:
+    start: float
+    stop: float
+    step: float
+
+    def values(self) -> np.ndarray:
+        count = round((self.stop - self.start) / self.step) + 1
+        return np.round(self.start + self.step * np.arange(count), 9)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    name: str
+    template: str
+    fixed: tuple[float, ...]
+    grid: Grid
+
+
+class SweepDeck(NamedTuple):
+    temperature: float
+    sweep: Sweep
+    fixed: float
+    text: str
+
+
+@dataclass(frozen=True)
+class DeviceModel:
+    label: str
+    model_file: Path
+    osdi_file: Path
+    model_name: str
+    polarity: int
+    instance: str = KIT_INSTANCE
+    quantities: tuple[str, ...] = CURRENTS + TERMINAL_CURRENTS
+
+    # BSIM-CMG exchanges source and drain inside the device at V_ds < 0 and reports ids as a
+    # positive magnitude, igcs/igcd and igs/igd in the exchanged frame, but igidl/igisl by terminal.
+    exchanged_at_reverse: bool = True
+
+
+def bias_table(vdd: float) -> list[Sweep]:
+    """The plan's sweep table in the device's own (mirrored) terms."""
+    gate = Grid(-0.3, 0.8, 0.01)
+    return [
+        Sweep("idvg_low", "idvg.sp", (0.05,), gate),
+        Sweep("idvg_high", "idvg.sp", (0.63, 0.7, 0.77), gate),
+        Sweep("idvd", "idvd.sp", (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8), Grid(0.0, 0.8, 0.01)),
+        Sweep("reversed", "idvg.sp", (-0.05, -0.35), Grid(0.0, 0.8, 0.05)),
+        Sweep("cv", "cv.sp", (0.0, round(vdd / 2, 9), vdd), Grid(-0.2, 0.8, 0.02)),
+    ]
+
+
+# Kit cards
+def kit_model(process: str, card: str) -> DeviceModel:
+    """BSIM-CMG card of the ASAP7 kit, with its polarity read from the card's type."""
+    if process not in PROCESSES:
+        raise SweepError(f"unknown process {process!r}; the kit has {', '.join(PROCESSES)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SweepError("PDK_ROOT is not set")
+
+    model_file = Path(root) / "asap7" / "models" / "ngspice" / f"7nm_{process}.pm"
+    osdi_file = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    for path in (model_file, osdi_file):
+        if not path.is_file():
+            raise SweepError(f"kit file {path} not found")
+
+    # Read the card's type line
+    pattern = re.compile(rf"^\.model\s+{re.escape(card)}\s+\S+\s+type\s*=\s*([-+]?1)\b", re.IGNORECASE | re.MULTILINE)
+    match = pattern.search(model_file.read_text(encoding="latin-1"))
+    if not match:
+        raise SweepError(f"card {card!r} not found in {model_file}")
+    return DeviceModel(f"{process}/{card}", model_file, osdi_file, card, int(match.group(1)))
+
+
+# Deck building
+def _deck_name(model: DeviceModel, temperature: float, sweep: Sweep, fixed: float) -> str:
+    axis = "vgs" if sweep.template == "idvd.sp" else "vds"
+    return f"{model.label}/{temperature:g}C/{sweep.name}/{axis}={fixed:g}"
+
+
+def render_deck(model: DeviceModel, temperature: float, sweep: Sweep, fixed: float, tolerances=TOLERANCES) -> str:
+    context = dict(
+        title=f"{model.label} {sweep.name}",
+        temperature=temperature,
+        model_file=model.model_file,
+        osdi_file=model.osdi_file,
+        model_name=model.model_name,
+        instance=model.instance,
+        polarity=model.polarity,
+        drive_resistance=DRIVE_RESISTANCE,
+        **tolerances,
+    )
+    swept = sweep.grid.values().tolist()
+    if sweep.template == "idvg.sp":
+        context.update(quantities=model.quantities, drain_values=[fixed], gate_values=swept)
+    elif sweep.template == "idvd.sp":
+        context.update(quantities=model.quantities, gate_values=[fixed], drain_values=swept)
+    else:
+        context.update(drain_values=[fixed], gate_values=swept, frequency=CV_FREQUENCY)
+    return spice.render(sweep.template, **context)
+
+
+def sweep_decks(model: DeviceModel, temperatures, vdd: float) -> dict[str, SweepDeck]:
+    """Every deck of a model, one a temperature, sweep and fixed bias."""
+    decks = {}
+    for temperature in temperatures:
+        for sweep in bias_table(vdd):
+            for fixed in sweep.fixed:
+                name = _deck_name(model, temperature, sweep, fixed)
+                decks[name] = SweepDeck(temperature, sweep, fixed, render_deck(model, temperature, sweep, fixed))
+    return decks
+
+
+# Result assembly
+def _read_curve(name: str, values: dict, sweep: Sweep, fixed: float, quantities) -> dict[str, np.ndarray]:
+    grid = sweep.grid.values()
+    swept, held = ("vds", "vgs") if sweep.template == "idvd.sp" else ("vgs", "vds")
+
+    # Check the count and bias of every point
+    for quantity in (swept, held, *quantities):
+        count = len(values.get(quantity, []))
+        if count != len(grid):
+            raise SweepError(f"deck {name}: {count} values of {quantity}, grid has {len(grid)}")
+    swept_values = np.array(values[swept])
+    held_values = np.array(values[held])
+    if np.max(np.abs(swept_values - grid)) > BIAS_MATCH:
+        raise SweepError(f"deck {name}: printed {swept} {swept_values.tolist()} differs from the grid")
+    if np.max(np.abs(held_values - fixed)) > BIAS_MATCH:
+        raise SweepError(f"deck {name}: printed {held} differs from {fixed}")
+
+    curve = {quantity: np.array(values[quantity]) for quantity in quantities}
+    curve["vgs"] = np.array(values["vgs"])
+    curve["vds"] = np.array(values["vds"])
+    curve["index"] = np.arange(len(grid))
+    return curve
+
+
+def to_terminal_frame(curve: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
+    """Undo BSIM-CMG's source and drain exchange at V_ds < 0, so every value is by terminal."""
+    reverse = curve["vds"] < 0
+    mapped = dict(curve)
+    mapped["ids"] = np.where(reverse, -curve["ids"], curve["ids"])
+    for source_name, drain_name in (("igcs", "igcd"), ("igs", "igd")):
+        mapped[source_name] = np.where(reverse, curve[drain_name], curve[source_name])
+        mapped[drain_name] = np.where(reverse, curve[source_name], curve[drain_name])
+    return mapped
+
+
+def check_balance(name: str, curve: dict[str, np.ndarray]) -> None:
+    """Hold the terminal currents equal to the sum of their parts at every point."""
+    drain = curve["ids"] + curve["igidl"] - curve["igcd"] - curve["igd"]
+    source = -curve["ids"] + curve["igisl"] - curve["igcs"] - curve["igs"]
+    for terminal, parts, label in ((curve["ideff"], drain, "drain"), (curve["iseff"], source, "source")):
+        error = np.abs(terminal - parts)
+        bound = BALANCE_MATCH * np.maximum(np.abs(terminal), np.abs(curve["ids"])) + BALANCE_FLOOR
+        worst = int(np.argmax(error - bound))
+        if error[worst] > bound[worst]:
+            raise SweepError(
+                f"deck {name}: {label} current {terminal[worst]:.6e} A differs from its parts {parts[worst]:.6e} A"
+                f" at vgs={curve['vgs'][worst]:g}, vds={curve['vds'][worst]:g}"
+            )
+
+
+def sweep_model(model: DeviceModel, temperatures=(25.0,), vdd: float = 0.7, jobs=None) -> dict[str, np.ndarray]:
+    """Sweep one model over the bias table at each temperature, as flat point arrays."""
+    decks = sweep_decks(model, temperatures, vdd)
+    results = spice.run_all({name: deck.text for name, deck in decks.items()}, jobs=jobs)
+
+    # Gather the points of each deck
+    current_curves = []
+    capacitance_curves = []
+    for name, (temperature, sweep, fixed, _) in decks.items():
+        if sweep.template == "cv.sp":
+            curve = _read_curve(name, results[name], sweep, fixed, CAPACITANCES)
+            capacitance_curves.append(curve)
+        else:
+            curve = _read_curve(name, results[name], sweep, fixed, model.quantities)
+            if model.exchanged_at_reverse:
+                curve = to_terminal_frame(curve)
+            if set(TERMINAL_CURRENTS) <= set(model.quantities):
+                check_balance(name, curve)
+            current_curves.append(curve)
+        curve["temperature"] = np.full(len(curve["index"]), temperature)
+        curve["sweep"] = np.full(len(curve["index"]), sweep.name)
+
+    # Join them into flat arrays
+    data = {key: np.concatenate([curve[key] for curve in current_curves]) for key in current_curves[0]}
+    for key in ("index", "temperature", "vgs", "vds"):
+        data[f"cv_{key}"] = np.concatenate([curve[key] for curve in capacitance_curves])
+    for key in CAPACITANCES:
+        data[key] = np.concatenate([curve[key] for curve in capacitance_curves])
+    data.update(
+        model_name=np.array(model.model_name),
+        polarity=np.array(model.polarity),
+        vdd=np.array(vdd),
+        frequency=np.array(CV_FREQUENCY),
+        convention=np.array(CONVENTION),
+    )
+    return data
+
+
+# Sweep files
+def sweep_path(process: str, card: str) -> Path:
+    return paths.BUILD / "sweeps" / process / f"{card}.npz"
+
+
+def sweep_card(process: str, card: str, temperatures=(25.0,), vdd: float = 0.7, jobs=None) -> Path:
+    """Sweep a kit card and write build/sweeps/PROCESS/CARD.npz."""
+    model = kit_model(process, card)
+    data = sweep_model(model, temperatures, vdd, jobs)
+    data["process"] = np.array(process)
+
+    # Write through a partial file so that a reader never sees half an archive
+    path = sweep_path(process, card)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.stem}.{os.getpid()}.partial.npz")
+    np.savez(partial, **data)
+    os.replace(partial, path)
+    return path
+
+
+REQUIRED = (
+    "sweep", "index", "temperature", "vgs", "vds", *CURRENTS,
+    "cv_index", "cv_temperature", "cv_vgs", "cv_vds", *CAPACITANCES,
+    "model_name", "polarity", "vdd", "frequency", "convention",
+)
+
+
+def load_sweep(path) -> dict[str, np.ndarray]:
+    """Read a sweep file; a missing file, array or unreadable archive fails naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"sweep file {path} not found")
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            data = {key: archive[key] for key in archive.files}
+    except (OSError, ValueError) as error:
+        raise SweepError(f"sweep file {path} is unreadable: {error}") from error
+    missing = [key for key in REQUIRED if key not in data]
+    if missing:
+        raise SweepError(f"sweep file {path} lacks {', '.join(missing)}")
+    return data
+
+
+# Command line
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m quvana.fit.sweeps", description="Sweep a kit card with BSIM-CMG.")
+    parser.add_argument("--process", required=True, choices=PROCESSES)
+    parser.add_argument("--card", required=True, help="kit model name, such as nmos_rvt")
+    parser.add_argument("--temperature", type=float, action="append", help="degrees C, repeatable; default 25")
+    parser.add_argument("--vdd", type=float, default=0.7, help="supply for the C-V drain biases")
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    arguments = parser.parse_args(argv)
+    temperatures = tuple(arguments.temperature or (25.0,))
+
+    print(f"sweeping {arguments.process} {arguments.card} at {', '.join(f'{t:g}' for t in temperatures)} C", flush=True)
+    start = time.perf_counter()
+    try:
+        path = sweep_card(arguments.process, arguments.card, temperatures, arguments.vdd, arguments.jobs)
+    except (SweepError, spice.SpiceError) as error:
+        print(f"sweep failed: {error}", file=sys.stderr)
+        return 1
+
+    data = load_sweep(path)
+    print(f"wrote {path}: {len(data['ids'])} current points, {len(data['cgg'])} C-V points in {time.perf_counter() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,292 @@
+"""Kit facts tests"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from quvana import kit
+from quvana.kit import KitError, asap7
+
+CASES = Path(__file__).parent / "cases"
+CASE_PDK = CASES / "kit_pdk"
+CASE_FLOW = CASES / "kit_flow"
+INVERTER = "INVx8_ASAP7_75t_R"
+
+
+# Registry
+
+def test_unknown_kit_names_itself_and_the_known_kits():
+    print("load: nokit")
+    with pytest.raises(KitError, match=r"nokit.*asap7"):
+        kit.load("nokit")
+
+
+def test_known_kit_loads():
+    print("load: asap7")
+    assert kit.load("asap7") is asap7
+
+
+# Corners, flavours and cards
+
+def test_corners_follow_the_locked_specification():
+    found = asap7.corners()
+    print("corners:", found)
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in found.values()] == [
+        ("tt", "TT", 0.7, 25.0),
+        ("ff", "FF", 0.77, 0.0),
+        ("ss", "SS", 0.63, 100.0),
+    ]
+
+
+def test_missing_corner_file_is_named(tmp_path):
+    missing = tmp_path / "absent.limits.toml"
+    print("corners:", missing)
+    with pytest.raises(KitError, match=re.escape(str(missing))):
+        asap7.corners(missing)
+
+
+def test_garbled_corner_file_is_named(tmp_path):
+    garbled = tmp_path / "garbled.limits.toml"
+    garbled.write_text('[[corner]]\nname = "tt"\nvdd = 0.7\n')
+    print("corners:", garbled)
+    with pytest.raises(KitError, match=re.escape(str(garbled))):
+        asap7.corners(garbled)
+
+
+@pytest.mark.parametrize("suffix", ["R", "L", "SL"])
+def test_flavour_from_suffix(suffix):
+    print("flavour:", suffix)
+    assert asap7.flavour(f"NAND2xp33_ASAP7_75t_{suffix}") == suffix
+
+
+@pytest.mark.parametrize("cell", ["INVx8_ASAP7_75t_Q", "INVx8"])
+def test_unknown_suffix_is_named(cell):
+    print("flavour:", cell)
+    with pytest.raises(KitError, match=cell):
+        asap7.flavour(cell)
+
+
+@pytest.mark.parametrize("flavour, threshold", [("R", "rvt"), ("L", "lvt"), ("SL", "slvt")])
+def test_card_model_names(flavour, threshold):
+    for kind in ("vs", "bsimcmg"):
+        card = asap7.card(flavour, "ss", kind)
+        print("card:", card)
+        assert (card.nmos, card.pmos, card.kind) == (f"nmos_{threshold}", f"pmos_{threshold}", kind)
+
+
+def test_card_files():
+    bsimcmg = asap7.card("R", "ff", "bsimcmg")
+    vs = asap7.card("R", "ff", "vs")
+    print("cards:", bsimcmg, vs)
+    assert bsimcmg.path.name == "7nm_FF.pm" and bsimcmg.osdi.name == "bsimcmg.osdi"
+    assert vs.path.parts[-3:] == ("models", "asap7", "7nm_FF_vs.pm")
+    assert vs.osdi.parts[-2:] == ("osdi", "quvana_vs.osdi")
+    asap7.require(bsimcmg.path)
+    asap7.require(bsimcmg.osdi)
+
+
+def test_card_rejects_unknown_names():
+    print("card: unknown flavour, corner and kind")
+    with pytest.raises(KitError, match="XL"):
+        asap7.card("XL", "tt")
+    with pytest.raises(KitError, match="hot"):
+        asap7.card("R", "hot")
+    with pytest.raises(KitError, match="spectre"):
+        asap7.card("R", "tt", "spectre")
+
+
+def test_require_names_a_missing_file(tmp_path):
+    missing = tmp_path / "7nm_TT_vs.pm"
+    print("require:", missing)
+    with pytest.raises(KitError, match=re.escape(str(missing))):
+        asap7.require(missing)
+
+
+# Netlists
+
+def test_netlist_case_is_prepared_for_ngspice(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASE_PDK))
+    netlist = asap7.cell_netlist("TESTINVx1_ASAP7_75t_R")
+    print(netlist.text)
+    assert netlist.ports == ["VSS", "VDD", "A", "Y"]
+    assert netlist.source == CASE_PDK / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+    lines = netlist.text.splitlines()
+    assert "$" not in netlist.text
+    assert not any(line.startswith("+") for line in lines)
+    assert "N0 Y N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3" in lines
+    assert "N1 Y N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=3" in lines
+    assert "r1 5 3 14.6" in lines
+    assert ".subckt PM_TESTINVx1_ASAP7_75t_R%A vss 5 3 4" in lines
+    assert "x_PM_TESTINVx1_ASAP7_75t_R%A vss A N_M0_g N_M1_g PM_TESTINVx1_ASAP7_75t_R%A" in lines
+
+
+def test_netlist_missing_parasitic_subcircuit_is_named(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASE_PDK))
+    print("netlist: TESTOPENx1 calls an undefined subcircuit")
+    with pytest.raises(KitError, match="PM_TESTOPENx1_ASAP7_75t_R%A"):
+        asap7.cell_netlist("TESTOPENx1_ASAP7_75t_R")
+
+
+def test_netlist_unknown_cell_names_cell_and_file():
+    print("netlist: NOCELLx1_ASAP7_75t_R")
+    with pytest.raises(KitError, match=r"NOCELLx1_ASAP7_75t_R.*asap7sc7p5t_28_R\.sp"):
+        asap7.cell_netlist("NOCELLx1_ASAP7_75t_R")
+
+
+def test_netlist_missing_file_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    print("netlist: PDK_ROOT", tmp_path)
+    with pytest.raises(KitError, match=re.escape(str(tmp_path / "asap7" / "netlist" / "asap7sc7p5t_28_SL.sp"))):
+        asap7.cell_netlist("INVx8_ASAP7_75t_SL")
+
+
+def test_kit_netlist_devices():
+    netlist = asap7.cell_netlist(INVERTER)
+    devices = [line for line in netlist.text.splitlines() if line[:1] in ("M", "m", "N", "n")]
+    print(f"netlist: {INVERTER} has {len(devices)} devices from {netlist.source}")
+    assert netlist.ports == ["VSS", "VDD", "A", "Y"]
+    assert netlist.source.name == "asap7sc7p5t_28_R.sp"
+    assert len(devices) == 16 and all(line.startswith("N") for line in devices)
+    assert not re.search(r"\bW=", netlist.text, re.I)
+    assert "$" not in netlist.text
+    assert ".subckt PM_INVx8_ASAP7_75t_R%A" in netlist.text
+
+
+def test_kit_netlist_switches_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    netlist = asap7.cell_netlist(INVERTER)
+    card = asap7.card("R", "tt", "bsimcmg")
+    (tmp_path / "cell.sp").write_text(netlist.text)
+    results = {}
+    for level, volts in (("low", 0.0), ("high", 0.7)):
+        deck = tmp_path / f"{level}.sp"
+        deck.write_text(
+            f"* {INVERTER} with its input {level}\n"
+            f".include {card.path}\n"
+            ".include cell.sp\n"
+            f"X1 0 supply input output {INVERTER}\n"
+            "V1 supply 0 0.7\n"
+            f"V2 input 0 {volts}\n"
+            ".control\n"
+            f"pre_osdi {card.osdi}\n"
+            "set num_threads=1\n"
+            "op\n"
+            "print v(output)\n"
+            ".endc\n"
+            ".end\n"
+        )
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        match = re.search(r"^v\(output\) = (\S+)", result.stdout, re.M)
+        assert match, result.stdout + result.stderr
+        results[level] = float(match.group(1))
+        print(f"ngspice: input {level}, output {results[level]:.4f} V")
+    assert results["low"] > 0.69 and results["high"] < 0.01
+
+
+# Kit Liberty
+
+def test_newest_of_two_dated_files(tmp_path, monkeypatch):
+    folder = tmp_path / "platforms" / "asap7" / "lib" / "NLDM"
+    folder.mkdir(parents=True)
+    case = CASE_FLOW / "platforms" / "asap7" / "lib" / "NLDM" / "asap7sc7p5t_INVBUF_RVT_TT_nldm_case.lib"
+    for date in ("211120", "250407"):
+        shutil.copy(case, folder / f"asap7sc7p5t_SIMPLE_RVT_TT_nldm_{date}.lib")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    chosen = asap7.liberty_path("R", "tt", "SIMPLE")
+    print("liberty:", chosen)
+    assert chosen.name == "asap7sc7p5t_SIMPLE_RVT_TT_nldm_250407.lib"
+
+
+def test_kit_simple_rvt_ff_takes_the_linked_file():
+    chosen = asap7.liberty_path("R", "ff", "SIMPLE")
+    print("liberty:", chosen)
+    assert chosen.name == "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz"
+
+
+def test_missing_kit_liberty_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    print("liberty: FLOW_HOME", tmp_path)
+    with pytest.raises(KitError, match=re.escape(str(tmp_path))):
+        asap7.library_header("R", "tt")
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_kit_headers_agree_with_the_corners(flavour):
+    for corner in asap7.corners().values():
+        header = asap7.library_header(flavour, corner.name)
+        conditions = header.default_conditions()
+        print(f"header: {flavour} {corner.name} from {header.source.name}: {conditions}")
+        assert header.nom_voltage == corner.vdd and header.nom_temperature == corner.temp
+        assert (conditions.voltage, conditions.temperature) == (corner.vdd, corner.temp)
+        assert header.voltage_map["VDD"] == corner.vdd
+        assert header.driver_waveform(None).values
+
+
+def test_kit_header_of_a_cell_group():
+    header = asap7.library_header("R", "tt", "NAND2xp33_ASAP7_75t_R")
+    print("header:", header.source)
+    assert "_SIMPLE_RVT_TT_" in header.source.name
+    with pytest.raises(KitError, match="INVx8_ASAP7_75t_SL"):
+        asap7.library_header("R", "tt", "INVx8_ASAP7_75t_SL")
+
+
+def test_kit_cell_holds_indices_only():
+    found = asap7.kit_cell(INVERTER, "tt")
+    output = found.pin("Y")
+    arc = output.timing[0]
+    print("kit cell:", found.source.name, [(pin.name, pin.direction) for pin in found.pins])
+    assert [(pin.name, pin.direction) for pin in found.pins] == [("Y", "output"), ("A", "input")]
+    assert (arc.related_pin, arc.timing_sense) == ("A", "negative_unate")
+    assert set(arc.tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    table = arc.tables["cell_rise"]
+    assert not hasattr(table, "values")
+    assert output.max_capacitance == table.index_2[-1]
+    assert found.pin("A").max_transition == table.index_1[-1]
+
+
+def test_kit_cell_limits_take_the_largest_last_index(monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(CASE_FLOW))
+    first = asap7.kit_cell("TESTMAXx1_ASAP7_75t_R", "tt")
+    second = asap7.kit_cell("TESTMAXx2_ASAP7_75t_R", "tt")
+    for found in (first, second):
+        print("kit cell:", found.name, [(pin.name, pin.max_capacitance, pin.max_transition) for pin in found.pins])
+    assert first.pin("Y").max_capacitance == second.pin("Y").max_capacitance == 80
+    assert (first.pin("A").max_transition, first.pin("B").max_transition) == (160, 320)
+    assert (second.pin("A").max_transition, second.pin("B").max_transition) == (320, 160)
+    swapped = second.pin("Y").timing[1].tables["cell_rise"]
+    assert (swapped.index_1, swapped.index_2) == ([5, 20, 160], [1, 40])
+
+
+def test_kit_cell_unknown_name_is_named():
+    print("kit cell: NOCELLx1_ASAP7_75t_R")
+    with pytest.raises(KitError, match="NOCELLx1_ASAP7_75t_R"):
+        asap7.kit_cell("NOCELLx1_ASAP7_75t_R", "tt")
+
+
+# Layout and Verilog
+
+def test_cell_area_from_the_lef():
+    area = asap7.cell_area(INVERTER)
+    print("area:", area)
+    # LEF SIZE 0.54 BY 0.27
+    assert area == pytest.approx(0.54 * 0.27, rel=1e-12)
+
+
+def test_cell_area_unknown_cell_names_cell_and_file():
+    print("area: NOCELLx1_ASAP7_75t_SL")
+    with pytest.raises(KitError, match=r"NOCELLx1_ASAP7_75t_SL.*asap7sc7p5t_28_SL_1x"):
+        asap7.cell_area("NOCELLx1_ASAP7_75t_SL")
+
+
+def test_verilog_model_of_each_flavour():
+    for suffix in ("R", "SL"):
+        path = asap7.verilog_model(f"INVx8_ASAP7_75t_{suffix}")
+        print("verilog:", suffix, path)
+        assert "module INVx8_ASAP7_75t_R " in path.read_text()
+    with pytest.raises(KitError, match="NOCELLx1_ASAP7_75t_R"):
+        asap7.verilog_model("NOCELLx1_ASAP7_75t_R")

@@ -1,0 +1,214 @@
+"""NumPy against Verilog-A agreement tests"""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from quvana import paths, spice
+from quvana.model import agreement, parameters, vs
+
+NO_LEAKAGE = {"agidl": 0.0, "aigc": 0.0, "aigsd": 0.0}
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    """The module compiled from the current source, with its own build folder for runs and cache."""
+    folder = tmp_path_factory.mktemp("model-build")
+    target = folder / "osdi" / "quvana_vs.osdi"
+    target.parent.mkdir()
+    print("compiling", agreement.VERILOG)
+    completed = subprocess.run(
+        ["openvaf", "--target_cpu", "generic", str(agreement.VERILOG), "-o", str(target)],
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+    assert completed.returncode == 0 and target.is_file(), completed.stdout + completed.stderr
+    patch = pytest.MonkeyPatch()
+    patch.setattr(paths, "BUILD", folder)
+    yield target
+    patch.undo()
+
+
+# Declarations
+def test_declarations_match_table():
+    print("comparing", agreement.VERILOG, "with the table")
+    assert agreement.declaration_mismatches(agreement.VERILOG.read_text(), "va") == []
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("parameter real eta0 = 0.05 from", "parameter real eta0 = 0.06 from", "eta0 default"),
+        ("parameter real bigc = 2.0 from [0.0:10.0]", "parameter real bigc = 2.0 from [0.0:11.0]", "bigc range"),
+        ("parameter real bigc = 2.0 from [0.0:10.0]", "parameter real bigc = 2.0 from [0.0:10.0)", "bigc range"),
+        ('units="1/V" *)\nparameter real bigc', 'units="V" *)\nparameter real bigc', "bigc units"),
+        ("parameter real bigc", "parameter real bigcx", "table parameter bigc is not declared"),
+        ("parameter real bigc", "parameter real nokit = 1.0 from [0:2];\nparameter real bigc", "nokit is not in the table"),
+    ],
+)
+def test_planted_declaration_differences(old, new, message):
+    text = agreement.VERILOG.read_text()
+    assert old in text
+    print("planting", repr(new))
+    mismatches = agreement.declaration_mismatches(text.replace(old, new, 1), "planted.va")
+    print(mismatches)
+    assert any(message in line and line.startswith("planted.va") for line in mismatches)
+
+
+def test_unreadable_declaration():
+    print("reading a parameter statement with no range")
+    text = agreement.VERILOG.read_text() + "\nparameter real broken = 1.0;\n"
+    with pytest.raises(agreement.AgreementError, match="garbled.va: .* readable"):
+        agreement.declaration_mismatches(text, "garbled.va")
+
+
+# Comparison
+def test_compare_just_past_and_inside_the_bound():
+    print("comparing currents 1.01e-6 and 0.99e-6 apart, relative")
+    ours = {"ids": np.array([1e-5, 1e-5])}
+    assert agreement.compare(ours, {"ids": [1e-5 * (1 + 0.99e-6), 1e-5]}, ["ids"], "inside")[0].passed
+    worst = agreement.compare(ours, {"ids": [1e-5, 1e-5 * (1 + 1.01e-6)]}, ["ids"], "past")[0]
+    assert not worst.passed and worst.index == 1
+
+
+def test_compare_floors():
+    print("comparing values below the current and charge floors")
+    assert agreement.compare({"igcs": [0.0]}, {"igcs": [0.99e-18]}, ["igcs"], "floor")[0].passed
+    assert not agreement.compare({"igcs": [0.0]}, {"igcs": [1.01e-18]}, ["igcs"], "floor")[0].passed
+    assert agreement.compare({"qb": [0.0]}, {"qb": [0.99e-24]}, ["qb"], "floor")[0].passed
+    assert not agreement.compare({"qb": [0.0]}, {"qb": [1.01e-24]}, ["qb"], "floor")[0].passed
+
+
+def test_compare_picks_the_worst_in_both_orders():
+    print("placing the worst point first and then last")
+    first = agreement.compare({"qg": [1.0, 1.0]}, {"qg": [1.1, 1.01]}, ["qg"], "first")[0]
+    last = agreement.compare({"qg": [1.0, 1.0]}, {"qg": [1.01, 1.1]}, ["qg"], "last")[0]
+    assert (first.index, last.index) == (0, 1)
+    swapped = agreement.compare({"qg": [1.01, 1.1]}, {"qg": [1.0, 1.0]}, ["qg"], "swapped")[0]
+    assert swapped.index == 1 and swapped.ratio == pytest.approx(last.ratio)
+
+
+@pytest.mark.parametrize(
+    "ours, theirs, message",
+    [
+        ({"ids": [1.0]}, {}, "device values have no 'ids'"),
+        ({}, {"ids": [1.0]}, "NumPy values have no 'ids'"),
+        ({"ids": [1.0, 2.0]}, {"ids": [1.0]}, "2 NumPy and 1 device values"),
+        ({"ids": [1.0]}, {"ids": [float("nan")]}, "not finite"),
+        ({"ids": []}, {"ids": []}, "no values"),
+    ],
+)
+def test_compare_refuses_missing_or_garbled_values(ours, theirs, message):
+    print("comparing with", message)
+    with pytest.raises(agreement.AgreementError, match=f"case-x: .*{message}"):
+        agreement.compare(ours, theirs, ["ids"], "case-x")
+
+
+# Parameter sets for the compiled module
+# The second set turns on every term that the ASAP7 cards hold at zero, so each line of both
+# implementations is compared.
+EVERY_TERM = {
+    "cdsb": 2e-17, "ctr": 0.05, "phitr": 0.0604, "phitail": 0.005, "nq": 1.3, "dvt0": 0.05, "deta": 0.1,
+    "dn0": 0.1, "dnd": 0.05, "nd": 0.05, "kbody": 0.1, "lambdasat": 5e-9, "theta": 0.5, "tgidl": -0.005,
+    "igt": 2.0, "cigc": 1.0, "dvtt": 0.05, "vsatt": 1e4, "beta2t": 1.0, "rs": 3000.0, "rd": 2000.0,
+    "thetasat": 16.0, "aigsd": 1e-8, "bigsd": 0.5, "cigsd": -0.5, "vfbsd": 0.1,
+}
+PARAMETER_SETS = {"defaults": {}, "every term": EVERY_TERM}
+
+
+@pytest.mark.parametrize("set_name", PARAMETER_SETS)
+def test_agreement_with_compiled_module(osdi, set_name):
+    values = parameters.check(PARAMETER_SETS[set_name], set_name)
+    by_type = {1: values, -1: values}
+    report = agreement.run_agreement(by_type, osdi)
+    worst = max((row for rows in report.values() for row in rows), key=lambda row: row.ratio)
+    for name, rows in report.items():
+        print(name, " ".join(f"{row.quantity}:{row.ratio:.2g}" for row in rows))
+    print(f"worst: {worst.quantity} at {worst.ratio:.3g} of the bound")
+    assert len(report) == 6
+    assert all(row.passed for rows in report.values() for row in rows)
+
+
+def test_planted_differences_are_caught(osdi):
+    name = "agreement-planted-n-25C"
+    values = parameters.defaults()
+    points = agreement.grid_points(1)
+    deck = agreement.agreement_deck(name, 1, values, 25.0, points, osdi)
+    device = agreement.device_values(spice.run(deck, name), name)
+    drain, gate, source, body = points.T
+
+    # Compare the clean model
+    ours = vs.evaluate(values, drain, gate, source, body, 25.0, agreement.NFIN, agreement.LENGTH)
+    assert all(row.passed for row in agreement.compare(ours, device, agreement.CURRENTS + agreement.CHARGES, name))
+
+    # Plant a change in one device value
+    planted = dict(device, igcd=list(device["igcd"]))
+    index = int(np.argmax(np.abs(planted["igcd"])))
+    planted["igcd"][index] *= 1 + 2e-6
+    rows = {row.quantity: row for row in agreement.compare(ours, planted, agreement.CURRENTS, name)}
+    print("one igcd value 2e-6 off:", rows["igcd"])
+    assert not rows["igcd"].passed and rows["igcd"].index == index
+
+    # Plant a change in the NumPy model
+    shifted = vs.evaluate(dict(values, eta0=values["eta0"] + 1e-4), drain, gate, source, body, 25.0, agreement.NFIN, agreement.LENGTH)
+    rows = {row.quantity: row for row in agreement.compare(shifted, device, agreement.CURRENTS, name)}
+    print("eta0 1e-4 higher in NumPy:", rows["ids"])
+    assert not rows["ids"].passed
+
+
+def test_missing_module_fails(tmp_path):
+    print("running the agreement with no compiled module")
+    with pytest.raises(agreement.AgreementError, match="quvana_vs.osdi not found"):
+        agreement.run_agreement({1: parameters.defaults()}, tmp_path / "quvana_vs.osdi")
+
+
+# Gummel symmetry
+@pytest.mark.parametrize("device_type", [1, -1])
+@pytest.mark.parametrize("gate", [0.2, 0.7])
+def test_gummel_symmetry_compiled_module(osdi, device_type, gate):
+    values = parameters.check(NO_LEAKAGE, "no leakage")
+    offsets = agreement.gummel_offsets()
+    currents = agreement.gummel_currents_device(values, device_type * gate, 25.0, device_type, offsets, osdi)
+    symmetry = agreement.gummel_symmetry(offsets, currents, "device")
+    print(f"type {device_type} at V_g = {device_type * gate} V: {symmetry}")
+    assert symmetry.passed
+
+
+def odd_line():
+    offsets = agreement.gummel_offsets()
+    return offsets, offsets.copy()
+
+
+@pytest.mark.parametrize("factor, passed", [(0.9, True), (1.1, False)])
+def test_gummel_check_just_inside_and_past_each_limit(factor, passed):
+    offsets, line = odd_line()
+    step = agreement.GUMMEL_STEP
+    largest = offsets[-1]
+    print(f"planting even parts, slope and curvature jumps at {factor} of each limit")
+
+    # Add an even part
+    even = factor * agreement.ODD_BOUND * largest / (2 * largest**2)
+    assert agreement.gummel_symmetry(offsets, line + even * offsets**2, "even").passed == passed
+
+    # Add a slope jump, whose even part the oddness bound also sees
+    kink = factor * agreement.SLOPE_BOUND / 2
+    symmetry = agreement.gummel_symmetry(offsets, line + kink * np.abs(offsets), "slope")
+    assert (symmetry.slope_jump <= agreement.SLOPE_BOUND) == passed
+    assert not symmetry.passed
+
+    # Add a curvature jump
+    bend = factor * agreement.CURVATURE_BOUND / (4 * step)
+    assert agreement.gummel_symmetry(offsets, line + bend * offsets * np.abs(offsets), "curvature").passed == passed
+
+
+def test_gummel_check_refuses_short_or_garbled_samples():
+    print("checking two points a side and a NaN current")
+    offsets = agreement.gummel_offsets(side_points=2)
+    with pytest.raises(agreement.AgreementError, match="short: Gummel samples"):
+        agreement.gummel_symmetry(offsets, offsets, "short")
+    offsets, line = odd_line()
+    line[1] = np.nan
+    with pytest.raises(agreement.AgreementError, match="nan-case: a Gummel current"):
+        agreement.gummel_symmetry(offsets, line, "nan-case")

@@ -1,0 +1,87 @@
+"""VS parameter table tests"""
+
+import math
+
+import pytest
+
+from quvana.model import parameters
+from quvana.model.temperature import thermal_velocity
+
+
+def test_names_unique_and_defaults_inside_bounds():
+    print("checking", len(parameters.PARAMETERS), "table entries")
+    names = [entry.name for entry in parameters.PARAMETERS]
+    assert len(names) == len(set(names))
+    for entry in parameters.PARAMETERS:
+        assert entry.lower <= entry.default <= entry.upper, entry.name
+        assert entry.lower < entry.upper, entry.name
+
+
+def test_insulator_bounds_follow_eot():
+    print("checking C_ins bounds against 0.8 nm and 2 nm EOT")
+    lower, upper = parameters.bounds("cins")
+    permittivity = 3.9 * 8.8541878128e-12
+    assert lower == pytest.approx(permittivity / 2e-9, rel=1e-12)
+    assert upper == pytest.approx(permittivity / 0.8e-9, rel=1e-12)
+
+
+def test_thermal_velocity_bounds_follow_masses():
+    print("checking v_th bounds against effective masses of 1 and 0.1 m_0")
+    lower, upper = parameters.bounds("vth")
+    assert lower == pytest.approx(float(thermal_velocity(300.0, 1.0)))
+    assert upper == pytest.approx(float(thermal_velocity(300.0, 0.1)))
+
+
+def test_held_terms():
+    print("checking terms held for a single-length silicon fin")
+    held_at_zero = ("dvt0", "deta", "dn0", "dnd", "phitail", "ctr", "kbody", "lambdasat")
+    for name in held_at_zero:
+        entry = parameters.parameter(name)
+        assert entry.default == 0.0 and not entry.fitted, name
+    assert parameters.parameter("nq").default == 1.0 and not parameters.parameter("nq").fitted
+    assert parameters.parameter("cq").fitted
+    for name in ("lambda", "eta0", "vt0", "n0", "nd", "agidl", "aigc", "theta", "dvtt", "ute"):
+        assert name in parameters.fitted_names()
+
+
+def test_fin_width():
+    print("checking the ASAP7 width of three fins")
+    assert parameters.fin_width(parameters.defaults(), 3) == pytest.approx(3 * 70.5e-9)
+
+
+def test_lookup_of_unknown_name():
+    print("looking up a name that is not in the table")
+    with pytest.raises(parameters.ParameterError, match="nosuchparameter"):
+        parameters.parameter("nosuchparameter")
+
+
+def test_check_completes_with_defaults():
+    print("checking a partial set")
+    checked = parameters.check({"eta0": 0.1}, "partial")
+    assert checked["eta0"] == 0.1
+    assert checked["n0"] == parameters.parameter("n0").default
+
+
+@pytest.mark.parametrize("name", ["eta0", "lambda", "cins"])
+def test_check_just_past_each_bound(name):
+    lower, upper = parameters.bounds(name)
+    print(f"checking {name} at and just past [{lower}, {upper}]")
+    parameters.check({name: lower}, "at lower")
+    parameters.check({name: upper}, "at upper")
+    with pytest.raises(parameters.ParameterError, match=f"source-a: parameter {name}"):
+        parameters.check({name: math.nextafter(upper, math.inf)}, "source-a")
+    with pytest.raises(parameters.ParameterError, match=f"source-b: parameter {name}"):
+        parameters.check({name: math.nextafter(lower, -math.inf)}, "source-b")
+
+
+@pytest.mark.parametrize("value", ["0.1", None, True, math.nan, math.inf])
+def test_check_rejects_non_numbers(value):
+    print("checking a value of", repr(value))
+    with pytest.raises(parameters.ParameterError, match="garbled-source: parameter eta0"):
+        parameters.check({"eta0": value}, "garbled-source")
+
+
+def test_check_rejects_unknown_names():
+    print("checking a set with an unknown name")
+    with pytest.raises(parameters.ParameterError, match="named-source: unknown VS parameter"):
+        parameters.check({"vth0": 0.3}, "named-source")

@@ -1,0 +1,272 @@
+"""ngspice runner tests"""
+
+import shutil
+
+import pytest
+
+from quvana import paths, spice
+
+DIVIDER = """* divider
+.options noacct
+.include {card}
+V1 top 0 1
+R1 top middle 1k
+.control
+op
+let middle = v(middle)
+print middle
+{extra}
+.endc
+.end
+"""
+
+
+@pytest.fixture(autouse=True)
+def build_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
+    return tmp_path / "build"
+
+
+def divider(tmp_path, lower_ohms=1000.0, extra=""):
+    card = tmp_path / "lower.inc"
+    if not card.exists():
+        card.write_text(f"R2 middle 0 {lower_ohms}\n")
+    return DIVIDER.format(card=card, extra=extra)
+
+
+def cached_files(build):
+    return sorted((build / "cache").glob("*.json")) if (build / "cache").is_dir() else []
+
+
+def test_values_in_print_order(tmp_path):
+    print("running a divider with two prints")
+    deck = divider(tmp_path, extra="let twice = 2 * v(middle)\nprint twice\nprint middle")
+    values = spice.run(deck, "order")
+
+    print("checking names and order", values)
+    assert values["middle"] == pytest.approx([0.5, 0.5])
+    assert values["twice"] == pytest.approx([1.0])
+
+
+def test_cache_hit(tmp_path, build_folder):
+    print("running once to fill the cache")
+    deck = divider(tmp_path)
+    first = spice.run(deck, "hit", expect=["middle"])
+    assert len(cached_files(build_folder)) == 1
+
+    print("running again with the run folders removed")
+    shutil.rmtree(build_folder / "run")
+    second = spice.run(deck, "hit", expect=["middle"])
+    assert second == first
+    assert not (build_folder / "run").exists()
+
+
+def test_cache_miss_after_include_changes(tmp_path, build_folder):
+    print("running with a 1k lower resistor")
+    deck = divider(tmp_path)
+    assert spice.run(deck, "include")["middle"] == pytest.approx([0.5])
+
+    print("changing the included card to 3k")
+    (tmp_path / "lower.inc").write_text("R2 middle 0 3000\n")
+    assert spice.run(deck, "include")["middle"] == pytest.approx([0.75])
+    assert len(cached_files(build_folder)) == 2
+
+
+def test_nested_include_is_hashed(tmp_path):
+    print("including the card through a second file")
+    inner = tmp_path / "inner.inc"
+    inner.write_text("R2 middle 0 1000\n")
+    (tmp_path / "lower.inc").write_text(".include inner.inc\n")
+    deck = divider(tmp_path)
+    key = spice.deck_key(deck, "nested")
+
+    print("changing the inner file")
+    inner.write_text("R2 middle 0 2000\n")
+    assert spice.deck_key(deck, "nested") != key
+    assert spice.input_files(deck, "nested") == [tmp_path / "lower.inc", inner]
+
+
+def test_failed_run_names_deck_and_is_not_cached(tmp_path, build_folder):
+    print("running a deck that reads an unknown vector")
+    deck = divider(tmp_path, extra="let broken = nosuchnode + 1\nprint broken")
+    with pytest.raises(spice.SpiceError) as failure:
+        spice.run(deck, "broken_vector")
+
+    print("checking the message and the cache", failure.value)
+    message = str(failure.value)
+    assert "broken_vector" in message
+    deck_path = build_folder / "run" / "worker-0" / "broken_vector.sp"
+    assert str(deck_path) in message
+    assert deck_path.is_file()
+    assert cached_files(build_folder) == []
+
+
+def test_failed_run_is_retried(tmp_path, build_folder):
+    print("running a failing deck twice")
+    deck = divider(tmp_path, extra="print nosuchvector")
+    for _ in range(2):
+        with pytest.raises(spice.SpiceError, match="retry"):
+            spice.run(deck, "retry")
+    assert cached_files(build_folder) == []
+
+
+def test_nonzero_exit(tmp_path):
+    print("running a device with no model")
+    deck = divider(tmp_path).replace("R1 top middle 1k", "R1 top middle 1k\nD1 middle 0 nomodel")
+    with pytest.raises(spice.SpiceError, match="no_model.*nomodel"):
+        spice.run(deck, "no_model")
+
+
+def test_failed_measure(tmp_path, build_folder):
+    print("measuring a crossing that never happens")
+    deck = divider(tmp_path).replace(
+        ".control\nop\n",
+        ".control\ntran 1n 10n\nmeas tran never when v(middle)=2 rise=1\n",
+    )
+    with pytest.raises(spice.SpiceError, match="never_crosses.*failed"):
+        spice.run(deck, "never_crosses")
+    assert cached_files(build_folder) == []
+
+
+def test_missing_value(tmp_path):
+    print("expecting a value the deck never prints")
+    with pytest.raises(spice.SpiceError, match="missing_value.*missing value.*absent"):
+        spice.run(divider(tmp_path), "missing_value", expect=["middle", "absent"])
+
+
+def test_garbled_cache_file(tmp_path, build_folder):
+    print("garbling the cached result of a divider")
+    deck = divider(tmp_path)
+    spice.run(deck, "garbled_cache")
+    (cache_file,) = cached_files(build_folder)
+    cache_file.write_text("{not json")
+    with pytest.raises(spice.SpiceError, match="garbled_cache.*cache file.*unreadable"):
+        spice.run(deck, "garbled_cache")
+
+
+def test_missing_value_on_cache_hit(tmp_path):
+    print("filling the cache, then expecting more")
+    deck = divider(tmp_path)
+    spice.run(deck, "cached_missing")
+    with pytest.raises(spice.SpiceError, match="cached_missing.*absent"):
+        spice.run(deck, "cached_missing", expect=["absent"])
+
+
+@pytest.mark.parametrize("echo", ["level = nan", "level = ", "level = 1.0e-3x", "level = inf"])
+def test_garbled_value(tmp_path, build_folder, echo):
+    print("echoing", repr(echo))
+    deck = divider(tmp_path, extra=f'echo "{echo}"')
+    with pytest.raises(spice.SpiceError, match="garbled.*unparsed value.*level"):
+        spice.run(deck, "garbled")
+    assert cached_files(build_folder) == []
+
+
+def test_missing_include(tmp_path):
+    print("including a file that does not exist")
+    deck = DIVIDER.format(card=tmp_path / "nokit.inc", extra="")
+    with pytest.raises(spice.SpiceError, match=r"missing_include.*nokit\.inc"):
+        spice.run(deck, "missing_include")
+
+
+def test_missing_nested_include(tmp_path):
+    print("including a file whose own include is missing")
+    (tmp_path / "lower.inc").write_text(".include nokit.inc\n")
+    with pytest.raises(spice.SpiceError, match=r"lower\.inc.*nokit\.inc"):
+        spice.run(divider(tmp_path), "missing_nested")
+
+
+def test_missing_osdi(tmp_path):
+    print("loading an OSDI file that does not exist")
+    deck = divider(tmp_path).replace(".control\n", f".control\npre_osdi {tmp_path / 'nokit.osdi'}\n")
+    with pytest.raises(spice.SpiceError, match=r"nokit\.osdi"):
+        spice.run(deck, "missing_osdi")
+
+
+def test_relative_include(tmp_path):
+    print("including a relative path from a deck")
+    deck = DIVIDER.format(card="lower.inc", extra="")
+    with pytest.raises(spice.SpiceError, match="relative_include.*relative"):
+        spice.run(deck, "relative_include")
+
+
+def test_title_with_error_word(tmp_path):
+    print("running a deck whose title holds the word error")
+    deck = divider(tmp_path).replace("* divider", "* error budget divider")
+    assert spice.run(deck, "title_word")["middle"] == pytest.approx([0.5])
+
+
+def test_warnings_are_not_errors():
+    print("parsing a kit-card warning and the accounting block")
+    stderr = (
+        "Warning: Model issue on line 99 :\n"
+        "unrecognized parameter (version) - ignored\n"
+        "Warning: Dynamic gmin stepping failed\n"
+    )
+    stdout = "ids = 1.5e-06\nTotal elapsed time (seconds) = 0.02\nStack = 0 bytes.\n"
+    assert spice.parse_output(stdout, stderr, "deck warnings") == {"ids": [1.5e-06]}
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: measure  x  when(WHEN) : out of interval",
+        "ERROR: fatal error in ngspice, exit(1)",
+        " meas tran x when v(a)=3 rise=1 failed!",
+        "Warning from checkvalid: vector zz is not available or has zero length.",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+    ],
+)
+def test_error_lines(line):
+    print("parsing", repr(line))
+    with pytest.raises(spice.SpiceError, match="deck errors"):
+        spice.parse_output("ids = 1.0\n", line + "\n", "deck errors")
+
+
+def test_run_all_names_every_failure(tmp_path):
+    print("running two good and two bad decks")
+    good = divider(tmp_path)
+    bad = divider(tmp_path, extra="print nosuchvector")
+    decks = {"good_one": good, "bad_one": bad, "good_two": good.replace("1k", "3k"), "bad_two": bad + "\n"}
+    with pytest.raises(spice.SpiceError) as failure:
+        spice.run_all(decks, jobs=2)
+    message = str(failure.value)
+    assert "2 of 4" in message and "bad_one" in message and "bad_two" in message
+
+    print("checking that the good decks were cached")
+    results = spice.run_all({name: deck for name, deck in decks.items() if name.startswith("good")}, jobs=2)
+    assert results["good_two"]["middle"] == pytest.approx([0.25])
+
+
+def test_run_all_worker_folders(tmp_path, build_folder):
+    print("running eight decks on four workers")
+    decks = {f"point_{index}": divider(tmp_path).replace("V1 top 0 1", f"V1 top 0 {index}") for index in range(8)}
+    results = spice.run_all(decks, jobs=4, cache=False)
+    assert [results[f"point_{index}"]["middle"][0] for index in range(8)] == pytest.approx([i / 2 for i in range(8)])
+
+    print("checking one .spiceinit a worker")
+    folders = sorted((build_folder / "run").iterdir())
+    assert 1 <= len(folders) <= 4
+    for folder in folders:
+        assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "four", "2.5"])
+def test_garbled_jobs(monkeypatch, text):
+    print("setting QUVANA_JOBS to", repr(text))
+    monkeypatch.setenv("QUVANA_JOBS", text)
+    with pytest.raises(spice.SpiceError, match="QUVANA_JOBS"):
+        spice.default_jobs()
+
+
+def test_jobs_from_environment(monkeypatch):
+    print("setting QUVANA_JOBS to 3")
+    monkeypatch.setenv("QUVANA_JOBS", "3")
+    assert spice.default_jobs() == 3
+
+
+def test_empty_home(tmp_path, monkeypatch):
+    print("running with an empty HOME")
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    assert spice.run(divider(tmp_path), "empty_home", cache=False)["middle"] == pytest.approx([0.5])

@@ -1,0 +1,487 @@
+// Quvana virtual-source FET
+
+`include "disciplines.vams"
+
+// Physical constants, the values of quvana/model/temperature.py
+`define BOLTZMANN 1.380649e-23
+`define ELEMENTARY_CHARGE 1.602176634e-19
+`define REFERENCE_KELVIN 300.0
+
+// Numerical constants, the values of quvana/model/vs.py
+`define SMOOTHING 5e-3
+`define POTENTIAL_STEPS 5
+`define DAMPING 4.0
+`define EXP_LIMIT 80.0
+`define SERIES_LIMIT 1e-4
+
+module quvana_vs(d, g, s, b);
+inout d, g, s, b;
+electrical d, g, s, b;
+electrical di, si;
+
+// Device polarity and instance
+parameter integer type = 1 from [-1:1] exclude 0;
+(* type="instance", desc="gate length", units="m" *)
+parameter real L = 20e-9 from (0:inf);
+(* type="instance", desc="number of fins", units="" *)
+parameter real nfin = 1 from [1:inf);
+
+// Charge, eqs. 1 and 2
+(* desc="gate insulator capacitance C_ins", units="F/m^2" *)
+parameter real cins = 0.034531332469920004 from [0.017265666234960002:0.0431641655874];
+(* desc="quantum and centroid capacitance C_Q of the inversion layer", units="F/m^2" *)
+parameter real cq = 0.25 from [0.05:5.0];
+(* desc="DOS nonlinearity n_q; 1 for the two-dimensional subbands of a silicon fin", units="" *)
+parameter real nq = 1.0 from [0.5:4.0];
+(* desc="trap capacitance C_tr; no trap charge in a silicon fin", units="F/m^2" *)
+parameter real ctr = 0.0 from [0.0:0.5];
+(* desc="trap voltage phi_tr", units="V" *)
+parameter real phitr = 0.05 from [0.01:0.3];
+(* desc="band-tail voltage phi_tail; inactive from -40 to 125 C", units="V" *)
+parameter real phitail = 0.0 from [0.0:0.05];
+(* desc="band-tail smoothing factor n_tail", units="" *)
+parameter real ntail = 4.0 from [1.0:10.0];
+
+// Threshold and ideality, eqs. 3 and 4
+(* desc="long-channel threshold voltage V_T0 at 300 K", units="V" *)
+parameter real vt0 = 0.25 from [-0.3:0.8];
+(* desc="threshold roll-off factor dvt0", units="V" *)
+parameter real dvt0 = 0.0 from [-0.5:0.5];
+(* desc="threshold scaling length l_sc1", units="m" *)
+parameter real lsc1 = 1e-08 from [1e-09:1e-07];
+(* desc="long-channel DIBL factor eta_0", units="" *)
+parameter real eta0 = 0.05 from [0.0:0.3];
+(* desc="DIBL roll-off factor d_eta", units="" *)
+parameter real deta = 0.0 from [0.0:1.0];
+(* desc="long-channel ideality factor n_0", units="" *)
+parameter real n0 = 1.1 from [1.0:2.0];
+(* desc="swing degradation factor dn0", units="" *)
+parameter real dn0 = 0.0 from [0.0:2.0];
+(* desc="punch-through factor n_d", units="1/V" *)
+parameter real nd = 0.0 from [0.0:0.5];
+(* desc="punch-through degradation factor dnd", units="1/V" *)
+parameter real dnd = 0.0 from [0.0:1.0];
+(* desc="ideality scaling length l_sc2", units="m" *)
+parameter real lsc2 = 1e-08 from [1e-09:1e-07];
+(* desc="threshold shift per volt of V_sb; no body effect in ASAP7 fins", units="" *)
+parameter real kbody = 0.0 from [0.0:1.0];
+
+// Transport, eqs. 5 to 9
+(* desc="mean free path lambda", units="m" *)
+parameter real lambda = 1e-08 from [1e-09:5e-08];
+(* desc="thermal velocity v_th at 300 K", units="m/s" *)
+parameter real vth = 120000.0 from [53801.92718486402:170136.6324107013];
+(* desc="long-channel saturation velocity v_sat0 at 300 K", units="m/s" *)
+parameter real vsat0 = 80000.0 from [20000.0:300000.0];
+(* desc="saturation velocity scaling lambda_sat", units="m" *)
+parameter real lambdasat = 0.0 from [0.0:5e-08];
+(* desc="velocity saturation exponent beta_1", units="" *)
+parameter real beta1 = 4.0 from [1.0:10.0];
+(* desc="saturation knee exponent beta_2 at 300 K", units="" *)
+parameter real beta2 = 4.0 from [1.0:20.0];
+(* desc="mobility degradation factor UA", units="" *)
+parameter real ua = 0.2 from [0.0:5.0];
+(* desc="mobility degradation exponent EU", units="" *)
+parameter real eu = 1.0 from [0.1:3.0];
+
+// Charge partition, eq. 11b
+(* desc="nonequilibrium charge factor theta", units="1/V" *)
+parameter real theta = 0.0 from [0.0:10.0];
+(* desc="velocity saturation factor of the charge partition", units="1/V^2" *)
+parameter real thetasat = 0.0 from [0.0:100.0];
+
+// Temperature, eq. 12
+(* desc="threshold temperature coefficient dvtt", units="V" *)
+parameter real dvtt = 0.0 from [-0.5:0.5];
+(* desc="thermal velocity temperature exponent vtht", units="" *)
+parameter real vtht = 0.5 from [-1.0:2.0];
+(* desc="mobility temperature exponent ute", units="" *)
+parameter real ute = -1.0 from [-3.0:3.0];
+(* desc="saturation velocity temperature coefficient vsatt", units="m/s" *)
+parameter real vsatt = 0.0 from [-100000.0:100000.0];
+(* desc="beta_2 temperature coefficient beta2t", units="" *)
+parameter real beta2t = 0.0 from [-10.0:10.0];
+
+// Fin geometry
+(* desc="fin height of the kit card", units="m" *)
+parameter real hfin = 3.2e-08 from [1e-09:1e-07];
+(* desc="fin thickness of the kit card", units="m" *)
+parameter real tfin = 6.5e-09 from [1e-09:3e-08];
+
+// Series resistance
+(* desc="source series resistance of one fin", units="ohm" *)
+parameter real rs = 1000.0 from [0.0:20000.0];
+(* desc="drain series resistance of one fin", units="ohm" *)
+parameter real rd = 1000.0 from [0.0:20000.0];
+
+// Overlap and junction charge
+(* desc="gate-source overlap and fringe capacitance of one fin", units="F" *)
+parameter real cgso = 1e-17 from [0.0:1e-16];
+(* desc="gate-drain overlap and fringe capacitance of one fin", units="F" *)
+parameter real cgdo = 1e-17 from [0.0:1e-16];
+(* desc="drain-body and source-body capacitance of one fin", units="F" *)
+parameter real cdsb = 0.0 from [0.0:1e-16];
+
+// Gate-induced drain and source leakage
+(* desc="GIDL and GISL prefactor per width and volt", units="A/(m*V)" *)
+parameter real agidl = 0.0003 from [0.0:1.0];
+(* desc="GIDL and GISL exponential coefficient at 300 K", units="V" *)
+parameter real bgidl = 0.03 from [0.0:5.0];
+(* desc="GIDL and GISL band bending offset", units="V" *)
+parameter real egidl = 0.1 from [-1.0:2.0];
+(* desc="GIDL and GISL body-bias parameter", units="V^3" *)
+parameter real cgidl = 0.5 from [0.001:10.0];
+(* desc="temperature coefficient of bgidl", units="1/K" *)
+parameter real tgidl = 0.0 from [-0.02:0.02];
+
+// Gate tunnelling
+(* desc="gate-channel tunnelling prefactor", units="A/(m^2*V^2)" *)
+parameter real aigc = 700.0 from [0.0:100000.0];
+(* desc="linear gate-channel tunnelling exponent", units="1/V" *)
+parameter real bigc = 2.0 from [0.0:10.0];
+(* desc="quadratic gate-channel tunnelling exponent", units="1/V^2" *)
+parameter real cigc = 0.0 from [-5.0:5.0];
+(* desc="gate current partition between the channel ends", units="1/V" *)
+parameter real pigcd = 1.0 from [0.01:10.0];
+(* desc="gate tunnelling temperature exponent", units="" *)
+parameter real igt = 0.0 from [-5.0:10.0];
+
+// Gate edge tunnelling to source and drain
+(* desc="gate-source and gate-drain edge tunnelling prefactor", units="A/(m*V^2)" *)
+parameter real aigsd = 3e-06 from [0.0:0.001];
+(* desc="linear edge tunnelling exponent", units="1/V" *)
+parameter real bigsd = -1.0 from [-5.0:10.0];
+(* desc="quadratic edge tunnelling exponent", units="1/V^2" *)
+parameter real cigsd = 2.0 from [-5.0:5.0];
+(* desc="flat-band voltage of the source and drain overlap", units="V" *)
+parameter real vfbsd = 0.25 from [-0.5:1.0];
+
+// Operating-point values
+(* desc="channel current", units="A" *) real ids;
+(* desc="gate-induced drain leakage", units="A" *) real igidl;
+(* desc="gate-induced source leakage", units="A" *) real igisl;
+(* desc="gate-channel tunnelling current to the source", units="A" *) real igcs;
+(* desc="gate-channel tunnelling current to the drain", units="A" *) real igcd;
+(* desc="gate-source edge tunnelling current", units="A" *) real igs;
+(* desc="gate-drain edge tunnelling current", units="A" *) real igd;
+(* desc="gate charge", units="C" *) real qg;
+(* desc="drain charge", units="C" *) real qd;
+(* desc="source charge", units="C" *) real qs;
+(* desc="body charge", units="C" *) real qb;
+
+// Bias
+real vdi, vgi, vsi, vbi, vds, vds_abs, v_top, kelvin, ratio, width, area;
+
+// Temperature laws, eq. 12
+real phi_t, vt0_t, vth_t, mu0_t, vsat0_t, beta2_t, linear, bgidl_t, igc_factor;
+
+// Charge and transport
+real c_ins, c_eff, phi_eff, rolloff_vt, rolloff_n, dibl, vt, n, n_phi;
+real transmission, occupancy, overdrive_top, phi_top, q_top, mu_eff, v_sat, v_dsat1;
+real q_topx, relative, square_root, q_min, v_dsat2, v_dsat_d, v_dsat_s, drop_d, drop_s, v_c_d, v_c_s;
+real phi_s, phi_d, q_s, q_d, q_quantum_d, q_trap_s, q_trap_d;
+real delta_phi, z, ratio_mobile, ratio_quantum, ratio_trap, ratio_power, ratio_product;
+real numerator_ratio, potential_ratio, channel_ratio, phi_sd, saturation, v_dd_ratio, v_bt_ratio, v_eff, current;
+
+// Charges
+real q_source, q_drain, q_mobile, k_bt, q_average, dq, saturation_cv, k_q;
+real gate_intrinsic, drain_intrinsic, source_intrinsic, overlap_s, overlap_d, junction_d, junction_s;
+real charge_g, charge_d, charge_b;
+
+// Leakage
+real gidl, gisl;
+real v_oxide, gate_current, partition, decay, spread, gate_near, gate_far, source_weight, gate_si, gate_di;
+real edge_s, edge_d;
+
+// Smooth helpers
+analog function real softplus;
+    input x;
+    real x;
+    begin
+        softplus = max(x, 0.0) + ln(1.0 + exp(-abs(x)));
+    end
+endfunction
+
+analog function real limited_exp;
+    input x;
+    real x;
+    begin
+        if (x > `EXP_LIMIT)
+            limited_exp = exp(`EXP_LIMIT) * (1.0 + x - `EXP_LIMIT);
+        else
+            limited_exp = exp(x);
+    end
+endfunction
+
+analog function real exp_ratio;
+    input z;
+    real z;
+    begin
+        if (abs(z) < `SERIES_LIMIT)
+            exp_ratio = 1.0 + z / 2.0 * (1.0 + z / 3.0 * (1.0 + z / 4.0));
+        else
+            exp_ratio = (exp(z) - 1.0) / z;
+    end
+endfunction
+
+analog function real hyperbolic_max;
+    input x, corner;
+    real x, corner;
+    begin
+        hyperbolic_max = 0.5 * (x + sqrt(x * x + 4.0 * corner * corner));
+    end
+endfunction
+
+// Gate-to-source or gate-to-drain overlap tunnelling
+analog function real edge_tunnelling;
+    input gate_to_end, prefactor, linear, quadratic, flat_band, factor, channel_width;
+    real gate_to_end, prefactor, linear, quadratic, flat_band, factor, channel_width;
+    real v_effective;
+    begin
+        v_effective = sqrt(pow(gate_to_end - flat_band, 2) + 1e-4);
+        edge_tunnelling = prefactor * channel_width * gate_to_end * v_effective
+            * exp(linear * v_effective + quadratic * v_effective * v_effective) * factor;
+    end
+endfunction
+
+// Eq. 1a and 5a by damped Newton with a fixed count
+analog function real solve_potential;
+    input overdrive, occupancy, n_phi, c_ins, c_q, nq, c_tr, phi_tr, c_eff;
+    real overdrive, occupancy, n_phi, c_ins, c_q, nq, c_tr, phi_tr, c_eff;
+    real shifted, lambert, phi, quantum, trap, mobile_term, quantum_term, trap_term, residual, slope, step;
+    integer count;
+    begin
+        // Start from the closed form without q_Q and q_tr
+        shifted = softplus(overdrive / n_phi + ln(occupancy));
+        lambert = shifted * (1.0 - ln(1.0 + shifted) / (2.0 + shifted));
+        phi = overdrive - n_phi * lambert;
+
+        // Refine with q_Q and q_tr
+        quantum = c_ins / c_q;
+        trap = c_tr * phi_tr / c_eff;
+        for (count = 0; count < `POTENTIAL_STEPS; count = count + 1) begin
+            mobile_term = exp(phi / n_phi);
+            quantum_term = exp(nq * phi / n_phi);
+            trap_term = exp(phi / phi_tr);
+            residual = phi + occupancy * (n_phi * (mobile_term + quantum * quantum_term) + trap * trap_term) - overdrive;
+            slope = 1.0 + occupancy * (mobile_term + quantum * nq * quantum_term + trap * trap_term / phi_tr);
+            step = residual / slope;
+            phi = phi - step / sqrt(1.0 + pow(step / (`DAMPING * n_phi), 2));
+        end
+        solve_potential = phi;
+    end
+endfunction
+
+// GIDL or GISL of one end
+analog function real gate_induced_leakage;
+    input end_to_gate, end_to_body, prefactor, coefficient, offset, body_coefficient, channel_width;
+    real end_to_gate, end_to_body, prefactor, coefficient, offset, body_coefficient, channel_width;
+    real band_bending, cube, body_factor;
+    begin
+        band_bending = hyperbolic_max(end_to_gate - offset, 1e-3);
+        cube = end_to_body * end_to_body * end_to_body;
+        body_factor = hyperbolic_max(cube / (body_coefficient + abs(cube) + 1e-5), 1e-6) - 1e-6;
+        gate_induced_leakage = prefactor * channel_width * band_bending * exp(-coefficient / band_bending) * body_factor;
+    end
+endfunction
+
+analog begin
+    // Mirror a p device
+    vdi = type * V(di);
+    vgi = type * V(g);
+    vsi = type * V(si);
+    vbi = type * V(b);
+
+    // Scale with temperature, eq. 12
+    kelvin = $temperature;
+    ratio = kelvin / `REFERENCE_KELVIN;
+    phi_t = `BOLTZMANN * kelvin / `ELEMENTARY_CHARGE;
+    vt0_t = vt0 + dvtt * (1.0 - ratio);
+    vth_t = vth * pow(ratio, vtht);
+    mu0_t = vth_t * lambda / (2.0 * phi_t) * pow(ratio, ute);
+    vsat0_t = vsat0 + vsatt * (1.0 - ratio);
+    beta2_t = beta2 + beta2t * (ratio - 1.0);
+
+    // Scale the leakage coefficients
+    linear = 1.0 + tgidl * (kelvin - `REFERENCE_KELVIN) - 1e-6;
+    bgidl_t = bgidl * 0.5 * (linear + sqrt(linear * linear + 4e-6));
+    igc_factor = pow(ratio, igt);
+    width = nfin * (2.0 * hfin + tfin);
+
+    // Read the insulator
+    c_ins = cins;
+    c_eff = 1.0 / (1.0 / c_ins + 1.0 / cq);
+
+    // Set the band-tail voltage, eq. 2c
+    phi_eff = pow(pow(phi_t, ntail) + pow(phitail, ntail), 1.0 / ntail);
+
+    // Place the virtual source at the lower end
+    vds = vdi - vsi;
+    vds_abs = vds * tanh(vds / `SMOOTHING);
+    v_top = 0.5 * (vsi + vdi) - 0.5 * vds_abs;
+
+    // Set V_T and n, eqs. 3 and 4
+    rolloff_vt = 1.0 / (exp(L / lsc1) - 1.0);
+    rolloff_n = 1.0 / (exp(L / lsc2) - 1.0);
+    dibl = (eta0 + deta * rolloff_vt) * vds_abs;
+    vt = vt0_t - dvt0 * rolloff_vt - dibl + kbody * (v_top - vbi);
+    n = n0 + dn0 * rolloff_n + (nd + dnd * rolloff_n) * vds_abs;
+    n_phi = n * phi_eff;
+
+    // Solve the top of the barrier, eq. 5
+    transmission = lambda / (lambda + L);
+    occupancy = (2.0 - transmission + transmission * exp(-vds_abs / phi_eff)) / 2.0;
+    overdrive_top = vgi - v_top - vt;
+    phi_top = solve_potential(overdrive_top, occupancy, n_phi, c_ins, cq, nq, ctr, phitr, c_eff);
+    q_top = occupancy * c_ins * n_phi * exp(phi_top / n_phi);
+
+    // Set mobility and saturation velocity, eqs. 8c and 8d
+    // Eq. 8c normalises q_top by 0.0259 V at every temperature, as printed.
+    mu_eff = mu0_t / (1.0 + ua * pow(q_top / (0.0259 * c_eff), eu));
+    v_sat = vsat0_t * (1.0 + lambdasat / L);
+    v_dsat1 = v_sat * L / mu_eff;
+
+    // Bound the minimum charge, eqs. 9a and 9b
+    // Eq. 9b as printed exceeds q_topx in subthreshold; this form keeps 0 < q_min < q_topx.
+    q_topx = 2.0 * q_top / (2.0 - transmission + transmission * exp(-vds_abs / phi_eff));
+    relative = q_topx / (c_eff * v_dsat1);
+    square_root = sqrt(1.0 + 2.0 * relative);
+    q_min = q_topx * 2.0 * relative / pow(square_root + 1.0, 2);
+
+    // Set the saturation voltages, eqs. 9c and 9d
+    v_dsat2 = 2.0 * q_topx / (square_root + 1.0) / c_ins
+        + (pow(q_topx, nq) - pow(q_min, nq)) / (cq * pow(c_ins * n_phi, nq - 1.0))
+        + n_phi * ln(pow(square_root + 1.0, 2) / (2.0 * relative))
+        + ctr * phitr * (pow(q_topx / (c_ins * n_phi), n_phi / phitr) - pow(q_min / (c_ins * n_phi), n_phi / phitr)) / c_eff;
+    v_dsat_d = v_dsat2 + limited_exp(-vds / phi_eff);
+    v_dsat_s = v_dsat2 + limited_exp(vds / phi_eff);
+
+    // Set the channel potentials, eq. 9e
+    drop_d = pow(1.0 + pow(vds_abs / v_dsat_d, beta2_t), 1.0 / beta2_t);
+    drop_s = pow(1.0 + pow(vds_abs / v_dsat_s, beta2_t), 1.0 / beta2_t);
+    v_c_d = vsi + vds / drop_d;
+    v_c_s = vdi - vds / drop_s;
+
+    // Solve both ends, eq. 1
+    phi_s = solve_potential(vgi - v_c_s - vt, 1.0, n_phi, c_ins, cq, nq, ctr, phitr, c_eff);
+    phi_d = solve_potential(vgi - v_c_d - vt, 1.0, n_phi, c_ins, cq, nq, ctr, phitr, c_eff);
+    q_s = c_ins * n_phi * exp(phi_s / n_phi);
+    q_d = c_ins * n_phi * exp(phi_d / n_phi);
+    q_quantum_d = c_ins * c_ins / cq * n_phi * exp(nq * phi_d / n_phi);
+    q_trap_s = ctr * phitr * exp(phi_s / phitr);
+    q_trap_d = ctr * phitr * exp(phi_d / phitr);
+
+    // Divide the charge differences by phi_s - phi_d
+    // Each difference of eq. 8 is phi_s - phi_d times a positive factor, and phi_s - phi_d is V_dsi
+    // times a positive factor, so the current is V_dsi times a ratio that is finite at V_dsi = 0.
+    delta_phi = phi_s - phi_d;
+    z = delta_phi / n_phi;
+    ratio_mobile = q_d * exp_ratio(z) / n_phi;
+    ratio_quantum = q_quantum_d * nq * exp_ratio(nq * z) / n_phi;
+    ratio_trap = q_trap_d * exp_ratio(delta_phi / phitr) / phitr;
+    ratio_power = pow(q_d, nq + 1.0) * (nq + 1.0) * exp_ratio((nq + 1.0) * z) / n_phi;
+    ratio_product = q_d * q_trap_d * exp_ratio(z + delta_phi / phitr) * (1.0 / n_phi + 1.0 / phitr);
+    numerator_ratio = ratio_mobile * ((q_s + q_d) / (2.0 * c_ins) + n_phi)
+        + nq * ratio_power / ((nq + 1.0) * cq * pow(c_ins * n_phi, nq - 1.0))
+        + n_phi * ratio_product / ((n_phi + phitr) * c_eff);
+    potential_ratio = 1.0 + ratio_mobile / c_ins + ratio_quantum / c_ins + ratio_trap / c_eff;
+    channel_ratio = 1.0 / drop_d + 1.0 / drop_s - 1.0;
+
+    // Set the DD velocity, eqs. 8a and 8b
+    phi_sd = delta_phi * (ratio_mobile / c_ins + ratio_quantum / c_ins + ratio_trap / c_eff);
+    saturation = pow(1.0 + pow(phi_sd * tanh(phi_sd / `SMOOTHING) / v_dsat1, beta1), 1.0 / beta1);
+    v_dd_ratio = mu_eff / (q_top * L) * numerator_ratio * channel_ratio / potential_ratio / saturation;
+
+    // Combine with the BT velocity, eqs. 6a and 6b
+    v_bt_ratio = vth_t / (2.0 * phi_eff);
+    v_eff = vds * v_bt_ratio * v_dd_ratio / (v_bt_ratio + v_dd_ratio);
+    current = width * q_top * v_eff / pow(1.0 + pow(v_eff / vth_t, 4), 0.25);
+
+    // Blend DD and BT end charges, eq. 11a
+    // The BT charge at both ends is the top-of-barrier charge.
+    q_source = (1.0 - transmission) * q_s + transmission * q_top;
+    q_drain = (1.0 - transmission) * q_d + transmission * q_top;
+    q_mobile = 0.5 * (q_source + q_drain);
+
+    // Leak from drain and source to body
+    gidl = gate_induced_leakage(vdi - vgi, vdi - vbi, agidl, bgidl_t, egidl, cgidl, width);
+    gisl = gate_induced_leakage(vsi - vgi, vsi - vbi, agidl, bgidl_t, egidl, cgidl, width);
+
+    // Tunnel from gate to channel
+    v_oxide = q_mobile / c_ins;
+    gate_current = aigc * width * L * v_oxide * (vgi - v_top) * exp(bigc * v_oxide + cigc * v_oxide * v_oxide) * igc_factor;
+
+    // Split the gate current between the ends, as BSIM-CMG's pigcd does
+    partition = pigcd * vds_abs * channel_ratio;
+    decay = exp(-partition);
+    spread = partition * partition + 2e-4;
+    gate_near = gate_current * (partition + decay - 1.0 + 1e-4) / spread;
+    gate_far = gate_current * (1.0 - (partition + 1.0) * decay + 1e-4) / spread;
+    source_weight = 0.5 * (1.0 + tanh(vds / `SMOOTHING));
+    gate_si = source_weight * gate_near + (1.0 - source_weight) * gate_far;
+    gate_di = (1.0 - source_weight) * gate_near + source_weight * gate_far;
+
+    // Tunnel from gate to the source and drain overlaps
+    edge_s = edge_tunnelling(vgi - vsi, aigsd, bigsd, cigsd, vfbsd, igc_factor, width);
+    edge_d = edge_tunnelling(vgi - vdi, aigsd, bigsd, cigsd, vfbsd, igc_factor, width);
+
+    // Integrate the intrinsic charges, eqs. 10 and 11b
+    // Eq. 10 as printed halves dq and leaves the 1/2 out of Q_Di; dq is the full difference here.
+    // K_q shrinks with velocity saturation as in BSIM-CMG's DvsatCV; thetasat = 0 keeps eq. 10c.
+    k_bt = sqrt(1.0 + theta * vds_abs);
+    q_average = 0.5 * (q_source + q_trap_s + q_drain + q_trap_d);
+    dq = q_source + q_trap_s - q_drain - q_trap_d;
+    saturation_cv = sqrt(1.0 + thetasat * pow(dq / c_eff, 2));
+    k_q = 2.0 * (q_average + c_eff * n_phi) / saturation_cv;
+    area = width * L;
+    gate_intrinsic = area * (q_average + dq * dq / (6.0 * k_q)) * k_bt;
+    drain_intrinsic = -area * 0.5 * (q_average - dq / 6.0 * (1.0 - dq / k_q * (1.0 + dq / (5.0 * k_q)))) * k_bt;
+    source_intrinsic = -gate_intrinsic - drain_intrinsic;
+
+    // Add overlap and junction charge
+    overlap_s = nfin * cgso * (vgi - vsi);
+    overlap_d = nfin * cgdo * (vgi - vdi);
+    junction_d = nfin * cdsb * (vdi - vbi);
+    junction_s = nfin * cdsb * (vsi - vbi);
+    charge_g = gate_intrinsic + overlap_s + overlap_d;
+    charge_d = drain_intrinsic - overlap_d + junction_d;
+    charge_b = -junction_d - junction_s;
+
+    // Stamp currents and charges with the device polarity
+    I(di, si) <+ type * current;
+    I(di, b) <+ type * gidl;
+    I(si, b) <+ type * gisl;
+    I(g, si) <+ type * (gate_si + edge_s);
+    I(g, di) <+ type * (gate_di + edge_d);
+    I(g, si) <+ ddt(type * charge_g);
+    I(di, si) <+ ddt(type * charge_d);
+    I(b, si) <+ ddt(type * charge_b);
+
+    // Stamp series resistance; a zero value shorts the node
+    if (rd > 0.0)
+        I(d, di) <+ V(d, di) * nfin / rd;
+    else
+        V(d, di) <+ 0.0;
+    if (rs > 0.0)
+        I(s, si) <+ V(s, si) * nfin / rs;
+    else
+        V(s, si) <+ 0.0;
+
+    // Report operating-point values
+    // As in BSIM-CMG, ids keeps the device's sign for either sign of V_ds. Unlike BSIM-CMG, which
+    // exchanges them at V_ds < 0, igcs, igcd, igs and igd are the gate currents to the source and drain
+    // terminals.
+    ids = type * abs(current);
+    igidl = type * gidl;
+    igisl = type * gisl;
+    igcs = type * gate_si;
+    igcd = type * gate_di;
+    igs = type * edge_s;
+    igd = type * edge_d;
+    qg = type * charge_g;
+    qd = type * charge_d;
+    qs = type * (source_intrinsic - overlap_s + junction_s);
+    qb = type * charge_b;
+end
+
+endmodule
