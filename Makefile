@@ -35,8 +35,11 @@ FLAVOURS := $(sort $(foreach cell,$(CELLS),$(lastword $(subst _, ,$(cell)))))
 
 lib: fit liberty
 
+FIT_CARDS := --process TT --card nmos_rvt --card pmos_rvt
+
 fit: venv
-	$(PYTHON) -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --out models/asap7
+	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out models/asap7
+	$(PYTHON) -m quvana.report.device_fit $(FIT_CARDS) --models models/asap7 --out doc/device_fit.rst
 
 cards: venv
 	$(PYTHON) -m quvana.model.cards --models models/asap7 --out build/models/asap7
@@ -57,12 +60,14 @@ test: venv osdi cards
 	$(PYTHON) -m pytest -q
 
 refit-check: venv
-	$(PYTHON) -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --out build/refit/asap7 --compare models/asap7
+	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out build/refit/asap7 --compare models/asap7
 
-own-checks: venv osdi cards
+own-checks: venv osdi cards liberty
+	$(PYTHON) -m quvana.model.agreement --nmos models/asap7/TT/nmos_rvt.json --pmos models/asap7/TT/pmos_rvt.json
 	for corner in $(CORNERS); do \
+	  $(PYTHON) -m quvana.char.checks $(CELLS) --corner $$corner || exit 1; \
 	  for cell in $(CELLS); do \
-	    $(PYTHON) -m quvana.char.checks $$cell --corner $$corner || exit 1; \
+	    $(PYTHON) -m quvana.char.energy $$cell --corner $$corner || exit 1; \
 	  done; \
 	done
 

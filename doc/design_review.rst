@@ -15,13 +15,13 @@ The plan was read once for failures before any design work. This table keeps eac
    * - R1
      - The kit cards set ``gidlmod=1`` and ``igcmod=1``. An off nmos_rvt at ff carries 11.2 pA of GIDL against 4.3 pA of channel current, and INVx8_R with its input low leaks 1.6 times (tt) and 3.7 times (ff) what the channel gives.
      - high
-     - GIDL, GISL and gate tunnelling in both implementations, a four-terminal module, sweeps that record ``ids``, ``igidl``, ``igisl``, ``igcs`` and ``igcd`` of the BSIM-CMG instance, and a fit of each to its own current.
-     - PENDING
+     - GIDL, GISL, gate and edge tunnelling in both implementations, a four-terminal module, sweeps that record ``ids``, ``igidl``, ``igisl``, ``igcs``, ``igcd``, ``igs`` and ``igd`` of the BSIM-CMG instance, and a fit of each to its own current.
+     - ``test_sweep_record`` and ``test_balance_holds`` (currents read apart and summed back), the fit's GIDL, gate and edge stages with their unseen errors in the device fit report, and signoff's leakage items of INVx8_R at tt.
    * - R2
      - INVx8_R at tt with 80 ps and 46.08 fF is 51.8 ps by a straight ramp and 56.4 ps by the kit's driver waveform.
      - high
      - The characteriser drives inputs with the unnamed ``normalized_driver_waveform`` read from the kit header and writes the same groups into the merged header.
-     - PENDING
+     - ``test_deck_pwl_matches_written_header``, ``test_pwl_matches_written_header`` and ``test_named_waveform_must_equal_the_unnamed_one``. The grid run gives 56.42 ps at 80 ps and 46.08 fF with BSIM-CMG, the waveform's figure.
    * - R3
      - A CI configuration that builds only tt leaves ``ff/present`` and ``ss/present`` open for ever.
      - high
@@ -36,44 +36,44 @@ The plan was read once for failures before any design work. This table keeps eac
      - At V_ds = 0, θ of eq. 11b has no effect, so the charge partition is never fitted. C_gd of nmos_rvt at V_gs = 0.7 V falls from 32.8 aF to 11.8 aF as V_ds goes to 0.7 V.
      - medium
      - C-V at V_ds = 0, VDD/2 and VDD with the signal on the gate and on the drain, and a charge-partition stage.
-     - PENDING
+     - ``test_capacitances_against_finding_r5`` reproduces the quoted C_gd and C_dg, and the device fit report gives C-V error at each V_ds.
    * - R6
      - An nmos with its drain terminal at 0 V and source terminal at 0.35 V carries 31.9 µA. Referring the charge to the given source is 17 times off.
      - high
      - The virtual source sits at the lower-potential end by a smoothed sign of V_dsi.
-     - PENDING
+     - ``test_drain_on_the_rail_is_the_virtual_source``, ``test_gummel_symmetry_numpy``, ``test_gummel_symmetry_compiled_module``, reversed points in the agreement check and in the unseen set (``test_reversed_points_are_unseen_on_even_indices_too``).
    * - R7
      - Eq. 9b as printed gives q_min above q_topx in subthreshold, and NumPy returns NaN for every off device.
      - high
      - The guarded form q_min = q_topx - a·(sqrt(1 + 2·q_topx/a) - 1) with a = C_eff·V_dsat1.
-     - PENDING
+     - ``test_minimum_charge_and_saturation_voltage`` from V_gs = -0.3 V at -40 and 125 C.
    * - R8
      - ngspice's default abstol of 1 pA gave 2.27e-13 A and 7.60e-13 A for one subthreshold point in two decks.
      - high
      - Sweep and agreement decks set abstol at most 1e-18, reltol at most 1e-8 and vntol at most 1e-12, and read the device's own values.
-     - PENDING
+     - ``test_every_deck_sets_tolerances`` and ``test_subthreshold_point_against_tight_deck``.
    * - R9
      - A sky130 device is a subcircuit call with a width and a body that is not its source.
      - medium
      - Device width from the parameter table per kit, a body terminal, a V_sb term held at zero for ASAP7.
-     - PENDING
+     - ``test_fin_width``, ``test_held_terms`` (the V_sb term held at zero). Subcircuit replacement for sky130 waits for that release.
    * - R10
      - Five full rebuilds of the sample for the faults alone take 36 minutes on 2 cores.
      - high
      - Each fault rebuilds one cell at one corner, refined grids are committed, and CI is timed on two cores.
-     - PENDING
+     - Each ``[[fault]]`` in ``signoff/asap7_ci.toml`` rebuilds INVx8_R at tt alone from the committed grid. CI time on two cores is in the closing note of the landing.
    * - R11
      - The full library is about 19 CPU-hours.
      - high
      - One flavour an issue, runs that resume from the cache, stop times from neighbouring entries and a speed benchmark.
-     - Issues 5, 7 and 8. Stop times from neighbouring entries and the cache are built (PENDING).
+     - Issues 5, 7 and 8. Stop times from neighbouring entries (``test_neighbour_takes_the_next_smaller_load``) and the cache (``test_cache_hit``, ``test_cache_miss_after_include_changes``) are built.
    * - R12
      - A 5% device median plus 2.5 ps of interpolation can miss the 5% or 2 ps cell bound.
      - high
      - Grid refinement at 1% or 0.4 ps, a 95th percentile and C-V error at each V_ds in the device report, and a cell playback.
-     - PENDING. The cell playback comes in issue 4.
+     - ``test_refine_limit`` (1.01% added, 0.99% not) and the committed grid, the 95th percentile and C-V per V_ds in the device fit report. The cell playback comes in issue 4.
    * - R13
      - A count budget sized on a guess ends the fit unconverged.
      - medium
      - A benchmark measures one evaluation, and the budgets are set from it and recorded.
-     - PENDING
+     - ``quvana/fit/benchmark.py`` with ``test_budgets_just_past_the_allotment_fail`` and ``test_a_stage_out_of_budget_fails_naming_card_and_stage``. The budgets and the measured evaluation time are in the device fit report.

@@ -10,7 +10,6 @@ from quvana.kit import asap7
 from quvana.liberty.cell import Leakage
 
 SUPPLY_PORTS = ("VDD", "VSS")
-FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 PICOSECOND = 1e-12
 FEMTO = 1e-15
@@ -28,10 +27,15 @@ CROSSING_ERROR_PS = 0.05
 # reruns any that fall short.
 INITIAL_ALLOWANCE_PS = 200.0
 
-# A rerun for a coarse step takes a step below the limit, since its own transition moves a little
-RERUN_STEP = 0.8
+# Charge integrator of the arc and pin decks, a time constant of 1 ms
+INTEGRATOR = {"farads": 1.0, "ohms": 1e-3}
+
+# Window margin and reruns
 SETTLE_TRANSITIONS = 4.0
 RERUNS = 3
+
+# A rerun for a coarse step takes a step below the limit, since its own transition moves a little
+RERUN_STEP = 0.8
 
 # DC levels that name a logic value and a port direction
 LEVEL_FRACTION = 0.1
@@ -88,7 +92,7 @@ class Bench:
 
     def context(self, **extra):
         return dict(cell=self.cell, card=self.card, netlist=self.netlist, nodes=self.nodes,
-                    temperature=self.temperature, vdd=self.vdd, **extra)
+                    temperature=self.temperature, vdd=self.vdd, integrator=INTEGRATOR, **extra)
 
     def threshold(self, name):
         return self.header.thresholds[name] / 100 * self.vdd
@@ -148,8 +152,10 @@ def truth_table(bench):
     if bench.truth is not None:
         return bench.truth
     directions = port_directions(bench)
-    inputs = [port for port in bench.signals if directions[port] == "input"]
-    outputs = [port for port in bench.signals if directions[port] == "output"]
+
+    # Order pins by name as the kit's Liberty and Verilog do, not by netlist port order
+    inputs = sorted(port for port in bench.signals if directions[port] == "input")
+    outputs = sorted(port for port in bench.signals if directions[port] == "output")
     if not outputs:
         raise MeasureError(f"{bench.label()}: no port leaves its source, so the cell has no output")
     if len(inputs) > function.MAX_INPUTS:
@@ -240,7 +246,7 @@ def expected_figures(entry, done, figures):
 
 def plan_window(bench, entry, done, figures):
     """Half-window and time step (ps) of an entry from its neighbours' delay and slew."""
-    slew, load = entry
+    slew = entry[0]
     duration = edge_duration(bench, slew)
     if not done:
         return duration + INITIAL_ALLOWANCE_PS, step_limit(slew)
@@ -255,8 +261,8 @@ def plan_window(bench, entry, done, figures):
 # Arc transients
 
 def arc_deck(bench, related_pin, output_pin, side_state, entry, window_ps, step_ps, first_edge, leakages=(0.0, 0.0)):
+    """Deck of one entry, the input rising in the first half-window and falling in the second, and its halves."""
     slew, load = entry
-    thresholds = bench.header.thresholds
     second_edge = "fall" if first_edge == "rise" else "rise"
 
     # Drive both input edges, each at the start of its half
@@ -275,6 +281,7 @@ def arc_deck(bench, related_pin, output_pin, side_state, entry, window_ps, step_
             lower_volts=bench.threshold(f"slew_lower_threshold_pct_{output_edge}"),
             upper_volts=bench.threshold(f"slew_upper_threshold_pct_{output_edge}"),
         ))
+
     # Run one step past the second half so that values at its end are inside the run
     side = [(pin, bit * bench.vdd) for pin, bit in side_state.items()]
     stop = (2 * window_ps + step_ps) * PICOSECOND
@@ -284,10 +291,10 @@ def arc_deck(bench, related_pin, output_pin, side_state, entry, window_ps, step_
 
 
 def integrated_charge(values, index, window):
-    """Charge (C) that a deck's 1 F integrator took in over half index, with what its 1 ohm shunt carried."""
+    """Charge (C) that a deck's integrator took in over half index, with what its shunt carried."""
     begin = values[f"charge_begin{index}"][0]
     end = values[f"charge_end{index}"][0]
-    return (end - begin) + (begin + end) / 2 * window
+    return INTEGRATOR["farads"] * (end - begin) + (begin + end) / 2 * window / INTEGRATOR["ohms"]
 
 
 def arc_figures(bench, values, halves, load_ff, where):
@@ -389,7 +396,11 @@ def measure_entries(bench, related_pin, output_pin, side_state, entries, jobs=No
     inputs = truth_table(bench)["inputs"]
     powers = state_leakage(bench)
     leakages = [powers[function.state_of(inputs, related_pin, bit, side_state)] for bit in (1, 0)]
+
+    # Check the entries
     entries = sorted({(float(slew), float(load)) for slew, load in entries}, key=lambda entry: (entry[1], entry[0]))
+    if not entries:
+        raise MeasureError(f"{bench.label()}: no entries to measure for {related_pin}->{output_pin}")
     for slew, load in entries:
         if not (slew > 0 and load >= 0 and math.isfinite(slew) and math.isfinite(load)):
             raise MeasureError(f"{bench.label()}: entry ({slew}, {load}) needs a positive slew and a load of zero or more")
@@ -445,7 +456,7 @@ def pin_capacitance(bench, pin, slew_ps=None):
     duration = edge_duration(bench, slew)
     allowance = INITIAL_ALLOWANCE_PS
 
-    for attempt in range(RERUNS + 1):
+    for _ in range(RERUNS + 1):
         # Drive both edges and integrate the pin current over each half
         window = duration + allowance
         pwl = driver_pwl(bench.header, slew, "rise", bench.vdd, 0.0)

@@ -23,12 +23,13 @@ CLOAD {{ output_pin }} 0 {{ "%.9g" | format(load_ff) }}f
 X1 {{ nodes | join(" ") }} {{ cell }}
 
 * Supply charge
-* Integrate the supply current in the simulator, on 1 F with a 1 ohm shunt. meas integ
-* mixes the trapezoid rule with the backward-Euler steps taken at breakpoints, and it
-* missed the charge of a 1 fF pin by 0.1%.
+* Integrate the supply current in the simulator. meas integ mixes the trapezoid rule with
+* the backward-Euler steps taken at breakpoints and missed the charge of a 1 fF pin by 0.1%.
+* The shunt gives the node a DC path. It holds the leakage as a small offset, small enough
+* for the seven digits that meas prints, and its time constant is far beyond any window.
 FSUPPLY supplied 0 VDD 1
-CSUPPLY supplied 0 1
-RSUPPLY supplied 0 1
+CSUPPLY supplied 0 {{ integrator.farads }}
+RSUPPLY supplied 0 {{ integrator.ohms }}
 
 .control
 {% if card.osdi %}
@@ -47,5 +48,6 @@ meas tran charge_end{{ loop.index }} find v(supplied) at={{ "%.9e" | format(half
 meas tran begin{{ loop.index }} find v({{ output_pin }}) at={{ "%.9e" | format(half.start) }}
 meas tran final{{ loop.index }} find v({{ output_pin }}) at={{ "%.9e" | format(half.end) }}
 {% endfor %}
+
 .endc
 .end

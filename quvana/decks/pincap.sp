@@ -22,11 +22,10 @@ VSIDE_{{ side_pin }} {{ side_pin }} 0 {{ volts }}
 X1 {{ nodes | join(" ") }} {{ cell }}
 
 * Pin charge
-* Integrate the pin current in the simulator, on 1 F with a 1 ohm shunt, as the arc deck
-* integrates the supply current.
+* Integrate the pin current in the simulator, as the arc deck integrates the supply current
 FPIN charge 0 VIN 1
-CPIN charge 0 1
-RPIN charge 0 1
+CPIN charge 0 {{ integrator.farads }}
+RPIN charge 0 {{ integrator.ohms }}
 
 .control
 {% if card.osdi %}
@@ -40,9 +39,9 @@ meas tran charge_begin{{ loop.index }} find v(charge) at={{ "%.9e" | format(half
 meas tran charge_end{{ loop.index }} find v(charge) at={{ "%.9e" | format(half.end) }}
 {% set index = loop.index %}
 {% for output in outputs %}
-meas tran begin{{ index }}_{{ output }} find v({{ output }}) at={{ "%.9e" | format(half.start) }}
 meas tran final{{ index }}_{{ output }} find v({{ output }}) at={{ "%.9e" | format(half.end) }}
 {% endfor %}
 {% endfor %}
+
 .endc
 .end

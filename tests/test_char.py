@@ -1,0 +1,132 @@
+"""Characterisation to Liberty."""
+
+import itertools
+
+import pytest
+
+from quvana import paths
+from quvana.char import characterise, measure
+from quvana.char.__main__ import main
+from quvana.liberty.header import Parser
+
+INVERTER = "INVx8_ASAP7_75t_R"
+INDEX_1 = [10.0, 40.0]
+INDEX_2 = [5.76, 23.04]
+
+
+@pytest.fixture(autouse=True)
+def build_folder(tmp_path_factory, monkeypatch):
+    folder = tmp_path_factory.getbasetemp() / "char-build"
+    monkeypatch.setattr(paths, "BUILD", folder)
+    return folder
+
+
+def entry_figures(delay):
+    """Figures of every entry of the test index, with all delays at delay."""
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    return {entry: {name: delay for name in names} for entry in itertools.product(INDEX_1, INDEX_2)}
+
+
+# Arcs from side states
+
+def test_one_side_state_gives_a_plain_arc():
+    measured = [({"B": 1}, "negative_unate", entry_figures(10.0))]
+    arcs, powers = characterise.pin_groups(["A", "B"], "A", measured, INDEX_1, INDEX_2)
+    print(f"NAND2-like A: {[(arc.timing_sense, arc.when) for arc in arcs]}")
+    assert [(arc.timing_sense, arc.when, arc.sdf_cond) for arc in arcs] == [("negative_unate", None, None)]
+    assert [power.when for power in powers] == [None]
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_plain_arc_carries_the_slowest_state(slow_first):
+    slow = ({"B1": 1, "B2": 0}, "negative_unate", entry_figures(30.0))
+    fast = ({"B1": 0, "B2": 1}, "negative_unate", entry_figures(20.0))
+    measured = [slow, fast] if slow_first else [fast, slow]
+    arcs, powers = characterise.pin_groups(["A", "B1", "B2"], "A", measured, INDEX_1, INDEX_2)
+    print(f"slow state first: {slow_first}; arcs {[(arc.when, arc.cell_rise.values[0][0]) for arc in arcs]}")
+
+    # Write one arc a state, then the plain arc with the slow state's tables
+    assert [arc.when for arc in arcs[:2]] == [
+        "(B1 * !B2)" if slow_first else "(!B1 * B2)",
+        "(!B1 * B2)" if slow_first else "(B1 * !B2)",
+    ]
+    assert arcs[2].when is None and arcs[2].timing_sense == "negative_unate"
+    assert arcs[2].cell_rise.values == [[30.0, 30.0], [30.0, 30.0]]
+    assert [power.when for power in powers] == [arc.when for arc in arcs[:2]]
+
+
+def test_non_unate_pair_splits_without_a_plain_arc():
+    measured = [({"B": 0}, "positive_unate", entry_figures(20.0)), ({"B": 1}, "negative_unate", entry_figures(25.0))]
+    arcs, _ = characterise.pin_groups(["A", "B"], "A", measured, INDEX_1, INDEX_2)
+    print(f"XOR-like A: {[(arc.timing_sense, arc.when, arc.sdf_cond) for arc in arcs]}")
+    assert [(arc.timing_sense, arc.when, arc.sdf_cond) for arc in arcs] == [
+        ("positive_unate", "!B", "~B"),
+        ("negative_unate", "B", "B"),
+    ]
+
+
+def test_table_rows_follow_index_1():
+    figures = {(slew, load): {"cell_rise": slew + load / 100} for slew, load in itertools.product(INDEX_1, INDEX_2)}
+    table = characterise.table(figures, "cell_rise", INDEX_1, INDEX_2)
+    print(f"table rows {table.values}")
+    assert table.values == [[10.0576, 10.2304], [40.0576, 40.2304]]
+
+
+# Whole cell
+
+def read_cell(path):
+    return Parser(path.read_text(), path).parse_one()
+
+
+def test_inverter_library(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "cell_index", lambda cell, corner: (INDEX_1, INDEX_2))
+    path = characterise.characterise(INVERTER, "tt", "bsimcmg", tmp_path / "INVx8.lib")
+    print(f"wrote {path}")
+    cell = read_cell(path)
+
+    # Compare the written figures with the measurements themselves
+    bench = measure.Bench(INVERTER, "tt", "bsimcmg")
+    figures = measure.measure_entries(bench, "A", "Y", {}, list(itertools.product(INDEX_1, INDEX_2)))
+    rise, fall = measure.pin_capacitance(bench, "A")
+    pins = {pin.names[0]: pin for pin in cell.subgroups("pin")}
+    output = pins["Y"]
+    assert output.attribute("function")[1] == "!A"
+    timing = output.subgroups("timing")
+    assert len(timing) == 1
+    assert timing[0].attribute("timing_sense")[1] == "negative_unate"
+    written = timing[0].subgroups("cell_rise")[0].complex_attribute("values")[1]
+    print(f"cell_rise rows {written}")
+    measured = [[figures[(slew, load)]["cell_rise"] for load in INDEX_2] for slew in INDEX_1]
+    for row, expected in zip(written, measured):
+        assert [float(value) for value in row.split(",")] == pytest.approx(expected, rel=1e-5)
+    assert float(pins["A"].attribute("rise_capacitance")[1]) == pytest.approx(rise, rel=1e-5)
+    assert float(pins["A"].attribute("fall_capacitance")[1]) == pytest.approx(fall, rel=1e-5)
+    whens = [group.attribute("when")[1] for group in cell.subgroups("leakage_power")]
+    assert whens == ["(A * !Y)", "(!A * Y)"]
+
+
+# Command line
+
+def test_unknown_cell_leaves_no_file(tmp_path, capsys):
+    out = tmp_path / "stale.lib"
+    out.write_text("stale\n")
+    print("cell nokit_ASAP7_75t_R over a stale file")
+    assert main(["nokit_ASAP7_75t_R", "--corner", "tt", "--kind", "bsimcmg", "--out", str(out)]) == 1
+    assert "nokit_ASAP7_75t_R" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_unknown_corner_is_named(tmp_path, capsys):
+    out = tmp_path / "INVx8.lib"
+    print("corner nocorner")
+    assert main([INVERTER, "--corner", "nocorner", "--kind", "bsimcmg", "--out", str(out)]) == 1
+    assert "nocorner" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_vs_cards_are_named(tmp_path, capsys):
+    out = tmp_path / "INVx8.lib"
+    print(f"vs cards under {paths.BUILD}, where none are built")
+    assert main([INVERTER, "--corner", "tt", "--kind", "vs", "--out", str(out)]) == 1
+    assert f"missing card file {paths.BUILD}" in capsys.readouterr().err
+    assert not out.exists()
