@@ -77,3 +77,29 @@ The plan was read once for failures before any design work. This table keeps eac
      - medium
      - A benchmark measures one evaluation, and the budgets are set from it and recorded.
      - ``quvana/fit/benchmark.py`` with ``test_budgets_just_past_the_allotment_fail`` and ``test_a_stage_out_of_budget_fails_naming_card_and_stage``. The budgets and the measured evaluation time are in the device fit report.
+
+Second review cases
+-------------------
+
+A second reading of the plan gave three more cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - The plan subtracted the load's C·VDD² from the internal energy of both edges. INVx8_R at tt with 368.64 fF then writes about -181 fJ on the falling edge, and a power tool reports almost nothing for a cycle that draws over 181 fJ.
+     - The characteriser subtracts C·VDD² only when the output rises, and an own check compares rise plus fall energy plus one C·VDD² with a full cycle simulated apart with BSIM-CMG, within 5%.
+     - ``quvana.char.energy`` in ``make own-checks``, with ``tests/test_char_energy.py``. A table with C·VDD² also taken off the falling edge misses by 71% and 99% at the two points.
+   * - 2
+     - A 30 mV threshold shift has no flow and no check. Every gate compares unshifted cards, so a VS card that misses the change in delay passes.
+     - n and p threshold offsets as characterisation inputs with their own output path, and a bound on the change in delay of AOI222xp33_R at tt against BSIM-CMG shifted by the same amount.
+     - Not built yet. ``quvana:check:threshold-shift`` stands in ``signoff/pending``.
+   * - 3
+     - Input capacitance is compared with BSIM-CMG only on the CI sample, so 16 of the 24 released cells never are.
+     - At a release, the input capacitance check runs on every cell, flavour and corner of ``signoff/asap7.toml``, and a cell that misses is left out and listed.
+     - Not built yet. ``quvana:check:release-pincap`` stands in ``signoff/pending``.

@@ -158,7 +158,7 @@ def test_report_names_its_generator_on_the_first_line(truth, sweep):
     skipped = stages.StageRecord("temperature", ["dvtt"], 0, 1200, message="skipped", skipped=True)
     figures = {"fit_set": {"points": 569, "seconds": 0.05}, "joint": {"points": 582, "seconds": 0.05}}
     meta = {
-        "temperatures": [25.0], "at_bounds": [], "stages": [record.as_dict(), skipped.as_dict()],
+        "temperatures": [25.0], "vdd": 0.7, "at_bounds": [], "stages": [record.as_dict(), skipped.as_dict()],
         "benchmark": {"figures": figures, "worst_case_seconds": 300.0, "allotment_seconds": 360.0},
         "run": {"command": "python -m quvana.fit --process TT --card nmos_rvt", "date": "Sat Dec 19 00:00:00 UTC 2026",
                 "cores": 8, "fit_seconds": 100.0},
@@ -168,6 +168,7 @@ def test_report_names_its_generator_on_the_first_line(truth, sweep):
     first = text.splitlines()[0]
     assert first.startswith(".. Generated file") and device_fit.GENERATOR in first
     assert "eqs. 3 and 4" in text and "phitail = 0" in text
+    assert "up to 1.15 V above the lower terminal" in text
     for row in split.describe():
         assert row[1] in text
 

@@ -41,8 +41,8 @@ def test_declarations_match_table():
     "old, new, message",
     [
         ("parameter real eta0 = 0.05 from", "parameter real eta0 = 0.06 from", "eta0 default"),
-        ("parameter real bigc = 2.0 from [0.0:10.0]", "parameter real bigc = 2.0 from [0.0:11.0]", "bigc range"),
-        ("parameter real bigc = 2.0 from [0.0:10.0]", "parameter real bigc = 2.0 from [0.0:10.0)", "bigc range"),
+        ("parameter real bigc = 2.0 from [-20.0:20.0]", "parameter real bigc = 2.0 from [-20.0:21.0]", "bigc range"),
+        ("parameter real bigc = 2.0 from [-20.0:20.0]", "parameter real bigc = 2.0 from [-20.0:20.0)", "bigc range"),
         ('units="1/V" *)\nparameter real bigc', 'units="V" *)\nparameter real bigc', "bigc units"),
         ("parameter real bigc", "parameter real bigcx", "table parameter bigc is not declared"),
         ("parameter real bigc", "parameter real nokit = 1.0 from [0:2];\nparameter real bigc", "nokit is not in the table"),

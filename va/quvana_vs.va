@@ -89,6 +89,8 @@ parameter real eu = 1.0 from [0.1:3.0];
 parameter real theta = 0.0 from [0.0:10.0];
 (* desc="velocity saturation factor of the charge partition", units="1/V^2" *)
 parameter real thetasat = 0.0 from [0.0:100.0];
+(* desc="share of the BT charge that the drain end loses at high V_ds", units="" *)
+parameter real thetabt = 0.0 from [0.0:1.0];
 
 // Temperature, eq. 12
 (* desc="threshold temperature coefficient dvtt", units="V" *)
@@ -138,9 +140,9 @@ parameter real tgidl = 0.0 from [-0.02:0.02];
 (* desc="gate-channel tunnelling prefactor", units="A/(m^2*V^2)" *)
 parameter real aigc = 700.0 from [0.0:100000.0];
 (* desc="linear gate-channel tunnelling exponent", units="1/V" *)
-parameter real bigc = 2.0 from [0.0:10.0];
+parameter real bigc = 2.0 from [-20.0:20.0];
 (* desc="quadratic gate-channel tunnelling exponent", units="1/V^2" *)
-parameter real cigc = 0.0 from [-5.0:5.0];
+parameter real cigc = 0.0 from [-10.0:10.0];
 (* desc="gate current partition between the channel ends", units="1/V" *)
 parameter real pigcd = 1.0 from [0.01:10.0];
 (* desc="gate tunnelling temperature exponent", units="" *)
@@ -150,9 +152,9 @@ parameter real igt = 0.0 from [-5.0:10.0];
 (* desc="gate-source and gate-drain edge tunnelling prefactor", units="A/(m*V^2)" *)
 parameter real aigsd = 3e-06 from [0.0:0.001];
 (* desc="linear edge tunnelling exponent", units="1/V" *)
-parameter real bigsd = -1.0 from [-5.0:10.0];
+parameter real bigsd = -1.0 from [-20.0:20.0];
 (* desc="quadratic edge tunnelling exponent", units="1/V^2" *)
-parameter real cigsd = 2.0 from [-5.0:5.0];
+parameter real cigsd = 2.0 from [-10.0:10.0];
 (* desc="flat-band voltage of the source and drain overlap", units="V" *)
 parameter real vfbsd = 0.25 from [-0.5:1.0];
 
@@ -184,7 +186,7 @@ real delta_phi, z, ratio_mobile, ratio_quantum, ratio_trap, ratio_power, ratio_p
 real numerator_ratio, potential_ratio, channel_ratio, phi_sd, saturation, v_dd_ratio, v_bt_ratio, v_eff, current;
 
 // Charges
-real q_source, q_drain, q_mobile, k_bt, q_average, dq, saturation_cv, k_q;
+real loss, drain_weight, q_source, q_drain, q_mobile, k_bt, q_average, dq, saturation_cv, k_q;
 real gate_intrinsic, drain_intrinsic, source_intrinsic, overlap_s, overlap_d, junction_d, junction_s;
 real charge_g, charge_d, charge_b;
 
@@ -398,9 +400,12 @@ analog begin
     current = width * q_top * v_eff / pow(1.0 + pow(v_eff / vth_t, 4), 0.25);
 
     // Blend DD and BT end charges, eq. 11a
-    // The BT charge at both ends is the top-of-barrier charge.
-    q_source = (1.0 - transmission) * q_s + transmission * q_top;
-    q_drain = (1.0 - transmission) * q_d + transmission * q_top;
+    // The BT charge is the top-of-barrier charge at the source end; the drain end loses the share
+    // thetabt*(1 - exp(-|V_dsi|/phi_eff)) of it, the carriers that the drain field speeds up.
+    loss = thetabt * (1.0 - exp(-vds_abs / phi_eff));
+    drain_weight = 0.5 * (1.0 + tanh(vds / `SMOOTHING));
+    q_source = (1.0 - transmission) * q_s + transmission * q_top * (1.0 - loss * (1.0 - drain_weight));
+    q_drain = (1.0 - transmission) * q_d + transmission * q_top * (1.0 - loss * drain_weight);
     q_mobile = 0.5 * (q_source + q_drain);
 
     // Leak from drain and source to body

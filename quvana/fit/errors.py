@@ -230,7 +230,7 @@ def unseen_errors(sweep: dict, values: dict, source: str = "sweep") -> dict:
         })
     figures["effective"] = effective
 
-    # GIDL and GISL on their own currents
+    # Leakage currents, each on its own
     leakage = {}
     for name in CURRENT_NAMES:
         chosen = unseen & (sweep["vds"] >= 0) & split.above_floor(sweep[name])

@@ -12,8 +12,8 @@ from quvana.model import parameters
 EARLY_STRIDE = 4
 
 # Trust-region settings, the same for every stage
-# Scaling by the Jacobian's columns took the 12-parameter channel_high stage of nmos_rvt from 1,719
-# evaluations to 991, to the same cost.
+# Scaling by the Jacobian's columns cut a 12-parameter channel stage of nmos_rvt from 1,719
+# evaluations to 991, at the same cost.
 SOLVER = {"ftol": 1e-8, "xtol": 1e-8, "gtol": 1e-8, "x_scale": "jac"}
 
 # Stages before the temperature laws see only the kit cards' tnom
@@ -39,17 +39,18 @@ SIGNED_SCALE = 0.1 * split.CURRENT_FLOOR
 # Long stages print a line every so many evaluations
 PROGRESS_EVERY = 250
 
-# Evaluation budgets by count, sized from quvana.fit.benchmark
+# Evaluation budgets by count, at least twice what nmos_rvt and pmos_rvt took at TT and 25 C;
+# quvana.fit.benchmark holds their worst case within the refit allotment at the measured speed
 BUDGETS = {
-    "cv_zero": 600,
-    "channel_low": 600,
-    "channel_high": 1000,
+    "cv_zero": 400,
+    "channel_low": 500,
+    "channel_high": 500,
     "partition": 200,
     "gidl": 400,
-    "gate": 500,
-    "edge": 500,
+    "gate": 200,
+    "edge": 300,
     "temperature": 1200,
-    "joint": 3000,
+    "joint": 3200,
 }
 
 
@@ -100,13 +101,14 @@ class FitResult:
     records: list[StageRecord] = field(default_factory=list)
 
 
+# Sweeps and parameter sets of the stages
 CURRENT_SWEEPS = ("idvg_low", "idvg_high", "idvd")
 IDVG = ("idvg_low", "idvg_high")
 CHARGE = ("cins", "cq", "vt0", "n0", "cgso", "cgdo", "cdsb")
 LOW = ("vt0", "n0", "lambda", "ua", "eu")
 HIGH = ("eta0", "nd", "vth", "vsat0", "beta1", "beta2", "rs")
 GIDL = ("agidl", "bgidl", "egidl")
-PARTITION = ("theta", "thetasat")
+PARTITION = ("theta", "thetasat", "thetabt")
 GATE = ("aigc", "bigc", "cigc", "pigcd")
 EDGE = ("aigsd", "bigsd", "cigsd", "vfbsd")
 TEMPERATURE = ("dvtt", "vtht", "ute", "vsatt", "beta2t", "tgidl", "igt")
@@ -234,6 +236,7 @@ class Residual:
                 else:
                     form = "relative"
                 piece = current_residual(currents[group.kind][position], self.targets.current[group.kind][rows], form)
+
             # Weight each group by its size, so that a group's mean square counts
             pieces.append(piece * group.weight / np.sqrt(len(piece)))
         return np.concatenate(pieces)

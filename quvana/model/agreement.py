@@ -38,27 +38,51 @@ CURVATURE_BOUND = 1e-4
 
 OSDI = paths.BUILD / "osdi" / "quvana_vs.osdi"
 VERILOG = paths.ROOT / "va" / "quvana_vs.va"
+
+# Solver tolerances (finding R8) and limits
+# Each rung of ngspice's operating-point ladder gets a fixed count: itl1 Newton iterations, then
+# GMIN_STEPS and SOURCE_STEPS fixed steps of at most itl2 iterations each. A stalled point then fails
+# with "The operating point could not be simulated successfully" instead of running for minutes.
 TOLERANCES = ".options abstol=1e-18 reltol=1e-8 vntol=1e-12"
+ITERATION_LIMITS = ".options itl1=200 itl2=100"
+GMIN_STEPS = 10
+SOURCE_STEPS = 10
+
+# The optran command overrides the gminsteps and srcsteps options, so it carries both counts. Its step
+# of 0 deselects the transient operating point, whose end state after a fixed time need not be a DC
+# solution and which ngspice reports only as a note.
+STEPPING = f"optran 1 {GMIN_STEPS} {SOURCE_STEPS} 0 1e-6 0"
+
+# Terminal drives
+# Each terminal is a current source across 1 uOhm rather than a voltage source, as in the sweep decks:
+# at these tolerances a voltage source's branch current can fail to settle, which stalled the
+# agreement-n--40C deck. A terminal sits I*R, under 1e-10 V, from its set value, so the deck prints the
+# node voltages reached and NumPy is evaluated at those.
+DRIVE_RESISTANCE = 1e-6
+TERMINALS = (("drain", "d"), ("gate", "g"), ("source", "s"), ("body", "b"))
+BIAS_MATCH = 1e-9
 
 DECK = jinja2.Template(
     """* {{ name }}
 {{ tolerances }}
+{{ limits }}
 .temp {{ celsius }}
 {{ card }}
-vd d 0 0
-vg g 0 0
-vs s 0 0
-vb b 0 0
+{% for terminal, node in terminals %}
+i{{ terminal }} 0 {{ node }} dc 0
+r{{ terminal }} {{ node }} 0 {{ drive_resistance }}
+{% endfor %}
 N1 d g s b {{ model }} L={{ length }} nfin={{ nfin }}
 .control
 pre_osdi {{ osdi }}
+{{ stepping }}
 set numdgt=15
-{% for vd, vg, vs, vb in points %}
-alter vd dc={{ vd }}
-alter vg dc={{ vg }}
-alter vs dc={{ vs }}
-alter vb dc={{ vb }}
+{% for drives in points %}
+{% for terminal, current in drives %}
+alter i{{ terminal }} dc={{ current }}
+{% endfor %}
 op
+print {{ voltages }}
 print {{ printed }}
 {% endfor %}
 .endc
@@ -136,18 +160,26 @@ def grid_points(device_type: int) -> np.ndarray:
 
 def agreement_deck(name: str, device_type: int, values: dict, celsius: float, points, osdi=OSDI) -> str:
     model = "nmos_agreement" if device_type == 1 else "pmos_agreement"
-    printed = " ".join(f"@n1[{quantity}]" for quantity in CURRENTS + CHARGES)
+    drives = [
+        [(terminal, float(voltage) / DRIVE_RESISTANCE) for (terminal, _), voltage in zip(TERMINALS, point)]
+        for point in points
+    ]
     return DECK.render(
         name=name,
         tolerances=TOLERANCES,
+        limits=ITERATION_LIMITS,
         celsius=celsius,
         card=cards.model_text(model, device_type, values, name),
+        terminals=TERMINALS,
+        drive_resistance=DRIVE_RESISTANCE,
         model=model,
         length=LENGTH,
         nfin=NFIN,
         osdi=Path(osdi).resolve(),
-        points=[tuple(float(voltage) for voltage in point) for point in points],
-        printed=printed,
+        stepping=STEPPING,
+        points=drives,
+        voltages=" ".join(f"v({node})" for _, node in TERMINALS),
+        printed=" ".join(f"@n1[{quantity}]" for quantity in CURRENTS + CHARGES),
     )
 
 
@@ -160,6 +192,30 @@ def device_values(result: dict, where: str) -> dict:
             raise AgreementError(f"{where}: ngspice printed no {key}")
         values[quantity] = result[key]
     return values
+
+
+def reached_voltages(result: dict, points, where: str) -> np.ndarray:
+    """Node voltages (vd, vg, vs, vb) that the device saw, each within BIAS_MATCH of its set value."""
+    points = np.asarray(points, dtype=float)
+    columns = []
+    for _, node in TERMINALS:
+        key = f"v({node})"
+        if key not in result:
+            raise AgreementError(f"{where}: ngspice printed no {key}")
+        if len(result[key]) != len(points):
+            raise AgreementError(f"{where}: {len(result[key])} values of {key} for {len(points)} points")
+        columns.append(result[key])
+    reached = np.array(columns, dtype=float).T
+
+    # Check that every drive held its node
+    offset = np.abs(reached - points)
+    index, column = np.unravel_index(int(np.argmax(offset)), offset.shape)
+    if offset[index, column] > BIAS_MATCH:
+        raise AgreementError(
+            f"{where}: point {index} reached v({TERMINALS[column][1]}) = {reached[index, column]:.12g} V"
+            f" for {points[index, column]:.12g} V"
+        )
+    return reached
 
 
 def check_osdi(osdi) -> Path:
@@ -185,10 +241,10 @@ def run_agreement(by_type: dict[int, dict], osdi=OSDI, temperatures=TEMPERATURES
     print(f"running {len(decks)} agreement decks")
     results = spice.run_all(decks, jobs=jobs)
 
-    # Evaluate NumPy at the same points
+    # Evaluate NumPy at the voltages the device saw
     report = {}
     for name, (device_type, values, celsius, points) in cases.items():
-        drain, gate, source, body = points.T
+        drain, gate, source, body = reached_voltages(results[name], points, name).T
         ours = vs.evaluate(values, drain, gate, source, body, celsius, NFIN, LENGTH, device_type)
         report[name] = compare(ours, device_values(results[name], name), CURRENTS + CHARGES, name)
     return report
@@ -247,6 +303,7 @@ def gummel_symmetry(offsets, currents, where: str) -> Symmetry:
 GUMMEL_DECK = jinja2.Template(
     """* {{ name }}
 {{ tolerances }}
+{{ limits }}
 .temp {{ celsius }}
 {{ card }}
 vd d 0 0
@@ -255,6 +312,7 @@ vs s 0 0
 N1 d g s 0 {{ model }} L={{ length }} nfin=1
 .control
 pre_osdi {{ osdi }}
+{{ stepping }}
 set numdgt=15
 {% for offset in offsets %}
 alter vd dc={{ offset }}
@@ -284,12 +342,14 @@ def gummel_currents_device(values, gate, celsius=25.0, device_type=1, offsets=No
     deck = GUMMEL_DECK.render(
         name=name,
         tolerances=TOLERANCES,
+        limits=ITERATION_LIMITS,
         celsius=celsius,
         card=cards.model_text(model, device_type, values, name),
         gate=gate,
         model=model,
         length=LENGTH,
         osdi=Path(check_osdi(osdi)).resolve(),
+        stepping=STEPPING,
         offsets=[float(offset) for offset in offsets],
     )
     result = spice.run(deck, name, expect=["i(vd)"])

@@ -72,6 +72,7 @@ PARAMETERS = (
     # Charge partition, eq. 11b
     Parameter("theta", "1/V", 0.0, 0.0, 10.0, True, "nonequilibrium charge factor theta"),
     Parameter("thetasat", "1/V^2", 0.0, 0.0, 100.0, True, "velocity saturation factor of the charge partition"),
+    Parameter("thetabt", "", 0.0, 0.0, 1.0, True, "share of the BT charge that the drain end loses at high V_ds"),
 
     # Temperature, eq. 12
     Parameter("dvtt", "V", 0.0, -0.5, 0.5, True, "threshold temperature coefficient dvtt"),
@@ -102,15 +103,15 @@ PARAMETERS = (
 
     # Gate tunnelling
     Parameter("aigc", "A/(m^2*V^2)", 700.0, 0.0, 1e5, True, "gate-channel tunnelling prefactor"),
-    Parameter("bigc", "1/V", 2.0, 0.0, 10.0, True, "linear gate-channel tunnelling exponent"),
-    Parameter("cigc", "1/V^2", 0.0, -5.0, 5.0, True, "quadratic gate-channel tunnelling exponent"),
+    Parameter("bigc", "1/V", 2.0, -20.0, 20.0, True, "linear gate-channel tunnelling exponent"),
+    Parameter("cigc", "1/V^2", 0.0, -10.0, 10.0, True, "quadratic gate-channel tunnelling exponent"),
     Parameter("pigcd", "1/V", 1.0, 0.01, 10.0, True, "gate current partition between the channel ends"),
     Parameter("igt", "", 0.0, -5.0, 10.0, True, "gate tunnelling temperature exponent"),
 
     # Gate edge tunnelling to source and drain
     Parameter("aigsd", "A/(m*V^2)", 3e-6, 0.0, 1e-3, True, "gate-source and gate-drain edge tunnelling prefactor"),
-    Parameter("bigsd", "1/V", -1.0, -5.0, 10.0, True, "linear edge tunnelling exponent"),
-    Parameter("cigsd", "1/V^2", 2.0, -5.0, 5.0, True, "quadratic edge tunnelling exponent"),
+    Parameter("bigsd", "1/V", -1.0, -20.0, 20.0, True, "linear edge tunnelling exponent"),
+    Parameter("cigsd", "1/V^2", 2.0, -10.0, 10.0, True, "quadratic edge tunnelling exponent"),
     Parameter("vfbsd", "V", 0.25, -0.5, 1.0, True, "flat-band voltage of the source and drain overlap"),
 )
 

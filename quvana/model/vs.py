@@ -197,9 +197,12 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     current = width * q_top * v_eff / (1.0 + (v_eff / scaled.vth) ** 4) ** 0.25
 
     # Blend DD and BT end charges, eq. 11a
-    # The BT charge at both ends is the top-of-barrier charge.
-    q_source = (1.0 - transmission) * q_s + transmission * q_top
-    q_drain = (1.0 - transmission) * q_d + transmission * q_top
+    # The BT charge is the top-of-barrier charge at the source end; the drain end loses the share
+    # thetabt*(1 - exp(-|V_dsi|/phi_eff)) of it, the carriers that the drain field speeds up.
+    loss = values["thetabt"] * (1.0 - np.exp(-vds_abs / phi_eff))
+    drain_weight = 0.5 * (1.0 + smooth_sign(vds))
+    q_source = (1.0 - transmission) * q_s + transmission * q_top * (1.0 - loss * (1.0 - drain_weight))
+    q_drain = (1.0 - transmission) * q_d + transmission * q_top * (1.0 - loss * drain_weight)
     q_mobile = 0.5 * (q_source + q_drain)
 
     # Leak from drain and source to body

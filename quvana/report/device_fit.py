@@ -10,7 +10,7 @@ from pathlib import Path
 
 from quvana import paths
 from quvana.fit import errors, split, stages
-from quvana.fit.sweeps import SweepError, load_sweep, sweep_path
+from quvana.fit.sweeps import KIT_INSTANCE, TOLERANCES, SweepError, bias_table, load_sweep, sweep_path
 from quvana.model import cards
 
 GENERATOR = "python -m quvana.report.device_fit"
@@ -68,7 +68,7 @@ def section_runs(entries: list[dict], process: str, report_run: dict) -> list[st
     lines.append(
         f"Cards {', '.join(entry['card'] for entry in entries)} of process {process}, swept with BSIM-CMG"
         f" at {', '.join(f'{t:g}' for t in temperatures)} C by ``quvana.fit.sweeps``"
-        " (abstol 1e-18, reltol 1e-8, vntol 1e-12, one fin, L = 20 nm)."
+        f" ({', '.join(f'{name} {value:g}' for name, value in TOLERANCES.items())}, instance {KIT_INSTANCE})."
         " The other processes and temperatures of the plan were not run for this page."
     )
     lines.append("")
@@ -110,12 +110,21 @@ def section_threshold(entries: list[dict]) -> list[str]:
     return lines + table(["card", "temperature (C)", "V_T at V_ds = 0 (V)", "DIBL (mV/V)"], rows)
 
 
+def reversed_reach(vdd: float) -> tuple[float, float]:
+    """Highest gate voltage above the lower terminal on a reversed point, and on any fit point."""
+    table = {sweep.name: sweep for sweep in bias_table(vdd)}
+    reverse = table["reversed"]
+    return reverse.grid.stop - min(reverse.fixed), table["idvg_high"].grid.stop
+
+
 def section_strong(entries: list[dict]) -> list[str]:
     lines = heading("Channel current in strong inversion", "-")
+    reach, fitted = reversed_reach(entries[0]["meta"]["vdd"])
     lines.append(
         f"The device gate is a median of at most {GATE_MEDIAN:.0%} for each card. The error is"
         " (VS - BSIM-CMG)/|BSIM-CMG| of the channel current alone (``ids``), GIDL and gate current left out."
-        " The reversed points take the gate up to 1.15 V above the lower terminal, past the 0.8 V of any fit point."
+        f" The reversed points take the gate up to {reach:.2f} V above the lower terminal, past the {fitted:g} V"
+        " of any fit point."
     )
     lines.append("")
     rows = []
@@ -137,7 +146,7 @@ def section_effective(entries: list[dict]) -> list[str]:
     lines = heading("I_eff bias points", "-")
     lines.append(
         "I_H is the channel current at V_gs = VDD, V_ds = VDD/2, I_L at V_gs = VDD/2, V_ds = VDD, and"
-        " I_eff = (I_H + I_L)/2. At VDD = 0.7 V both points lie on odd grid indices, so they are unseen."
+        " I_eff = (I_H + I_L)/2. The unseen column says whether both lie on odd grid indices."
     )
     lines.append("")
     rows = []
@@ -199,7 +208,9 @@ def section_fit(entries: list[dict]) -> list[str]:
         "Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_squares`` and an"
         " evaluation budget by count (``max_nfev``); a stage that ends without converging within its budget"
         " fails the card. Stages before the joint refinement see every fourth fit point of each current group;"
-        " C-V groups keep every fit point. Current residuals are relative above V_T and log ratios below it."
+        " C-V groups keep every fit point. Channel current residuals are relative above V_T and log ratios"
+        f" below it; leakage residuals are differences of asinh(I/{stages.SIGNED_SCALE:g} A), which equal log"
+        " ratios above the current floor and keep a slope where the model's sign differs from BSIM-CMG's."
         " Every fit starts from the table's defaults."
     )
     lines.append("")
@@ -218,10 +229,11 @@ def section_fit(entries: list[dict]) -> list[str]:
 
     lines.append(
         "``python -m quvana.fit.benchmark`` times one model evaluation (the median of five, after one untimed"
-        " call) over each stage's points at the table's defaults. The budgets are counts sized from these times"
-        " so that a card spends at most the plan's 6 min (two cards, one process a card) if every stage used"
-        " its whole budget. An evaluation costs mostly its fixed per-call time, so every fourth point saves"
-        " less than its share. The fit records the figures of its own run:"
+        " call) over each stage's points at the table's defaults. The budgets are counts, at least twice"
+        " what each stage took on these cards; the worst case below is the time a card would take if every"
+        " stage spent its whole budget at the measured speed, against the plan's 6 min for refitting two cards"
+        " (one process a card). An evaluation costs mostly its fixed per-call time, so every fourth point"
+        " saves less than its share. The fit records the figures of its own run:"
     )
     lines.append("")
     rows = []
@@ -237,13 +249,15 @@ def section_fit(entries: list[dict]) -> list[str]:
 
 def section_held(entries: list[dict]) -> list[str]:
     lines = heading("Parameters held or tied", "-")
+    single = all(len(entry["meta"]["temperatures"]) == 1 for entry in entries)
     lines += [
         "- The length terms of eqs. 3 and 4 of the reference paper (dvt0, dn0, deta, dnd) stay at zero, their"
         " long-channel values, because every kit device has L = 20 nm: V_T0, n0, eta0 and nd carry the one"
         " length.",
         "- The band-tail term of eq. 2c is inactive (phitail = 0) from -40 to 125 C.",
         "- The temperature laws of eq. 12 (dvtt, vtht, ute, vsatt, beta2t) and the leakage temperature"
-        " terms (tgidl, igt) stay at their table defaults when a single temperature is swept, as here.",
+        " terms (tgidl, igt) stay at their table defaults when a single temperature is swept"
+        + (", as here." if single else "."),
         "- rd follows rs, because the kit cards' series resistance is symmetric (rdsmod = 0).",
         "- GISL shares agidl, bgidl and egidl with GIDL, and is fitted through GIDL only: BSIM-CMG's igisl is"
         " zero at every V_ds >= 0 point.",
