@@ -1,12 +1,13 @@
 """NumPy against Verilog-A agreement tests"""
 
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
 from quvana import paths, spice
-from quvana.model import agreement, parameters, vs
+from quvana.model import agreement, cards, parameters, vs
 
 NO_LEAKAGE = {"agidl": 0.0, "aigc": 0.0, "aigsd": 0.0}
 
@@ -118,11 +119,7 @@ EVERY_TERM = {
 PARAMETER_SETS = {"defaults": {}, "every term": EVERY_TERM}
 
 
-@pytest.mark.parametrize("set_name", PARAMETER_SETS)
-def test_agreement_with_compiled_module(osdi, set_name):
-    values = parameters.check(PARAMETER_SETS[set_name], set_name)
-    by_type = {1: values, -1: values}
-    report = agreement.run_agreement(by_type, osdi)
+def assert_agreement(report):
     worst = max((row for rows in report.values() for row in rows), key=lambda row: row.ratio)
     for name, rows in report.items():
         print(name, " ".join(f"{row.quantity}:{row.ratio:.2g}" for row in rows))
@@ -131,13 +128,29 @@ def test_agreement_with_compiled_module(osdi, set_name):
     assert all(row.passed for rows in report.values() for row in rows)
 
 
+@pytest.mark.parametrize("set_name", PARAMETER_SETS)
+def test_agreement_with_compiled_module(osdi, set_name):
+    values = parameters.check(PARAMETER_SETS[set_name], set_name)
+    assert_agreement(agreement.run_agreement({1: values, -1: values}, osdi))
+
+
+def test_agreement_with_committed_cards(osdi):
+    by_type = {}
+    for device_type, file_name in ((1, "nmos_rvt.json"), (-1, "pmos_rvt.json")):
+        path = paths.ROOT / "models" / "asap7" / "TT" / file_name
+        print("reading", path)
+        by_type[device_type] = cards.read_fitted(path)
+    assert_agreement(agreement.run_agreement(by_type, osdi))
+
+
 def test_planted_differences_are_caught(osdi):
     name = "agreement-planted-n-25C"
     values = parameters.defaults()
     points = agreement.grid_points(1)
     deck = agreement.agreement_deck(name, 1, values, 25.0, points, osdi)
-    device = agreement.device_values(spice.run(deck, name), name)
-    drain, gate, source, body = points.T
+    result = spice.run(deck, name)
+    device = agreement.device_values(result, name)
+    drain, gate, source, body = agreement.reached_voltages(result, points, name).T
 
     # Compare the clean model
     ours = vs.evaluate(values, drain, gate, source, body, 25.0, agreement.NFIN, agreement.LENGTH)
@@ -156,6 +169,83 @@ def test_planted_differences_are_caught(osdi):
     rows = {row.quantity: row for row in agreement.compare(shifted, device, agreement.CURRENTS, name)}
     print("eta0 1e-4 higher in NumPy:", rows["ids"])
     assert not rows["ids"].passed
+
+
+# Reached node voltages
+def printed_voltages(points):
+    return {f"v({node})": list(column) for (_, node), column in zip(agreement.TERMINALS, points.T)}
+
+
+@pytest.mark.parametrize("factor, passed", [(0.99, True), (1.01, False)])
+def test_reached_voltages_just_inside_and_past_the_match(factor, passed):
+    print(f"moving v(g) of point 1 by {factor} of the bias match")
+    points = agreement.grid_points(1)[:2]
+    printed = printed_voltages(points)
+    printed["v(g)"][1] += factor * agreement.BIAS_MATCH
+    if passed:
+        reached = agreement.reached_voltages(printed, points, "case-x")
+        assert reached[1, 1] == printed["v(g)"][1]
+    else:
+        with pytest.raises(agreement.AgreementError, match=re.escape("case-x: point 1 reached v(g)")):
+            agreement.reached_voltages(printed, points, "case-x")
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_reached_voltages_name_the_larger_offset_in_both_orders(larger):
+    print("moving v(d) of point 0 and v(s) of point 1, the larger at point", larger)
+    points = agreement.grid_points(1)[:2]
+    printed = printed_voltages(points)
+    printed["v(d)"][0] += 3e-9 if larger == 0 else 2e-9
+    printed["v(s)"][1] += 3e-9 if larger == 1 else 2e-9
+    node = "d" if larger == 0 else "s"
+    with pytest.raises(agreement.AgreementError, match=re.escape(f"case-x: point {larger} reached v({node})")):
+        agreement.reached_voltages(printed, points, "case-x")
+
+
+def test_reached_voltages_refuse_missing_or_short_values():
+    points = agreement.grid_points(1)[:2]
+    print("reading voltages without v(b)")
+    printed = printed_voltages(points)
+    del printed["v(b)"]
+    with pytest.raises(agreement.AgreementError, match=re.escape("case-x: ngspice printed no v(b)")):
+        agreement.reached_voltages(printed, points, "case-x")
+
+    print("reading one v(d) for two points")
+    printed = printed_voltages(points)
+    printed["v(d)"].pop()
+    with pytest.raises(agreement.AgreementError, match=re.escape("case-x: 1 values of v(d) for 2 points")):
+        agreement.reached_voltages(printed, points, "case-x")
+
+
+# Count limits
+# The planted node has no DC path: the fixed gmin and source steps fail on it, and only the transient
+# op that the decks deselect would print a value for it.
+NO_DC_PATH = "iplanted 0 floating dc 1e-6\ncplanted floating 0 1e-15\n"
+
+
+@pytest.mark.parametrize("kind", ["agreement", "gummel"])
+def test_planted_stall_fails_by_count(osdi, kind):
+    name = f"{kind}-planted-stall"
+    values = parameters.defaults()
+    if kind == "agreement":
+        deck = agreement.agreement_deck(name, 1, values, 25.0, agreement.grid_points(1)[:3], osdi)
+    else:
+        deck = agreement.gummel_deck(name, 1, values, 0.7, 25.0, agreement.gummel_offsets(), osdi)
+    assert agreement.STEPPING in deck and agreement.ITERATION_LIMITS in deck
+    planted = deck.replace("N1 d g s", NO_DC_PATH + "N1 d g s", 1)
+
+    # Run the planted deck
+    print("running", name, "with a node that has no DC path")
+    with pytest.raises(spice.SpiceError, match=f"deck {name} .*operating point could not be simulated") as failure:
+        spice.run(planted, name)
+    print(failure.value)
+
+    # Check the ladder stopped before the transient op
+    (log,) = (paths.BUILD / "run").glob(f"worker-*/{name}.log")
+    text = log.read_text()
+    print("reading", log)
+    assert "spice3 gmin stepping failed" in text and "source stepping failed" in text
+    assert "Transient op started" not in text
 
 
 def test_missing_module_fails(tmp_path):

@@ -40,24 +40,24 @@ OSDI = paths.BUILD / "osdi" / "quvana_vs.osdi"
 VERILOG = paths.ROOT / "va" / "quvana_vs.va"
 
 # Solver tolerances (finding R8) and limits
-# Each rung of ngspice's operating-point ladder gets a fixed count: itl1 Newton iterations, then
-# GMIN_STEPS and SOURCE_STEPS fixed steps of at most itl2 iterations each. A stalled point then fails
-# with "The operating point could not be simulated successfully" instead of running for minutes.
+# Each rung of ngspice's operating-point ladder gets a count: itl1 Newton iterations, then GMIN_STEPS
+# and SOURCE_STEPS fixed steps of at most itl2 iterations each. A stalled point then fails with
+# "The operating point could not be simulated successfully" instead of running on.
 TOLERANCES = ".options abstol=1e-18 reltol=1e-8 vntol=1e-12"
-ITERATION_LIMITS = ".options itl1=200 itl2=100"
+ITERATION_LIMITS = ".options itl1=100 itl2=100"
 GMIN_STEPS = 10
 SOURCE_STEPS = 10
 
 # The optran command overrides the gminsteps and srcsteps options, so it carries both counts. Its step
-# of 0 deselects the transient operating point, whose end state after a fixed time need not be a DC
-# solution and which ngspice reports only as a note.
+# of 0 deselects the transient operating point, which otherwise follows a failed source stepping: it
+# runs a fixed simulated time whose end need not be a DC solution, and ngspice reports it only as a note.
 STEPPING = f"optran 1 {GMIN_STEPS} {SOURCE_STEPS} 0 1e-6 0"
 
 # Terminal drives
 # Each terminal is a current source across 1 uOhm rather than a voltage source, as in the sweep decks:
-# at these tolerances a voltage source's branch current can fail to settle, which stalled the
-# agreement-n--40C deck. A terminal sits I*R, under 1e-10 V, from its set value, so the deck prints the
-# node voltages reached and NumPy is evaluated at those.
+# at these tolerances a voltage source's branch current can fail to settle, and agreement-n--40C
+# stalled that way with the fitted cards. A terminal then sits I*R from its set value, up to a few
+# 1e-10 V on this grid, so the deck prints the node voltages reached and NumPy is evaluated at those.
 DRIVE_RESISTANCE = 1e-6
 TERMINALS = (("drain", "d"), ("gate", "g"), ("source", "s"), ("body", "b"))
 BIAS_MATCH = 1e-9
@@ -335,11 +335,9 @@ def gummel_currents_numpy(values, gate, celsius=25.0, device_type=1, offsets=Non
     return result["id"]
 
 
-def gummel_currents_device(values, gate, celsius=25.0, device_type=1, offsets=None, osdi=OSDI) -> np.ndarray:
-    offsets = gummel_offsets() if offsets is None else np.asarray(offsets)
-    name = f"gummel-{'n' if device_type == 1 else 'p'}-{gate:g}V-{celsius:g}C"
+def gummel_deck(name: str, device_type: int, values: dict, gate: float, celsius: float, offsets, osdi=OSDI) -> str:
     model = "nmos_gummel" if device_type == 1 else "pmos_gummel"
-    deck = GUMMEL_DECK.render(
+    return GUMMEL_DECK.render(
         name=name,
         tolerances=TOLERANCES,
         limits=ITERATION_LIMITS,
@@ -352,6 +350,12 @@ def gummel_currents_device(values, gate, celsius=25.0, device_type=1, offsets=No
         stepping=STEPPING,
         offsets=[float(offset) for offset in offsets],
     )
+
+
+def gummel_currents_device(values, gate, celsius=25.0, device_type=1, offsets=None, osdi=OSDI) -> np.ndarray:
+    offsets = gummel_offsets() if offsets is None else np.asarray(offsets)
+    name = f"gummel-{'n' if device_type == 1 else 'p'}-{gate:g}V-{celsius:g}C"
+    deck = gummel_deck(name, device_type, values, gate, celsius, offsets, osdi)
     result = spice.run(deck, name, expect=["i(vd)"])
 
     # ngspice gives the current into the source's positive node
