@@ -1,0 +1,109 @@
+# Quvana
+
+Quvana fits the unified virtual-source (VS) transistor model of the reference paper, "Compact Modeling of Oxide-Semiconductor, 2D Material, Carbon Nanotube, and Cryogenic Transistors with Experiment Verification", to the BSIM-CMG cards of the ASAP7 kit. It then proves the fit where it matters to a library: the fitted cards drive the kit's own cell netlists, Quvana writes NLDM Liberty from those runs, and OpenSTA, Yosys and `signoff` judge the Liberty against fresh BSIM-CMG runs of the same netlists and against the kit's tables.
+
+## How it works
+
+| stage | what it does | writes |
+|---|---|---|
+| sweep | BSIM-CMG Id-Vg, Id-Vd, reversed and C-V sweeps of each card in ngspice, with the channel, GIDL, GISL and gate currents read apart | `build/sweeps/PROCESS/CARD.npz` |
+| fit | the VS model in NumPy, fitted with lmfit in stages, each with an evaluation budget by count | `models/asap7/PROCESS/CARD.json` (committed) |
+| cards | ngspice model cards under the kit's model names | `build/models/asap7/7nm_PROCESS_vs.pm` |
+| compile | the Verilog-A twin of the NumPy model, by OpenVAF for a generic CPU | `build/osdi/quvana_vs.osdi` |
+| characterise | the kit's `.sp` cell netlists with the VS cards, driven by the kit header's driver waveform on the refined index grid | `build/lib/CORNER/CELL.lib` |
+| merge | one library per flavour and corner, with a header built from values read in the kit's Liberty | `build/lib/quvana_asap7_FLAVOUR_CORNER.lib` |
+| verify | own checks, then `signoff` | `build/signoff/asap7_ci/report.json` |
+
+The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.va`) evaluate the same equations with the same fixed Newton counts, and both read the one parameter table in `quvana/model/parameters.py`. The model follows eqs. 1 to 12 of the reference paper, with the guarded form of eq. 9b, the virtual source placed at the lower-potential end of the channel, series resistance, overlap and junction charge, GIDL and GISL, and gate and edge tunnelling. The length terms of eqs. 3 and 4 stay at their long-channel values, because every kit device has L = 20 nm.
+
+## Set-up and normal use
+
+You need a Debian machine with ngspice 45, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` on the PATH, and the ASAP7 kit in `$PDK_ROOT/asap7` with OpenROAD-flow-scripts in `$FLOW_HOME`. Two commands do all the rest on a fresh clone.
+
+```
+make lib      # fits the configured cards, characterises the configured cells and writes the merged Liberty
+make check    # runs the tests, the refit, the own checks and signoff
+```
+
+Both create a virtual environment in `.venv` and install numpy, scipy, lmfit, jinja2, matplotlib, sympy and pytest into it. Every package that the plan names is served by PyPI, so none is replaced. CI runs `bash .ci/run`, which also installs `make` and `patch` from Debian where they are missing, fails with a message naming any missing tool, and then calls `make check`.
+
+`signoff` is the project's sign-off and a tool that the project needs. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every part of the first release not yet built, a row each with its reason. `make check` prints that list before it runs signoff.
+
+The configured cells and corners are those of `signoff/asap7_ci.toml` that have a `lib`. You can narrow a build with `make liberty CELLS=INVx8_ASAP7_75t_R CORNERS=tt`, which is also how each planted fault rebuilds.
+
+| target | does |
+|---|---|
+| `make fit` | refits the cards and rewrites `models/asap7/` and `doc/device_fit.rst` |
+| `make liberty` | characterises from the committed fitted cards, without refitting |
+| `make grids` | refines the index grids with the VS cards and rewrites `models/asap7/grids/` |
+| `make own-checks` | model agreement, leakage and input capacitance against BSIM-CMG, full-cycle energy |
+| `make signoff` | `signoff run signoff/asap7_ci.toml` |
+
+A run of ngspice uses one thread, each worker has its own run folder under `build/run/`, and results are cached in `build/cache/` under a hash of the deck and of every file it includes or loads. `JOBS=N` sets the number of workers.
+
+## Results
+
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 21:31 UTC on 2026-12-19. It took 7 min 48 s in all. The device figures, with the split of seen and unseen points, are in `doc/device_fit.rst`, which `make fit` writes.
+
+### signoff
+
+The run ended `SIGNOFF OPEN asap7_ci`. The only open items are `ff/present` and `ss/present`, because INVx8_ASAP7_75t_R is built at tt alone until the FF and SS cards are fitted. The table gives signoff's arcs items for INVx8_ASAP7_75t_R at tt, where ngspice runs BSIM-CMG on the kit netlist.
+
+| item | slew (ps) | load (fF) | Liberty | ngspice | error |
+|---|---|---|---|---|---|
+| delay A-Y fall | 40 | 368.6 | 178.4 ps | 178.2 ps | +0.1% |
+| slew A-Y fall | 40 | 368.6 | 352.0 ps | 349.6 ps | +0.7% |
+| delay A-Y fall, between points | 15 | 57.6 | 33.02 ps | 32.93 ps | +0.3% |
+| slew A-Y fall, between points | 15 | 57.6 | 56.31 ps | 55.78 ps | +1.0% |
+| delay A-Y rise | 5 | 92.16 | 51.61 ps | 52.56 ps | -1.8% |
+| slew A-Y rise | 5 | 92.16 | 108.9 ps | 111.7 ps | -2.5% |
+| delay A-Y rise, between points | 30 | 230.4 | 132.4 ps | 134.5 ps | -1.6% |
+| slew A-Y rise, between points | 30 | 230.4 | 269.7 ps | 276.2 ps | -2.4% |
+| leakage (!A&Y) | | | 282.9 pW | 283.0 pW | 0.0% |
+| leakage (A&!Y) | | | 294.3 pW | 311.8 pW | -5.6% |
+| capacitance A | | | 4.558 fF | 4.522 to 4.532 fF | +0.6% |
+| energy rise plus fall | 5 | 5.76 | 1.146 fJ | 1.12 fJ | +2.3% |
+
+Against the kit's own tables at tt, the median error of the delays and slews is 3.71% over 520 entries, where the bound for plain netlists is 25%. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone. That is why the (A&!Y) state reads 5.6% low here and 2.3% low in Quvana's own check below.
+
+### Own checks
+
+| check | bound | worst figure |
+|---|---|---|
+| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.0105 of the bound, 1.05e-20 A of ids at V_ds = 0 |
+| leakage of each INVx8_R state against BSIM-CMG | 20% | 2.26% in (A * !Y) |
+| input capacitance of A, both edges, against BSIM-CMG | 5% | 0.41% |
+| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.10% at 5 ps and 5.76 fF |
+| refit of nmos_rvt and pmos_rvt against the committed cards | 1% a parameter | 0 of 39 parameters differ in each |
+
+### Refined grid
+
+The committed grid of INVx8_ASAP7_75t_R at tt, `models/asap7/grids/tt/INVx8_ASAP7_75t_R.json`, holds 10 slews by 13 loads, 3 slews and 6 loads more than the kit's. The run of `make grids` that wrote it, with the VS cards, finished at 21:27 UTC on 2026-12-19, took 367 transients, and its worst midpoint lies 0.28 ps from the interpolated value against the 0.4 ps limit. The file records these figures.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project before it rebuilds `INVx8_ASAP7_75t_R` at tt.
+
+| fault | patch | caught by |
+|---|---|---|
+| inverted transmission | T = L/(λ + L) in both implementations | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/rise` |
+| DIBL sign | the η term of eq. 3 raises V_T in both | `arcs:INVx8_ASAP7_75t_R/tt/leakage/(A&!Y)` |
+| C_ins scale | C_ins read 1000 times too large in both | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/fall` |
+
+## Layout
+
+| path | holds |
+|---|---|
+| `quvana/model/` | parameter table, NumPy model, temperature laws, card writer, agreement check |
+| `va/` | Verilog-A module |
+| `quvana/decks/` | SPICE deck templates |
+| `quvana/spice.py` | ngspice runner and cache |
+| `quvana/fit/` | sweeps, split, staged fit, unseen-point errors, benchmark |
+| `quvana/kit/` | ASAP7 corners, cards, netlists, Liberty headers |
+| `quvana/char/` | measurements, functions, waveform, grids, own checks |
+| `quvana/liberty/` | writer and merge |
+| `quvana/report/` | device fit report |
+| `models/asap7/` | fitted cards and refined grids (generated, committed) |
+| `signoff/` | configurations, locked limits, pending list |
+| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (outside files) and `faults/` (planted faults) |
+| `doc/` | device fit report and the design review table |
