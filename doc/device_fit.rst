@@ -30,7 +30,7 @@ Cards nmos_rvt, pmos_rvt of process TT, swept with BSIM-CMG at 25 C by ``quvana.
      - 121 s, sweep and benchmark included
    * - this page
      - ``python -m quvana.report.device_fit --process TT --card nmos_rvt --card pmos_rvt --models models/asap7 --out doc/device_fit.rst``
-     - Sat Dec 19 21:16:51 UTC 2026
+     - Sat Dec 19 21:40:10 UTC 2026
      - 8
      - -
 
@@ -389,7 +389,7 @@ nmos_rvt:
      - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
      - -
      - 1200
-     - skipped
+     - not run: one temperature swept, parameters held at the table's defaults
      - -
      - -
    * - joint
@@ -465,7 +465,7 @@ pmos_rvt:
      - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
      - -
      - 1200
-     - skipped
+     - not run: one temperature swept, parameters held at the table's defaults
      - -
      - -
    * - joint

@@ -219,7 +219,8 @@ def section_fit(entries: list[dict]) -> list[str]:
         timings = entry["meta"]["benchmark"]["figures"]
         for record in entry["meta"]["stages"]:
             if record["skipped"]:
-                rows.append([record["name"], ", ".join(record["parameters"]), "-", str(record["budget"]), "skipped", "-", "-"])
+                rows.append([record["name"], ", ".join(record["parameters"]), "-", str(record["budget"]),
+                             "not run: one temperature swept, parameters held at the table's defaults", "-", "-"])
                 continue
             milliseconds = f"{timings[record['name']]['seconds'] * 1e3:.1f}" if record["name"] in timings else "-"
             rows.append([record["name"], ", ".join(record["parameters"]), str(record["points"]), str(record["budget"]),
