@@ -29,7 +29,7 @@ include mk/osdi.mk
 include mk/grids.mk
 
 # configured cells and corners
-CELLS := $(shell $(PYTHON_BASE) -c 'import tomllib,sys; print(" ".join(tomllib.load(open("$(CONFIG)","rb"))["library"]["cells"]))')
+CELLS := $(shell $(PYTHON_BASE) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CONFIG)","rb"))["library"]["cells"]))')
 CORNERS := $(shell $(PYTHON_BASE) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(CONFIG)","rb")).get("corner",[]) if c.get("lib")))')
 FLAVOURS := $(sort $(foreach cell,$(CELLS),$(lastword $(subst _, ,$(cell)))))
 
