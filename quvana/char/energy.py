@@ -123,14 +123,8 @@ def bench_cycle_energy(bench, related_pin, output_pin, slew_ps, load_ff, side_st
         # Check both edges went the expected way and settled
         unsettled = []
         for index, edge in ((1, first_edge), (2, "fall" if first_edge == "rise" else "rise")):
-            begin = values[f"begin{index}"][0]
-            final = values[f"final{index}"][0]
-            if (final > begin) != (edge == "rise"):
-                raise MeasureError(f"{name}: output went from {begin:.4g} V to {final:.4g} V in half {index}, "
-                                   f"expected a {edge}")
-            rail = bench.vdd if edge == "rise" else 0.0
-            if abs(final - rail) > measure.SETTLE_FRACTION * bench.vdd:
-                unsettled.append(f"{output_pin} at {final:.4g} V in half {index}")
+            if not measure.edge_settled(bench, values, index, edge, name):
+                unsettled.append(f"{output_pin} at {values[f'final{index}'][0]:.4g} V in half {index}")
         if not unsettled:
             break
         window *= 2

@@ -297,6 +297,16 @@ def integrated_charge(values, index, window):
     return INTEGRATOR["farads"] * (end - begin) + (begin + end) / 2 * window / INTEGRATOR["ohms"]
 
 
+def edge_settled(bench, values, index, edge, where):
+    """Whether half index of a two-edge transient settled at its rail; raises if it went the wrong way."""
+    begin = values[f"begin{index}"][0]
+    final = values[f"final{index}"][0]
+    if (final > begin) != (edge == "rise"):
+        raise MeasureError(f"{where}: output went from {begin:.4g} V to {final:.4g} V in half {index}, expected a {edge}")
+    rail = bench.vdd if edge == "rise" else 0.0
+    return abs(final - rail) <= SETTLE_FRACTION * bench.vdd
+
+
 def arc_figures(bench, values, halves, load_ff, where):
     """Delays, transitions (ps) and internal energies (fJ) of both output edges of one transient."""
     figures = {}
@@ -306,13 +316,7 @@ def arc_figures(bench, values, halves, load_ff, where):
         edge = half["output_edge"]
         begin = values[f"begin{index}"][0]
         final = values[f"final{index}"][0]
-
-        # Check the edge went the expected way
-        rose = final > begin
-        if rose != (edge == "rise"):
-            raise MeasureError(f"{where}: output went from {begin:.4g} V to {final:.4g} V in half {index}, expected a {edge}")
-        rail = bench.vdd if edge == "rise" else 0.0
-        settled = settled and abs(final - rail) <= SETTLE_FRACTION * bench.vdd
+        settled = edge_settled(bench, values, index, edge, where) and settled
 
         # Time the edge
         delay = values[f"output{index}"][0] - values[f"input{index}"][0]
