@@ -9,6 +9,7 @@ import math
 import os
 import re
 import shlex
+import signal
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -34,6 +35,16 @@ ERROR_LINE = re.compile(
     r"|failed!|=\s*failed\b|timestep too small|aborted|interrupted",
     re.IGNORECASE,
 )
+
+# ngspice 45 answers a failed operating point by falling back to a transient operating point
+# and printing its values anyway, even under strict_errorhandling, so these notes fail the run
+FAILED_OPERATING_POINT = re.compile(
+    r"singular matrix|gmin stepping failed|source stepping failed|transient op started",
+    re.IGNORECASE,
+)
+
+# A cached result is keyed on the rules that accepted it, so a stricter rule runs the deck again
+ACCEPTANCE = "\n".join((ERROR_LINE.pattern, FAILED_OPERATING_POINT.pattern))
 
 # ngspice prints its accounting block on quitting in batch mode, and its
 # "Stack = 0 bytes" line would read as a value, so parsing stops there.
@@ -130,9 +141,10 @@ def input_files(deck: str, name: str) -> list[Path]:
 
 
 def deck_key(deck: str, name: str) -> str:
-    """SHA-256 of the deck, every file it loads and the ngspice version."""
+    """SHA-256 of the deck, every file it loads, the ngspice version and the rules that accept a run."""
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
+    digest.update(ACCEPTANCE.encode())
     digest.update(deck.encode())
     for path in input_files(deck, name):
         digest.update(str(path).encode())
@@ -171,7 +183,7 @@ def _error_lines(lines: list[str]) -> list[str]:
     # Keep the line after each error too, where ngspice names the card or file at fault
     found = []
     for index, line in enumerate(lines):
-        if ERROR_LINE.search(line) and not line.startswith(TITLE_START):
+        if (ERROR_LINE.search(line) or FAILED_OPERATING_POINT.search(line)) and not line.startswith(TITLE_START):
             following = lines[index + 1].strip() if index + 1 < len(lines) else ""
             found.append(f"{line.strip()} {following}".strip())
     return found
@@ -207,6 +219,13 @@ def _check_expected(values: dict, expect: Iterable[str], where: str) -> None:
         raise SpiceError(f"{where}: missing value(s) {', '.join(missing)}")
 
 
+def signal_name(number: int) -> str:
+    try:
+        return signal.Signals(number).name
+    except ValueError:
+        return f"signal {number}"
+
+
 # Single run
 def run(deck: str, name: str, *, expect: Iterable[str] = (), cache: bool = True) -> dict[str, list[float]]:
     """Run one deck in batch mode and return its printed values, lower-cased names in print order."""
@@ -237,6 +256,8 @@ def run(deck: str, name: str, *, expect: Iterable[str] = (), cache: bool = True)
 
     # Check the run
     where = f"deck {name} ({deck_path})"
+    if completed.returncode < 0:
+        raise SpiceError(f"{where}: ngspice was stopped by {signal_name(-completed.returncode)}")
     if completed.returncode != 0:
         lines = [line for line in stderr.splitlines() if line.strip()]
         shown = _error_lines(lines)[:5] or lines[-1:] or ["no message"]
@@ -255,9 +276,10 @@ def run(deck: str, name: str, *, expect: Iterable[str] = (), cache: bool = True)
 
 # Many runs
 def default_jobs() -> int:
+    """Workers from QUVANA_JOBS, else the cores that this process may run on."""
     text = os.environ.get("QUVANA_JOBS")
     if text is None:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0))
     if not text.strip().isdigit() or int(text) < 1:
         raise SpiceError(f"QUVANA_JOBS={text!r} is not a positive whole number")
     return int(text)

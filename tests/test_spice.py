@@ -1,6 +1,11 @@
 """ngspice runner tests"""
 
+import os
 import shutil
+import signal
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
@@ -200,7 +205,8 @@ def test_warnings_are_not_errors():
     stderr = (
         "Warning: Model issue on line 99 :\n"
         "unrecognized parameter (version) - ignored\n"
-        "Warning: Dynamic gmin stepping failed\n"
+        "Note: Starting dynamic gmin stepping\n"
+        "Note: Dynamic gmin stepping completed\n"
     )
     stdout = "ids = 1.5e-06\nTotal elapsed time (seconds) = 0.02\nStack = 0 bytes.\n"
     assert spice.parse_output(stdout, stderr, "deck warnings") == {"ids": [1.5e-06]}
@@ -214,6 +220,11 @@ def test_warnings_are_not_errors():
         " meas tran x when v(a)=3 rise=1 failed!",
         "Warning from checkvalid: vector zz is not available or has zero length.",
         "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+        "Warning: singular matrix:  check node a",
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: True gmin stepping failed",
+        "Warning: source stepping failed",
+        "Note: Transient op started",
     ],
 )
 def test_error_lines(line):
@@ -270,3 +281,116 @@ def test_empty_home(tmp_path, monkeypatch):
     home.mkdir()
     monkeypatch.setenv("HOME", str(home))
     assert spice.run(divider(tmp_path), "empty_home", cache=False)["middle"] == pytest.approx([0.5])
+
+
+# Failed operating points
+# Each deck has no DC solution. ngspice 45 steps gmin and the sources, fails, falls back to a
+# transient operating point, prints a value and exits 0, with strict_errorhandling set or not.
+NO_SOLUTION = """* no solution
+Bx a 0 V=v(a)+1
+Rx a 0 1k
+.control
+op
+print v(a)
+.endc
+.end
+"""
+
+CAPACITORS_ONLY = """* node held by capacitors
+V1 in 0 1
+C1 in a 1p
+C2 a 0 1p
+.control
+pre_set strict_errorhandling
+op
+print v(a)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize(
+    "name, deck",
+    [("no_solution", NO_SOLUTION), ("capacitors_only", CAPACITORS_ONLY)],
+    ids=["no_solution", "capacitors_only"],
+)
+def test_failed_operating_point(build_folder, name, deck):
+    print("running", name)
+    with pytest.raises(spice.SpiceError, match=f"{name}.*(singular matrix|stepping failed)") as failure:
+        spice.run(deck, name)
+    print(failure.value)
+    assert cached_files(build_folder) == []
+
+
+def test_result_accepted_by_older_rules_runs_again(build_folder, monkeypatch):
+    print("caching the no-solution deck under rules without the operating-point check")
+    monkeypatch.setattr(spice, "FAILED_OPERATING_POINT", spice.re.compile("(?!)"))
+    monkeypatch.setattr(spice, "ACCEPTANCE", spice.ERROR_LINE.pattern)
+    assert spice.run(NO_SOLUTION, "older_rules")["v(a)"] == [-1e15]
+    assert len(cached_files(build_folder)) == 1
+    monkeypatch.undo()
+    monkeypatch.setattr(paths, "BUILD", build_folder)
+
+    print("running it again under the current rules")
+    (log,) = (build_folder / "run").glob("worker-*/older_rules.log")
+    log.unlink()
+    with pytest.raises(spice.SpiceError, match="older_rules.*singular matrix"):
+        spice.run(NO_SOLUTION, "older_rules")
+    assert log.is_file()
+
+
+# Killed runs
+LONG_RUN = """* long run
+V1 a 0 sin(0 1 1g)
+R1 a b 1k
+C1 b 0 1p
+.control
+op
+tran 1p 10u
+print v(b)[0]
+.endc
+.end
+"""
+
+
+def ngspice_processes(deck_name):
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            words = (entry / "cmdline").read_bytes().split(b"\0")
+        except OSError:
+            continue
+        if words[0] == b"ngspice" and deck_name.encode() in b" ".join(words):
+            found.append(int(entry.name))
+    return found
+
+
+def test_killed_run_names_the_signal(build_folder):
+    print("starting a long transient")
+    outcome = {}
+
+    def target():
+        try:
+            spice.run(LONG_RUN, "killed_run", cache=False)
+        except spice.SpiceError as error:
+            outcome["error"] = str(error)
+
+    thread = threading.Thread(target=target)
+    thread.start()
+
+    # Kill ngspice once its operating point has printed its notes
+    for _ in range(400):
+        processes = ngspice_processes("killed_run.sp")
+        if processes:
+            time.sleep(0.3)
+            print("killing ngspice", processes[0])
+            os.kill(processes[0], signal.SIGKILL)
+            break
+        time.sleep(0.05)
+    thread.join()
+
+    print(outcome)
+    assert "stopped by SIGKILL" in outcome["error"]
+    assert "gmin" not in outcome["error"]
