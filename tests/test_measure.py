@@ -78,6 +78,13 @@ def test_leakage_of_resistor_paths(inverter):
     assert states["(A * !Y)"] == pytest.approx(input_high, abs=0.1)
 
 
+def test_supply_fed_back_fails():
+    bench = fixture_bench("BACKFEED", "backfeeding_inverter.sp")
+    print("leakage of a cell that pushes 1 uA into VDD")
+    with pytest.raises(measure.MeasureError, match="VDD supplies -9.993e-07 A with A=1, where a cell only draws"):
+        measure.leakage(bench)
+
+
 # Pin capacitance
 
 def test_pin_capacitance_of_a_capacitor(inverter):
@@ -189,13 +196,21 @@ def half(index, edge):
     return {"start": index * 1e-10, "end": (index + 1) * 1e-10, "output_edge": edge, "leakage": 0.0}
 
 
+def crossings(index, begin, final, early, late):
+    """Slew crossing times of half index, the lower one first when the output rises."""
+    lower, upper = (early, late) if final > begin else (late, early)
+    return {f"lower{index}": [lower], f"upper{index}": [upper]}
+
+
 def arc_values(first_begin, first_final, second_final):
-    return {
-        "input1": [1e-11], "output1": [2e-11], "lower1": [1.5e-11], "upper1": [2.5e-11],
-        "input2": [1.1e-10], "output2": [1.3e-10], "lower2": [1.2e-10], "upper2": [1.4e-10],
+    values = {
+        "input1": [1e-11], "output1": [2e-11], "input2": [1.1e-10], "output2": [1.3e-10],
         "charge_begin1": [0.0], "charge_end1": [1e-16], "charge_begin2": [1e-16], "charge_end2": [2e-16],
         "begin1": [first_begin], "final1": [first_final], "begin2": [first_final], "final2": [second_final],
     }
+    values.update(crossings(1, first_begin, first_final, 1.5e-11, 2.5e-11))
+    values.update(crossings(2, first_final, second_final, 1.2e-10, 1.4e-10))
+    return values
 
 
 def test_swapped_edge_is_caught(inverter):
@@ -214,6 +229,48 @@ def test_edges_follow_the_output(inverter):
     assert figures["cell_rise"] == pytest.approx(20.0)
     assert figures["fall_transition"] == pytest.approx(10.0)
     assert figures["rise_transition"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("index, edge", [(1, "fall"), (2, "rise")])
+def test_swapped_crossings_are_caught(inverter, index, edge):
+    values = arc_values(VDD, 0.0, VDD)
+    values[f"lower{index}"], values[f"upper{index}"] = values[f"upper{index}"], values[f"lower{index}"]
+    print(f"slew crossings swapped on the {edge} in half {index}")
+    with pytest.raises(measure.MeasureError, match=f"swapped: output {edge} in half {index} crosses slew_upper"):
+        measure.arc_figures(inverter, values, [half(0, "fall"), half(1, "rise")], 1.0, "swapped")
+
+
+@pytest.mark.parametrize("index, edge", [(1, "fall"), (2, "rise")])
+def test_equal_crossings_are_caught(inverter, index, edge):
+    values = arc_values(VDD, 0.0, VDD)
+    values[f"upper{index}"] = values[f"lower{index}"]
+    print(f"slew crossings at one time on the {edge} in half {index}")
+    with pytest.raises(measure.MeasureError, match=f"equal: output {edge} in half {index} crosses slew_upper"):
+        measure.arc_figures(inverter, values, [half(0, "fall"), half(1, "rise")], 1.0, "equal")
+
+
+def test_supply_must_not_take_energy_back(inverter):
+    halves = [half(0, "fall"), half(1, "rise")]
+    values = arc_values(VDD, 0.0, VDD)
+    charge = sum(measure.integrated_charge(values, index, 1e-10) for index in (1, 2))
+    print(f"VDD delivers {charge * 1e15:.5f} fC over the two halves")
+
+    # Take just under and just over that charge back in the falling half
+    for scale, fails in ((0.99, False), (1.01, True)):
+        changed = dict(values, charge_end1=[values["charge_end1"][0] - scale * charge])
+        print(f"falling half less {scale} of it")
+        if fails:
+            with pytest.raises(measure.MeasureError, match="supply: VDD takes back"):
+                measure.arc_figures(inverter, changed, halves, 1.0, "supply")
+        else:
+            measure.arc_figures(inverter, changed, halves, 1.0, "supply")
+
+
+def test_non_finite_figure_fails(inverter):
+    values = dict(arc_values(VDD, 0.0, VDD), charge_end2=[math.inf])
+    print("integrator reads infinity in half 2")
+    with pytest.raises(measure.MeasureError, match="infinite: rise_power not finite"):
+        measure.arc_figures(inverter, values, [half(0, "fall"), half(1, "rise")], 1.0, "infinite")
 
 
 @pytest.mark.parametrize("residue, settled", [(0.99e-3, True), (1.01e-3, False)])

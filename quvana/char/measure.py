@@ -40,7 +40,7 @@ RERUN_STEP = 0.8
 # DC levels that name a logic value and a port direction
 LEVEL_FRACTION = 0.1
 FOLLOW_FRACTION = 0.01
-DRIVE_RESISTANCE = 1e6
+PORT_RESISTANCE = 1e6
 
 
 class MeasureError(RuntimeError):
@@ -118,14 +118,14 @@ def port_directions(bench):
     """Input or output for every signal port, from DC runs with every port driven through a resistor.
 
     A gate follows its source; an output sits at the rail the cell drives and leaves
-    its source in half the states. Driving ports through DRIVE_RESISTANCE rather than
+    its source in half the states. Driving ports through PORT_RESISTANCE rather than
     ideal sources keeps outputs out of fights that stall the operating point.
     """
     signals = bench.signals
     bits = function.input_states(signals)
     states = [dict(zip(signals, (bit * bench.vdd for bit in state))) for state in bits]
     prints = [(f"level_{port.lower()}", f"v({port})") for port in signals]
-    values = dc_states(bench, "truth.sp", signals, states, prints, f"{bench.label()} ports", DRIVE_RESISTANCE)
+    values = dc_states(bench, "truth.sp", signals, states, prints, f"{bench.label()} ports", PORT_RESISTANCE)
 
     # Sort ports by the largest gap between a port and its source
     directions = {}
@@ -311,6 +311,7 @@ def arc_figures(bench, values, halves, load_ff, where):
     """Delays, transitions (ps) and internal energies (fJ) of both output edges of one transient."""
     figures = {}
     settled = True
+    supplied = 0.0
     derate = bench.header.thresholds["slew_derate_from_library"]
     for index, half in enumerate(halves, start=1):
         edge = half["output_edge"]
@@ -318,9 +319,19 @@ def arc_figures(bench, values, halves, load_ff, where):
         final = values[f"final{index}"][0]
         settled = edge_settled(bench, values, index, edge, where) and settled
 
-        # Time the edge
+        # Time the edge, the upper crossing after the lower one on a rise and before it on a fall
         delay = values[f"output{index}"][0] - values[f"input{index}"][0]
-        transition = abs(values[f"upper{index}"][0] - values[f"lower{index}"][0]) / derate
+        lower = values[f"lower{index}"][0]
+        upper = values[f"upper{index}"][0]
+        crossing = upper - lower if edge == "rise" else lower - upper
+        if not crossing > 0:
+            order = "after" if edge == "rise" else "before"
+            raise MeasureError(
+                f"{where}: output {edge} in half {index} crosses slew_upper_threshold_pct_{edge} at "
+                f"{upper / PICOSECOND:.4g} ps, not {order} slew_lower_threshold_pct_{edge} "
+                f"at {lower / PICOSECOND:.4g} ps"
+            )
+        transition = crossing / derate
 
         # Take the new state's DC leakage and, on a rising edge, the load's charge out of the
         # supply energy. The load's charge is C times the swing the window saw, C * VDD when
@@ -328,12 +339,22 @@ def arc_figures(bench, values, halves, load_ff, where):
         # within SETTLE_FRACTION leaves microamperes into a large load.
         window = half["end"] - half["start"]
         energy = bench.vdd * integrated_charge(values, index, window) - half["leakage"] * window
+        supplied += energy
         if edge == "rise":
             energy -= bench.vdd * load_ff * FEMTO * (final - begin)
 
         figures[f"cell_{edge}"] = delay / PICOSECOND
         figures[f"{edge}_transition"] = transition / PICOSECOND
         figures[f"{edge}_power"] = energy / FEMTO
+
+    # Check the figures before any is written
+    # One edge's internal energy may be negative, where Miller charge flows back into VDD on a
+    # falling output, but over the two halves VDD delivers energy and never takes it back.
+    strange = sorted(name for name, number in figures.items() if not math.isfinite(number))
+    if strange:
+        raise MeasureError(f"{where}: {', '.join(strange)} not finite: {figures}")
+    if not supplied >= 0:
+        raise MeasureError(f"{where}: VDD takes back {-supplied / FEMTO:.4g} fJ over the two edges, less leakage")
     return figures, settled
 
 
@@ -487,7 +508,7 @@ def pin_capacitance(bench, pin, slew_ps=None):
 
     rise = integrated_charge(values, 1, window * PICOSECOND) / bench.vdd / FEMTO
     fall = -integrated_charge(values, 2, window * PICOSECOND) / bench.vdd / FEMTO
-    if rise <= 0 or fall <= 0:
+    if not (rise > 0 and fall > 0 and math.isfinite(rise) and math.isfinite(fall)):
         raise MeasureError(f"{name}: pin charge gives {rise:.4g} fF rising and {fall:.4g} fF falling")
     return rise, fall
 
@@ -504,6 +525,14 @@ def state_leakage(bench):
     values = spice.run(deck, name, expect=["supply"])
     if len(values["supply"]) != len(states):
         raise MeasureError(f"deck {name}: {len(values['supply'])} supply currents for {len(states)} states")
+
+    # Check that VDD supplies every state
+    for state, current in zip(bits, values["supply"]):
+        if not (current >= 0 and math.isfinite(current)):
+            raise MeasureError(
+                f"deck {name}: VDD supplies {current:.4g} A with {function.state_text(inputs, state)}, "
+                "where a cell only draws current from it"
+            )
     return {state: bench.vdd * current for state, current in zip(bits, values["supply"])}
 
 

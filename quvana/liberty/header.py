@@ -2,6 +2,7 @@
 
 import bisect
 import gzip
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,19 +19,25 @@ THRESHOLDS = (
     "slew_derate_from_library",
 )
 
-UNITS = (
-    "time_unit",
-    "voltage_unit",
-    "current_unit",
-    "leakage_power_unit",
-    "pulling_resistance_unit",
-)
+# Unit attributes and their base units
+UNITS = {
+    "time_unit": "s",
+    "voltage_unit": "V",
+    "current_unit": "A",
+    "leakage_power_unit": "W",
+    "pulling_resistance_unit": "ohm",
+}
 
 NOMINALS = ("nom_process", "nom_temperature", "nom_voltage")
 
 TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 
 UNIT_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+# Python's float() also takes underscores, spaces, nan and inf, which no Liberty number holds
+NUMBER = r"[+-]?[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?"
+
+UNIT = re.compile(rf"\s*({NUMBER})\s*([A-Za-z]+)\s*")
 
 TOKEN = re.compile(
     r"""
@@ -202,10 +209,12 @@ def parse_text(text, source, first_line=1):
 # Value conversion
 
 def number(text, source, line, name):
-    try:
-        return float(text)
-    except ValueError:
-        raise LibertyError(f"{source}:{line}: {name} is not a number: {text!r}") from None
+    if re.fullmatch(NUMBER, text) is None:
+        raise LibertyError(f"{source}:{line}: {name} is not a number: {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise LibertyError(f"{source}:{line}: {name} is not a finite number: {text!r}")
+    return value
 
 
 def number_list(text, source, line, name):
@@ -239,12 +248,30 @@ def indices(group, source):
     return found
 
 
-def unit_scale(text):
-    """Size of a unit string such as "1ps", "1kohm" or "1pW" in SI units."""
-    match = re.fullmatch(r"\s*([0-9.]+)\s*([fpnumk]?)([A-Za-z]+)\s*", text)
+def unit_scale(text, base=None):
+    """Size of a unit string such as "1ps", "1kohm" or "1pW" in SI units.
+
+    base is the unit the string must be in; without it any of the UNITS bases will do.
+    """
+    match = UNIT.fullmatch(text)
     if match is None:
         raise LibertyError(f"unit {text!r} is not understood")
-    return float(match.group(1)) * UNIT_PREFIXES[match.group(2)]
+    size, word = match.groups()
+
+    # Split the word into prefix and base
+    bases = [base] if base else list(UNITS.values())
+    found = [known for known in bases if word.endswith(known)]
+    if not found:
+        raise LibertyError(f"unit {text!r} is not in {' or '.join(bases)}")
+    prefix = word[: -len(found[0])]
+    if prefix not in UNIT_PREFIXES:
+        raise LibertyError(f"unit {text!r} has an unknown prefix {prefix!r}")
+
+    # Check the size
+    scale = float(size) * UNIT_PREFIXES[prefix]
+    if not (math.isfinite(scale) and scale > 0):
+        raise LibertyError(f"unit {text!r} is not a positive size")
+    return scale
 
 
 # Header facts
@@ -329,7 +356,7 @@ class Header:
         if unit == "capacitive_load_unit":
             size, name = self.capacitive_load_unit
             return size * UNIT_PREFIXES[name[:-1].lower()]
-        return unit_scale(self.units[unit])
+        return unit_scale(self.units[unit], UNITS[unit])
 
 
 def header_text(path):
@@ -365,15 +392,32 @@ def header_from_group(library, source):
     if not library.names:
         raise LibertyError(f"{source}:{library.line}: library group has no name")
 
-    # Read thresholds, units and nominal conditions
+    # Read thresholds
     thresholds = {name: required_number(library, name, source) for name in THRESHOLDS}
+    for name, value in thresholds.items():
+        line = library.attribute(name)[2]
+        if name == "slew_derate_from_library":
+            if not 0 < value <= 1:
+                raise LibertyError(f"{source}:{line}: {name} {value:g} is not in (0, 1]")
+        elif not 0 < value < 100:
+            raise LibertyError(f"{source}:{line}: {name} {value:g} is not between 0 and 100")
+    for edge in ("rise", "fall"):
+        lower = f"slew_lower_threshold_pct_{edge}"
+        upper = f"slew_upper_threshold_pct_{edge}"
+        if not thresholds[lower] < thresholds[upper]:
+            raise LibertyError(
+                f"{source}:{library.attribute(upper)[2]}: {upper} {thresholds[upper]:g} is not above "
+                f"{lower} {thresholds[lower]:g} (line {library.attribute(lower)[2]})"
+            )
+
+    # Read units
     units = {name: required_text(library, name, source) for name in UNITS}
     for name, text in units.items():
         try:
-            unit_scale(text)
-        except LibertyError:
+            unit_scale(text, UNITS[name])
+        except LibertyError as error:
             line = library.attribute(name)[2]
-            raise LibertyError(f"{source}:{line}: {name} is not a unit: {text!r}") from None
+            raise LibertyError(f"{source}:{line}: {name}: {error}") from None
     load_unit = library.complex_attribute("capacitive_load_unit")
     if load_unit is None:
         raise LibertyError(f"{source}:{library.line}: library has no capacitive_load_unit")
@@ -383,18 +427,32 @@ def header_from_group(library, source):
         number(load_unit[1][0], source, load_unit[2], "capacitive_load_unit"),
         load_unit[1][1],
     )
+    if not capacitive_load_unit[0] > 0:
+        raise LibertyError(
+            f"{source}:{load_unit[2]}: capacitive_load_unit {capacitive_load_unit[0]:g} is not a positive size"
+        )
+
+    # Read nominal conditions
     nominals = {name: required_number(library, name, source) for name in NOMINALS}
+    if not nominals["nom_voltage"] > 0:
+        line = library.attribute("nom_voltage")[2]
+        raise LibertyError(f"{source}:{line}: nom_voltage {nominals['nom_voltage']:g} is not positive")
 
     # Read operating conditions and voltages
-    operating_conditions = [
-        OperatingConditions(
+    operating_conditions = []
+    for group in library.subgroups("operating_conditions"):
+        conditions = OperatingConditions(
             group.names[0] if group.names else "",
             required_number(group, "process", source),
             required_number(group, "temperature", source),
             required_number(group, "voltage", source),
         )
-        for group in library.subgroups("operating_conditions")
-    ]
+        if not conditions.voltage > 0:
+            raise LibertyError(
+                f"{source}:{group.attribute('voltage')[2]}: operating_conditions {conditions.name} "
+                f"voltage {conditions.voltage:g} is not positive"
+            )
+        operating_conditions.append(conditions)
     if not operating_conditions:
         raise LibertyError(f"{source}:{library.line}: library has no operating_conditions")
     default_operating_conditions = required_text(library, "default_operating_conditions", source)
