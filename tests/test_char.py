@@ -1,6 +1,9 @@
 """Characterisation to Liberty."""
 
 import itertools
+import os
+import subprocess
+import sys
 
 import pytest
 
@@ -8,6 +11,7 @@ from quvana import paths
 from quvana.char import characterise, measure
 from quvana.char.__main__ import main
 from quvana.liberty.header import Parser
+from quvana.liberty.writer import model_comment, shown
 
 INVERTER = "INVx8_ASAP7_75t_R"
 INDEX_1 = [10.0, 40.0]
@@ -105,6 +109,23 @@ def test_inverter_library(monkeypatch, tmp_path):
     assert whens == ["(A * !Y)", "(!A * Y)"]
 
 
+def test_bsimcmg_library_has_its_own_folder(monkeypatch):
+    monkeypatch.setattr(characterise, "cell_index", lambda cell, corner: (INDEX_1, INDEX_2))
+    vs_path = characterise.library_path(INVERTER, "tt")
+    vs_path.unlink(missing_ok=True)
+    path = characterise.characterise(INVERTER, "tt", "bsimcmg")
+    print(f"bsimcmg wrote {path}; VS path {vs_path}")
+    assert path == paths.BUILD / "lib" / "bsimcmg" / "tt" / f"{INVERTER}.lib"
+    assert not vs_path.exists()
+
+    # Name the model on the first line
+    card = measure.Bench(INVERTER, "tt", "bsimcmg").card
+    first = path.read_text().splitlines()[0]
+    print(first)
+    assert first == model_comment(card)
+    assert first == f"/* model: bsimcmg, cards {shown(card.path)}, module {shown(card.osdi)} */"
+
+
 # Command line
 
 def test_unknown_cell_leaves_no_file(tmp_path, capsys):
@@ -130,3 +151,30 @@ def test_missing_vs_cards_are_named(tmp_path, capsys):
     assert main([INVERTER, "--corner", "tt", "--kind", "vs", "--out", str(out)]) == 1
     assert f"missing card file {paths.BUILD}" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_unknown_kit_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "INVx8.lib"
+    before = sorted(paths.BUILD.rglob("*")) if paths.BUILD.exists() else []
+    print("kit nokit")
+    assert main([INVERTER, "--kit", "nokit", "--corner", "tt", "--kind", "bsimcmg", "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert "nokit" in error and len(error.splitlines()) == 1
+    assert not list(tmp_path.iterdir())
+    assert (sorted(paths.BUILD.rglob("*")) if paths.BUILD.exists() else []) == before
+
+
+def test_unwritable_build_folder_gives_one_line(tmp_path):
+    build = tmp_path / "build"
+    build.write_text("a plain file where the build folder should be\n")
+    path = build / "lib" / "bsimcmg" / "tt" / f"{INVERTER}.lib"
+    print(f"build folder {build} is a plain file")
+    result = subprocess.run(
+        [sys.executable, "-m", "quvana.char", INVERTER, "--corner", "tt", "--kind", "bsimcmg"],
+        capture_output=True, text=True, cwd=paths.ROOT,
+        env={**os.environ, "QUVANA_BUILD": str(build), "PYTHONPATH": str(paths.ROOT)},
+    )
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [f"char: failed: {path}: Not a directory"]
+    assert [entry.name for entry in tmp_path.iterdir()] == ["build"] and build.is_file()

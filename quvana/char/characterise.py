@@ -11,8 +11,11 @@ from quvana.liberty.cell import Cell, InternalPower, Pin, Table, TimingArc
 from quvana.liberty.writer import write_cell
 
 
-def library_path(cell, corner):
-    return paths.BUILD / "lib" / corner / f"{cell}.lib"
+def library_path(cell, corner, kind="vs"):
+    """build/lib/CORNER/CELL.lib for the VS cards, build/lib/KIND/CORNER/CELL.lib for another kind."""
+    if kind == "vs":
+        return paths.BUILD / "lib" / corner / f"{cell}.lib"
+    return paths.BUILD / "lib" / kind / corner / f"{cell}.lib"
 
 
 def cell_index(cell, corner):
@@ -81,10 +84,10 @@ def pin_groups(inputs, pin, measured, index_1, index_2):
     return arcs, powers
 
 
-def characterise(cell, corner, kind="vs", out=None, jobs=None):
+def characterise(cell, corner, kind="vs", out=None, jobs=None, kit=asap7):
     """Measure one cell at one corner and write its Liberty cell group; returns the path."""
     started = time.monotonic()
-    path = Path(out) if out else library_path(cell, corner)
+    path = Path(out) if out else library_path(cell, corner, kind)
 
     # Remove an earlier library first, so that a failed run leaves no file that make could take as current
     path.unlink(missing_ok=True)
@@ -134,7 +137,7 @@ def characterise(cell, corner, kind="vs", out=None, jobs=None):
         print(f"{bench.label()}: leakage {state.when} {state.value:.3f} pW", flush=True)
 
     # Write the cell
-    result = Cell(cell, asap7.cell_area(cell), pins, states, measure.mean_leakage(states))
-    write_cell(result, path, bench.header)
+    result = Cell(cell, kit.cell_area(cell), pins, states, measure.mean_leakage(states))
+    write_cell(result, path, bench.card, bench.header)
     print(f"{bench.label()}: wrote {path} after {transients} entries in {time.monotonic() - started:.1f} s", flush=True)
     return path

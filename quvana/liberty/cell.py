@@ -2,6 +2,11 @@
 
 from dataclasses import dataclass, field
 
+# Table kinds in the order Liberty writes them
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+POWER_TABLES = ("rise_power", "fall_power")
+
 
 @dataclass
 class Table:

@@ -2,13 +2,12 @@
 
 import math
 import os
-import tempfile
+import secrets
 from pathlib import Path
 
+from quvana import paths
+from quvana.liberty.cell import DELAY_TABLES, POWER_TABLES
 from quvana.liberty.header import LibertyError, format_number
-
-TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-POWER_TABLES = ("rise_power", "fall_power")
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
@@ -16,7 +15,7 @@ POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
 
 def template_name(kind, table):
     """Template named by a table's size, e.g. delay_template_9x8."""
-    prefix = "delay_template" if kind in TIMING_TABLES else "power_template"
+    prefix = "delay_template" if kind in DELAY_TABLES else "power_template"
     return f"{prefix}_{len(table.index_1)}x{len(table.index_2)}"
 
 
@@ -112,7 +111,7 @@ def format_pin(pin, cell, rise_waveform, fall_waveform):
             lines.append(f'        when : "{arc.when}";')
         if arc.sdf_cond is not None:
             lines.append(f'        sdf_cond : "{arc.sdf_cond}";')
-        for kind in TIMING_TABLES:
+        for kind in DELAY_TABLES:
             lines += format_table(kind, getattr(arc, kind), f"{where} arc from {arc.related_pin}", 8)
         lines.append("      }")
 
@@ -169,17 +168,42 @@ def format_cell(cell, header=None):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(cell, path, header=None):
-    """Write one cell group to path through a temporary file, so no half file is left."""
+def shown(path):
+    """A path relative to the project root where it lies under it."""
     path = Path(path)
-    text = format_cell(cell, header)
+    return path.relative_to(paths.ROOT) if path.is_relative_to(paths.ROOT) else path
+
+
+def model_comment(card):
+    """Liberty comment naming the kind, cards and module that made a cell."""
+    return f"/* model: {card.kind}, cards {shown(card.path)}, module {shown(card.osdi)} */"
+
+
+def write_file(path, text, check=None):
+    """Write text to path through a temporary file in its folder, so no half file is left.
+
+    check, when given, is called with the temporary file before it takes the place of path.
+    """
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    descriptor, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+
+    # Create the temporary file with open() rather than mkstemp, which makes it 600,
+    # so that the written file gets the umask's mode.
+    temporary = path.with_name(f".{path.name}.{secrets.token_hex(6)}")
+    stream = open(temporary, "x", encoding="utf-8")
     try:
-        with os.fdopen(descriptor, "w", encoding="utf-8") as stream:
+        with stream:
             stream.write(text)
+        if check is not None:
+            check(temporary)
         os.replace(temporary, path)
     except BaseException:
-        Path(temporary).unlink(missing_ok=True)
+        temporary.unlink(missing_ok=True)
         raise
     return path
+
+
+def write_cell(cell, path, card, header=None):
+    """Write one cell group to path under a comment naming the model that made it."""
+    text = model_comment(card) + "\n" + format_cell(cell, header)
+    return write_file(path, text)
