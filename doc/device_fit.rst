@@ -8,33 +8,21 @@ This page gives the errors of the fitted VS cards on bias points that the fit di
 What was run
 ------------
 
-Cards nmos_rvt, pmos_rvt of process TT, swept with BSIM-CMG at 25 C by ``quvana.fit.sweeps`` (abstol 1e-18, reltol 1e-08, vntol 1e-12, instance L=2e-08 nfin=1). The other processes and temperatures of the plan were not run for this page.
+Cards nmos_rvt, pmos_rvt of process TT, swept with BSIM-CMG at 25 C by ``quvana.fit.sweeps`` (abstol 1e-18, reltol 1e-08, vntol 1e-12, instance L=2e-08 nfin=1). The release sweeps -40 to 125 C and the processes FF and SS as well; those temperatures and processes were not run for this page.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - command
-     - date (date -u)
-     - cores
-     - wall time
    * - fit of nmos_rvt
      - ``python -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --out models/asap7``
-     - Sat Dec 19 20:58:36 UTC 2026
-     - 8
-     - 144 s, sweep and benchmark included
    * - fit of pmos_rvt
      - ``python -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --out models/asap7``
-     - Sat Dec 19 20:58:36 UTC 2026
-     - 8
-     - 121 s, sweep and benchmark included
    * - this page
      - ``python -m quvana.report.device_fit --process TT --card nmos_rvt --card pmos_rvt --models models/asap7 --out doc/device_fit.rst``
-     - Sat Dec 19 21:40:10 UTC 2026
-     - 8
-     - -
 
-The cards fit in parallel, one process a card, so the fit's wall time is the longer of the two.
+The cards fit in parallel, one process a card. The fit prints its date, the cores it used and its timings as it runs and writes them to ``build/fit/TT/nmos_rvt.run.json`` and ``build/fit/TT/pmos_rvt.run.json``; this page and the cards leave them out, so that they change only when a result does.
 
 Split
 -----
@@ -81,29 +69,65 @@ You find V_T on the BSIM-CMG curves themselves: on each Id-Vg curve (V_ds = 0.05
 Channel current in strong inversion
 -----------------------------------
 
-The device gate is a median of at most 5% for each card. The error is (VS - BSIM-CMG)/|BSIM-CMG| of the channel current alone (``ids``), GIDL and gate current left out. The reversed points take the gate up to 1.15 V above the lower terminal, past the 0.8 V of any fit point.
+The error is (VS - BSIM-CMG)/|BSIM-CMG| of the channel current alone (``ids``), GIDL and gate current left out. The reversed points take the gate up to 1.15 V above the lower terminal, past the 0.8 V of any fit point. The device gate, ``python -m quvana.fit.gate``, holds each card to a median of at most 5% on each unseen set: between (odd grid indices of the forward sweeps) and reversed (every reversed point), both at the fit temperatures, and temperature (every point at 75 C). The fit writes no card that misses it.
 
 .. list-table::
    :header-rows: 1
 
    * - card
-     - temperature (C)
+     - set
      - points
      - median
      - 95th percentile
      - gate
    * - nmos_rvt
-     - all
+     - every unseen point
      - 303
      - 0.83%
      - 2.05%
+     - -
+   * - nmos_rvt
+     - between
+     - 278
+     - 0.81%
+     - 1.94%
      - pass
+   * - nmos_rvt
+     - reversed
+     - 25
+     - 0.90%
+     - 5.79%
+     - pass
+   * - nmos_rvt
+     - temperature
+     - 0
+     - -
+     - -
+     - no points: the card was swept at 25 C only, so there is no 75 C point
    * - pmos_rvt
-     - all
+     - every unseen point
      - 308
      - 1.76%
      - 3.68%
+     - -
+   * - pmos_rvt
+     - between
+     - 282
+     - 1.74%
+     - 3.46%
      - pass
+   * - pmos_rvt
+     - reversed
+     - 26
+     - 2.41%
+     - 15.09%
+     - pass
+   * - pmos_rvt
+     - temperature
+     - 0
+     - -
+     - -
+     - no points: the card was swept at 25 C only, so there is no 75 C point
 
 I_eff bias points
 -----------------
@@ -334,56 +358,48 @@ nmos_rvt:
      - points
      - budget
      - evaluations
-     - ms an evaluation
      - cost
    * - cv_zero
      - cins, cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
      - 126
-     - 42.6
      - 0.013 to 0.000707
    * - channel_low
      - vt0, n0, lambda, ua, eu
      - 34
      - 500
      - 182
-     - 30.0
      - 5.9 to 0.0697
    * - channel_high
      - eta0, nd, vth, vsat0, beta1, beta2, rs, vt0, n0
      - 118
      - 500
      - 160
-     - 38.6
      - 0.0705 to 0.000366
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
      - 88
-     - 46.5
      - 0.00515 to 0.00289
    * - gidl
      - agidl, bgidl, egidl
      - 63
      - 400
      - 123
-     - 37.6
      - 4.59 to 0.151
    * - gate
      - aigc, bigc, cigc, pigcd
      - 77
      - 200
      - 30
-     - 38.7
      - 0.00892 to 0.00145
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 216
      - 300
      - 65
-     - 43.9
      - 0.777 to 0.548
    * - temperature
      - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
@@ -391,13 +407,11 @@ nmos_rvt:
      - 1200
      - not run: one temperature swept, parameters held at the table's defaults
      - -
-     - -
    * - joint
      - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, aigc, bigc, cigc, pigcd, aigsd, bigsd, cigsd, vfbsd
      - 589
      - 3200
      - 1578
-     - 66.0
      - 0.012 to 0.00133
 
 pmos_rvt:
@@ -410,56 +424,48 @@ pmos_rvt:
      - points
      - budget
      - evaluations
-     - ms an evaluation
      - cost
    * - cv_zero
      - cins, cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
      - 104
-     - 42.0
      - 0.00716 to 0.00077
    * - channel_low
      - vt0, n0, lambda, ua, eu
      - 33
      - 500
      - 145
-     - 40.5
      - 8.6 to 0.0283
    * - channel_high
      - eta0, nd, vth, vsat0, beta1, beta2, rs, vt0, n0
      - 118
      - 500
      - 142
-     - 39.6
      - 0.0316 to 0.00166
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
      - 8
-     - 45.3
      - 0.003 to 0.003
    * - gidl
      - agidl, bgidl, egidl
      - 7
      - 400
      - 120
-     - 36.8
      - 15.9 to 5.15e-11
    * - gate
      - aigc, bigc, cigc, pigcd
      - 93
      - 200
      - 40
-     - 42.0
      - 2.48 to 0.00146
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 187
      - 300
      - 70
-     - 50.6
      - 3.05 to 0.164
    * - temperature
      - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
@@ -467,37 +473,32 @@ pmos_rvt:
      - 1200
      - not run: one temperature swept, parameters held at the table's defaults
      - -
-     - -
    * - joint
      - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, aigc, bigc, cigc, pigcd, aigsd, bigsd, cigsd, vfbsd
      - 589
      - 3200
      - 1227
-     - 58.7
      - 0.00658 to 0.00332
 
-``python -m quvana.fit.benchmark`` times one model evaluation (the median of five, after one untimed call) over each stage's points at the table's defaults. The budgets are counts, at least twice what each stage took on these cards; the worst case below is the time a card would take if every stage spent its whole budget at the measured speed, against the plan's 6 min for refitting two cards (one process a card). An evaluation costs mostly its fixed per-call time, so every fourth point saves less than its share. The fit records the figures of its own run:
+The budgets are counts, at least twice what each stage took on these cards. The fit times one model evaluation (the median of five, after one untimed call) over each stage's points at the table's defaults, as ``python -m quvana.fit.benchmark`` does, and prints the worst case, the time a card would take if every stage spent its whole budget at the measured speed, and writes it to its run log. A refit of two cards is allotted 6 minutes of CI time, one process a card, so each card's worst case is set against 360 s; ``python -m quvana.fit.benchmark`` exits 1 past it. An evaluation costs mostly its fixed per-call time, so every fourth point saves less than its share.
 
 .. list-table::
    :header-rows: 1
 
    * - card
      - fit points
-     - ms an evaluation, fit set
-     - ms an evaluation, joint stage
-     - worst case (s)
+     - budget of the stages run (evaluations)
+     - evaluations used
      - allotment (s)
    * - nmos_rvt
      - 569
-     - 63.1
-     - 66.0
-     - 308
+     - 5700
+     - 2352
      - 360
    * - pmos_rvt
      - 569
-     - 66.3
-     - 58.7
-     - 292
+     - 5700
+     - 1856
      - 360
 
 Parameters held or tied

@@ -1,10 +1,12 @@
 """Fit command, compare mode and benchmark check"""
 
+from concurrent.futures import Future
+
 import pytest
 
 from quvana.fit import __main__ as fit_command
 from quvana.fit import benchmark
-from quvana.model import parameters
+from quvana.model import cards, parameters
 
 
 def committed_card() -> dict:
@@ -103,3 +105,75 @@ def test_time_call_takes_the_median_in_either_order(monkeypatch):
         ticks = iter(clock)
         monkeypatch.setattr(benchmark.time, "perf_counter", lambda: next(ticks))
         assert benchmark.time_call(lambda: None, repeats=5) == 3.0
+
+
+class RefusingExecutor:
+    """Records the jobs handed to the pool and fails each one, so that nothing is fitted."""
+
+    def __init__(self, max_workers):
+        self.max_workers = max_workers
+        RefusingExecutor.created.append(self)
+        self.jobs = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, job):
+        self.jobs.append(job)
+        future = Future()
+        future.set_exception(fit_command.FitError(f"{job['card']}: nokit"))
+        return future
+
+
+def test_the_cores_come_from_quvana_jobs_unless_given(monkeypatch, tmp_path, capsys):
+    print("fit: QUVANA_JOBS=3 and no -j")
+    monkeypatch.setattr(fit_command, "ProcessPoolExecutor", RefusingExecutor)
+    RefusingExecutor.created = []
+    monkeypatch.setenv("QUVANA_JOBS", "3")
+    arguments = ["--process", "TT", "--card", "nmos_rvt", "--card", "pmos_rvt", "--out", str(tmp_path / "out")]
+    assert fit_command.main(arguments) == 1
+    (pool,) = RefusingExecutor.created
+    assert pool.max_workers == 2
+    assert [(job["cores"], job["jobs"]) for job in pool.jobs] == [(3, 1), (3, 1)]
+    assert "on 3 cores: 2 processes, 1 ngspice workers a card" in capsys.readouterr().out
+    assert not (tmp_path / "out").exists()
+
+    print("fit: -j 1 over QUVANA_JOBS=3")
+    RefusingExecutor.created = []
+    assert fit_command.main(arguments + ["-j", "1"]) == 1
+    assert RefusingExecutor.created[0].max_workers == 1
+
+    print("fit: QUVANA_JOBS=none")
+    monkeypatch.setenv("QUVANA_JOBS", "none")
+    assert fit_command.main(arguments) == 1
+    assert "QUVANA_JOBS='none'" in capsys.readouterr().err
+
+    print("fit: -j 0")
+    with pytest.raises(SystemExit):
+        fit_command.main(arguments + ["-j", "0"])
+
+
+def test_a_card_that_cannot_be_written_leaves_no_card(monkeypatch, tmp_path):
+    print("fit: one good card and one out of bounds")
+    monkeypatch.setattr(fit_command, "RUN_LOGS", tmp_path / "logs")
+    good = committed_card()
+    bad = dict(committed_card(), n0=parameters.bounds("n0")[1] * 2.0)
+    meta = {"generator": fit_command.GENERATOR}
+    results = [
+        {"card": "nmos_rvt", "process": "TT", "values": good, "meta": meta, "run": {}},
+        {"card": "pmos_rvt", "process": "TT", "values": bad, "meta": meta, "run": {}},
+    ]
+    with pytest.raises(cards.CardError, match="n0"):
+        fit_command.write_results(results, tmp_path / "out")
+    assert list((tmp_path / "out").rglob("*.json")) == []
+    assert not (tmp_path / "logs").exists()
+
+    print("fit: both cards good")
+    results[1]["values"] = good
+    written = fit_command.write_results(results, tmp_path / "out")
+    assert sorted(path.name for path in (tmp_path / "out" / "TT").iterdir()) == ["nmos_rvt.json", "pmos_rvt.json"]
+    assert written["pmos_rvt"] == tmp_path / "out" / "TT" / "pmos_rvt.json"
+    assert (tmp_path / "logs" / "TT" / "pmos_rvt.run.json").is_file()

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from quvana.fit import errors, split, stages
+from quvana.fit import errors, gate, split, stages
 from quvana.fit.sweeps import bias_table
 from quvana.model import parameters, vs
 from quvana.report import device_fit
@@ -12,7 +12,7 @@ TRUE_THRESHOLD = 0.3
 
 
 def synthetic_sweep(values: dict, temperatures=(25.0,), vdd: float = 0.7) -> dict:
-    """The plan's bias table filled with VS model values, laid out as load_sweep returns it."""
+    """The sweeps' bias table filled with VS model values, laid out as load_sweep returns it."""
     current = {key: [] for key in ("sweep", "index", "temperature", "vgs", "vds")}
     capacitance = {key: [] for key in ("cv_index", "cv_temperature", "cv_vgs", "cv_vds")}
     for temperature in temperatures:
@@ -55,7 +55,7 @@ def truth():
 
 @pytest.fixture(scope="module")
 def sweep(truth):
-    print("stages: sweeping the VS model over the plan's bias table")
+    print("stages: sweeping the VS model over the sweeps' bias table")
     return synthetic_sweep(truth)
 
 
@@ -163,7 +163,8 @@ def test_report_names_its_generator_on_the_first_line(truth, sweep):
         "run": {"command": "python -m quvana.fit --process TT --card nmos_rvt", "date": "Sat Dec 19 00:00:00 UTC 2026",
                 "cores": 8, "fit_seconds": 100.0},
     }
-    entry = {"card": "nmos_rvt", "meta": meta, "figures": errors.unseen_errors(sweep, truth, "nmos_rvt")}
+    entry = {"card": "nmos_rvt", "meta": meta, "figures": errors.unseen_errors(sweep, truth, "nmos_rvt"),
+             "gate": gate.evaluate(sweep, truth, "nmos_rvt")}
     text = device_fit.render([entry], "TT", {"command": device_fit.GENERATOR, "date": "now", "cores": 8})
     first = text.splitlines()[0]
     assert first.startswith(".. Generated file") and device_fit.GENERATOR in first

@@ -1,21 +1,27 @@
 """Fit VS cards to BSIM-CMG sweeps"""
 
 import argparse
+import json
 import os
 import shlex
 import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
-from quvana.fit import benchmark, split, stages
+from quvana import cli, paths, spice
+from quvana.fit import benchmark, errors, gate, split, stages
 from quvana.fit.sweeps import SweepError, load_sweep, sweep_card
 from quvana.kit import asap7
 from quvana.model import cards, parameters
-from quvana.spice import SpiceError
 
 GENERATOR = "make fit / quvana.fit"
+
+# Dates, core counts and timings of a fit go to a run log in build/, so that a committed card
+# changes only when a result does
+RUN_LOGS = paths.BUILD / "fit"
 
 # A refit matches the committed card when every fitted parameter is within this fraction of it
 COMPARE_TOLERANCE = 0.01
@@ -78,8 +84,25 @@ def at_bounds(values: dict) -> list[str]:
     return names
 
 
+def result_command(arguments: argparse.Namespace) -> str:
+    """The fit's command with the options that set its result; -j sets only how fast it runs."""
+    words = ["--process", arguments.process]
+    for card in arguments.card:
+        words += ["--card", card]
+    words += ["--out", str(arguments.out)]
+    if arguments.compare is not None:
+        words += ["--compare", str(arguments.compare)]
+    for temperature in arguments.temperature or ():
+        words += ["--temperature", f"{temperature:g}"]
+    return "python -m quvana.fit " + " ".join(shlex.quote(word) for word in words)
+
+
+def run_log_path(process: str, card: str) -> Path:
+    return RUN_LOGS / process / f"{card}.run.json"
+
+
 def fit_one(job: dict) -> dict:
-    """Sweep, benchmark, fit and write one card; runs in its own process."""
+    """Sweep, benchmark, fit and gate one card; runs in its own process and writes nothing."""
     card = job["card"]
     process = job["process"]
     start = time.perf_counter()
@@ -94,26 +117,40 @@ def fit_one(job: dict) -> dict:
         log(f"{card}: sweeping {process} at {', '.join(f'{t:g}' for t in job['temperatures'])} C")
         try:
             path = sweep_card(process, card, job["temperatures"], job["vdd"], job["jobs"])
-        except (SweepError, SpiceError) as error:
+        except (SweepError, spice.SpiceError) as error:
             raise FitError(f"{card}: sweep failed: {error}") from error
     sweep = read_sweep(path, card)
 
     # Time the model on the fit set
-    figures = benchmark.measure(sweep, card)
-    worst = benchmark.worst_case(stages.BUDGETS, figures)
+    try:
+        figures = benchmark.measure(sweep, card)
+        worst = benchmark.worst_case(stages.BUDGETS, figures)
+    except (benchmark.BenchmarkError, stages.StageError, errors.ErrorsError, split.SplitError) as error:
+        raise FitError(f"{card}: benchmark failed: {error}") from error
     log(f"{card}: {figures['fit_set']['seconds'] * 1e3:.1f} ms an evaluation over {figures['fit_set']['points']}"
         f" fit points; the budgets take up to {worst:.0f} s")
 
     # Fit every stage
     try:
         result = stages.fit_card(sweep, card, log=log)
-    except stages.StageError as error:
+    except (stages.StageError, errors.ErrorsError, split.SplitError) as error:
         raise FitError(str(error)) from error
     values = snap_to_bounds(result.values)
-    seconds = time.perf_counter() - start
 
-    # Write the fitted card
-    target = Path(job["out"]) / process / f"{card}.json"
+    # Hold the card to the device gate before it is written
+    try:
+        sets = gate.evaluate(sweep, values, card)
+        passed = gate.passes(sets)
+    except gate.GateError as error:
+        raise FitError(f"{card}: the device gate cannot be evaluated: {error}") from error
+    for found in sets:
+        log(found.line(card))
+    if not passed:
+        raise FitError(f"{card}: not written: median channel-current error in strong inversion"
+                       f" {gate.medians(sets)}, over the device gate's {gate.MEDIAN_LIMIT:.0%}")
+    seconds = time.perf_counter() - start
+    log(f"{card}: fitted in {seconds:.0f} s on {job['jobs']} ngspice workers")
+
     meta = {
         "generator": GENERATOR,
         "process": process,
@@ -126,12 +163,44 @@ def fit_one(job: dict) -> dict:
         "budgets": dict(stages.BUDGETS),
         "tied": dict(stages.FOLLOWERS),
         "at_bounds": at_bounds(values),
-        "benchmark": {"figures": figures, "worst_case_seconds": worst, "allotment_seconds": benchmark.ALLOTMENT},
-        "run": {"command": job["command"], "date": job["date"], "cores": os.cpu_count(), "fit_seconds": seconds},
+        "benchmark": {"figures": {name: {"points": figure["points"]} for name, figure in figures.items()},
+                      "allotment_seconds": benchmark.ALLOTMENT},
+        "run": {"command": job["result_command"]},
     }
-    cards.write_fitted(target, values, meta)
-    log(f"{card}: wrote {target} after {seconds:.0f} s")
-    return {"card": card, "path": str(target), "values": values, "seconds": seconds}
+    run = {
+        "command": job["command"],
+        "date": job["date"],
+        "cores": job["cores"],
+        "ngspice_workers": job["jobs"],
+        "fit_seconds": seconds,
+        "benchmark": {"figures": figures, "worst_case_seconds": worst, "allotment_seconds": benchmark.ALLOTMENT},
+        "gate": [asdict(found) for found in sets],
+    }
+    return {"card": card, "process": process, "values": values, "meta": meta, "run": run}
+
+
+def write_results(results: list[dict], out: Path) -> dict[str, Path]:
+    """Write every fitted card through a partial file, then its run log; a card that cannot be written leaves none."""
+    targets = {result["card"]: out / result["process"] / f"{result['card']}.json" for result in results}
+    partials = {card: target.with_name(f"{card}.{os.getpid()}.partial.json") for card, target in targets.items()}
+    try:
+        for result in results:
+            cards.write_fitted(partials[result["card"]], result["values"], result["meta"])
+    except BaseException:
+        for partial in partials.values():
+            partial.unlink(missing_ok=True)
+        raise
+
+    # Put the cards in place together, then log their runs
+    for card, partial in partials.items():
+        os.replace(partial, targets[card])
+    for result in results:
+        card = result["card"]
+        log_path = run_log_path(result["process"], card)
+        log_path.parent.mkdir(parents=True, exist_ok=True)
+        log_path.write_text(json.dumps(dict(result["run"], out=str(targets[card])), indent=2) + "\n")
+        print(f"{card}: wrote {targets[card]}; date, cores and timings in {log_path}", flush=True)
+    return targets
 
 
 def compare(fitted: dict, committed: dict, tolerance: float = COMPARE_TOLERANCE) -> list[str]:
@@ -152,45 +221,59 @@ def main(argv=None) -> int:
     parser.add_argument("--out", required=True, type=Path, help="folder of process folders for CARD.json")
     parser.add_argument("--compare", type=Path, help="folder of committed cards to compare with, within 1%%")
     parser.add_argument("--temperature", type=float, action="append", help="degrees C, repeatable; default 25")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("-j", "--jobs", type=int, help="cores to use; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        parser.error(f"-j {arguments.jobs} is not a positive count")
 
     temperatures = tuple(arguments.temperature or (25.0,))
     command = "python -m quvana.fit " + " ".join(shlex.quote(word) for word in (argv if argv is not None else sys.argv[1:]))
     try:
+        cores = spice.default_jobs() if arguments.jobs is None else arguments.jobs
         vdd = supply_of(arguments.process)
-    except FitError as error:
+    except (FitError, spice.SpiceError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
+    processes = min(len(arguments.card), cores)
     jobs = [
         {"card": card, "process": arguments.process, "temperatures": temperatures, "vdd": vdd,
-         "out": str(arguments.out), "command": command, "date": utc_date(),
-         "jobs": max(1, arguments.jobs // len(arguments.card))}
+         "command": command, "result_command": result_command(arguments), "date": utc_date(),
+         "cores": cores, "jobs": max(1, cores // len(arguments.card))}
         for card in arguments.card
     ]
 
     # Fit the cards in parallel, one process a card
     start = time.perf_counter()
-    print(f"fitting {', '.join(arguments.card)} at {arguments.process}, {len(jobs)} processes", flush=True)
-    results, failures = {}, []
-    with ProcessPoolExecutor(max_workers=min(len(jobs), arguments.jobs)) as pool:
-        futures = {job["card"]: pool.submit(fit_one, job) for job in jobs}
-        for card, future in futures.items():
+    print(f"fitting {', '.join(arguments.card)} at {arguments.process} on {cores} cores: {processes} processes,"
+          f" {jobs[0]['jobs']} ngspice workers a card", flush=True)
+    results, failures = [], []
+    with ProcessPoolExecutor(max_workers=processes) as pool:
+        futures = [pool.submit(fit_one, job) for job in jobs]
+        for future in futures:
             try:
-                results[card] = future.result()
+                results.append(future.result())
             except (FitError, cards.CardError) as error:
                 failures.append(str(error))
     print(f"fit wall time {time.perf_counter() - start:.0f} s", flush=True)
     if failures:
         for line in failures:
             print(f"fit failed: {line}", file=sys.stderr)
+        print(f"fit: wrote nothing to {arguments.out}", file=sys.stderr)
+        return 1
+
+    # Write the cards together
+    try:
+        written = write_results(results, arguments.out)
+    except cards.CardError as error:
+        print(f"fit failed: {error}; wrote nothing to {arguments.out}", file=sys.stderr)
         return 1
 
     # Compare with the committed cards
     if arguments.compare is None:
         return 0
     differing = 0
-    for card, result in results.items():
+    for result in results:
+        card = result["card"]
         committed_path = arguments.compare / arguments.process / f"{card}.json"
         try:
             committed = cards.read_fitted(committed_path)
@@ -201,10 +284,10 @@ def main(argv=None) -> int:
         differing += len(lines)
         for line in lines:
             print(f"{card}: {line}", file=sys.stderr)
-        print(f"{card}: {len(lines)} of {len(parameters.fitted_names())} fitted parameters differ from"
-              f" {committed_path} by more than {COMPARE_TOLERANCE:.0%}")
+        print(f"{card}: {len(lines)} of {len(parameters.fitted_names())} fitted parameters of {written[card]} differ"
+              f" from {committed_path} by more than {COMPARE_TOLERANCE:.0%}")
     return 1 if differing else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("fit", main))

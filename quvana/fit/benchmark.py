@@ -1,20 +1,20 @@
 """Model evaluation benchmark for the fit budgets"""
 
 import argparse
-import os
 import sys
 import time
 
 import numpy as np
 
-from quvana.fit import errors, stages
+from quvana import cli
+from quvana.fit import errors, split, stages
 from quvana.fit.sweeps import SweepError, load_sweep, sweep_path
 from quvana.model import parameters
 
 # Timed evaluations a stage; the median is kept
 REPEATS = 5
 
-# Plan's allotment for refitting a card, in seconds of one core: two cards in 6 min, one process a card
+# A refit of two cards is allotted 6 minutes of CI time, one process a card, so each card has 360 s of one core
 ALLOTMENT = 360.0
 
 
@@ -93,8 +93,12 @@ def main(argv=None) -> int:
             return 1
 
         # Time each stage
-        print(f"{card}: timing {arguments.repeats} evaluations a stage on {os.cpu_count()} cores", flush=True)
-        figures = measure(sweep, card, arguments.repeats)
+        print(f"{card}: timing {arguments.repeats} evaluations a stage", flush=True)
+        try:
+            figures = measure(sweep, card, arguments.repeats)
+        except (stages.StageError, errors.ErrorsError, split.SplitError) as error:
+            print(f"benchmark: {error}", file=sys.stderr)
+            return 1
         for name, figure in figures.items():
             budget = stages.BUDGETS.get(name)
             shown = f", budget {budget}, up to {budget * figure['seconds']:.0f} s" if name != "fit_set" else ""
@@ -111,4 +115,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("benchmark", main))

@@ -1,20 +1,17 @@
 """Device fit report"""
 
 import argparse
-import json
 import os
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
-from quvana import paths
-from quvana.fit import errors, split, stages
-from quvana.fit.sweeps import KIT_INSTANCE, TOLERANCES, SweepError, bias_table, load_sweep, sweep_path
-from quvana.model import cards
+from quvana import cli, paths, spice
+from quvana.fit import benchmark, errors, gate, split, stages
+from quvana.fit.__main__ import run_log_path
+from quvana.fit.sweeps import KIT_INSTANCE, PROCESSES, TEMPERATURES, TOLERANCES, bias_table
 
 GENERATOR = "python -m quvana.report.device_fit"
-GATE_MEDIAN = 0.05
 OUTPUT = paths.ROOT / "doc" / "device_fit.rst"
 
 
@@ -44,42 +41,47 @@ def signed(value: float) -> str:
 
 
 # Card data
-def read_card(models: Path, process: str, card: str) -> dict:
-    """Fitted values, fit record and unseen errors of one card."""
+def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
+    """Fitted values, fit record, unseen errors and device gate figures of one card."""
     fitted_path = models / process / f"{card}.json"
     try:
-        values = cards.read_fitted(fitted_path)
-    except cards.CardError as error:
+        values, meta = gate.read_card(fitted_path)
+        sweep = gate.sweep_of(process, card, meta["temperatures"], float(meta["vdd"]), jobs)
+        print(f"{card}: errors on the unseen points of its sweep at {process}", flush=True)
+        figures = errors.unseen_errors(sweep, values, card)
+        sets = gate.evaluate(sweep, values, card)
+    except gate.GateError as error:
         raise ReportError(str(error)) from error
-    meta = json.loads(fitted_path.read_text())["meta"]
-    try:
-        sweep = load_sweep(sweep_path(process, card))
-    except SweepError as error:
-        raise ReportError(f"{card}: {error}") from error
-    print(f"{card}: errors on the unseen points of {sweep_path(process, card)}", flush=True)
-    return {"card": card, "path": fitted_path, "values": values, "meta": meta,
-            "figures": errors.unseen_errors(sweep, values, card)}
+    return {"card": card, "path": fitted_path, "values": values, "meta": meta, "figures": figures, "gate": sets}
+
+
+def shown_path(path: Path) -> str:
+    """A path inside the project as written from its root."""
+    return str(path.relative_to(paths.ROOT)) if path.is_relative_to(paths.ROOT) else str(path)
 
 
 # Sections
 def section_runs(entries: list[dict], process: str, report_run: dict) -> list[str]:
     lines = heading("What was run", "-")
     temperatures = sorted({t for entry in entries for t in entry["meta"]["temperatures"]})
+    others = [name for name in PROCESSES if name != process]
     lines.append(
         f"Cards {', '.join(entry['card'] for entry in entries)} of process {process}, swept with BSIM-CMG"
         f" at {', '.join(f'{t:g}' for t in temperatures)} C by ``quvana.fit.sweeps``"
         f" ({', '.join(f'{name} {value:g}' for name, value in TOLERANCES.items())}, instance {KIT_INSTANCE})."
-        " The other processes and temperatures of the plan were not run for this page."
+        f" The release sweeps {min(TEMPERATURES):g} to {max(TEMPERATURES):g} C and the processes"
+        f" {' and '.join(others)} as well; those temperatures and processes were not run for this page."
     )
     lines.append("")
-    rows = []
-    for entry in entries:
-        run = entry["meta"]["run"]
-        rows.append([f"fit of {entry['card']}", f"``{run['command']}``", run["date"], str(run["cores"]),
-                     f"{run['fit_seconds']:.0f} s, sweep and benchmark included"])
-    rows.append(["this page", f"``{report_run['command']}``", report_run["date"], str(report_run["cores"]), "-"])
-    lines += table(["run", "command", "date (date -u)", "cores", "wall time"], rows)
-    lines.append("The cards fit in parallel, one process a card, so the fit's wall time is the longer of the two.")
+    rows = [[f"fit of {entry['card']}", f"``{entry['meta']['run']['command']}``"] for entry in entries]
+    rows.append(["this page", f"``{report_run['command']}``"])
+    lines += table(["run", "command"], rows)
+    logs = " and ".join(f"``{shown_path(run_log_path(process, entry['card']))}``" for entry in entries)
+    lines.append(
+        "The cards fit in parallel, one process a card. The fit prints its date, the cores it used and its"
+        f" timings as it runs and writes them to {logs}; this page and the cards leave them out, so that"
+        " they change only when a result does."
+    )
     lines.append("")
     return lines
 
@@ -117,14 +119,28 @@ def reversed_reach(vdd: float) -> tuple[float, float]:
     return reverse.grid.stop - min(reverse.fixed), table["idvg_high"].grid.stop
 
 
+def gate_rows(entry: dict) -> list[list[str]]:
+    """One row an unseen set of the device gate."""
+    rows = []
+    for found in entry["gate"]:
+        if not found.held:
+            rows.append([entry["card"], found.name, "0", "-", "-", f"no points: {found.reason}"])
+            continue
+        verdict = "pass" if found.passed else "MISS"
+        rows.append([entry["card"], found.name, str(found.points), percent(found.median), percent(found.p95), verdict])
+    return rows
+
+
 def section_strong(entries: list[dict]) -> list[str]:
     lines = heading("Channel current in strong inversion", "-")
     reach, fitted = reversed_reach(entries[0]["meta"]["vdd"])
     lines.append(
-        f"The device gate is a median of at most {GATE_MEDIAN:.0%} for each card. The error is"
-        " (VS - BSIM-CMG)/|BSIM-CMG| of the channel current alone (``ids``), GIDL and gate current left out."
-        f" The reversed points take the gate up to {reach:.2f} V above the lower terminal, past the {fitted:g} V"
-        " of any fit point."
+        "The error is (VS - BSIM-CMG)/|BSIM-CMG| of the channel current alone (``ids``), GIDL and gate current"
+        f" left out. The reversed points take the gate up to {reach:.2f} V above the lower terminal, past the"
+        f" {fitted:g} V of any fit point. The device gate, ``python -m quvana.fit.gate``, holds each card to a"
+        f" median of at most {gate.MEDIAN_LIMIT:.0%} on each unseen set: between (odd grid indices of the forward"
+        " sweeps) and reversed (every reversed point), both at the fit temperatures, and temperature (every point"
+        f" at {split.UNSEEN_TEMPERATURE:g} C). The fit writes no card that misses it."
     )
     lines.append("")
     rows = []
@@ -135,11 +151,10 @@ def section_strong(entries: list[dict]) -> list[str]:
         if len(figures) == 2:
             figures = figures[:1]
         for row in figures:
-            temperature = "all" if row["temperature"] is None else f"{row['temperature']:g}"
-            verdict = "pass" if row["median"] <= GATE_MEDIAN else "fail"
-            rows.append([entry["card"], temperature, str(row["points"]), percent(row["median"]), percent(row["p95"]),
-                         verdict if row["temperature"] is None else ""])
-    return lines + table(["card", "temperature (C)", "points", "median", "95th percentile", "gate"], rows)
+            name = "every unseen point" if row["temperature"] is None else f"unseen at {row['temperature']:g} C"
+            rows.append([entry["card"], name, str(row["points"]), percent(row["median"]), percent(row["p95"]), "-"])
+        rows += gate_rows(entry)
+    return lines + table(["card", "set", "points", "median", "95th percentile", "gate"], rows)
 
 
 def section_effective(entries: list[dict]) -> list[str]:
@@ -216,36 +231,35 @@ def section_fit(entries: list[dict]) -> list[str]:
     lines.append("")
     for entry in entries:
         rows = []
-        timings = entry["meta"]["benchmark"]["figures"]
         for record in entry["meta"]["stages"]:
             if record["skipped"]:
                 rows.append([record["name"], ", ".join(record["parameters"]), "-", str(record["budget"]),
-                             "not run: one temperature swept, parameters held at the table's defaults", "-", "-"])
+                             "not run: one temperature swept, parameters held at the table's defaults", "-"])
                 continue
-            milliseconds = f"{timings[record['name']]['seconds'] * 1e3:.1f}" if record["name"] in timings else "-"
             rows.append([record["name"], ", ".join(record["parameters"]), str(record["points"]), str(record["budget"]),
-                         str(record["evaluations"]), milliseconds, f"{record['cost_start']:.3g} to {record['cost_end']:.3g}"])
+                         str(record["evaluations"]), f"{record['cost_start']:.3g} to {record['cost_end']:.3g}"])
         lines += [f"{entry['card']}:", ""]
-        lines += table(["stage", "free parameters", "points", "budget", "evaluations", "ms an evaluation", "cost"], rows)
+        lines += table(["stage", "free parameters", "points", "budget", "evaluations", "cost"], rows)
 
     lines.append(
-        "``python -m quvana.fit.benchmark`` times one model evaluation (the median of five, after one untimed"
-        " call) over each stage's points at the table's defaults. The budgets are counts, at least twice"
-        " what each stage took on these cards; the worst case below is the time a card would take if every"
-        " stage spent its whole budget at the measured speed, against the plan's 6 min for refitting two cards"
-        " (one process a card). An evaluation costs mostly its fixed per-call time, so every fourth point"
-        " saves less than its share. The fit records the figures of its own run:"
+        "The budgets are counts, at least twice what each stage took on these cards. The fit times one model"
+        " evaluation (the median of five, after one untimed call) over each stage's points at the table's"
+        " defaults, as ``python -m quvana.fit.benchmark`` does, and prints the worst case, the time a card"
+        " would take if every stage spent its whole budget at the measured speed, and writes it to its run log."
+        " A refit of two cards is allotted 6 minutes of CI time, one process a card, so each card's worst case"
+        f" is set against {benchmark.ALLOTMENT:.0f} s; ``python -m quvana.fit.benchmark`` exits 1 past it."
+        " An evaluation costs mostly its fixed per-call time, so every fourth point saves less than its share."
     )
     lines.append("")
     rows = []
     for entry in entries:
         bench = entry["meta"]["benchmark"]
-        figures = bench["figures"]
-        rows.append([entry["card"], str(figures["fit_set"]["points"]), f"{figures['fit_set']['seconds'] * 1e3:.1f}",
-                     f"{figures['joint']['seconds'] * 1e3:.1f}", f"{bench['worst_case_seconds']:.0f}",
+        run = [record for record in entry["meta"]["stages"] if not record["skipped"]]
+        rows.append([entry["card"], str(bench["figures"]["fit_set"]["points"]),
+                     str(sum(record["budget"] for record in run)), str(sum(record["evaluations"] for record in run)),
                      f"{bench['allotment_seconds']:.0f}"])
-    return lines + table(["card", "fit points", "ms an evaluation, fit set", "ms an evaluation, joint stage",
-                          "worst case (s)", "allotment (s)"], rows)
+    return lines + table(["card", "fit points", "budget of the stages run (evaluations)", "evaluations used",
+                          "allotment (s)"], rows)
 
 
 def section_held(entries: list[dict]) -> list[str]:
@@ -293,23 +307,37 @@ def main(argv=None) -> int:
     parser.add_argument("--card", required=True, action="append")
     parser.add_argument("--models", type=Path, default=paths.MODELS / "asap7")
     parser.add_argument("--out", type=Path, default=OUTPUT)
+    parser.add_argument("-j", "--jobs", type=int,
+                        help="ngspice workers for a sweep to make; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        parser.error(f"-j {arguments.jobs} is not a positive count")
 
-    words = argv if argv is not None else sys.argv[1:]
-    date = subprocess.run(["date", "-u"], capture_output=True, text=True, check=True).stdout.strip()
-    report_run = {"command": f"{GENERATOR} " + " ".join(shlex.quote(word) for word in words),
-                  "date": date, "cores": os.cpu_count()}
+    # Name the command without -j, which sets only how fast a missing sweep is made
+    words = ["--process", arguments.process]
+    for card in arguments.card:
+        words += ["--card", card]
+    words += ["--models", shown_path(arguments.models), "--out", shown_path(arguments.out)]
+    report_run = {"command": f"{GENERATOR} " + " ".join(shlex.quote(word) for word in words)}
     try:
-        entries = [read_card(arguments.models, arguments.process, card) for card in arguments.card]
-    except (ReportError, errors.ErrorsError, split.SplitError, stages.StageError) as error:
+        jobs = spice.default_jobs() if arguments.jobs is None else arguments.jobs
+        entries = [read_card(arguments.models, arguments.process, card, jobs) for card in arguments.card]
+        text = render(entries, arguments.process, report_run)
+    except (ReportError, spice.SpiceError, errors.ErrorsError, split.SplitError, stages.StageError) as error:
         print(f"device_fit: {error}", file=sys.stderr)
         return 1
 
+    # Write through a partial file, so that a failed write leaves the last report whole
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(render(entries, arguments.process, report_run))
+    partial = arguments.out.with_name(f"{arguments.out.name}.{os.getpid()}.partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, arguments.out)
+    finally:
+        partial.unlink(missing_ok=True)
     print(f"wrote {arguments.out}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("device_fit", main))

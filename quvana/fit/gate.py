@@ -1,0 +1,230 @@
+"""Device gate on the unseen points"""
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from quvana import cli, spice
+from quvana.fit import errors, split
+from quvana.fit.sweeps import SweepError, load_sweep, sweep_card, sweep_path
+from quvana.model import cards
+
+# A card passes when the median channel-current error in strong inversion of every unseen set is at most this
+MEDIAN_LIMIT = 0.05
+
+PROG = "python -m quvana.fit.gate"
+
+
+class GateError(RuntimeError):
+    """A card or an unseen set that cannot be evaluated."""
+
+
+@dataclass(frozen=True)
+class SetResult:
+    """Channel-current error in strong inversion of one unseen set, or the reason the sweep holds none of its points."""
+
+    name: str
+    points: int = 0
+    median: float | None = None
+    p95: float | None = None
+    reason: str = ""
+
+    @property
+    def held(self) -> bool:
+        return self.median is not None
+
+    @property
+    def passed(self) -> bool:
+        return self.held and self.median <= MEDIAN_LIMIT
+
+    def line(self, card: str) -> str:
+        if not self.held:
+            return f"{card} {self.name}: no points: {self.reason}"
+        verdict = "pass" if self.passed else f"MISS (limit {MEDIAN_LIMIT:.0%})"
+        return (f"{card} {self.name}: {self.points} points, median {self.median:.2%},"
+                f" 95th percentile {self.p95:.2%}: {verdict}")
+
+
+# Unseen sets
+def set_masks(sweep: dict, source: str) -> dict[str, np.ndarray]:
+    """Unseen points between fit points and at reversed V_ds, at the fit temperatures, and every point at 75 C."""
+    _, unseen = split.current_masks(sweep, source)
+    forward = np.asarray(sweep["sweep"]) != split.REVERSED_SWEEP
+    odd = np.asarray(sweep["index"]) % 2 == 1
+    hot = np.asarray(sweep["temperature"]) == split.UNSEEN_TEMPERATURE
+    return {
+        "between": unseen & forward & odd & ~hot,
+        "reversed": unseen & ~forward & ~hot,
+        "temperature": unseen & hot,
+    }
+
+
+def channel_current(values: dict, sweep: dict) -> np.ndarray:
+    """Model channel current at every current point of a sweep, in the sweep's terms."""
+    empty = np.zeros(0)
+    currents, _ = errors.model_values(values, (sweep["vgs"], sweep["vds"], sweep["temperature"]),
+                                      (empty, empty, empty), int(sweep["polarity"]))
+    return currents["ids"]
+
+
+def evaluate(sweep: dict, values: dict, source: str) -> list[SetResult]:
+    """Gate figures of a card on each unseen set; a set that cannot be evaluated raises GateError."""
+    try:
+        lines = errors.threshold_lines(sweep, source)
+        masks = set_masks(sweep, source)
+        model_ids = channel_current(values, sweep)
+    except (errors.ErrorsError, split.SplitError) as error:
+        raise GateError(str(error)) from error
+    swept = sorted(float(value) for value in np.unique(sweep["temperature"]))
+
+    results = []
+    for name, mask in masks.items():
+        # Name why a set is empty; only an unswept 75 C leaves one empty
+        if not mask.any():
+            if name != "temperature":
+                raise GateError(f"{source}: the sweep holds no {name} points, which every sweep of the bias table has")
+            shown = ", ".join(f"{value:g}" for value in swept)
+            results.append(SetResult(name, reason=f"the card was swept at {shown} C only,"
+                                                  f" so there is no {split.UNSEEN_TEMPERATURE:g} C point"))
+            continue
+
+        try:
+            overall = errors.strong_inversion(sweep, model_ids, mask, lines, f"{source}: {name} set")[0]
+        except errors.ErrorsError as error:
+            raise GateError(str(error)) from error
+        results.append(SetResult(name, overall["points"], overall["median"], overall["p95"]))
+    return results
+
+
+def worst(results: list[SetResult]) -> SetResult:
+    """The held set with the greatest median."""
+    held = [result for result in results if result.held]
+    if not held:
+        raise GateError("no unseen set holds a point")
+    return max(held, key=lambda result: result.median)
+
+
+def passes(results: list[SetResult]) -> bool:
+    return worst(results).median <= MEDIAN_LIMIT
+
+
+def medians(results: list[SetResult]) -> str:
+    return ", ".join(f"{result.name} {result.median:.2%}" for result in results if result.held)
+
+
+# Committed cards
+def find_cards(models: Path) -> list[Path]:
+    """Every PROCESS/CARD.json under a models folder; a missing or empty folder fails."""
+    if not models.is_dir():
+        raise GateError(f"models folder {models} not found")
+    found = sorted(path for path in models.glob("*/*.json") if cards.CARD_FILE.match(path.name))
+    if not found:
+        raise GateError(f"{models}: no PROCESS/CARD.json")
+    return found
+
+
+def read_card(path: Path) -> tuple[dict, dict]:
+    """Fitted values and fit record of a committed card; a garbled file fails naming it."""
+    try:
+        values = cards.read_fitted(path)
+    except cards.CardError as error:
+        raise GateError(str(error)) from error
+    meta = json.loads(path.read_text()).get("meta")
+    if not isinstance(meta, dict):
+        raise GateError(f"{path}: no 'meta' object")
+
+    # Check the record of what was swept
+    temperatures = meta.get("temperatures")
+    if (not isinstance(temperatures, list) or not temperatures
+            or not all(isinstance(value, (int, float)) for value in temperatures)):
+        raise GateError(f"{path}: meta records no temperatures")
+    if not isinstance(meta.get("vdd"), (int, float)):
+        raise GateError(f"{path}: meta records no vdd")
+    if meta.get("process") != path.parent.name or meta.get("card") != path.stem:
+        raise GateError(f"{path}: meta names {meta.get('process')}/{meta.get('card')}")
+    return values, meta
+
+
+def fits_card(sweep: dict, card: str, temperatures, vdd: float) -> bool:
+    """The sweep is of this card at these temperatures and this supply."""
+    return (str(sweep["model_name"]) == card
+            and int(sweep["polarity"]) == cards.polarity(card)
+            and abs(float(sweep["vdd"]) - vdd) < errors.MATCH
+            and set(np.unique(sweep["temperature"]).tolist()) == {float(value) for value in temperatures})
+
+
+def sweep_of(process: str, card: str, temperatures, vdd: float, jobs: int) -> dict:
+    """The card's sweep from build/sweeps, made again when it is missing or of other temperatures or supply."""
+    path = sweep_path(process, card)
+    shown = ", ".join(f"{value:g}" for value in temperatures)
+    reason = f"no sweep file {path}"
+    if path.is_file():
+        try:
+            sweep = load_sweep(path)
+        except SweepError as error:
+            reason = str(error)
+        else:
+            if fits_card(sweep, card, temperatures, vdd):
+                return sweep
+            reason = f"sweep file {path} is not of this card at {shown} C and VDD {vdd:g} V"
+
+    # Make the sweep, from the run cache where it is unchanged
+    print(f"{process}/{card}: {reason}; sweeping at {shown} C", flush=True)
+    try:
+        sweep = load_sweep(sweep_card(process, card, temperatures, vdd, jobs))
+    except (SweepError, spice.SpiceError) as error:
+        raise GateError(f"{process}/{card}: no sweep at {shown} C in {path}, and it cannot be made: {error}") from error
+    if not fits_card(sweep, card, temperatures, vdd):
+        raise GateError(f"{process}/{card}: sweep {path} is not of this card at {shown} C and VDD {vdd:g} V")
+    return sweep
+
+
+def gate_card(path: Path, jobs: int) -> list[SetResult]:
+    values, meta = read_card(path)
+    sweep = sweep_of(path.parent.name, path.stem, meta["temperatures"], float(meta["vdd"]), jobs)
+    return evaluate(sweep, values, f"{path.parent.name}/{path.stem}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog=PROG, description="Hold every committed VS card to the device gate.")
+    parser.add_argument("--models", required=True, type=Path, help="folder of process folders of CARD.json")
+    parser.add_argument("-j", "--jobs", type=int,
+                        help="ngspice workers for a sweep to make; default QUVANA_JOBS or the usable cores")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        parser.error(f"-j {arguments.jobs} is not a positive count")
+
+    try:
+        jobs = spice.default_jobs() if arguments.jobs is None else arguments.jobs
+        found = find_cards(arguments.models)
+    except (GateError, spice.SpiceError) as error:
+        print(f"gate: failed: {error}", file=sys.stderr)
+        return 1
+
+    # Evaluate every card, each on its own
+    failed = []
+    for path in found:
+        card = f"{path.parent.name}/{path.stem}"
+        try:
+            results = gate_card(path, jobs)
+            verdict = passes(results)
+        except GateError as error:
+            print(f"{card}: FAIL: {error}", file=sys.stderr, flush=True)
+            failed.append(card)
+            continue
+        for result in results:
+            print(result.line(card), flush=True)
+        if not verdict:
+            failed.append(card)
+
+    print(f"gate: {len(found) - len(failed)} of {len(found)} cards under {arguments.models} within a median of"
+          f" {MEDIAN_LIMIT:.0%} on every unseen set" + (f"; failed: {', '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run("gate", main))

@@ -1,0 +1,350 @@
+"""Device gate, and the fit and report it holds"""
+
+from concurrent.futures import Future
+
+import numpy as np
+import pytest
+
+from quvana.fit import __main__ as fit_command
+from quvana.fit import benchmark, errors, gate, split, stages
+from quvana.fit.sweeps import CONVENTION, CV_FREQUENCY, bias_table
+from quvana.model import cards, parameters
+from quvana.report import device_fit
+
+TRUE_THRESHOLD = 0.3
+
+# Just past and just under the 5% limit
+PAST = 1.0505
+UNDER = 1.0495
+
+
+def model_sweep(values: dict, temperatures=(25.0,), vdd: float = 0.7) -> dict:
+    """The bias table filled with VS model values, with every array of a sweep file."""
+    current = {key: [] for key in ("sweep", "index", "temperature", "vgs", "vds")}
+    capacitance = {key: [] for key in ("cv_index", "cv_temperature", "cv_vgs", "cv_vds")}
+    for temperature in temperatures:
+        for sweep in bias_table(vdd):
+            grid = sweep.grid.values()
+            for fixed in sweep.fixed:
+                if sweep.name == "cv":
+                    capacitance["cv_index"] += list(range(len(grid)))
+                    capacitance["cv_temperature"] += [temperature] * len(grid)
+                    capacitance["cv_vgs"] += list(grid)
+                    capacitance["cv_vds"] += [fixed] * len(grid)
+                    continue
+                vgs, vds = (np.full(len(grid), fixed), grid) if sweep.name == "idvd" else (grid, np.full(len(grid), fixed))
+                current["sweep"] += [sweep.name] * len(grid)
+                current["index"] += list(range(len(grid)))
+                current["temperature"] += [temperature] * len(grid)
+                current["vgs"] += list(vgs)
+                current["vds"] += list(vds)
+    data = {key: np.array(value) for key, value in current.items()}
+    data.update({key: np.array(value, dtype=float) for key, value in capacitance.items()})
+    data["cv_index"] = data["cv_index"].astype(int)
+
+    # Fill in the model's own values
+    model, capacitances = errors.model_values(
+        values, (data["vgs"], data["vds"], data["temperature"]),
+        (data["cv_vgs"], data["cv_vds"], data["cv_temperature"]), 1,
+    )
+    data.update(model)
+    data.update(capacitances)
+    data.update(model_name=np.array("nmos_rvt"), polarity=np.array(1), vdd=np.array(vdd), process=np.array("TT"),
+                frequency=np.array(CV_FREQUENCY), convention=np.array(CONVENTION))
+    return data
+
+
+def scaled(factors: dict):
+    """A model channel current that is the sweep's own times a factor for each set, 1 elsewhere."""
+    def channel_current(values, sweep):
+        masks = gate.set_masks(sweep, "scaled")
+        result = np.array(sweep["ids"], dtype=float)
+        for name, factor in factors.items():
+            result[masks[name]] *= factor
+        return result
+    return channel_current
+
+
+def everywhere(factor: float) -> dict:
+    return {name: factor for name in ("between", "reversed", "temperature")}
+
+
+@pytest.fixture(scope="module")
+def truth():
+    values = parameters.defaults()
+    values["vt0"] = TRUE_THRESHOLD
+    return values
+
+
+@pytest.fixture(scope="module")
+def sweep(truth):
+    print("gate: sweeping the VS model over the bias table at 25 C")
+    return model_sweep(truth)
+
+
+@pytest.fixture(scope="module")
+def hot_sweep(truth):
+    print("gate: sweeping the VS model over the bias table at 25 and 75 C")
+    return model_sweep(truth, temperatures=(25.0, 75.0))
+
+
+# Gate figures
+def test_the_model_against_itself_passes_and_names_the_missing_75_C(truth, sweep):
+    print("gate: exact card at 25 C")
+    results = gate.evaluate(sweep, truth, "nmos_rvt")
+    held = {result.name: result for result in results if result.held}
+    assert set(held) == {"between", "reversed"}
+    assert all(result.median == 0.0 and result.points > 0 for result in held.values())
+    (absent,) = [result for result in results if not result.held]
+    assert absent.name == "temperature"
+    assert "swept at 25 C only, so there is no 75 C point" in absent.line("TT/nmos_rvt")
+    assert gate.passes(results)
+
+
+def test_a_card_just_past_the_limit_fails_and_one_just_under_passes(monkeypatch, truth, sweep):
+    print("gate: channel current 5.05% and 4.95% high on every set")
+    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(PAST)))
+    results = gate.evaluate(sweep, truth, "nmos_rvt")
+    assert all(result.median == pytest.approx(0.0505, abs=1e-12) for result in results if result.held)
+    assert not gate.passes(results)
+    assert "MISS" in results[0].line("TT/nmos_rvt")
+
+    print("gate: 4.95% high")
+    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(UNDER)))
+    results = gate.evaluate(sweep, truth, "nmos_rvt")
+    assert gate.passes(results)
+    assert results[0].line("TT/nmos_rvt").endswith(": pass")
+
+
+def test_the_worst_set_decides_in_either_order(monkeypatch, truth, sweep):
+    print("gate: reversed past the limit, between within it, and the other way round")
+    for missing, within in (("reversed", "between"), ("between", "reversed")):
+        monkeypatch.setattr(gate, "channel_current", scaled({missing: PAST, within: 1.01}))
+        results = gate.evaluate(sweep, truth, "nmos_rvt")
+        assert not gate.passes(results)
+        assert gate.worst(results).name == missing
+
+    print("gate: the worst of listed sets, in both orders")
+    low = gate.SetResult("between", 10, 0.03, 0.04)
+    high = gate.SetResult("reversed", 10, 0.0501, 0.06)
+    absent = gate.SetResult("temperature", reason="no 75 C point")
+    for results in ([low, high, absent], [absent, high, low]):
+        assert gate.worst(results) is high
+        assert not gate.passes(results)
+    assert gate.passes([low, gate.SetResult("reversed", 10, 0.049, 0.06)])
+    assert gate.passes([gate.SetResult("reversed", 10, 0.049, 0.06), low])
+
+
+def test_the_75_C_set_counts_when_it_is_swept(monkeypatch, truth, hot_sweep):
+    print("gate: 75 C points alone past the limit")
+    monkeypatch.setattr(gate, "channel_current", scaled({"temperature": PAST}))
+    results = gate.evaluate(hot_sweep, truth, "nmos_rvt")
+    assert all(result.held for result in results)
+    assert gate.worst(results).name == "temperature"
+    assert not gate.passes(results)
+
+
+def test_a_set_without_strong_inversion_points_fails(truth, sweep):
+    print("gate: reversed currents all below the floor")
+    faint = dict(sweep)
+    faint["ids"] = np.where(sweep["sweep"] == split.REVERSED_SWEEP, 0.1 * split.CURRENT_FLOOR, sweep["ids"])
+    with pytest.raises(gate.GateError, match="nmos_rvt: reversed set: strong inversion"):
+        gate.evaluate(faint, truth, "nmos_rvt")
+
+
+def test_a_sweep_without_reversed_points_fails(truth, sweep):
+    print("gate: sweep without the reversed rows")
+    kept = sweep["sweep"] != split.REVERSED_SWEEP
+    forward = {key: (value[kept] if value.shape == kept.shape else value) for key, value in sweep.items()}
+    with pytest.raises(gate.GateError, match="no reversed points"):
+        gate.evaluate(forward, truth, "nmos_rvt")
+
+
+def test_a_non_finite_model_value_fails(monkeypatch, truth, sweep):
+    print("gate: one NaN among the between points")
+    def channel_current(values, data):
+        result = np.array(data["ids"], dtype=float)
+        result[np.nonzero(gate.set_masks(data, "nan")["between"])[0][-1]] = np.nan
+        return result
+    monkeypatch.setattr(gate, "channel_current", channel_current)
+    with pytest.raises(gate.GateError, match="non-finite"):
+        gate.evaluate(sweep, truth, "nmos_rvt")
+
+
+# Gate command
+def write_card(models, values: dict, temperatures=(25.0,)):
+    meta = {"generator": fit_command.GENERATOR, "process": "TT", "card": "nmos_rvt", "polarity": 1,
+            "temperatures": list(temperatures), "vdd": 0.7}
+    return cards.write_fitted(models / "TT" / "nmos_rvt.json", values, meta)
+
+
+@pytest.fixture
+def sweep_folder(monkeypatch, tmp_path):
+    folder = tmp_path / "sweeps"
+    monkeypatch.setattr(gate, "sweep_path", lambda process, card: folder / process / f"{card}.npz")
+    return folder
+
+
+def save_sweep(folder, data: dict):
+    path = folder / "TT" / "nmos_rvt.npz"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, **data)
+    return path
+
+
+def test_the_gate_command_passes_under_and_fails_past_the_limit(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
+    print("gate command: one card 4.95% and 5.05% high")
+    write_card(tmp_path / "models", truth)
+    save_sweep(sweep_folder, sweep)
+    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(UNDER)))
+    assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 0
+    shown = capsys.readouterr().out
+    assert "TT/nmos_rvt between:" in shown and "median 4.95%" in shown and ": pass" in shown
+    assert "TT/nmos_rvt temperature: no points: the card was swept at 25 C only" in shown
+
+    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(PAST)))
+    assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
+    shown = capsys.readouterr().out
+    assert "median 5.05%" in shown and "MISS" in shown and "failed: TT/nmos_rvt" in shown
+
+
+def test_a_missing_sweep_fails(monkeypatch, tmp_path, capsys, truth, sweep_folder):
+    print("gate command: no sweep file and no kit to make one")
+    write_card(tmp_path / "models", truth)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
+    shown = capsys.readouterr().err
+    assert "TT/nmos_rvt: FAIL" in shown and "cannot be made" in shown and "nokit" in shown
+
+
+def test_a_sweep_of_other_temperatures_is_made_again(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
+    print("gate command: card at 25 and 75 C, sweep file at 25 C only, no kit")
+    write_card(tmp_path / "models", truth, temperatures=(25.0, 75.0))
+    save_sweep(sweep_folder, sweep)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
+    captured = capsys.readouterr()
+    assert "is not of this card at 25, 75 C" in captured.out
+    assert "cannot be made" in captured.err
+
+
+def test_a_missing_or_empty_models_folder_fails(tmp_path, capsys):
+    print("gate command: missing models folder")
+    assert gate.main(["--models", str(tmp_path / "missing")]) == 1
+    assert "missing not found" in capsys.readouterr().err
+
+    print("gate command: empty models folder")
+    (tmp_path / "empty" / "TT").mkdir(parents=True)
+    assert gate.main(["--models", str(tmp_path / "empty")]) == 1
+    assert "no PROCESS/CARD.json" in capsys.readouterr().err
+
+
+def test_a_garbled_card_file_fails(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
+    print("gate command: garbled card beside a good one")
+    models = tmp_path / "models"
+    write_card(models, truth)
+    save_sweep(sweep_folder, sweep)
+    garbled = models / "TT" / "pmos_rvt.json"
+    garbled.write_text('{"generator": "make fit / quvana.fit", "parameters": {')
+    assert gate.main(["--models", str(models), "-j", "1"]) == 1
+    captured = capsys.readouterr()
+    assert f"{garbled}: not readable as JSON" in captured.err
+    assert "TT/nmos_rvt between:" in captured.out and "failed: TT/pmos_rvt" in captured.out
+
+    print("gate command: card without its temperatures")
+    path = write_card(models, truth)
+    garbled.unlink()
+    path.write_text(path.read_text().replace('"temperatures"', '"temperature_list"'))
+    assert gate.main(["--models", str(models), "-j", "1"]) == 1
+    assert "meta records no temperatures" in capsys.readouterr().err
+
+
+# Fit and report
+class InlineExecutor:
+    """Runs each submitted job at once in this process, so that the test's fakes apply."""
+
+    def __init__(self, max_workers):
+        self.max_workers = max_workers
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, *arguments):
+        future = Future()
+        try:
+            future.set_result(function(*arguments))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+
+def fake_fit(monkeypatch, tmp_path, truth, sweep_file, factor: float, seconds: float, date: str):
+    """Fakes for one fit of nmos_rvt: sweep, timings, date, stages and the gate's model current."""
+    def fit_card(sweep, card, log=print):
+        record = stages.StageRecord("joint", ["vt0"], 589, 3200, 40, 1.0, 0.01, "converged")
+        skipped = stages.StageRecord("temperature", ["dvtt"], 0, 1200, message="skipped", skipped=True)
+        return stages.FitResult(dict(truth), [skipped, record])
+
+    figures = {"fit_set": {"points": 569, "seconds": seconds}, "joint": {"points": 589, "seconds": seconds}}
+    monkeypatch.setattr(fit_command, "ProcessPoolExecutor", InlineExecutor)
+    monkeypatch.setattr(fit_command, "sweep_card", lambda *arguments: sweep_file)
+    monkeypatch.setattr(fit_command, "utc_date", lambda: date)
+    monkeypatch.setattr(fit_command, "RUN_LOGS", tmp_path / "logs")
+    monkeypatch.setattr(benchmark, "measure", lambda sweep, card: figures)
+    monkeypatch.setattr(stages, "fit_card", fit_card)
+    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(factor)))
+
+
+def fit(out) -> int:
+    return fit_command.main(["--process", "TT", "--card", "nmos_rvt", "--out", str(out), "-j", "1"])
+
+
+def test_the_fit_writes_no_card_that_misses_the_gate(monkeypatch, tmp_path, capsys, truth, sweep):
+    print("fit: card 5.05% high")
+    sweep_file = save_sweep(tmp_path / "sweeps", sweep)
+    fake_fit(monkeypatch, tmp_path, truth, sweep_file, PAST, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
+    assert fit(tmp_path / "out") == 1
+    assert not (tmp_path / "out").exists() and not (tmp_path / "logs").exists()
+    shown = capsys.readouterr().err
+    assert "nmos_rvt: not written" in shown and "between 5.05%" in shown and "reversed 5.05%" in shown
+
+    print("fit: card 4.95% high")
+    fake_fit(monkeypatch, tmp_path, truth, sweep_file, UNDER, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
+    assert fit(tmp_path / "out") == 0
+    assert sorted(path.name for path in (tmp_path / "out").rglob("*")) == ["TT", "nmos_rvt.json"]
+    assert cards.read_fitted(tmp_path / "out" / "TT" / "nmos_rvt.json") == pytest.approx(truth)
+
+
+def test_a_rewritten_card_and_report_hold_no_date_or_timing(monkeypatch, tmp_path, truth, sweep):
+    print("fit and report: two runs at other dates, speeds and core counts")
+    sweep_file = save_sweep(tmp_path / "sweeps", sweep)
+    monkeypatch.setattr(gate, "sweep_path", lambda process, card: sweep_file)
+    models = tmp_path / "models"
+    runs = []
+    monkeypatch.setenv("QUVANA_JOBS", "2")
+    settings = ((0.05, "Mon Jan  5 10:00:00 UTC 2026", []), (0.09, "Tue Jan  6 11:30:00 UTC 2026", ["-j", "3"]))
+    for seconds, date, options in settings:
+        fake_fit(monkeypatch, tmp_path, truth, sweep_file, 1.0, seconds, date)
+        assert fit_command.main(["--process", "TT", "--card", "nmos_rvt", "--out", str(models), *options]) == 0
+        card = (models / "TT" / "nmos_rvt.json").read_text()
+        log = (tmp_path / "logs" / "TT" / "nmos_rvt.run.json").read_text()
+        report = tmp_path / "device_fit.rst"
+        assert device_fit.main(["--process", "TT", "--card", "nmos_rvt", "--models", str(models),
+                                "--out", str(report), "-j", "1"]) == 0
+        runs.append((card, log, report.read_text()))
+
+    print("fit and report: compare the two runs")
+    (card, log, text), (card_again, log_again, text_again) = runs
+    assert card == card_again and text == text_again
+    assert '"cores": 2' in log and '"date": "Tue Jan  6 11:30:00 UTC 2026"' in log_again and '"cores": 3' in log_again
+    assert f'"command": "python -m quvana.fit --process TT --card nmos_rvt --out {models}"' in card
+    for shown in (card, text):
+        assert "UTC" not in shown and "Jan" not in shown
+    for key in ('"date"', '"cores"', '"fit_seconds"', '"seconds"', '"worst_case_seconds"'):
+        assert key not in card
+    for column in ("- date", "- cores", "- wall time", "ms an evaluation", "worst case (s)"):
+        assert column not in text
+    assert str(tmp_path / "logs" / "TT" / "nmos_rvt.run.json") in text
