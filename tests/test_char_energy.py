@@ -89,7 +89,7 @@ def test_characterised_library_passes(library):
 
 
 def test_falling_edge_load_energy_is_caught(library, tmp_path):
-    # Take C * VDD^2 off the falling edge too, as the plan's first wording read
+    # Take C * VDD^2 off the falling edge too, as a writer that takes the load energy off both edges would
     def change(kind, slew, load, value):
         return value - load * VDD ** 2 if kind == "fall_power" else value
 

@@ -130,7 +130,7 @@ def step(grid_value, midpoint_value, table="cell_rise"):
     def measure(entries):
         figures = {}
         for slew, load in entries:
-            values = dict.fromkeys(grid.TIMING_TABLES, grid_value)
+            values = dict.fromkeys(grid.DELAY_TABLES, grid_value)
             if slew == 20:
                 values[table] = midpoint_value
             figures[(slew, load)] = values
@@ -155,7 +155,7 @@ def test_refine_limit(grid_value, midpoint_value, split):
     assert index_2 == [1, 3]
 
 
-@pytest.mark.parametrize("table", grid.TIMING_TABLES)
+@pytest.mark.parametrize("table", grid.DELAY_TABLES)
 def test_refine_judges_every_timing_table(table):
     print(f"miss in {table} only")
     index_1, _, _ = refine(step(101.5, 100.0, table), [10, 30], [1, 3], rounds=3)
@@ -164,7 +164,7 @@ def test_refine_judges_every_timing_table(table):
 
 def test_refine_ignores_power():
     def measure(entries):
-        return {(slew, load): {**dict.fromkeys(grid.TIMING_TABLES, 50.0), "rise_power": 9.0 if slew == 20 else 1.0}
+        return {(slew, load): {**dict.fromkeys(grid.DELAY_TABLES, 50.0), "rise_power": 9.0 if slew == 20 else 1.0}
                 for slew, load in entries}
     print("miss in rise_power only")
     index_1, _, _ = refine(measure, [10, 30], [1, 3], rounds=3)
@@ -202,7 +202,7 @@ def test_refine_rounds_run_out():
 
 def test_refine_missing_entry_fails():
     def measure(entries):
-        return {entry: dict.fromkeys(grid.TIMING_TABLES, 1.0) for entry in entries if entry != (20, 3)}
+        return {entry: dict.fromkeys(grid.DELAY_TABLES, 1.0) for entry in entries if entry != (20, 3)}
     print("measure drops entry (20, 3)")
     with pytest.raises(RefinementError, match=r"no figures for entry \(20\.0, 3\)"):
         refine(measure, [10, 30], [1, 3, 5])
@@ -210,7 +210,7 @@ def test_refine_missing_entry_fails():
 
 def test_refine_missing_table_fails():
     def measure(entries):
-        figures = {entry: dict.fromkeys(grid.TIMING_TABLES, 1.0) for entry in entries}
+        figures = {entry: dict.fromkeys(grid.DELAY_TABLES, 1.0) for entry in entries}
         del figures[(30, 3)]["fall_transition"]
         return figures
     print("measure drops fall_transition at (30, 3)")

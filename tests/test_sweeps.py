@@ -8,13 +8,15 @@ import numpy as np
 import pytest
 
 from quvana import paths, spice
-from quvana.fit import sweeps
+from quvana.fit import errors, sweeps
+from quvana.model import agreement, parameters
 
 SWEEP_SIZES = {"idvg_low": 111, "idvg_high": 333, "idvd": 567, "reversed": 34}
 
-# Finding R5: BSIM-CMG nmos_rvt at TT, V_gs = 0.7 V, V_ds = 0, 0.35 and 0.7 V, in aF
-R5_CGD = (32.8, 13.2, 11.8)
-R5_CDG = (32.8, 26.9, 25.9)
+# C_gd and C_dg of BSIM-CMG nmos_rvt at TT, V_gs = 0.7 V, V_ds = 0, 0.35 and 0.7 V, in aF
+# The charge partition moves with V_ds, which C-V at V_ds = 0 alone does not show.
+PARTITION_CGD = (32.8, 13.2, 11.8)
+PARTITION_CDG = (32.8, 26.9, 25.9)
 
 
 @pytest.fixture(scope="module")
@@ -102,13 +104,13 @@ def test_reversed_gate_current_goes_to_lower_terminal(swept):
     assert drain_part > source_part
 
 
-def test_capacitances_against_finding_r5(swept):
+def test_charge_partition_moves_with_drain_bias(swept):
     print("checking C_gd and C_dg of nmos_rvt at V_gs = 0.7 V")
     data = swept["nmos_rvt"]
-    for vds, cgd, cdg in zip((0.0, 0.35, 0.7), R5_CGD, R5_CDG):
+    for vds, cgd, cdg in zip((0.0, 0.35, 0.7), PARTITION_CGD, PARTITION_CDG):
         measured_cgd = capacitance(data, "cgd", 0.7, vds) * 1e18
         measured_cdg = capacitance(data, "cdg", 0.7, vds) * 1e18
-        print(f"  vds {vds}: cgd {measured_cgd:.2f} aF (R5 {cgd}), cdg {measured_cdg:.2f} aF (R5 {cdg})")
+        print(f"  vds {vds}: cgd {measured_cgd:.2f} aF (expected {cgd}), cdg {measured_cdg:.2f} aF (expected {cdg})")
         assert measured_cgd == pytest.approx(cgd, abs=0.05)
         assert measured_cdg == pytest.approx(cdg, abs=0.05)
 
@@ -129,19 +131,19 @@ def test_capacitance_sign_and_scale(swept, card):
     assert capacitance(data, "cgd", 0.7, 0.0) == pytest.approx(capacitance(data, "cdg", 0.7, 0.0), rel=1e-6)
 
 
-# Finding R8
+# Solver tolerances
 def test_subthreshold_point_against_tight_deck(build_folder):
     print("sweeping nmos_rvt Id-Vg low at -40 C")
     model = sweeps.kit_model("TT", "nmos_rvt")
     sweep = sweeps.bias_table(0.7)[0]
     assert sweep.name == "idvg_low"
     deck = sweeps.render_deck(model, -40.0, sweep, 0.05)
-    values = spice.run(deck, "r8/sweep", expect=["ids"])
+    values = spice.run(deck, "subthreshold/sweep", expect=["ids"])
     index = int(np.argmin(np.abs(np.array(values["vgs"]) - 0.05)))
     swept_current = values["ids"][index]
 
     print("solving the same point alone at abstol 1e-20, reltol 1e-10, vntol 1e-14")
-    tight = f"""* R8 subthreshold point at tight tolerances
+    tight = f"""* Subthreshold point at tight tolerances
 .options noacct abstol=1e-20 reltol=1e-10 vntol=1e-14
 .temp -40
 .include {model.model_file}
@@ -157,7 +159,7 @@ print ids
 .endc
 .end
 """
-    tight_current = spice.run(tight, "r8/tight", expect=["ids"])["ids"][0]
+    tight_current = spice.run(tight, "subthreshold/tight", expect=["ids"])["ids"][0]
     print(f"  sweep {swept_current:.5e} A, tight deck {tight_current:.5e} A")
     assert swept_current == pytest.approx(tight_current, rel=0.01)
 
@@ -172,6 +174,20 @@ def test_every_deck_sets_tolerances():
         assert float(options["abstol"]) <= 1e-18, name
         assert float(options["reltol"]) <= 1e-8, name
         assert float(options["vntol"]) <= 1e-12, name
+
+
+# Shared constants
+def test_agreement_and_errors_share_the_sweep_constants():
+    print("checking that agreement and errors hold the sweep module's quantities and drive")
+    assert agreement.CURRENTS is sweeps.CURRENTS
+    assert agreement.DRIVE_RESISTANCE is sweeps.DRIVE_RESISTANCE
+    assert errors.CAPACITANCES is sweeps.CAPACITANCES
+    assert errors.CURRENT_NAMES == sweeps.CURRENTS[1:]
+
+    print("reading .options from an agreement deck")
+    deck = agreement.agreement_deck("shared", 1, parameters.defaults(), 25.0, agreement.grid_points(1))
+    options = dict(re.findall(r"(\w+)=(\S+)", deck.split(".options", 1)[1].splitlines()[0]))
+    assert {name: float(value) for name, value in options.items()} == sweeps.TOLERANCES
 
 
 # Terminal frame and balance

@@ -8,17 +8,17 @@ import sys
 import time
 from pathlib import Path
 
+from quvana import cli, kit
 from quvana.char import function, measure
 from quvana.char.function import FunctionError
 from quvana.char.measure import MeasureError
 from quvana.char.waveform import WaveformError
 from quvana.kit import KitError, asap7
-from quvana.liberty.cell import Table
+from quvana.liberty.cell import DELAY_TABLES, Table
 from quvana.liberty.header import LibertyError
 from quvana.paths import MODELS
 from quvana.spice import SpiceError
 
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 GENERATOR = "make grids (quvana.char.grid)"
 GRIDS = MODELS / "asap7" / "grids"
 DEFAULT_ROUNDS = 4
@@ -104,7 +104,7 @@ def timing_keys(figures):
     keys = []
     for key in figures:
         table = key[-1] if isinstance(key, tuple) else key
-        if table in TIMING_TABLES:
+        if table in DELAY_TABLES:
             keys.append(key)
     return keys
 
@@ -373,6 +373,7 @@ def refine_cell(cell, corner, kind, rounds=DEFAULT_ROUNDS, jobs=None, root=None)
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m quvana.char.grid")
     parser.add_argument("cell")
+    parser.add_argument("--kit", default="asap7")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--kind", default="vs", choices=("vs", "bsimcmg"))
     parser.add_argument("--rounds", type=int, default=DEFAULT_ROUNDS)
@@ -381,6 +382,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
+        kit.load(options.kit)
         refine_cell(options.cell, options.corner, options.kind, options.rounds, options.jobs, options.root)
     except (GridError, RefinementError, KitError, LibertyError, SpiceError, MeasureError, FunctionError,
             WaveformError) as error:
@@ -390,4 +392,4 @@ def main(arguments=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("grid", main))

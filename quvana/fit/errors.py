@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from quvana.fit import split
+from quvana.fit.sweeps import CAPACITANCES, CURRENTS
 from quvana.model import parameters, vs
 
 # Kit instance of every sweep
@@ -18,7 +19,6 @@ CRITICAL_CURRENT = 100e-9
 STRONG_INVERSION = 0.1
 
 THRESHOLD_SWEEPS = ("idvg_low", "idvg_high")
-CAPACITANCES = ("cgg", "cgd", "cdg", "cdd")
 
 # Printed biases sit within 1e-9 V of their grid value, so biases are grouped to the microvolt
 MATCH = 1e-6
@@ -122,7 +122,8 @@ def spread(errors, name: str) -> tuple[float, float]:
 
 
 # Model values in the sweep's terms
-CURRENT_NAMES = ("igidl", "igisl", "igcs", "igcd", "igs", "igd")
+# Leakage currents, every swept current but ids
+CURRENT_NAMES = tuple(name for name in CURRENTS if name != "ids")
 
 # Gate and drain steps of vs.capacitances, in the order gate up, gate down, drain up, drain down
 PROBES = ((0.0, 1.0), (0.0, -1.0), (1.0, 0.0), (-1.0, 0.0))

@@ -39,8 +39,13 @@ SIGNED_SCALE = 0.1 * split.CURRENT_FLOOR
 # Long stages print a line every so many evaluations
 PROGRESS_EVERY = 250
 
-# Evaluation budgets by count, at least twice what nmos_rvt and pmos_rvt took at TT and 25 C;
-# quvana.fit.benchmark holds their worst case within the refit allotment at the measured speed
+# Evaluation budgets by count
+# The committed nmos_rvt and pmos_rvt cards, fitted at TT and 25 C, took at most 126 evaluations of
+# cv_zero's 400, 182 of channel_low's 500, 160 of channel_high's 500, 88 of partition's 200, 123 of
+# gidl's 400, 40 of gate's 200, 70 of edge's 300 and 1578 of joint's 3200, each budget at least twice
+# the larger count. Those cards were swept at 25 C only, so the temperature stage did not run and its
+# 1200 is not yet measured. quvana.fit.benchmark fails budgets that the stages which run could not
+# spend within the refit allotment at the measured speed.
 BUDGETS = {
     "cv_zero": 400,
     "channel_low": 500,

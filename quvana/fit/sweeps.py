@@ -11,25 +11,31 @@ from typing import NamedTuple
 
 import numpy as np
 
-from quvana import paths, spice
+from quvana import cli, paths, spice
 
 PROCESSES = ("TT", "FF", "SS")
 TEMPERATURES = (-40.0, 0.0, 25.0, 75.0, 100.0, 125.0)
 
-# Instance operating-point values, read from the device rather than its sources (finding R1).
-# igs and igd are BSIM-CMG's gate-to-source and gate-to-drain overlap tunnelling, which the
-# kit cards turn on with igcmod=1 alongside the channel terms igcs and igcd.
+# Instance operating-point values
+# Read each current from the device rather than from its sources: the kit cards turn on GIDL with
+# gidlmod=1 and gate tunnelling with igcmod=1, and each of these currents is fitted on its own.
+# igs and igd are BSIM-CMG's gate-to-source and gate-to-drain overlap tunnelling, which igcmod=1
+# turns on alongside the channel terms igcs and igcd.
 CURRENTS = ("ids", "igidl", "igisl", "igcs", "igcd", "igs", "igd")
 CAPACITANCES = ("cgg", "cgd", "cdg", "cdd")
 
 # Drain and source terminal currents, kept to check the current balance at every point
 TERMINAL_CURRENTS = ("ideff", "iseff")
 
-# Solver tolerances (finding R8)
+# Solver tolerances of the sweep and agreement decks
+# Set abstol far below ngspice's 1 pA default, which gave 2.27e-13 A in one deck and 7.60e-13 A in
+# another for the same subthreshold point.
 TOLERANCES = {"abstol": 1e-18, "reltol": 1e-8, "vntol": 1e-12}
 
 KIT_INSTANCE = "L=2e-08 nfin=1"
 CV_FREQUENCY = 1e6
+
+# Terminal drive of the sweep and agreement decks: a current source across this many ohms
 DRIVE_RESISTANCE = 1e-6
 
 # Sign convention written into every sweep file
@@ -92,7 +98,7 @@ class DeviceModel:
 
 
 def bias_table(vdd: float) -> list[Sweep]:
-    """The plan's sweep table in the device's own (mirrored) terms."""
+    """Id-Vg, Id-Vd, reversed and C-V sweeps of every card, in the device's own (mirrored) terms."""
     gate = Grid(-0.3, 0.8, 0.01)
     return [
         Sweep("idvg_low", "idvg.sp", (0.05,), gate),
@@ -321,4 +327,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sweeps", main, (SweepError,)))

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from quvana import paths
 from quvana.kit import KitError
+from quvana.liberty.cell import CONSTRAINT_TABLES, DELAY_TABLES
 from quvana.liberty.header import LibertyError, Parser, indices, read_header
 
 LIMITS = paths.SIGNOFF / "asap7.limits.toml"
@@ -21,8 +22,7 @@ CELL_SUFFIX = "_ASAP7_75t_"
 # Liberty cell groups, searched in this order
 GROUPS = ("INVBUF", "SIMPLE", "AO", "OA", "SEQ")
 
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TIMING_TABLES = DELAY_TABLES + ("rise_constraint", "fall_constraint")
+TIMING_TABLES = DELAY_TABLES + CONSTRAINT_TABLES
 
 CARD_KINDS = ("vs", "bsimcmg")
 

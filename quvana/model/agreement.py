@@ -9,14 +9,14 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from quvana import paths, spice
+from quvana import cli, paths, spice
+from quvana.fit.sweeps import CURRENTS, DRIVE_RESISTANCE, TOLERANCES
 from quvana.model import cards, parameters, vs
 
 # Bounds of the agreement check
 RELATIVE_BOUND = 1e-6
 CURRENT_FLOOR = 1e-18
 CHARGE_FLOOR = 1e-24
-CURRENTS = ("ids", "igidl", "igisl", "igcs", "igcd", "igs", "igd")
 CHARGES = ("qg", "qd", "qs", "qb")
 
 # Agreement grid, in the frame of an n device
@@ -39,11 +39,11 @@ CURVATURE_BOUND = 1e-4
 OSDI = paths.BUILD / "osdi" / "quvana_vs.osdi"
 VERILOG = paths.ROOT / "va" / "quvana_vs.va"
 
-# Solver tolerances (finding R8) and limits
+# Solver tolerances of the sweep decks, and limits
 # Each rung of ngspice's operating-point ladder gets a count: itl1 Newton iterations, then GMIN_STEPS
 # and SOURCE_STEPS fixed steps of at most itl2 iterations each. A stalled point then fails with
 # "The operating point could not be simulated successfully" instead of running on.
-TOLERANCES = ".options abstol=1e-18 reltol=1e-8 vntol=1e-12"
+TOLERANCE_OPTIONS = ".options " + " ".join(f"{name}={value}" for name, value in TOLERANCES.items())
 ITERATION_LIMITS = ".options itl1=100 itl2=100"
 GMIN_STEPS = 10
 SOURCE_STEPS = 10
@@ -58,7 +58,6 @@ STEPPING = f"optran 1 {GMIN_STEPS} {SOURCE_STEPS} 0 1e-6 0"
 # at these tolerances a voltage source's branch current can fail to settle, and agreement-n--40C
 # stalled that way with the fitted cards. A terminal then sits I*R from its set value, up to a few
 # 1e-10 V on this grid, so the deck prints the node voltages reached and NumPy is evaluated at those.
-DRIVE_RESISTANCE = 1e-6
 TERMINALS = (("drain", "d"), ("gate", "g"), ("source", "s"), ("body", "b"))
 BIAS_MATCH = 1e-9
 
@@ -166,7 +165,7 @@ def agreement_deck(name: str, device_type: int, values: dict, celsius: float, po
     ]
     return DECK.render(
         name=name,
-        tolerances=TOLERANCES,
+        tolerances=TOLERANCE_OPTIONS,
         limits=ITERATION_LIMITS,
         celsius=celsius,
         card=cards.model_text(model, device_type, values, name),
@@ -339,7 +338,7 @@ def gummel_deck(name: str, device_type: int, values: dict, gate: float, celsius:
     model = "nmos_gummel" if device_type == 1 else "pmos_gummel"
     return GUMMEL_DECK.render(
         name=name,
-        tolerances=TOLERANCES,
+        tolerances=TOLERANCE_OPTIONS,
         limits=ITERATION_LIMITS,
         celsius=celsius,
         card=cards.model_text(model, device_type, values, name),
@@ -456,4 +455,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("agreement", main, (cards.CardError,)))

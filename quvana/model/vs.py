@@ -319,7 +319,8 @@ def edge_tunnelling(values, scaled, width, v_gate_end):
 
 
 # Terminal device
-def _currents_into(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=False):
+def _currents_out(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=False):
+    """Currents out of the internal drain and source nodes into the device, and the channel's parts."""
     parts = channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=charges)
     out_of_drain = parts["current"] + parts["gidl"] - parts["gate_di"] - parts["edge_d"]
     out_of_source = -parts["current"] + parts["gisl"] - parts["gate_si"] - parts["edge_s"]
@@ -330,9 +331,9 @@ def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
     """Internal drain and source voltages across rd and rs, each stage with a fixed count."""
     vdi = np.array(vd, dtype=float)
     vsi = np.array(vs, dtype=float)
-    drain_open = values["rd"] > 0.0
-    source_open = values["rs"] > 0.0
-    if not (drain_open or source_open):
+    drain_resistor = values["rd"] > 0.0
+    source_resistor = values["rs"] > 0.0
+    if not (drain_resistor or source_resistor):
         return vdi, vsi
     r_d = values["rd"] / nfin
     r_s = values["rs"] / nfin
@@ -344,7 +345,7 @@ def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
     def mismatch(series, leak_d, leak_s):
         vdi = vd - r_d * (series + leak_d)
         vsi = vs + r_s * (series - leak_s)
-        out_of_drain, out_of_source, parts = _currents_into(values, vdi, vg, vsi, vb, kelvin, nfin, length)
+        out_of_drain, out_of_source, parts = _currents_out(values, vdi, vg, vsi, vb, kelvin, nfin, length)
         leak_d = out_of_drain - parts["current"]
         leak_s = out_of_source + parts["current"]
         return series - parts["current"], leak_d, leak_s
@@ -380,16 +381,16 @@ def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
     vdi = vd - r_d * (series + leak_d)
     vsi = vs + r_s * (series - leak_s)
 
-    g_d = 1.0 / r_d if drain_open else 0.0
-    g_s = 1.0 / r_s if source_open else 0.0
+    g_d = 1.0 / r_d if drain_resistor else 0.0
+    g_s = 1.0 / r_s if source_resistor else 0.0
     for _ in range(NODE_STEPS):
         # Probe the node currents
-        drain, source, _ = _currents_into(values, vdi, vg, vsi, vb, kelvin, nfin, length)
-        drain_dd, source_dd, _ = _currents_into(values, vdi + NODE_PROBE, vg, vsi, vb, kelvin, nfin, length)
-        drain_ds, source_ds, _ = _currents_into(values, vdi, vg, vsi + NODE_PROBE, vb, kelvin, nfin, length)
+        drain, source, _ = _currents_out(values, vdi, vg, vsi, vb, kelvin, nfin, length)
+        drain_dd, source_dd, _ = _currents_out(values, vdi + NODE_PROBE, vg, vsi, vb, kelvin, nfin, length)
+        drain_ds, source_ds, _ = _currents_out(values, vdi, vg, vsi + NODE_PROBE, vb, kelvin, nfin, length)
 
-        # Form KCL residuals and Jacobian; a shorted node keeps its terminal voltage
-        if drain_open:
+        # Form KCL residuals and Jacobian; a node without a series resistor keeps its terminal voltage
+        if drain_resistor:
             f_d = g_d * (vd - vdi) - drain
             j_dd = -g_d - (drain_dd - drain) / NODE_PROBE
             j_ds = -(drain_ds - drain) / NODE_PROBE
@@ -397,7 +398,7 @@ def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
             f_d = np.zeros_like(vdi)
             j_dd = -np.ones_like(vdi)
             j_ds = np.zeros_like(vdi)
-        if source_open:
+        if source_resistor:
             f_s = g_s * (vs - vsi) - source
             j_sd = -(source_dd - source) / NODE_PROBE
             j_ss = -g_s - (source_ds - source) / NODE_PROBE
@@ -426,7 +427,7 @@ def evaluate(params: dict, vd, vg, vs, vb=0.0, temperature=25.0, nfin=1, length=
 
     # Solve the internal nodes
     vdi, vsi = solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length)
-    out_of_drain, out_of_source, parts = _currents_into(values, vdi, vg, vsi, vb, kelvin, nfin, length, charges=True)
+    out_of_drain, out_of_source, parts = _currents_out(values, vdi, vg, vsi, vb, kelvin, nfin, length, charges=True)
     gate = parts["gate_si"] + parts["gate_di"] + parts["edge_s"] + parts["edge_d"]
 
     # Restore the device polarity
