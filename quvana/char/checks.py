@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 
+from quvana import cli, kit
 from quvana.char import measure
 from quvana.char.function import FunctionError
 from quvana.char.waveform import WaveformError
@@ -95,12 +96,18 @@ def run_check(name, cell, corner, kind):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m quvana.char.checks")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--kit", default="asap7")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--kind", default="vs", choices=("vs", "bsimcmg"), help="cards judged against BSIM-CMG")
     parser.add_argument("--check", choices=(*CHECKS, "all"), default="all")
     options = parser.parse_args(arguments)
 
     names = list(CHECKS) if options.check == "all" else [options.check]
+    try:
+        kit.load(options.kit)
+    except KitError as error:
+        print(f"checks: failed: {error}", file=sys.stderr, flush=True)
+        return 1
     passed = True
     for cell in options.cells:
         for name in names:
@@ -114,4 +121,4 @@ def main(arguments=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("checks", main))

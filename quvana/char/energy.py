@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from quvana import spice
+from quvana import cli, kit, spice
 from quvana.char import function, measure
 from quvana.char.characterise import library_path
 from quvana.char.function import FunctionError
@@ -270,6 +270,7 @@ def report(results, what):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m quvana.char.energy")
     parser.add_argument("cell")
+    parser.add_argument("--kit", default="asap7")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--lib", help="Liberty file to judge, build/lib/CORNER/CELL.lib unless given")
     options = parser.parse_args(arguments)
@@ -278,6 +279,7 @@ def main(arguments=None):
     what = f"energy {options.cell} {options.corner}"
     print(f"{what}: {path} against {REFERENCE_KIND} full cycles", flush=True)
     try:
+        kit.load(options.kit)
         passed = report(check_energy(path, options.cell, options.corner), what)
     except (EnergyError, *FAILURES) as error:
         print(f"{what}: cannot run: {error}", flush=True)
@@ -287,4 +289,4 @@ def main(arguments=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("energy", main))

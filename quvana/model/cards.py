@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from quvana import cli
 from quvana.model import parameters
 
 MODULE = "quvana_vs"
@@ -129,13 +130,9 @@ def main(argv=None) -> int:
     parser.add_argument("--models", required=True, help="folder of process folders holding CARD.json files")
     parser.add_argument("--out", required=True, help="folder for the 7nm_PROCESS_vs.pm files")
     arguments = parser.parse_args(argv)
-    try:
-        write_kit_cards(arguments.models, arguments.out)
-    except (CardError, OSError) as error:
-        print(f"cards: {error}", file=sys.stderr)
-        return 1
+    write_kit_cards(arguments.models, arguments.out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("cards", main, (CardError,)))
