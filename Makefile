@@ -13,7 +13,14 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export TMPDIR := /tmp
 
-.PHONY: all lib fit cards liberty merge check test refit-check own-checks pending signoff clean venv
+# Give tools a HOME inside build/ where it is empty or cannot be written, since Yosys and
+# others would otherwise write their state under the file system's root
+ifeq ($(shell [ -n "$(HOME)" ] && [ -d "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p "$(HOME)")
+endif
+
+.PHONY: all lib fit cards liberty check test refit-check device-gate own-checks pending signoff clean venv
 
 all: liberty
 
@@ -21,16 +28,24 @@ venv: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet numpy scipy lmfit jinja2 matplotlib sympy pytest
+	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	touch $@
 
 include mk/osdi.mk
 include mk/grids.mk
 
-# configured cells and corners
-CELLS := $(shell $(PYTHON_BASE) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CONFIG)","rb"))["library"]["cells"]))')
-CORNERS := $(shell $(PYTHON_BASE) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(CONFIG)","rb")).get("corner",[]) if c.get("lib")))')
+# Configured kit, cells and corners
+# A configuration that cannot be read, names an unknown kit or builds no corner stops make here.
+CONFIG_FREE_GOALS := clean venv pending
+ifneq ($(if $(MAKECMDGOALS),$(filter-out $(CONFIG_FREE_GOALS),$(MAKECMDGOALS)),all),)
+CONFIG_WORDS := $(shell $(PYTHON_BASE) -m quvana.config $(CONFIG) || echo config-failed)
+ifneq ($(filter config-failed,$(CONFIG_WORDS)),)
+$(error configuration $(CONFIG) cannot be built, for the reason printed above)
+endif
+endif
+KIT := $(patsubst kit=%,%,$(filter kit=%,$(CONFIG_WORDS)))
+CELLS := $(patsubst cell=%,%,$(filter cell=%,$(CONFIG_WORDS)))
+CORNERS := $(patsubst corner=%,%,$(filter corner=%,$(CONFIG_WORDS)))
 FLAVOURS := $(sort $(foreach cell,$(CELLS),$(lastword $(subst _, ,$(cell)))))
 
 lib: fit liberty
@@ -38,7 +53,7 @@ lib: fit liberty
 FIT_CARDS := --process TT --card nmos_rvt --card pmos_rvt
 
 fit: venv
-	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out models/asap7
+	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out models/asap7 -j $(JOBS)
 	$(PYTHON) -m quvana.report.device_fit $(FIT_CARDS) --models models/asap7 --out doc/device_fit.rst
 
 cards: venv
@@ -47,27 +62,29 @@ cards: venv
 liberty: venv osdi cards
 	for corner in $(CORNERS); do \
 	  for cell in $(CELLS); do \
-	    $(PYTHON) -m quvana.char $$cell --corner $$corner --kind vs || exit 1; \
+	    $(PYTHON) -m quvana.char $$cell --kit $(KIT) --corner $$corner --kind vs || exit 1; \
 	  done; \
-	  for flavour in $(FLAVOURS); do \
-	    $(PYTHON) -m quvana.liberty.merge --flavour $$flavour --corner $$corner || exit 1; \
-	  done; \
+	  $(foreach flavour,$(FLAVOURS),$(PYTHON) -m quvana.liberty.merge --kit $(KIT) --flavour $(flavour) \
+	    --corner $$corner $(foreach cell,$(filter %_$(flavour),$(CELLS)),--cell $(cell)) || exit 1;) \
 	done
 
-check: venv test refit-check liberty own-checks pending signoff
+check: venv test refit-check device-gate liberty own-checks pending signoff
 
 test: venv osdi cards
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest
 
 refit-check: venv
-	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out build/refit/asap7 --compare models/asap7
+	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out build/refit/asap7 --compare models/asap7 -j $(JOBS)
+
+device-gate: venv
+	$(PYTHON) -m quvana.fit.gate --models models/asap7 -j $(JOBS)
 
 own-checks: venv osdi cards liberty
 	$(PYTHON) -m quvana.model.agreement --nmos models/asap7/TT/nmos_rvt.json --pmos models/asap7/TT/pmos_rvt.json
 	for corner in $(CORNERS); do \
-	  $(PYTHON) -m quvana.char.checks $(CELLS) --corner $$corner || exit 1; \
+	  $(PYTHON) -m quvana.char.checks $(CELLS) --kit $(KIT) --corner $$corner || exit 1; \
 	  for cell in $(CELLS); do \
-	    $(PYTHON) -m quvana.char.energy $$cell --corner $$corner || exit 1; \
+	    $(PYTHON) -m quvana.char.energy $$cell --kit $(KIT) --corner $$corner || exit 1; \
 	  done; \
 	done
 
@@ -76,7 +93,7 @@ pending:
 	@cat signoff/pending
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -9,6 +9,6 @@ GRID_ROUNDS ?= 4
 grids: venv $(if $(filter vs,$(GRID_KIND)),osdi cards)
 	for corner in $(CORNERS); do \
 	  for cell in $(CELLS); do \
-	    $(PYTHON) -m quvana.char.grid $$cell --corner $$corner --kind $(GRID_KIND) --rounds $(GRID_ROUNDS) --jobs $(JOBS) || exit 1; \
+	    $(PYTHON) -m quvana.char.grid $$cell --kit $(KIT) --corner $$corner --kind $(GRID_KIND) --rounds $(GRID_ROUNDS) --jobs $(JOBS) || exit 1; \
 	  done; \
 	done

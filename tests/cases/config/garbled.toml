@@ -1,0 +1,3 @@
+include = "signoff/asap7.limits.toml"
+[[corner]
+name = "tt"

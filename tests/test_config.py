@@ -1,0 +1,79 @@
+"""Build configuration"""
+
+import os
+import subprocess
+
+import pytest
+
+from quvana import config, paths
+
+CASES = paths.ROOT / "tests" / "cases" / "config"
+
+
+def test_ci_configuration():
+    print("reading signoff/asap7_ci.toml")
+    facts = config.build_facts(paths.SIGNOFF / "asap7_ci.toml")
+    print(facts)
+    assert facts["kit"] == "asap7"
+    assert facts["cells"] == ["INVx8_ASAP7_75t_R"]
+    assert facts["corners"] == ["tt"]
+
+
+def test_corners_and_flavours_in_order():
+    print("reading a configuration with two flavours and two built corners")
+    facts = config.build_facts(CASES / "two_flavours.toml")
+    assert facts["flavours"] == ["R", "SL"]
+    assert facts["corners"] == ["tt", "ss"]
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("misspelt.toml", "misspelt.toml: cannot be read"),
+        ("empty.toml", "empty.toml: empty configuration"),
+        ("garbled.toml", "garbled.toml: "),
+        ("nokit.toml", "unknown kit 'nokit'"),
+        ("no_lib.toml", "no \\[\\[corner\\]\\] has a lib"),
+        ("no_cells.toml", "cells lists no cell"),
+    ],
+)
+def test_configuration_that_cannot_be_built(case, message):
+    print("reading", case)
+    with pytest.raises(config.ConfigError, match=message) as failure:
+        config.build_facts(CASES / case)
+    print(failure.value)
+
+
+def test_include_that_overrides_a_value(tmp_path):
+    print("including the limits and setting another kit")
+    case = tmp_path / "override.toml"
+    case.write_text('include = "signoff/asap7.limits.toml"\nkit = "nokit"\n[library]\ncells = ["INVx8_ASAP7_75t_R"]\n')
+    with pytest.raises(config.ConfigError, match="kit = 'nokit' overrides 'asap7'"):
+        config.build_facts(case)
+
+
+# Make
+def make(*arguments):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("MAKE")}
+    return subprocess.run(["make", "-n", *arguments], cwd=paths.ROOT, capture_output=True, text=True,
+                          env=environment)
+
+
+@pytest.mark.parametrize("goal", ["liberty", "own-checks", "signoff", "grids"])
+@pytest.mark.parametrize("case", ["misspelt.toml", "empty.toml", "nokit.toml", "no_lib.toml"])
+def test_make_stops_on_a_bad_configuration(goal, case):
+    print(f"make -n {goal} with", case)
+    result = make(goal, f"CONFIG=tests/cases/config/{case}")
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert f"configuration tests/cases/config/{case} cannot be built" in result.stderr
+    assert "config: " in result.stderr and "Traceback" not in result.stderr
+
+
+def test_make_passes_the_kit_and_cells():
+    print("make -n liberty with the CI configuration")
+    result = make("liberty")
+    assert result.returncode == 0, result.stderr
+    assert "for corner in tt; do" in result.stdout and "for cell in INVx8_ASAP7_75t_R; do" in result.stdout
+    assert "quvana.char $cell --kit asap7 --corner $corner" in result.stdout
+    assert "--cell INVx8_ASAP7_75t_R" in result.stdout
