@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read once for failures before any design work. This table keeps each finding with its failing case, its severity, the fix, and the test or run that now covers it. Where a later issue builds the fix, the issue is named instead.
+The architecture was read once for failures before any design work. This table keeps each finding with its failing case, its severity, the fix, and the test or run that now covers it. Where the fix is not built yet, the table says so and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was read once for failures before any design work. This table keeps eac
      - A CI configuration that builds only tt leaves ``ff/present`` and ``ss/present`` open for ever.
      - high
      - The CI sample is characterised at all three corners.
-     - Issue 3 (the FF and SS cards). Until then the two rows stand in ``signoff/pending``.
+     - Not built yet: the FF and SS cards are not fitted, so ``ff/present`` and ``ss/present`` stand in ``signoff/pending``.
    * - R4
      - ABC cannot map a library that lacks a two-input NAND or NOR.
      - medium
      - NAND2xp33 and NOR2xp33 in every flavour and corner, and a Yosys mapping of every merged library.
-     - Issue 4.
+     - Not built yet: ``quvana:check:yosys-mapping`` stands in ``signoff/pending``.
    * - R5
      - At V_ds = 0, θ of eq. 11b has no effect, so the charge partition is never fitted. C_gd of nmos_rvt at V_gs = 0.7 V falls from 32.8 aF to 11.8 aF as V_ds goes to 0.7 V.
      - medium
      - C-V at V_ds = 0, VDD/2 and VDD with the signal on the gate and on the drain, and a charge-partition stage.
-     - ``test_capacitances_against_finding_r5`` reproduces the quoted C_gd and C_dg, and the device fit report gives C-V error at each V_ds.
+     - ``test_charge_partition_moves_with_drain_bias`` reproduces the quoted C_gd and C_dg, and the device fit report gives C-V error at each V_ds.
    * - R6
      - An nmos with its drain terminal at 0 V and source terminal at 0.35 V carries 31.9 µA. Referring the charge to the given source is 17 times off.
      - high
@@ -66,12 +66,12 @@ The plan was read once for failures before any design work. This table keeps eac
      - The full library is about 19 CPU-hours.
      - high
      - One flavour an issue, runs that resume from the cache, stop times from neighbouring entries and a speed benchmark.
-     - Issues 5, 7 and 8. Stop times from neighbouring entries (``test_neighbour_takes_the_next_smaller_load``) and the cache (``test_cache_hit``, ``test_cache_miss_after_include_changes``) are built.
+     - The full library is not built yet. Stop times from neighbouring entries (``test_neighbour_takes_the_next_smaller_load``) and the cache (``test_cache_hit``, ``test_cache_miss_after_include_changes``) are built.
    * - R12
      - A 5% device median plus 2.5 ps of interpolation can miss the 5% or 2 ps cell bound.
      - high
      - Grid refinement at 1% or 0.4 ps, a 95th percentile and C-V error at each V_ds in the device report, and a cell playback.
-     - ``test_refine_limit`` (1.01% added, 0.99% not) and the committed grid, the 95th percentile and C-V per V_ds in the device fit report. The cell playback comes in issue 4.
+     - ``test_refine_limit`` (1.01% added, 0.99% not) and the committed grid, the 95th percentile and C-V per V_ds in the device fit report. The cell playback is not built yet and stands in ``signoff/pending``.
    * - R13
      - A count budget sized on a guess ends the fit unconverged.
      - medium
@@ -81,7 +81,7 @@ The plan was read once for failures before any design work. This table keeps eac
 Second review cases
 -------------------
 
-A second reading of the plan gave three more cases. Each held for the plan as written.
+A second reading of the architecture gave three more cases. Each held for the architecture as written.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,43 @@ A second reading of the plan gave three more cases. Each held for the plan as wr
      - Input capacitance is compared with BSIM-CMG only on the CI sample, so 16 of the 24 released cells never are.
      - At a release, the input capacitance check runs on every cell, flavour and corner of ``signoff/asap7.toml``, and a cell that misses is left out and listed.
      - Not built yet. ``quvana:check:release-pincap`` stands in ``signoff/pending``.
+
+Failed runs and wrong input
+---------------------------
+
+Trying the build as a new user would, on a fresh clone and with bad input, gave these cases. Each was reproduced on the build before its fix, and each test fails on that build and passes now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test
+   * - F1
+     - A deck with ``Bx a 0 V=v(a)+1`` and ``Rx a 0 1k``, run with ``op``, returned ``v(a) = -1e15`` and was cached. ngspice 45 fails gmin and source stepping, falls back to a transient operating point, prints a value and exits 0. A node held only by capacitors does the same with ``strict_errorhandling`` set. The truth, leakage and agreement decks all use ``op``, and leakage had no sign check.
+     - high
+     - The runner fails on a singular matrix, a failed gmin or source stepping and a transient operating point. The cache key holds the rules that accepted a run, so a result cached under older rules runs again. Leakage must be finite and not below zero, pin capacitance finite and positive, every arc figure finite, and VDD must not take energy back over an entry's two edges.
+     - ``test_failed_operating_point`` (both decks), ``test_result_accepted_by_older_rules_runs_again``, ``test_supply_fed_back_fails``, ``test_supply_must_not_take_energy_back`` and ``test_non_finite_figure_fails``.
+   * - F2
+     - ``make liberty CONFIG=signoff/asap7_cl.toml`` printed two tracebacks, ran empty loops and exited 0, and so did ``own-checks`` and a configuration without a ``lib`` corner. A configuration with ``kit = "nokit"`` built ASAP7.
+     - high
+     - ``quvana.config`` reads the configuration with its includes and stops make with a message when it cannot be read, is empty, names an unknown kit, lists no cell or builds no corner. Make passes the configuration's kit to every command, which loads it by name.
+     - ``test_make_stops_on_a_bad_configuration`` (four cases on four goals) and ``test_configuration_that_cannot_be_built``.
+   * - F3
+     - With ``slew_upper_threshold_pct_rise : 5``, below the lower 10, the INVx8_R rise transition at 5 ps and 5.76 fF was written as 0.48 ps where 8.48 ps is right. ``nan`` read as a number, ``5_0`` read as 50, a derate of 0 ended in ``ZeroDivisionError``, and ``abs()`` hid swapped slew crossings.
+     - high
+     - The header reader takes numbers by a strict decimal pattern and checks every threshold (between 0 and 100, lower below upper), the derate (above 0, at most 1) and every unit when it reads the header, naming the file and line. A slew is timed with its sign and fails when it is not positive.
+     - ``tests/test_liberty_header.py`` (each limit, just past it and just inside it, and every kit header) and ``test_swapped_crossings_are_caught``.
+   * - F4
+     - ``--kind bsimcmg`` wrote the same ``build/lib/tt/INVx8_ASAP7_75t_R.lib`` as the VS run, and merge globbed ``*_R.lib``, so a stale cell went into the library.
+     - high
+     - Only the VS cards write ``build/lib/CORNER``; another kind writes under its own folder. Each cell file names the model that made it, and merge takes exactly the configured cells, refusing a missing file and a cell made by another model.
+     - ``test_bsimcmg_library_has_its_own_folder``, ``test_command_line_merges_only_the_configured_cells``, ``test_command_line_names_a_missing_cell_file`` and ``test_cell_made_by_another_model_is_refused``.
+   * - F5
+     - The device fit report printed pass or fail and returned 0 either way, and ``make check`` never ran it.
+     - high
+     - ``python -m quvana.fit.gate`` evaluates every committed card on each unseen set and fails above a 5% median in strong inversion, and ``make check`` runs it. The fit writes no card that misses the gate.
+     - GATE_TESTS

@@ -22,24 +22,29 @@ You need a Debian machine with ngspice 45, OpenVAF, OpenSTA (`sta`), Yosys and `
 
 ```
 make lib      # fits the configured cards, characterises the configured cells and writes the merged Liberty
-make check    # runs the tests, the refit, the own checks and signoff
+make check    # runs the tests, the refit, the device gate, the own checks and signoff
 ```
 
-Both create a virtual environment in `.venv` and install numpy, scipy, lmfit, jinja2, matplotlib, sympy and pytest into it. Every package that the plan names is served by PyPI, so none is replaced. CI runs `bash .ci/run`, which also installs `make` and `patch` from Debian where they are missing, fails with a message naming any missing tool, and then calls `make check`.
+Both create a virtual environment in `.venv` and install the project into it from `pyproject.toml`, which pins numpy, scipy, lmfit, jinja2, matplotlib, sympy and pytest to exact versions, so that a package release cannot move the refit. All of them come from PyPI. CI runs `bash .ci/run`, which also installs `make`, `patch` and Python's `venv` from Debian where they are missing, stops with a message where Python is older than 3.11 or a tool is missing, and then calls `make check`.
 
 `signoff` is the project's sign-off and a tool that the project needs. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every part of the first release not yet built, a row each with its reason. `make check` prints that list before it runs signoff.
 
-The configured cells and corners are those of `signoff/asap7_ci.toml` that have a `lib`. You can narrow a build with `make liberty CELLS=INVx8_ASAP7_75t_R CORNERS=tt`, which is also how each planted fault rebuilds.
+The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and of its included limits file, whose corners have a `lib`. `CONFIG=FILE` picks another configuration. Make stops with a message, before it builds anything, when the configuration cannot be read, is empty, names a kit that Quvana does not know, lists no cell or builds no corner. You can narrow a build with `make liberty CELLS=INVx8_ASAP7_75t_R CORNERS=tt`, which is also how each planted fault rebuilds.
 
 | target | does |
 |---|---|
 | `make fit` | refits the cards and rewrites `models/asap7/` and `doc/device_fit.rst` |
 | `make liberty` | characterises from the committed fitted cards, without refitting |
 | `make grids` | refines the index grids with the VS cards and rewrites `models/asap7/grids/` |
+| `make device-gate` | evaluates every committed card on its unseen points |
 | `make own-checks` | model agreement, leakage and input capacitance against BSIM-CMG, full-cycle energy |
 | `make signoff` | `signoff run signoff/asap7_ci.toml` |
 
-A run of ngspice uses one thread, each worker has its own run folder under `build/run/`, and results are cached in `build/cache/` under a hash of the deck and of every file it includes or loads. `JOBS=N` sets the number of workers.
+A run of ngspice uses one thread, and each worker has its own run folder under `build/run/`. `JOBS=N` sets the number of workers for the characteriser, the fit and signoff, and it defaults to the cores that the process may run on. Results are cached in `build/cache/` under a hash of the deck, of every file it includes or loads, of the ngspice version and of the rules that accept a run. A run fails on any error line, on a failed operating point (a singular matrix, a failed gmin or source stepping, or ngspice's fallback to a transient operating point), on a failed `.measure`, on a missing value and on a signal, which its message names. A failed run is never cached.
+
+The VS cards write `build/lib/CORNER/CELL.lib`. `python -m quvana.char CELL --corner tt --kind bsimcmg` writes under `build/lib/bsimcmg/CORNER/` instead, and the first line of each cell file names the model that made it. Merge takes exactly the configured cells of a flavour, made with the VS cards, and fails on a missing one.
+
+Every command stops with one line that names the file and the fault, and leaves no half-written file. Where `HOME` is empty or cannot be written, make gives the tools `build/home` instead. The fit keeps its dates, core counts and timings in `build/fit/PROCESS/CARD.run.json`, so the committed cards and `doc/device_fit.rst` change only when a result does.
 
 ## Results
 
@@ -98,12 +103,15 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | `va/` | Verilog-A module |
 | `quvana/decks/` | SPICE deck templates |
 | `quvana/spice.py` | ngspice runner and cache |
-| `quvana/fit/` | sweeps, split, staged fit, unseen-point errors, benchmark |
+| `quvana/fit/` | sweeps, split, staged fit, unseen-point errors, device gate, benchmark |
 | `quvana/kit/` | ASAP7 corners, cards, netlists, Liberty headers |
 | `quvana/char/` | measurements, functions, waveform, grids, own checks |
 | `quvana/liberty/` | writer and merge |
 | `quvana/report/` | device fit report |
+| `quvana/config.py`, `quvana/cli.py` | configuration reading for make, one-line command failures |
 | `models/asap7/` | fitted cards and refined grids (generated, committed) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (outside files) and `faults/` (planted faults) |
 | `doc/` | device fit report and the design review table |
+| `mk/` | make rules for the OpenVAF compile and the grid refinement |
+| `.ci/` | the CI script |
