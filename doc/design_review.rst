@@ -142,4 +142,4 @@ Trying the build as a new user would, on a fresh clone and with bad input, gave 
      - The device fit report printed pass or fail and returned 0 either way, and ``make check`` never ran it.
      - high
      - ``python -m quvana.fit.gate`` evaluates every committed card on each unseen set and fails above a 5% median in strong inversion, and ``make check`` runs it. The fit writes no card that misses the gate.
-     - GATE_TESTS
+     - ``test_a_card_just_past_the_limit_fails_and_one_just_under_passes`` (5.05% and 4.95%), ``test_the_worst_set_decides_in_either_order``, ``test_the_gate_command_passes_under_and_fails_past_the_limit``, ``test_the_fit_writes_no_card_that_misses_the_gate`` and the ``device-gate`` step of ``make check``.
