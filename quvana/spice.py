@@ -193,7 +193,7 @@ def parse_output(stdout: str, stderr: str, where: str) -> dict[str, list[float]]
     """Values printed as `name = number`, raising on error lines and unparsed values."""
     errors = _error_lines(stdout.splitlines()) + _error_lines(stderr.splitlines())
     if errors:
-        shown = "; ".join(errors[:5])
+        shown = "; ".join(list(dict.fromkeys(errors))[:5])
         raise SpiceError(f"{where}: ngspice reported {len(errors)} error line(s): {shown}")
 
     values: dict[str, list[float]] = {}

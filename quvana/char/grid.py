@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from quvana import cli, kit
+from quvana import cli, files, kit
 from quvana.char import function, measure
 from quvana.char.function import FunctionError
 from quvana.char.measure import MeasureError
@@ -228,11 +228,9 @@ def save_grid(cell, corner, index_1, index_2, meta, root=None):
     check_axis(index_1, f"{cell} {corner} index_1")
     check_axis(index_2, f"{cell} {corner} index_2")
     path = grid_path(cell, corner, root)
-    path.parent.mkdir(parents=True, exist_ok=True)
     data = {"generator": GENERATOR, "cell": cell, "corner": corner,
             "index_1": list(index_1), "index_2": list(index_2), "meta": meta}
-    path.write_text(grid_text(data))
-    return path
+    return files.write_text(path, grid_text(data))
 
 
 def grid_text(data):

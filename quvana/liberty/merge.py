@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import replace
 from pathlib import Path
 
-from quvana import cli, paths
+from quvana import cli, files, paths
 from quvana.kit import KitError, load
 from quvana.liberty.cell import DELAY_TABLES, POWER_TABLES
 from quvana.liberty.header import LibertyError, Template, format_header, indices, parse_text
@@ -17,7 +17,6 @@ from quvana.liberty.writer import (
     POWER_VARIABLES,
     model_comment,
     shown,
-    write_file,
 )
 
 # Facts every kit header of one flavour and corner must share
@@ -219,7 +218,7 @@ def merge(flavour, corner, cell_files, out_path, header=None, check=True, kit_na
         except LibertyError as error:
             raise LibertyError(f"{out_path} not written: {error}") from None
 
-    write_file(out_path, text, check_temporary if check else None)
+    files.write_text(out_path, text, check_temporary if check else None)
     print(f"merge: wrote {out_path} ({len(cells)} cells, header from {header.source.name})")
     return out_path
 

@@ -1,11 +1,9 @@
 """Liberty cell writer"""
 
 import math
-import os
-import secrets
 from pathlib import Path
 
-from quvana import paths
+from quvana import files, paths
 from quvana.liberty.cell import DELAY_TABLES, POWER_TABLES
 from quvana.liberty.header import LibertyError, format_number
 
@@ -179,31 +177,7 @@ def model_comment(card):
     return f"/* model: {card.kind}, cards {shown(card.path)}, module {shown(card.osdi)} */"
 
 
-def write_file(path, text, check=None):
-    """Write text to path through a temporary file in its folder, so no half file is left.
-
-    check, when given, is called with the temporary file before it takes the place of path.
-    """
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # Create the temporary file with open() rather than mkstemp, which makes it 600,
-    # so that the written file gets the umask's mode.
-    temporary = path.with_name(f".{path.name}.{secrets.token_hex(6)}")
-    stream = open(temporary, "x", encoding="utf-8")
-    try:
-        with stream:
-            stream.write(text)
-        if check is not None:
-            check(temporary)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-    return path
-
-
 def write_cell(cell, path, card, header=None):
     """Write one cell group to path under a comment naming the model that made it."""
     text = model_comment(card) + "\n" + format_cell(cell, header)
-    return write_file(path, text)
+    return files.write_text(path, text)

@@ -1,12 +1,11 @@
 """Device fit report"""
 
 import argparse
-import os
 import shlex
 import sys
 from pathlib import Path
 
-from quvana import cli, paths, spice
+from quvana import cli, files, paths, spice
 from quvana.fit import benchmark, errors, gate, split, stages
 from quvana.fit.__main__ import run_log_path
 from quvana.fit.sweeps import KIT_INSTANCE, PROCESSES, TEMPERATURES, TOLERANCES, bias_table
@@ -327,14 +326,7 @@ def main(argv=None) -> int:
         print(f"device_fit: {error}", file=sys.stderr)
         return 1
 
-    # Write through a partial file, so that a failed write leaves the last report whole
-    arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    partial = arguments.out.with_name(f"{arguments.out.name}.{os.getpid()}.partial")
-    try:
-        partial.write_text(text)
-        os.replace(partial, arguments.out)
-    finally:
-        partial.unlink(missing_ok=True)
+    files.write_text(arguments.out, text)
     print(f"wrote {arguments.out}")
     return 0
 

@@ -1,0 +1,29 @@
+"""Whole-file writes"""
+
+import os
+import secrets
+from pathlib import Path
+
+
+def write_text(path, text, check=None):
+    """Write text to path through a temporary file in its folder, so no half file is left.
+
+    check, when given, is called with the temporary file before it takes the place of path.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Create the temporary file with open() rather than mkstemp, which makes it 600,
+    # so that the written file gets the umask's mode
+    temporary = path.with_name(f".{path.name}.{secrets.token_hex(6)}")
+    stream = open(temporary, "x", encoding="utf-8")
+    try:
+        with stream:
+            stream.write(text)
+        if check is not None:
+            check(temporary)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+    return path
