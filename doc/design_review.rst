@@ -92,7 +92,7 @@ A second reading of the architecture gave three more cases. Each held for the ar
      - fix
      - covered by
    * - 1
-     - The plan subtracted the load's C·VDD² from the internal energy of both edges. INVx8_R at tt with 368.64 fF then writes about -181 fJ on the falling edge, and a power tool reports almost nothing for a cycle that draws over 181 fJ.
+     - The architecture subtracted the load's C·VDD² from the internal energy of both edges. INVx8_R at tt with 368.64 fF then writes about -181 fJ on the falling edge, and a power tool reports almost nothing for a cycle that draws over 181 fJ.
      - The characteriser subtracts C·VDD² only when the output rises, and an own check compares rise plus fall energy plus one C·VDD² with a full cycle simulated apart with BSIM-CMG, within 5%.
      - ``quvana.char.energy`` in ``make own-checks``, with ``tests/test_char_energy.py``. A table with C·VDD² also taken off the falling edge misses by 71% and 99% at the two points.
    * - 2
