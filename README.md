@@ -48,7 +48,7 @@ Every command stops with one line that names the file and the fault, and leaves 
 
 ## Results
 
-Every figure in this section comes from one run of `bash .ci/run` on a clean clone, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 21:31 UTC on 2026-12-19. It took 7 min 48 s in all. The device figures, with the split of seen and unseen points, are in `doc/device_fit.rst`, which `make fit` writes.
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit b7e01ea, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 23:09 UTC on 2026-12-19. Its `make check` took 374 s. The device figures, with the split of seen and unseen points, are in `doc/device_fit.rst`, which `make fit` writes.
 
 ### signoff
 
@@ -80,6 +80,7 @@ Against the kit's own tables at tt, the median error of the delays and slews is 
 | input capacitance of A, both edges, against BSIM-CMG | 5% | 0.41% |
 | rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.10% at 5 ps and 5.76 fF |
 | refit of nmos_rvt and pmos_rvt against the committed cards | 1% a parameter | 0 of 39 parameters differ in each |
+| device gate, median channel-current error in strong inversion on each unseen set of each committed card | 5% | 2.41%, pmos_rvt on the 26 reversed points |
 
 ### Refined grid
 
