@@ -4,46 +4,11 @@ import numpy as np
 import pytest
 
 from quvana.fit import errors, gate, split, stages
-from quvana.fit.sweeps import bias_table
 from quvana.model import parameters, vs
 from quvana.report import device_fit
+from tests.model_sweep import model_sweep
 
 TRUE_THRESHOLD = 0.3
-
-
-def synthetic_sweep(values: dict, temperatures=(25.0,), vdd: float = 0.7) -> dict:
-    """The sweeps' bias table filled with VS model values, laid out as load_sweep returns it."""
-    current = {key: [] for key in ("sweep", "index", "temperature", "vgs", "vds")}
-    capacitance = {key: [] for key in ("cv_index", "cv_temperature", "cv_vgs", "cv_vds")}
-    for temperature in temperatures:
-        for sweep in bias_table(vdd):
-            grid = sweep.grid.values()
-            for fixed in sweep.fixed:
-                if sweep.name == "cv":
-                    capacitance["cv_index"] += list(range(len(grid)))
-                    capacitance["cv_temperature"] += [temperature] * len(grid)
-                    capacitance["cv_vgs"] += list(grid)
-                    capacitance["cv_vds"] += [fixed] * len(grid)
-                    continue
-                vgs, vds = (np.full(len(grid), fixed), grid) if sweep.name == "idvd" else (grid, np.full(len(grid), fixed))
-                current["sweep"] += [sweep.name] * len(grid)
-                current["index"] += list(range(len(grid)))
-                current["temperature"] += [temperature] * len(grid)
-                current["vgs"] += list(vgs)
-                current["vds"] += list(vds)
-    data = {key: np.array(value) for key, value in current.items()}
-    data.update({key: np.array(value, dtype=float) for key, value in capacitance.items()})
-    data["cv_index"] = data["cv_index"].astype(int)
-
-    # Fill in the model's own values
-    model, capacitances = errors.model_values(
-        values, (data["vgs"], data["vds"], data["temperature"]),
-        (data["cv_vgs"], data["cv_vds"], data["cv_temperature"]), 1,
-    )
-    data.update(model)
-    data.update(capacitances)
-    data.update(model_name=np.array("nmos_rvt"), polarity=np.array(1), vdd=np.array(vdd))
-    return data
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +21,7 @@ def truth():
 @pytest.fixture(scope="module")
 def sweep(truth):
     print("stages: sweeping the VS model over the sweeps' bias table")
-    return synthetic_sweep(truth)
+    return model_sweep(truth)
 
 
 def threshold_stage() -> stages.Stage:
@@ -137,7 +102,7 @@ def test_current_residual_forms():
 
 def test_a_sweep_without_the_nominal_temperature_fails_naming_it(truth):
     print("stages: no 25 C points")
-    sweep = synthetic_sweep(truth, temperatures=(100.0,))
+    sweep = model_sweep(truth, temperatures=(100.0,))
     with pytest.raises(stages.StageError, match=r"nokit: no fit points at 25 C"):
         stages.Targets(sweep, "nokit")
 
@@ -177,8 +142,8 @@ def test_report_names_its_generator_on_the_first_line(truth, sweep):
 def test_the_temperature_stage_runs_only_with_two_fit_temperatures(truth):
     print("stages: temperature stage at one and at two temperatures")
     plan = {stage.name: stage for stage in stages.stage_plan(0.7)}
-    one = stages.Targets(synthetic_sweep(truth, temperatures=(25.0,)), "nmos_rvt")
-    two = stages.Targets(synthetic_sweep(truth, temperatures=(25.0, 75.0, 100.0)), "nmos_rvt")
+    one = stages.Targets(model_sweep(truth, temperatures=(25.0,)), "nmos_rvt")
+    two = stages.Targets(model_sweep(truth, temperatures=(25.0, 75.0, 100.0)), "nmos_rvt")
     assert stages.skipped(plan["temperature"], one)
     assert not stages.skipped(plan["temperature"], two)
     assert two.temperatures == (25.0, 100.0)

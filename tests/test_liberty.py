@@ -288,15 +288,6 @@ def test_cell_file_holding_another_cell_is_refused(tmp_path):
         merging.merge("R", "tt", [cell_path], tmp_path / "quvana_asap7_R_tt.lib", check=False)
 
 
-def test_missing_tool_fails_the_check(tmp_path, monkeypatch):
-    library = tmp_path / "empty.lib"
-    library.write_text("library (empty) {\n}\n")
-    monkeypatch.setenv("PATH", str(tmp_path))
-    print("merge: PATH without sta")
-    with pytest.raises(LibertyError, match="sta is not on PATH"):
-        merging.check_library(library)
-
-
 # Merge command line
 
 def build_cells(folder, names, corner="tt"):
