@@ -51,6 +51,8 @@ LIMITS = [
     ('  pulling_resistance_unit : "1kohm";', '  pulling_resistance_unit : "1ohm";'),
     ("  nom_temperature : 25;", "  nom_temperature : -40;"),
     ("  capacitive_load_unit (1,ff);", "  capacitive_load_unit (1,pf);"),
+    ("  nom_voltage : 0.7;", "  nom_voltage : .7;"),
+    ("  nom_voltage : 0.7;", "  nom_voltage : 7.e-1;"),
 ]
 
 

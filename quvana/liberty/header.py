@@ -35,7 +35,7 @@ TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 UNIT_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
 # Python's float() also takes underscores, spaces, nan and inf, which no Liberty number holds
-NUMBER = r"[+-]?[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?"
+NUMBER = r"[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
 
 UNIT = re.compile(rf"\s*({NUMBER})\s*([A-Za-z]+)\s*")
 
