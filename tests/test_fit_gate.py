@@ -149,17 +149,19 @@ def sweep_folder(monkeypatch, tmp_path):
     return folder
 
 
-def save_sweep(folder, data: dict):
+def save_sweep(monkeypatch, folder, data: dict):
+    """Stand the model's own sweep in for the BSIM-CMG sweep that the gate makes."""
     path = folder / "TT" / "nmos_rvt.npz"
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez(path, **data)
+    monkeypatch.setattr(gate, "sweep_card", lambda process, card, temperatures, vdd, jobs: path)
     return path
 
 
 def test_the_gate_command_passes_under_and_fails_past_the_limit(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
     print("gate command: one card 4.95% and 5.05% high")
     write_card(tmp_path / "models", truth)
-    save_sweep(sweep_folder, sweep)
+    save_sweep(monkeypatch, sweep_folder, sweep)
     monkeypatch.setattr(gate, "channel_current", scaled(everywhere(UNDER)))
     assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 0
     shown = capsys.readouterr().out
@@ -178,18 +180,15 @@ def test_a_missing_sweep_fails(monkeypatch, tmp_path, capsys, truth, sweep_folde
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
     shown = capsys.readouterr().err
-    assert "TT/nmos_rvt: FAIL" in shown and "cannot be made" in shown and "nokit" in shown
+    assert "TT/nmos_rvt: FAIL" in shown and "no sweep at 25 C can be made" in shown and "nokit" in shown
 
 
-def test_a_sweep_of_other_temperatures_is_made_again(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
-    print("gate command: card at 25 and 75 C, sweep file at 25 C only, no kit")
+def test_a_sweep_of_other_temperatures_fails(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
+    print("gate command: card fitted at 25 and 75 C, sweep at 25 C only")
     write_card(tmp_path / "models", truth, temperatures=(25.0, 75.0))
-    save_sweep(sweep_folder, sweep)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    save_sweep(monkeypatch, sweep_folder, sweep)
     assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
-    captured = capsys.readouterr()
-    assert "is not of this card at 25, 75 C" in captured.out
-    assert "cannot be made" in captured.err
+    assert "is not of this card at 25, 75 C" in capsys.readouterr().err
 
 
 def test_a_missing_or_empty_models_folder_fails(tmp_path, capsys):
@@ -207,7 +206,7 @@ def test_a_garbled_card_file_fails(monkeypatch, tmp_path, capsys, truth, sweep, 
     print("gate command: garbled card beside a good one")
     models = tmp_path / "models"
     write_card(models, truth)
-    save_sweep(sweep_folder, sweep)
+    save_sweep(monkeypatch, sweep_folder, sweep)
     garbled = models / "TT" / "pmos_rvt.json"
     garbled.write_text('{"generator": "make fit / quvana.fit", "parameters": {')
     assert gate.main(["--models", str(models), "-j", "1"]) == 1
@@ -268,7 +267,7 @@ def fit(out) -> int:
 
 def test_the_fit_writes_no_card_that_misses_the_gate(monkeypatch, tmp_path, capsys, truth, sweep):
     print("fit: card 5.05% high")
-    sweep_file = save_sweep(tmp_path / "sweeps", sweep)
+    sweep_file = save_sweep(monkeypatch, tmp_path / "sweeps", sweep)
     fake_fit(monkeypatch, tmp_path, truth, sweep_file, PAST, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
     assert fit(tmp_path / "out") == 1
     assert not (tmp_path / "out").exists() and not (tmp_path / "logs").exists()
@@ -284,7 +283,7 @@ def test_the_fit_writes_no_card_that_misses_the_gate(monkeypatch, tmp_path, caps
 
 def test_a_rewritten_card_and_report_hold_no_date_or_timing(monkeypatch, tmp_path, truth, sweep):
     print("fit and report: two runs at other dates, speeds and core counts")
-    sweep_file = save_sweep(tmp_path / "sweeps", sweep)
+    sweep_file = save_sweep(monkeypatch, tmp_path / "sweeps", sweep)
     monkeypatch.setattr(gate, "sweep_path", lambda process, card: sweep_file)
     models = tmp_path / "models"
     runs = []

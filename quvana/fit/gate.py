@@ -158,28 +158,20 @@ def fits_card(sweep: dict, card: str, temperatures, vdd: float) -> bool:
 
 
 def sweep_of(process: str, card: str, temperatures, vdd: float, jobs: int) -> dict:
-    """The card's sweep from build/sweeps, made again when it is missing or of other temperatures or supply."""
-    path = sweep_path(process, card)
-    shown = ", ".join(f"{value:g}" for value in temperatures)
-    reason = f"no sweep file {path}"
-    if path.is_file():
-        try:
-            sweep = load_sweep(path)
-        except SweepError as error:
-            reason = str(error)
-        else:
-            if fits_card(sweep, card, temperatures, vdd):
-                return sweep
-            reason = f"sweep file {path} is not of this card at {shown} C and VDD {vdd:g} V"
+    """The card's BSIM-CMG sweep at its fitted temperatures and supply.
 
-    # Make the sweep, from the run cache where it is unchanged
-    print(f"{process}/{card}: {reason}; sweeping at {shown} C", flush=True)
+    The sweep is made every time, mostly from the run cache, rather than read from build/sweeps,
+    so that a changed kit card is never judged by an older sweep.
+    """
+    shown = ", ".join(f"{value:g}" for value in temperatures)
+    print(f"{process}/{card}: sweeping at {shown} C", flush=True)
     try:
         sweep = load_sweep(sweep_card(process, card, temperatures, vdd, jobs))
     except (SweepError, spice.SpiceError) as error:
-        raise GateError(f"{process}/{card}: no sweep at {shown} C in {path}, and it cannot be made: {error}") from error
+        raise GateError(f"{process}/{card}: no sweep at {shown} C can be made: {error}") from error
     if not fits_card(sweep, card, temperatures, vdd):
-        raise GateError(f"{process}/{card}: sweep {path} is not of this card at {shown} C and VDD {vdd:g} V")
+        raise GateError(f"{process}/{card}: sweep {sweep_path(process, card)} is not of this card at {shown} C"
+                        f" and VDD {vdd:g} V")
     return sweep
 
 
