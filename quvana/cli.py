@@ -1,5 +1,6 @@
 """Command-line failures"""
 
+import argparse
 import sys
 
 
@@ -11,6 +12,13 @@ def describe(error):
         return f"{error.filename}{target}: {fault}"
     lines = [line.strip() for line in str(error).splitlines() if line.strip()]
     return "; ".join(lines) or type(error).__name__
+
+
+def positive_count(text):
+    """An argparse type for worker and core counts."""
+    if not text.strip().isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return int(text)
 
 
 def run(prog, main, failures=()):

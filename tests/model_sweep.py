@@ -5,6 +5,9 @@ import numpy as np
 from quvana.fit import errors
 from quvana.fit.sweeps import CONVENTION, CV_FREQUENCY, bias_table
 
+# Threshold of the card that the model sweeps are made with
+TRUE_THRESHOLD = 0.3
+
 
 def model_sweep(values: dict, temperatures=(25.0,), vdd: float = 0.7) -> dict:
     """The bias table filled with VS model values, with every array of a sweep file."""

@@ -1,5 +1,6 @@
 """Command-line failures"""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -64,3 +65,16 @@ def test_unlisted_error_is_not_caught():
 
     with pytest.raises(KeyError):
         cli.run("case", broken)
+
+
+@pytest.mark.parametrize("text, count", [("1", 1), ("12", 12)])
+def test_positive_count(text, count):
+    print("count", text)
+    assert cli.positive_count(text) == count
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "2.5", "two", ""])
+def test_count_that_is_not_positive(text):
+    print("count", repr(text))
+    with pytest.raises(argparse.ArgumentTypeError, match="is not a positive count"):
+        cli.positive_count(text)

@@ -7,11 +7,9 @@ import pytest
 
 from quvana.fit import __main__ as fit_command
 from quvana.fit import benchmark, gate, split, stages
-from quvana.model import cards, parameters
+from quvana.model import cards
 from quvana.report import device_fit
 from tests.model_sweep import model_sweep
-
-TRUE_THRESHOLD = 0.3
 
 # Just past and just under the 5% limit
 PAST = 1.0505
@@ -31,19 +29,6 @@ def scaled(factors: dict):
 
 def everywhere(factor: float) -> dict:
     return {name: factor for name in ("between", "reversed", "temperature")}
-
-
-@pytest.fixture(scope="module")
-def truth():
-    values = parameters.defaults()
-    values["vt0"] = TRUE_THRESHOLD
-    return values
-
-
-@pytest.fixture(scope="module")
-def sweep(truth):
-    print("gate: sweeping the VS model over the bias table at 25 C")
-    return model_sweep(truth)
 
 
 @pytest.fixture(scope="module")

@@ -6,22 +6,7 @@ import pytest
 from quvana.fit import errors, gate, split, stages
 from quvana.model import parameters, vs
 from quvana.report import device_fit
-from tests.model_sweep import model_sweep
-
-TRUE_THRESHOLD = 0.3
-
-
-@pytest.fixture(scope="module")
-def truth():
-    values = parameters.defaults()
-    values["vt0"] = TRUE_THRESHOLD
-    return values
-
-
-@pytest.fixture(scope="module")
-def sweep(truth):
-    print("stages: sweeping the VS model over the sweeps' bias table")
-    return model_sweep(truth)
+from tests.model_sweep import TRUE_THRESHOLD, model_sweep
 
 
 def threshold_stage() -> stages.Stage:

@@ -27,7 +27,7 @@ def main(arguments=None):
         help="Liberty file to write; build/lib/CORNER/CELL.lib for the VS cards and "
         "build/lib/KIND/CORNER/CELL.lib for another kind unless given",
     )
-    parser.add_argument("-j", "--jobs", type=int)
+    parser.add_argument("-j", "--jobs", type=cli.positive_count)
     options = parser.parse_args(arguments)
 
     try:

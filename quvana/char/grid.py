@@ -375,7 +375,7 @@ def main(arguments=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--kind", default="vs", choices=("vs", "bsimcmg"))
     parser.add_argument("--rounds", type=int, default=DEFAULT_ROUNDS)
-    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--jobs", type=cli.positive_count)
     parser.add_argument("--root", type=Path, help=f"folder of corner folders, {GRIDS} unless given")
     options = parser.parse_args(arguments)
 

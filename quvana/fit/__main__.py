@@ -221,10 +221,9 @@ def main(argv=None) -> int:
     parser.add_argument("--out", required=True, type=Path, help="folder of process folders for CARD.json")
     parser.add_argument("--compare", type=Path, help="folder of committed cards to compare with, within 1%%")
     parser.add_argument("--temperature", type=float, action="append", help="degrees C, repeatable; default 25")
-    parser.add_argument("-j", "--jobs", type=int, help="cores to use; default QUVANA_JOBS or the usable cores")
+    parser.add_argument("-j", "--jobs", type=cli.positive_count,
+                        help="cores to use; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
-    if arguments.jobs is not None and arguments.jobs < 1:
-        parser.error(f"-j {arguments.jobs} is not a positive count")
 
     temperatures = tuple(arguments.temperature or (25.0,))
     command = "python -m quvana.fit " + " ".join(shlex.quote(word) for word in (argv if argv is not None else sys.argv[1:]))

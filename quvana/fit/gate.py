@@ -184,11 +184,9 @@ def gate_card(path: Path, jobs: int) -> list[SetResult]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=PROG, description="Hold every committed VS card to the device gate.")
     parser.add_argument("--models", required=True, type=Path, help="folder of process folders of CARD.json")
-    parser.add_argument("-j", "--jobs", type=int,
+    parser.add_argument("-j", "--jobs", type=cli.positive_count,
                         help="ngspice workers for a sweep to make; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
-    if arguments.jobs is not None and arguments.jobs < 1:
-        parser.error(f"-j {arguments.jobs} is not a positive count")
 
     try:
         jobs = spice.default_jobs() if arguments.jobs is None else arguments.jobs

@@ -309,7 +309,7 @@ def main(argv=None) -> int:
     parser.add_argument("--card", required=True, help="kit model name, such as nmos_rvt")
     parser.add_argument("--temperature", type=float, action="append", help="degrees C, repeatable; default 25")
     parser.add_argument("--vdd", type=float, default=0.7, help="supply for the C-V drain biases")
-    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("-j", "--jobs", type=cli.positive_count)
     arguments = parser.parse_args(argv)
     temperatures = tuple(arguments.temperature or (25.0,))
 

@@ -306,11 +306,9 @@ def main(argv=None) -> int:
     parser.add_argument("--card", required=True, action="append")
     parser.add_argument("--models", type=Path, default=paths.MODELS / "asap7")
     parser.add_argument("--out", type=Path, default=OUTPUT)
-    parser.add_argument("-j", "--jobs", type=int,
+    parser.add_argument("-j", "--jobs", type=cli.positive_count,
                         help="ngspice workers for a sweep to make; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
-    if arguments.jobs is not None and arguments.jobs < 1:
-        parser.error(f"-j {arguments.jobs} is not a positive count")
 
     # Name the command without -j, which sets only how fast a missing sweep is made
     words = ["--process", arguments.process]
