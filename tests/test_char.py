@@ -11,7 +11,8 @@ from quvana import paths
 from quvana.char import characterise, measure
 from quvana.char.__main__ import main
 from quvana.liberty.header import Parser
-from quvana.liberty.writer import model_comment, shown
+from quvana.liberty.writer import model_comment
+from quvana.paths import shown
 
 INVERTER = "INVx8_ASAP7_75t_R"
 INDEX_1 = [10.0, 40.0]

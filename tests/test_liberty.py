@@ -15,7 +15,8 @@ from quvana.kit import asap7
 from quvana.liberty import merge as merging
 from quvana.liberty.cell import Cell, InternalPower, Leakage, Pin, Table, TimingArc
 from quvana.liberty.header import LibertyError, format_header, read_header, unit_scale
-from quvana.liberty.writer import format_cell, model_comment, shown, template_name, waveform_names, write_cell
+from quvana.liberty.writer import format_cell, model_comment, template_name, waveform_names, write_cell
+from quvana.paths import shown
 
 CASES = Path(__file__).parent / "cases"
 CASE_HEADER = CASES / "kit_flow" / "platforms" / "asap7" / "lib" / "NLDM" / "asap7sc7p5t_INVBUF_RVT_TT_nldm_case.lib"

@@ -185,7 +185,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=PROG, description="Hold every committed VS card to the device gate.")
     parser.add_argument("--models", required=True, type=Path, help="folder of process folders of CARD.json")
     parser.add_argument("-j", "--jobs", type=cli.positive_count,
-                        help="ngspice workers for a sweep to make; default QUVANA_JOBS or the usable cores")
+                        help="ngspice workers for the sweeps; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
 
     try:

@@ -1,7 +1,6 @@
 """Liberty cell writer"""
 
 import math
-from pathlib import Path
 
 from quvana import files, paths
 from quvana.liberty.cell import DELAY_TABLES, POWER_TABLES
@@ -166,15 +165,9 @@ def format_cell(cell, header=None):
     return "\n".join(lines) + "\n"
 
 
-def shown(path):
-    """A path relative to the project root where it lies under it."""
-    path = Path(path)
-    return path.relative_to(paths.ROOT) if path.is_relative_to(paths.ROOT) else path
-
-
 def model_comment(card):
     """Liberty comment naming the kind, cards and module that made a cell."""
-    return f"/* model: {card.kind}, cards {shown(card.path)}, module {shown(card.osdi)} */"
+    return f"/* model: {card.kind}, cards {paths.shown(card.path)}, module {paths.shown(card.osdi)} */"
 
 
 def write_cell(cell, path, card, header=None):

@@ -54,11 +54,6 @@ def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
     return {"card": card, "path": fitted_path, "values": values, "meta": meta, "figures": figures, "gate": sets}
 
 
-def shown_path(path: Path) -> str:
-    """A path inside the project as written from its root."""
-    return str(path.relative_to(paths.ROOT)) if path.is_relative_to(paths.ROOT) else str(path)
-
-
 # Sections
 def section_runs(entries: list[dict], process: str, report_run: dict) -> list[str]:
     lines = heading("What was run", "-")
@@ -75,7 +70,7 @@ def section_runs(entries: list[dict], process: str, report_run: dict) -> list[st
     rows = [[f"fit of {entry['card']}", f"``{entry['meta']['run']['command']}``"] for entry in entries]
     rows.append(["this page", f"``{report_run['command']}``"])
     lines += table(["run", "command"], rows)
-    logs = " and ".join(f"``{shown_path(run_log_path(process, entry['card']))}``" for entry in entries)
+    logs = " and ".join(f"``{paths.shown(run_log_path(process, entry['card']))}``" for entry in entries)
     lines.append(
         "The cards fit in parallel, one process a card. The fit prints its date, the cores it used and its"
         f" timings as it runs and writes them to {logs}; this page and the cards leave them out, so that"
@@ -307,14 +302,14 @@ def main(argv=None) -> int:
     parser.add_argument("--models", type=Path, default=paths.MODELS / "asap7")
     parser.add_argument("--out", type=Path, default=OUTPUT)
     parser.add_argument("-j", "--jobs", type=cli.positive_count,
-                        help="ngspice workers for a sweep to make; default QUVANA_JOBS or the usable cores")
+                        help="ngspice workers for the sweeps; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
 
-    # Name the command without -j, which sets only how fast a missing sweep is made
+    # Name the command without -j, which sets only how fast the sweeps run
     words = ["--process", arguments.process]
     for card in arguments.card:
         words += ["--card", card]
-    words += ["--models", shown_path(arguments.models), "--out", shown_path(arguments.out)]
+    words += ["--models", str(paths.shown(arguments.models)), "--out", str(paths.shown(arguments.out))]
     report_run = {"command": f"{GENERATOR} " + " ".join(shlex.quote(word) for word in words)}
     try:
         jobs = spice.default_jobs() if arguments.jobs is None else arguments.jobs
