@@ -143,3 +143,94 @@ Trying the build as a new user would, on a fresh clone and with bad input, gave 
      - high
      - ``python -m quvana.fit.gate`` evaluates every committed card on each unseen set and fails above a 5% median in strong inversion, and ``make check`` runs it. The fit writes no card that misses the gate.
      - ``test_a_card_just_past_the_limit_fails_and_one_just_under_passes`` (5.05% and 4.95%), ``test_the_worst_set_decides_in_either_order``, ``test_the_gate_command_passes_under_and_fails_past_the_limit``, ``test_the_fit_writes_no_card_that_misses_the_gate`` and the ``device-gate`` step of ``make check``.
+
+Fit change review
+-----------------
+
+A measured look at the first landed fit showed parameters that fit without meaning what they say. The fit then gained an intrinsic sweep, a series-resistance stage, half-supply curves, sweeps past the supply, a safe-operation comparison and finite values to ±3 V. A reviewer with only the requirements and the changed architecture looked for checks that give the wrong verdict, and gave S1 to S5. Each holds for the build as it was before this change. The figures after the change come from ``make fit`` at TT and 25 C and the device fit report it writes, ``doc/device_fit.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - nmos_rvt at TT, -40 C and V_ds = 0.8 V gives 8.686 pA at V_gs = 0 and 8.671 pA at 0.01 V, and nmos_slvt at FF, -40 C and V_ds = 0.87 V falls from 88.9 µA at V_gs = 1.07 V to 86.6 µA at 1.22 V. A rule of non-negative g_m fails a faithful fit.
+     - high
+     - On the channel current the signs of g_m and g_ds are compared with BSIM-CMG's wherever its conductance exceeds 1% of the curve's largest, up to VDD + 0.45 V on the gate and VDD + 0.1 V on the drain. The fit and the device gate refuse a card that breaks it, and the joint refinement carries a sign group so that the fit cannot trade a sign for accuracy.
+     - ``tests/test_fit_safe.py``, ``test_the_fit_writes_no_card_whose_conductance_signs_differ`` and ``test_the_sign_group_is_zero_on_agreement_and_grows_on_a_reversed_slope``. Both committed cards keep BSIM-CMG's signs on all 1431 (n) and 1439 (p) compared intervals.
+   * - S2
+     - With rdsw = 0 as a perfect intrinsic fit and rs = rd = R, the R that matches nmos_rvt at TT runs from 1765 to 3812 Ω. A stage bounded on the printed rdsw ends 10 to 20% off.
+     - high
+     - The resistance a side that matches is measured on each card's strong-inversion fit points from its two sweeps and bounds rs. The joint refinement fits both sweeps with the intrinsic parameters shared.
+     - ``tests/test_fit_resistance.py`` recovers a known 2000 Ω within 1 Ω from a second simulation. The measured range is 1812 to 3543 Ω (n) and 2119 to 3752 Ω (p), and rs is 2108 Ω and 2374 Ω.
+   * - S3
+     - Zeroing rdsw and rdswmin leaves the binned lrdsw term of pmos_rvt, worth 11.9% of I_on.
+     - high
+     - The intrinsic copy zeroes rdsw, rdswmin and lrdsw.
+     - ``tests/test_fit_variants.py`` gives 11.9% more I_on from also zeroing lrdsw, and zeroing each of 20 further resistance terms changes the copy's current by exactly 0.
+   * - S4
+     - A card that misses a median could have its cells dropped while CI passed.
+     - high
+     - A missed gate fails the fit and the device gate, and so CI. A card that cannot pass is not committed and stands in ``signoff/pending`` with its median.
+     - ``test_the_fit_writes_no_card_that_misses_the_gate`` and ``test_the_gate_command_passes_under_and_fails_past_the_limit``.
+   * - S5
+     - The I_eff points at FF and SS lie on no sweep.
+     - medium
+     - Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2 of the card's corner, on grids through the I_eff points, never fitted.
+     - ``test_half_supply_curves_pass_through_the_effective_current_points`` at VDD = 0.63, 0.7 and 0.77 V, and ``test_half_supply_curves_are_unseen_on_even_indices_too``.
+
+The measured look at the first fit found these, on the cards committed before this change. Each row gives the figure after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - before
+     - after
+     - covered by
+   * - M1
+     - Series resistance of 94 Ω a side. Removing it raised I_on by 1.1%, where removing ``rdsw``, ``rdswmin`` and ``lrdsw`` from BSIM-CMG raises it by 48.2%.
+     - rs is 2108 Ω (n) and 2374 Ω (p). Removing it raises I_on by 37.8% (n) and 48.2% (p), against BSIM-CMG's 48.2% and 56.2%.
+     - The series resistance and what-if sections of the device fit report.
+   * - M2
+     - v_sat0 on its upper bound, where 10% less changed I_on by 0.3%.
+     - v_sat0 lies inside its bounds. 10% less changes I_on by -3.5% (n) and -1.0% (p), against -3.7% and -0.35% for ``vsat``.
+     - The what-if section of the device fit report.
+   * - M3
+     - Low-field mobility from eq. 12c of 149 (n) and 54 (p) cm²/Vs, against ``u0`` of 252 and 209.
+     - 255 (n) and 124 (p) cm²/Vs.
+     - The what-if section of the device fit report.
+   * - M4
+     - I_on 9.6% lower for v_th 10% lower, where BSIM-CMG loses 6.8% with ``u0`` and ``vsat`` 10% lower together.
+     - 4.4% (n) and 6.3% (p) lower, against 6.8% and 6.5%.
+     - The what-if section of the device fit report, with ``tests/test_fit_sensitivity.py``.
+   * - M5
+     - I_on 9.2% lower for V_T 30 mV higher, against 8.9% for ``phig`` 30 mV higher.
+     - 9.7% (n) and 10.5% (p), against 8.9% and 9.5%.
+     - The what-if section of the device fit report.
+   * - M6
+     - pmos ``ua`` and ``eu`` on their bounds, and g_m negative above |V_gs| = 0.9 V at |V_ds| = 0.05 V.
+     - The fit sees the curves up to VDD + 0.45 V at a quarter weight and carries the sign group. pmos ``ua`` and ``eu`` lie inside their bounds, and g_m keeps BSIM-CMG's sign.
+     - The safe-operation and bounds sections of the device fit report.
+   * - M7
+     - The report listed theta (n) and vsat0, theta and thetabt (p) at a bound, and left out nmos vsat0 and pmos ua and eu, which also sat there.
+     - Every fitted parameter within 1% of its range from a bound is listed with the joint cost's change under a trial step, which says whether the bound holds the data back.
+     - ``test_a_parameter_within_1_percent_of_a_bound_is_listed_and_one_just_past_is_not`` and the bounds section of the device fit report.
+   * - M8
+     - Edge tunnelling grew as the exponential of a square, so the gate current at V_g = -3 V ran far past BSIM-CMG's.
+     - The tunnelling exponents continue linearly past 2 V. At V_gs = -3 V with drain, source and body at 0, one fin carries -1.18 µA (n) and -87.2 µA (p) against BSIM-CMG's -24 µA and -279 µA.
+     - ``tests/test_model_safe.py`` and the gate current section of the device fit report.
+   * - M9
+     - NumPy returned NaN at V_gs = -10 V and at V_ds = ±5 V.
+     - Both implementations are finite for every terminal within ±3 V at -40, 25 and 125 C, and NumPy at V_gs = -10 V and V_ds = ±5 V.
+     - ``tests/test_model_safe.py``.
+   * - M10
+     - The V_T lines that sort the fit points came from the whole sweep, unseen points included.
+     - The fit builds them from its own points.
+     - ``test_an_unseen_point_changes_nothing_the_fit_uses``.

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from quvana.fit import __main__ as fit_command
-from quvana.fit import benchmark, gate, split, stages
+from quvana.fit import benchmark, gate, resistance, sensitivity, split, stages
 from quvana.model import cards
 from quvana.report import device_fit
 from tests.model_sweep import model_sweep
@@ -28,7 +28,12 @@ def scaled(factors: dict):
 
 
 def everywhere(factor: float) -> dict:
-    return {name: factor for name in ("between", "reversed", "temperature")}
+    return {name: factor for name in ("between", "curves", "reversed", "temperature")}
+
+
+def uniform(factor: float):
+    """A model channel current that is the sweep's own times one factor at every point, so that its slopes keep their signs."""
+    return lambda values, sweep: factor * np.asarray(sweep["ids"], dtype=float)
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +47,7 @@ def test_the_model_against_itself_passes_and_names_the_missing_75_C(truth, sweep
     print("gate: exact card at 25 C")
     results = gate.evaluate(sweep, truth, "nmos_rvt")
     held = {result.name: result for result in results if result.held}
-    assert set(held) == {"between", "reversed"}
+    assert set(held) == {"between", "curves", "reversed"}
     assert all(result.median == 0.0 and result.points > 0 for result in held.values())
     (absent,) = [result for result in results if not result.held]
     assert absent.name == "temperature"
@@ -82,6 +87,31 @@ def test_the_worst_set_decides_in_either_order(monkeypatch, truth, sweep):
         assert not gate.passes(results)
     assert gate.passes([low, gate.SetResult("reversed", 10, 0.049, 0.06)])
     assert gate.passes([gate.SetResult("reversed", 10, 0.049, 0.06), low])
+
+
+def test_the_half_supply_curves_count_on_their_own(monkeypatch, truth, sweep):
+    print("gate: the half-supply curves alone past the limit")
+    monkeypatch.setattr(gate, "channel_current", scaled({"curves": PAST}))
+    results = gate.evaluate(sweep, truth, "nmos_rvt")
+    assert gate.worst(results).name == "curves"
+    assert not gate.passes(results)
+    masks = gate.set_masks(sweep, "nmos_rvt")
+    assert set(np.unique(sweep["sweep"][masks["curves"]])) == {"idvg_half", "idvd_half"}
+
+
+def test_the_sets_hold_points_inside_the_full_weight_reach_only(monkeypatch, truth, sweep):
+    print("gate: points past 0.8 V on either bias 20% high, the rest exact")
+    inside = split.within_full_weight(sweep["vgs"], sweep["vds"])
+    monkeypatch.setattr(gate, "channel_current", lambda values, data: np.where(inside, 1.0, 1.2) * data["ids"])
+    results = gate.evaluate(sweep, truth, "nmos_rvt")
+    assert all(result.median == 0.0 for result in results if result.held)
+    masks = gate.set_masks(sweep, "nmos_rvt")
+    for name, mask in masks.items():
+        assert np.all(sweep["vgs"][mask] - np.minimum(sweep["vds"][mask], 0.0) <= 0.8 + 1e-6), name
+
+    print("gate: the reach's edge, 0.8 V on the gate kept and 0.81 V left out")
+    assert split.within_full_weight([0.8, 0.81, 0.7, 0.5], [0.7, 0.7, 0.81, -0.31]).tolist() == [True, False, False, False]
+    assert split.within_full_weight([0.45], [-0.35]).tolist() == [True]
 
 
 def test_the_75_C_set_counts_when_it_is_swept(monkeypatch, truth, hot_sweep):
@@ -130,30 +160,32 @@ def write_card(models, values: dict, temperatures=(25.0,)):
 @pytest.fixture
 def sweep_folder(monkeypatch, tmp_path):
     folder = tmp_path / "sweeps"
-    monkeypatch.setattr(gate, "sweep_path", lambda process, card: folder / process / f"{card}.npz")
+    monkeypatch.setattr(gate, "sweep_path", lambda process, card, variant="kit": folder / process / f"{card}.{variant}.npz")
     return folder
 
 
-def save_sweep(monkeypatch, folder, data: dict):
-    """Stand the model's own sweep in for the BSIM-CMG sweep that the gate makes."""
-    path = folder / "TT" / "nmos_rvt.npz"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, **data)
-    monkeypatch.setattr(gate, "sweep_card", lambda process, card, temperatures, vdd, jobs: path)
-    return path
+def save_sweep(monkeypatch, folder, truth: dict, data: dict):
+    """Stand the model's own sweeps in for the BSIM-CMG sweeps of the kit card and its intrinsic copy."""
+    paths = {}
+    for variant in ("kit", "intrinsic"):
+        paths[variant] = folder / "TT" / f"nmos_rvt.{variant}.npz"
+        paths[variant].parent.mkdir(parents=True, exist_ok=True)
+        np.savez(paths[variant], **(data if variant == "kit" else model_sweep(truth, variant="intrinsic")))
+    monkeypatch.setattr(gate, "sweep_card", lambda process, card, temperatures, vdd, jobs, variant="kit": paths[variant])
+    return paths
 
 
 def test_the_gate_command_passes_under_and_fails_past_the_limit(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
     print("gate command: one card 4.95% and 5.05% high")
     write_card(tmp_path / "models", truth)
-    save_sweep(monkeypatch, sweep_folder, sweep)
-    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(UNDER)))
+    save_sweep(monkeypatch, sweep_folder, truth, sweep)
+    monkeypatch.setattr(gate, "channel_current", uniform(UNDER))
     assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 0
     shown = capsys.readouterr().out
     assert "TT/nmos_rvt between:" in shown and "median 4.95%" in shown and ": pass" in shown
     assert "TT/nmos_rvt temperature: no points: the card was swept at 25 C only" in shown
 
-    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(PAST)))
+    monkeypatch.setattr(gate, "channel_current", uniform(PAST))
     assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
     shown = capsys.readouterr().out
     assert "median 5.05%" in shown and "MISS" in shown and "failed: TT/nmos_rvt" in shown
@@ -165,15 +197,15 @@ def test_a_missing_sweep_fails(monkeypatch, tmp_path, capsys, truth, sweep_folde
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
     shown = capsys.readouterr().err
-    assert "TT/nmos_rvt: FAIL" in shown and "no sweep at 25 C can be made" in shown and "nokit" in shown
+    assert "TT/nmos_rvt: FAIL" in shown and "no sweep of the kit card at 25 C can be made" in shown and "nokit" in shown
 
 
 def test_a_sweep_of_other_temperatures_fails(monkeypatch, tmp_path, capsys, truth, sweep, sweep_folder):
     print("gate command: card fitted at 25 and 75 C, sweep at 25 C only")
     write_card(tmp_path / "models", truth, temperatures=(25.0, 75.0))
-    save_sweep(monkeypatch, sweep_folder, sweep)
+    save_sweep(monkeypatch, sweep_folder, truth, sweep)
     assert gate.main(["--models", str(tmp_path / "models"), "-j", "1"]) == 1
-    assert "is not of this card at 25, 75 C" in capsys.readouterr().err
+    assert "is not of the kit card at 25, 75 C" in capsys.readouterr().err
 
 
 def test_a_missing_or_empty_models_folder_fails(tmp_path, capsys):
@@ -191,7 +223,7 @@ def test_a_garbled_card_file_fails(monkeypatch, tmp_path, capsys, truth, sweep, 
     print("gate command: garbled card beside a good one")
     models = tmp_path / "models"
     write_card(models, truth)
-    save_sweep(monkeypatch, sweep_folder, sweep)
+    save_sweep(monkeypatch, sweep_folder, truth, sweep)
     garbled = models / "TT" / "pmos_rvt.json"
     garbled.write_text('{"generator": "make fit / quvana.fit", "parameters": {')
     assert gate.main(["--models", str(models), "-j", "1"]) == 1
@@ -229,21 +261,29 @@ class InlineExecutor:
         return future
 
 
-def fake_fit(monkeypatch, tmp_path, truth, sweep_file, factor: float, seconds: float, date: str):
-    """Fakes for one fit of nmos_rvt: sweep, timings, date, stages and the gate's model current."""
-    def fit_card(sweep, card, log=print):
+def fake_fit(monkeypatch, tmp_path, truth, sweep_files, factor: float, seconds: float, date: str):
+    """Fakes for one fit of nmos_rvt: sweeps, series resistance, timings, date, stages, what-if runs and the gate's model current."""
+    def fit_card(sweeps, card, resistance, log=print):
         record = stages.StageRecord("joint", ["vt0"], 589, 3200, 40, 1.0, 0.01, "converged")
         skipped = stages.StageRecord("temperature", ["dvtt"], 0, 1200, message="skipped", skipped=True)
         return stages.FitResult(dict(truth), [skipped, record])
 
     figures = {"fit_set": {"points": 569, "seconds": seconds}, "joint": {"points": 589, "seconds": seconds}}
+    measured = resistance.ResistanceRange(800.0, 0.7, 0.05, 1200.0, 0.35, 0.7, 40)
     monkeypatch.setattr(fit_command, "ProcessPoolExecutor", InlineExecutor)
-    monkeypatch.setattr(fit_command, "sweep_card", lambda *arguments: sweep_file)
+    monkeypatch.setattr(fit_command, "sweep_card", lambda *arguments: sweep_files[arguments[-1]])
+    monkeypatch.setattr(fit_command.variants, "intrinsic_model", lambda process, card: None)
+    monkeypatch.setattr(resistance, "measure_range", lambda *arguments: measured)
     monkeypatch.setattr(fit_command, "utc_date", lambda: date)
     monkeypatch.setattr(fit_command, "RUN_LOGS", tmp_path / "logs")
-    monkeypatch.setattr(benchmark, "measure", lambda sweep, card: figures)
+    monkeypatch.setattr(benchmark, "measure", lambda sweeps, card: figures)
     monkeypatch.setattr(stages, "fit_card", fit_card)
-    monkeypatch.setattr(gate, "channel_current", scaled(everywhere(factor)))
+    monkeypatch.setattr(gate, "channel_current", uniform(factor))
+    monkeypatch.setattr(sensitivity, "on_current_changes", lambda *arguments: [
+        {"title": "series resistance removed", "model_terms": "rs = rd = 0", "kit_terms": "rdsw = 0",
+         "model": 0.4, "kit": 0.5}])
+    monkeypatch.setattr(sensitivity, "mobility", lambda *arguments: {"model": 0.025, "kit": 0.0252})
+    monkeypatch.setattr(sensitivity, "kit_gate_current", lambda *arguments, **options: -2e-5)
 
 
 def fit(out) -> int:
@@ -252,30 +292,43 @@ def fit(out) -> int:
 
 def test_the_fit_writes_no_card_that_misses_the_gate(monkeypatch, tmp_path, capsys, truth, sweep):
     print("fit: card 5.05% high")
-    sweep_file = save_sweep(monkeypatch, tmp_path / "sweeps", sweep)
-    fake_fit(monkeypatch, tmp_path, truth, sweep_file, PAST, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
+    sweep_files = save_sweep(monkeypatch, tmp_path / "sweeps", truth, sweep)
+    fake_fit(monkeypatch, tmp_path, truth, sweep_files, PAST, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
     assert fit(tmp_path / "out") == 1
     assert not (tmp_path / "out").exists() and not (tmp_path / "logs").exists()
     shown = capsys.readouterr().err
     assert "nmos_rvt: not written" in shown and "between 5.05%" in shown and "reversed 5.05%" in shown
 
     print("fit: card 4.95% high")
-    fake_fit(monkeypatch, tmp_path, truth, sweep_file, UNDER, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
+    fake_fit(monkeypatch, tmp_path, truth, sweep_files, UNDER, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
     assert fit(tmp_path / "out") == 0
     assert sorted(path.name for path in (tmp_path / "out").rglob("*")) == ["TT", "nmos_rvt.json"]
     assert cards.read_fitted(tmp_path / "out" / "TT" / "nmos_rvt.json") == pytest.approx(truth)
 
 
+def test_the_fit_writes_no_card_whose_conductance_signs_differ(monkeypatch, tmp_path, capsys, truth, sweep):
+    print("fit: exact inside the full-weight reach, falling with V_gs past 1 V where BSIM-CMG rises")
+    sweep_files = save_sweep(monkeypatch, tmp_path / "sweeps", truth, sweep)
+    fake_fit(monkeypatch, tmp_path, truth, sweep_files, 1.0, 0.05, "Mon Jan  5 10:00:00 UTC 2026")
+    monkeypatch.setattr(gate, "channel_current", lambda values, data: data["ids"] * np.where(
+        data["vgs"] > 1.0, 1.0 - 2.0 * (data["vgs"] - 1.0), 1.0))
+    assert fit(tmp_path / "out") == 1
+    assert not (tmp_path / "out").exists()
+    shown = capsys.readouterr()
+    assert "nmos_rvt between: " in shown.out and ": pass" in shown.out
+    assert "nmos_rvt: not written" in shown.err and "differ in sign from BSIM-CMG" in shown.err and "g_m from V_gs = 1" in shown.err
+
+
 def test_a_rewritten_card_and_report_hold_no_date_or_timing(monkeypatch, tmp_path, truth, sweep):
     print("fit and report: two runs at other dates, speeds and core counts")
-    sweep_file = save_sweep(monkeypatch, tmp_path / "sweeps", sweep)
-    monkeypatch.setattr(gate, "sweep_path", lambda process, card: sweep_file)
+    sweep_files = save_sweep(monkeypatch, tmp_path / "sweeps", truth, sweep)
+    monkeypatch.setattr(gate, "sweep_path", lambda process, card, variant="kit": sweep_files[variant])
     models = tmp_path / "models"
     runs = []
     monkeypatch.setenv("QUVANA_JOBS", "2")
     settings = ((0.05, "Mon Jan  5 10:00:00 UTC 2026", []), (0.09, "Tue Jan  6 11:30:00 UTC 2026", ["-j", "3"]))
     for seconds, date, options in settings:
-        fake_fit(monkeypatch, tmp_path, truth, sweep_file, 1.0, seconds, date)
+        fake_fit(monkeypatch, tmp_path, truth, sweep_files, 1.0, seconds, date)
         assert fit_command.main(["--process", "TT", "--card", "nmos_rvt", "--out", str(models), *options]) == 0
         card = (models / "TT" / "nmos_rvt.json").read_text()
         log = (tmp_path / "logs" / "TT" / "nmos_rvt.run.json").read_text()

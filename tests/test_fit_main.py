@@ -2,11 +2,13 @@
 
 from concurrent.futures import Future
 
+import numpy as np
 import pytest
 
 from quvana.fit import __main__ as fit_command
 from quvana.fit import benchmark
 from quvana.model import cards, parameters
+from tests.model_sweep import model_sweep
 
 
 def committed_card() -> dict:
@@ -48,12 +50,15 @@ def test_compare_of_a_committed_zero_needs_an_exact_zero():
     assert lines == ["theta: refit 1e-12, committed 0 (from zero)"]
 
 
-def test_a_missing_sweep_file_fails_naming_it(tmp_path):
+def test_a_missing_sweep_file_fails_naming_it(monkeypatch, tmp_path):
     print("fit: missing sweep file")
     missing = tmp_path / "TT" / "nmos_rvt.npz"
     with pytest.raises(fit_command.FitError, match=str(missing)):
         fit_command.read_sweep(missing, "nmos_rvt")
-    job = {"card": "nmos_rvt", "process": "TT", "sweep_file": str(missing)}
+
+    print("fit: a sweep that leaves no file")
+    monkeypatch.setattr(fit_command, "sweep_card", lambda *arguments: missing)
+    job = {"card": "nmos_rvt", "process": "TT", "temperatures": (25.0,), "vdd": 0.7, "jobs": 1}
     with pytest.raises(fit_command.FitError, match=str(missing)):
         fit_command.fit_one(job)
 
@@ -77,7 +82,20 @@ def test_values_a_hair_inside_a_bound_are_written_as_the_bound():
     assert snapped["theta"] == lower
     assert snapped["eta0"] == parameters.bounds("eta0")[1]
     assert snapped["n0"] == 1.2
-    assert {"theta", "eta0"} <= set(fit_command.at_bounds(snapped))
+
+    print("fit: rs and rd snap to the measured range, not to the table")
+    values["rs"] = values["rd"] = 1800.0 + 1e-9
+    snapped = fit_command.snap_to_bounds(values, {"rs": (1800.0, 3500.0)})
+    assert snapped["rs"] == snapped["rd"] == 1800.0
+
+
+def test_a_sweep_of_the_other_variant_fails_naming_it(tmp_path, truth):
+    print("fit: the kit card's sweep read where the intrinsic copy's is expected")
+    path = tmp_path / "nmos_rvt.npz"
+    np.savez(path, **model_sweep(truth))
+    fit_command.read_sweep(path, "nmos_rvt", "kit")
+    with pytest.raises(fit_command.FitError, match="holds the kit card, not the intrinsic card"):
+        fit_command.read_sweep(path, "nmos_rvt", "intrinsic")
 
 
 def test_budgets_just_past_the_allotment_fail():

@@ -50,6 +50,15 @@ def test_reversed_points_are_unseen_on_even_indices_too():
     assert (reversed_points & (index % 2 == 0)).sum() == 2
 
 
+def test_half_supply_curves_are_unseen_on_even_indices_too():
+    print("split: Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2")
+    names = np.array(["idvg_half", "idvg_half", "idvd_half", "idvd_half", "idvg_low"])
+    index = np.array([0, 1, 0, 1, 0])
+    temperature = np.full(5, 25.0)
+    fit = split.fit_mask(names, index, temperature)
+    assert fit.tolist() == [False, False, False, False, True]
+
+
 def test_the_two_sets_cover_every_point_once():
     print("split: fit and unseen partition the grid")
     names, index, temperature = grid()

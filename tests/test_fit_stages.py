@@ -6,7 +6,16 @@ import pytest
 from quvana.fit import errors, gate, split, stages
 from quvana.model import parameters, vs
 from quvana.report import device_fit
-from tests.model_sweep import TRUE_THRESHOLD, model_sweep
+from tests.model_sweep import TRUE_THRESHOLD, card_sweeps, model_sweep
+
+# Series resistance range handed to the fit of the model's own sweeps, around the table default of 1000 ohm
+RESISTANCE = (800.0, 1200.0)
+
+
+@pytest.fixture(scope="module")
+def sweeps(truth):
+    print("sweeping the VS model and its intrinsic copy over the bias table at 25 C")
+    return card_sweeps(truth)
 
 
 def threshold_stage() -> stages.Stage:
@@ -29,27 +38,118 @@ def test_stacked_evaluation_equals_the_model_functions(truth, sweep):
         assert np.array_equal(capacitances[name], expected[name])
 
 
-def test_a_stage_recovers_a_planted_threshold(sweep):
+def test_a_stage_recovers_a_planted_threshold(sweeps):
     print("stages: vt0 from the default back to the planted 0.3 V")
-    targets = stages.Targets(sweep, "nmos_rvt")
+    targets = stages.CardTargets(sweeps, "nmos_rvt")
     fitted, record = stages.run_stage(threshold_stage(), parameters.defaults(), targets, 200, "nmos_rvt", log=print)
     assert fitted["vt0"] == pytest.approx(TRUE_THRESHOLD, abs=1e-6)
     assert record.evaluations <= 200
     assert record.cost_end < 1e-12
 
 
-def test_a_stage_out_of_budget_fails_naming_card_and_stage(sweep):
+def test_a_stage_out_of_budget_fails_naming_card_and_stage(sweeps):
     print("stages: a budget of three evaluations")
-    targets = stages.Targets(sweep, "nmos_rvt")
+    targets = stages.CardTargets(sweeps, "nmos_rvt")
     with pytest.raises(stages.StageError, match=r"nmos_rvt: stage channel_low did not converge within 3 evaluations"):
         stages.run_stage(threshold_stage(), parameters.defaults(), targets, 3, "nmos_rvt", log=print)
 
 
-def test_fit_card_fails_at_the_first_stage_that_runs_out(sweep):
+def test_fit_card_fails_at_the_first_stage_that_runs_out(sweeps):
     print("stages: whole fit with a budget of one evaluation a stage")
     budgets = {name: 1 for name in stages.BUDGETS}
     with pytest.raises(stages.StageError, match=r"nmos_rvt: stage cv_zero did not converge within 1 evaluations"):
-        stages.fit_card(sweep, "nmos_rvt", budgets, log=print)
+        stages.fit_card(sweeps, "nmos_rvt", RESISTANCE, budgets, log=print)
+
+
+def test_fit_card_needs_both_sweeps(sweeps):
+    print("stages: a fit without the intrinsic sweep")
+    with pytest.raises(stages.StageError, match="nmos_rvt: no intrinsic sweep"):
+        stages.fit_card({"kit": sweeps["kit"]}, "nmos_rvt", RESISTANCE)
+
+
+def test_the_intrinsic_sweep_is_met_with_no_series_resistance(truth, sweeps):
+    print("stages: rs = rd = 0 on the intrinsic sweep, the card's own on the kit sweep")
+    assert stages.model_values_of(truth, "intrinsic")["rs"] == 0.0
+    assert stages.model_values_of(truth, "intrinsic")["rd"] == 0.0
+    assert stages.model_values_of(truth, "kit")["rs"] == truth["rs"] == 1000.0
+    targets = stages.CardTargets(sweeps, "nmos_rvt")
+    plan = {stage.name: stage for stage in stages.stage_plan(0.7)}
+    for name in ("channel_high", "resistance"):
+        residual = stages.Residual(targets, plan[name], (25.0,))
+        assert np.max(np.abs(residual(truth))) == 0.0, name
+
+    print("stages: the kit sweep's current falls with rs, the intrinsic sweep's does not")
+    residual = stages.Residual(targets, plan["resistance"], (25.0,))
+    assert np.all(residual(dict(truth, rs=1500.0, rd=1500.0)) < 0.0)
+    assert np.max(np.abs(stages.Residual(targets, plan["channel_high"], (25.0,))(dict(truth, rs=1500.0, rd=1500.0)))) == 0.0
+
+
+def test_the_resistance_stage_keeps_rs_inside_the_measured_range(truth, sweeps):
+    print("stages: rs fitted alone inside 1100 to 1200 ohm while the sweep was made with 1000 ohm")
+    targets = stages.CardTargets(sweeps, "nmos_rvt")
+    plan = {stage.name: stage for stage in stages.stage_plan(0.7)}
+    limits = stages.resistance_limits((1100.0, 1200.0), "nmos_rvt")
+    start = dict(truth, rs=1150.0, rd=1150.0)
+    fitted, _ = stages.run_stage(plan["resistance"], start, targets, 200, "nmos_rvt", log=print, limits=limits)
+    assert 1100.0 <= fitted["rs"] < 1100.01
+    assert fitted["rd"] == fitted["rs"]
+
+
+@pytest.mark.parametrize("measured", [(-1.0, 2000.0), (1000.0, 20001.0), (2000.0, 2000.0), (3000.0, 2000.0)])
+def test_a_measured_range_outside_the_table_or_empty_fails(measured):
+    print(f"stages: measured range {measured}")
+    with pytest.raises(stages.StageError, match="nokit: measured series resistance"):
+        stages.resistance_limits(measured, "nokit")
+
+
+def test_resistance_points_are_strong_inversion_fit_points_inside_the_supply(sweeps):
+    print("stages: the points on which the series resistance is measured")
+    targets = stages.CardTargets(sweeps, "nmos_rvt")
+    points = stages.resistance_points(targets)
+    assert len(points["vgs"]) > 50
+    assert points["vgs"].max() <= 0.7 + 1e-9 and points["vds"].max() <= 0.7 + 1e-9
+    assert points["vds"].min() >= 0.05 - 1e-9
+    fit_pairs = set(zip(np.round(targets.sweeps["kit"].current["vgs"], 6), np.round(targets.sweeps["kit"].current["vds"], 6)))
+    assert set(zip(np.round(points["vgs"], 6), np.round(points["vds"], 6))) <= fit_pairs
+
+
+def test_points_past_0_8_V_weigh_less(sweeps):
+    print("stages: weight of points at 0.8 V and just past it, on either bias")
+    targets = stages.CardTargets(sweeps, "nmos_rvt").sweeps["kit"]
+    current = targets.current
+    rows = []
+    for vgs, vds in ((0.8, 0.7), (0.82, 0.7), (0.7, 0.8)):
+        found = np.nonzero(np.isclose(current["vgs"], vgs) & np.isclose(current["vds"], vds))[0]
+        assert len(found), (vgs, vds)
+        rows.append(found[0])
+    weights = targets.current_weights(np.array(rows))
+    assert weights.tolist() == [1.0, stages.PAST_SUPPLY_WEIGHT, 1.0]
+
+
+def test_an_unseen_point_changes_nothing_the_fit_uses(truth, sweeps):
+    print("stages: raise every unseen current tenfold, the threshold crossings included")
+    changed = {}
+    for variant, data in sweeps.items():
+        _, unseen = split.current_masks(data, variant)
+        changed[variant] = dict(data, ids=np.where(unseen, 10.0 * data["ids"], data["ids"]))
+    before = stages.CardTargets(sweeps, "nmos_rvt")
+    after = stages.CardTargets(changed, "nmos_rvt")
+    for variant in ("kit", "intrinsic"):
+        assert before.sweeps[variant].lines == after.sweeps[variant].lines
+        for key, value in before.sweeps[variant].current.items():
+            assert np.array_equal(value, after.sweeps[variant].current[key]), (variant, key)
+    assert np.array_equal(stages.resistance_points(before)["ids"], stages.resistance_points(after)["ids"])
+
+    print("stages: the same stage from the same start on both gives the same card")
+    start = dict(truth, vt0=0.32)
+    first, _ = stages.run_stage(threshold_stage(), start, before, 200, "nmos_rvt", log=print)
+    second, _ = stages.run_stage(threshold_stage(), start, after, 200, "nmos_rvt", log=print)
+    assert first == second
+
+    print("stages: a changed fit point does change the V_T lines, so the comparison can fail")
+    fit, _ = split.current_masks(sweeps["kit"], "kit")
+    moved = dict(sweeps["kit"], ids=np.where(fit, 10.0 * sweeps["kit"]["ids"], sweeps["kit"]["ids"]))
+    assert stages.CardTargets(dict(sweeps, kit=moved), "nmos_rvt").sweeps["kit"].lines != before.sweeps["kit"].lines
 
 
 def test_a_plan_that_leaves_a_fitted_parameter_out_fails_naming_it():
@@ -92,29 +192,102 @@ def test_a_sweep_without_the_nominal_temperature_fails_naming_it(truth):
         stages.Targets(sweep, "nokit")
 
 
+def test_a_parameter_within_1_percent_of_a_bound_is_listed_and_one_just_past_is_not(truth, sweeps):
+    print("stages: theta 0.9% and 1.1% of its range above its lower bound")
+    lower, upper = parameters.bounds("theta")
+    records = [stages.StageRecord("temperature", [], 0, 1, skipped=True)]
+    limits = stages.resistance_limits(RESISTANCE, "nmos_rvt")
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, theta=lower + 0.009 * (upper - lower)), limits, records)
+    assert [entry["name"] for entry in near if entry["name"] == "theta"] == ["theta"]
+    assert near[[entry["name"] for entry in near].index("theta")]["side"] == "lower"
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, theta=lower + 0.011 * (upper - lower)), limits, records)
+    assert "theta" not in [entry["name"] for entry in near]
+
+    print("stages: rs on the top of its measured range while the sweep was made with 1000 ohm")
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=1200.0, rd=1200.0), limits, records)
+    (entry,) = [entry for entry in near if entry["name"] == "rs"]
+    assert entry["side"] == "upper" and entry["on_bound"] and entry["cost_trial"] < entry["cost"]
+    assert not stages.holds_back(entry)
+    assert "the bound holds nothing back" in stages.describe_near(entry)
+
+    print("stages: rs on the bottom of a range above the 1000 ohm the sweep was made with")
+    limits = stages.resistance_limits((1100.0, 1500.0), "nmos_rvt")
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=1100.0, rd=1100.0), limits, records)
+    (entry,) = [entry for entry in near if entry["name"] == "rs"]
+    assert entry["side"] == "lower" and entry["on_bound"] and stages.holds_back(entry)
+    assert "the bound holds it back" in stages.describe_near(entry)
+
+    print("stages: rs just inside the bottom of that range, pulled toward it")
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=1102.0, rd=1102.0), limits, records)
+    (entry,) = [entry for entry in near if entry["name"] == "rs"]
+    assert not entry["on_bound"] and entry["trial"] == pytest.approx(1101.0) and stages.holds_back(entry)
+    assert "the data pull it toward the bound" in stages.describe_near(entry)
+
+
+def test_sign_pairs_count_steps_over_1_percent_of_the_curve_largest(sweeps):
+    print("stages: one Id-Vg curve whose steps are 100, 1.01, 0.99 and -50 units")
+    targets = stages.CardTargets(sweeps, "nmos_rvt").sweeps["kit"]
+    steps = np.array([100.0, 1.01, 0.99, -50.0]) * 1e-9
+    currents = np.concatenate([[1e-6], 1e-6 + np.cumsum(steps)])
+    order = [2, 0, 1, 3, 4]
+    targets.current = {
+        "sweep": np.array(["idvg_low"] * 5), "temperature": np.full(5, 25.0), "vds": np.full(5, 0.05),
+        "vgs": np.array([0.3, 0.4, 0.5, 0.6, 0.7])[order], "ids": currents[order],
+    }
+    first, second = targets.sign_pairs(stages.Group("sign", ("idvg_low",)))
+    pairs = sorted(zip(targets.current["vgs"][first].tolist(), targets.current["vgs"][second].tolist()))
+    assert pairs == [(0.3, 0.4), (0.4, 0.5), (0.6, 0.7)]
+
+
+def test_the_sign_group_is_zero_on_agreement_and_grows_on_a_reversed_slope(truth, sweeps):
+    print("stages: the model against itself, then with mobility degradation that turns g_m negative")
+    targets = stages.CardTargets(sweeps, "nmos_rvt")
+    stage = stages.Stage("signs", "signs", ("ua",), (stages.Group("sign", stages.CURRENT_SWEEPS, source="kit"),), stride=1)
+    residual = stages.Residual(targets, stage, (25.0,))
+
+    # Equal steps leave the smooth hinge at its floor, width * log(1 + exp(-(1 - margin)/width))
+    floor = stages.SIGN_WEIGHT * stages.SIGN_WIDTH * np.log1p(np.exp(-(1.0 - stages.SIGN_MARGIN) / stages.SIGN_WIDTH))
+    assert np.max(residual(truth)) == pytest.approx(floor, rel=1e-9)
+    assert floor < 1e-3 * stages.SIGN_MARGIN
+    degraded = residual(dict(truth, ua=5.0, eu=3.0))
+    assert np.max(degraded) > stages.SIGN_MARGIN * stages.SIGN_WEIGHT
+
+
 def test_unseen_errors_of_the_model_against_itself_are_zero(truth, sweep):
     print("stages: unseen errors of an exact card")
     figures = errors.unseen_errors(sweep, truth, "nmos_rvt")
     assert figures["strong_inversion"][0]["median"] == 0.0
+    assert figures["past_supply"]["median"] == 0.0 and figures["past_supply"]["points"] > 0
     assert all(row["effective"] == 0.0 for row in figures["effective"])
     assert all(row["unseen"] for row in figures["effective"])
     for row in figures["capacitance"]:
         assert row["cgg"]["p95"] == 0.0
 
 
-def test_report_names_its_generator_on_the_first_line(truth, sweep):
+def test_report_names_its_generator_on_the_first_line(truth, sweeps):
     print("stages: report text from an exact card")
     record = stages.StageRecord("cv_zero", ["cins"], 26, 600, 12, 0.1, 0.01, "converged")
     skipped = stages.StageRecord("temperature", ["dvtt"], 0, 1200, message="skipped", skipped=True)
     figures = {"fit_set": {"points": 569, "seconds": 0.05}, "joint": {"points": 582, "seconds": 0.05}}
+    limits = stages.resistance_limits(RESISTANCE, "nmos_rvt")
     meta = {
-        "temperatures": [25.0], "vdd": 0.7, "at_bounds": [], "stages": [record.as_dict(), skipped.as_dict()],
+        "temperatures": [25.0], "vdd": 0.7, "stages": [record.as_dict(), skipped.as_dict()],
+        "near_bounds": stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=800.0, rd=800.0), limits, [skipped]),
+        "resistance": {"lowest": 800.0, "lowest_vgs": 0.7, "lowest_vds": 0.05, "highest": 1200.0,
+                       "highest_vgs": 0.35, "highest_vds": 0.7, "count": 40},
         "benchmark": {"figures": figures, "worst_case_seconds": 300.0, "allotment_seconds": 360.0},
         "run": {"command": "python -m quvana.fit --process TT --card nmos_rvt", "date": "Sat Dec 19 00:00:00 UTC 2026",
                 "cores": 8, "fit_seconds": 100.0},
     }
-    entry = {"card": "nmos_rvt", "meta": meta, "figures": errors.unseen_errors(sweep, truth, "nmos_rvt"),
-             "gate": gate.evaluate(sweep, truth, "nmos_rvt")}
+    kit = sweeps["kit"]
+    changes = [{"title": "series resistance removed", "model_terms": "rs = rd = 0", "kit_terms": "rdsw = 0",
+                "model": 0.4, "kit": 0.5}]
+    entry = {"card": "nmos_rvt", "meta": meta, "values": truth, "figures": errors.unseen_errors(kit, truth, "nmos_rvt"),
+             "gate": gate.evaluate(kit, truth, "nmos_rvt"),
+             "sets": {"kit": gate.evaluate(kit, truth, "nmos_rvt"),
+                      "intrinsic": gate.evaluate(sweeps["intrinsic"], stages.model_values_of(truth, "intrinsic"), "n")},
+             "safe": gate.safe_operation(kit, truth, "nmos_rvt"), "changes": changes,
+             "mobility": {"model": 0.025, "kit": 0.0252}, "reach": {"model": -1e-6, "kit": -2e-5}}
     text = device_fit.render([entry], "TT", {"command": device_fit.GENERATOR, "date": "now", "cores": 8})
     first = text.splitlines()[0]
     assert first.startswith(".. Generated file") and device_fit.GENERATOR in first
@@ -123,12 +296,16 @@ def test_report_names_its_generator_on_the_first_line(truth, sweep):
     for row in split.describe():
         assert row[1] in text
 
+    print("stages: report figures by hand, I_on lost 0.4/1.4 = 28.57% and 0.5/1.5 = 33.33%")
+    assert "28.57%" in text and "33.33%" in text
+    assert "rs" in text and "holds it back" in text
+
 
 def test_the_temperature_stage_runs_only_with_two_fit_temperatures(truth):
     print("stages: temperature stage at one and at two temperatures")
     plan = {stage.name: stage for stage in stages.stage_plan(0.7)}
-    one = stages.Targets(model_sweep(truth, temperatures=(25.0,)), "nmos_rvt")
-    two = stages.Targets(model_sweep(truth, temperatures=(25.0, 75.0, 100.0)), "nmos_rvt")
+    one = stages.CardTargets(card_sweeps(truth, temperatures=(25.0,)), "nmos_rvt")
+    two = stages.CardTargets(card_sweeps(truth, temperatures=(25.0, 75.0, 100.0)), "nmos_rvt")
     assert stages.skipped(plan["temperature"], one)
     assert not stages.skipped(plan["temperature"], two)
     assert two.temperatures == (25.0, 100.0)
@@ -137,4 +314,5 @@ def test_the_temperature_stage_runs_only_with_two_fit_temperatures(truth):
     assert "dvtt" not in stages.joint_names({"temperature"})
     assert "dvtt" in stages.joint_names(set())
     residual = stages.Residual(two, plan["temperature"], two.temperatures)
-    assert set(two.current["temperature"][residual.current_rows]) == {25.0, 100.0}
+    intrinsic = two.sweeps["intrinsic"]
+    assert set(intrinsic.current["temperature"][residual.current_rows["intrinsic"]]) == {25.0, 100.0}

@@ -1,7 +1,6 @@
 """NumPy against Verilog-A agreement tests"""
 
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -10,26 +9,6 @@ from quvana import paths, spice
 from quvana.model import agreement, cards, parameters, vs
 
 NO_LEAKAGE = {"agidl": 0.0, "aigc": 0.0, "aigsd": 0.0}
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    """The module compiled from the current source, with its own build folder for runs and cache."""
-    folder = tmp_path_factory.mktemp("model-build")
-    target = folder / "osdi" / "quvana_vs.osdi"
-    target.parent.mkdir()
-    print("compiling", agreement.VERILOG)
-    completed = subprocess.run(
-        ["openvaf", "--target_cpu", "generic", str(agreement.VERILOG), "-o", str(target)],
-        capture_output=True,
-        text=True,
-        check=False,
-    )
-    assert completed.returncode == 0 and target.is_file(), completed.stdout + completed.stderr
-    patch = pytest.MonkeyPatch()
-    patch.setattr(paths, "BUILD", folder)
-    yield target
-    patch.undo()
 
 
 # Declarations
@@ -113,7 +92,7 @@ def test_compare_refuses_missing_or_garbled_values(ours, theirs, message):
 EVERY_TERM = {
     "cdsb": 2e-17, "ctr": 0.05, "phitr": 0.0604, "phitail": 0.005, "nq": 1.3, "dvt0": 0.05, "deta": 0.1,
     "dn0": 0.1, "dnd": 0.05, "nd": 0.05, "kbody": 0.1, "lambdasat": 5e-9, "theta": 0.5, "tgidl": -0.005,
-    "igt": 2.0, "cigc": 1.0, "dvtt": 0.05, "vsatt": 1e4, "beta2t": 1.0, "rs": 3000.0, "rd": 2000.0,
+    "igt": 2.0, "cigc": 1.0, "dvtt": 0.05, "vsatt": 1e4, "beta2t": 0.5, "rs": 3000.0, "rd": 2000.0,
     "thetasat": 16.0, "aigsd": 1e-8, "bigsd": 0.5, "cigsd": -0.5, "vfbsd": 0.1,
 }
 PARAMETER_SETS = {"defaults": {}, "every term": EVERY_TERM}

@@ -1,11 +1,12 @@
 """VS parameter table tests"""
 
+import itertools
 import math
 
 import pytest
 
 from quvana.model import parameters
-from quvana.model.temperature import thermal_velocity
+from quvana.model.temperature import ZERO_CELSIUS, scale, thermal_velocity
 
 
 def test_names_unique_and_defaults_inside_bounds():
@@ -30,6 +31,26 @@ def test_thermal_velocity_bounds_follow_masses():
     lower, upper = parameters.bounds("vth")
     assert lower == pytest.approx(float(thermal_velocity(300.0, 1.0)))
     assert upper == pytest.approx(float(thermal_velocity(300.0, 0.1)))
+
+
+def test_temperature_bounds_keep_beta2_and_saturation_velocity():
+    print("checking beta_2(T) >= 1 and v_sat(T) > 0 at -40 and 125 C on every corner of the bounds")
+    values = parameters.defaults()
+    for celsius in (-40.0, 125.0):
+        kelvin = celsius + ZERO_CELSIUS
+        for beta2, beta2t, vsat0, vsatt in itertools.product(
+            parameters.bounds("beta2"), parameters.bounds("beta2t"), parameters.bounds("vsat0"), parameters.bounds("vsatt")
+        ):
+            scaled = scale(dict(values, beta2=beta2, beta2t=beta2t, vsat0=vsat0, vsatt=vsatt), kelvin)
+            assert float(scaled.beta2) >= 1.0, (celsius, beta2, beta2t)
+            assert float(scaled.vsat0) > 0.0, (celsius, vsat0, vsatt)
+
+
+def test_temperature_bounds_check_fails_past_them():
+    print("checking that beta2t just past its bound would take beta_2 below 1 at 125 C")
+    lower, _ = parameters.bounds("beta2t")
+    values = dict(parameters.defaults(), beta2=parameters.bounds("beta2")[0], beta2t=1.1 * lower)
+    assert float(scale(values, 125.0 + ZERO_CELSIUS).beta2) < 1.0
 
 
 def test_held_terms():

@@ -1,5 +1,7 @@
 """NumPy VS model tests"""
 
+import itertools
+
 import numpy as np
 import pytest
 
@@ -85,6 +87,20 @@ def test_node_solve_converges(name, change, monkeypatch):
         worst = np.max(np.abs(result[key] - reference[key]) / scale)
         print(f"{name}: {key} within {worst:.1e} of the 40-step solve")
         assert worst < 1e-9, key
+
+
+@pytest.mark.parametrize("device_type", [1, -1])
+def test_internal_nodes_stay_between_terminals(device_type):
+    print("solving the internal nodes with every terminal in -3, -1.5, 0, 1.5 and 3 V")
+    values = parameters.defaults()
+    levels = (-3.0, -1.5, 0.0, 1.5, 3.0)
+    drain, gate, source, body = np.array(list(itertools.product(levels, repeat=4))).T
+    result = vs.evaluate(values, drain, gate, source, body, 25.0, device_type=device_type)
+    lowest = np.minimum(np.minimum(drain, gate), np.minimum(source, body))
+    highest = np.maximum(np.maximum(drain, gate), np.maximum(source, body))
+    for key in ("vdi", "vsi"):
+        print(f"{key} from {np.min(result[key]):.4f} to {np.max(result[key]):.4f} V")
+        assert np.all((lowest <= result[key]) & (result[key] <= highest)), key
 
 
 def test_kirchhoff_at_internal_nodes():

@@ -7,25 +7,16 @@ import jinja2
 import numpy as np
 import pytest
 
-from quvana import paths, spice
+from quvana import spice
 from quvana.fit import errors, sweeps
 from quvana.model import agreement, parameters
 
-SWEEP_SIZES = {"idvg_low": 111, "idvg_high": 333, "idvd": 567, "reversed": 34}
+SWEEP_SIZES = {"idvg_low": 146, "idvg_high": 438, "idvd": 891, "idvg_half": 146, "idvd_half": 81, "reversed": 34}
 
 # C_gd and C_dg of BSIM-CMG nmos_rvt at TT, V_gs = 0.7 V, V_ds = 0, 0.35 and 0.7 V, in aF
 # The charge partition moves with V_ds, which C-V at V_ds = 0 alone does not show.
 PARTITION_CGD = (32.8, 13.2, 11.8)
 PARTITION_CDG = (32.8, 26.9, 25.9)
-
-
-@pytest.fixture(scope="module")
-def build_folder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    saved = paths.BUILD
-    paths.BUILD = folder
-    yield folder
-    paths.BUILD = saved
 
 
 @pytest.fixture(scope="module")
@@ -62,7 +53,7 @@ def test_sweep_sizes_and_indices(swept, card):
     assert len(data["cgg"]) == 153
 
     print("checking that every curve starts at index 0 on the grid start")
-    assert np.array_equal(data["index"][data["sweep"] == "idvg_low"], np.arange(111))
+    assert np.array_equal(data["index"][data["sweep"] == "idvg_low"], np.arange(146))
     assert point(data, "idvg_low", -0.3, 0.05, "index") == 0
     assert point(data, "idvd", 0.5, 0.8, "index") == 80
     assert point(data, "reversed", 0.8, -0.35, "index") == 16
@@ -168,7 +159,7 @@ def test_every_deck_sets_tolerances():
     print("reading .options from every deck of one card at six temperatures")
     model = sweeps.kit_model("TT", "pmos_rvt")
     decks = sweeps.sweep_decks(model, sweeps.TEMPERATURES, 0.7)
-    assert len(decks) == 6 * 16
+    assert len(decks) == 6 * 22
     for name, deck in decks.items():
         options = dict(re.findall(r"(\w+)=(\S+)", deck.text.split(".options", 1)[1].splitlines()[0]))
         assert float(options["abstol"]) <= 1e-18, name
@@ -264,26 +255,50 @@ def curve_values(grid_values, fixed, count=None):
 
 def test_read_curve_short():
     print("reading a curve one point short")
-    sweep = sweeps.bias_table(0.7)[4]
+    sweep = {entry.name: entry for entry in sweeps.bias_table(0.7)}["cv"]
     values = curve_values(sweep.grid.values(), 0.35, count=50)
     with pytest.raises(sweeps.SweepError, match="short_deck: 50 values of vgs, grid has 51"):
-        sweeps._read_curve("short_deck", values, sweep, 0.35, sweeps.CAPACITANCES)
+        sweeps.read_curve("short_deck", values, sweep, 0.35, sweeps.CAPACITANCES)
 
 
 def test_read_curve_bias_off_grid():
     print("reading a curve whose gate bias is off the grid by 1 mV")
-    sweep = sweeps.bias_table(0.7)[4]
+    sweep = {entry.name: entry for entry in sweeps.bias_table(0.7)}["cv"]
     values = curve_values(sweep.grid.values() + 1e-3, 0.35)
     with pytest.raises(sweeps.SweepError, match="shifted_deck: printed vgs"):
-        sweeps._read_curve("shifted_deck", values, sweep, 0.35, sweeps.CAPACITANCES)
+        sweeps.read_curve("shifted_deck", values, sweep, 0.35, sweeps.CAPACITANCES)
 
 
 def test_read_curve_wrong_fixed_bias():
     print("reading a curve at the wrong drain bias")
-    sweep = sweeps.bias_table(0.7)[4]
+    sweep = {entry.name: entry for entry in sweeps.bias_table(0.7)}["cv"]
     values = curve_values(sweep.grid.values(), 0.7)
     with pytest.raises(sweeps.SweepError, match="drain_deck: printed vds differs from 0.35"):
-        sweeps._read_curve("drain_deck", values, sweep, 0.35, sweeps.CAPACITANCES)
+        sweeps.read_curve("drain_deck", values, sweep, 0.35, sweeps.CAPACITANCES)
+
+
+# Bias table
+@pytest.mark.parametrize("vdd", [0.63, 0.7, 0.77])
+def test_half_supply_curves_pass_through_the_effective_current_points(vdd):
+    print(f"checking the half-supply curves and the reach at VDD = {vdd} V")
+    table = {sweep.name: sweep for sweep in sweeps.bias_table(vdd)}
+    assert table["idvg_half"].fixed == (round(vdd / 2, 9),) and table["idvd_half"].fixed == (round(vdd / 2, 9),)
+    assert np.isclose(table["idvg_half"].grid.values(), vdd).sum() == 1
+    assert np.isclose(table["idvd_half"].grid.values(), vdd).sum() == 1
+
+    print("checking that Id-Vg and Id-Vd reach VDD + 0.45 V on the gate and VDD + 0.1 V on the drain")
+    top = round(vdd + 0.45, 2)
+    assert table["idvg_low"].grid.values()[-1] == pytest.approx(top)
+    assert table["idvd"].fixed[-1] == pytest.approx(top)
+    assert table["idvd"].fixed[:7] == (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+    assert table["idvd"].grid.values()[-1] == pytest.approx(max(0.8, round(vdd + 0.1, 2)))
+    assert table["idvd"].axis == "vds" and table["idvg_half"].axis == "vgs"
+
+
+def test_gate_values_end_on_the_reach_without_a_near_repeat():
+    print("checking the Id-Vd gate biases at VDD = 0.7 and 0.75 V")
+    assert sweeps.gate_values(0.7)[-3:] == (1.0, 1.1, 1.15)
+    assert sweeps.gate_values(0.75)[-2:] == (1.1, 1.2)
 
 
 # Kit cards and files
@@ -357,7 +372,22 @@ def test_command_line(build_folder, capsys):
     print("running the command line for TT pmos_rvt at 25 C")
     assert sweeps.main(["--process", "TT", "--card", "pmos_rvt", "--temperature", "25"]) == 0
     output = capsys.readouterr().out
-    assert "wrote" in output and "1045 current points, 153 C-V points" in output
+    assert "wrote" in output and "1736 current points, 153 C-V points" in output
+
+
+def test_the_intrinsic_copy_is_swept_to_its_own_file(build_folder, capsys):
+    print("running the command line for the intrinsic copy of TT nmos_rvt at 25 C")
+    assert sweeps.main(["--process", "TT", "--card", "nmos_rvt", "--variant", "intrinsic"]) == 0
+    data = sweeps.load_sweep(sweeps.sweep_path("TT", "nmos_rvt", "intrinsic"))
+    assert str(data["variant"]) == "intrinsic" and str(data["model_name"]) == "nmos_rvt"
+    kit = sweeps.load_sweep(sweeps.sweep_path("TT", "nmos_rvt"))
+    on = (data["sweep"] == "idvg_high") & np.isclose(data["vgs"], 0.7) & np.isclose(data["vds"], 0.7)
+    print(f"  I_on intrinsic {data['ids'][on][0]:.4e} A, kit {kit['ids'][on][0]:.4e} A")
+    assert data["ids"][on][0] > 1.3 * kit["ids"][on][0]
+
+    print("sweeping an unknown variant")
+    with pytest.raises(sweeps.SweepError, match="unknown sweep variant 'nokit'"):
+        sweeps.sweep_card("TT", "nmos_rvt", variant="nokit")
 
 
 def test_command_line_unknown_card(build_folder, capsys):

@@ -13,6 +13,7 @@
 `define DAMPING 4.0
 `define EXP_LIMIT 80.0
 `define SERIES_LIMIT 1e-4
+`define TUNNELLING_KNEE 2.0
 
 module quvana_vs(d, g, s, b);
 inout d, g, s, b;
@@ -78,7 +79,7 @@ parameter real lambdasat = 0.0 from [0.0:5e-08];
 (* desc="velocity saturation exponent beta_1", units="" *)
 parameter real beta1 = 4.0 from [1.0:10.0];
 (* desc="saturation knee exponent beta_2 at 300 K", units="" *)
-parameter real beta2 = 4.0 from [1.0:20.0];
+parameter real beta2 = 4.0 from [1.2:20.0];
 (* desc="mobility degradation factor UA", units="" *)
 parameter real ua = 0.2 from [0.0:5.0];
 (* desc="mobility degradation exponent EU", units="" *)
@@ -100,9 +101,9 @@ parameter real vtht = 0.5 from [-1.0:2.0];
 (* desc="mobility temperature exponent ute", units="" *)
 parameter real ute = -1.0 from [-3.0:3.0];
 (* desc="saturation velocity temperature coefficient vsatt", units="m/s" *)
-parameter real vsatt = 0.0 from [-100000.0:100000.0];
+parameter real vsatt = 0.0 from [-60000.0:60000.0];
 (* desc="beta_2 temperature coefficient beta2t", units="" *)
-parameter real beta2t = 0.0 from [-10.0:10.0];
+parameter real beta2t = 0.0 from [-0.6:0.6];
 
 // Fin geometry
 (* desc="fin height of the kit card", units="m" *)
@@ -234,6 +235,19 @@ analog function real hyperbolic_max;
     end
 endfunction
 
+// Tunnelling exponent, continued along its tangent past the knee so that the currents cannot overflow
+analog function real tunnelling_exponent;
+    input voltage, linear, quadratic;
+    real voltage, linear, quadratic;
+    begin
+        if (voltage > `TUNNELLING_KNEE)
+            tunnelling_exponent = linear * `TUNNELLING_KNEE + quadratic * `TUNNELLING_KNEE * `TUNNELLING_KNEE
+                + (linear + 2.0 * quadratic * `TUNNELLING_KNEE) * (voltage - `TUNNELLING_KNEE);
+        else
+            tunnelling_exponent = linear * voltage + quadratic * voltage * voltage;
+    end
+endfunction
+
 // Gate-to-source or gate-to-drain overlap tunnelling
 analog function real edge_tunnelling;
     input gate_to_end, prefactor, linear, quadratic, flat_band, factor, channel_width;
@@ -242,7 +256,7 @@ analog function real edge_tunnelling;
     begin
         v_effective = sqrt(pow(gate_to_end - flat_band, 2) + 1e-4);
         edge_tunnelling = prefactor * channel_width * gate_to_end * v_effective
-            * exp(linear * v_effective + quadratic * v_effective * v_effective) * factor;
+            * exp(tunnelling_exponent(v_effective, linear, quadratic)) * factor;
     end
 endfunction
 
@@ -414,7 +428,7 @@ analog begin
 
     // Tunnel from gate to channel
     v_oxide = q_mobile / c_ins;
-    gate_current = aigc * width * L * v_oxide * (vgi - v_top) * exp(bigc * v_oxide + cigc * v_oxide * v_oxide) * igc_factor;
+    gate_current = aigc * width * L * v_oxide * (vgi - v_top) * exp(tunnelling_exponent(v_oxide, bigc, cigc)) * igc_factor;
 
     // Split the gate current between the ends, as BSIM-CMG's pigcd does
     partition = pigcd * vds_abs * channel_ratio;

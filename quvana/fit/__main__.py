@@ -12,8 +12,8 @@ from dataclasses import asdict
 from pathlib import Path
 
 from quvana import cli, paths, spice
-from quvana.fit import benchmark, errors, gate, split, stages
-from quvana.fit.sweeps import SweepError, load_sweep, sweep_card
+from quvana.fit import benchmark, errors, gate, resistance, split, stages, variants
+from quvana.fit.sweeps import INTRINSIC, KIT, SweepError, load_sweep, sweep_card
 from quvana.kit import asap7
 from quvana.model import cards, parameters
 
@@ -44,12 +44,14 @@ def supply_of(process: str) -> float:
     return matches[0].vdd
 
 
-def read_sweep(path: Path, card: str) -> dict:
-    """A card's sweep file; a missing or unreadable file, or one of another card, fails naming it."""
+def read_sweep(path: Path, card: str, variant: str = KIT) -> dict:
+    """A card's sweep file; a missing or unreadable file, or one of another card or variant, fails naming it."""
     try:
         sweep = load_sweep(path)
     except SweepError as error:
         raise FitError(f"{card}: {error}") from error
+    if str(sweep["variant"]) != variant:
+        raise FitError(f"{card}: sweep file {path} holds the {sweep['variant']} card, not the {variant} card")
     if str(sweep["model_name"]) != card:
         raise FitError(f"{card}: sweep file {path} holds {sweep['model_name']}, not {card}")
     if int(sweep["polarity"]) != cards.polarity(card):
@@ -57,31 +59,23 @@ def read_sweep(path: Path, card: str) -> dict:
     return sweep
 
 
-def snap_to_bounds(values: dict) -> dict:
+def snap_to_bounds(values: dict, limits: dict | None = None) -> dict:
     """Write a value that the trust region left a hair inside a bound as the bound itself.
 
     The trust-region method keeps every iterate strictly inside the bounds, so a parameter that the
     data push against a bound ends some 1e-30 away from it, which a relative compare would read as a
     change.
     """
+    limits = limits or {}
     snapped = dict(values)
     for name, value in values.items():
-        entry = parameters.parameter(name)
-        margin = 1e-9 * (entry.upper - entry.lower)
-        if abs(value - entry.lower) < margin:
-            snapped[name] = entry.lower
-        elif abs(value - entry.upper) < margin:
-            snapped[name] = entry.upper
+        lower, upper = limits.get(stages.FOLLOWERS.get(name, name), parameters.bounds(name))
+        margin = 1e-9 * (upper - lower)
+        if abs(value - lower) < margin:
+            snapped[name] = lower
+        elif abs(value - upper) < margin:
+            snapped[name] = upper
     return snapped
-
-
-def at_bounds(values: dict) -> list[str]:
-    names = []
-    for name in parameters.fitted_names():
-        entry = parameters.parameter(name)
-        if values[name] in (entry.lower, entry.upper):
-            names.append(name)
-    return names
 
 
 def result_command(arguments: argparse.Namespace) -> str:
@@ -110,20 +104,29 @@ def fit_one(job: dict) -> dict:
     def log(line):
         print(line, flush=True)
 
-    # Sweep the kit card, from the run cache where it is unchanged
-    if job.get("sweep_file"):
-        path = Path(job["sweep_file"])
-    else:
-        log(f"{card}: sweeping {process} at {', '.join(f'{t:g}' for t in job['temperatures'])} C")
+    # Sweep the kit card and its intrinsic copy, from the run cache where they are unchanged
+    sweeps = {}
+    for variant in (KIT, INTRINSIC):
+        log(f"{card}: sweeping the {variant} card at {process} at {', '.join(f'{t:g}' for t in job['temperatures'])} C")
         try:
-            path = sweep_card(process, card, job["temperatures"], job["vdd"], job["jobs"])
+            path = sweep_card(process, card, job["temperatures"], job["vdd"], job["jobs"], variant)
         except (SweepError, spice.SpiceError) as error:
-            raise FitError(f"{card}: sweep failed: {error}") from error
-    sweep = read_sweep(path, card)
+            raise FitError(f"{card}: {variant} sweep failed: {error}") from error
+        sweeps[variant] = read_sweep(path, card, variant)
+
+    # Measure the external-equivalent series resistance on the fit points
+    try:
+        points = stages.resistance_points(stages.CardTargets(sweeps, card))
+        measured = resistance.measure_range(variants.intrinsic_model(process, card), points["vgs"], points["vds"],
+                                            points["ids"], stages.NOMINAL_TEMPERATURE, job["jobs"])
+    except (stages.StageError, errors.ErrorsError, split.SplitError, SweepError, spice.SpiceError) as error:
+        raise FitError(f"{card}: series resistance cannot be measured: {error}") from error
+    log(f"{card}: external-equivalent resistance a side {measured.lowest:.0f} to {measured.highest:.0f} ohm"
+        f" over {measured.count} strong-inversion fit points at {stages.NOMINAL_TEMPERATURE:g} C")
 
     # Time the model on the fit set
     try:
-        figures = benchmark.measure(sweep, card)
+        figures = benchmark.measure(sweeps, card)
         worst = benchmark.worst_case(stages.BUDGETS, figures)
     except (benchmark.BenchmarkError, stages.StageError, errors.ErrorsError, split.SplitError) as error:
         raise FitError(f"{card}: benchmark failed: {error}") from error
@@ -132,22 +135,31 @@ def fit_one(job: dict) -> dict:
 
     # Fit every stage
     try:
-        result = stages.fit_card(sweep, card, log=log)
+        result = stages.fit_card(sweeps, card, (measured.lowest, measured.highest), log=log)
+        limits = stages.resistance_limits((measured.lowest, measured.highest), card)
+        values = snap_to_bounds(result.values, limits)
+        near = stages.near_bounds(sweeps, card, values, limits, result.records)
     except (stages.StageError, errors.ErrorsError, split.SplitError) as error:
         raise FitError(str(error)) from error
-    values = snap_to_bounds(result.values)
+    for entry in near:
+        log(f"{card}: {stages.describe_near(entry)}")
 
-    # Hold the card to the device gate before it is written
+    # Hold the card to the device gate and the safe-operation comparison before it is written
+    kit_sweep = sweeps[KIT]
     try:
-        sets = gate.evaluate(sweep, values, card)
+        sets = gate.evaluate(kit_sweep, values, card)
         passed = gate.passes(sets)
+        compared = gate.safe_operation(kit_sweep, values, card)
     except gate.GateError as error:
         raise FitError(f"{card}: the device gate cannot be evaluated: {error}") from error
     for found in sets:
         log(found.line(card))
+    log(gate.safe_line(card, compared))
     if not passed:
         raise FitError(f"{card}: not written: median channel-current error in strong inversion"
                        f" {gate.medians(sets)}, over the device gate's {gate.MEDIAN_LIMIT:.0%}")
+    if compared.mismatches:
+        raise FitError(f"{card}: not written: {gate.safe_line(card, compared)}")
     seconds = time.perf_counter() - start
     log(f"{card}: fitted in {seconds:.0f} s on {job['jobs']} ngspice workers")
 
@@ -162,7 +174,8 @@ def fit_one(job: dict) -> dict:
         "stages": [record.as_dict() for record in result.records],
         "budgets": dict(stages.BUDGETS),
         "tied": dict(stages.FOLLOWERS),
-        "at_bounds": at_bounds(values),
+        "resistance": asdict(measured),
+        "near_bounds": near,
         "benchmark": {"figures": {name: {"points": figure["points"]} for name, figure in figures.items()},
                       "allotment_seconds": benchmark.ALLOTMENT},
         "run": {"command": job["result_command"]},

@@ -33,14 +33,16 @@ def time_call(function, repeats: int = REPEATS) -> float:
     return float(np.median(times))
 
 
-def measure(sweep: dict, card: str, repeats: int = REPEATS) -> dict:
-    """Seconds a model evaluation over the whole fit set and over each stage's points, at the table's defaults."""
-    targets = stages.Targets(sweep, card)
+def measure(sweeps: dict, card: str, repeats: int = REPEATS) -> dict:
+    """Seconds a model evaluation over the whole fit set of both sweeps and over each stage's points, at the table's defaults."""
+    targets = stages.CardTargets(sweeps, card)
     values = parameters.defaults()
+    drains = tuple(errors.levels(targets.sweeps[stages.INTRINSIC].capacitance["cv_vds"]))
     every = stages.Stage(
         "fit_set", "every fit point", (),
-        (stages.Group("cv", drains=tuple(errors.levels(targets.capacitance["cv_vds"]))),
-         stages.Group("ids", stages.CURRENT_SWEEPS)),
+        (stages.Group("cv", drains=drains),
+         stages.Group("ids", stages.CURRENT_SWEEPS),
+         stages.Group("ids", stages.CURRENT_SWEEPS, source=stages.KIT)),
         stride=1, all_temperatures=True,
     )
     whole = stages.Residual(targets, every, targets.temperatures)
@@ -85,9 +87,9 @@ def main(argv=None) -> int:
 
     failed = False
     for card in arguments.card:
-        path = sweep_path(arguments.process, card)
         try:
-            sweep = load_sweep(path)
+            sweeps = {variant: load_sweep(sweep_path(arguments.process, card, variant))
+                      for variant in (stages.KIT, stages.INTRINSIC)}
         except SweepError as error:
             print(f"benchmark: {error}", file=sys.stderr)
             return 1
@@ -95,7 +97,7 @@ def main(argv=None) -> int:
         # Time each stage
         print(f"{card}: timing {arguments.repeats} evaluations a stage", flush=True)
         try:
-            figures = measure(sweep, card, arguments.repeats)
+            figures = measure(sweeps, card, arguments.repeats)
         except (stages.StageError, errors.ErrorsError, split.SplitError) as error:
             print(f"benchmark: {error}", file=sys.stderr)
             return 1

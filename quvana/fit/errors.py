@@ -212,14 +212,16 @@ def unseen_errors(sweep: dict, values: dict, source: str = "sweep") -> dict:
     )
     figures = {"thresholds": {f"{t:g}": [line.intercept, line.slope] for t, line in lines.items()}}
 
-    # Channel current in strong inversion
-    figures["strong_inversion"] = strong_inversion(sweep, model["ids"], unseen, lines, source)
+    # Channel current in strong inversion, inside the full-weight reach and past it
+    inside = split.within_full_weight(sweep["vgs"], sweep["vds"])
+    figures["strong_inversion"] = strong_inversion(sweep, model["ids"], unseen & inside, lines, source)
+    figures["past_supply"] = strong_inversion(sweep, model["ids"], unseen & ~inside, lines, f"{source}: past the reach")[0]
 
     # I_eff bias points
     effective = []
     for temperature in np.unique(sweep["temperature"]):
-        high = _point(sweep, "idvd", vdd, vdd / 2, temperature, source)
-        low = _point(sweep, "idvg_high", vdd / 2, vdd, temperature, source)
+        high = _point(sweep, "idvg_half", vdd, vdd / 2, temperature, source)
+        low = _point(sweep, "idvd_half", vdd / 2, vdd, temperature, source)
         reference = 0.5 * (sweep["ids"][high] + sweep["ids"][low])
         fitted = 0.5 * (model["ids"][high] + model["ids"][low])
         effective.append({

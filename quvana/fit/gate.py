@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from quvana import cli, spice
-from quvana.fit import errors, split
-from quvana.fit.sweeps import SweepError, load_sweep, sweep_card, sweep_path
+from quvana.fit import errors, safe, split
+from quvana.fit.sweeps import KIT, SweepError, load_sweep, sweep_card, sweep_path
 from quvana.model import cards
 
 # A card passes when the median channel-current error in strong inversion of every unseen set is at most this
@@ -51,15 +51,22 @@ class SetResult:
 
 # Unseen sets
 def set_masks(sweep: dict, source: str) -> dict[str, np.ndarray]:
-    """Unseen points between fit points and at reversed V_ds, at the fit temperatures, and every point at 75 C."""
+    """Unseen points between fit points and at reversed V_ds at the fit temperatures, the half-supply curves, and every point at 75 C.
+
+    Each set holds the points inside the fit's full-weight reach.
+    """
     _, unseen = split.current_masks(sweep, source)
-    forward = np.asarray(sweep["sweep"]) != split.REVERSED_SWEEP
+    unseen = unseen & split.within_full_weight(sweep["vgs"], sweep["vds"])
+    names = np.asarray(sweep["sweep"])
+    curves = np.isin(names, split.HALF_SUPPLY_SWEEPS)
+    reverse = names == split.REVERSED_SWEEP
     odd = np.asarray(sweep["index"]) % 2 == 1
     hot = np.asarray(sweep["temperature"]) == split.UNSEEN_TEMPERATURE
     return {
-        "between": unseen & forward & odd & ~hot,
-        "reversed": unseen & ~forward & ~hot,
+        "between": unseen & ~curves & ~reverse & odd & ~hot,
+        "curves": unseen & curves,
         "temperature": unseen & hot,
+        "reversed": unseen & reverse & ~hot,
     }
 
 
@@ -98,6 +105,24 @@ def evaluate(sweep: dict, values: dict, source: str) -> list[SetResult]:
             raise GateError(str(error)) from error
         results.append(SetResult(name, overall["points"], overall["median"], overall["p95"]))
     return results
+
+
+# Safe operation
+def safe_operation(sweep: dict, values: dict, source: str) -> safe.Comparison:
+    """Signs of g_m and g_ds of the card against BSIM-CMG's on the sweep's forward curves."""
+    try:
+        return safe.compare(sweep, channel_current(values, sweep), source)
+    except (safe.SafeError, errors.ErrorsError) as error:
+        raise GateError(str(error)) from error
+
+
+def safe_line(card: str, comparison: safe.Comparison) -> str:
+    if comparison.passed:
+        return (f"{card} safe operation: g_m and g_ds take BSIM-CMG's sign on all {comparison.compared}"
+                " compared intervals: pass")
+    first = safe.describe(comparison.mismatches[0])
+    return (f"{card} safe operation: {len(comparison.mismatches)} of {comparison.compared} compared intervals"
+            f" differ in sign from BSIM-CMG, first {first}: MISS")
 
 
 def worst(results: list[SetResult]) -> SetResult:
@@ -149,36 +174,38 @@ def read_card(path: Path) -> tuple[dict, dict]:
     return values, meta
 
 
-def fits_card(sweep: dict, card: str, temperatures, vdd: float) -> bool:
-    """The sweep is of this card at these temperatures and this supply."""
+def fits_card(sweep: dict, card: str, temperatures, vdd: float, variant: str = KIT) -> bool:
+    """The sweep is of this card, or of its copy, at these temperatures and this supply."""
     return (str(sweep["model_name"]) == card
+            and str(sweep["variant"]) == variant
             and int(sweep["polarity"]) == cards.polarity(card)
             and abs(float(sweep["vdd"]) - vdd) < errors.MATCH
             and set(np.unique(sweep["temperature"]).tolist()) == {float(value) for value in temperatures})
 
 
-def sweep_of(process: str, card: str, temperatures, vdd: float, jobs: int) -> dict:
-    """The card's BSIM-CMG sweep at its fitted temperatures and supply.
+def sweep_of(process: str, card: str, temperatures, vdd: float, jobs: int, variant: str = KIT) -> dict:
+    """The BSIM-CMG sweep of the card, or of its copy, at its fitted temperatures and supply.
 
     The sweep is made every time, mostly from the run cache, rather than read from build/sweeps,
     so that a changed kit card is never judged by an older sweep.
     """
     shown = ", ".join(f"{value:g}" for value in temperatures)
-    print(f"{process}/{card}: sweeping at {shown} C", flush=True)
+    print(f"{process}/{card}: sweeping the {variant} card at {shown} C", flush=True)
     try:
-        sweep = load_sweep(sweep_card(process, card, temperatures, vdd, jobs))
+        sweep = load_sweep(sweep_card(process, card, temperatures, vdd, jobs, variant))
     except (SweepError, spice.SpiceError) as error:
-        raise GateError(f"{process}/{card}: no sweep at {shown} C can be made: {error}") from error
-    if not fits_card(sweep, card, temperatures, vdd):
-        raise GateError(f"{process}/{card}: sweep {sweep_path(process, card)} is not of this card at {shown} C"
-                        f" and VDD {vdd:g} V")
+        raise GateError(f"{process}/{card}: no sweep of the {variant} card at {shown} C can be made: {error}") from error
+    if not fits_card(sweep, card, temperatures, vdd, variant):
+        raise GateError(f"{process}/{card}: sweep {sweep_path(process, card, variant)} is not of the {variant} card"
+                        f" at {shown} C and VDD {vdd:g} V")
     return sweep
 
 
-def gate_card(path: Path, jobs: int) -> list[SetResult]:
+def gate_card(path: Path, jobs: int) -> tuple[list[SetResult], safe.Comparison]:
     values, meta = read_card(path)
     sweep = sweep_of(path.parent.name, path.stem, meta["temperatures"], float(meta["vdd"]), jobs)
-    return evaluate(sweep, values, f"{path.parent.name}/{path.stem}")
+    source = f"{path.parent.name}/{path.stem}"
+    return evaluate(sweep, values, source), safe_operation(sweep, values, source)
 
 
 def main(argv=None) -> int:
@@ -200,19 +227,21 @@ def main(argv=None) -> int:
     for path in found:
         card = f"{path.parent.name}/{path.stem}"
         try:
-            results = gate_card(path, jobs)
-            verdict = passes(results)
+            results, comparison = gate_card(path, jobs)
+            verdict = passes(results) and comparison.passed
         except GateError as error:
             print(f"{card}: FAIL: {error}", file=sys.stderr, flush=True)
             failed.append(card)
             continue
         for result in results:
             print(result.line(card), flush=True)
+        print(safe_line(card, comparison), flush=True)
         if not verdict:
             failed.append(card)
 
     print(f"gate: {len(found) - len(failed)} of {len(found)} cards under {arguments.models} within a median of"
-          f" {MEDIAN_LIMIT:.0%} on every unseen set" + (f"; failed: {', '.join(failed)}" if failed else ""))
+          f" {MEDIAN_LIMIT:.0%} on every unseen set, with BSIM-CMG's signs of g_m and g_ds"
+          + (f"; failed: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
 
 

@@ -8,8 +8,18 @@ UNSEEN_TEMPERATURE = 75.0
 
 REVERSED_SWEEP = "reversed"
 
+# Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, through the I_eff points, never fitted
+HALF_SUPPLY_SWEEPS = ("idvg_half", "idvd_half")
+
 # Relative current residuals and errors leave out smaller currents, such as the V_ds = 0 row
 CURRENT_FLOOR = 1e-15
+
+# The fit weighs points fully up to this gate voltage above the lower terminal and this |V_ds|, and the
+# device gate counts them there. Past it the sweeps show where the curves go beyond the supply.
+FULL_WEIGHT_REACH = 0.8
+
+# Printed biases sit within 1e-9 V of their grid value
+BIAS_TOLERANCE = 1e-6
 
 
 class SplitError(ValueError):
@@ -24,19 +34,19 @@ def _check_temperatures(temperature, source: str) -> None:
 
 
 def fit_mask(sweep_names, index, temperature, source: str = "sweep") -> np.ndarray:
-    """Points on even grid indices at the fit temperatures, reversed points left out."""
+    """Points on even grid indices at the fit temperatures, reversed and half-supply curves left out."""
     sweep_names = np.asarray(sweep_names)
     index = np.asarray(index)
     temperature = np.asarray(temperature, dtype=float)
     _check_temperatures(temperature, source)
     even = index % 2 == 0
     seen_temperature = np.isin(temperature, FIT_TEMPERATURES)
-    forward = sweep_names != REVERSED_SWEEP
-    return even & seen_temperature & forward
+    fitted_curve = (sweep_names != REVERSED_SWEEP) & ~np.isin(sweep_names, HALF_SUPPLY_SWEEPS)
+    return even & seen_temperature & fitted_curve
 
 
 def unseen_mask(sweep_names, index, temperature, source: str = "sweep") -> np.ndarray:
-    """Odd grid indices, every point at 75 C and every reversed point."""
+    """Odd grid indices, every point at 75 C, the half-supply curves and every reversed point."""
     return ~fit_mask(sweep_names, index, temperature, source)
 
 
@@ -53,6 +63,14 @@ def capacitance_masks(sweep: dict, source: str = "sweep") -> tuple[np.ndarray, n
     return fit, ~fit
 
 
+def within_full_weight(vgs, vds) -> np.ndarray:
+    """Points whose gate above the lower terminal and whose |V_ds| are at most FULL_WEIGHT_REACH."""
+    vgs = np.asarray(vgs, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    gate_to_lower = vgs - np.minimum(vds, 0.0)
+    return (gate_to_lower <= FULL_WEIGHT_REACH + BIAS_TOLERANCE) & (np.abs(vds) <= FULL_WEIGHT_REACH + BIAS_TOLERANCE)
+
+
 def above_floor(current) -> np.ndarray:
     return np.abs(np.asarray(current)) >= CURRENT_FLOOR
 
@@ -62,8 +80,11 @@ def describe() -> list[tuple[str, str]]:
     fit_temperatures = ", ".join(f"{value:g}" for value in FIT_TEMPERATURES)
     return [
         ("fit", f"even grid index along the swept axis, at {fit_temperatures} C, V_ds >= 0"),
-        ("unseen", "odd grid index at every temperature"),
-        ("unseen", f"every point at {UNSEEN_TEMPERATURE:g} C"),
-        ("unseen", "every reversed-V_ds point (V_ds = -0.05 and -0.35 V)"),
+        ("unseen, between", "odd grid index of the fitted curves"),
+        ("unseen, curves", "Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, every point at every temperature"),
+        ("unseen, temperature", f"every point at {UNSEEN_TEMPERATURE:g} C"),
+        ("unseen, reversed", "every reversed-V_ds point (V_ds = -0.05 and -0.35 V)"),
+        ("both", f"points with the gate more than {FULL_WEIGHT_REACH:g} V above the lower terminal, or |V_ds| above"
+                 f" {FULL_WEIGHT_REACH:g} V, enter the fit at a low weight and the device gate not at all"),
         ("both", f"relative current residuals and errors leave out currents below {CURRENT_FLOOR:g} A"),
     ]

@@ -74,6 +74,11 @@ class Sweep:
     fixed: tuple[float, ...]
     grid: Grid
 
+    @property
+    def axis(self) -> str:
+        """The swept bias: V_ds on Id-Vd sweeps, V_gs on the others."""
+        return "vds" if self.template == "idvd.sp" else "vgs"
+
 
 class SweepDeck(NamedTuple):
     temperature: float
@@ -97,15 +102,35 @@ class DeviceModel:
     exchanged_at_reverse: bool = True
 
 
+# Reach of the sweeps past the supply
+# The Id-Vg and Id-Vd sweeps take V_gs to VDD + 0.45 V and the Id-Vd sweeps V_ds to VDD + 0.1 V, at least
+# 0.8 V, so that the fit and the safe-operation comparison see where the curves go past the supply.
+GATE_REACH = 0.45
+DRAIN_REACH = 0.1
+DRAIN_FLOOR = 0.8
+
+
+def gate_values(vdd: float) -> tuple[float, ...]:
+    """Id-Vd gate biases: 0.2 V upwards in 0.1 V steps, ending on VDD + 0.45 V."""
+    top = round(vdd + GATE_REACH, 2)
+    values = [round(0.2 + 0.1 * step, 9) for step in range(int(round((top - 0.2) / 0.1)) + 1)]
+    values = [value for value in values if value < top - 1e-9]
+    return tuple(values + [top])
+
+
 def bias_table(vdd: float) -> list[Sweep]:
-    """Id-Vg, Id-Vd, reversed and C-V sweeps of every card, in the device's own (mirrored) terms."""
-    gate = Grid(-0.3, 0.8, 0.01)
+    """Id-Vg, Id-Vd, half-supply, reversed and C-V sweeps of a card, in the device's own (mirrored) terms."""
+    half = round(vdd / 2, 9)
+    gate = Grid(-0.3, round(vdd + GATE_REACH, 2), 0.01)
+    drain = Grid(0.0, max(DRAIN_FLOOR, round(vdd + DRAIN_REACH, 2)), 0.01)
     return [
         Sweep("idvg_low", "idvg.sp", (0.05,), gate),
         Sweep("idvg_high", "idvg.sp", (0.63, 0.7, 0.77), gate),
-        Sweep("idvd", "idvd.sp", (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8), Grid(0.0, 0.8, 0.01)),
+        Sweep("idvd", "idvd.sp", gate_values(vdd), drain),
+        Sweep("idvg_half", "idvg.sp", (half,), gate),
+        Sweep("idvd_half", "idvd.sp", (half,), drain),
         Sweep("reversed", "idvg.sp", (-0.05, -0.35), Grid(0.0, 0.8, 0.05)),
-        Sweep("cv", "cv.sp", (0.0, round(vdd / 2, 9), vdd), Grid(-0.2, 0.8, 0.02)),
+        Sweep("cv", "cv.sp", (0.0, half, vdd), Grid(-0.2, 0.8, 0.02)),
     ]
 
 
@@ -134,13 +159,14 @@ def kit_model(process: str, card: str) -> DeviceModel:
 
 # Deck building
 def _deck_name(model: DeviceModel, temperature: float, sweep: Sweep, fixed: float) -> str:
-    axis = "vgs" if sweep.template == "idvd.sp" else "vds"
-    return f"{model.label}/{temperature:g}C/{sweep.name}/{axis}={fixed:g}"
+    held = "vgs" if sweep.axis == "vds" else "vds"
+    return f"{model.label}/{temperature:g}C/{sweep.name}/{held}={fixed:g}"
 
 
-def render_deck(model: DeviceModel, temperature: float, sweep: Sweep, fixed: float, tolerances=TOLERANCES) -> str:
-    context = dict(
-        title=f"{model.label} {sweep.name}",
+def device_context(model: DeviceModel, title: str, temperature: float, tolerances=TOLERANCES) -> dict:
+    """Template values of a deck that drives one kit device."""
+    return dict(
+        title=title,
         temperature=temperature,
         model_file=model.model_file,
         osdi_file=model.osdi_file,
@@ -150,6 +176,10 @@ def render_deck(model: DeviceModel, temperature: float, sweep: Sweep, fixed: flo
         drive_resistance=DRIVE_RESISTANCE,
         **tolerances,
     )
+
+
+def render_deck(model: DeviceModel, temperature: float, sweep: Sweep, fixed: float, tolerances=TOLERANCES) -> str:
+    context = device_context(model, f"{model.label} {sweep.name}", temperature, tolerances)
     swept = sweep.grid.values().tolist()
     if sweep.template == "idvg.sp":
         context.update(quantities=model.quantities, drain_values=[fixed], gate_values=swept)
@@ -172,9 +202,9 @@ def sweep_decks(model: DeviceModel, temperatures, vdd: float) -> dict[str, Sweep
 
 
 # Result assembly
-def _read_curve(name: str, values: dict, sweep: Sweep, fixed: float, quantities) -> dict[str, np.ndarray]:
+def read_curve(name: str, values: dict, sweep: Sweep, fixed: float, quantities) -> dict[str, np.ndarray]:
     grid = sweep.grid.values()
-    swept, held = ("vds", "vgs") if sweep.template == "idvd.sp" else ("vgs", "vds")
+    swept, held = ("vds", "vgs") if sweep.axis == "vds" else ("vgs", "vds")
 
     # Check the count and bias of every point
     for quantity in (swept, held, *quantities):
@@ -231,10 +261,10 @@ def sweep_model(model: DeviceModel, temperatures=(25.0,), vdd: float = 0.7, jobs
     capacitance_curves = []
     for name, (temperature, sweep, fixed, _) in decks.items():
         if sweep.template == "cv.sp":
-            curve = _read_curve(name, results[name], sweep, fixed, CAPACITANCES)
+            curve = read_curve(name, results[name], sweep, fixed, CAPACITANCES)
             capacitance_curves.append(curve)
         else:
-            curve = _read_curve(name, results[name], sweep, fixed, model.quantities)
+            curve = read_curve(name, results[name], sweep, fixed, model.quantities)
             if model.exchanged_at_reverse:
                 curve = to_terminal_frame(curve)
             if set(TERMINAL_CURRENTS) <= set(model.quantities):
@@ -260,18 +290,18 @@ def sweep_model(model: DeviceModel, temperatures=(25.0,), vdd: float = 0.7, jobs
 
 
 # Sweep files
-def sweep_path(process: str, card: str) -> Path:
-    return paths.BUILD / "sweeps" / process / f"{card}.npz"
+# The kit card itself, and its intrinsic copy with the series resistance zeroed
+KIT = "kit"
+INTRINSIC = "intrinsic"
 
 
-def sweep_card(process: str, card: str, temperatures=(25.0,), vdd: float = 0.7, jobs=None) -> Path:
-    """Sweep a kit card and write build/sweeps/PROCESS/CARD.npz."""
-    model = kit_model(process, card)
-    data = sweep_model(model, temperatures, vdd, jobs)
-    data["process"] = np.array(process)
+def sweep_path(process: str, card: str, variant: str = KIT) -> Path:
+    name = card if variant == KIT else f"{card}.{variant}"
+    return paths.BUILD / "sweeps" / process / f"{name}.npz"
 
-    # Write through a partial file so that a reader never sees half an archive
-    path = sweep_path(process, card)
+
+def write_sweep(data: dict, path: Path) -> Path:
+    """Write through a partial file so that a reader never sees half an archive."""
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f"{path.stem}.{os.getpid()}.partial.npz")
     np.savez(partial, **data)
@@ -279,10 +309,27 @@ def sweep_card(process: str, card: str, temperatures=(25.0,), vdd: float = 0.7, 
     return path
 
 
+def sweep_card(process: str, card: str, temperatures=(25.0,), vdd: float = 0.7, jobs=None,
+               variant: str = KIT) -> Path:
+    """Sweep a kit card, or its intrinsic copy, and write build/sweeps/PROCESS/CARD[.VARIANT].npz."""
+    if variant == KIT:
+        model = kit_model(process, card)
+    elif variant == INTRINSIC:
+        # Import here, since the card copies build on this module
+        from quvana.fit import variants
+        model = variants.intrinsic_model(process, card)
+    else:
+        raise SweepError(f"unknown sweep variant {variant!r}; the sweeps are {KIT} and {INTRINSIC}")
+    data = sweep_model(model, temperatures, vdd, jobs)
+    data["process"] = np.array(process)
+    data["variant"] = np.array(variant)
+    return write_sweep(data, sweep_path(process, card, variant))
+
+
 REQUIRED = (
     "sweep", "index", "temperature", "vgs", "vds", *CURRENTS,
     "cv_index", "cv_temperature", "cv_vgs", "cv_vds", *CAPACITANCES,
-    "model_name", "polarity", "vdd", "frequency", "convention",
+    "model_name", "polarity", "vdd", "frequency", "convention", "variant",
 )
 
 
@@ -308,7 +355,9 @@ def main(argv=None) -> int:
     parser.add_argument("--process", required=True, choices=PROCESSES)
     parser.add_argument("--card", required=True, help="kit model name, such as nmos_rvt")
     parser.add_argument("--temperature", type=float, action="append", help="degrees C, repeatable; default 25")
-    parser.add_argument("--vdd", type=float, default=0.7, help="supply for the C-V drain biases")
+    parser.add_argument("--vdd", type=float, default=0.7, help="supply of the half-supply curves and C-V drain biases")
+    parser.add_argument("--variant", choices=(KIT, INTRINSIC), default=KIT,
+                        help="the kit card, or its copy with rdsw, rdswmin and lrdsw at zero")
     parser.add_argument("-j", "--jobs", type=cli.positive_count)
     arguments = parser.parse_args(argv)
     temperatures = tuple(arguments.temperature or (25.0,))
@@ -316,7 +365,8 @@ def main(argv=None) -> int:
     print(f"sweeping {arguments.process} {arguments.card} at {', '.join(f'{t:g}' for t in temperatures)} C", flush=True)
     start = time.perf_counter()
     try:
-        path = sweep_card(arguments.process, arguments.card, temperatures, arguments.vdd, arguments.jobs)
+        path = sweep_card(arguments.process, arguments.card, temperatures, arguments.vdd, arguments.jobs,
+                          arguments.variant)
     except (SweepError, spice.SpiceError) as error:
         print(f"sweep failed: {error}", file=sys.stderr)
         return 1

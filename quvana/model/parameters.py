@@ -65,7 +65,7 @@ PARAMETERS = (
     Parameter("vsat0", "m/s", 8e4, 2e4, 3e5, True, "long-channel saturation velocity v_sat0 at 300 K"),
     Parameter("lambdasat", "m", 0.0, 0.0, 50e-9, False, "saturation velocity scaling lambda_sat"),
     Parameter("beta1", "", 4.0, 1.0, 10.0, True, "velocity saturation exponent beta_1"),
-    Parameter("beta2", "", 4.0, 1.0, 20.0, True, "saturation knee exponent beta_2 at 300 K"),
+    Parameter("beta2", "", 4.0, 1.2, 20.0, True, "saturation knee exponent beta_2 at 300 K"),
     Parameter("ua", "", 0.2, 0.0, 5.0, True, "mobility degradation factor UA"),
     Parameter("eu", "", 1.0, 0.1, 3.0, True, "mobility degradation exponent EU"),
 
@@ -75,11 +75,14 @@ PARAMETERS = (
     Parameter("thetabt", "", 0.0, 0.0, 1.0, True, "share of the BT charge that the drain end loses at high V_ds"),
 
     # Temperature, eq. 12
+    # Bound vsatt and beta2t so that every value inside the box keeps v_sat(T) above zero and beta_2(T)
+    # at 1 or more from -40 to 125 C: |1 - T/300 K| reaches 0.327 at 125 C, and vsat0 and beta2 start
+    # at 2e4 m/s and 1.2.
     Parameter("dvtt", "V", 0.0, -0.5, 0.5, True, "threshold temperature coefficient dvtt"),
     Parameter("vtht", "", 0.5, -1.0, 2.0, True, "thermal velocity temperature exponent vtht"),
     Parameter("ute", "", -1.0, -3.0, 3.0, True, "mobility temperature exponent ute"),
-    Parameter("vsatt", "m/s", 0.0, -1e5, 1e5, True, "saturation velocity temperature coefficient vsatt"),
-    Parameter("beta2t", "", 0.0, -10.0, 10.0, True, "beta_2 temperature coefficient beta2t"),
+    Parameter("vsatt", "m/s", 0.0, -6e4, 6e4, True, "saturation velocity temperature coefficient vsatt"),
+    Parameter("beta2t", "", 0.0, -0.6, 0.6, True, "beta_2 temperature coefficient beta2t"),
 
     # Fin geometry
     Parameter("hfin", "m", 32e-9, 1e-9, 100e-9, False, "fin height of the kit card"),

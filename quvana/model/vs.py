@@ -26,6 +26,10 @@ EXP_LIMIT = 80.0
 # (exp(z) - 1)/z switches to its series below this |z|
 SERIES_LIMIT = 1e-4
 
+# Tunnelling exponents continue along their tangent past this voltage, so their currents cannot overflow
+# 2 V clears the 1.5 V that |V_gd - vfbsd| and q_mobile/C_ins reach in the fit's sweeps.
+TUNNELLING_KNEE = 2.0
+
 # Finite-difference steps of the node Jacobian and the capacitances, in volts
 NODE_PROBE = 1e-6
 CHARGE_PROBE = 1e-5
@@ -46,6 +50,13 @@ def hyperbolic_max(x, corner):
 
 def limited_exp(x):
     return np.exp(np.minimum(x, EXP_LIMIT)) * (1.0 + np.maximum(x - EXP_LIMIT, 0.0))
+
+
+def tunnelling_exponent(voltage, linear, quadratic):
+    """linear*V + quadratic*V^2 up to TUNNELLING_KNEE and its tangent beyond, for V >= 0."""
+    inside = np.minimum(voltage, TUNNELLING_KNEE)
+    tangent = linear + 2.0 * quadratic * TUNNELLING_KNEE
+    return linear * inside + quadratic * inside**2 + tangent * np.maximum(voltage - TUNNELLING_KNEE, 0.0)
 
 
 def softplus(x):
@@ -213,7 +224,7 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     v_oxide = q_mobile / c_ins
     gate_current = (
         values["aigc"] * width * length * v_oxide * (vgi - v_top)
-        * np.exp(values["bigc"] * v_oxide + values["cigc"] * v_oxide**2) * scaled.igc_factor
+        * np.exp(tunnelling_exponent(v_oxide, values["bigc"], values["cigc"])) * scaled.igc_factor
     )
 
     # Split the gate current between the ends, as BSIM-CMG's pigcd does
@@ -238,6 +249,7 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
         "gate_di": gate_di,
         "edge_s": edge_s,
         "edge_d": edge_d,
+        "v_oxide": v_oxide,
         "q_top": q_top,
         "q_topx": q_topx,
         "q_min": q_min,
@@ -314,7 +326,7 @@ def gate_induced_leakage(values, scaled, width, v_end_gate, v_end_body):
 def edge_tunnelling(values, scaled, width, v_gate_end):
     """Gate-to-source or gate-to-drain overlap tunnelling in BSIM-CMG's form, the exponent written in volts."""
     v_effective = np.sqrt((v_gate_end - values["vfbsd"]) ** 2 + 1e-4)
-    exponent = values["bigsd"] * v_effective + values["cigsd"] * v_effective**2
+    exponent = tunnelling_exponent(v_effective, values["bigsd"], values["cigsd"])
     return values["aigsd"] * width * v_gate_end * v_effective * np.exp(exponent) * scaled.igc_factor
 
 
@@ -338,13 +350,19 @@ def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
     r_d = values["rd"] / nfin
     r_s = values["rs"] / nfin
 
+    # Clip both nodes to the span of the terminal voltages
+    # A leakage of amperes, lagged by one step, otherwise throws a node thousands of volts past every
+    # terminal, where the channel's powers and exponentials overflow.
+    lowest = np.minimum(np.minimum(vd, vg), np.minimum(vs, vb))
+    highest = np.maximum(np.maximum(vd, vg), np.maximum(vs, vb))
+
     # Bracket the series current
     # Node Newton oscillates across V_dsi = 0 when the channel conducts far better than rs and rd, so the
     # series current is found first by the Illinois form of regula falsi. It lies between 0 and the
     # current at no drop, and the mismatch rises monotonically with it.
     def mismatch(series, leak_d, leak_s):
-        vdi = vd - r_d * (series + leak_d)
-        vsi = vs + r_s * (series - leak_s)
+        vdi = np.clip(vd - r_d * (series + leak_d), lowest, highest)
+        vsi = np.clip(vs + r_s * (series - leak_s), lowest, highest)
         out_of_drain, out_of_source, parts = _currents_out(values, vdi, vg, vsi, vb, kelvin, nfin, length)
         leak_d = out_of_drain - parts["current"]
         leak_s = out_of_source + parts["current"]
@@ -378,8 +396,8 @@ def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
         last_side = np.where(same_as_lower, 1.0, -1.0)
 
     # Set the nodes from the series current
-    vdi = vd - r_d * (series + leak_d)
-    vsi = vs + r_s * (series - leak_s)
+    vdi = np.clip(vd - r_d * (series + leak_d), lowest, highest)
+    vsi = np.clip(vs + r_s * (series - leak_s), lowest, highest)
 
     g_d = 1.0 / r_d if drain_resistor else 0.0
     g_s = 1.0 / r_s if source_resistor else 0.0
@@ -409,8 +427,8 @@ def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
 
         # Step both nodes
         determinant = j_dd * j_ss - j_ds * j_sd
-        vdi = vdi - (j_ss * f_d - j_ds * f_s) / determinant
-        vsi = vsi - (j_dd * f_s - j_sd * f_d) / determinant
+        vdi = np.clip(vdi - (j_ss * f_d - j_ds * f_s) / determinant, lowest, highest)
+        vsi = np.clip(vsi - (j_dd * f_s - j_sd * f_d) / determinant, lowest, highest)
     return vdi, vsi
 
 

@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 from quvana import cli, files, paths, spice
-from quvana.fit import benchmark, errors, gate, split, stages
+from quvana.fit import benchmark, errors, gate, safe, sensitivity, split, stages
 from quvana.fit.__main__ import run_log_path
-from quvana.fit.sweeps import KIT_INSTANCE, PROCESSES, TEMPERATURES, TOLERANCES, bias_table
+from quvana.fit.sweeps import INTRINSIC, KIT, KIT_INSTANCE, PROCESSES, TEMPERATURES, TOLERANCES, SweepError, bias_table
 
 GENERATOR = "python -m quvana.report.device_fit"
 OUTPUT = paths.ROOT / "doc" / "device_fit.rst"
@@ -41,17 +41,28 @@ def signed(value: float) -> str:
 
 # Card data
 def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
-    """Fitted values, fit record, unseen errors and device gate figures of one card."""
+    """Fitted values, fit record, unseen errors, device gate and what-if figures of one card."""
     fitted_path = models / process / f"{card}.json"
     try:
         values, meta = gate.read_card(fitted_path)
-        sweep = gate.sweep_of(process, card, meta["temperatures"], float(meta["vdd"]), jobs)
-        print(f"{card}: errors on the unseen points of its sweep at {process}", flush=True)
-        figures = errors.unseen_errors(sweep, values, card)
-        sets = gate.evaluate(sweep, values, card)
-    except gate.GateError as error:
+        temperatures, vdd = meta["temperatures"], float(meta["vdd"])
+        kit = gate.sweep_of(process, card, temperatures, vdd, jobs)
+        intrinsic = gate.sweep_of(process, card, temperatures, vdd, jobs, INTRINSIC)
+        print(f"{card}: errors on the unseen points of its sweeps at {process}", flush=True)
+        figures = errors.unseen_errors(kit, values, card)
+        sets = {KIT: gate.evaluate(kit, values, card),
+                INTRINSIC: gate.evaluate(intrinsic, stages.model_values_of(values, INTRINSIC), f"{card} {INTRINSIC}")}
+        comparison = gate.safe_operation(kit, values, card)
+        print(f"{card}: I_on response and gate current at V_gs = {sensitivity.REACH_GATE:g} V", flush=True)
+        polarity = int(kit["polarity"])
+        changes = sensitivity.on_current_changes(process, card, values, vdd, jobs)
+        mobility = sensitivity.mobility(process, card, values)
+        reach = {"model": sensitivity.model_gate_current(values, polarity),
+                 "kit": sensitivity.kit_gate_current(process, card, jobs=jobs)}
+    except (gate.GateError, SweepError) as error:
         raise ReportError(str(error)) from error
-    return {"card": card, "path": fitted_path, "values": values, "meta": meta, "figures": figures, "gate": sets}
+    return {"card": card, "path": fitted_path, "values": values, "meta": meta, "figures": figures, "gate": sets[KIT],
+            "sets": sets, "safe": comparison, "changes": changes, "mobility": mobility, "reach": reach}
 
 
 # Sections
@@ -60,7 +71,8 @@ def section_runs(entries: list[dict], process: str, report_run: dict) -> list[st
     temperatures = sorted({t for entry in entries for t in entry["meta"]["temperatures"]})
     others = [name for name in PROCESSES if name != process]
     lines.append(
-        f"Cards {', '.join(entry['card'] for entry in entries)} of process {process}, swept with BSIM-CMG"
+        f"Cards {', '.join(entry['card'] for entry in entries)} of process {process}, each swept with BSIM-CMG as the kit"
+        " gives it and as an intrinsic copy with ``rdsw``, ``rdswmin`` and ``lrdsw`` at zero,"
         f" at {', '.join(f'{t:g}' for t in temperatures)} C by ``quvana.fit.sweeps``"
         f" ({', '.join(f'{name} {value:g}' for name, value in TOLERANCES.items())}, instance {KIT_INSTANCE})."
         f" The release sweeps {min(TEMPERATURES):g} to {max(TEMPERATURES):g} C and the processes"
@@ -96,7 +108,8 @@ def section_threshold(entries: list[dict]) -> list[str]:
         f" W = 2·hfin + tfin = 70.5 nm, L = 20 nm), interpolated in log current. A straight line through"
         f" those four values gives V_T at any V_ds. Strong inversion means V_gs - V_T above"
         f" {errors.STRONG_INVERSION:g} V at the point's own V_ds; on a reversed point both are taken from the"
-        f" lower-potential terminal, which is the source the device sees."
+        f" lower-potential terminal, which is the source the device sees. The fit sorts its own points by"
+        " lines built the same way from its fit points alone, so that no unseen point moves a fitted parameter."
     )
     lines.append("")
     rows = []
@@ -130,11 +143,15 @@ def section_strong(entries: list[dict]) -> list[str]:
     reach, fitted = reversed_reach(entries[0]["meta"]["vdd"])
     lines.append(
         "The error is (VS - BSIM-CMG)/|BSIM-CMG| of the channel current alone (``ids``), GIDL and gate current"
-        f" left out. The reversed points take the gate up to {reach:.2f} V above the lower terminal, past the"
-        f" {fitted:g} V of any fit point. The device gate, ``python -m quvana.fit.gate``, holds each card to a"
-        f" median of at most {gate.MEDIAN_LIMIT:.0%} on each unseen set: between (odd grid indices of the forward"
-        " sweeps) and reversed (every reversed point), both at the fit temperatures, and temperature (every point"
-        f" at {split.UNSEEN_TEMPERATURE:g} C). The fit writes no card that misses it."
+        f" left out. The reversed points take the gate up to {reach:.2f} V above the lower terminal, and the"
+        f" fitted curves reach {fitted:g} V. The device gate, ``python -m quvana.fit.gate``, holds each card to a"
+        f" median of at most {gate.MEDIAN_LIMIT:.0%} on each unseen set of the kit card's sweep: between (odd grid"
+        " indices of the fitted curves), curves (Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2), reversed"
+        f" (every reversed point) and temperature (every point at {split.UNSEEN_TEMPERATURE:g} C), each counting"
+        f" the points with the gate at most {split.FULL_WEIGHT_REACH:g} V above the lower terminal and |V_ds| at"
+        f" most {split.FULL_WEIGHT_REACH:g} V, where the fit weighs them fully. The fit writes no card that misses"
+        " it. Past that reach the kit card's series resistance, which BSIM-CMG applies as 1 + G_ch·R_ds, and the"
+        " VS card's external rs and rd part ways, and the row past the reach gives the error there."
     )
     lines.append("")
     rows = []
@@ -145,17 +162,62 @@ def section_strong(entries: list[dict]) -> list[str]:
         if len(figures) == 2:
             figures = figures[:1]
         for row in figures:
-            name = "every unseen point" if row["temperature"] is None else f"unseen at {row['temperature']:g} C"
+            name = "every unseen point inside the reach" if row["temperature"] is None else f"unseen at {row['temperature']:g} C"
             rows.append([entry["card"], name, str(row["points"]), percent(row["median"]), percent(row["p95"]), "-"])
+        past = entry["figures"]["past_supply"]
+        rows.append([entry["card"], "unseen past the full-weight reach", str(past["points"]), percent(past["median"]),
+                     percent(past["p95"]), "not gated"])
         rows += gate_rows(entry)
-    return lines + table(["card", "set", "points", "median", "95th percentile", "gate"], rows)
+    lines += table(["card", "set", "points", "median", "95th percentile", "gate"], rows)
+
+    lines.append(
+        "The intrinsic copy's sweep is met by the same card with rs = rd = 0. Its errors say how well the"
+        " intrinsic parameters describe BSIM-CMG without its series resistance. They are reported, and the"
+        " device gate does not apply to them."
+    )
+    lines.append("")
+    rows = []
+    for entry in entries:
+        for found in entry["sets"][INTRINSIC]:
+            if found.held:
+                rows.append([entry["card"], found.name, str(found.points), percent(found.median), percent(found.p95)])
+    return lines + table(["card", "set of the intrinsic sweep", "points", "median", "95th percentile"], rows)
+
+
+def section_resistance(entries: list[dict]) -> list[str]:
+    lines = heading("Series resistance", "-")
+    lines.append(
+        "The kit cards hold their series resistance inside BSIM-CMG (``rdsmod = 0``), which divides the current by"
+        " 1 + G_ch·R_ds, so no single external resistor reproduces it. For each strong-inversion fit point at"
+        f" {stages.NOMINAL_TEMPERATURE:g} C with V_ds from {stages.RESISTANCE_LEAST_DRAIN:g} V to VDD and"
+        " V_gs up to VDD, ``quvana.fit.resistance`` finds the resistance a side that brings the intrinsic"
+        " copy's current down to the kit card's. The range of those values bounds rs, and rd follows rs."
+        " I_on is the channel current at V_gs = V_ds = VDD, and the share lost is 1 - I_on/I_on without the"
+        " resistance, on the VS card with rs = rd = 0 and on BSIM-CMG's intrinsic copy."
+    )
+    lines.append("")
+    rows = []
+    for entry in entries:
+        measured = entry["meta"]["resistance"]
+        removed = next(row for row in entry["changes"] if row["title"] == "series resistance removed")
+        rows.append([
+            entry["card"],
+            f"{measured['lowest']:.0f} at ({measured['lowest_vgs']:g} V, {measured['lowest_vds']:g} V)",
+            f"{measured['highest']:.0f} at ({measured['highest_vgs']:g} V, {measured['highest_vds']:g} V)",
+            str(measured["count"]),
+            f"{entry['values']['rs']:.0f}",
+            percent(removed["model"] / (1.0 + removed["model"])),
+            percent(removed["kit"] / (1.0 + removed["kit"])),
+        ])
+    return lines + table(["card", "least (ohm at V_gs, V_ds)", "greatest (ohm at V_gs, V_ds)", "points",
+                          "fitted rs (ohm)", "I_on lost, VS", "I_on lost, BSIM-CMG"], rows)
 
 
 def section_effective(entries: list[dict]) -> list[str]:
     lines = heading("I_eff bias points", "-")
     lines.append(
         "I_H is the channel current at V_gs = VDD, V_ds = VDD/2, I_L at V_gs = VDD/2, V_ds = VDD, and"
-        " I_eff = (I_H + I_L)/2. The unseen column says whether both lie on odd grid indices."
+        " I_eff = (I_H + I_L)/2. Both points lie on the half-supply curves, which the fit never sees."
     )
     lines.append("")
     rows = []
@@ -209,6 +271,63 @@ def section_capacitance(entries: list[dict]) -> list[str]:
             cells = [f"{percent(row[name]['median'])} / {percent(row[name]['p95'])}" for name in errors.CAPACITANCES]
             rows.append([entry["card"], f"{row['vds']:g}", str(row["points"]), *cells])
     return lines + table(["card", "V_ds (V)", "points", "C_gg", "C_gd", "C_dg", "C_dd"], rows)
+
+
+def section_reach(entries: list[dict]) -> list[str]:
+    lines = heading("Gate current far from the supply", "-")
+    lines.append(
+        f"Gate current of one fin at V_gs = {sensitivity.REACH_GATE:g} V in the device's own terms, drain, source"
+        f" and body at 0 and {sensitivity.ON_TEMPERATURE:g} C, the sum of the channel and edge tunnelling currents"
+        " (``igcs``, ``igcd``, ``igs`` and ``igd``). The tunnelling exponents of the VS model continue linearly"
+        " past a fixed bias, so that no current can overflow."
+    )
+    lines.append("")
+    rows = [[entry["card"], f"{entry['reach']['model'] * 1e6:.3g}", f"{entry['reach']['kit'] * 1e6:.3g}"]
+            for entry in entries]
+    return lines + table(["card", "VS (uA)", "BSIM-CMG (uA)"], rows)
+
+
+def section_safe(entries: list[dict]) -> list[str]:
+    lines = heading("Safe operation", "-")
+    lines.append(
+        "On every forward curve of the kit card's sweep, up to V_gs = VDD + 0.45 V and V_ds = VDD + 0.1 V,"
+        " ``quvana.fit.safe`` compares the sign of g_m and of g_ds between neighbouring grid points with"
+        " BSIM-CMG's, wherever BSIM-CMG's conductance exceeds 1% of the largest on that curve. BSIM-CMG itself"
+        " has negative g_m in places, so the rule is a comparison. A card that breaks it fails its fit and the"
+        " device gate."
+    )
+    lines.append("")
+    rows = []
+    for entry in entries:
+        comparison = entry["safe"]
+        first = "-" if comparison.passed else safe.describe(comparison.mismatches[0])
+        rows.append([entry["card"], str(comparison.compared), str(len(comparison.mismatches)), first])
+    return lines + table(["card", "intervals compared", "sign differs", "first difference"], rows)
+
+
+def section_whatif(entries: list[dict]) -> list[str]:
+    lines = heading("What-if response", "-")
+    lines.append(
+        "A fitted parameter must mean what its name says, because you change it to ask what a cell does. Each row"
+        f" changes the VS card and BSIM-CMG's card alike and gives the relative change of I_on (V_gs = V_ds = VDD,"
+        f" {sensitivity.ON_TEMPERATURE:g} C). The VS thermal velocity also sets the low-field mobility through"
+        " eq. 12c, so its counterpart is BSIM-CMG's ``u0`` and ``vsat`` together. These are figures, not a gate."
+    )
+    lines.append("")
+    rows = []
+    for entry in entries:
+        for row in entry["changes"]:
+            rows.append([entry["card"], row["title"], row["model_terms"], signed(row["model"]), row["kit_terms"],
+                         signed(row["kit"])])
+    lines += table(["card", "change", "VS", "VS I_on", "BSIM-CMG", "BSIM-CMG I_on"], rows)
+
+    lines.append(
+        f"Low-field mobility at {sensitivity.ON_TEMPERATURE:g} C, from eq. 12c of the VS card and ``u0`` of the kit card:"
+    )
+    lines.append("")
+    rows = [[entry["card"], f"{entry['mobility']['model'] * 1e4:.0f}", f"{entry['mobility']['kit'] * 1e4:.0f}"]
+            for entry in entries]
+    return lines + table(["card", "VS mu_0 (cm^2/Vs)", "BSIM-CMG u0 (cm^2/Vs)"], rows)
 
 
 def section_fit(entries: list[dict]) -> list[str]:
@@ -268,14 +387,33 @@ def section_held(entries: list[dict]) -> list[str]:
         " terms (tgidl, igt) stay at their table defaults when a single temperature is swept"
         + (", as here." if single else "."),
         "- rd follows rs, because the kit cards' series resistance is symmetric (rdsmod = 0).",
+        "- Every stage before the resistance stage fits the intrinsic sweep with rs = rd = 0; the resistance stage"
+        " fits rs alone on the kit card's sweep, and the joint refinement fits both sweeps with every intrinsic"
+        " parameter shared.",
         "- GISL shares agidl, bgidl and egidl with GIDL, and is fitted through GIDL only: BSIM-CMG's igisl is"
         " zero at every V_ds >= 0 point.",
         "",
     ]
-    rows = [[entry["card"], ", ".join(entry["meta"]["at_bounds"]) or "none"] for entry in entries]
-    lines.append("Fitted parameters that ended on a bound of the table:")
+    lines.append(
+        f"Every fitted parameter within {stages.NEAR_BOUND:.0%} of its range from a bound, rs against its measured"
+        " range. A parameter on its bound is stepped 1% of its range inward and one inside it is moved halfway to"
+        " the bound; the change of the joint cost says whether the bound holds the data back."
+    )
     lines.append("")
-    return lines + table(["card", "at a bound"], rows)
+    rows = []
+    for entry in entries:
+        for near in entry["meta"]["near_bounds"]:
+            if near["on_bound"]:
+                verdict = "holds it back" if stages.holds_back(near) else "holds nothing back"
+                where = "on"
+            else:
+                verdict = "pulls it toward the bound" if stages.holds_back(near) else "minimum inside"
+                where = percent(near["share"])
+            rows.append([entry["card"], near["name"], f"{near['value']:.4g}", f"{near['side']} {near['bound']:.4g}",
+                         where, f"{near['cost']:.6g} to {near['cost_trial']:.6g}", verdict])
+    if not rows:
+        return lines + ["No fitted parameter lies within 1% of its range from a bound.", ""]
+    return lines + table(["card", "parameter", "value", "bound", "distance", "joint cost", "verdict"], rows)
 
 
 def render(entries: list[dict], process: str, report_run: dict) -> str:
@@ -289,8 +427,9 @@ def render(entries: list[dict], process: str, report_run: dict) -> str:
     )
     lines.append("")
     for section in (section_runs(entries, process, report_run), section_split(), section_threshold(entries),
-                    section_strong(entries), section_effective(entries), section_leakage(entries),
-                    section_capacitance(entries), section_fit(entries), section_held(entries)):
+                    section_strong(entries), section_resistance(entries), section_effective(entries),
+                    section_leakage(entries), section_reach(entries), section_capacitance(entries),
+                    section_safe(entries), section_whatif(entries), section_fit(entries), section_held(entries)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"
 
@@ -315,7 +454,7 @@ def main(argv=None) -> int:
         jobs = spice.default_jobs() if arguments.jobs is None else arguments.jobs
         entries = [read_card(arguments.models, arguments.process, card, jobs) for card in arguments.card]
         text = render(entries, arguments.process, report_run)
-    except (ReportError, spice.SpiceError, errors.ErrorsError, split.SplitError, stages.StageError) as error:
+    except (ReportError, spice.SpiceError, SweepError, errors.ErrorsError, split.SplitError, stages.StageError) as error:
         print(f"device_fit: {error}", file=sys.stderr)
         return 1
 

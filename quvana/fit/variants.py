@@ -1,0 +1,158 @@
+"""BSIM-CMG card copies"""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+from quvana import files, paths, spice
+from quvana.fit import points, sweeps
+from quvana.fit.sweeps import DeviceModel, SweepError
+
+# Series resistance terms of the kit cards under rdsmod = 0: rdswmin + rdsw + lrdsw * 1e-6 / Leff, per unit width
+INTRINSIC = "intrinsic"
+SERIES_RESISTANCE = ("rdsw", "rdswmin", "lrdsw")
+
+# Card text
+MODEL_LINE = re.compile(r"^\.model\s+(\S+)\s+\S+", re.IGNORECASE)
+PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
+PARAMETER_NAME = re.compile(r"[A-Za-z_]\w*")
+VARIANT_NAME = re.compile(r"\w[\w.-]*")
+
+# Values read back from the device may differ from those written by the print's rounding alone
+READ_BACK_MATCH = 1e-9
+
+
+class VariantError(SweepError):
+    """A card copy that cannot be read, written or loaded."""
+
+
+@dataclasses.dataclass(frozen=True, order=True)
+class Entry:
+    line: int
+    start: int
+    end: int
+    value: float
+
+
+def _card_lines(lines: list[str], card: str, path: Path) -> tuple[int, int]:
+    # Find the card's .model line
+    starts = [
+        index for index, line in enumerate(lines)
+        if (match := MODEL_LINE.match(line)) and match.group(1).lower() == card.lower()
+    ]
+    if not starts:
+        raise VariantError(f"card {card!r} not found in {path}")
+    if len(starts) > 1:
+        raise VariantError(f"card {card!r} is defined {len(starts)} times in {path}")
+
+    # Take continuation, comment and blank lines up to the next statement
+    end = starts[0] + 1
+    while end < len(lines) and (lines[end][:1] in ("+", "*") or not lines[end].strip()):
+        end += 1
+    return starts[0], end
+
+
+def _read_card(lines: list[str], card: str, path: Path) -> dict[str, Entry]:
+    first, end = _card_lines(lines, card, path)
+    entries = {}
+    for index in range(first, end):
+        line = lines[index]
+        if index == first:
+            offset = MODEL_LINE.match(line).end()
+        elif line.startswith("+"):
+            offset = 1
+        else:
+            continue
+
+        # Read every name = value pair; any other text on the line fails
+        position = offset
+        for match in PARAMETER.finditer(line, offset):
+            if line[position:match.start()].strip():
+                break
+            name, text = match.group(1).lower(), match.group(2)
+            where = f"{path} line {index + 1}"
+            if not spice.NUMBER.fullmatch(text):
+                raise VariantError(f"{where}: value {text!r} of {name} in card {card} is not a number")
+            if name in entries:
+                raise VariantError(f"{where}: {name} is given twice in card {card}")
+            entries[name] = Entry(index, match.start(2), match.end(2), float(text))
+            position = match.end()
+        if line[position:].strip():
+            raise VariantError(f"{path} line {index + 1}: unreadable text {line[position:].strip()!r} in card {card}")
+    return entries
+
+
+def _kit_lines(model: DeviceModel) -> list[str]:
+    return model.model_file.read_text(encoding="latin-1").splitlines(keepends=True)
+
+
+def card_value(process: str, card: str, name: str) -> float:
+    """The value a kit card lists for a parameter."""
+    model = sweeps.kit_model(process, card)
+    entries = _read_card(_kit_lines(model), card, model.model_file)
+    if name.lower() not in entries:
+        raise VariantError(f"card {card} in {model.model_file} does not list {name}")
+    return entries[name.lower()].value
+
+
+def _checked_values(process: str, card: str, name: str, values: dict[str, float]) -> dict[str, float]:
+    checked = {}
+    for parameter, value in values.items():
+        if not PARAMETER_NAME.fullmatch(parameter):
+            raise VariantError(f"variant {name} of {process}/{card}: {parameter!r} is not a parameter name")
+        if not math.isfinite(value):
+            raise VariantError(f"variant {name} of {process}/{card}: {parameter} = {value!r} is not a finite number")
+        if parameter.lower() in checked:
+            raise VariantError(f"variant {name} of {process}/{card} sets {parameter} twice")
+        checked[parameter.lower()] = float(value)
+    if not checked:
+        raise VariantError(f"variant {name} of {process}/{card} sets no parameter")
+    return checked
+
+
+def variant_path(process: str, card: str, name: str) -> Path:
+    return paths.BUILD / "cards" / process / card / name / f"7nm_{process}.pm"
+
+
+def variant_model(process: str, card: str, name: str, values: dict[str, float]) -> DeviceModel:
+    """A copy of a kit model file with one card's parameters set, as a model that every sweep runs."""
+    if not VARIANT_NAME.fullmatch(name):
+        raise VariantError(f"variant name {name!r} is not one word of letters, digits, '_', '.' or '-'")
+    values = _checked_values(process, card, name, values)
+    kit = sweeps.kit_model(process, card)
+    lines = _kit_lines(kit)
+    entries = _read_card(lines, card, kit.model_file)
+    first, end = _card_lines(lines, card, kit.model_file)
+
+    # Replace listed values in place, right to left along each line
+    listed = sorted((entries[parameter], value) for parameter, value in values.items() if parameter in entries)
+    for entry, value in reversed(listed):
+        line = lines[entry.line]
+        lines[entry.line] = f"{line[:entry.start]}{value:.12g}{line[entry.end:]}"
+
+    # Add the others after the card's last continuation line
+    added = [f"+{parameter} = {value:.12g}\n" for parameter, value in values.items() if parameter not in entries]
+    last = max(index for index in range(first, end) if index == first or lines[index].startswith("+"))
+    if not lines[last].endswith("\n"):
+        lines[last] += "\n"
+    lines[last + 1:last + 1] = added
+
+    path = variant_path(process, card, name)
+    files.write_text(path, "".join(lines))
+    model = dataclasses.replace(kit, label=f"{process}/{card}/{name}", model_file=path)
+
+    # Read the values back, since ngspice ignores a parameter name that BSIM-CMG lacks with a warning only
+    try:
+        held = points.card_parameters(model, values)
+    except spice.SpiceError as error:
+        raise VariantError(f"{path}: reading the set values back from BSIM-CMG failed: {error}") from error
+    for parameter, value in values.items():
+        if abs(held[parameter] - value) > READ_BACK_MATCH * max(1.0, abs(value)):
+            raise VariantError(f"{path}: BSIM-CMG holds {parameter} = {held[parameter]!r}, {value!r} written")
+    return model
+
+
+def intrinsic_model(process: str, card: str) -> DeviceModel:
+    """The card copy with its series resistance at zero."""
+    return variant_model(process, card, INTRINSIC, dict.fromkeys(SERIES_RESISTANCE, 0.0))

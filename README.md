@@ -6,7 +6,7 @@ Quvana fits the unified virtual-source (VS) transistor model of the reference pa
 
 | stage | what it does | writes |
 |---|---|---|
-| sweep | BSIM-CMG Id-Vg, Id-Vd, reversed and C-V sweeps of each card in ngspice, with the channel, GIDL, GISL and gate currents read apart | `build/sweeps/PROCESS/CARD.npz` |
+| sweep | BSIM-CMG Id-Vg, Id-Vd, half-supply, reversed and C-V sweeps of each card and of its intrinsic copy in ngspice, with the channel, GIDL, GISL and gate currents read apart | `build/sweeps/PROCESS/CARD.npz`, `CARD.intrinsic.npz` |
 | fit | the VS model in NumPy, fitted with lmfit in stages, each with an evaluation budget by count | `models/asap7/PROCESS/CARD.json` (committed) |
 | cards | ngspice model cards under the kit's model names | `build/models/asap7/7nm_PROCESS_vs.pm` |
 | compile | the Verilog-A twin of the NumPy model, by OpenVAF for a generic CPU | `build/osdi/quvana_vs.osdi` |
@@ -15,6 +15,8 @@ Quvana fits the unified virtual-source (VS) transistor model of the reference pa
 | verify | own checks, then `signoff` | `build/signoff/asap7_ci/report.json` |
 
 The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.va`) evaluate the same equations with the same fixed Newton counts, and both read the one parameter table in `quvana/model/parameters.py`. The model follows eqs. 1 to 12 of the reference paper, with the guarded form of eq. 9b, the virtual source placed at the lower-potential end of the channel, series resistance, overlap and junction charge, GIDL and GISL, and gate and edge tunnelling. The length terms of eqs. 3 and 4 stay at their long-channel values, because every kit device has L = 20 nm.
+
+Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card inside the range of external resistance that matches it, and a joint refinement fits both sweeps with the intrinsic parameters shared. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit writes nothing. `doc/device_fit.rst` gives the errors on each sweep and each unseen set, the resistance against its measured range, the parameters near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer.
 
 ## Set-up and normal use
 
@@ -104,7 +106,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | `va/` | Verilog-A module |
 | `quvana/decks/` | SPICE deck templates |
 | `quvana/spice.py` | ngspice runner and cache |
-| `quvana/fit/` | sweeps, split, staged fit, unseen-point errors, device gate, benchmark |
+| `quvana/fit/` | sweeps, card copies, series resistance, split, staged fit, unseen-point errors, safe operation, what-if response, device gate, benchmark |
 | `quvana/kit/` | ASAP7 corners, cards, netlists, Liberty headers |
 | `quvana/char/` | measurements, functions, waveform, grids, own checks |
 | `quvana/liberty/` | writer and merge |
