@@ -50,7 +50,7 @@ Every command stops with one line that names the file and the fault, and leaves 
 
 ## Results
 
-Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit b7e01ea, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 23:09 UTC on 2026-12-19. Its `make check` took 374 s. The device figures, with the split of seen and unseen points, are in `doc/device_fit.rst`, which `make fit` writes.
+Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit c4db012, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 00:42 UTC on 2026-12-20. Its `make check` took 405 s. The device figures, with the split of seen and unseen points, are in `doc/device_fit.rst`, which `make fit` writes.
 
 ### signoff
 
@@ -58,35 +58,36 @@ The run ended `SIGNOFF OPEN asap7_ci`. The only open items are `ff/present` and 
 
 | item | slew (ps) | load (fF) | Liberty | ngspice | error |
 |---|---|---|---|---|---|
-| delay A-Y fall | 40 | 368.6 | 178.4 ps | 178.2 ps | +0.1% |
-| slew A-Y fall | 40 | 368.6 | 352.0 ps | 349.6 ps | +0.7% |
-| delay A-Y fall, between points | 15 | 57.6 | 33.02 ps | 32.93 ps | +0.3% |
-| slew A-Y fall, between points | 15 | 57.6 | 56.31 ps | 55.78 ps | +1.0% |
-| delay A-Y rise | 5 | 92.16 | 51.61 ps | 52.56 ps | -1.8% |
-| slew A-Y rise | 5 | 92.16 | 108.9 ps | 111.7 ps | -2.5% |
-| delay A-Y rise, between points | 30 | 230.4 | 132.4 ps | 134.5 ps | -1.6% |
-| slew A-Y rise, between points | 30 | 230.4 | 269.7 ps | 276.2 ps | -2.4% |
-| leakage (!A&Y) | | | 282.9 pW | 283.0 pW | 0.0% |
-| leakage (A&!Y) | | | 294.3 pW | 311.8 pW | -5.6% |
-| capacitance A | | | 4.558 fF | 4.522 to 4.532 fF | +0.6% |
-| energy rise plus fall | 5 | 5.76 | 1.146 fJ | 1.12 fJ | +2.3% |
+| delay A-Y fall | 40 | 368.6 | 171.4 ps | 178.2 ps | -3.8% |
+| slew A-Y fall | 40 | 368.6 | 346.1 ps | 349.6 ps | -1.0% |
+| delay A-Y fall, between points | 15 | 57.6 | 31.94 ps | 32.93 ps | -3.0% |
+| slew A-Y fall, between points | 15 | 57.6 | 55.39 ps | 55.78 ps | -0.7% |
+| delay A-Y rise | 5 | 92.16 | 51.54 ps | 52.55 ps | -1.9% |
+| slew A-Y rise | 5 | 92.16 | 112.4 ps | 111.7 ps | +0.6% |
+| delay A-Y rise, between points | 30 | 230.4 | 132.2 ps | 134.5 ps | -1.7% |
+| slew A-Y rise, between points | 30 | 230.4 | 278.5 ps | 276.1 ps | +0.9% |
+| leakage (!A&Y) | | | 309.2 pW | 283.0 pW | +9.3% |
+| leakage (A&!Y) | | | 316.4 pW | 311.8 pW | +1.5% |
+| capacitance A | | | 4.554 fF | 4.522 to 4.532 fF | +0.5% |
+| energy rise plus fall | 5 | 5.76 | 1.136 fJ | 1.12 fJ | +1.4% |
 
-Against the kit's own tables at tt, the median error of the delays and slews is 3.71% over 520 entries, where the bound for plain netlists is 25%. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone. That is why the (A&!Y) state reads 5.6% low here and 2.3% low in Quvana's own check below.
+Against the kit's own tables at tt, the median error of the delays and slews is 2.64% over 520 entries, where the bound for plain netlists is 25%. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone. That is why the (A&!Y) state reads 1.5% high here and 5.1% high in Quvana's own check below.
 
 ### Own checks
 
 | check | bound | worst figure |
 |---|---|---|
-| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.0105 of the bound, 1.05e-20 A of ids at V_ds = 0 |
-| leakage of each INVx8_R state against BSIM-CMG | 20% | 2.26% in (A * !Y) |
-| input capacitance of A, both edges, against BSIM-CMG | 5% | 0.41% |
-| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.10% at 5 ps and 5.76 fF |
+| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.0245 of the bound, 2.45e-20 A of ids at V_ds = 0 |
+| leakage of each INVx8_R state against BSIM-CMG | 20% | 9.13% in (!A * Y) |
+| input capacitance of A, both edges, against BSIM-CMG | 5% | 0.34% |
+| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.16% at 5 ps and 5.76 fF |
 | refit of nmos_rvt and pmos_rvt against the committed cards | 1% a parameter | 0 of 39 parameters differ in each |
-| device gate, median channel-current error in strong inversion on each unseen set of each committed card | 5% | 2.41%, pmos_rvt on the 26 reversed points |
+| device gate, median channel-current error in strong inversion on each unseen set of each committed card, up to 0.8 V on the gate and the drain | 5% | 4.47%, nmos_rvt on the 17 reversed points |
+| safe operation, signs of g_m and g_ds against BSIM-CMG on each committed card | every compared interval | 0 of 1431 (n) and 1439 (p) differ |
 
 ### Refined grid
 
-The committed grid of INVx8_ASAP7_75t_R at tt, `models/asap7/grids/tt/INVx8_ASAP7_75t_R.json`, holds 10 slews by 13 loads, 3 slews and 6 loads more than the kit's. The run of `make grids` that wrote it, with the VS cards, finished at 21:27 UTC on 2026-12-19, took 367 transients, and its worst midpoint lies 0.28 ps from the interpolated value against the 0.4 ps limit. The file records these figures.
+The committed grid of INVx8_ASAP7_75t_R at tt, `models/asap7/grids/tt/INVx8_ASAP7_75t_R.json`, holds 10 slews by 13 loads, 3 slews and 6 loads more than the kit's. The run of `make grids` that wrote it, with the VS cards of commit c4db012, finished at 00:36 UTC on 2026-12-20, took 367 transients, and its worst midpoint lies 0.295 ps from the interpolated value against the 0.4 ps limit. The file records these figures.
 
 ## Planted faults
 
