@@ -143,6 +143,11 @@ Trying the build as a new user would, on a fresh clone and with bad input, gave 
      - high
      - ``python -m quvana.fit.gate`` evaluates every committed card on each unseen set and fails above a 5% median in strong inversion, and ``make check`` runs it. The fit writes no card that misses the gate.
      - ``test_a_card_just_past_the_limit_fails_and_one_just_under_passes`` (5.05% and 4.95%), ``test_the_worst_set_decides_in_either_order``, ``test_the_gate_command_passes_under_and_fails_past_the_limit``, ``test_the_fit_writes_no_card_that_misses_the_gate`` and the ``device-gate`` step of ``make check``.
+   * - F6
+     - ``python -m quvana.fit.sweeps --process TT --card nokit_rvt --variant intrinsic`` printed a traceback. Run as a script, the module's ``SweepError`` was another class than the one that the card copies raise, so neither its own handler nor the command line's caught it.
+     - medium
+     - The script runs the imported module's ``main`` with that module's error classes.
+     - ``test_command_line_unknown_card_of_the_intrinsic_copy_fails_in_one_line``.
 
 Fit change review
 -----------------

@@ -1,13 +1,16 @@
 """Device sweep tests"""
 
+import os
 import re
+import subprocess
+import sys
 import time
 
 import jinja2
 import numpy as np
 import pytest
 
-from quvana import spice
+from quvana import paths, spice
 from quvana.fit import errors, sweeps
 from quvana.model import agreement, parameters
 
@@ -394,3 +397,16 @@ def test_command_line_unknown_card(build_folder, capsys):
     print("running the command line for card nokit_rvt")
     assert sweeps.main(["--process", "TT", "--card", "nokit_rvt"]) == 1
     assert "nokit_rvt" in capsys.readouterr().err
+
+
+def test_command_line_unknown_card_of_the_intrinsic_copy_fails_in_one_line(tmp_path):
+    print("running python -m quvana.fit.sweeps for the intrinsic copy of nokit_rvt")
+    environment = dict(os.environ, QUVANA_BUILD=str(tmp_path / "build"))
+    completed = subprocess.run(
+        [sys.executable, "-m", "quvana.fit.sweeps", "--process", "TT", "--card", "nokit_rvt", "--variant", "intrinsic"],
+        capture_output=True, text=True, cwd=paths.ROOT, env=environment, check=False,
+    )
+    print(f"  exit {completed.returncode}: {completed.stderr.strip()}")
+    assert completed.returncode == 1
+    assert "sweep failed: card 'nokit_rvt' not found" in completed.stderr
+    assert "Traceback" not in completed.stderr

@@ -377,4 +377,6 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("sweeps", main, (SweepError,)))
+    # Run the imported module's main, whose error classes are those that the card copies raise
+    from quvana.fit import sweeps
+    sys.exit(cli.run("sweeps", sweeps.main, (sweeps.SweepError,)))
