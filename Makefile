@@ -52,6 +52,9 @@ lib: fit liberty
 
 FIT_CARDS := --process TT --card nmos_rvt --card pmos_rvt
 
+# Threshold offset of both devices in the what-if own check, volts
+WHATIF_DVT := 0.03
+
 fit: venv
 	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out models/asap7 -j $(JOBS)
 	$(PYTHON) -m quvana.report.device_fit $(FIT_CARDS) --models models/asap7 --out doc/device_fit.rst
@@ -81,10 +84,14 @@ device-gate: venv
 
 own-checks: venv osdi cards liberty
 	$(PYTHON) -m quvana.model.agreement --nmos models/asap7/TT/nmos_rvt.json --pmos models/asap7/TT/pmos_rvt.json
+	$(PYTHON) -m quvana.fit.threshold $(FIT_CARDS) --models models/asap7 --shift $(WHATIF_DVT)
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m quvana.char.checks $(CELLS) --kit $(KIT) --corner $$corner || exit 1; \
 	  for cell in $(CELLS); do \
 	    $(PYTHON) -m quvana.char.energy $$cell --kit $(KIT) --corner $$corner || exit 1; \
+	    $(PYTHON) -m quvana.char $$cell --kit $(KIT) --corner $$corner --kind vs \
+	      --dvt-n $(WHATIF_DVT) --dvt-p $(WHATIF_DVT) || exit 1; \
+	    $(PYTHON) -m quvana.char.whatif $$cell --kit $(KIT) --corner $$corner --dvt $(WHATIF_DVT) || exit 1; \
 	  done; \
 	done
 

@@ -97,8 +97,8 @@ A second reading of the architecture gave three more cases. Each held for the ar
      - ``quvana.char.energy`` in ``make own-checks``, with ``tests/test_char_energy.py``. A table with C·VDD² also taken off the falling edge misses by 71% and 99% at the two points.
    * - 2
      - A 30 mV threshold shift has no flow and no check. Every gate compares unshifted cards, so a VS card that misses the change in delay passes.
-     - n and p threshold offsets as characterisation inputs with their own output path, and a bound on the change in delay of AOI222xp33_R at tt against BSIM-CMG shifted by the same amount.
-     - Not built yet. ``quvana:check:threshold-shift`` stands in ``signoff/pending``.
+     - n and p threshold offsets as characterisation inputs with their own output path, and a bound on the change in delay of a cell at tt against BSIM-CMG shifted by the same amount.
+     - ``python -m quvana.char --dvt-n --dvt-p --vth-scale`` writes under ``build/lib/whatif``, and ``python -m quvana.char.whatif`` in ``make own-checks`` holds each delay change of INVx8_R at tt under +30 mV on both devices within a fifth of BSIM-CMG's or 0.5 ps, at a grid point and a point between grid points, with BSIM-CMG's ``phig`` moved until its own extracted V_T moves 30 mV. ``python -m quvana.fit.threshold`` holds the device changes of I_on and of the current at V_gs = VDD/2 to the same fifth. Tests: ``tests/test_char_whatif.py`` (each bound just inside and just past) and ``tests/test_fit_threshold.py`` (the matched V_T within 1 mV for n and p). AOI222xp33_R is not characterised, so ``quvana:check:threshold-shift`` stays in ``signoff/pending`` for it.
    * - 3
      - Input capacitance is compared with BSIM-CMG only on the CI sample, so 16 of the 24 released cells never are.
      - At a release, the input capacitance check runs on every cell, flavour and corner of ``signoff/asap7.toml``, and a cell that misses is left out and listed.

@@ -22,7 +22,14 @@ COMMANDS = {
     "agreement": ["-m", "quvana.model.agreement", "--osdi", str(paths.ROOT / "build" / "osdi" / "quvana_vs.osdi")],
     "sweeps": ["-m", "quvana.fit.sweeps", "--process", "TT", "--card", "nmos_rvt", "-j", "1"],
     "merge": ["-m", "quvana.liberty.merge", "--flavour", "R", "--corner", "tt", "--cell", CELL],
+    "threshold": ["-m", "quvana.fit.threshold", "--process", "TT", "--card", "nmos_rvt", "--models", "models/asap7",
+                  "--shift", "0.03", "-j", "1"],
+    "whatif": ["-m", "quvana.char.whatif", CELL, "--corner", "tt", "--dvt", "0.03", "-j", "1"],
+    "char_shifted": ["-m", "quvana.char", CELL, "--corner", "tt", "--dvt-n", "0.03", "-j", "1"],
 }
+
+# Commands whose one line starts otherwise than NAME: failed:
+PREFIXES = {"char_shifted": "char: failed: ", "whatif": f"what-if {CELL} tt: cannot run: "}
 
 
 @pytest.mark.parametrize("name", sorted(COMMANDS))
@@ -40,7 +47,7 @@ def test_unwritable_build_folder_gives_one_line(tmp_path, name):
     print(lines)
     assert result.returncode == 1
     assert len(lines) == 1 and "Traceback" not in result.stderr
-    assert lines[0].startswith(f"{name}: failed: {build}")
+    assert lines[0].startswith(PREFIXES.get(name, f"{name}: failed: ") + str(build))
     assert build.read_text() == "not a folder\n"
     assert sorted(tmp_path.iterdir()) == [build]
 

@@ -154,3 +154,55 @@ def test_further_terms_of_intrinsic_copy_do_not_count(build_folder, card):
         change = np.abs(changed / reference - 1)
         print(f"  {label} at zero: current changes by {np.max(change):.2e}")
         assert np.all(change < FURTHER_MATCH), label
+
+
+# Copies with several cards set
+def test_cards_model_sets_each_card(build_folder):
+    print("writing one copy of TT with rdsw = 150 on nmos_rvt, rdsw = 100 and rsw = 3 on pmos_rvt")
+    kit = sweeps.kit_model("TT", "nmos_rvt")
+    copy = variants.cards_model("TT", {"nmos_rvt": {"rdsw": 150.0}, "pmos_rvt": {"rdsw": 100.0, "rsw": 3.0}},
+                                "rdsw+probe")
+    assert copy.model_file == build_folder / "cards" / "TT" / "kit" / "rdsw+probe" / "7nm_TT.pm"
+    assert sorted(copy.models) == ["nmos_rvt", "pmos_rvt"]
+    assert copy.models["pmos_rvt"].polarity == -1
+    assert copy.models["pmos_rvt"].label == "TT/rdsw+probe/pmos_rvt"
+    assert {model.model_file for model in copy.models.values()} == {copy.model_file}
+
+    print("checking that only the two rdsw lines changed and that rsw closes the pmos_rvt card")
+    before = kit.model_file.read_text(encoding="latin-1").splitlines()
+    after = copy.model_file.read_text().splitlines()
+    added = after.index("+rsw = 3")
+    card = after.index(".model pmos_rvt bsimcmg_va type = -1 ")
+    assert card < added < after.index(".model pmos_slvt bsimcmg_va type = -1 ")
+    expected = list(before)
+    expected[122] = expected[122].replace("rdsw    = 200", "rdsw    = 150")
+    expected[378] = expected[378].replace("rdsw    = 200", "rdsw    = 100")
+    expected.insert(added, "+rsw = 3")
+    assert after == expected
+
+    print("running each card of the copy against its one-card copy")
+    for card, values in (("nmos_rvt", {"rdsw": 150.0}), ("pmos_rvt", {"rdsw": 100.0, "rsw": 3.0})):
+        shared = currents(copy.models[card])
+        alone = currents(variants.variant_model("TT", card, "rdsw-alone", values))
+        kit_currents = currents(sweeps.kit_model("TT", card))
+        print(f"  {card}: shared copy {shared[0]:.6e} A, one-card copy {alone[0]:.6e} A, kit {kit_currents[0]:.6e} A")
+        assert shared == pytest.approx(alone, rel=1e-9)
+        assert np.all(shared > kit_currents)
+
+
+def test_cards_model_faults_fail(build_folder):
+    print("asking for no card, a card twice, the card nokit and a card with no parameter")
+    with pytest.raises(variants.VariantError, match="sets no card"):
+        variants.cards_model("TT", {}, "probe")
+    with pytest.raises(variants.VariantError, match="names a card twice"):
+        variants.cards_model("TT", {"nmos_rvt": {"rdsw": 1.0}, "NMOS_RVT": {"rdsw": 2.0}}, "probe")
+    with pytest.raises(sweeps.SweepError, match=r"card 'nokit' not found in .*7nm_TT\.pm"):
+        variants.cards_model("TT", {"nmos_rvt": {"rdsw": 1.0}, "nokit": {"rdsw": 2.0}}, "probe")
+    with pytest.raises(variants.VariantError, match="variant probe of TT/pmos_rvt sets no parameter"):
+        variants.cards_model("TT", {"nmos_rvt": {"rdsw": 1.0}, "pmos_rvt": {}}, "probe")
+
+    print("setting rdsx on pmos_rvt, which BSIM-CMG does not have, and a name that leaves its folder")
+    with pytest.raises(variants.VariantError, match=r"reading the set values back.*no such parameter rdsx"):
+        variants.cards_model("TT", {"nmos_rvt": {"rdsw": 1.0}, "pmos_rvt": {"rdsx": 0.0}}, "probe")
+    with pytest.raises(variants.VariantError, match="is not one word"):
+        variants.cards_model("TT", {"nmos_rvt": {"rdsw": 1.0}}, "../probe")

@@ -1,5 +1,7 @@
 """NumPy against Verilog-A agreement tests"""
 
+import dataclasses
+import math
 import re
 
 import numpy as np
@@ -13,8 +15,33 @@ NO_LEAKAGE = {"agidl": 0.0, "aigc": 0.0, "aigsd": 0.0}
 
 # Declarations
 def test_declarations_match_table():
-    print("comparing", agreement.VERILOG, "with the table")
-    assert agreement.declaration_mismatches(agreement.VERILOG.read_text(), "va") == []
+    print("comparing", agreement.VERILOG, "and its include with the table")
+    assert agreement.declaration_mismatches(agreement.compiled_text(), "va") == []
+
+
+def test_changed_bound_is_caught_until_regenerated(monkeypatch):
+    entry = parameters.parameter("bigc")
+    print("moving the upper bound of bigc one ULP up in the table")
+    changed = dataclasses.replace(entry, upper=math.nextafter(entry.upper, math.inf))
+    table = tuple(changed if other is entry else other for other in parameters.PARAMETERS)
+    monkeypatch.setattr(parameters, "PARAMETERS", table)
+    mismatches = agreement.declaration_mismatches(agreement.compiled_text(), "va")
+    print(mismatches)
+    assert mismatches == [f"va: bigc range is ('[', -20.0, 20.0, ']'), the table has ('[', -20.0, {changed.upper!r}, ']')"]
+
+
+def test_missing_include_fails(tmp_path):
+    print("reading a module whose include is not beside it")
+    source = tmp_path / "nokit.va"
+    source.write_text('`include "disciplines.vams"\n`include "nokit_parameters.vams"\nmodule nokit(d);\n')
+    with pytest.raises(agreement.AgreementError, match="nokit.va: included file nokit_parameters.vams not found"):
+        agreement.compiled_text(source)
+
+    print("writing in an include that is there")
+    (tmp_path / "nokit_parameters.vams").write_text("parameter real nokit = 1.0 from [0.0:2.0];\n")
+    assert agreement.compiled_text(source) == (
+        '`include "disciplines.vams"\nparameter real nokit = 1.0 from [0.0:2.0];\n\nmodule nokit(d);\n'
+    )
 
 
 @pytest.mark.parametrize(
@@ -29,7 +56,7 @@ def test_declarations_match_table():
     ],
 )
 def test_planted_declaration_differences(old, new, message):
-    text = agreement.VERILOG.read_text()
+    text = agreement.compiled_text()
     assert old in text
     print("planting", repr(new))
     mismatches = agreement.declaration_mismatches(text.replace(old, new, 1), "planted.va")
@@ -39,7 +66,7 @@ def test_planted_declaration_differences(old, new, message):
 
 def test_unreadable_declaration():
     print("reading a parameter statement with no range")
-    text = agreement.VERILOG.read_text() + "\nparameter real broken = 1.0;\n"
+    text = agreement.compiled_text() + "\nparameter real broken = 1.0;\n"
     with pytest.raises(agreement.AgreementError, match="garbled.va: .* readable"):
         agreement.declaration_mismatches(text, "garbled.va")
 

@@ -27,137 +27,8 @@ parameter real L = 20e-9 from (0:inf);
 (* type="instance", desc="number of fins", units="" *)
 parameter real nfin = 1 from [1:inf);
 
-// Charge, eqs. 1 and 2
-(* desc="gate insulator capacitance C_ins", units="F/m^2" *)
-parameter real cins = 0.034531332469920004 from [0.017265666234960002:0.0431641655874];
-(* desc="quantum and centroid capacitance C_Q of the inversion layer", units="F/m^2" *)
-parameter real cq = 0.25 from [0.05:5.0];
-(* desc="DOS nonlinearity n_q; 1 for the two-dimensional subbands of a silicon fin", units="" *)
-parameter real nq = 1.0 from [0.5:4.0];
-(* desc="trap capacitance C_tr; no trap charge in a silicon fin", units="F/m^2" *)
-parameter real ctr = 0.0 from [0.0:0.5];
-(* desc="trap voltage phi_tr", units="V" *)
-parameter real phitr = 0.05 from [0.01:0.3];
-(* desc="band-tail voltage phi_tail; inactive from -40 to 125 C", units="V" *)
-parameter real phitail = 0.0 from [0.0:0.05];
-(* desc="band-tail smoothing factor n_tail", units="" *)
-parameter real ntail = 4.0 from [1.0:10.0];
-
-// Threshold and ideality, eqs. 3 and 4
-(* desc="long-channel threshold voltage V_T0 at 300 K", units="V" *)
-parameter real vt0 = 0.25 from [-0.3:0.8];
-(* desc="threshold roll-off factor dvt0", units="V" *)
-parameter real dvt0 = 0.0 from [-0.5:0.5];
-(* desc="threshold scaling length l_sc1", units="m" *)
-parameter real lsc1 = 1e-08 from [1e-09:1e-07];
-(* desc="long-channel DIBL factor eta_0", units="" *)
-parameter real eta0 = 0.05 from [0.0:0.3];
-(* desc="DIBL roll-off factor d_eta", units="" *)
-parameter real deta = 0.0 from [0.0:1.0];
-(* desc="long-channel ideality factor n_0", units="" *)
-parameter real n0 = 1.1 from [1.0:2.0];
-(* desc="swing degradation factor dn0", units="" *)
-parameter real dn0 = 0.0 from [0.0:2.0];
-(* desc="punch-through factor n_d", units="1/V" *)
-parameter real nd = 0.0 from [0.0:0.5];
-(* desc="punch-through degradation factor dnd", units="1/V" *)
-parameter real dnd = 0.0 from [0.0:1.0];
-(* desc="ideality scaling length l_sc2", units="m" *)
-parameter real lsc2 = 1e-08 from [1e-09:1e-07];
-(* desc="threshold shift per volt of V_sb; no body effect in ASAP7 fins", units="" *)
-parameter real kbody = 0.0 from [0.0:1.0];
-
-// Transport, eqs. 5 to 9
-(* desc="mean free path lambda", units="m" *)
-parameter real lambda = 1e-08 from [1e-09:5e-08];
-(* desc="thermal velocity v_th at 300 K", units="m/s" *)
-parameter real vth = 120000.0 from [53801.92718486402:170136.6324107013];
-(* desc="long-channel saturation velocity v_sat0 at 300 K", units="m/s" *)
-parameter real vsat0 = 80000.0 from [20000.0:300000.0];
-(* desc="saturation velocity scaling lambda_sat", units="m" *)
-parameter real lambdasat = 0.0 from [0.0:5e-08];
-(* desc="velocity saturation exponent beta_1", units="" *)
-parameter real beta1 = 4.0 from [1.0:10.0];
-(* desc="saturation knee exponent beta_2 at 300 K", units="" *)
-parameter real beta2 = 4.0 from [1.2:20.0];
-(* desc="mobility degradation factor UA", units="" *)
-parameter real ua = 0.2 from [0.0:5.0];
-(* desc="mobility degradation exponent EU", units="" *)
-parameter real eu = 1.0 from [0.1:3.0];
-
-// Charge partition, eq. 11b
-(* desc="nonequilibrium charge factor theta", units="1/V" *)
-parameter real theta = 0.0 from [0.0:10.0];
-(* desc="velocity saturation factor of the charge partition", units="1/V^2" *)
-parameter real thetasat = 0.0 from [0.0:100.0];
-(* desc="share of the BT charge that the drain end loses at high V_ds", units="" *)
-parameter real thetabt = 0.0 from [0.0:1.0];
-
-// Temperature, eq. 12
-(* desc="threshold temperature coefficient dvtt", units="V" *)
-parameter real dvtt = 0.0 from [-0.5:0.5];
-(* desc="thermal velocity temperature exponent vtht", units="" *)
-parameter real vtht = 0.5 from [-1.0:2.0];
-(* desc="mobility temperature exponent ute", units="" *)
-parameter real ute = -1.0 from [-3.0:3.0];
-(* desc="saturation velocity temperature coefficient vsatt", units="m/s" *)
-parameter real vsatt = 0.0 from [-60000.0:60000.0];
-(* desc="beta_2 temperature coefficient beta2t", units="" *)
-parameter real beta2t = 0.0 from [-0.6:0.6];
-
-// Fin geometry
-(* desc="fin height of the kit card", units="m" *)
-parameter real hfin = 3.2e-08 from [1e-09:1e-07];
-(* desc="fin thickness of the kit card", units="m" *)
-parameter real tfin = 6.5e-09 from [1e-09:3e-08];
-
-// Series resistance
-(* desc="source series resistance of one fin", units="ohm" *)
-parameter real rs = 1000.0 from [0.0:20000.0];
-(* desc="drain series resistance of one fin", units="ohm" *)
-parameter real rd = 1000.0 from [0.0:20000.0];
-
-// Overlap and junction charge
-(* desc="gate-source overlap and fringe capacitance of one fin", units="F" *)
-parameter real cgso = 1e-17 from [0.0:1e-16];
-(* desc="gate-drain overlap and fringe capacitance of one fin", units="F" *)
-parameter real cgdo = 1e-17 from [0.0:1e-16];
-(* desc="drain-body and source-body capacitance of one fin", units="F" *)
-parameter real cdsb = 0.0 from [0.0:1e-16];
-
-// Gate-induced drain and source leakage
-(* desc="GIDL and GISL prefactor per width and volt", units="A/(m*V)" *)
-parameter real agidl = 0.0003 from [0.0:1.0];
-(* desc="GIDL and GISL exponential coefficient at 300 K", units="V" *)
-parameter real bgidl = 0.03 from [0.0:5.0];
-(* desc="GIDL and GISL band bending offset", units="V" *)
-parameter real egidl = 0.1 from [-1.0:2.0];
-(* desc="GIDL and GISL body-bias parameter", units="V^3" *)
-parameter real cgidl = 0.5 from [0.001:10.0];
-(* desc="temperature coefficient of bgidl", units="1/K" *)
-parameter real tgidl = 0.0 from [-0.02:0.02];
-
-// Gate tunnelling
-(* desc="gate-channel tunnelling prefactor", units="A/(m^2*V^2)" *)
-parameter real aigc = 700.0 from [0.0:100000.0];
-(* desc="linear gate-channel tunnelling exponent", units="1/V" *)
-parameter real bigc = 2.0 from [-20.0:20.0];
-(* desc="quadratic gate-channel tunnelling exponent", units="1/V^2" *)
-parameter real cigc = 0.0 from [-10.0:10.0];
-(* desc="gate current partition between the channel ends", units="1/V" *)
-parameter real pigcd = 1.0 from [0.01:10.0];
-(* desc="gate tunnelling temperature exponent", units="" *)
-parameter real igt = 0.0 from [-5.0:10.0];
-
-// Gate edge tunnelling to source and drain
-(* desc="gate-source and gate-drain edge tunnelling prefactor", units="A/(m*V^2)" *)
-parameter real aigsd = 3e-06 from [0.0:0.001];
-(* desc="linear edge tunnelling exponent", units="1/V" *)
-parameter real bigsd = -1.0 from [-20.0:20.0];
-(* desc="quadratic edge tunnelling exponent", units="1/V^2" *)
-parameter real cigsd = 2.0 from [-10.0:10.0];
-(* desc="flat-band voltage of the source and drain overlap", units="V" *)
-parameter real vfbsd = 0.25 from [-0.5:1.0];
+// Table parameters, written from quvana/model/parameters.py by make osdi
+`include "quvana_vs_parameters.vams"
 
 // Operating-point values
 (* desc="channel current", units="A" *) real ids;
@@ -181,9 +52,9 @@ real phi_t, vt0_t, vth_t, mu0_t, vsat0_t, beta2_t, linear, bgidl_t, igc_factor;
 // Charge and transport
 real c_ins, c_eff, phi_eff, rolloff_vt, rolloff_n, dibl, vt, n, n_phi;
 real transmission, occupancy, overdrive_top, phi_top, q_top, mu_eff, v_sat, v_dsat1;
-real q_topx, relative, square_root, q_min, v_dsat2, v_dsat_d, v_dsat_s, drop_d, drop_s, v_c_d, v_c_s;
+real q_topx, relative, square_root, q_min, quantum_drop, trap_drop, v_dsat2, v_dsat_d, v_dsat_s, drop_d, drop_s, v_c_d, v_c_s;
 real phi_s, phi_d, q_s, q_d, q_quantum_d, q_trap_s, q_trap_d;
-real delta_phi, z, ratio_mobile, ratio_quantum, ratio_trap, ratio_power, ratio_product;
+real delta_phi, z, ratio_mobile, ratio_quantum, ratio_trap, ratio_power, ratio_product, power_term;
 real numerator_ratio, potential_ratio, channel_ratio, phi_sd, saturation, v_dd_ratio, v_bt_ratio, v_eff, current;
 
 // Charges
@@ -273,12 +144,19 @@ analog function real solve_potential;
         phi = overdrive - n_phi * lambert;
 
         // Refine with q_Q and q_tr
+        // The exponentials that n_q = 1 repeats and that C_tr = 0 zeroes are skipped, which changes no number.
         quantum = c_ins / c_q;
         trap = c_tr * phi_tr / c_eff;
         for (count = 0; count < `POTENTIAL_STEPS; count = count + 1) begin
             mobile_term = exp(phi / n_phi);
-            quantum_term = exp(nq * phi / n_phi);
-            trap_term = exp(phi / phi_tr);
+            if (nq == 1.0)
+                quantum_term = mobile_term;
+            else
+                quantum_term = exp(nq * phi / n_phi);
+            if (c_tr != 0.0)
+                trap_term = exp(phi / phi_tr);
+            else
+                trap_term = 0.0;
             residual = phi + occupancy * (n_phi * (mobile_term + quantum * quantum_term) + trap * trap_term) - overdrive;
             slope = 1.0 + occupancy * (mobile_term + quantum * nq * quantum_term + trap * trap_term / phi_tr);
             step = residual / slope;
@@ -365,10 +243,17 @@ analog begin
     q_min = q_topx * 2.0 * relative / pow(square_root + 1.0, 2);
 
     // Set the saturation voltages, eqs. 9c and 9d
-    v_dsat2 = 2.0 * q_topx / (square_root + 1.0) / c_ins
-        + (pow(q_topx, nq) - pow(q_min, nq)) / (cq * pow(c_ins * n_phi, nq - 1.0))
-        + n_phi * ln(pow(square_root + 1.0, 2) / (2.0 * relative))
-        + ctr * phitr * (pow(q_topx / (c_ins * n_phi), n_phi / phitr) - pow(q_min / (c_ins * n_phi), n_phi / phitr)) / c_eff;
+    // The powers of n_q = 1 and the trap terms of C_tr = 0 are written out, which changes no number.
+    if (nq == 1.0)
+        quantum_drop = (q_topx - q_min) / cq;
+    else
+        quantum_drop = (pow(q_topx, nq) - pow(q_min, nq)) / (cq * pow(c_ins * n_phi, nq - 1.0));
+    if (ctr != 0.0)
+        trap_drop = ctr * phitr * (pow(q_topx / (c_ins * n_phi), n_phi / phitr) - pow(q_min / (c_ins * n_phi), n_phi / phitr)) / c_eff;
+    else
+        trap_drop = 0.0;
+    v_dsat2 = 2.0 * q_topx / (square_root + 1.0) / c_ins + quantum_drop
+        + n_phi * ln(pow(square_root + 1.0, 2) / (2.0 * relative)) + trap_drop;
     v_dsat_d = v_dsat2 + limited_exp(-vds / phi_eff);
     v_dsat_s = v_dsat2 + limited_exp(vds / phi_eff);
 
@@ -383,22 +268,42 @@ analog begin
     phi_d = solve_potential(vgi - v_c_d - vt, 1.0, n_phi, c_ins, cq, nq, ctr, phitr, c_eff);
     q_s = c_ins * n_phi * exp(phi_s / n_phi);
     q_d = c_ins * n_phi * exp(phi_d / n_phi);
-    q_quantum_d = c_ins * c_ins / cq * n_phi * exp(nq * phi_d / n_phi);
-    q_trap_s = ctr * phitr * exp(phi_s / phitr);
-    q_trap_d = ctr * phitr * exp(phi_d / phitr);
+    if (nq == 1.0)
+        q_quantum_d = c_ins * c_ins / cq * n_phi * exp(phi_d / n_phi);
+    else
+        q_quantum_d = c_ins * c_ins / cq * n_phi * exp(nq * phi_d / n_phi);
+    if (ctr != 0.0) begin
+        q_trap_s = ctr * phitr * exp(phi_s / phitr);
+        q_trap_d = ctr * phitr * exp(phi_d / phitr);
+    end else begin
+        q_trap_s = 0.0;
+        q_trap_d = 0.0;
+    end
 
     // Divide the charge differences by phi_s - phi_d
     // Each difference of eq. 8 is phi_s - phi_d times a positive factor, and phi_s - phi_d is V_dsi
     // times a positive factor, so the current is V_dsi times a ratio that is finite at V_dsi = 0.
     delta_phi = phi_s - phi_d;
     z = delta_phi / n_phi;
+    // Write out the powers of n_q = 1 and leave out the trap terms of C_tr = 0, as eq. 9c does above
     ratio_mobile = q_d * exp_ratio(z) / n_phi;
-    ratio_quantum = q_quantum_d * nq * exp_ratio(nq * z) / n_phi;
-    ratio_trap = q_trap_d * exp_ratio(delta_phi / phitr) / phitr;
-    ratio_power = pow(q_d, nq + 1.0) * (nq + 1.0) * exp_ratio((nq + 1.0) * z) / n_phi;
-    ratio_product = q_d * q_trap_d * exp_ratio(z + delta_phi / phitr) * (1.0 / n_phi + 1.0 / phitr);
-    numerator_ratio = ratio_mobile * ((q_s + q_d) / (2.0 * c_ins) + n_phi)
-        + nq * ratio_power / ((nq + 1.0) * cq * pow(c_ins * n_phi, nq - 1.0))
+    if (nq == 1.0) begin
+        ratio_quantum = q_quantum_d * exp_ratio(z) / n_phi;
+        ratio_power = q_d * q_d * 2.0 * exp_ratio(2.0 * z) / n_phi;
+        power_term = ratio_power / (2.0 * cq);
+    end else begin
+        ratio_quantum = q_quantum_d * nq * exp_ratio(nq * z) / n_phi;
+        ratio_power = pow(q_d, nq + 1.0) * (nq + 1.0) * exp_ratio((nq + 1.0) * z) / n_phi;
+        power_term = nq * ratio_power / ((nq + 1.0) * cq * pow(c_ins * n_phi, nq - 1.0));
+    end
+    if (ctr != 0.0) begin
+        ratio_trap = q_trap_d * exp_ratio(delta_phi / phitr) / phitr;
+        ratio_product = q_d * q_trap_d * exp_ratio(z + delta_phi / phitr) * (1.0 / n_phi + 1.0 / phitr);
+    end else begin
+        ratio_trap = 0.0;
+        ratio_product = 0.0;
+    end
+    numerator_ratio = ratio_mobile * ((q_s + q_d) / (2.0 * c_ins) + n_phi) + power_term
         + n_phi * ratio_product / ((n_phi + phitr) * c_eff);
     potential_ratio = 1.0 + ratio_mobile / c_ins + ratio_quantum / c_ins + ratio_trap / c_eff;
     channel_ratio = 1.0 / drop_d + 1.0 / drop_s - 1.0;
@@ -411,7 +316,8 @@ analog begin
     // Combine with the BT velocity, eqs. 6a and 6b
     v_bt_ratio = vth_t / (2.0 * phi_eff);
     v_eff = vds * v_bt_ratio * v_dd_ratio / (v_bt_ratio + v_dd_ratio);
-    current = width * q_top * v_eff / pow(1.0 + pow(v_eff / vth_t, 4), 0.25);
+    // Square twice and take two square roots, which cost a fraction of pow with a fourth power and root
+    current = width * q_top * v_eff / sqrt(sqrt(1.0 + pow(pow(v_eff / vth_t, 2), 2)));
 
     // Blend DD and BT end charges, eq. 11a
     // The BT charge is the top-of-barrier charge at the source end; the drain end loses the share

@@ -11,11 +11,17 @@ from quvana.liberty.cell import Cell, InternalPower, Pin, Table, TimingArc
 from quvana.liberty.writer import write_cell
 
 
-def library_path(cell, corner, kind="vs"):
-    """build/lib/CORNER/CELL.lib for the VS cards, build/lib/KIND/CORNER/CELL.lib for another kind."""
-    if kind == "vs":
-        return paths.BUILD / "lib" / corner / f"{cell}.lib"
-    return paths.BUILD / "lib" / kind / corner / f"{cell}.lib"
+def library_path(cell, corner, kind="vs", shift=None):
+    """build/lib/CORNER/CELL.lib for the VS cards, build/lib/KIND/CORNER/CELL.lib for another kind.
+
+    A shifted card writes under build/lib/whatif/SHIFT instead, never over the nominal library.
+    """
+    folder = paths.BUILD / "lib"
+    if shift is not None:
+        folder = folder / "whatif" / shift
+    if kind != "vs":
+        folder = folder / kind
+    return folder / corner / f"{cell}.lib"
 
 
 def cell_index(cell, corner):
@@ -84,8 +90,11 @@ def pin_groups(inputs, pin, measured, index_1, index_2):
     return arcs, powers
 
 
-def characterise(cell, corner, kind="vs", out=None, jobs=None, kit=asap7):
-    """Measure one cell at one corner and write its Liberty cell group; returns the path."""
+def characterise(cell, corner, kind="vs", out=None, jobs=None, kit=asap7, card=None):
+    """Measure one cell at one corner and write its Liberty cell group; returns the path.
+
+    card replaces the kit's card of the cell's flavour, as a shifted what-if card does.
+    """
     started = time.monotonic()
     path = Path(out) if out else library_path(cell, corner, kind)
 
@@ -93,7 +102,7 @@ def characterise(cell, corner, kind="vs", out=None, jobs=None, kit=asap7):
     path.unlink(missing_ok=True)
 
     # Read the cell's function
-    bench = measure.Bench(cell, corner, kind)
+    bench = measure.Bench(cell, corner, kind, card=card)
     truth = measure.truth_table(bench)
     inputs, outputs = truth["inputs"], truth["outputs"]
     functions = ", ".join(f"{output} = {truth['functions'][output]}" for output in outputs)

@@ -17,7 +17,7 @@ SERIES_RESISTANCE = ("rdsw", "rdswmin", "lrdsw")
 MODEL_LINE = re.compile(r"^\.model\s+(\S+)\s+\S+", re.IGNORECASE)
 PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
 PARAMETER_NAME = re.compile(r"[A-Za-z_]\w*")
-VARIANT_NAME = re.compile(r"\w[\w.-]*")
+VARIANT_NAME = re.compile(r"\w[\w.+-]*")
 
 # Values read back from the device may differ from those written by the print's rounding alone
 READ_BACK_MATCH = 1e-9
@@ -111,19 +111,14 @@ def _checked_values(process: str, card: str, name: str, values: dict[str, float]
     return checked
 
 
-def variant_path(process: str, card: str, name: str) -> Path:
-    return paths.BUILD / "cards" / process / card / name / f"7nm_{process}.pm"
-
-
-def variant_model(process: str, card: str, name: str, values: dict[str, float]) -> DeviceModel:
-    """A copy of a kit model file with one card's parameters set, as a model that every sweep runs."""
+def _check_name(name: str) -> None:
     if not VARIANT_NAME.fullmatch(name):
-        raise VariantError(f"variant name {name!r} is not one word of letters, digits, '_', '.' or '-'")
-    values = _checked_values(process, card, name, values)
-    kit = sweeps.kit_model(process, card)
-    lines = _kit_lines(kit)
-    entries = _read_card(lines, card, kit.model_file)
-    first, end = _card_lines(lines, card, kit.model_file)
+        raise VariantError(f"variant name {name!r} is not one word of letters, digits, '_', '.', '+' or '-'")
+
+
+def _set_values(lines: list[str], card: str, values: dict[str, float], path: Path) -> None:
+    entries = _read_card(lines, card, path)
+    first, end = _card_lines(lines, card, path)
 
     # Replace listed values in place, right to left along each line
     listed = sorted((entries[parameter], value) for parameter, value in values.items() if parameter in entries)
@@ -138,19 +133,76 @@ def variant_model(process: str, card: str, name: str, values: dict[str, float]) 
         lines[last] += "\n"
     lines[last + 1:last + 1] = added
 
-    path = variant_path(process, card, name)
-    files.write_text(path, "".join(lines))
-    model = dataclasses.replace(kit, label=f"{process}/{card}/{name}", model_file=path)
 
+def _read_back(model: DeviceModel, values: dict[str, float]) -> None:
     # Read the values back, since ngspice ignores a parameter name that BSIM-CMG lacks with a warning only
+    path = model.model_file
     try:
         held = points.card_parameters(model, values)
     except spice.SpiceError as error:
         raise VariantError(f"{path}: reading the set values back from BSIM-CMG failed: {error}") from error
     for parameter, value in values.items():
         if abs(held[parameter] - value) > READ_BACK_MATCH * max(1.0, abs(value)):
-            raise VariantError(f"{path}: BSIM-CMG holds {parameter} = {held[parameter]!r}, {value!r} written")
+            raise VariantError(
+                f"{path}: BSIM-CMG holds {parameter} = {held[parameter]!r} in {model.model_name}, {value!r} written"
+            )
+
+
+def variant_path(process: str, card: str, name: str) -> Path:
+    return paths.BUILD / "cards" / process / card / name / f"7nm_{process}.pm"
+
+
+def variant_model(process: str, card: str, name: str, values: dict[str, float]) -> DeviceModel:
+    """A copy of a kit model file with one card's parameters set, as a model that every sweep runs."""
+    _check_name(name)
+    values = _checked_values(process, card, name, values)
+    kit = sweeps.kit_model(process, card)
+    lines = _kit_lines(kit)
+    _set_values(lines, card, values, kit.model_file)
+
+    path = variant_path(process, card, name)
+    files.write_text(path, "".join(lines))
+    model = dataclasses.replace(kit, label=f"{process}/{card}/{name}", model_file=path)
+    _read_back(model, values)
     return model
+
+
+# Copies with several cards set
+@dataclasses.dataclass(frozen=True)
+class CardsModel:
+    model_file: Path
+    models: dict[str, DeviceModel]
+
+
+def cards_path(process: str, name: str) -> Path:
+    return paths.BUILD / "cards" / process / "kit" / name / f"7nm_{process}.pm"
+
+
+def cards_model(process: str, cards: dict[str, dict[str, float]], name: str) -> CardsModel:
+    """A copy of a kit model file with the parameters of several cards set, and each card's model in it."""
+    _check_name(name)
+    if not cards:
+        raise VariantError(f"variant {name} of {process} sets no card")
+    if len({card.lower() for card in cards}) < len(cards):
+        raise VariantError(f"variant {name} of {process} names a card twice")
+    kits = {card: sweeps.kit_model(process, card) for card in cards}
+    checked = {card: _checked_values(process, card, name, values) for card, values in cards.items()}
+
+    # Set each card in turn on one copy of the process's model file
+    source = next(iter(kits.values()))
+    lines = _kit_lines(source)
+    for card, values in checked.items():
+        _set_values(lines, card, values, source.model_file)
+
+    path = cards_path(process, name)
+    files.write_text(path, "".join(lines))
+    models = {
+        card: dataclasses.replace(kit, label=f"{process}/{name}/{card}", model_file=path)
+        for card, kit in kits.items()
+    }
+    for card, values in checked.items():
+        _read_back(models[card], values)
+    return CardsModel(path, models)
 
 
 def intrinsic_model(process: str, card: str) -> DeviceModel:

@@ -372,6 +372,24 @@ DECLARATION = re.compile(
 )
 ATTRIBUTE = re.compile(r'(\w+)\s*=\s*"([^"]*)"')
 MODULE_PARAMETERS = ("type", "L", "nfin")
+INCLUDE = re.compile(r'^[ \t]*`include[ \t]+"(?P<name>[^"]+)"[ \t]*$', re.MULTILINE)
+COMPILER_HEADERS = ("disciplines.vams", "constants.vams")
+
+
+def compiled_text(path=VERILOG) -> str:
+    """The module source with each of its own includes written in, as OpenVAF reads them beside it."""
+    path = Path(path)
+
+    def included(match):
+        name = match.group("name")
+        if name in COMPILER_HEADERS:
+            return match.group(0)
+        header = path.parent / name
+        if not header.is_file():
+            raise AgreementError(f"{paths.shown(path)}: included file {name} not found beside it")
+        return header.read_text()
+
+    return INCLUDE.sub(included, path.read_text())
 
 
 def declaration_mismatches(text: str, source: str) -> list[str]:

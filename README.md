@@ -14,7 +14,7 @@ Quvana fits the unified virtual-source (VS) transistor model of the reference pa
 | merge | one library per flavour and corner, with a header built from values read in the kit's Liberty | `build/lib/quvana_asap7_FLAVOUR_CORNER.lib` |
 | verify | own checks, then `signoff` | `build/signoff/asap7_ci/report.json` |
 
-The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.va`) evaluate the same equations with the same fixed Newton counts, and both read the one parameter table in `quvana/model/parameters.py`. The model follows eqs. 1 to 12 of the reference paper, with the guarded form of eq. 9b, the virtual source placed at the lower-potential end of the channel, series resistance, overlap and junction charge, GIDL and GISL, and gate and edge tunnelling. The length terms of eqs. 3 and 4 stay at their long-channel values, because every kit device has L = 20 nm.
+The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.va`) evaluate the same equations with the same fixed Newton counts, and both read the one parameter table in `quvana/model/parameters.py`: make writes the module's parameter declarations from it into `va/quvana_vs_parameters.vams` before OpenVAF runs. The model follows eqs. 1 to 12 of the reference paper, with the guarded form of eq. 9b, the virtual source placed at the lower-potential end of the channel, series resistance, overlap and junction charge, GIDL and GISL, and gate and edge tunnelling. The length terms of eqs. 3 and 4 stay at their long-channel values, because every kit device has L = 20 nm.
 
 Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card inside the range of external resistance that matches it, and a joint refinement fits both sweeps with the intrinsic parameters shared. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit writes nothing. `doc/device_fit.rst` gives the errors on each sweep and each unseen set, the resistance against its measured range, the parameters near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer.
 
@@ -39,7 +39,7 @@ The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and 
 | `make liberty` | characterises from the committed fitted cards, without refitting |
 | `make grids` | refines the index grids with the VS cards and rewrites `models/asap7/grids/` |
 | `make device-gate` | evaluates every committed card on its unseen points |
-| `make own-checks` | model agreement, leakage and input capacitance against BSIM-CMG, full-cycle energy |
+| `make own-checks` | model agreement, leakage and input capacitance against BSIM-CMG, full-cycle energy, the threshold what-if |
 | `make signoff` | `signoff run signoff/asap7_ci.toml` |
 
 A run of ngspice uses one thread, and each worker has its own run folder under `build/run/`. `JOBS=N` sets the number of workers for the characteriser, the fit and signoff, and it defaults to the cores that the process may run on. Results are cached in `build/cache/` under a hash of the deck, of every file it includes or loads, of the ngspice version and of the rules that accept a run. A run fails on any error line, on a failed operating point (a singular matrix, a failed gmin or source stepping, or ngspice's fallback to a transient operating point), on a failed `.measure`, on a missing value and on a signal, which its message names. A failed run is never cached.
@@ -47,6 +47,19 @@ A run of ngspice uses one thread, and each worker has its own run folder under `
 The VS cards write `build/lib/CORNER/CELL.lib`. `python -m quvana.char CELL --corner tt --kind bsimcmg` writes under `build/lib/bsimcmg/CORNER/` instead, and the first line of each cell file names the model that made it. Merge takes exactly the configured cells of a flavour, made with the VS cards, and fails on a missing one.
 
 Every command stops with one line that names the file and the fault, and leaves no half-written file. Where `HOME` is empty or cannot be written, make gives the tools `build/home` instead. The fit keeps its dates, core counts and timings in `build/fit/PROCESS/CARD.run.json`, so the committed cards and `doc/device_fit.rst` change only when a result does.
+
+## What-if
+
+You ask what a threshold shift or a lower thermal velocity does to a cell by characterising it with shifted cards.
+
+```
+.venv/bin/python -m quvana.char AOI222xp33_ASAP7_75t_R --corner tt --dvt-n 0.03 --dvt-p 0.03
+.venv/bin/python -m quvana.char INVx8_ASAP7_75t_R --corner tt --vth-scale 0.9
+```
+
+`--dvt-n` and `--dvt-p` raise the threshold of the n and the p cards by that many volts, each in its own device's terms, so a positive offset makes either device slower. `--vth-scale` scales the thermal velocity, which also sets the low-field mobility through eq. 12c. The shifted cards go to `build/models/asap7/whatif/SHIFT/` and the Liberty to `build/lib/whatif/SHIFT/CORNER/CELL.lib`, where SHIFT names the change, such as `dvtn+30mV_dvtp+30mV`, so a shifted library never overwrites the nominal one. With `--kind bsimcmg` the kit's cards are shifted instead. Their `phig` moves until the V_T extracted from their own curves moves by the offset, and `u0` and `vsat` scale together.
+
+`make own-checks` runs the +30 mV case on every configured cell. `python -m quvana.fit.threshold` holds the change of I_on and of the current at V_gs = VDD/2 of each card within a fifth of BSIM-CMG's change. `python -m quvana.char.whatif` holds each delay change at a grid point and between grid points within a fifth of BSIM-CMG's change or 0.5 ps, and prints the thermal-velocity scale of 0.9 beside BSIM-CMG with `u0` and `vsat` scaled by 0.9 as a figure.
 
 ## Results
 
@@ -89,6 +102,10 @@ Against the kit's own tables at tt, the median error of the delays and slews is 
 
 The committed grid of INVx8_ASAP7_75t_R at tt, `models/asap7/grids/tt/INVx8_ASAP7_75t_R.json`, holds 10 slews by 13 loads, 3 slews and 6 loads more than the kit's. The run of `make grids` that wrote it, with the VS cards of commit c4db012, finished at 00:36 UTC on 2026-12-20, took 367 transients, and its worst midpoint lies 0.295 ps from the interpolated value against the 0.4 ps limit. The file records these figures.
 
+### Model speed
+
+On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module takes 0.66 of BSIM-CMG's wall time, the median of 20 runs of each in turn. The module of commit 127546d, whose Newton loop still evaluated the exponentials that n_q = 1 repeats and C_tr = 0 zeroes, took 0.77 in the same session. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 6 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 01:32 UTC on 2026-12-20 on one core, with a load average of 0.46.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project before it rebuilds `INVx8_ASAP7_75t_R` at tt.
@@ -103,13 +120,13 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 
 | path | holds |
 |---|---|
-| `quvana/model/` | parameter table, NumPy model, temperature laws, card writer, agreement check |
-| `va/` | Verilog-A module |
+| `quvana/model/` | parameter table, NumPy model, temperature laws, card writer, Verilog-A declarations, agreement check |
+| `va/` | Verilog-A module and its parameter declarations (generated from the table, committed) |
 | `quvana/decks/` | SPICE deck templates |
 | `quvana/spice.py` | ngspice runner and cache |
-| `quvana/fit/` | sweeps, card copies, series resistance, split, staged fit, unseen-point errors, safe operation, what-if response, device gate, benchmark |
+| `quvana/fit/` | sweeps, card copies, series resistance, split, staged fit, unseen-point errors, safe operation, what-if response, threshold matching, device gate, benchmark |
 | `quvana/kit/` | ASAP7 corners, cards, netlists, Liberty headers |
-| `quvana/char/` | measurements, functions, waveform, grids, own checks |
+| `quvana/char/` | measurements, functions, waveform, grids, what-if, speed decks, own checks |
 | `quvana/liberty/` | writer and merge |
 | `quvana/report/` | device fit report |
 | `quvana/config.py`, `quvana/cli.py` | configuration reading for make, one-line command failures |
