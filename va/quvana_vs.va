@@ -317,6 +317,8 @@ analog begin
     v_bt_ratio = vth_t / (2.0 * phi_eff);
     v_eff = vds * v_bt_ratio * v_dd_ratio / (v_bt_ratio + v_dd_ratio);
     // Square twice and take two square roots, which cost a fraction of pow with a fourth power and root
+    // They differ from NumPy's fourth power and root by rounding alone. NumPy keeps its form, because a
+    // change at rounding level moved the pmos_rvt joint refinement past its budget.
     current = width * q_top * v_eff / sqrt(sqrt(1.0 + pow(pow(v_eff / vth_t, 2), 2)));
 
     // Blend DD and BT end charges, eq. 11a

@@ -205,8 +205,7 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     # Combine with the BT velocity, eqs. 6a and 6b
     v_bt_ratio = scaled.vth / (2.0 * phi_eff)
     v_eff = vds * v_bt_ratio * v_dd_ratio / (v_bt_ratio + v_dd_ratio)
-    # Square twice and take two square roots, as the Verilog-A module does in place of pow
-    current = width * q_top * v_eff / np.sqrt(np.sqrt(1.0 + ((v_eff / scaled.vth) ** 2) ** 2))
+    current = width * q_top * v_eff / (1.0 + (v_eff / scaled.vth) ** 4) ** 0.25
 
     # Blend DD and BT end charges, eq. 11a
     # The BT charge is the top-of-barrier charge at the source end; the drain end loses the share
