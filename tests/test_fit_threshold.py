@@ -108,7 +108,8 @@ def test_matched_phig_moves_threshold(build_folder, card, shift):
 
 def test_shifted_kit_model_moves_both_cards(build_folder):
     print("writing one TT copy with nmos_rvt and pmos_rvt shifted by +30 mV")
-    copy = threshold.shifted_kit_model("TT", dict.fromkeys(CARDS, 0.03), "threshold+30mV", JOBS)
+    matches = [threshold.matched_phig("TT", card, 0.03, JOBS) for card in CARDS]
+    copy = threshold.shifted_kit_model("TT", matches, "threshold+30mV")
     for card in CARDS:
         kit = sweeps.kit_model("TT", card)
         shifted = dataclasses.replace(kit, label=f"TT/shared/{card}", model_file=copy.model_file)
@@ -162,7 +163,7 @@ def test_vt0_moves_model_threshold(card):
 def test_device_changes_against_second_runs(build_folder):
     print("forming the TT nmos_rvt figures at +30 mV")
     values = fitted("nmos_rvt")
-    figures = threshold.device_changes("TT", "nmos_rvt", values, 0.03, VDD, JOBS)
+    figures = threshold.device_changes("TT", values, threshold.matched_phig("TT", "nmos_rvt", 0.03, JOBS), VDD, JOBS)
     assert [(figure.title, figure.vgs, figure.vds) for figure in figures] == [
         ("I_on", 0.7, 0.7), ("I at half gate", 0.35, 0.7)]
 

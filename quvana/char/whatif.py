@@ -24,8 +24,10 @@ SHARE = threshold.SHARE
 FLOOR_PS = 0.5
 
 # Points of the check, slew in ps and load in fF: one on the refined grid and one between its points
+# Both run in one call, so that the larger load's window is planned from the smaller one's figures.
 GRID_POINT = (40.0, 92.16)
 BETWEEN_POINT = (30.0, 230.4)
+POINTS = (GRID_POINT, BETWEEN_POINT)
 
 # The thermal-velocity scale reported beside BSIM-CMG with u0 and vsat scaled alike
 REPORTED_SCALE = 0.9
@@ -179,7 +181,7 @@ def lookup(table: Table, point: tuple[float, float], where: str) -> float:
 
 
 def reference_delays(cell: str, corner: str, card: asap7.Card, points, jobs=None) -> dict:
-    """BSIM-CMG delays of each arc at each point, keyed like timing_tables."""
+    """Delays of each arc at each point, simulated with the given card and keyed like timing_tables, then by point."""
     bench = measure.Bench(cell, corner, card.kind, card=card)
     truth = measure.truth_table(bench)
     inputs = truth["inputs"]
@@ -206,9 +208,8 @@ def changes(cell: str, corner: str, shift: Shift, jobs=None) -> list[Change]:
 
     # Simulate BSIM-CMG unshifted and shifted
     flavour = asap7.flavour(cell)
-    points = (GRID_POINT, BETWEEN_POINT)
-    reference = reference_delays(cell, corner, asap7.card(flavour, corner, "bsimcmg"), points, jobs)
-    moved = reference_delays(cell, corner, card(flavour, corner, "bsimcmg", shift, jobs), points, jobs)
+    reference = reference_delays(cell, corner, asap7.card(flavour, corner, "bsimcmg"), POINTS, jobs)
+    moved = reference_delays(cell, corner, card(flavour, corner, "bsimcmg", shift, jobs), POINTS, jobs)
 
     # Compare the changes arc by arc
     conditional = any(when is not None for _, _, when in nominal)
@@ -220,7 +221,7 @@ def changes(cell: str, corner: str, shift: Shift, jobs=None) -> list[Change]:
         if key not in reference:
             raise WhatIfError(f"{shifted_path}: arc {related} to {output} when {when} has no BSIM-CMG counterpart")
         arc = f"{related}->{output}" + (f" when {when}" if when else "")
-        for point in points:
+        for point in POINTS:
             for name in DELAYS:
                 model = (lookup(shifted[key][name], point, f"{shifted_path} {arc} {name}")
                          - lookup(nominal[key][name], point, f"{nominal_path} {arc} {name}"))
@@ -229,19 +230,11 @@ def changes(cell: str, corner: str, shift: Shift, jobs=None) -> list[Change]:
     return found
 
 
-def direct_delays(cell: str, corner: str, card: asap7.Card, jobs=None) -> dict:
-    """Delays of each arc at both points, simulated with the given card and keyed by arc and then point.
-
-    Both points run in one call, so that the larger load's window is planned from the smaller one's figures.
-    """
-    return reference_delays(cell, corner, card, (GRID_POINT, BETWEEN_POINT), jobs)
-
-
 def written_against_direct(cell: str, corner: str, shift: Shift, jobs=None) -> list[str]:
     """Misses of the shifted VS Liberty against a direct simulation of the shifted VS card at the grid point."""
     shifted_path = characterise.library_path(cell, corner, "vs", shift.name())
     tables = timing_tables(shifted_path, cell)
-    direct = direct_delays(cell, corner, card(asap7.flavour(cell), corner, "vs", shift, jobs), jobs)
+    direct = reference_delays(cell, corner, card(asap7.flavour(cell), corner, "vs", shift, jobs), POINTS, jobs)
     misses = []
     for key, by_point in direct.items():
         figures = by_point[GRID_POINT]
@@ -261,11 +254,12 @@ def scale_figures(cell: str, corner: str, scale: float, jobs=None) -> list[str]:
     flavour = asap7.flavour(cell)
     shift = Shift(vth_scale=scale)
     kinds = ("vs", "bsimcmg")
-    nominal = {kind: direct_delays(cell, corner, asap7.card(flavour, corner, kind), jobs) for kind in kinds}
-    moved = {kind: direct_delays(cell, corner, card(flavour, corner, kind, shift, jobs), jobs) for kind in kinds}
+    nominal = {kind: reference_delays(cell, corner, asap7.card(flavour, corner, kind), POINTS, jobs) for kind in kinds}
+    moved = {kind: reference_delays(cell, corner, card(flavour, corner, kind, shift, jobs), POINTS, jobs)
+             for kind in kinds}
     lines = []
     for key in nominal["vs"]:
-        for point in (GRID_POINT, BETWEEN_POINT):
+        for point in POINTS:
             for name in DELAYS:
                 vs_change = moved["vs"][key][point][name] - nominal["vs"][key][point][name]
                 kit_change = moved["bsimcmg"][key][point][name] - nominal["bsimcmg"][key][point][name]

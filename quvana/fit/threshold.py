@@ -152,17 +152,17 @@ def matched_phig(process: str, card: str, shift: float, jobs=None) -> Match:
     return Match(card, shift, kit_phig, phig, linear, supply, vdd)
 
 
-def shifted_kit_model(process: str, cards: dict[str, float], name: str, jobs=None) -> variants.CardsModel:
-    """A copy of the kit model file with phig of each named card at its matched value."""
-    changes = {card: {"phig": matched_phig(process, card, shift, jobs).phig} for card, shift in cards.items()}
-    return variants.cards_model(process, changes, name)
+def shifted_kit_model(process: str, matches, name: str) -> variants.CardsModel:
+    """A copy of the kit model file with phig of each matched card at its matched value."""
+    return variants.cards_model(process, {match.card: {"phig": match.phig} for match in matches}, name)
 
 
 # Device figures
-def device_changes(process: str, card: str, values: dict, shift: float, vdd: float, jobs=None) -> tuple[Figure, ...]:
+def device_changes(process: str, values: dict, match: Match, vdd: float, jobs=None) -> tuple[Figure, ...]:
     """I_on and half-gate current changes at 25 C, VS card with vt0 + shift against BSIM-CMG with the matched phig."""
+    card, shift = match.card, match.shift
     kit = sweeps.kit_model(process, card)
-    copy = phig_copy(process, card, matched_phig(process, card, shift, jobs).phig)
+    copy = phig_copy(process, card, match.phig)
     titles = ("I_on", "I at half gate")
     vgs = np.array([vdd, vdd / 2])
     vds = np.array([vdd, vdd])
@@ -202,23 +202,25 @@ def main(argv=None) -> int:
 
     # Match and compare each card
     missed = 0
+    matches = []
     for card, values in fitted.items():
         polarity = kits[card].polarity
         match = matched_phig(process, card, shift, arguments.jobs)
+        matches.append(match)
         print(f"{process} {card}: phig {match.kit_phig:.6g} -> {match.phig:.9g}"
               f" ({1e3 * (match.phig - match.kit_phig):+.3f} mV)")
         print(f"  BSIM-CMG V_T {1e3 * match.linear:+.3f} mV at V_ds = {LINEAR_DRAIN:g} V,"
               f" {1e3 * match.supply:+.3f} mV at {vdd:g} V")
         print(f"  VS vt0 {1e3 * shift:+g} mV: V_T {1e3 * model_shift(values, polarity, shift, LINEAR_DRAIN):+.3f} mV"
               f" at V_ds = {LINEAR_DRAIN:g} V, {1e3 * model_shift(values, polarity, shift, vdd):+.3f} mV at {vdd:g} V")
-        for figure in device_changes(process, card, values, shift, vdd, arguments.jobs):
+        for figure in device_changes(process, values, match, vdd, arguments.jobs):
             missed += not figure.passed
             print(f"  {figure.title} (V_gs = {figure.vgs:g} V, V_ds = {figure.vds:g} V):"
                   f" VS {100 * figure.model:+.2f}%, BSIM-CMG {100 * figure.kit:+.2f}%:"
                   f" {'pass' if figure.passed else 'MISS'}")
 
     # Write the shifted kit copy
-    copy = shifted_kit_model(process, dict.fromkeys(fitted, shift), f"threshold{1e3 * shift:+g}mV", arguments.jobs)
+    copy = shifted_kit_model(process, matches, f"threshold{1e3 * shift:+g}mV")
     print(f"wrote {paths.shown(copy.model_file)} with phig of {', '.join(fitted)} matched")
     if missed:
         print(f"{missed} figure(s) differ from BSIM-CMG's by more than a fifth of its change")
