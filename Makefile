@@ -48,27 +48,57 @@ CELLS := $(patsubst cell=%,%,$(filter cell=%,$(CONFIG_WORDS)))
 CORNERS := $(patsubst corner=%,%,$(filter corner=%,$(CONFIG_WORDS)))
 FLAVOURS := $(sort $(foreach cell,$(CELLS),$(lastword $(subst _, ,$(cell)))))
 
+# Cells built at each corner, as CORNER:CELL, narrowed by CELLS and CORNERS
+BUILDS := $(foreach build,$(patsubst build=%,%,$(filter build=%,$(CONFIG_WORDS))),$(if $(and \
+  $(filter $(firstword $(subst :, ,$(build))),$(CORNERS)),$(filter $(lastword $(subst :, ,$(build))),$(CELLS))),$(build)))
+
 lib: fit liberty
 
+# Fitted cards
+# make fit fits every card of the kit; the refit check and the threshold what-if take the fixed sample
+FIT_PROCESSES := TT FF SS
+FIT_CARD_NAMES := nmos_rvt pmos_rvt nmos_lvt pmos_lvt nmos_slvt pmos_slvt
 FIT_CARDS := --process TT --card nmos_rvt --card pmos_rvt
+
+# Corners of the ring oscillator in the device fit report
+RING_CORNERS := tt ff ss
 
 # Threshold offset of both devices in the what-if own check, volts
 WHATIF_DVT := 0.03
 
-fit: venv
-	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out models/asap7 -j $(JOBS)
-	$(PYTHON) -m quvana.report.device_fit $(FIT_CARDS) --models models/asap7 --out doc/device_fit.rst
+# Fit every card, then judge them all
+# A card that misses its gate is not written and the fit of its process exits 1, so the loop goes on and the
+# device gate decides: every card is committed and within the gate, or stands in signoff/pending by name. A
+# ring with no result leaves the report to name why, and the report fails where a fitted corner has none.
+fit: venv osdi
+	for process in $(FIT_PROCESSES); do \
+	  $(PYTHON) -m quvana.fit --process $$process $(foreach card,$(FIT_CARD_NAMES),--card $(card)) \
+	    --out models/asap7 -j $(JOBS) || echo "fit: cards of $$process not written are judged by the device gate"; \
+	done
+	$(MAKE) --no-print-directory cards
+	for corner in $(RING_CORNERS); do \
+	  $(PYTHON) -m quvana.char.ring --kit asap7 --corner $$corner -j $(JOBS) || echo "ring: no pass at $$corner"; \
+	done
+	$(PYTHON) -m quvana.report.device_fit --models models/asap7 --out doc/device_fit.rst -j $(JOBS)
+	$(PYTHON) -m quvana.fit.gate --models models/asap7 --pending signoff/pending --config $(CONFIG) -j $(JOBS)
 
 cards: venv
 	$(PYTHON) -m quvana.model.cards --models models/asap7 --out build/models/asap7
 
 liberty: venv osdi cards
+	for build in $(BUILDS); do \
+	  $(PYTHON) -m quvana.char $${build#*:} --kit $(KIT) --corner $${build%%:*} --kind vs || exit 1; \
+	done
 	for corner in $(CORNERS); do \
-	  for cell in $(CELLS); do \
-	    $(PYTHON) -m quvana.char $$cell --kit $(KIT) --corner $$corner --kind vs || exit 1; \
+	  for flavour in $(FLAVOURS); do \
+	    cells=""; \
+	    for build in $(BUILDS); do \
+	      case $$build in $$corner:*_$$flavour) cells="$$cells --cell $${build#*:}";; esac; \
+	    done; \
+	    if [ -n "$$cells" ]; then \
+	      $(PYTHON) -m quvana.liberty.merge --kit $(KIT) --flavour $$flavour --corner $$corner $$cells || exit 1; \
+	    fi; \
 	  done; \
-	  $(foreach flavour,$(FLAVOURS),$(PYTHON) -m quvana.liberty.merge --kit $(KIT) --flavour $(flavour) \
-	    --corner $$corner $(foreach cell,$(filter %_$(flavour),$(CELLS)),--cell $(cell)) || exit 1;) \
 	done
 
 check: venv test refit-check device-gate liberty own-checks pending signoff
@@ -80,19 +110,27 @@ refit-check: venv
 	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out build/refit/asap7 --compare models/asap7 -j $(JOBS)
 
 device-gate: venv
-	$(PYTHON) -m quvana.fit.gate --models models/asap7 -j $(JOBS)
+	$(PYTHON) -m quvana.fit.gate --models models/asap7 --pending signoff/pending --config $(CONFIG) -j $(JOBS)
 
 own-checks: venv osdi cards liberty
 	$(PYTHON) -m quvana.model.agreement --nmos models/asap7/TT/nmos_rvt.json --pmos models/asap7/TT/pmos_rvt.json
 	$(PYTHON) -m quvana.fit.threshold $(FIT_CARDS) --models models/asap7 --shift $(WHATIF_DVT)
 	for corner in $(CORNERS); do \
-	  $(PYTHON) -m quvana.char.checks $(CELLS) --kit $(KIT) --corner $$corner || exit 1; \
-	  for cell in $(CELLS); do \
-	    $(PYTHON) -m quvana.char.energy $$cell --kit $(KIT) --corner $$corner || exit 1; \
-	    $(PYTHON) -m quvana.char $$cell --kit $(KIT) --corner $$corner --kind vs \
-	      --dvt-n $(WHATIF_DVT) --dvt-p $(WHATIF_DVT) || exit 1; \
-	    $(PYTHON) -m quvana.char.whatif $$cell --kit $(KIT) --corner $$corner --dvt $(WHATIF_DVT) || exit 1; \
+	  cells=""; \
+	  for build in $(BUILDS); do \
+	    case $$build in $$corner:*) cells="$$cells $${build#*:}";; esac; \
 	  done; \
+	  if [ -n "$$cells" ]; then \
+	    $(PYTHON) -m quvana.char.ring --kit $(KIT) --corner $$corner -j $(JOBS) || exit 1; \
+	    $(PYTHON) -m quvana.char.checks $$cells --kit $(KIT) --corner $$corner || exit 1; \
+	  fi; \
+	done
+	for build in $(BUILDS); do \
+	  corner=$${build%%:*}; cell=$${build#*:}; \
+	  $(PYTHON) -m quvana.char.energy $$cell --kit $(KIT) --corner $$corner || exit 1; \
+	  $(PYTHON) -m quvana.char $$cell --kit $(KIT) --corner $$corner --kind vs \
+	    --dvt-n $(WHATIF_DVT) --dvt-p $(WHATIF_DVT) || exit 1; \
+	  $(PYTHON) -m quvana.char.whatif $$cell --kit $(KIT) --corner $$corner --dvt $(WHATIF_DVT) || exit 1; \
 	done
 
 pending:

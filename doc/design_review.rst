@@ -16,7 +16,7 @@ The architecture was read once for failures before any design work. This table k
      - The kit cards set ``gidlmod=1`` and ``igcmod=1``. An off nmos_rvt at ff carries 11.2 pA of GIDL against 4.3 pA of channel current, and INVx8_R with its input low leaks 1.6 times (tt) and 3.7 times (ff) what the channel gives.
      - high
      - GIDL, GISL, gate and edge tunnelling in both implementations, a four-terminal module, sweeps that record ``ids``, ``igidl``, ``igisl``, ``igcs``, ``igcd``, ``igs`` and ``igd`` of the BSIM-CMG instance, and a fit of each to its own current.
-     - ``test_sweep_record`` and ``test_balance_holds`` (currents read apart and summed back), the fit's GIDL, gate and edge stages with their unseen errors in the device fit report, and signoff's leakage items of INVx8_R at tt.
+     - ``test_sweep_record`` and ``test_balance_holds`` (currents read apart and summed back). The fit's GIDL, gate and edge stages run on all 18 kit cards from -40 to 125 C, and the device fit report gives the unseen GIDL, gate and off-current errors of each of the 11 committed cards. signoff's leakage items and the own leakage check cover INVx8_R at tt and ss and INVx8_SL at ss.
    * - R2
      - INVx8_R at tt with 80 ps and 46.08 fF is 51.8 ps by a straight ramp and 56.4 ps by the kit's driver waveform.
      - high
@@ -26,7 +26,7 @@ The architecture was read once for failures before any design work. This table k
      - A CI configuration that builds only tt leaves ``ff/present`` and ``ss/present`` open for ever.
      - high
      - The CI sample is characterised at all three corners.
-     - Not built yet: the FF and SS cards are not fitted, so ``ff/present`` and ``ss/present`` stand in ``signoff/pending``.
+     - ``signoff/asap7_ci.toml`` builds INVx8_R at tt and ss and INVx8_SL at ss, and ``test_a_cell_is_built_where_its_flavour_library_is_listed`` holds which cell make builds at which corner. Not built at ff, where FF nmos_rvt, pmos_rvt and nmos_slvt miss the device gate, nor INVx8_SL at tt, where TT nmos_slvt misses it. ``ff/present`` and ``INVx8_ASAP7_75t_SL/tt/present`` stand in ``signoff/pending`` with the cards' figures.
    * - R4
      - ABC cannot map a library that lacks a two-input NAND or NOR.
      - medium
@@ -36,7 +36,7 @@ The architecture was read once for failures before any design work. This table k
      - At V_ds = 0, θ of eq. 11b has no effect, so the charge partition is never fitted. C_gd of nmos_rvt at V_gs = 0.7 V falls from 32.8 aF to 11.8 aF as V_ds goes to 0.7 V.
      - medium
      - C-V at V_ds = 0, VDD/2 and VDD with the signal on the gate and on the drain, and a charge-partition stage.
-     - ``test_charge_partition_moves_with_drain_bias`` reproduces the quoted C_gd and C_dg, and the device fit report gives C-V error at each V_ds.
+     - ``test_charge_partition_moves_with_drain_bias`` reproduces the quoted C_gd and C_dg. The partition stage fits C-V at VDD/2 and VDD, the joint refinement fits C-V at every V_ds and fit temperature, and the device fit report gives the unseen C-V error at each V_ds of each committed card.
    * - R6
      - An nmos with its drain terminal at 0 V and source terminal at 0.35 V carries 31.9 µA. Referring the charge to the given source is 17 times off.
      - high
@@ -51,7 +51,7 @@ The architecture was read once for failures before any design work. This table k
      - ngspice's default abstol of 1 pA gave 2.27e-13 A and 7.60e-13 A for one subthreshold point in two decks.
      - high
      - Sweep and agreement decks set abstol at most 1e-18, reltol at most 1e-8 and vntol at most 1e-12, and read the device's own values.
-     - ``test_every_deck_sets_tolerances`` and ``test_subthreshold_point_against_tight_deck``.
+     - ``test_every_deck_sets_tolerances`` and ``test_subthreshold_point_against_tight_deck``. Below the solver's floor BSIM-CMG's own channel current stops following the gate near 1e-15 A, so channel residuals and errors count from 1e-14 A (case T1).
    * - R9
      - A sky130 device is a subcircuit call with a width and a body that is not its source.
      - medium
@@ -76,7 +76,7 @@ The architecture was read once for failures before any design work. This table k
      - A count budget sized on a guess ends the fit unconverged.
      - medium
      - A benchmark measures one evaluation, and the budgets are set from it and recorded.
-     - ``quvana/fit/benchmark.py`` with ``test_budgets_just_past_the_allotment_fail`` and ``test_a_stage_out_of_budget_fails_naming_card_and_stage``. The budgets and the measured evaluation time are in the device fit report.
+     - ``quvana/fit/benchmark.py`` with ``test_budgets_just_past_the_allotment_fail`` and ``test_a_stage_out_of_budget_fails_naming_card_and_stage``. The budgets are set at least twice the largest count that any of the 18 cards took over five temperatures, and the device fit report gives each committed card's evaluation time, budgets and evaluations used.
 
 Second review cases
 -------------------
@@ -239,3 +239,33 @@ The measured look at the first fit found these, on the cards committed before th
      - The V_T lines that sort the fit points came from the whole sweep, unseen points included.
      - The fit builds them from its own points.
      - ``test_an_unseen_point_changes_nothing_the_fit_uses``.
+
+Temperature fit cases
+---------------------
+
+Fitting all 18 kit cards from -40 to 125 C gave these cases. Each row gives the run that showed it and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - BSIM-CMG's channel current of nmos_rvt at TT stops following the gate at 6.4e-16 to 9.3e-16 A. At -40 C the points near that floor held 0.50 of the temperature stage's cost of 0.71, and the stage ended at 0.65 with vsatt and beta2t on their bounds.
+     - Channel residuals and errors count from 1e-14 A. Leakage currents keep their 1e-15 A floor.
+     - ``test_floor_keeps_channel_current_at_and_above_1e_14`` and ``test_floor_keeps_leakage_at_and_above_1e_15``. In the fit of nmos_rvt at TT the temperature stage then ends at a cost of 0.0033.
+   * - T2
+     - BSIM-CMG's channel current falls with V_gs from 1.09 V at -40 and 0 C on the n cards at FF and on nmos_lvt and nmos_slvt at TT. The fitted VS current keeps rising there. With those falling steps in the fit's sign group, nmos_slvt at TT ended at an 81% median error and nmos_rvt at FF ran out of 4000 evaluations.
+     - The sign group holds only the steps where BSIM-CMG's current rises. The safe-operation comparison still counts every step, so those cards are not committed.
+     - ``test_sign_pairs_count_rising_steps_over_1_percent_of_the_curve_largest``. The five cards stand in ``signoff/pending`` with their counts of differing intervals and their medians.
+   * - T3
+     - At the common 1e-8, the joint refinement of pmos_slvt at TT crept from a cost of 0.01969 to 0.01951 between evaluations 1000 and 4000 and failed its card.
+     - The joint refinement stops once an iteration lowers its cost by less than 1e-4 of it.
+     - Every card's joint refinement converged within 1408 of 3000 evaluations. A change of 4e-16 in the channel current's fourth root still moves 14 of 39 parameters of each TT rvt card by more than 1%, which ``quvana:fit:joint-convergence`` in ``signoff/pending`` records.
+   * - T4
+     - The FF cards miss the device gate on the half-supply curves, from 5.68% (nmos_rvt) to 8.30% (pmos_rvt). pmos_rvt at FF runs 10 to 17% high at V_gs = 0.3 and 0.4 V on every drain bias at 25 C. Raising v_th's upper bound to an effective mass of 0.03 m_0 left it at 7.98%.
+     - None in the model yet. The cards are not committed, and no cell is built at ff.
+     - The rows of FF nmos_rvt, pmos_rvt, nmos_lvt, pmos_lvt and nmos_slvt in ``signoff/pending``, with their medians.

@@ -7,8 +7,7 @@ GRID_ROUNDS ?= 4
 .PHONY: grids
 
 grids: venv $(if $(filter vs,$(GRID_KIND)),osdi cards)
-	for corner in $(CORNERS); do \
-	  for cell in $(CELLS); do \
-	    $(PYTHON) -m quvana.char.grid $$cell --kit $(KIT) --corner $$corner --kind $(GRID_KIND) --rounds $(GRID_ROUNDS) --jobs $(JOBS) || exit 1; \
-	  done; \
+	for build in $(BUILDS); do \
+	  $(PYTHON) -m quvana.char.grid $${build#*:} --kit $(KIT) --corner $${build%%:*} --kind $(GRID_KIND) \
+	    --rounds $(GRID_ROUNDS) --jobs $(JOBS) || exit 1; \
 	done

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from quvana import kit
+from quvana.liberty import merge
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -84,7 +85,7 @@ def join_corners(entries, source):
 # Facts for make
 
 def build_facts(path):
-    """Kit, cells, flavours and the corners that have a lib, from one configuration."""
+    """Kit, cells, flavours, the corners that have a lib and the cells built at each, from one configuration."""
     table = read_table(path)
 
     # Check the kit
@@ -120,7 +121,19 @@ def build_facts(path):
         corners.append(entry["name"])
     if not corners:
         raise ConfigError(f"{path}: no [[corner]] has a lib, so nothing would be built")
-    return {"kit": name, "cells": cells, "flavours": flavours, "corners": corners}
+
+    # Build a cell at a corner whose lib lists the merged library of its flavour
+    libraries = {entry["name"]: {Path(lib) for lib in as_list(entry["lib"], "lib", path)}
+                 for entry in table.get("corner", []) if entry.get("lib")}
+    builds = []
+    for corner in corners:
+        merged = {flavour: Path("build") / "lib" / f"{merge.library_name(name, flavour, corner)}.lib" for flavour in flavours}
+        stray = sorted(str(lib) for lib in libraries[corner] - set(merged.values()))
+        if stray:
+            raise ConfigError(f"{path}: corner {corner} lists {', '.join(stray)}, which is no merged library of a"
+                              f" configured flavour at {corner}")
+        builds += [(corner, cell) for cell in cells if merged[facts.flavour(cell)] in libraries[corner]]
+    return {"kit": name, "cells": cells, "flavours": flavours, "corners": corners, "builds": builds}
 
 
 def main(arguments=None):
@@ -138,6 +151,7 @@ def main(arguments=None):
     words += [f"cell={cell}" for cell in facts["cells"]]
     words += [f"flavour={flavour}" for flavour in facts["flavours"]]
     words += [f"corner={corner}" for corner in facts["corners"]]
+    words += [f"build={corner}:{cell}" for corner, cell in facts["builds"]]
     print(" ".join(words))
     return 0
 

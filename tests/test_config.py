@@ -15,8 +15,20 @@ def test_ci_configuration():
     facts = config.build_facts(paths.SIGNOFF / "asap7_ci.toml")
     print(facts)
     assert facts["kit"] == "asap7"
-    assert facts["cells"] == ["INVx8_ASAP7_75t_R"]
-    assert facts["corners"] == ["tt"]
+    assert facts["cells"] == ["INVx8_ASAP7_75t_R", "INVx8_ASAP7_75t_SL"]
+    assert facts["corners"] == ["tt", "ss"]
+    assert facts["builds"] == [("tt", "INVx8_ASAP7_75t_R"), ("ss", "INVx8_ASAP7_75t_R"), ("ss", "INVx8_ASAP7_75t_SL")]
+
+
+def test_a_cell_is_built_where_its_flavour_library_is_listed():
+    print("reading a configuration whose tt lists only the R library")
+    facts = config.build_facts(CASES / "sl_at_ss_only.toml")
+    assert facts["builds"] == [("tt", "INVx8_ASAP7_75t_R"), ("ss", "INVx8_ASAP7_75t_R"), ("ss", "INVx8_ASAP7_75t_SL")]
+
+    print("reading a configuration that lists both flavours at both corners")
+    facts = config.build_facts(CASES / "two_flavours.toml")
+    assert [build for build in facts["builds"] if build[0] == "tt"] == [
+        ("tt", "INVx8_ASAP7_75t_R"), ("tt", "INVx8_ASAP7_75t_SL"), ("tt", "NAND2xp33_ASAP7_75t_R")]
 
 
 def test_corners_and_flavours_in_order():
@@ -35,6 +47,7 @@ def test_corners_and_flavours_in_order():
         ("nokit.toml", "unknown kit 'nokit'"),
         ("no_lib.toml", "no \\[\\[corner\\]\\] has a lib"),
         ("no_cells.toml", "cells lists no cell"),
+        ("stray_lib.toml", "corner tt lists build/lib/quvana_asap7_L_tt.lib, which is no merged library"),
     ],
 )
 def test_configuration_that_cannot_be_built(case, message):
@@ -74,6 +87,12 @@ def test_make_passes_the_kit_and_cells():
     print("make -n liberty with the CI configuration")
     result = make("liberty")
     assert result.returncode == 0, result.stderr
-    assert "for corner in tt; do" in result.stdout and "for cell in INVx8_ASAP7_75t_R; do" in result.stdout
-    assert "quvana.char $cell --kit asap7 --corner $corner" in result.stdout
-    assert "--cell INVx8_ASAP7_75t_R" in result.stdout
+    builds = "tt:INVx8_ASAP7_75t_R ss:INVx8_ASAP7_75t_R ss:INVx8_ASAP7_75t_SL"
+    assert f"for build in {builds}; do" in result.stdout
+    assert "quvana.char ${build#*:} --kit asap7 --corner ${build%%:*}" in result.stdout
+    assert "for corner in tt ss; do" in result.stdout and "for flavour in R SL; do" in result.stdout
+
+    print("make -n liberty narrowed to the SL cell at ss")
+    result = make("liberty", "CELLS=INVx8_ASAP7_75t_SL", "CORNERS=ss")
+    assert result.returncode == 0, result.stderr
+    assert "for build in ss:INVx8_ASAP7_75t_SL; do" in " ".join(result.stdout.split())

@@ -1,12 +1,15 @@
 """Fit command, compare mode and benchmark check"""
 
+import os
 from concurrent.futures import Future
 
 import numpy as np
 import pytest
 
+from quvana import paths
 from quvana.fit import __main__ as fit_command
 from quvana.fit import benchmark
+from quvana.kit import asap7
 from quvana.model import cards, parameters
 from tests.model_sweep import model_sweep
 
@@ -195,3 +198,63 @@ def test_a_card_that_cannot_be_written_leaves_no_card(monkeypatch, tmp_path):
     assert sorted(path.name for path in (tmp_path / "out" / "TT").iterdir()) == ["nmos_rvt.json", "pmos_rvt.json"]
     assert written["pmos_rvt"] == tmp_path / "out" / "TT" / "pmos_rvt.json"
     assert (tmp_path / "logs" / "TT" / "pmos_rvt.run.json").is_file()
+
+
+# Input errors of the command
+def made_up_kit(folder, old=None, new=None):
+    """A kit folder with the real TT model file, old changed to new once inside nmos_rvt, and a link to the real BSIM-CMG module."""
+    model_file, osdi_file = asap7.card_file("TT", "bsimcmg")
+    models = folder / "asap7" / "models"
+    (models / "ngspice").mkdir(parents=True)
+    (models / "osdi").mkdir()
+    os.symlink(osdi_file, models / "osdi" / "bsimcmg.osdi")
+    text = model_file.read_text(encoding="latin-1")
+    if old is not None:
+        position = text.index(old, text.index(".model nmos_rvt"))
+        text = text[:position] + new + text[position + len(old):]
+    target = models / "ngspice" / "7nm_TT.pm"
+    target.write_text(text, encoding="latin-1")
+    return target
+
+
+def fit_fails(monkeypatch, capsys, tmp_path, process, card) -> str:
+    """Fit one card at 25 C from the made-up kit; it must fail in one line and write no card, sweep or run log."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(fit_command, "RUN_LOGS", tmp_path / "build" / "fit")
+    out = tmp_path / "out"
+    assert fit_command.main(["--process", process, "--card", card, "--out", str(out), "--temperature", "25",
+                             "-j", "1"]) == 1
+    failures = [line for line in capsys.readouterr().err.splitlines() if line.startswith("fit failed: ")]
+    print(f"  {failures}")
+    assert len(failures) == 1
+    assert not out.exists()
+    assert not (tmp_path / "build" / "sweeps").exists() and not (tmp_path / "build" / "fit").exists()
+    return failures[0]
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    (".model nmos_rvt bsimcmg_va type = 1 ", ".model nmos_rvt bsimcmg_va type =",
+     "line 99: unreadable text 'type =' in card nmos_rvt"),
+    ("phig    = 4.372", "phig    = four", "line 108: value 'four' of phig in card nmos_rvt is not a number"),
+    ("phig    = 4.372", "phig    = 4.3x72", "line 108: value '4.3x72' of phig in card nmos_rvt is not a number"),
+])
+def test_the_fit_stops_on_a_garbled_card(monkeypatch, capsys, tmp_path, old, new, fault):
+    print(f"fit: TT nmos_rvt with {new!r} in its card")
+    model_file = made_up_kit(tmp_path / "kit", old, new)
+    line = fit_fails(monkeypatch, capsys, tmp_path, "TT", "nmos_rvt")
+    assert line == f"fit failed: nmos_rvt: kit sweep failed: {model_file} {fault}"
+
+
+def test_the_fit_stops_on_a_missing_corner_file(monkeypatch, capsys, tmp_path):
+    print("fit: FF nmos_rvt from a kit with the TT model file only")
+    model_file = made_up_kit(tmp_path / "kit")
+    line = fit_fails(monkeypatch, capsys, tmp_path, "FF", "nmos_rvt")
+    assert line == f"fit failed: nmos_rvt: kit sweep failed: kit file {model_file.with_name('7nm_FF.pm')} not found"
+
+
+def test_the_fit_stops_on_a_card_that_the_kit_lacks(monkeypatch, capsys, tmp_path):
+    print("fit: TT nmos_nokit")
+    model_file = made_up_kit(tmp_path / "kit")
+    line = fit_fails(monkeypatch, capsys, tmp_path, "TT", "nmos_nokit")
+    assert line == f"fit failed: nmos_nokit: kit sweep failed: card 'nmos_nokit' not found in {model_file}"

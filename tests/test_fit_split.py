@@ -77,7 +77,13 @@ def test_a_temperature_outside_both_sets_fails_naming_it():
         split.fit_mask(names, index, temperature, "nokit.npz")
 
 
-def test_floor_keeps_currents_at_and_above_1e_15():
-    print("split: current floor, just past each side")
-    kept = split.above_floor(np.array([0.0, 0.99e-15, 1e-15, 1.01e-15, -2e-15]))
+def test_floor_keeps_leakage_at_and_above_1e_15():
+    print("split: leakage floor, just past each side")
+    kept = split.above_floor(np.array([0.0, 0.99e-15, 1e-15, 1.01e-15, -2e-15]), "igidl")
+    assert kept.tolist() == [False, False, True, True, True]
+
+
+def test_floor_keeps_channel_current_at_and_above_1e_14():
+    print("split: channel floor, just past each side")
+    kept = split.above_floor(np.array([0.0, 0.99e-14, 1e-14, 1.01e-14, -2e-14]), "ids")
     assert kept.tolist() == [False, False, True, True, True]

@@ -1,5 +1,7 @@
 """Fit stages on a sweep made by the VS model itself"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -224,8 +226,8 @@ def test_a_parameter_within_1_percent_of_a_bound_is_listed_and_one_just_past_is_
     assert "the data pull it toward the bound" in stages.describe_near(entry)
 
 
-def test_sign_pairs_count_steps_over_1_percent_of_the_curve_largest(sweeps):
-    print("stages: one Id-Vg curve whose steps are 100, 1.01, 0.99 and -50 units")
+def test_sign_pairs_count_rising_steps_over_1_percent_of_the_curve_largest(sweeps):
+    print("stages: one Id-Vg curve whose steps are 100, 1.01, 0.99 and -50 units; the falling step is left out")
     targets = stages.CardTargets(sweeps, "nmos_rvt").sweeps["kit"]
     steps = np.array([100.0, 1.01, 0.99, -50.0]) * 1e-9
     currents = np.concatenate([[1e-6], 1e-6 + np.cumsum(steps)])
@@ -236,7 +238,14 @@ def test_sign_pairs_count_steps_over_1_percent_of_the_curve_largest(sweeps):
     }
     first, second = targets.sign_pairs(stages.Group("sign", ("idvg_low",)))
     pairs = sorted(zip(targets.current["vgs"][first].tolist(), targets.current["vgs"][second].tolist()))
-    assert pairs == [(0.3, 0.4), (0.4, 0.5), (0.6, 0.7)]
+    assert pairs == [(0.3, 0.4), (0.4, 0.5)]
+
+    print("stages: steps of -100, 1.01 and 0.99 units, largest falling")
+    targets.current["ids"] = np.concatenate([[1e-6], 1e-6 + np.cumsum(np.array([-100.0, 1.01, 0.99, 0.5]) * 1e-9)])
+    targets.current["vgs"] = np.array([0.3, 0.4, 0.5, 0.6, 0.7])
+    first, second = targets.sign_pairs(stages.Group("sign", ("idvg_low",)))
+    pairs = sorted(zip(targets.current["vgs"][first].tolist(), targets.current["vgs"][second].tolist()))
+    assert pairs == [(0.4, 0.5)]
 
 
 def test_the_sign_group_is_zero_on_agreement_and_grows_on_a_reversed_slope(truth, sweeps):
@@ -282,19 +291,24 @@ def test_report_names_its_generator_on_the_first_line(truth, sweeps):
     kit = sweeps["kit"]
     changes = [{"title": "series resistance removed", "model_terms": "rs = rd = 0", "kit_terms": "rdsw = 0",
                 "model": 0.4, "kit": 0.5}]
-    entry = {"card": "nmos_rvt", "meta": meta, "values": truth, "figures": errors.unseen_errors(kit, truth, "nmos_rvt"),
-             "gate": gate.evaluate(kit, truth, "nmos_rvt"),
+    histogram, regions = device_fit.channel_errors(kit, truth, "TT/nmos_rvt")
+    timing = {"path": Path("build/fit/TT/nmos_rvt.run.json"), "command": meta["run"]["command"], "points": 569,
+              "seconds": 0.05, "worst": 300.0}
+    entry = {"name": "TT/nmos_rvt", "process": "TT", "card": "nmos_rvt", "path": Path("models/asap7/TT/nmos_rvt.json"),
+             "meta": meta, "values": truth, "timing": timing, "figures": errors.unseen_errors(kit, truth, "nmos_rvt"),
+             "histogram": histogram, "regions": regions, "gate": gate.evaluate(kit, truth, "nmos_rvt"),
              "sets": {"kit": gate.evaluate(kit, truth, "nmos_rvt"),
                       "intrinsic": gate.evaluate(sweeps["intrinsic"], stages.model_values_of(truth, "intrinsic"), "n")},
              "safe": gate.safe_operation(kit, truth, "nmos_rvt"), "changes": changes,
              "mobility": {"model": 0.025, "kit": 0.0252}, "reach": {"model": -1e-6, "kit": -2e-5}}
-    text = device_fit.render([entry], "TT", {"command": device_fit.GENERATOR, "date": "now", "cores": 8})
+    text = device_fit.render([entry], [], [], [], Path("models/asap7"), "device_fit",
+                             {"command": device_fit.GENERATOR})
     first = text.splitlines()[0]
     assert first.startswith(".. Generated file") and device_fit.GENERATOR in first
     assert "eqs. 3 and 4" in text and "phitail = 0" in text
     assert "up to 1.15 V above the lower terminal" in text
     for row in split.describe():
-        assert row[1] in text
+        assert row[1].replace("|", "\\|") in text
 
     print("stages: report figures by hand, I_on lost 0.4/1.4 = 28.57% and 0.5/1.5 = 33.33%")
     assert "28.57%" in text and "33.33%" in text

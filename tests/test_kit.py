@@ -98,6 +98,38 @@ def test_card_rejects_unknown_names():
         asap7.card("R", "tt", "spectre")
 
 
+def test_card_files_of_each_process_and_kind():
+    print("card_file: TT, FF and SS, both kinds, against card()")
+    for corner in asap7.corners().values():
+        for kind in asap7.CARD_KINDS:
+            path, osdi = asap7.card_file(corner.process, kind)
+            assert (path, osdi) == (asap7.card("SL", corner.name, kind).path, asap7.card("SL", corner.name, kind).osdi)
+    assert {corner.process for corner in asap7.corners().values()} == set(asap7.PROCESSES)
+
+    print("card_file: process nokit and kind spectre")
+    with pytest.raises(KitError, match="unknown process 'nokit'; the kit has TT, FF, SS"):
+        asap7.card_file("nokit")
+    with pytest.raises(KitError, match="spectre"):
+        asap7.card_file("TT", "spectre")
+
+
+def test_the_kit_has_eighteen_logic_cards():
+    names = asap7.model_names()
+    print("model names:", names)
+    assert names == ("nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt")
+    cards = asap7.kit_cards()
+    assert len(cards) == len(set(cards)) == 18
+    assert cards[:2] == ["TT/nmos_rvt", "TT/pmos_rvt"] and cards[-1] == "SS/pmos_slvt"
+    for flavour in asap7.FLAVOURS:
+        card = asap7.card(flavour, "tt")
+        assert asap7.check_model(card.nmos) == card.nmos and asap7.check_model(card.pmos) == card.pmos
+
+    print("check_model: nmos_nokit, nmos_sram and NMOS_RVT")
+    for name in ("nmos_nokit", "nmos_sram", "NMOS_RVT"):
+        with pytest.raises(KitError, match=f"card '{name}' is not a logic card of the kit"):
+            asap7.check_model(name)
+
+
 def test_require_names_a_missing_file(tmp_path):
     missing = tmp_path / "7nm_TT_vs.pm"
     print("require:", missing)
@@ -121,6 +153,23 @@ def test_netlist_case_is_prepared_for_ngspice(monkeypatch):
     assert "r1 5 3 14.6" in lines
     assert ".subckt PM_TESTINVx1_ASAP7_75t_R%A vss 5 3 4" in lines
     assert "x_PM_TESTINVx1_ASAP7_75t_R%A vss A N_M0_g N_M1_g PM_TESTINVx1_ASAP7_75t_R%A" in lines
+
+
+def test_the_card_function_binds_every_device(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASE_PDK))
+    netlist = asap7.cell_netlist("TESTINVx1_ASAP7_75t_R")
+
+    print("netlist: TESTINVx1 bound to the slvt cards")
+    card = asap7.Card(Path("cards.pm"), None, "nmos_slvt", "pmos_slvt", "vs")
+    lines = asap7.bind_cards(netlist, card).text.splitlines()
+    assert "N0 Y N_M0_g VSS VSS nmos_slvt L=2e-08 nfin=3" in lines
+    assert "N1 Y N_M1_g VDD VDD pmos_slvt L=2e-08 nfin=3" in lines
+    assert "r1 5 3 14.6" in lines
+
+    print("netlist: a device on a model that is no logic card of the kit")
+    odd = asap7.CellNetlist(netlist.name, netlist.ports, netlist.text.replace("pmos_rvt", "pmos_sram"), netlist.source)
+    with pytest.raises(KitError, match="device N1 of TESTINVx1_ASAP7_75t_R uses pmos_sram, which is no logic card"):
+        asap7.bind_cards(odd, card)
 
 
 def test_netlist_missing_parasitic_subcircuit_is_named(monkeypatch):

@@ -12,6 +12,7 @@ import pytest
 
 from quvana import paths, spice
 from quvana.fit import errors, sweeps
+from quvana.kit import asap7
 from quvana.model import agreement, parameters
 
 SWEEP_SIZES = {"idvg_low": 146, "idvg_high": 438, "idvd": 891, "idvg_half": 146, "idvd_half": 81, "reversed": 34}
@@ -323,6 +324,31 @@ def test_unknown_card():
         sweeps.kit_model("TT", "nokit_rvt")
 
 
+def test_every_kit_card_reads_with_its_polarity():
+    print("reading the 18 logic cards of the kit")
+    for name in asap7.kit_cards():
+        process, card = name.split("/")
+        model = sweeps.kit_model(process, card)
+        assert (model.model_file, model.osdi_file) == asap7.card_file(process, "bsimcmg")
+        assert (model.model_name, model.polarity) == (card, 1 if card.startswith("nmos") else -1)
+
+
+def test_a_card_of_the_file_that_is_no_logic_card_fails():
+    print("asking for nmos_sram, which 7nm_TT.pm holds")
+    with pytest.raises(sweeps.SweepError, match=r"7nm_TT\.pm: card 'nmos_sram' is not a logic card of the kit"):
+        sweeps.kit_model("TT", "nmos_sram")
+
+
+def test_the_fit_finds_its_card_without_the_flavour_map(monkeypatch):
+    print("card() answering rvt for SL, as the wrong-flavour fault does")
+    original = asap7.card
+    monkeypatch.setattr(asap7, "card", lambda flavour, corner, kind="vs": original("R" if flavour == "SL" else flavour,
+                                                                                   corner, kind))
+    assert asap7.card("SL", "tt", "bsimcmg").nmos == "nmos_rvt"
+    model = sweeps.kit_model("TT", "nmos_slvt")
+    assert model.model_name == "nmos_slvt" and model.model_file == original("SL", "tt", "bsimcmg").path
+
+
 def test_missing_pdk_root(monkeypatch):
     print("unsetting PDK_ROOT")
     monkeypatch.delenv("PDK_ROOT", raising=False)
@@ -410,3 +436,73 @@ def test_command_line_unknown_card_of_the_intrinsic_copy_fails_in_one_line(tmp_p
     assert completed.returncode == 1
     assert "sweep failed: card 'nokit_rvt' not found" in completed.stderr
     assert "Traceback" not in completed.stderr
+
+
+# Input errors of the command
+# Garbled copies of the TT card nmos_rvt: its .model line cut short, the file ended inside the card, a value
+# that ngspice rejects, and one that ngspice reads as 4.3 without a word
+GARBLED = {
+    "model line cut short": (".model nmos_rvt bsimcmg_va type = 1 ", ".model nmos_rvt bsimcmg_va type =",
+                             r"line 99: unreadable text 'type =' in card nmos_rvt"),
+    "file ended in the card": ("phig    = 4.372", None, r"line 108: unreadable text 'phig    =' in card nmos_rvt"),
+    "word for a value": ("phig    = 4.372", "phig    = four", r"line 108: value 'four' of phig in card nmos_rvt is not a number"),
+    "number with a tail": ("phig    = 4.372", "phig    = 4.3x72",
+                           r"line 108: value '4\.3x72' of phig in card nmos_rvt is not a number"),
+}
+
+
+def made_up_kit(folder, old=None, new=None):
+    """A kit folder with the real TT model file, changed once inside nmos_rvt, and a link to the real BSIM-CMG module.
+
+    A new text of None ends the file just before the old text's value.
+    """
+    model_file, osdi_file = asap7.card_file("TT", "bsimcmg")
+    models = folder / "asap7" / "models"
+    (models / "ngspice").mkdir(parents=True)
+    (models / "osdi").mkdir()
+    os.symlink(osdi_file, models / "osdi" / "bsimcmg.osdi")
+    text = model_file.read_text(encoding="latin-1")
+    if old is not None:
+        position = text.index(old, text.index(".model nmos_rvt"))
+        if new is None:
+            text = text[:position + old.index("=") + 1] + "\n"
+        else:
+            text = text[:position] + new + text[position + len(old):]
+    target = models / "ngspice" / "7nm_TT.pm"
+    target.write_text(text, encoding="latin-1")
+    return target
+
+
+def command_fails(monkeypatch, capsys, tmp_path, kit, process, card) -> str:
+    """Run the sweep command on a made-up kit; it must fail in one line and leave no sweep file."""
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
+    assert sweeps.main(["--process", process, "--card", card, "-j", "1"]) == 1
+    message = capsys.readouterr().err.strip()
+    print(f"  {message}")
+    assert "\n" not in message and message.startswith("sweep failed: ")
+    assert not (tmp_path / "build" / "sweeps").exists()
+    return message
+
+
+@pytest.mark.parametrize("fault", GARBLED)
+def test_the_command_stops_on_a_garbled_card(monkeypatch, capsys, tmp_path, fault):
+    print(f"sweeping TT nmos_rvt from a kit with its card garbled: {fault}")
+    old, new, expected = GARBLED[fault]
+    model_file = made_up_kit(tmp_path / "kit", old, new)
+    message = command_fails(monkeypatch, capsys, tmp_path, tmp_path / "kit", "TT", "nmos_rvt")
+    assert re.fullmatch(rf"sweep failed: {re.escape(str(model_file))} {expected}", message)
+
+
+def test_the_command_stops_on_a_missing_corner_file(monkeypatch, capsys, tmp_path):
+    print("sweeping FF nmos_rvt from a kit with the TT model file only")
+    model_file = made_up_kit(tmp_path / "kit")
+    message = command_fails(monkeypatch, capsys, tmp_path, tmp_path / "kit", "FF", "nmos_rvt")
+    assert message == f"sweep failed: kit file {model_file.with_name('7nm_FF.pm')} not found"
+
+
+def test_the_command_stops_on_a_card_that_the_kit_lacks(monkeypatch, capsys, tmp_path):
+    print("sweeping TT nmos_nokit")
+    model_file = made_up_kit(tmp_path / "kit")
+    message = command_fails(monkeypatch, capsys, tmp_path, tmp_path / "kit", "TT", "nmos_nokit")
+    assert message == f"sweep failed: card 'nmos_nokit' not found in {model_file}"

@@ -59,8 +59,8 @@ class Bench:
         self.corner = asap7.corner_of(corner)
         self.kind = kind
         flavour = asap7.flavour(cell)
-        self.netlist = netlist or asap7.cell_netlist(cell)
         self.card = card or asap7.card(flavour, self.corner, kind)
+        self.netlist = netlist or asap7.bind_cards(asap7.cell_netlist(cell), self.card)
         self.header = asap7.library_header(flavour, self.corner, cell)
         self.cell = self.netlist.name
         self.vdd = self.corner.vdd

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from quvana import cli, paths, spice
 from quvana.fit import benchmark, errors, gate, resistance, split, stages, variants
-from quvana.fit.sweeps import INTRINSIC, KIT, SweepError, load_sweep, sweep_card
+from quvana.fit.sweeps import INTRINSIC, KIT, TEMPERATURES, SweepError, load_sweep, sweep_card
 from quvana.kit import asap7
 from quvana.model import cards, parameters
 
@@ -233,12 +233,13 @@ def main(argv=None) -> int:
     parser.add_argument("--card", required=True, action="append", help="kit model name, repeatable")
     parser.add_argument("--out", required=True, type=Path, help="folder of process folders for CARD.json")
     parser.add_argument("--compare", type=Path, help="folder of committed cards to compare with, within 1%%")
-    parser.add_argument("--temperature", type=float, action="append", help="degrees C, repeatable; default 25")
+    parser.add_argument("--temperature", type=float, action="append",
+                        help="degrees C, repeatable; default every temperature of the sweep table")
     parser.add_argument("-j", "--jobs", type=cli.positive_count,
                         help="cores to use; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
 
-    temperatures = tuple(arguments.temperature or (25.0,))
+    temperatures = tuple(arguments.temperature or TEMPERATURES)
     command = "python -m quvana.fit " + " ".join(shlex.quote(word) for word in (argv if argv is not None else sys.argv[1:]))
     try:
         cores = spice.default_jobs() if arguments.jobs is None else arguments.jobs
@@ -267,17 +268,20 @@ def main(argv=None) -> int:
             except (FitError, cards.CardError) as error:
                 failures.append(str(error))
     print(f"fit wall time {time.perf_counter() - start:.0f} s", flush=True)
-    if failures:
-        for line in failures:
-            print(f"fit failed: {line}", file=sys.stderr)
+    for line in failures:
+        print(f"fit failed: {line}", file=sys.stderr)
+    if not results:
         print(f"fit: wrote nothing to {arguments.out}", file=sys.stderr)
         return 1
 
-    # Write the cards together
+    # Write the cards that passed together
     try:
         written = write_results(results, arguments.out)
     except cards.CardError as error:
         print(f"fit failed: {error}; wrote nothing to {arguments.out}", file=sys.stderr)
+        return 1
+    if failures:
+        print(f"fit: {len(failures)} of {len(arguments.card)} cards not written to {arguments.out}", file=sys.stderr)
         return 1
 
     # Compare with the committed cards

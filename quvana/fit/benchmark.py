@@ -14,8 +14,10 @@ from quvana.model import parameters
 # Timed evaluations a stage; the median is kept
 REPEATS = 5
 
-# A refit of two cards is allotted 6 minutes of CI time, one process a card, so each card has 360 s of one core
-ALLOTMENT = 360.0
+# A refit of two cards is allotted 10 minutes of CI time, one process a card, so each card has 600 s of one core.
+# The fit set over five temperatures is five times that at 25 C, and the 6 minutes set for 25 C alone no longer
+# hold the budgets of the joint refinement.
+ALLOTMENT = 600.0
 
 
 class BenchmarkError(RuntimeError):

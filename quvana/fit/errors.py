@@ -174,7 +174,7 @@ def strong_inversion(sweep: dict, model_ids, unseen, lines: dict, source: str = 
     strong = (
         unseen
         & (overdrive(lines, sweep["temperature"], sweep["vgs"], sweep["vds"]) > STRONG_INVERSION)
-        & split.above_floor(sweep["ids"])
+        & split.above_floor(sweep["ids"], "ids")
     )
     model_ids = np.asarray(model_ids)
     rows = []
@@ -236,7 +236,7 @@ def unseen_errors(sweep: dict, values: dict, source: str = "sweep") -> dict:
     # Leakage currents, each on its own
     leakage = {}
     for name in CURRENT_NAMES:
-        chosen = unseen & (sweep["vds"] >= 0) & split.above_floor(sweep[name])
+        chosen = unseen & (sweep["vds"] >= 0) & split.above_floor(sweep[name], name)
         if not chosen.any():
             leakage[name] = None
             continue

@@ -8,15 +8,22 @@ from pathlib import Path
 
 import numpy as np
 
-from quvana import cli, spice
+from quvana import cli, config, spice
 from quvana.fit import errors, safe, split
-from quvana.fit.sweeps import KIT, SweepError, load_sweep, sweep_card, sweep_path
+from quvana.fit.sweeps import KIT, TEMPERATURES, SweepError, load_sweep, sweep_card, sweep_path
+from quvana.kit import KitError, asap7
 from quvana.model import cards
 
 # A card passes when the median channel-current error in strong inversion of every unseen set is at most this
 MEDIAN_LIMIT = 0.05
 
 PROG = "python -m quvana.fit.gate"
+
+# A card that is not committed stands in the pending list as a row of this name and PROCESS/CARD
+CARD_ROW = "quvana:card:"
+
+# The sign-off tool takes a pending row only with a reason of this many words
+REASON_WORDS = 3
 
 
 class GateError(RuntimeError):
@@ -208,9 +215,131 @@ def gate_card(path: Path, jobs: int) -> tuple[list[SetResult], safe.Comparison]:
     return evaluate(sweep, values, source), safe_operation(sweep, values, source)
 
 
+# Pending list and configuration
+def read_pending(path: Path) -> dict[str, str]:
+    """Cards that stand in the pending list by name, each with its reason; a garbled card row fails naming its line.
+
+    A row of PROCESS/CARD/ITEM lists one figure of a card, such as its temperature laws, and does not
+    stand for the card.
+    """
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise GateError(f"pending list {path}: {error.strerror or error}") from error
+    except UnicodeDecodeError as error:
+        raise GateError(f"pending list {path}: not UTF-8 text: {error}") from error
+
+    known = asap7.kit_cards()
+    listed = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(CARD_ROW):
+            continue
+        key, where = words[0], f"{path} line {number}"
+
+        # Check the card and the reason
+        parts = key.removeprefix(CARD_ROW).split("/")
+        card = "/".join(parts[:2])
+        if len(parts) not in (2, 3) or not all(parts) or card not in known:
+            raise GateError(f"{where}: {key} names no kit card; a card row is {CARD_ROW}PROCESS/CARD with a process"
+                            f" of {', '.join(asap7.PROCESSES)} and a card of {', '.join(asap7.model_names())}")
+        reason = words[1].strip() if len(words) > 1 else ""
+        if len(reason.split()) < REASON_WORDS:
+            raise GateError(f"{where}: {key} needs its reason, in {REASON_WORDS} words or more, on the same line")
+        if len(parts) == 3:
+            continue
+        if card in listed:
+            raise GateError(f"{where}: {key} is listed twice")
+        listed[card] = reason
+    return listed
+
+
+def configured_cards(path: Path) -> dict[str, list[str]]:
+    """Every card that a cell built by the configuration uses at its corner, with those cells and corners."""
+    try:
+        facts = config.build_facts(path)
+    except config.ConfigError as error:
+        raise GateError(str(error)) from error
+
+    # Map corners to processes and flavours to cards as the characteriser does
+    used = {}
+    try:
+        for corner, cell in facts["builds"]:
+            process = asap7.corner_of(corner).process
+            found = asap7.card(asap7.flavour(cell), corner)
+            for name in (found.nmos, found.pmos):
+                used.setdefault(f"{process}/{name}", []).append(f"{cell} at {corner}")
+    except KitError as error:
+        raise GateError(f"{path}: {error}") from error
+    return used
+
+
+# Card verdicts
+@dataclass(frozen=True)
+class Verdict:
+    card: str
+    passed: bool
+    text: str
+
+    def line(self) -> str:
+        return f"{self.card}: {self.text}: {'pass' if self.passed else 'FAIL'}"
+
+
+def committed_verdict(card: str, passed: bool, figures: str, listed: bool, pending: Path) -> Verdict:
+    """A committed card passes on its own figures; a missed gate never stands in the pending list."""
+    if not passed:
+        excuse = f"; the pending row {CARD_ROW}{card} cannot excuse it" if listed else ""
+        return Verdict(card, False, f"committed, {figures}{excuse}")
+    if listed:
+        return Verdict(card, False, f"committed and {figures}, but {pending} still lists {CARD_ROW}{card};"
+                                    " remove the row")
+    return Verdict(card, True, f"committed and {figures}")
+
+
+def uncommitted_verdict(card: str, listed: bool, used: list[str], models: Path, pending: Path,
+                        configuration: Path) -> Verdict:
+    """A card without a fitted file passes only while it stands in the pending list and no configured cell uses it."""
+    if not listed:
+        return Verdict(card, False, f"neither committed under {models} nor listed in {pending} as {CARD_ROW}{card}")
+    if used:
+        return Verdict(card, False, f"not committed and pending, but {configuration} configures {', '.join(used)}"
+                                    " on it")
+    return Verdict(card, True, f"not committed, pending, and no cell of {configuration} uses it")
+
+
+def judge_committed(path: Path, jobs: int) -> tuple[bool, str]:
+    """Whether a committed card is within the gate and the safe-operation comparison, with its figures or fault."""
+    card = f"{path.parent.name}/{path.stem}"
+    try:
+        results, comparison = gate_card(path, jobs)
+        highest = worst(results)
+    except GateError as error:
+        print(f"{card}: FAIL: {error}", file=sys.stderr, flush=True)
+        return False, f"cannot be judged: {cli.describe(error)}"
+    for result in results:
+        print(result.line(card), flush=True)
+    print(safe_line(card, comparison), flush=True)
+    if not passes(results):
+        return False, f"misses the gate with medians {medians(results)}"
+    if not comparison.passed:
+        return False, f"{len(comparison.mismatches)} of {comparison.compared} intervals differ in sign from BSIM-CMG"
+    return True, f"within the gate, worst median {highest.median:.2%} on the {highest.name} set"
+
+
+def sweep_kit_card(card: str, jobs: int) -> int:
+    """Sweep a kit card that has no fitted file at every temperature of the sweep table; the count of current points."""
+    process, name = card.split("/")
+    supplies = [corner.vdd for corner in asap7.corners().values() if corner.process == process]
+    if not supplies:
+        raise GateError(f"{card}: no corner runs process {process}")
+    return len(sweep_of(process, name, TEMPERATURES, supplies[0], jobs)["ids"])
+
+
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=PROG, description="Hold every committed VS card to the device gate.")
+    parser = argparse.ArgumentParser(prog=PROG, description="Hold every kit card to the device gate or the pending list.")
     parser.add_argument("--models", required=True, type=Path, help="folder of process folders of CARD.json")
+    parser.add_argument("--pending", required=True, type=Path, help="pending list, such as signoff/pending")
+    parser.add_argument("--config", required=True, type=Path, help="configuration that make builds")
     parser.add_argument("-j", "--jobs", type=cli.positive_count,
                         help="ngspice workers for the sweeps; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
@@ -218,29 +347,45 @@ def main(argv=None) -> int:
     try:
         jobs = spice.default_jobs() if arguments.jobs is None else arguments.jobs
         found = find_cards(arguments.models)
+        listed = read_pending(arguments.pending)
+        used = configured_cards(arguments.config)
     except (GateError, spice.SpiceError) as error:
         print(f"gate: failed: {error}", file=sys.stderr)
         return 1
 
-    # Evaluate every card, each on its own
-    failed = []
-    for path in found:
-        card = f"{path.parent.name}/{path.stem}"
-        try:
-            results, comparison = gate_card(path, jobs)
-            verdict = passes(results) and comparison.passed
-        except GateError as error:
-            print(f"{card}: FAIL: {error}", file=sys.stderr, flush=True)
-            failed.append(card)
+    # Evaluate every committed card, each on its own
+    known = asap7.kit_cards()
+    committed = {f"{path.parent.name}/{path.stem}": path for path in found}
+    verdicts = {}
+    for card, path in committed.items():
+        if card not in known:
+            verdicts[card] = Verdict(card, False, f"{path} is not a card of the kit")
             continue
-        for result in results:
-            print(result.line(card), flush=True)
-        print(safe_line(card, comparison), flush=True)
-        if not verdict:
-            failed.append(card)
+        passed, figures = judge_committed(path, jobs)
+        verdicts[card] = committed_verdict(card, passed, figures, card in listed, arguments.pending)
 
-    print(f"gate: {len(found) - len(failed)} of {len(found)} cards under {arguments.models} within a median of"
-          f" {MEDIAN_LIMIT:.0%} on every unseen set, with BSIM-CMG's signs of g_m and g_ds"
+    # Sweep the cards that are not committed, then account for them
+    for card in known:
+        if card in committed:
+            continue
+        try:
+            points = sweep_kit_card(card, jobs)
+        except GateError as error:
+            verdicts[card] = Verdict(card, False, f"not committed, and the kit card cannot be swept: {error}")
+            continue
+        print(f"{card}: swept {points} current points of the kit card", flush=True)
+        verdicts[card] = uncommitted_verdict(card, card in listed, used.get(card, []), arguments.models,
+                                             arguments.pending, arguments.config)
+
+    # Print one line a card, in the kit's order
+    ordered = [verdicts[card] for card in known] + [verdicts[card] for card in committed if card not in known]
+    for verdict in ordered:
+        print(verdict.line(), flush=True)
+    failed = [verdict.card for verdict in ordered if not verdict.passed]
+    held = sum(1 for verdict in ordered if verdict.passed and verdict.card in committed)
+    print(f"gate: {len(ordered) - len(failed)} of {len(ordered)} cards pass: {held} committed within a median of"
+          f" {MEDIAN_LIMIT:.0%} on every unseen set with BSIM-CMG's signs of g_m and g_ds,"
+          f" {len(ordered) - len(failed) - held} pending with no cell of {arguments.config}"
           + (f"; failed: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
 

@@ -14,6 +14,11 @@ HALF_SUPPLY_SWEEPS = ("idvg_half", "idvd_half")
 # Relative current residuals and errors leave out smaller currents, such as the V_ds = 0 row
 CURRENT_FLOOR = 1e-15
 
+# Leave out channel currents under ten times BSIM-CMG's own floor. Its channel current stops following
+# the gate near 1e-15 A (6.4e-16 to 9.3e-16 A on nmos_rvt at TT from -40 to 25 C), and at -40 C those
+# points held 0.5 of the temperature stage's cost of 0.7.
+CHANNEL_FLOOR = 1e-14
+
 # The fit weighs points fully up to this gate voltage above the lower terminal and this |V_ds|, and the
 # device gate counts them there. Past it the sweeps show where the curves go beyond the supply.
 FULL_WEIGHT_REACH = 0.8
@@ -71,8 +76,10 @@ def within_full_weight(vgs, vds) -> np.ndarray:
     return (gate_to_lower <= FULL_WEIGHT_REACH + BIAS_TOLERANCE) & (np.abs(vds) <= FULL_WEIGHT_REACH + BIAS_TOLERANCE)
 
 
-def above_floor(current) -> np.ndarray:
-    return np.abs(np.asarray(current)) >= CURRENT_FLOOR
+def above_floor(current, kind: str) -> np.ndarray:
+    """Points whose reference current counts: the channel current from CHANNEL_FLOOR, the others from CURRENT_FLOOR."""
+    floor = CHANNEL_FLOOR if kind == "ids" else CURRENT_FLOOR
+    return np.abs(np.asarray(current)) >= floor
 
 
 def describe() -> list[tuple[str, str]]:
@@ -86,5 +93,6 @@ def describe() -> list[tuple[str, str]]:
         ("unseen, reversed", "every reversed-V_ds point (V_ds = -0.05 and -0.35 V)"),
         ("both", f"points with the gate more than {FULL_WEIGHT_REACH:g} V above the lower terminal, or |V_ds| above"
                  f" {FULL_WEIGHT_REACH:g} V, enter the fit at a low weight and the device gate not at all"),
-        ("both", f"relative current residuals and errors leave out currents below {CURRENT_FLOOR:g} A"),
+        ("both", f"current residuals and errors leave out channel currents below {CHANNEL_FLOOR:g} A and"
+                 f" leakage currents below {CURRENT_FLOOR:g} A"),
     ]

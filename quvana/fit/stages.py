@@ -17,6 +17,11 @@ EARLY_STRIDE = 4
 # evaluations to 991, at the same cost.
 SOLVER = {"ftol": 1e-8, "xtol": 1e-8, "gtol": 1e-8, "x_scale": "jac"}
 
+# The joint refinement stops once an iteration lowers its cost by less than this share of it. Over five
+# temperatures pmos_slvt at TT crept from a cost of 0.01969 to 0.01951 between evaluations 1000 and 4000,
+# under 1e-4 of itself an iteration, and ran out of its budget at 1e-6.
+JOINT_FTOL = 1e-4
+
 # Stages before the temperature laws see only the kit cards' tnom
 NOMINAL_TEMPERATURE = 25.0
 
@@ -36,10 +41,14 @@ RESISTANCES = ("rs", "rd")
 PAST_SUPPLY_WEIGHT = 0.25
 
 # Conductance signs
-# A sign group holds pairs of neighbouring fit points on each forward curve where BSIM-CMG's step exceeds
-# SIGN_SHARE of the curve's largest. Its residual grows as the model's step falls below SIGN_MARGIN of
-# BSIM-CMG's, taken with BSIM-CMG's sign, and is a smooth hinge of width SIGN_WIDTH so that the trust
-# region keeps a continuous Jacobian. A fit then cannot trade a conductance's sign for accuracy elsewhere.
+# A sign group holds pairs of neighbouring fit points on each forward curve where BSIM-CMG's current rises
+# by more than SIGN_SHARE of the curve's largest step. Its residual grows as the model's step falls below
+# SIGN_MARGIN of BSIM-CMG's, and is a smooth hinge of width SIGN_WIDTH so that the trust region keeps a
+# continuous Jacobian. A fit then cannot trade a rising current for accuracy elsewhere.
+# Leave out the steps where BSIM-CMG's current falls, from V_gs = 1.09 V at -40 and 0 C on the n cards at FF
+# and the lvt and slvt n cards at TT. The fitted VS current keeps rising there, and a group that held those
+# steps drove nmos_slvt at TT to an 81% median error and left nmos_rvt at FF unconverged after 4000
+# evaluations. The safe-operation comparison still counts them.
 SIGN_SHARE = 0.01
 SIGN_MARGIN = 0.1
 SIGN_WIDTH = 0.1
@@ -58,12 +67,11 @@ SIGNED_SCALE = 0.1 * split.CURRENT_FLOOR
 PROGRESS_EVERY = 250
 
 # Evaluation budgets by count
-# The committed nmos_rvt and pmos_rvt cards, fitted at TT and 25 C, took at most 111 evaluations of
-# cv_zero's 400, 149 of channel_low's 500, 90 of channel_high's 500, 72 of partition's 200, 120 of
-# gidl's 400, 53 of gate's 200, 55 of edge's 300, 14 of resistance's 200 and 1840 of joint's 4000, each
-# budget at least twice the larger count. Those cards were swept at 25 C only, so the temperature stage
-# did not run and its 1200 is not yet measured. quvana.fit.benchmark fails budgets that the stages which
-# run could not spend within the refit allotment at the measured speed.
+# Over -40 to 125 C the 18 kit cards took at most 130 evaluations of cv_zero's 400, 154 of channel_low's 500,
+# 99 of channel_high's 500, 72 of partition's 200, 158 of gidl's 400, 63 of gate's 200, 145 of edge's 300,
+# 16 of resistance's 200, 314 of temperature's 700 and 1408 of joint's 3000, each budget at least twice the
+# larger count. quvana.fit.benchmark fails budgets that could not be spent within the refit allotment at the
+# measured speed.
 BUDGETS = {
     "cv_zero": 400,
     "channel_low": 500,
@@ -73,8 +81,8 @@ BUDGETS = {
     "gate": 200,
     "edge": 300,
     "resistance": 200,
-    "temperature": 1200,
-    "joint": 4000,
+    "temperature": 700,
+    "joint": 3000,
 }
 
 
@@ -102,6 +110,7 @@ class Stage:
     groups: tuple[Group, ...]
     stride: int = EARLY_STRIDE
     all_temperatures: bool = False
+    ftol: float = SOLVER["ftol"]
 
 
 @dataclass
@@ -178,7 +187,7 @@ def stage_plan(vdd: float) -> tuple[Stage, ...]:
               (Group("cv", drains=every_cv), below) + above(CURRENT_SWEEPS) + leakage
               + (Group("cv", drains=every_cv, source=KIT), kit_below) + above(CURRENT_SWEEPS, source=KIT)
               + (Group("sign", CURRENT_SWEEPS, weight=SIGN_WEIGHT, source=KIT),),
-              stride=1, all_temperatures=True),
+              stride=1, all_temperatures=True, ftol=JOINT_FTOL),
     )
 
 
@@ -211,7 +220,7 @@ class Targets:
 
     def current_rows(self, group: Group, stride: int) -> np.ndarray:
         """Row numbers of a current group's points, every stride-th one."""
-        chosen = np.isin(self.current["sweep"], group.sweeps) & split.above_floor(self.current[group.kind])
+        chosen = np.isin(self.current["sweep"], group.sweeps) & split.above_floor(self.current[group.kind], group.kind)
         chosen &= self.current["vds"] > 0
         if group.region == "below":
             chosen &= self.current["overdrive"] <= 0
@@ -242,7 +251,7 @@ class Targets:
                     steps = np.diff(current["ids"][curve])
                     if len(steps) == 0:
                         continue
-                    counted = np.abs(steps) > SIGN_SHARE * np.max(np.abs(steps))
+                    counted = steps > SIGN_SHARE * np.max(np.abs(steps))
                     first.extend(curve[:-1][counted])
                     second.extend(curve[1:][counted])
         return np.array(first, dtype=int), np.array(second, dtype=int)
@@ -435,7 +444,7 @@ def run_stage(stage: Stage, values: dict, targets: CardTargets, budget: int, car
     minimizer = lmfit.Minimizer(objective, to_lmfit(values, names, limits), max_nfev=budget, nan_policy="raise",
                                 iter_cb=progress)
     try:
-        outcome = minimizer.minimize(method="least_squares", **SOLVER)
+        outcome = minimizer.minimize(method="least_squares", **dict(SOLVER, ftol=stage.ftol))
     except ValueError as error:
         raise StageError(f"{card}: stage {stage.name} failed: {error}") from error
 
@@ -491,7 +500,7 @@ def resistance_points(targets: CardTargets) -> dict[str, np.ndarray]:
         & (current["vds"] >= RESISTANCE_LEAST_DRAIN - errors.MATCH)
         & (current["vds"] <= targets.vdd + errors.MATCH)
         & (current["vgs"] <= targets.vdd + errors.MATCH)
-        & split.above_floor(current["ids"])
+        & split.above_floor(current["ids"], "ids")
     )
     if not chosen.any():
         raise StageError(f"{sweep.source}: no strong-inversion fit point at {NOMINAL_TEMPERATURE:g} C"
@@ -537,7 +546,8 @@ def fit_card(sweeps: dict[str, dict], card: str, resistance: tuple[float, float]
             values = dict(values, **{name: 0.5 * sum(resistance) for name in RESISTANCES})
 
         if stage.name == "joint":
-            stage = Stage(stage.name, stage.title, joint_names(held), stage.groups, stage.stride, stage.all_temperatures)
+            stage = Stage(stage.name, stage.title, joint_names(held), stage.groups, stage.stride, stage.all_temperatures,
+                          stage.ftol)
         values, record = run_stage(stage, values, targets, budget, card, log, limits)
         result.records.append(record)
 

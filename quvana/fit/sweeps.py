@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 import time
 from dataclasses import dataclass
@@ -12,6 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from quvana import cli, paths, spice
+from quvana.kit import KitError, asap7
 
 PROCESSES = ("TT", "FF", "SS")
 TEMPERATURES = (-40.0, 0.0, 25.0, 75.0, 100.0, 125.0)
@@ -136,25 +136,29 @@ def bias_table(vdd: float) -> list[Sweep]:
 
 # Kit cards
 def kit_model(process: str, card: str) -> DeviceModel:
-    """BSIM-CMG card of the ASAP7 kit, with its polarity read from the card's type."""
-    if process not in PROCESSES:
-        raise SweepError(f"unknown process {process!r}; the kit has {', '.join(PROCESSES)}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SweepError("PDK_ROOT is not set")
+    """BSIM-CMG card of the ASAP7 kit, read in full, with its polarity from the card's type."""
+    # Import here, since the card copies build on this module
+    from quvana.fit import variants
 
-    model_file = Path(root) / "asap7" / "models" / "ngspice" / f"7nm_{process}.pm"
-    osdi_file = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    try:
+        model_file, osdi_file = asap7.card_file(process, "bsimcmg")
+    except KitError as error:
+        raise SweepError(str(error)) from error
     for path in (model_file, osdi_file):
         if not path.is_file():
             raise SweepError(f"kit file {path} not found")
 
-    # Read the card's type line
-    pattern = re.compile(rf"^\.model\s+{re.escape(card)}\s+\S+\s+type\s*=\s*([-+]?1)\b", re.IGNORECASE | re.MULTILINE)
-    match = pattern.search(model_file.read_text(encoding="latin-1"))
-    if not match:
-        raise SweepError(f"card {card!r} not found in {model_file}")
-    return DeviceModel(f"{process}/{card}", model_file, osdi_file, card, int(match.group(1)))
+    # Read every value of the card before ngspice does, since ngspice reads phig = 4.3x72 as 4.3 and says nothing
+    lines = model_file.read_text(encoding="latin-1").splitlines(keepends=True)
+    entries = variants._read_card(lines, card, model_file)
+    try:
+        asap7.check_model(card)
+    except KitError as error:
+        raise SweepError(f"{model_file}: {error}") from error
+    polarity = entries.get("type")
+    if polarity is None or polarity.value not in (1.0, -1.0):
+        raise SweepError(f"{model_file}: card {card} has no type = 1 or type = -1")
+    return DeviceModel(f"{process}/{card}", model_file, osdi_file, card, int(polarity.value))
 
 
 # Deck building

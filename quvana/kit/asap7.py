@@ -26,6 +26,10 @@ TIMING_TABLES = DELAY_TABLES + CONSTRAINT_TABLES
 
 CARD_KINDS = ("vs", "bsimcmg")
 
+# Model files of the kit, one a process, each holding an nmos and a pmos card of every threshold
+PROCESSES = ("TT", "FF", "SS")
+DEVICES = ("nmos", "pmos")
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -166,20 +170,43 @@ def check_flavour(name):
 
 # Cards
 
-def card(flavour_name, corner, kind="vs"):
-    check_flavour(flavour_name)
-    process = corner_of(corner).process
-    threshold = FLAVOURS[flavour_name]
+def model_name(device, threshold):
+    return f"{device}_{threshold}"
+
+
+def model_names():
+    """The logic cards of each model file, nmos and pmos of every threshold."""
+    return tuple(model_name(device, threshold) for threshold in FLAVOURS.values() for device in DEVICES)
+
+
+def kit_cards():
+    """Every logic card of the kit as PROCESS/NAME."""
+    return [f"{process}/{name}" for process in PROCESSES for name in model_names()]
+
+
+def check_model(name):
+    if name not in model_names():
+        raise KitError(f"card {name!r} is not a logic card of the kit; the cards are {', '.join(model_names())}")
+    return name
+
+
+def card_file(process, kind="vs"):
+    """Model file and OSDI module of the cards of one process."""
+    if process not in PROCESSES:
+        raise KitError(f"unknown process {process!r}; the kit has {', '.join(PROCESSES)}")
     if kind == "bsimcmg":
         models = pdk_root() / "models"
-        path = models / "ngspice" / f"7nm_{process}.pm"
-        osdi = models / "osdi" / "bsimcmg.osdi"
-    elif kind == "vs":
-        path = paths.BUILD / "models" / "asap7" / f"7nm_{process}_vs.pm"
-        osdi = paths.BUILD / "osdi" / "quvana_vs.osdi"
-    else:
-        raise KitError(f"unknown card kind '{kind}'; known kinds: {', '.join(CARD_KINDS)}")
-    return Card(path, osdi, f"nmos_{threshold}", f"pmos_{threshold}", kind)
+        return models / "ngspice" / f"7nm_{process}.pm", models / "osdi" / "bsimcmg.osdi"
+    if kind == "vs":
+        return paths.BUILD / "models" / "asap7" / f"7nm_{process}_vs.pm", paths.BUILD / "osdi" / "quvana_vs.osdi"
+    raise KitError(f"unknown card kind '{kind}'; known kinds: {', '.join(CARD_KINDS)}")
+
+
+def card(flavour_name, corner, kind="vs"):
+    check_flavour(flavour_name)
+    threshold = FLAVOURS[flavour_name]
+    path, osdi = card_file(corner_of(corner).process, kind)
+    return Card(path, osdi, model_name("nmos", threshold), model_name("pmos", threshold), kind)
 
 
 # Cell netlists
@@ -269,6 +296,22 @@ def cell_netlist(cell):
     ports = found[cell][0].split()[2:]
     text = f"* {cell} from {path.name}\n" + "\n\n".join(blocks) + "\n"
     return CellNetlist(cell, ports, text, path)
+
+
+def bind_cards(netlist, card_of_cell):
+    """The cell netlist with every device on the card's model of its type, so that the card function decides it."""
+    lines = []
+    for line in netlist.text.splitlines():
+        if line.startswith(("n", "N")):
+            words = line.split()
+            model = words[5] if len(words) > 5 else ""
+            if model not in model_names():
+                raise KitError(f"{netlist.source}: device {words[0]} of {netlist.name} uses {model or 'no model'},"
+                               f" which is no logic card of the kit")
+            words[5] = card_of_cell.nmos if model.startswith("nmos") else card_of_cell.pmos
+            line = " ".join(words)
+        lines.append(line)
+    return CellNetlist(netlist.name, netlist.ports, "\n".join(lines) + "\n", netlist.source)
 
 
 # Kit Liberty

@@ -1,26 +1,44 @@
 """Device fit report"""
 
 import argparse
+import json
 import shlex
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from quvana import cli, files, paths, spice
+from quvana.char import ring
 from quvana.fit import benchmark, errors, gate, safe, sensitivity, split, stages
 from quvana.fit.__main__ import run_log_path
-from quvana.fit.sweeps import INTRINSIC, KIT, KIT_INSTANCE, PROCESSES, TEMPERATURES, TOLERANCES, SweepError, bias_table
+from quvana.fit.sweeps import (GATE_REACH, INTRINSIC, KIT, KIT_INSTANCE, PROCESSES, TEMPERATURES, TOLERANCES,
+                               SweepError, bias_table)
+from quvana.kit import KitError, asap7
+from quvana.report import plots
 
 GENERATOR = "python -m quvana.report.device_fit"
 OUTPUT = paths.ROOT / "doc" / "device_fit.rst"
+PENDING = paths.SIGNOFF / "pending"
+
+# Ring oscillators, in table order
+RING_CORNERS = ("tt", "ff", "ss")
+
+# Histogram regions by V_gs - V_T, with the half-width of each panel's error axis
+REGIONS = ("below threshold", "moderate inversion", "strong inversion")
+SPANS = {"below threshold": 0.5, "moderate inversion": 0.2, "strong inversion": 0.1}
+
+# Fit record that the page reads from a card's meta
+META_KEYS = ("stages", "benchmark", "resistance", "near_bounds", "run")
 
 
 class ReportError(RuntimeError):
-    """A card whose fitted file or sweep cannot be read."""
+    """A card, run log, pending row or ring result that cannot be read."""
 
 
 # RST pieces
-def table(header: list[str], rows: list[list[str]]) -> list[str]:
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+def table(header: list[str], rows: list[list[str]], title: str = "") -> list[str]:
+    lines = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1", ""]
     for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
@@ -39,21 +57,141 @@ def signed(value: float) -> str:
     return f"{value * 100:+.2f}%"
 
 
-# Card data
+def listing(words) -> str:
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def degrees(values) -> str:
+    return listing(f"{value:g}" for value in sorted(values))
+
+
+def scope(entries: list[dict]) -> str:
+    """The cards, processes and temperatures that a table or figure covers."""
+    groups = {}
+    for entry in entries:
+        temperatures = tuple(sorted(entry["meta"]["temperatures"]))
+        groups.setdefault(temperatures, {}).setdefault(entry["process"], []).append(entry["card"])
+    parts = []
+    for temperatures, processes in groups.items():
+        whole = [process for process, names in processes.items() if names == list(asap7.model_names())]
+        named = [f"every card of {listing(whole)}"] if whole else []
+        named += [f"{process}/{name}" for process, names in processes.items() if process not in whole for name in names]
+        parts.append(f"{listing(named)} at {degrees(temperatures)} C")
+    return "; ".join(parts)
+
+
+def image_name(entry: dict) -> str:
+    return f"{entry['process']}_{entry['card']}.png"
+
+
+# Channel current by region
+def regions(drive) -> dict[str, np.ndarray]:
+    """Masks of the regions by V_gs - V_T: at most 0, above 0 up to STRONG_INVERSION, and above it."""
+    drive = np.asarray(drive, dtype=float)
+    return {
+        "below threshold": drive <= 0.0,
+        "moderate inversion": (drive > 0.0) & (drive <= errors.STRONG_INVERSION),
+        "strong inversion": drive > errors.STRONG_INVERSION,
+    }
+
+
+def channel_errors(sweep: dict, values: dict, source: str) -> tuple[dict, dict]:
+    """Relative channel-current errors by region above the channel floor, on each unseen set and on their union.
+
+    The curves and temperature sets share the half-supply curves at 75 C, so the union counts those points once.
+    """
+    try:
+        lines = errors.threshold_lines(sweep, source)
+        masks = gate.set_masks(sweep, source)
+        drive = errors.overdrive(lines, sweep["temperature"], sweep["vgs"], sweep["vds"])
+    except (errors.ErrorsError, split.SplitError) as error:
+        raise ReportError(str(error)) from error
+    counted = split.above_floor(sweep["ids"], "ids")
+    relative = np.full(len(counted), np.nan)
+    relative[counted] = errors.relative(gate.channel_current(values, sweep)[counted], sweep["ids"][counted])
+    by_region = regions(drive)
+    sets = {name: {region: relative[mask & counted & by_region[region]] for region in REGIONS}
+            for name, mask in masks.items()}
+    union = np.logical_or.reduce(list(masks.values()))
+    return sets, {region: relative[union & counted & by_region[region]] for region in REGIONS}
+
+
+def region_rows(entry: dict) -> list[list[str]]:
+    """Points, median and 95th percentile of |error| in each region, each unseen point once."""
+    rows = []
+    for region in REGIONS:
+        found = entry["regions"][region]
+        if found.size == 0:
+            rows.append([entry["name"], region, "0", "-", "-"])
+            continue
+        median, p95 = errors.spread(found, f"{entry['name']}: {region}")
+        rows.append([entry["name"], region, str(found.size), percent(median), percent(p95)])
+    return rows
+
+
+def figure_of(entry: dict, report_run: dict) -> tuple[str, list[dict], list[str]]:
+    """Heading, panels and run notes of a card's histograms."""
+    rules = {"below threshold": "V_gs - V_T <= 0",
+             "moderate inversion": f"0 < V_gs - V_T <= {errors.STRONG_INVERSION:g} V",
+             "strong inversion": f"V_gs - V_T > {errors.STRONG_INVERSION:g} V"}
+    meta = entry["meta"]
+    heading_text = (f"{entry['name']} at {degrees(meta['temperatures'])} C, VDD {float(meta['vdd']):g} V:"
+                    " channel-current error on the unseen sets of the device gate")
+    panels = [{"title": f"{region}, {rules[region]}", "span": SPANS[region],
+               "sets": {name: sets[region] for name, sets in entry["histogram"].items()}} for region in REGIONS]
+    notes = [f"fit: {meta['run']['command']}", f"page: {report_run['command']}",
+             "An error past the axis counts in the end bin."]
+    return heading_text, panels, notes
+
+
+# Records of a card
+def read_run_log(path: Path, meta: dict, card_path: Path) -> dict:
+    """Benchmark of a fit's run log, which must have timed the fit set that the card records."""
+    if not path.is_file():
+        raise ReportError(f"run log {path} not found; the fit that writes {card_path} writes it")
+    try:
+        log = json.loads(path.read_text())
+        figure = log["benchmark"]["figures"]["fit_set"]
+        found = {"path": path, "command": str(log["command"]), "points": int(figure["points"]),
+                 "seconds": float(figure["seconds"]), "worst": float(log["benchmark"]["worst_case_seconds"])}
+    except json.JSONDecodeError as error:
+        raise ReportError(f"run log {path} is not JSON: {error}") from error
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"run log {path} holds no benchmark of the fit set: {error!r}") from error
+    try:
+        recorded = meta["benchmark"]["figures"]["fit_set"]["points"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{card_path}: meta records no benchmark of the fit set: {error!r}") from error
+    if found["points"] != recorded:
+        raise ReportError(f"run log {path} timed {found['points']} fit points, but {card_path} records {recorded};"
+                          " the log is of another fit")
+    return found
+
+
 def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
-    """Fitted values, fit record, unseen errors, device gate and what-if figures of one card."""
+    """Fitted values, fit record, run log, unseen errors, device gate and what-if figures of one card."""
     fitted_path = models / process / f"{card}.json"
+    name = f"{process}/{card}"
     try:
         values, meta = gate.read_card(fitted_path)
+        missing = [key for key in META_KEYS if key not in meta]
+        if missing:
+            raise ReportError(f"{fitted_path}: meta records no {', '.join(missing)}")
+        if values["phitail"] != 0.0:
+            raise ReportError(f"{fitted_path}: phitail is {values['phitail']:g} V, and the page states that it is"
+                              " held at 0")
+        timing = read_run_log(run_log_path(process, card), meta, fitted_path)
         temperatures, vdd = meta["temperatures"], float(meta["vdd"])
         kit = gate.sweep_of(process, card, temperatures, vdd, jobs)
         intrinsic = gate.sweep_of(process, card, temperatures, vdd, jobs, INTRINSIC)
-        print(f"{card}: errors on the unseen points of its sweeps at {process}", flush=True)
-        figures = errors.unseen_errors(kit, values, card)
-        sets = {KIT: gate.evaluate(kit, values, card),
-                INTRINSIC: gate.evaluate(intrinsic, stages.model_values_of(values, INTRINSIC), f"{card} {INTRINSIC}")}
-        comparison = gate.safe_operation(kit, values, card)
-        print(f"{card}: I_on response and gate current at V_gs = {sensitivity.REACH_GATE:g} V", flush=True)
+        print(f"{name}: errors on the unseen points of its sweeps", flush=True)
+        figures = errors.unseen_errors(kit, values, name)
+        histogram, by_region = channel_errors(kit, values, name)
+        sets = {KIT: gate.evaluate(kit, values, name),
+                INTRINSIC: gate.evaluate(intrinsic, stages.model_values_of(values, INTRINSIC), f"{name} {INTRINSIC}")}
+        comparison = gate.safe_operation(kit, values, name)
+        print(f"{name}: I_on response and gate current at V_gs = {sensitivity.REACH_GATE:g} V", flush=True)
         polarity = int(kit["polarity"])
         changes = sensitivity.on_current_changes(process, card, values, vdd, jobs)
         mobility = sensitivity.mobility(process, card, values)
@@ -61,42 +199,101 @@ def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
                  "kit": sensitivity.kit_gate_current(process, card, jobs=jobs)}
     except (gate.GateError, SweepError) as error:
         raise ReportError(str(error)) from error
-    return {"card": card, "path": fitted_path, "values": values, "meta": meta, "figures": figures, "gate": sets[KIT],
+    return {"name": name, "process": process, "card": card, "path": fitted_path, "values": values, "meta": meta,
+            "timing": timing, "figures": figures, "histogram": histogram, "regions": by_region, "gate": sets[KIT],
             "sets": sets, "safe": comparison, "changes": changes, "mobility": mobility, "reach": reach}
 
 
+# Cards on the page and cards not fitted
+def fitted_cards(models: Path) -> list[str]:
+    """PROCESS/CARD of every fitted file under models, in the kit's order; a file of no kit card fails."""
+    try:
+        located = {f"{path.parent.name}/{path.stem}": path for path in gate.find_cards(models)}
+    except gate.GateError as error:
+        raise ReportError(str(error)) from error
+    known = asap7.kit_cards()
+    for card, path in located.items():
+        if card not in known:
+            raise ReportError(f"{path}: not a card of the kit; the kit's cards are {', '.join(known)}")
+    return [card for card in known if card in located]
+
+
+def pending_rows(path: Path, unfitted: list[str]) -> list[list[str]]:
+    """The pending row of each card not fitted; a card that no row names fails."""
+    try:
+        listed = gate.read_pending(path)
+    except gate.GateError as error:
+        raise ReportError(str(error)) from error
+    missing = [card for card in unfitted if card not in listed]
+    if missing:
+        raise ReportError(f"{path}: no row names {', '.join(gate.CARD_ROW + card for card in missing)},"
+                          " which have no fitted file")
+    return [[card, f"``{gate.CARD_ROW}{card}``", listed[card]] for card in unfitted]
+
+
 # Sections
-def section_runs(entries: list[dict], process: str, report_run: dict) -> list[str]:
+def section_runs(entries: list[dict], others: list[str], report_run: dict) -> list[str]:
     lines = heading("What was run", "-")
-    temperatures = sorted({t for entry in entries for t in entry["meta"]["temperatures"]})
-    others = [name for name in PROCESSES if name != process]
+    swept = {t for entry in entries for t in entry["meta"]["temperatures"]}
+    processes = {entry["process"] for entry in entries}
     lines.append(
-        f"Cards {', '.join(entry['card'] for entry in entries)} of process {process}, each swept with BSIM-CMG as the kit"
-        " gives it and as an intrinsic copy with ``rdsw``, ``rdswmin`` and ``lrdsw`` at zero,"
-        f" at {', '.join(f'{t:g}' for t in temperatures)} C by ``quvana.fit.sweeps``"
-        f" ({', '.join(f'{name} {value:g}' for name, value in TOLERANCES.items())}, instance {KIT_INSTANCE})."
-        f" The release sweeps {min(TEMPERATURES):g} to {max(TEMPERATURES):g} C and the processes"
-        f" {' and '.join(others)} as well; those temperatures and processes were not run for this page."
+        f"This page covers {scope(entries)}. Each card was swept with BSIM-CMG as the kit gives it and as an"
+        " intrinsic copy with ``rdsw``, ``rdswmin`` and ``lrdsw`` at zero, at the temperatures its fit records,"
+        f" by ``quvana.fit.sweeps`` ({', '.join(f'{name} {value:g}' for name, value in TOLERANCES.items())},"
+        f" instance {KIT_INSTANCE}), with the supply of its process's corner."
     )
+    unswept = [t for t in TEMPERATURES if t not in swept]
+    absent = [process for process in PROCESSES if process not in processes]
+    if unswept or absent:
+        left = ([f"the temperatures {degrees(unswept)} C"] if unswept else []) + \
+               ([f"the process{'es' if len(absent) > 1 else ''} {listing(absent)}"] if absent else [])
+        lines.append("")
+        lines.append(f"The release sweeps {degrees(TEMPERATURES)} C at {listing(PROCESSES)}, and this page does not"
+                     f" cover {listing(left)}.")
+    if others:
+        lines.append("")
+        lines.append(f"The fitted card {others[0]} lies in the same folder and is not on this page." if len(others) == 1
+                     else f"The fitted cards {listing(others)} lie in the same folder and are not on this page.")
     lines.append("")
-    rows = [[f"fit of {entry['card']}", f"``{entry['meta']['run']['command']}``"] for entry in entries]
+
+    # Group the cards by the fit run that wrote them
+    runs = {}
+    for entry in entries:
+        runs.setdefault(entry["meta"]["run"]["command"], []).append(entry["name"])
+    rows = [[f"fit of {listing(names)}", f"``{command}``"] for command, names in runs.items()]
     rows.append(["this page", f"``{report_run['command']}``"])
-    lines += table(["run", "command"], rows)
-    logs = " and ".join(f"``{paths.shown(run_log_path(process, entry['card']))}``" for entry in entries)
+    lines += table(["run", "command"], rows, f"Runs, {scope(entries)}")
     lines.append(
-        "The cards fit in parallel, one process a card. The fit prints its date, the cores it used and its"
-        f" timings as it runs and writes them to {logs}; this page and the cards leave them out, so that"
-        " they change only when a result does."
+        "Each fit prints its date, the cores it used and its timings as it runs and writes them to"
+        " ``build/fit/PROCESS/CARD.run.json``. This page takes the time of one model evaluation from there and"
+        " leaves the date and cores out."
     )
     lines.append("")
     return lines
+
+
+def section_unfitted(rows: list[list[str]], models: Path) -> list[str]:
+    lines = heading("Cards not fitted", "-")
+    if not rows:
+        return lines + [f"Every card of the kit has a fitted file under ``{paths.shown(models)}``.", ""]
+    lines.append(
+        f"These cards have no fitted file under ``{paths.shown(models)}``, so no library uses them. Each stands"
+        " in ``signoff/pending`` by name, with the rows given here."
+    )
+    lines.append("")
+    return lines + table(["card", "pending row", "reason"], rows,
+                         f"Kit cards with no fitted file under {paths.shown(models)}")
 
 
 def section_split() -> list[str]:
     lines = heading("Split", "-")
     lines.append("The split is fixed in ``quvana/fit/split.py``. Every figure below is taken on the unseen set.")
     lines.append("")
-    return lines + table(["set", "rule"], [[name, rule] for name, rule in split.describe()])
+    # Keep the rules' bars as text, which RST would read as substitutions
+    rows = [[name, rule.replace("|", "\\|")] for name, rule in split.describe()]
+    return lines + table(["set", "rule"], rows,
+                         f"Split of every card, fitted at {degrees(split.FIT_TEMPERATURES)} C"
+                         f" and unseen at {split.UNSEEN_TEMPERATURE:g} C")
 
 
 def section_threshold(entries: list[dict]) -> list[str]:
@@ -108,22 +305,44 @@ def section_threshold(entries: list[dict]) -> list[str]:
         f" W = 2·hfin + tfin = 70.5 nm, L = 20 nm), interpolated in log current. A straight line through"
         f" those four values gives V_T at any V_ds. Strong inversion means V_gs - V_T above"
         f" {errors.STRONG_INVERSION:g} V at the point's own V_ds; on a reversed point both are taken from the"
-        f" lower-potential terminal, which is the source the device sees. The fit sorts its own points by"
+        " lower-potential terminal, which is the source the device sees. The fit sorts its own points by"
         " lines built the same way from its fit points alone, so that no unseen point moves a fitted parameter."
     )
     lines.append("")
     rows = []
     for entry in entries:
         for temperature, (intercept, slope) in entry["figures"]["thresholds"].items():
-            rows.append([entry["card"], temperature, f"{intercept:.4f}", f"{-slope * 1e3:.1f}"])
-    return lines + table(["card", "temperature (C)", "V_T at V_ds = 0 (V)", "DIBL (mV/V)"], rows)
+            rows.append([entry["name"], temperature, f"{intercept:.4f}", f"{-slope * 1e3:.1f}"])
+    return lines + table(["card", "temperature (C)", "V_T at V_ds = 0 (V)", "DIBL (mV/V)"], rows,
+                         f"Threshold lines, {scope(entries)}")
 
 
-def reversed_reach(vdd: float) -> tuple[float, float]:
-    """Highest gate voltage above the lower terminal on a reversed point, and on any fit point."""
-    table = {sweep.name: sweep for sweep in bias_table(vdd)}
-    reverse = table["reversed"]
-    return reverse.grid.stop - min(reverse.fixed), table["idvg_high"].grid.stop
+def section_regions(entries: list[dict], folder: str) -> list[str]:
+    lines = heading("Channel current by region", "-")
+    lines.append(
+        "The histograms give the channel-current error (VS - BSIM-CMG)/\\|BSIM-CMG\\| of each card on the four"
+        " unseen sets of the device gate, one panel a region and one line a set. The regions follow V_gs - V_T"
+        f" from the kit card's V_T lines: below threshold up to 0, moderate inversion up to"
+        f" {errors.STRONG_INVERSION:g} V and strong inversion above it. A set holds the unseen points inside"
+        f" the full-weight reach whose BSIM-CMG channel current is at least {split.CHANNEL_FLOOR:g} A. The curves"
+        f" and temperature sets share the half-supply curves at {split.UNSEEN_TEMPERATURE:g} C, and the table counts"
+        " those points once. An error past a panel's axis counts in its end bin, and the legend gives how many did."
+        " Each figure names the fit that made the card and the command of this page under its panels."
+    )
+    lines.append("")
+    rows = [row for entry in entries for row in region_rows(entry)]
+    lines += table(["card", "region", "points", "median", "95th percentile"], rows,
+                   f"Unseen points by region, {scope(entries)}")
+    for entry in entries:
+        lines += [f"{entry['name']}:", "", f".. image:: {folder}/{image_name(entry)}",
+                  f"   :alt: channel-current error histograms of {entry['name']}", ""]
+    return lines
+
+
+def reversed_reach() -> float:
+    """Highest gate voltage above the lower terminal on a reversed point."""
+    reverse = next(sweep for sweep in bias_table(0.7) if sweep.name == split.REVERSED_SWEEP)
+    return reverse.grid.stop - min(reverse.fixed)
 
 
 def gate_rows(entry: dict) -> list[list[str]]:
@@ -131,27 +350,27 @@ def gate_rows(entry: dict) -> list[list[str]]:
     rows = []
     for found in entry["gate"]:
         if not found.held:
-            rows.append([entry["card"], found.name, "0", "-", "-", f"no points: {found.reason}"])
+            rows.append([entry["name"], found.name, "0", "-", "-", f"no points: {found.reason}"])
             continue
         verdict = "pass" if found.passed else "MISS"
-        rows.append([entry["card"], found.name, str(found.points), percent(found.median), percent(found.p95), verdict])
+        rows.append([entry["name"], found.name, str(found.points), percent(found.median), percent(found.p95), verdict])
     return rows
 
 
 def section_strong(entries: list[dict]) -> list[str]:
     lines = heading("Channel current in strong inversion", "-")
-    reach, fitted = reversed_reach(entries[0]["meta"]["vdd"])
     lines.append(
-        "The error is (VS - BSIM-CMG)/|BSIM-CMG| of the channel current alone (``ids``), GIDL and gate current"
-        f" left out. The reversed points take the gate up to {reach:.2f} V above the lower terminal, and the"
-        f" fitted curves reach {fitted:g} V. The device gate, ``python -m quvana.fit.gate``, holds each card to a"
-        f" median of at most {gate.MEDIAN_LIMIT:.0%} on each unseen set of the kit card's sweep: between (odd grid"
-        " indices of the fitted curves), curves (Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2), reversed"
-        f" (every reversed point) and temperature (every point at {split.UNSEEN_TEMPERATURE:g} C), each counting"
-        f" the points with the gate at most {split.FULL_WEIGHT_REACH:g} V above the lower terminal and |V_ds| at"
-        f" most {split.FULL_WEIGHT_REACH:g} V, where the fit weighs them fully. The fit writes no card that misses"
-        " it. Past that reach the kit card's series resistance, which BSIM-CMG applies as 1 + G_ch·R_ds, and the"
-        " VS card's external rs and rd part ways, and the row past the reach gives the error there."
+        "The error is (VS - BSIM-CMG)/\\|BSIM-CMG\\| of the channel current alone (``ids``), GIDL and gate current"
+        f" left out. The reversed points take the gate up to {reversed_reach():.2f} V above the lower terminal,"
+        f" and the fitted curves reach VDD + {GATE_REACH:g} V. The device gate, ``python -m quvana.fit.gate``,"
+        f" holds each card to a median of at most {gate.MEDIAN_LIMIT:.0%} on each unseen set of the kit card's"
+        " sweep: between (odd grid indices of the fitted curves), curves (Id-Vg at V_ds = VDD/2 and Id-Vd at"
+        f" V_gs = VDD/2), reversed (every reversed point) and temperature (every point at"
+        f" {split.UNSEEN_TEMPERATURE:g} C), each counting the points with the gate at most"
+        f" {split.FULL_WEIGHT_REACH:g} V above the lower terminal and \\|V_ds\\| at most {split.FULL_WEIGHT_REACH:g} V,"
+        " where the fit weighs them fully. The fit writes no card that misses it. Past that reach the kit card's"
+        " series resistance, which BSIM-CMG applies as 1 + G_ch·R_ds, and the VS card's external rs and rd part"
+        " ways, and the row past the reach gives the error there."
     )
     lines.append("")
     rows = []
@@ -163,12 +382,13 @@ def section_strong(entries: list[dict]) -> list[str]:
             figures = figures[:1]
         for row in figures:
             name = "every unseen point inside the reach" if row["temperature"] is None else f"unseen at {row['temperature']:g} C"
-            rows.append([entry["card"], name, str(row["points"]), percent(row["median"]), percent(row["p95"]), "-"])
+            rows.append([entry["name"], name, str(row["points"]), percent(row["median"]), percent(row["p95"]), "-"])
         past = entry["figures"]["past_supply"]
-        rows.append([entry["card"], "unseen past the full-weight reach", str(past["points"]), percent(past["median"]),
+        rows.append([entry["name"], "unseen past the full-weight reach", str(past["points"]), percent(past["median"]),
                      percent(past["p95"]), "not gated"])
         rows += gate_rows(entry)
-    lines += table(["card", "set", "points", "median", "95th percentile", "gate"], rows)
+    lines += table(["card", "set", "points", "median", "95th percentile", "gate"], rows,
+                   f"Strong inversion on the kit card's sweep, {scope(entries)}")
 
     lines.append(
         "The intrinsic copy's sweep is met by the same card with rs = rd = 0. Its errors say how well the"
@@ -180,8 +400,9 @@ def section_strong(entries: list[dict]) -> list[str]:
     for entry in entries:
         for found in entry["sets"][INTRINSIC]:
             if found.held:
-                rows.append([entry["card"], found.name, str(found.points), percent(found.median), percent(found.p95)])
-    return lines + table(["card", "set of the intrinsic sweep", "points", "median", "95th percentile"], rows)
+                rows.append([entry["name"], found.name, str(found.points), percent(found.median), percent(found.p95)])
+    return lines + table(["card", "set of the intrinsic sweep", "points", "median", "95th percentile"], rows,
+                         f"Strong inversion on the intrinsic copy's sweep, {scope(entries)}")
 
 
 def section_resistance(entries: list[dict]) -> list[str]:
@@ -201,7 +422,7 @@ def section_resistance(entries: list[dict]) -> list[str]:
         measured = entry["meta"]["resistance"]
         removed = next(row for row in entry["changes"] if row["title"] == "series resistance removed")
         rows.append([
-            entry["card"],
+            entry["name"],
             f"{measured['lowest']:.0f} at ({measured['lowest_vgs']:g} V, {measured['lowest_vds']:g} V)",
             f"{measured['highest']:.0f} at ({measured['highest_vgs']:g} V, {measured['highest_vds']:g} V)",
             str(measured["count"]),
@@ -210,7 +431,8 @@ def section_resistance(entries: list[dict]) -> list[str]:
             percent(removed["kit"] / (1.0 + removed["kit"])),
         ])
     return lines + table(["card", "least (ohm at V_gs, V_ds)", "greatest (ohm at V_gs, V_ds)", "points",
-                          "fitted rs (ohm)", "I_on lost, VS", "I_on lost, BSIM-CMG"], rows)
+                          "fitted rs (ohm)", "I_on lost, VS", "I_on lost, BSIM-CMG"], rows,
+                         f"Series resistance, {scope(entries)}")
 
 
 def section_effective(entries: list[dict]) -> list[str]:
@@ -223,16 +445,18 @@ def section_effective(entries: list[dict]) -> list[str]:
     rows = []
     for entry in entries:
         for row in entry["figures"]["effective"]:
-            rows.append([entry["card"], f"{row['temperature']:g}", "yes" if row["unseen"] else "no",
+            rows.append([entry["name"], f"{row['temperature']:g}", "yes" if row["unseen"] else "no",
                          signed(row["high"]), signed(row["low"]), signed(row["effective"])])
-    return lines + table(["card", "temperature (C)", "unseen", "I_H", "I_L", "I_eff"], rows)
+    return lines + table(["card", "temperature (C)", "unseen", "I_H", "I_L", "I_eff"], rows,
+                         f"I_eff errors, {scope(entries)}")
 
 
 def section_leakage(entries: list[dict]) -> list[str]:
     lines = heading("GIDL, gate current and off current", "-")
     lines.append(
-        f"Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG value is at least"
-        f" {split.CURRENT_FLOOR:g} A. A dash means that no such point exists."
+        "Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG value is at least"
+        f" {split.CURRENT_FLOOR:g} A. The leakage currents count from that floor and the channel current from"
+        f" {split.CHANNEL_FLOOR:g} A. A dash means that no such point exists."
     )
     lines.append("")
     rows = []
@@ -240,22 +464,27 @@ def section_leakage(entries: list[dict]) -> list[str]:
         for name in errors.CURRENT_NAMES:
             figure = entry["figures"]["leakage"][name]
             if figure is None:
-                rows.append([entry["card"], name, "0", "-", "-"])
+                rows.append([entry["name"], name, "0", "-", "-"])
             else:
-                rows.append([entry["card"], name, str(figure["points"]), percent(figure["median"]), percent(figure["p95"])])
-    lines += table(["card", "current", "points", "median", "95th percentile"], rows)
+                rows.append([entry["name"], name, str(figure["points"]), percent(figure["median"]),
+                             percent(figure["p95"])])
+    lines += table(["card", "current", "points", "median", "95th percentile"], rows,
+                   f"Leakage currents, {scope(entries)}")
 
     lines.append(
-        "The off current is channel plus GIDL at V_ds = VDD. V_gs = 0 lies on an even index and is a fit"
-        " point at the fit temperatures; its unseen neighbours at V_gs = -10 and +10 mV are listed with it."
+        "The off current is channel plus GIDL at V_ds = VDD, counted here whatever its size. V_gs = 0 lies on an"
+        " even index and is a fit point at the fit temperatures; its unseen neighbours at V_gs = -10 and +10 mV"
+        " are listed with it."
     )
     lines.append("")
     rows = []
     for entry in entries:
         for row in entry["figures"]["off"]:
-            rows.append([entry["card"], f"{row['temperature']:g}", f"{row['vgs'] * 1e3:+.0f}", "yes" if row["unseen"] else "no",
-                         f"{row['reference'] * 1e12:.2f}", f"{row['gidl_share']:.0%}", signed(row["error"])])
-    return lines + table(["card", "temperature (C)", "V_gs (mV)", "unseen", "BSIM-CMG (pA)", "GIDL share", "error"], rows)
+            rows.append([entry["name"], f"{row['temperature']:g}", f"{row['vgs'] * 1e3:+.0f}",
+                         "yes" if row["unseen"] else "no", f"{row['reference'] * 1e12:.2f}",
+                         f"{row['gidl_share']:.0%}", signed(row["error"])])
+    return lines + table(["card", "temperature (C)", "V_gs (mV)", "unseen", "BSIM-CMG (pA)", "GIDL share", "error"],
+                         rows, f"Off current at V_ds = VDD, {scope(entries)}")
 
 
 def section_capacitance(entries: list[dict]) -> list[str]:
@@ -269,8 +498,10 @@ def section_capacitance(entries: list[dict]) -> list[str]:
     for entry in entries:
         for row in entry["figures"]["capacitance"]:
             cells = [f"{percent(row[name]['median'])} / {percent(row[name]['p95'])}" for name in errors.CAPACITANCES]
-            rows.append([entry["card"], f"{row['vds']:g}", str(row["points"]), *cells])
-    return lines + table(["card", "V_ds (V)", "points", "C_gg", "C_gd", "C_dg", "C_dd"], rows)
+            # Show a drain bias of -0.0 as 0
+            rows.append([entry["name"], f"{row['vds'] + 0.0:g}", str(row["points"]), *cells])
+    return lines + table(["card", "V_ds (V)", "points", "C_gg", "C_gd", "C_dg", "C_dd"], rows,
+                         f"C-V errors, {scope(entries)}")
 
 
 def section_reach(entries: list[dict]) -> list[str]:
@@ -282,9 +513,10 @@ def section_reach(entries: list[dict]) -> list[str]:
         " past a fixed bias, so that no current can overflow."
     )
     lines.append("")
-    rows = [[entry["card"], f"{entry['reach']['model'] * 1e6:.3g}", f"{entry['reach']['kit'] * 1e6:.3g}"]
+    rows = [[entry["name"], f"{entry['reach']['model'] * 1e6:.3g}", f"{entry['reach']['kit'] * 1e6:.3g}"]
             for entry in entries]
-    return lines + table(["card", "VS (uA)", "BSIM-CMG (uA)"], rows)
+    return lines + table(["card", "VS (uA)", "BSIM-CMG (uA)"], rows,
+                         f"Gate current at {sensitivity.ON_TEMPERATURE:g} C, {listing(e['name'] for e in entries)}")
 
 
 def section_safe(entries: list[dict]) -> list[str]:
@@ -301,8 +533,9 @@ def section_safe(entries: list[dict]) -> list[str]:
     for entry in entries:
         comparison = entry["safe"]
         first = "-" if comparison.passed else safe.describe(comparison.mismatches[0])
-        rows.append([entry["card"], str(comparison.compared), str(len(comparison.mismatches)), first])
-    return lines + table(["card", "intervals compared", "sign differs", "first difference"], rows)
+        rows.append([entry["name"], str(comparison.compared), str(len(comparison.mismatches)), first])
+    return lines + table(["card", "intervals compared", "sign differs", "first difference"], rows,
+                         f"Signs of g_m and g_ds, {scope(entries)}")
 
 
 def section_whatif(entries: list[dict]) -> list[str]:
@@ -317,17 +550,66 @@ def section_whatif(entries: list[dict]) -> list[str]:
     rows = []
     for entry in entries:
         for row in entry["changes"]:
-            rows.append([entry["card"], row["title"], row["model_terms"], signed(row["model"]), row["kit_terms"],
+            rows.append([entry["name"], row["title"], row["model_terms"], signed(row["model"]), row["kit_terms"],
                          signed(row["kit"])])
-    lines += table(["card", "change", "VS", "VS I_on", "BSIM-CMG", "BSIM-CMG I_on"], rows)
+    names = listing(entry["name"] for entry in entries)
+    lines += table(["card", "change", "VS", "VS I_on", "BSIM-CMG", "BSIM-CMG I_on"], rows,
+                   f"I_on changes at {sensitivity.ON_TEMPERATURE:g} C, {names}")
 
     lines.append(
         f"Low-field mobility at {sensitivity.ON_TEMPERATURE:g} C, from eq. 12c of the VS card and ``u0`` of the kit card:"
     )
     lines.append("")
-    rows = [[entry["card"], f"{entry['mobility']['model'] * 1e4:.0f}", f"{entry['mobility']['kit'] * 1e4:.0f}"]
+    rows = [[entry["name"], f"{entry['mobility']['model'] * 1e4:.0f}", f"{entry['mobility']['kit'] * 1e4:.0f}"]
             for entry in entries]
-    return lines + table(["card", "VS mu_0 (cm^2/Vs)", "BSIM-CMG u0 (cm^2/Vs)"], rows)
+    return lines + table(["card", "VS mu_0 (cm^2/Vs)", "BSIM-CMG u0 (cm^2/Vs)"], rows,
+                         f"Mobility at {sensitivity.ON_TEMPERATURE:g} C, {names}")
+
+
+def ring_cards_missing(corner: str, fitted: list[str]) -> list[str]:
+    """The cards of the ring's cell at a corner that have no fitted file, as PROCESS/CARD."""
+    card = asap7.card(asap7.flavour(ring.CELL), corner)
+    process = asap7.corner_of(corner).process
+    return [f"{process}/{name}" for name in (card.nmos, card.pmos) if f"{process}/{name}" not in fitted]
+
+
+def section_ring(results: dict[str, Path], unfitted: dict[str, list[str]] | None = None) -> list[str]:
+    """Ring oscillator periods with VS cards and with BSIM-CMG, one row a corner; a missing result fails naming it.
+
+    A corner whose cards are not fitted has no VS ring; its row names those cards.
+    """
+    unfitted = unfitted or {}
+    lines = heading("Ring oscillators", "-")
+    lines.append(
+        "``quvana.char.ring`` runs one ring oscillator of kit cells at each corner, once with the VS cards and"
+        " once with BSIM-CMG, and compares the periods. The cards column names the cards that the cell's"
+        " flavour selects at that corner and the card file that the ring ran, which ``make cards`` writes from the"
+        " committed cards."
+    )
+    lines.append("")
+    rows, commands = [], []
+    for corner, path in results.items():
+        if unfitted.get(corner):
+            rows.append([corner, ring.CELL, f"not run: {listing(unfitted[corner])} not fitted"] + ["-"] * 9)
+            continue
+        try:
+            found = ring.read_result(path)
+            card = asap7.card(asap7.flavour(found["cell"]), corner)
+            process = asap7.corner_of(corner).process
+        except (ring.RingError, KitError) as error:
+            raise ReportError(f"ring oscillator at {corner}: {error}") from error
+        if found["corner"] != corner:
+            raise ReportError(f"{path}: result of corner {found['corner']}, not {corner}")
+        rows.append([corner, found["cell"], f"{process} {card.nmos}, {card.pmos} in ``{paths.shown(card.path)}``",
+                     str(found["stages"]),
+                     str(found["fanout"]), f"{found['vdd']:g}", f"{found['temperature']:g}",
+                     f"{found['period_vs'] * 1e12:.2f}", f"{found['period_bsimcmg'] * 1e12:.2f}",
+                     signed(found["error"]), percent(found["limit"]), "pass" if found["passed"] else "MISS"])
+        commands.append([corner, f"``{found['command']}``"])
+    corners = listing(results)
+    lines += table(["corner", "cell", "cards", "stages", "fanout", "VDD (V)", "temperature (C)", "VS period (ps)",
+                    "BSIM-CMG period (ps)", "error", "limit", "verdict"], rows, f"Ring oscillator periods at {corners}")
+    return lines + table(["corner", "command"], commands, f"Ring oscillator runs at {corners}")
 
 
 def section_fit(entries: list[dict]) -> list[str]:
@@ -351,41 +633,60 @@ def section_fit(entries: list[dict]) -> list[str]:
                 continue
             rows.append([record["name"], ", ".join(record["parameters"]), str(record["points"]), str(record["budget"]),
                          str(record["evaluations"]), f"{record['cost_start']:.3g} to {record['cost_end']:.3g}"])
-        lines += [f"{entry['card']}:", ""]
-        lines += table(["stage", "free parameters", "points", "budget", "evaluations", "cost"], rows)
+        lines += table(["stage", "free parameters", "points", "budget", "evaluations", "cost"], rows,
+                       f"Stages of {entry['name']}, fitted at"
+                       f" {degrees(t for t in entry['meta']['temperatures'] if t in split.FIT_TEMPERATURES)} C")
 
+    # Name the stages that took more than half their budget
+    tight = [f"{record['name']} of {entry['name']} ({record['evaluations']} of {record['budget']})"
+             for entry in entries for record in entry["meta"]["stages"]
+             if not record["skipped"] and 2 * record["evaluations"] > record["budget"]]
     lines.append(
-        "The budgets are counts, at least twice what each stage took on these cards. The fit times one model"
+        ("The budgets are counts, and every stage run took at most half its budget. " if not tight else
+         f"The budgets are counts. More than half the budget was used by {listing(tight)}. ")
+        + "The fit times one model"
         " evaluation (the median of five, after one untimed call) over each stage's points at the table's"
-        " defaults, as ``python -m quvana.fit.benchmark`` does, and prints the worst case, the time a card"
-        " would take if every stage spent its whole budget at the measured speed, and writes it to its run log."
-        " A refit of two cards is allotted 6 minutes of CI time, one process a card, so each card's worst case"
-        f" is set against {benchmark.ALLOTMENT:.0f} s; ``python -m quvana.fit.benchmark`` exits 1 past it."
-        " An evaluation costs mostly its fixed per-call time, so every fourth point saves less than its share."
+        " defaults, as ``python -m quvana.fit.benchmark`` does. It writes the time over the whole fit set and the"
+        " worst case, the time a card would take if every stage spent its whole budget at the measured speed, to"
+        " its run log, and this table takes them from there. A refit of two cards is allotted 6 minutes of CI"
+        f" time, one process a card, so each card's worst case is set against {benchmark.ALLOTMENT:.0f} s;"
+        " ``python -m quvana.fit.benchmark`` exits 1 past it. An evaluation costs mostly its fixed per-call time,"
+        " so every fourth point saves less than its share. The times change from run to run and machine to"
+        " machine, and the budgets and evaluations used do not."
     )
     lines.append("")
     rows = []
     for entry in entries:
-        bench = entry["meta"]["benchmark"]
+        timing = entry["timing"]
         run = [record for record in entry["meta"]["stages"] if not record["skipped"]]
-        rows.append([entry["card"], str(bench["figures"]["fit_set"]["points"]),
+        rows.append([entry["name"], str(timing["points"]), f"{timing['seconds'] * 1e3:.1f}",
                      str(sum(record["budget"] for record in run)), str(sum(record["evaluations"] for record in run)),
-                     f"{bench['allotment_seconds']:.0f}"])
-    return lines + table(["card", "fit points", "budget of the stages run (evaluations)", "evaluations used",
-                          "allotment (s)"], rows)
+                     f"{timing['worst']:.0f}", f"{entry['meta']['benchmark']['allotment_seconds']:.0f}"])
+    lines += table(["card", "fit points", "one evaluation over the fit set (ms)",
+                    "budget of the stages run (evaluations)", "evaluations used", "worst case (s)", "allotment (s)"],
+                   rows, f"Budgets and timings, {scope(entries)}")
+
+    # Name the run that timed each card
+    logs = {}
+    for entry in entries:
+        logs.setdefault(entry["timing"]["command"], []).append(
+            f"{entry['name']} (``{paths.shown(entry['timing']['path'])}``)")
+    rows = [[listing(names), f"``{command}``"] for command, names in logs.items()]
+    return lines + table(["run log", "command that timed it"], rows, f"Timing runs, {scope(entries)}")
 
 
 def section_held(entries: list[dict]) -> list[str]:
     lines = heading("Parameters held or tied", "-")
-    single = all(len(entry["meta"]["temperatures"]) == 1 for entry in entries)
+    single = [entry["name"] for entry in entries if len(entry["meta"]["temperatures"]) == 1]
     lines += [
         "- The length terms of eqs. 3 and 4 of the reference paper (dvt0, dn0, deta, dnd) stay at zero, their"
         " long-channel values, because every kit device has L = 20 nm: V_T0, n0, eta0 and nd carry the one"
         " length.",
-        "- The band-tail term of eq. 2c is inactive (phitail = 0) from -40 to 125 C.",
+        "- The band-tail term of eq. 2c is held at phitail = 0 on every card of this page, and it stays inactive"
+        " from -40 to 125 C.",
         "- The temperature laws of eq. 12 (dvtt, vtht, ute, vsatt, beta2t) and the leakage temperature"
         " terms (tgidl, igt) stay at their table defaults when a single temperature is swept"
-        + (", as here." if single else "."),
+        + (f", as on {listing(single)}." if single else "; every card of this page was swept at several."),
         "- rd follows rs, because the kit cards' series resistance is symmetric (rdsmod = 0).",
         "- Every stage before the resistance stage fits the intrinsic sweep with rs = rd = 0; the resistance stage"
         " fits rs alone on the kit card's sweep, and the joint refinement fits both sweeps with every intrinsic"
@@ -409,52 +710,80 @@ def section_held(entries: list[dict]) -> list[str]:
             else:
                 verdict = "pulls it toward the bound" if stages.holds_back(near) else "minimum inside"
                 where = percent(near["share"])
-            rows.append([entry["card"], near["name"], f"{near['value']:.4g}", f"{near['side']} {near['bound']:.4g}",
+            rows.append([entry["name"], near["name"], f"{near['value']:.4g}", f"{near['side']} {near['bound']:.4g}",
                          where, f"{near['cost']:.6g} to {near['cost_trial']:.6g}", verdict])
     if not rows:
-        return lines + ["No fitted parameter lies within 1% of its range from a bound.", ""]
-    return lines + table(["card", "parameter", "value", "bound", "distance", "joint cost", "verdict"], rows)
+        return lines + [f"No fitted parameter of {listing(entry['name'] for entry in entries)} lies within 1% of"
+                        " its range from a bound.", ""]
+    return lines + table(["card", "parameter", "value", "bound", "distance", "joint cost", "verdict"], rows,
+                         f"Parameters near a bound, {scope(entries)}")
 
 
-def render(entries: list[dict], process: str, report_run: dict) -> str:
+def render(entries: list[dict], unfitted: list[list[str]], ring_lines: list[str], others: list[str],
+           models: Path, folder: str, report_run: dict) -> str:
     lines = [f".. Generated file: written by {GENERATOR} (make fit). Do not edit.", ""]
     lines += heading("Device fit", "=")
     lines.append(
         "This page gives the errors of the fitted VS cards on bias points that the fit did not see, against"
-        " the kit's BSIM-CMG cards. You regenerate it with ``make fit`` followed by"
-        f" ``{GENERATOR} --process {process}"
-        + "".join(f" --card {entry['card']}" for entry in entries) + " --models models/asap7``."
+        f" the kit's BSIM-CMG cards. You regenerate it, with its figures in ``{folder}/``, by the command of this"
+        " page under What was run, after the fit and the ring oscillator runs."
     )
     lines.append("")
-    for section in (section_runs(entries, process, report_run), section_split(), section_threshold(entries),
-                    section_strong(entries), section_resistance(entries), section_effective(entries),
-                    section_leakage(entries), section_reach(entries), section_capacitance(entries),
-                    section_safe(entries), section_whatif(entries), section_fit(entries), section_held(entries)):
+    for section in (section_runs(entries, others, report_run), section_unfitted(unfitted, models), section_split(),
+                    section_threshold(entries), section_regions(entries, folder), section_strong(entries),
+                    section_resistance(entries), section_effective(entries), section_leakage(entries),
+                    section_reach(entries), section_capacitance(entries), section_safe(entries),
+                    section_whatif(entries), ring_lines, section_fit(entries), section_held(entries)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"
 
 
+def card_name(text: str) -> str:
+    """An argparse type for PROCESS/CARD."""
+    if text not in asap7.kit_cards():
+        raise argparse.ArgumentTypeError(f"{text} is not a card of the kit; the kit's cards are"
+                                         f" {', '.join(asap7.kit_cards())}")
+    return text
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the device fit report.")
-    parser.add_argument("--process", required=True)
-    parser.add_argument("--card", required=True, action="append")
-    parser.add_argument("--models", type=Path, default=paths.MODELS / "asap7")
-    parser.add_argument("--out", type=Path, default=OUTPUT)
+    parser.add_argument("--models", type=Path, default=paths.MODELS / "asap7", help="folder of PROCESS/CARD.json")
+    parser.add_argument("--card", type=card_name, action="append",
+                        help="PROCESS/CARD, repeatable; default every card under --models")
+    parser.add_argument("--out", type=Path, default=OUTPUT, help="page; its figures go to the folder of its name")
     parser.add_argument("-j", "--jobs", type=cli.positive_count,
                         help="ngspice workers for the sweeps; default QUVANA_JOBS or the usable cores")
     arguments = parser.parse_args(argv)
 
     # Name the command without -j, which sets only how fast the sweeps run
-    words = ["--process", arguments.process]
-    for card in arguments.card:
+    words = ["--models", str(paths.shown(arguments.models))]
+    for card in arguments.card or ():
         words += ["--card", card]
-    words += ["--models", str(paths.shown(arguments.models)), "--out", str(paths.shown(arguments.out))]
+    words += ["--out", str(paths.shown(arguments.out))]
     report_run = {"command": f"{GENERATOR} " + " ".join(shlex.quote(word) for word in words)}
+    folder = arguments.out.parent / arguments.out.stem
     try:
         jobs = spice.default_jobs() if arguments.jobs is None else arguments.jobs
-        entries = [read_card(arguments.models, arguments.process, card, jobs) for card in arguments.card]
-        text = render(entries, arguments.process, report_run)
-    except (ReportError, spice.SpiceError, SweepError, errors.ErrorsError, split.SplitError, stages.StageError) as error:
+
+        # Choose the cards and list the kit's cards that are not fitted
+        fitted = fitted_cards(arguments.models)
+        chosen = fitted if arguments.card is None else [card for card in asap7.kit_cards() if card in arguments.card]
+        unfitted = [card for card in asap7.kit_cards() if card not in fitted]
+        others = [card for card in fitted if card not in chosen]
+        pending = pending_rows(PENDING, unfitted)
+        ring_lines = section_ring({corner: ring.result_path(corner) for corner in RING_CORNERS},
+                                  {corner: ring_cards_missing(corner, fitted) for corner in RING_CORNERS})
+
+        entries = [read_card(arguments.models, *card.split("/"), jobs) for card in chosen]
+        text = render(entries, pending, ring_lines, others, arguments.models, folder.name, report_run)
+
+        # Write the figures, then the page that shows them
+        for entry in entries:
+            written = plots.error_histograms(folder / image_name(entry), *figure_of(entry, report_run))
+            print(f"{entry['name']}: wrote {written}", flush=True)
+    except (ReportError, spice.SpiceError, SweepError, errors.ErrorsError, split.SplitError, stages.StageError,
+            plots.PlotError, KitError) as error:
         print(f"device_fit: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,228 @@
+"""Device fit report"""
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quvana.fit import errors, gate, sensitivity, stages
+from quvana.fit.sweeps import INTRINSIC, KIT
+from quvana.model import cards
+from quvana.report import device_fit, plots
+from tests.model_sweep import model_sweep
+
+CASES = Path(__file__).parent / "cases" / "report"
+
+FIT_COMMAND = "python -m quvana.fit --process TT --card nmos_rvt --out nokit-models"
+
+
+@pytest.fixture(scope="module")
+def sweeps(truth, sweep):
+    print("report: intrinsic copy of the VS model sweep")
+    return {KIT: sweep, INTRINSIC: model_sweep(truth, variant=INTRINSIC)}
+
+
+def fitted_card(models: Path, truth: dict, points: int = 569) -> Path:
+    """A fitted file of TT/nmos_rvt with the fit record that the page reads."""
+    record = stages.StageRecord("joint", ["vt0"], 589, 3200, 40, 1.0, 0.01, "converged")
+    meta = {
+        "generator": "tests", "process": "TT", "card": "nmos_rvt", "polarity": 1, "temperatures": [25.0], "vdd": 0.7,
+        "stages": [record.as_dict()], "near_bounds": [],
+        "resistance": {"lowest": 800.0, "lowest_vgs": 0.7, "lowest_vds": 0.05, "highest": 1200.0,
+                       "highest_vgs": 0.35, "highest_vds": 0.7, "count": 40},
+        "benchmark": {"figures": {"fit_set": {"points": points}}, "allotment_seconds": 360.0},
+        "run": {"command": FIT_COMMAND},
+    }
+    return cards.write_fitted(models / "TT" / "nmos_rvt.json", truth, meta)
+
+
+def run_log(path: Path, points: int = 569) -> Path:
+    figures = {"fit_set": {"points": points, "seconds": 0.0421}}
+    log = {"command": f"{FIT_COMMAND} -j 1", "benchmark": {"figures": figures, "worst_case_seconds": 123.4}}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(log))
+    return path
+
+
+def fake_runs(monkeypatch, tmp_path, sweeps, factor: float = 1.0):
+    """Fakes for the sweeps, the ngspice what-if runs and the run logs; the model's channel current is the sweep's times factor."""
+    monkeypatch.setattr(gate, "sweep_of", lambda process, card, temperatures, vdd, jobs, variant=KIT: sweeps[variant])
+    monkeypatch.setattr(gate, "channel_current", lambda values, sweep: factor * np.asarray(sweep["ids"], dtype=float))
+    monkeypatch.setattr(sensitivity, "on_current_changes", lambda *arguments: [
+        {"title": "series resistance removed", "model_terms": "rs = rd = 0", "kit_terms": "rdsw = 0",
+         "model": 0.4, "kit": 0.5}])
+    monkeypatch.setattr(sensitivity, "mobility", lambda *arguments: {"model": 0.025, "kit": 0.0252})
+    monkeypatch.setattr(sensitivity, "kit_gate_current", lambda *arguments, **options: -2e-5)
+    monkeypatch.setattr(device_fit, "run_log_path", lambda process, card: tmp_path / "logs" / f"{card}.run.json")
+
+
+# Histograms and percentiles
+def test_histogram_counts_match_a_hand_count():
+    print("report: seven errors in four bins from -10% to +10%")
+    # Bins [-10, -5) [-5, 0) [0, 5) [5, 10]; -30% and +20% count in the end bins
+    values = [-0.30, -0.07, -0.02, 0.0, 0.049, 0.051, 0.20]
+    for ordered in (values, values[::-1]):
+        assert plots.counts(ordered, 0.1, bins=4).tolist() == [2, 1, 2, 2]
+    assert plots.beyond(values, 0.1) == 2
+
+    print("report: a non-finite error fails")
+    with pytest.raises(plots.PlotError, match="non-finite"):
+        plots.counts([0.01, float("nan")], 0.1)
+
+
+def test_regions_split_at_threshold_and_at_strong_inversion():
+    print("report: V_gs - V_T at and just past 0 and 0.1 V")
+    found = device_fit.regions([-0.01, 0.0, 0.0001, 0.1, 0.1001])
+    assert found["below threshold"].tolist() == [True, True, False, False, False]
+    assert found["moderate inversion"].tolist() == [False, False, True, True, False]
+    assert found["strong inversion"].tolist() == [False, False, False, False, True]
+
+
+def test_region_percentiles_match_a_hand_calculation_in_both_orders():
+    print("report: median and 95th percentile of five strong-inversion errors")
+    # |e| sorted is 1, 2, 3, 5, 10%; the 95th percentile sits at rank 3.8, 5 + 0.8 * 5 = 9%
+    values = np.array([0.01, -0.03, 0.02, 0.05, -0.10])
+    for ordered in (values, values[::-1]):
+        entry = {"name": "TT/nmos_rvt", "regions": {
+            "below threshold": np.zeros(0), "moderate inversion": np.array([0.2]), "strong inversion": ordered}}
+        rows = device_fit.region_rows(entry)
+        assert rows[0] == ["TT/nmos_rvt", "below threshold", "0", "-", "-"]
+        assert rows[1] == ["TT/nmos_rvt", "moderate inversion", "1", "20.00%", "20.00%"]
+        assert rows[2] == ["TT/nmos_rvt", "strong inversion", "5", "3.00%", "9.00%"]
+
+
+def test_the_region_table_counts_a_point_of_two_sets_once(monkeypatch, truth):
+    print("report: sweep at 25 and 75 C, card 2% high, strong inversion by set and together")
+    hot = model_sweep(truth, temperatures=(25.0, 75.0))
+    monkeypatch.setattr(gate, "channel_current", lambda values, sweep: 1.02 * np.asarray(sweep["ids"], dtype=float))
+    sets, together = device_fit.channel_errors(hot, truth, "nokit")
+    strong = [found["strong inversion"].size for found in sets.values()]
+    assert strong == [result.points for result in gate.evaluate(hot, truth, "nokit")]
+
+    # The curves and temperature sets share the half-supply curves at 75 C
+    overall = errors.unseen_errors(hot, truth, "nokit")["strong_inversion"][0]["points"]
+    assert together["strong inversion"].size == overall < sum(strong)
+    assert np.allclose(np.abs(together["strong inversion"]), 0.02, rtol=0, atol=1e-12)
+
+
+def test_a_png_written_twice_is_byte_identical(tmp_path):
+    print("report: the same histograms written twice, then with one error moved")
+    panels = [{"title": "strong inversion", "span": 0.1,
+               "sets": {"between": np.linspace(-0.05, 0.05, 101), "curves": np.array([0.2]),
+                        "temperature": np.zeros(0)}}]
+    notes = [f"fit: {FIT_COMMAND}", "page: python -m quvana.report.device_fit --models nokit-models"]
+    first = plots.error_histograms(tmp_path / "first.png", "TT/nmos_rvt at 25 C", panels, notes).read_bytes()
+    second = plots.error_histograms(tmp_path / "second.png", "TT/nmos_rvt at 25 C", panels, notes).read_bytes()
+    assert first == second
+    assert first.startswith(b"\x89PNG") and b"Matplotlib" not in first
+    assert 10_000 < len(first) < 100_000
+    panels[0]["sets"]["between"] = np.linspace(-0.05, 0.06, 101)
+    moved = plots.error_histograms(tmp_path / "moved.png", "TT/nmos_rvt at 25 C", panels, notes).read_bytes()
+    assert moved != first
+
+
+# Ring oscillators
+def test_ring_periods_match_the_result_file():
+    print("report: ring result at tt, 101.23 ps against 100.00 ps")
+    text = "\n".join(device_fit.section_ring({"tt": CASES / "ring_tt.json"}))
+    assert "   * - tt\n     - INVx1_ASAP7_75t_R\n     - TT nmos_rvt, pmos_rvt in ``" in text
+    assert "7nm_TT_vs.pm``\n     - 17\n     - 3\n     - 0.7\n     - 25\n" in text
+    assert "     - 101.23\n     - 100.00\n     - +1.23%\n     - 5.00%\n     - pass" in text
+    assert "``python -m quvana.char.ring --kit asap7 --corner tt``" in text
+
+
+def test_a_corner_without_fitted_ring_cards_says_so_and_needs_no_result(tmp_path):
+    print("report: FF nmos_rvt not fitted, no ring result at ff")
+    fitted = ["TT/nmos_rvt", "TT/pmos_rvt", "FF/pmos_rvt"]
+    assert device_fit.ring_cards_missing("tt", fitted) == []
+    assert device_fit.ring_cards_missing("ff", fitted) == ["FF/nmos_rvt"]
+    assert device_fit.ring_cards_missing("ss", fitted) == ["SS/nmos_rvt", "SS/pmos_rvt"]
+    text = "\n".join(device_fit.section_ring({"tt": CASES / "ring_tt.json", "ff": tmp_path / "ff.json"},
+                                             {"tt": [], "ff": ["FF/nmos_rvt"]}))
+    assert "   * - ff\n     - INVx1_ASAP7_75t_R\n     - not run: FF/nmos_rvt not fitted\n" in text
+    assert "     - 101.23\n" in text
+
+
+def test_a_missing_garbled_or_misnamed_ring_result_fails_naming_the_file(tmp_path):
+    print("report: ring result missing at ff")
+    missing = tmp_path / "ring" / "ff.json"
+    with pytest.raises(device_fit.ReportError, match=f"ring oscillator at ff: {missing}: no such ring result"):
+        device_fit.section_ring({"tt": CASES / "ring_tt.json", "ff": missing})
+
+    print("report: ring result cut short")
+    with pytest.raises(device_fit.ReportError, match="ring_garbled.json"):
+        device_fit.section_ring({"tt": CASES / "ring_garbled.json"})
+
+    print("report: tt result given for ff")
+    with pytest.raises(device_fit.ReportError, match="ring_tt.json: result of corner tt, not ff"):
+        device_fit.section_ring({"ff": CASES / "ring_tt.json"})
+
+
+# Cards, pending rows, sweeps and run logs
+def test_an_unfitted_card_without_a_pending_row_fails_naming_the_list():
+    print("report: 17 unfitted cards, with and without the FF/pmos_slvt row")
+    unfitted = [card for card in device_fit.asap7.kit_cards() if card != "TT/nmos_rvt"]
+    rows = device_fit.pending_rows(CASES / "pending", unfitted)
+    assert [row[0] for row in rows] == unfitted
+    assert rows[0][1:] == ["``quvana:card:TT/pmos_rvt``",
+                           "not built yet: not fitted; its cells stay out of every library"]
+    with pytest.raises(device_fit.ReportError, match="without_ff_pmos_slvt: no row names quvana:card:FF/pmos_slvt"):
+        device_fit.pending_rows(CASES / "pending_without_ff_pmos_slvt", unfitted)
+
+
+def test_a_missing_sweep_or_run_log_fails_naming_the_file(monkeypatch, tmp_path, truth):
+    print("report: run log missing")
+    models = tmp_path / "models"
+    fitted_card(models, truth)
+    monkeypatch.setattr(device_fit, "run_log_path", lambda process, card: tmp_path / "logs" / f"{card}.run.json")
+    with pytest.raises(device_fit.ReportError, match=f"run log {tmp_path / 'logs' / 'nmos_rvt.run.json'} not found"):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+    print("report: run log of a fit over other points")
+    run_log(tmp_path / "logs" / "nmos_rvt.run.json", points=570)
+    with pytest.raises(device_fit.ReportError, match="timed 570 fit points, but .*nmos_rvt.json records 569"):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+    print("report: sweep file missing")
+    run_log(tmp_path / "logs" / "nmos_rvt.run.json")
+    missing = tmp_path / "sweeps" / "nokit.npz"
+    monkeypatch.setattr(gate, "sweep_card", lambda *arguments: missing)
+    with pytest.raises(device_fit.ReportError, match=f"sweep file {missing} not found"):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+
+def test_the_page_gives_figures_plots_and_unfitted_cards(monkeypatch, tmp_path, capsys, truth, sweeps):
+    print("report: one card 2% high on every unseen point, written twice")
+    models = tmp_path / "models"
+    fitted_card(models, truth)
+    run_log(tmp_path / "logs" / "nmos_rvt.run.json")
+    fake_runs(monkeypatch, tmp_path, sweeps, factor=1.02)
+    monkeypatch.setattr(device_fit, "PENDING", CASES / "pending")
+    monkeypatch.setattr(device_fit, "RING_CORNERS", ("tt",))
+    monkeypatch.setattr(device_fit.ring, "result_path", lambda corner: CASES / f"ring_{corner}.json")
+    out = tmp_path / "doc" / "device_fit.rst"
+    images = []
+    for _ in range(2):
+        assert device_fit.main(["--models", str(models), "--out", str(out), "-j", "1"]) == 0
+        images.append((tmp_path / "doc" / "device_fit" / "TT_nmos_rvt.png").read_bytes())
+    assert images[0] == images[1]
+    text = out.read_text()
+    assert text.startswith(".. Generated file") and device_fit.GENERATOR in text.splitlines()[0]
+
+    print("report: histogram, region figures by hand, scope of each table")
+    assert ".. image:: device_fit/TT_nmos_rvt.png" in text
+    assert "   * - TT/nmos_rvt\n     - strong inversion\n" in text
+    assert "     - 2.00%\n     - 2.00%\n" in text
+    titles = [line for line in text.splitlines() if line.startswith(".. list-table::")]
+    for title in titles:
+        assert ("TT/nmos_rvt" in title and "25 C" in title) or "at tt" in title or "unseen at 75 C" in title \
+            or "no fitted file under" in title, title
+
+    print("report: floors, band tail, timing and the unfitted cards")
+    assert "channel current from 1e-14 A" in text and "at least 1e-15 A" in text
+    assert "phitail = 0" in text and "from -40 to 125 C" in text
+    assert "     - 42.1\n" in text and "     - 123\n" in text
+    assert f"``{FIT_COMMAND}``" in text and f"``{FIT_COMMAND} -j 1``" in text
+    assert text.count("``quvana:card:") == 17
+    assert "FF/pmos_slvt" in text and "quvana:card:TT/nmos_rvt" not in text

@@ -6,24 +6,27 @@ Quvana fits the unified virtual-source (VS) transistor model of the reference pa
 
 | stage | what it does | writes |
 |---|---|---|
-| sweep | BSIM-CMG Id-Vg, Id-Vd, half-supply, reversed and C-V sweeps of each card and of its intrinsic copy in ngspice, with the channel, GIDL, GISL and gate currents read apart | `build/sweeps/PROCESS/CARD.npz`, `CARD.intrinsic.npz` |
-| fit | the VS model in NumPy, fitted with lmfit in stages, each with an evaluation budget by count | `models/asap7/PROCESS/CARD.json` (committed) |
+| sweep | BSIM-CMG Id-Vg, Id-Vd, half-supply, reversed and C-V sweeps of each of the 18 kit cards and of its intrinsic copy in ngspice at -40, 0, 25, 75, 100 and 125 C, with the channel, GIDL, GISL and gate currents read apart | `build/sweeps/PROCESS/CARD.npz`, `CARD.intrinsic.npz` |
+| fit | the VS model in NumPy, fitted with lmfit in stages, each with an evaluation budget by count, over five temperatures with 75 C unseen | `models/asap7/PROCESS/CARD.json` (committed) |
 | cards | ngspice model cards under the kit's model names | `build/models/asap7/7nm_PROCESS_vs.pm` |
 | compile | the Verilog-A twin of the NumPy model, by OpenVAF for a generic CPU | `build/osdi/quvana_vs.osdi` |
 | characterise | the kit's `.sp` cell netlists with the VS cards, driven by the kit header's driver waveform on the refined index grid | `build/lib/CORNER/CELL.lib` |
 | merge | one library per flavour and corner, with a header built from values read in the kit's Liberty | `build/lib/quvana_asap7_FLAVOUR_CORNER.lib` |
+| ring | a 17-stage fanout-of-3 ring oscillator of `INVx1_ASAP7_75t_R` at each corner, VS cards against BSIM-CMG | `build/ring/CORNER.json` |
 | verify | own checks, then `signoff` | `build/signoff/asap7_ci/report.json` |
 
 The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.va`) evaluate the same equations with the same fixed Newton counts, and both read the one parameter table in `quvana/model/parameters.py`: make writes the module's parameter declarations from it into `va/quvana_vs_parameters.vams` before OpenVAF runs. The model follows eqs. 1 to 12 of the reference paper, with the guarded form of eq. 9b, the virtual source placed at the lower-potential end of the channel, series resistance, overlap and junction charge, GIDL and GISL, and gate and edge tunnelling. The length terms of eqs. 3 and 4 stay at their long-channel values, because every kit device has L = 20 nm.
 
-Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card inside the range of external resistance that matches it, and a joint refinement fits both sweeps with the intrinsic parameters shared. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit writes nothing. `doc/device_fit.rst` gives the errors on each sweep and each unseen set, the resistance against its measured range, the parameters near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer.
+The kit has 18 cards, nmos and pmos of rvt, lvt and slvt in each of the TT, FF and SS files. A cell's suffix picks its cards (`_R` rvt, `_L` lvt, `_SL` slvt) and its corner picks the file, through one function, `quvana.kit.asap7.card`. The VS card file `build/models/asap7/7nm_PROCESS_vs.pm` uses the kit's model names, so a kit netlist runs against it by including it in place of the kit's file.
+
+Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card inside the range of external resistance that matches it, and a joint refinement fits both sweeps with the intrinsic parameters shared. Each card is fitted at -40, 0, 25, 100 and 125 C with the temperature laws of eq. 12 of the reference paper, and every point at 75 C is unseen. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Channel-current residuals leave out currents below 1e-14 A, because BSIM-CMG's own channel current stops following the gate near 1e-15 A. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit does not write it. `doc/device_fit.rst` gives the errors on each sweep and each unseen set, the resistance against its measured range, the parameters near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer.
 
 ## Set-up and normal use
 
 You need a Debian machine with ngspice 45, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` on the PATH, and the ASAP7 kit in `$PDK_ROOT/asap7` with OpenROAD-flow-scripts in `$FLOW_HOME`. Two commands do all the rest on a fresh clone.
 
 ```
-make lib      # fits the configured cards, characterises the configured cells and writes the merged Liberty
+make lib      # fits the kit's cards, characterises the configured cells and writes the merged Liberty
 make check    # runs the tests, the refit, the device gate, the own checks and signoff
 ```
 
@@ -31,15 +34,15 @@ Both create a virtual environment in `.venv` and install the project into it fro
 
 `signoff` is the project's sign-off and a tool that the project needs. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every part of the first release not yet built, a row each with its reason. `make check` prints that list before it runs signoff.
 
-The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and of its included limits file, whose corners have a `lib`. `CONFIG=FILE` picks another configuration. Make stops with a message, before it builds anything, when the configuration cannot be read, is empty, names a kit that Quvana does not know, lists no cell or builds no corner. You can narrow a build with `make liberty CELLS=INVx8_ASAP7_75t_R CORNERS=tt`, which is also how each planted fault rebuilds.
+The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and of its included limits file, whose corners have a `lib`. Make builds a cell at a corner whose `lib` lists the merged library of the cell's flavour, such as `build/lib/quvana_asap7_SL_ss.lib`, so a cell whose cards are not fitted at a corner stays out of that corner. `CONFIG=FILE` picks another configuration. Make stops with a message, before it builds anything, when the configuration cannot be read, is empty, names a kit that Quvana does not know, lists no cell or builds no corner. You can narrow a build with `make liberty CELLS=INVx8_ASAP7_75t_R CORNERS=tt`, which is also how each planted fault rebuilds.
 
 | target | does |
 |---|---|
-| `make fit` | refits the cards and rewrites `models/asap7/` and `doc/device_fit.rst` |
+| `make fit` | refits all 18 kit cards, runs the ring oscillator at each corner, rewrites `models/asap7/` and `doc/device_fit.rst`, and holds every card to the device gate |
 | `make liberty` | characterises from the committed fitted cards, without refitting |
 | `make grids` | refines the index grids with the VS cards and rewrites `models/asap7/grids/` |
-| `make device-gate` | evaluates every committed card on its unseen points |
-| `make own-checks` | model agreement, leakage and input capacitance against BSIM-CMG, full-cycle energy, the threshold what-if |
+| `make device-gate` | sweeps all 18 kit cards, evaluates every committed card on its unseen points, and holds every other card to its row in `signoff/pending` |
+| `make own-checks` | model agreement, the ring oscillator, leakage and input capacitance against BSIM-CMG, full-cycle energy, the threshold what-if |
 | `make signoff` | `signoff run signoff/asap7_ci.toml` |
 
 A run of ngspice uses one thread, and each worker has its own run folder under `build/run/`. `JOBS=N` sets the number of workers for the characteriser, the fit and signoff, and it defaults to the cores that the process may run on. Results are cached in `build/cache/` under a hash of the deck, of every file it includes or loads, of the ngspice version and of the rules that accept a run. A run fails on any error line, on a failed operating point (a singular matrix, a failed gmin or source stepping, or ngspice's fallback to a transient operating point), on a failed `.measure`, on a missing value and on a signal, which its message names. A failed run is never cached.
