@@ -11,6 +11,11 @@ export PYTHONPATH := $(CURDIR)
 export QUVANA_JOBS := $(JOBS)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+
+# Keep BLAS on one thread. The joint refinement stops where its cost levels off, and where that lies moves
+# with the order of OpenBLAS's sums, which it splits by the cores it sees: a refit on two cores with OpenBLAS
+# threads moved 14 of the 39 fitted parameters of pmos_rvt against a fit on one thread.
+export OPENBLAS_NUM_THREADS := 1
 export TMPDIR := /tmp
 
 # Give tools a HOME inside build/ where it is empty or cannot be written, since Yosys and

@@ -264,7 +264,7 @@ Fitting all 18 kit cards from -40 to 125 C gave these cases. Each row gives the 
    * - T3
      - At the common 1e-8, the joint refinement of pmos_slvt at TT crept from a cost of 0.01969 to 0.01951 between evaluations 1000 and 4000 and failed its card.
      - The joint refinement stops once an iteration lowers its cost by less than 1e-4 of it.
-     - Every card's joint refinement converged within 1408 of 3000 evaluations. A change of 4e-16 in the channel current's fourth root still moves 14 of 39 parameters of each TT rvt card by more than 1%, which ``quvana:fit:joint-convergence`` in ``signoff/pending`` records.
+     - Every card's joint refinement converged within 1408 of 3000 evaluations. A change of 4e-16 in the channel current's fourth root still moves 14 of 39 parameters of each TT rvt card by more than 1%, and so does OpenBLAS on two threads instead of one, so make keeps BLAS on one thread. ``quvana:fit:joint-convergence`` in ``signoff/pending`` records this.
    * - T4
      - The FF cards miss the device gate on the half-supply curves, from 5.68% (nmos_rvt) to 8.30% (pmos_rvt). pmos_rvt at FF runs 10 to 17% high at V_gs = 0.3 and 0.4 V on every drain bias at 25 C. Raising v_th's upper bound to an effective mass of 0.03 m_0 left it at 7.98%.
      - None in the model yet. The cards are not committed, and no cell is built at ff.

@@ -1,6 +1,5 @@
 """Fit command, compare mode and benchmark check"""
 
-import os
 from concurrent.futures import Future
 
 import numpy as np
@@ -9,8 +8,8 @@ import pytest
 from quvana import paths
 from quvana.fit import __main__ as fit_command
 from quvana.fit import benchmark
-from quvana.kit import asap7
 from quvana.model import cards, parameters
+from tests.made_up_kit import made_up_kit
 from tests.model_sweep import model_sweep
 
 
@@ -201,20 +200,6 @@ def test_a_card_that_cannot_be_written_leaves_no_card(monkeypatch, tmp_path):
 
 
 # Input errors of the command
-def made_up_kit(folder, old=None, new=None):
-    """A kit folder with the real TT model file, old changed to new once inside nmos_rvt, and a link to the real BSIM-CMG module."""
-    model_file, osdi_file = asap7.card_file("TT", "bsimcmg")
-    models = folder / "asap7" / "models"
-    (models / "ngspice").mkdir(parents=True)
-    (models / "osdi").mkdir()
-    os.symlink(osdi_file, models / "osdi" / "bsimcmg.osdi")
-    text = model_file.read_text(encoding="latin-1")
-    if old is not None:
-        position = text.index(old, text.index(".model nmos_rvt"))
-        text = text[:position] + new + text[position + len(old):]
-    target = models / "ngspice" / "7nm_TT.pm"
-    target.write_text(text, encoding="latin-1")
-    return target
 
 
 def fit_fails(monkeypatch, capsys, tmp_path, process, card) -> str:

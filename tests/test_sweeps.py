@@ -14,6 +14,7 @@ from quvana import paths, spice
 from quvana.fit import errors, sweeps
 from quvana.kit import asap7
 from quvana.model import agreement, parameters
+from tests.made_up_kit import made_up_kit
 
 SWEEP_SIZES = {"idvg_low": 146, "idvg_high": 438, "idvd": 891, "idvg_half": 146, "idvd_half": 81, "reversed": 34}
 
@@ -449,28 +450,6 @@ GARBLED = {
     "number with a tail": ("phig    = 4.372", "phig    = 4.3x72",
                            r"line 108: value '4\.3x72' of phig in card nmos_rvt is not a number"),
 }
-
-
-def made_up_kit(folder, old=None, new=None):
-    """A kit folder with the real TT model file, changed once inside nmos_rvt, and a link to the real BSIM-CMG module.
-
-    A new text of None ends the file just before the old text's value.
-    """
-    model_file, osdi_file = asap7.card_file("TT", "bsimcmg")
-    models = folder / "asap7" / "models"
-    (models / "ngspice").mkdir(parents=True)
-    (models / "osdi").mkdir()
-    os.symlink(osdi_file, models / "osdi" / "bsimcmg.osdi")
-    text = model_file.read_text(encoding="latin-1")
-    if old is not None:
-        position = text.index(old, text.index(".model nmos_rvt"))
-        if new is None:
-            text = text[:position + old.index("=") + 1] + "\n"
-        else:
-            text = text[:position] + new + text[position + len(old):]
-    target = models / "ngspice" / "7nm_TT.pm"
-    target.write_text(text, encoding="latin-1")
-    return target
 
 
 def command_fails(monkeypatch, capsys, tmp_path, kit, process, card) -> str:
