@@ -4613,9 +4613,9 @@ Ring oscillators
    * - corner
      - command
    * - tt
-     - ``python -m quvana.char.ring --kit asap7 --corner tt -j 8``
+     - ``python -m quvana.char.ring --kit asap7 --corner tt``
    * - ss
-     - ``python -m quvana.char.ring --kit asap7 --corner ss -j 8``
+     - ``python -m quvana.char.ring --kit asap7 --corner ss``
 
 Stages, budgets and benchmark
 -----------------------------

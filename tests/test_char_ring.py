@@ -234,12 +234,12 @@ def test_check_at_tt_writes_a_readable_result(osdi, build_folder, capsys):
     cards.write_kit_cards(paths.MODELS / "asap7", build_folder / "models" / "asap7")
     print("running both rings at tt")
 
-    code = ring.main(["--corner", CORNER])
+    code = ring.main(["--corner", CORNER, "-j", "2"])
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
     written = ring.read_result(ring.result_path(CORNER))
     assert code == (0 if written["passed"] else 1)
-    assert written["command"] == "python -m quvana.char.ring --corner tt"
+    assert written["command"] == "python -m quvana.char.ring --kit asap7 --corner tt"
     assert (written["vdd"], written["temperature"]) == (0.7, 25.0)
 
     # Print a line a model, each period as written, and the verdict last

@@ -194,8 +194,10 @@ def main(arguments=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("-j", "--jobs", type=cli.positive_count)
     options = parser.parse_args(arguments)
-    words = sys.argv[1:] if arguments is None else arguments
-    command = " ".join(["python -m quvana.char.ring", *(shlex.quote(word) for word in words)])
+
+    # Name the command without -j, which sets only how fast the two runs go
+    command = " ".join(["python -m quvana.char.ring", "--kit", shlex.quote(options.kit),
+                        "--corner", shlex.quote(options.corner)])
 
     try:
         kit.load(options.kit)

@@ -66,44 +66,87 @@ You ask what a threshold shift or a lower thermal velocity does to a cell by cha
 
 ## Results
 
-Every figure in this section comes from one run of `bash .ci/run` on a clean clone of commit c4db012, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 00:42 UTC on 2026-12-20. Its `make check` took 405 s. The device figures, with the split of seen and unseen points, are in `doc/device_fit.rst`, which `make fit` writes.
+The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 03:27 UTC on 2026-12-20 on the fitting code of commit 533c24f, which holds what it wrote. It took 880 s on 8 cores. `make lib` on a fresh clone of commit d925235, started at 04:21 UTC on six cores, wrote the same 11 cards byte for byte. The other figures come from one run of `bash .ci/run` on a clean clone of commit d925235, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 04:21 UTC. Its `make check` took 1497 s.
+
+### Fitted cards
+
+Eleven of the kit's 18 cards pass the device gate and are committed. The other seven are not written, and each stands in `signoff/pending` with its figures. The table gives the worst median of the four unseen sets in strong inversion, and the safe-operation comparison, as the fit printed them.
+
+| card | written | worst unseen set | median | sign of g_m and g_ds |
+|---|---|---|---|---|
+| TT/nmos_rvt | yes | reversed | 4.19% | agrees on 8626 intervals |
+| TT/pmos_rvt | yes | curves | 4.32% | agrees on 8702 intervals |
+| TT/nmos_lvt | no | reversed | 4.54% | differs on 1 of 8828 |
+| TT/pmos_lvt | yes | curves | 4.11% | agrees on 8880 intervals |
+| TT/nmos_slvt | no | reversed | 5.49% | differs on 18 of 8999 |
+| TT/pmos_slvt | yes | reversed | 3.52% | agrees on 9063 intervals |
+| FF/nmos_rvt | no | curves | 5.68% | differs on 44 of 9861 |
+| FF/pmos_rvt | no | curves | 8.30% | agrees on 9937 intervals |
+| FF/nmos_lvt | no | curves | 8.01% | differs on 95 of 10055 |
+| FF/pmos_lvt | no | curves | 6.94% | agrees on 10115 intervals |
+| FF/nmos_slvt | no | temperature | 7.76% | differs on 166 of 10226 |
+| FF/pmos_slvt | yes | between | 4.61% | agrees on 10299 intervals |
+| SS/nmos_rvt | yes | reversed | 3.30% | agrees on 6924 intervals |
+| SS/pmos_rvt | yes | reversed | 2.77% | agrees on 7006 intervals |
+| SS/nmos_lvt | yes | reversed | 4.28% | agrees on 7087 intervals |
+| SS/pmos_lvt | yes | reversed | 3.51% | agrees on 7149 intervals |
+| SS/nmos_slvt | yes | reversed | 4.91% | agrees on 7236 intervals |
+| SS/pmos_slvt | yes | reversed | 3.84% | agrees on 7294 intervals |
+
+Every differing interval lies at V_gs of 1.09 V or more, at -40 or 0 C, where BSIM-CMG's current falls with the gate and the fitted VS current still rises. Five of the FF cards also miss on the half-supply curves, the unseen Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2. So no cell is built at ff, and INVx8_ASAP7_75t_SL is built at ss alone.
 
 ### signoff
 
-The run ended `SIGNOFF OPEN asap7_ci`. The only open items are `ff/present` and `ss/present`, because INVx8_ASAP7_75t_R is built at tt alone until the FF and SS cards are fitted. The table gives signoff's arcs items for INVx8_ASAP7_75t_R at tt, where ngspice runs BSIM-CMG on the kit netlist.
+The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present` and `INVx8_ASAP7_75t_SL/tt/present`, for the cards above. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
 
-| item | slew (ps) | load (fF) | Liberty | ngspice | error |
-|---|---|---|---|---|---|
-| delay A-Y fall | 40 | 368.6 | 171.4 ps | 178.2 ps | -3.8% |
-| slew A-Y fall | 40 | 368.6 | 346.1 ps | 349.6 ps | -1.0% |
-| delay A-Y fall, between points | 15 | 57.6 | 31.94 ps | 32.93 ps | -3.0% |
-| slew A-Y fall, between points | 15 | 57.6 | 55.39 ps | 55.78 ps | -0.7% |
-| delay A-Y rise | 5 | 92.16 | 51.54 ps | 52.55 ps | -1.9% |
-| slew A-Y rise | 5 | 92.16 | 112.4 ps | 111.7 ps | +0.6% |
-| delay A-Y rise, between points | 30 | 230.4 | 132.2 ps | 134.5 ps | -1.7% |
-| slew A-Y rise, between points | 30 | 230.4 | 278.5 ps | 276.1 ps | +0.9% |
-| leakage (!A&Y) | | | 309.2 pW | 283.0 pW | +9.3% |
-| leakage (A&!Y) | | | 316.4 pW | 311.8 pW | +1.5% |
-| capacitance A | | | 4.554 fF | 4.522 to 4.532 fF | +0.5% |
-| energy rise plus fall | 5 | 5.76 | 1.136 fJ | 1.12 fJ | +1.4% |
+| item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at ss |
+|---|---|---|---|
+| delay A-Y fall | -3.7% | -0.9% | -4.4% |
+| slew A-Y fall | -1.0% | -1.7% | -2.1% |
+| delay A-Y fall, between points | -2.9% | -1.0% | -2.0% |
+| slew A-Y fall, between points | -0.7% | -1.2% | -1.1% |
+| delay A-Y rise | -2.6% | -0.9% | +1.6% |
+| slew A-Y rise | 0.0% | -0.8% | +0.2% |
+| delay A-Y rise, between points | -2.3% | -1.1% | -2.7% |
+| slew A-Y rise, between points | +0.5% | +0.3% | +0.8% |
+| leakage (!A&Y) | 299.4 against 283.0 pW | 2286 against 2146 pW | 117.8 against 108.6 nW |
+| leakage (A&!Y) | 322.9 against 311.8 pW | 6461 against 6452 pW | 267.8 against 262.1 nW |
+| capacitance A | 4.543 against 4.522 to 4.532 fF | 4.225 against 4.198 to 4.204 fF | 4.551 against 4.505 to 4.515 fF |
+| energy rise plus fall at 5 ps, 5.76 fF | 1.135 against 1.12 fJ | 0.9311 against 0.9162 fJ | 0.9598 against 0.8998 fJ |
 
-Against the kit's own tables at tt, the median error of the delays and slews is 2.64% over 520 entries, where the bound for plain netlists is 25%. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone. That is why the (A&!Y) state reads 1.5% high here and 5.1% high in Quvana's own check below.
+Against the kit's own tables, the median error of the delays and slews is 2.46% over 520 entries at tt and 2.94% over 960 entries at ss, where the bound for plain netlists is 25%. The four planted faults were caught in 339 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
+
+### Ring oscillator
+
+| corner | VS period | BSIM-CMG period | error |
+|---|---|---|---|
+| tt, 0.7 V, 25 C | 496.21 ps | 498.09 ps | -0.38% |
+| ss, 0.63 V, 100 C | 756.18 ps | 761.29 ps | -0.67% |
+| ff, 0.77 V, 0 C | not run | not run | FF nmos_rvt and pmos_rvt are not fitted |
 
 ### Own checks
 
 | check | bound | worst figure |
 |---|---|---|
-| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.0245 of the bound, 2.45e-20 A of ids at V_ds = 0 |
-| leakage of each INVx8_R state against BSIM-CMG | 20% | 9.13% in (!A * Y) |
-| input capacitance of A, both edges, against BSIM-CMG | 5% | 0.34% |
-| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.16% at 5 ps and 5.76 fF |
-| refit of nmos_rvt and pmos_rvt against the committed cards | 1% a parameter | 0 of 39 parameters differ in each |
-| device gate, median channel-current error in strong inversion on each unseen set of each committed card, up to 0.8 V on the gate and the drain | 5% | 4.47%, nmos_rvt on the 17 reversed points |
-| safe operation, signs of g_m and g_ds against BSIM-CMG on each committed card | every compared interval | 0 of 1431 (n) and 1439 (p) differ |
+| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.0183 of the bound, 1.83e-20 A of ids at V_ds = 0 |
+| refit of nmos_rvt and pmos_rvt at TT against the committed cards | 1% a parameter | 0 of 39 parameters differ in each, fit wall 248 s |
+| device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 11 committed cards pass, 7 pending with no cell built on them |
+| ring oscillator period | 5% | 0.67% at ss |
+| leakage of each state against BSIM-CMG | 20% | 8.48%, INVx8_SL at ss in (!A * Y) |
+| input capacitance of A, both edges, against BSIM-CMG | 5% | 0.62%, INVx8_SL at ss |
+| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 2.03%, INVx8_SL at ss |
+| I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | I_on of pmos_rvt, -10.55% against -9.46% |
+| delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_R at ss, rise at 30 ps and 230.4 fF, +25.41 against +24.33 ps |
 
-### Refined grid
+### Refined grids
 
-The committed grid of INVx8_ASAP7_75t_R at tt, `models/asap7/grids/tt/INVx8_ASAP7_75t_R.json`, holds 10 slews by 13 loads, 3 slews and 6 loads more than the kit's. The run of `make grids` that wrote it, with the VS cards of commit c4db012, finished at 00:36 UTC on 2026-12-20, took 367 transients, and its worst midpoint lies 0.295 ps from the interpolated value against the 0.4 ps limit. The file records these figures.
+`make grids JOBS=8` refined each built cell's grid with the committed VS cards, finishing at 03:45 UTC on 2026-12-20. Each file in `models/asap7/grids/` records its figures.
+
+| cell and corner | grid | transients | worst midpoint against 0.4 ps |
+|---|---|---|---|
+| INVx8_ASAP7_75t_R at tt | 10 x 13 | 367 | 0.297 ps |
+| INVx8_ASAP7_75t_R at ss | 10 x 12 | 338 | 0.327 ps |
+| INVx8_ASAP7_75t_SL at ss | 10 x 12 | 338 | 0.280 ps |
 
 ### Model speed
 
@@ -111,13 +154,16 @@ On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 f
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project before it rebuilds `INVx8_ASAP7_75t_R` at tt.
+Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project before it rebuilds one cell at one corner.
 
-| fault | patch | caught by |
-|---|---|---|
-| inverted transmission | T = L/(λ + L) in both implementations | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/rise` |
-| DIBL sign | the η term of eq. 3 raises V_T in both | `arcs:INVx8_ASAP7_75t_R/tt/leakage/(A&!Y)` |
-| C_ins scale | C_ins read 1000 times too large in both | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/fall` |
+| fault | patch | rebuilds | caught by |
+|---|---|---|---|
+| inverted transmission | T = L/(λ + L) in both implementations | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/rise` |
+| DIBL sign | the η term of eq. 3 raises V_T in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/leakage/(A&!Y)` |
+| wrong flavour | the card function answers rvt for SL | INVx8_ASAP7_75t_SL at ss | `arcs:INVx8_ASAP7_75t_SL/ss/delay/A-Y/fall` |
+| C_ins scale | C_ins read 1000 times too large in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/fall` |
+
+The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. It is placed at ss because INVx8_ASAP7_75t_SL is not built at tt.
 
 ## Layout
 
@@ -129,13 +175,13 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | `quvana/spice.py` | ngspice runner and cache |
 | `quvana/fit/` | sweeps, card copies, series resistance, split, staged fit, unseen-point errors, safe operation, what-if response, threshold matching, device gate, benchmark |
 | `quvana/kit/` | ASAP7 corners, cards, netlists, Liberty headers |
-| `quvana/char/` | measurements, functions, waveform, grids, what-if, speed decks, own checks |
+| `quvana/char/` | measurements, functions, waveform, grids, what-if, speed decks, ring oscillator, own checks |
 | `quvana/liberty/` | writer and merge |
-| `quvana/report/` | device fit report |
+| `quvana/report/` | device fit report and its histograms |
 | `quvana/config.py`, `quvana/cli.py` | configuration reading for make, one-line command failures |
 | `models/asap7/` | fitted cards and refined grids (generated, committed) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (outside files) and `faults/` (planted faults) |
-| `doc/` | device fit report and the design review table |
+| `doc/` | device fit report with its figures in `doc/device_fit/`, and the design review table |
 | `mk/` | make rules for the OpenVAF compile and the grid refinement |
 | `.ci/` | the CI script |
