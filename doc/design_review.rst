@@ -61,7 +61,7 @@ The architecture was read once for failures before any design work. This table k
      - Five full rebuilds of the sample for the faults alone take 36 minutes on 2 cores.
      - high
      - Each fault rebuilds one cell at one corner, refined grids are committed, and CI is timed on two cores.
-     - Each ``[[fault]]`` in ``signoff/asap7_ci.toml`` rebuilds INVx8_R at tt alone from the committed grid. CI time on two cores is in the closing note of the landing.
+     - Each ``[[fault]]`` in ``signoff/asap7_ci.toml`` rebuilds one cell at one corner from the committed grid, INVx8_R at tt or INVx8_SL at ss, and the four took 339 s in the CI run of commit d925235. CI time on two cores is in the closing note of the landing.
    * - R11
      - The full library is about 19 CPU-hours.
      - high

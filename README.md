@@ -150,7 +150,7 @@ Against the kit's own tables, the median error of the delays and slews is 2.46% 
 
 ### Model speed
 
-On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module takes 0.66 of BSIM-CMG's wall time, the median of 20 runs of each in turn. The module of commit 127546d, whose Newton loop still evaluated the exponentials that n_q = 1 repeats and C_tr = 0 zeroes, took 0.77 in the same session. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 6 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 01:32 UTC on 2026-12-20 on one core, with a load average of 0.46.
+On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.67 of BSIM-CMG's wall time, the median of 20 runs of each in turn. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 6 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 04:50 UTC on 2026-12-20 on one core, while the CI run of commit 30293b0 held cores 0 and 1. The pairs ranged from 0.37 to 1.08, so the machine was noisy.
 
 ## Planted faults
 
