@@ -22,7 +22,7 @@ PROG = "python -m quvana.fit.gate"
 # A card that is not committed stands in the pending list as a row of this name and PROCESS/CARD
 CARD_ROW = "quvana:card:"
 
-# The sign-off tool takes a pending row only with a reason of this many words
+# A card's pending row gives its reason in at least this many words
 REASON_WORDS = 3
 
 
