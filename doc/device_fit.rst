@@ -5392,7 +5392,7 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - 1181
      - 0.0183 to 0.0153
 
-The budgets are counts, and every stage run took at most half its budget. The fit times one model evaluation (the median of five, after one untimed call) over each stage's points at the table's defaults, as ``python -m quvana.fit.benchmark`` does. It writes the time over the whole fit set and the worst case, the time a card would take if every stage spent its whole budget at the measured speed, to its run log, and this table takes them from there. A refit of two cards is allotted 6 minutes of CI time, one process a card, so each card's worst case is set against 600 s; ``python -m quvana.fit.benchmark`` exits 1 past it. An evaluation costs mostly its fixed per-call time, so every fourth point saves less than its share. The times change from run to run and machine to machine, and the budgets and evaluations used do not.
+The budgets are counts, and every stage run took at most half its budget. The fit times one model evaluation (the median of five, after one untimed call) over each stage's points at the table's defaults, as ``python -m quvana.fit.benchmark`` does. It writes the time over the whole fit set and the worst case, the time a card would take if every stage spent its whole budget at the measured speed, to its run log, and this table takes them from there. A refit of two cards is allotted 30 minutes of CPU time in CI, one process a card, so each card's worst case is set against 900 s; ``python -m quvana.fit.benchmark`` exits 1 past it. An evaluation costs mostly its fixed per-call time, so every fourth point saves less than its share. The times change from run to run and machine to machine, and the budgets and evaluations used do not.
 
 .. list-table:: Budgets and timings, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
@@ -5406,81 +5406,81 @@ The budgets are counts, and every stage run took at most half its budget. The fi
      - allotment (s)
    * - TT/nmos_rvt
      - 7483
-     - 174.6
+     - 134.6
      - 6400
      - 1598
-     - 595
-     - 600
+     - 490
+     - 900
    * - TT/pmos_rvt
      - 7487
-     - 132.9
+     - 129.4
      - 6400
      - 996
-     - 683
-     - 600
+     - 522
+     - 900
    * - TT/pmos_lvt
      - 7561
-     - 132.4
+     - 141.5
      - 6400
      - 1619
-     - 536
-     - 600
+     - 527
+     - 900
    * - TT/pmos_slvt
      - 7635
-     - 178.7
+     - 142.7
      - 6400
      - 1566
-     - 742
-     - 600
+     - 542
+     - 900
    * - FF/pmos_slvt
      - 8560
-     - 129.5
+     - 159.7
      - 6400
      - 1386
-     - 566
-     - 600
+     - 546
+     - 900
    * - SS/nmos_rvt
      - 6949
-     - 132.2
+     - 129.6
      - 6400
      - 1557
-     - 524
-     - 600
+     - 528
+     - 900
    * - SS/pmos_rvt
      - 6960
-     - 128.6
+     - 118.8
      - 6400
      - 1043
-     - 570
-     - 600
+     - 476
+     - 900
    * - SS/nmos_lvt
      - 7029
-     - 134.4
+     - 125.5
      - 6400
      - 1427
-     - 548
-     - 600
+     - 539
+     - 900
    * - SS/pmos_lvt
      - 7032
-     - 127.6
+     - 136.9
      - 6400
      - 1724
-     - 539
-     - 600
+     - 499
+     - 900
    * - SS/nmos_slvt
      - 7102
-     - 131.2
+     - 130.4
      - 6400
      - 1294
-     - 535
-     - 600
+     - 514
+     - 900
    * - SS/pmos_slvt
      - 7105
-     - 129.2
+     - 126.5
      - 6400
      - 1986
-     - 545
-     - 600
+     - 524
+     - 900
 
 .. list-table:: Timing runs, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1

@@ -14,10 +14,11 @@ from quvana.model import parameters
 # Timed evaluations a stage; the median is kept
 REPEATS = 5
 
-# A refit of two cards is allotted 10 minutes of CI time, one process a card, so each card has 600 s of one core.
-# The fit set over five temperatures is five times that at 25 C, and the 6 minutes set for 25 C alone no longer
-# hold the budgets of the joint refinement.
-ALLOTMENT = 600.0
+# A refit of two cards is allotted 15 minutes of CI time, one process a card, so each card has 900 s of one core.
+# The rest of make check took about 20 minutes on two cores in the CI run of commit d925235, so a refit that spent
+# every budget would still end CI within its hour. The fit set over five temperatures is five times that at 25 C,
+# for which 6 minutes were set.
+ALLOTMENT = 900.0
 
 
 class BenchmarkError(RuntimeError):

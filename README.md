@@ -66,7 +66,7 @@ You ask what a threshold shift or a lower thermal velocity does to a cell by cha
 
 ## Results
 
-The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 03:27 UTC on 2026-12-20 on the fitting code of commit 533c24f, which holds what it wrote. It took 880 s on 8 cores. `make lib` on a fresh clone of commit d925235, started at 04:21 UTC on six cores, wrote the same 11 cards byte for byte. The other figures come from one run of `bash .ci/run` on a clean clone of commit d925235, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 04:21 UTC. Its `make check` took 1497 s.
+The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 04:54 UTC on 2026-12-20 on the code of the commit that holds them. It took 764 s on 8 cores. `make lib` on a fresh clone of commit d925235, started at 04:21 UTC on six cores, fitted the same parameters for all 11 cards, and the cards differ from those only in the recorded benchmark allotment. The other figures come from one run of `bash .ci/run` on a clean clone of commit d925235, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 04:21 UTC. Its `make check` took 1497 s.
 
 ### Fitted cards
 
