@@ -262,7 +262,7 @@ Fitting all 18 kit cards from -40 to 125 C gave these cases. Each row gives the 
      - The sign group holds only the steps where BSIM-CMG's current rises. The safe-operation comparison still counts every step, so those cards are not committed.
      - ``test_sign_pairs_count_rising_steps_over_1_percent_of_the_curve_largest``. The five cards stand in ``signoff/pending`` with their counts of differing intervals and their medians.
    * - T3
-     - At the common 1e-8, the joint refinement of pmos_slvt at TT crept from a cost of 0.01969 to 0.01951 between evaluations 1000 and 4000 and failed its card.
+     - With a stop at 1e-6 of its cost, the joint refinement of pmos_slvt at TT crept from a cost of 0.01969 to 0.01951 between evaluations 1000 and 4000 and failed its card.
      - The joint refinement stops once an iteration lowers its cost by less than 1e-4 of it.
      - Every card's joint refinement converged within 1408 of 3000 evaluations. A change of 4e-16 in the channel current's fourth root still moves 14 of 39 parameters of each TT rvt card by more than 1%, and so does OpenBLAS on two threads instead of one, so make keeps BLAS on one thread. ``quvana:fit:joint-convergence`` in ``signoff/pending`` records this.
    * - T4
