@@ -57,6 +57,10 @@ FLAVOURS := $(sort $(foreach cell,$(CELLS),$(lastword $(subst _, ,$(cell)))))
 BUILDS := $(foreach build,$(patsubst build=%,%,$(filter build=%,$(CONFIG_WORDS))),$(if $(and \
   $(filter $(firstword $(subst :, ,$(build))),$(CORNERS)),$(filter $(lastword $(subst :, ,$(build))),$(CELLS))),$(build)))
 
+# Cells built at a corner, and those of one flavour there
+built_at = $(patsubst $(1):%,%,$(filter $(1):%,$(BUILDS)))
+built_flavour = $(filter %_$(2),$(call built_at,$(1)))
+
 lib: fit liberty
 
 # Fitted cards
@@ -94,17 +98,9 @@ liberty: venv osdi cards
 	for build in $(BUILDS); do \
 	  $(PYTHON) -m quvana.char $${build#*:} --kit $(KIT) --corner $${build%%:*} --kind vs || exit 1; \
 	done
-	for corner in $(CORNERS); do \
-	  for flavour in $(FLAVOURS); do \
-	    cells=""; \
-	    for build in $(BUILDS); do \
-	      case $$build in $$corner:*_$$flavour) cells="$$cells --cell $${build#*:}";; esac; \
-	    done; \
-	    if [ -n "$$cells" ]; then \
-	      $(PYTHON) -m quvana.liberty.merge --kit $(KIT) --flavour $$flavour --corner $$corner $$cells || exit 1; \
-	    fi; \
-	  done; \
-	done
+	$(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(if $(call built_flavour,$(corner),$(flavour)), \
+	  $(PYTHON) -m quvana.liberty.merge --kit $(KIT) --flavour $(flavour) --corner $(corner) \
+	  $(foreach cell,$(call built_flavour,$(corner),$(flavour)),--cell $(cell)) || exit 1;)))
 
 check: venv test refit-check device-gate liberty own-checks pending signoff
 
@@ -120,16 +116,9 @@ device-gate: venv
 own-checks: venv osdi cards liberty
 	$(PYTHON) -m quvana.model.agreement --nmos models/asap7/TT/nmos_rvt.json --pmos models/asap7/TT/pmos_rvt.json
 	$(PYTHON) -m quvana.fit.threshold $(FIT_CARDS) --models models/asap7 --shift $(WHATIF_DVT)
-	for corner in $(CORNERS); do \
-	  cells=""; \
-	  for build in $(BUILDS); do \
-	    case $$build in $$corner:*) cells="$$cells $${build#*:}";; esac; \
-	  done; \
-	  if [ -n "$$cells" ]; then \
-	    $(PYTHON) -m quvana.char.ring --kit $(KIT) --corner $$corner -j $(JOBS) || exit 1; \
-	    $(PYTHON) -m quvana.char.checks $$cells --kit $(KIT) --corner $$corner || exit 1; \
-	  fi; \
-	done
+	$(foreach corner,$(CORNERS),$(if $(call built_at,$(corner)), \
+	  $(PYTHON) -m quvana.char.ring --kit $(KIT) --corner $(corner) -j $(JOBS) || exit 1; \
+	  $(PYTHON) -m quvana.char.checks $(call built_at,$(corner)) --kit $(KIT) --corner $(corner) || exit 1;))
 	for build in $(BUILDS); do \
 	  corner=$${build%%:*}; cell=$${build#*:}; \
 	  $(PYTHON) -m quvana.char.energy $$cell --kit $(KIT) --corner $$corner || exit 1; \

@@ -1,6 +1,7 @@
 """Build configuration"""
 
 import os
+import re
 import subprocess
 
 import pytest
@@ -90,9 +91,15 @@ def test_make_passes_the_kit_and_cells():
     builds = "tt:INVx8_ASAP7_75t_R ss:INVx8_ASAP7_75t_R ss:INVx8_ASAP7_75t_SL"
     assert f"for build in {builds}; do" in result.stdout
     assert "quvana.char ${build#*:} --kit asap7 --corner ${build%%:*}" in result.stdout
-    assert "for corner in tt ss; do" in result.stdout and "for flavour in R SL; do" in result.stdout
+    merges = re.findall(r"quvana\.liberty\.merge ([^|]*?) \|\| exit 1", result.stdout)
+    assert merges == [
+        "--kit asap7 --flavour R --corner tt --cell INVx8_ASAP7_75t_R",
+        "--kit asap7 --flavour R --corner ss --cell INVx8_ASAP7_75t_R",
+        "--kit asap7 --flavour SL --corner ss --cell INVx8_ASAP7_75t_SL",
+    ]
 
     print("make -n liberty narrowed to the SL cell at ss")
     result = make("liberty", "CELLS=INVx8_ASAP7_75t_SL", "CORNERS=ss")
     assert result.returncode == 0, result.stderr
     assert "for build in ss:INVx8_ASAP7_75t_SL; do" in " ".join(result.stdout.split())
+    assert "--flavour SL --corner ss --cell INVx8_ASAP7_75t_SL" in result.stdout and "--flavour R" not in result.stdout

@@ -339,3 +339,10 @@ def test_verilog_model_of_each_flavour():
         assert "module INVx8_ASAP7_75t_R " in path.read_text()
     with pytest.raises(KitError, match="NOCELLx1_ASAP7_75t_R"):
         asap7.verilog_model("NOCELLx1_ASAP7_75t_R")
+
+
+def test_supply_of_each_process_and_of_one_that_no_corner_runs():
+    print("kit: VDD of TT, FF and SS from the locked corners, then of nokit")
+    assert [asap7.supply(process) for process in asap7.PROCESSES] == [0.7, 0.77, 0.63]
+    with pytest.raises(KitError, match="no corner of asap7.limits.toml runs process nokit"):
+        asap7.supply("nokit")

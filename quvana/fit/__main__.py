@@ -14,7 +14,7 @@ from pathlib import Path
 from quvana import cli, paths, spice
 from quvana.fit import benchmark, errors, gate, resistance, split, stages, variants
 from quvana.fit.sweeps import INTRINSIC, KIT, TEMPERATURES, SweepError, load_sweep, sweep_card
-from quvana.kit import asap7
+from quvana.kit import KitError, asap7
 from quvana.model import cards, parameters
 
 GENERATOR = "make fit / quvana.fit"
@@ -38,10 +38,10 @@ def utc_date() -> str:
 
 def supply_of(process: str) -> float:
     """VDD of the locked corner that runs this process."""
-    matches = [corner for corner in asap7.corners().values() if corner.process == process]
-    if not matches:
-        raise FitError(f"no corner of signoff/asap7.limits.toml runs process {process}")
-    return matches[0].vdd
+    try:
+        return asap7.supply(process)
+    except KitError as error:
+        raise FitError(str(error)) from error
 
 
 def read_sweep(path: Path, card: str, variant: str = KIT) -> dict:
@@ -229,7 +229,7 @@ def compare(fitted: dict, committed: dict, tolerance: float = COMPARE_TOLERANCE)
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m quvana.fit", description="Fit VS cards to BSIM-CMG sweeps.")
-    parser.add_argument("--process", required=True, choices=("TT", "FF", "SS"))
+    parser.add_argument("--process", required=True, choices=asap7.PROCESSES)
     parser.add_argument("--card", required=True, action="append", help="kit model name, repeatable")
     parser.add_argument("--out", required=True, type=Path, help="folder of process folders for CARD.json")
     parser.add_argument("--compare", type=Path, help="folder of committed cards to compare with, within 1%%")

@@ -329,10 +329,11 @@ def judge_committed(path: Path, jobs: int) -> tuple[bool, str]:
 def sweep_kit_card(card: str, jobs: int) -> int:
     """Sweep a kit card that has no fitted file at every temperature of the sweep table; the count of current points."""
     process, name = card.split("/")
-    supplies = [corner.vdd for corner in asap7.corners().values() if corner.process == process]
-    if not supplies:
-        raise GateError(f"{card}: no corner runs process {process}")
-    return len(sweep_of(process, name, TEMPERATURES, supplies[0], jobs)["ids"])
+    try:
+        vdd = asap7.supply(process)
+    except KitError as error:
+        raise GateError(f"{card}: {error}") from error
+    return len(sweep_of(process, name, TEMPERATURES, vdd, jobs)["ids"])
 
 
 def main(argv=None) -> int:

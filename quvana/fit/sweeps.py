@@ -13,7 +13,6 @@ import numpy as np
 from quvana import cli, paths, spice
 from quvana.kit import KitError, asap7
 
-PROCESSES = ("TT", "FF", "SS")
 TEMPERATURES = (-40.0, 0.0, 25.0, 75.0, 100.0, 125.0)
 
 # Instance operating-point values
@@ -356,7 +355,7 @@ def load_sweep(path) -> dict[str, np.ndarray]:
 # Command line
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m quvana.fit.sweeps", description="Sweep a kit card with BSIM-CMG.")
-    parser.add_argument("--process", required=True, choices=PROCESSES)
+    parser.add_argument("--process", required=True, choices=asap7.PROCESSES)
     parser.add_argument("--card", required=True, help="kit model name, such as nmos_rvt")
     parser.add_argument("--temperature", type=float, action="append", help="degrees C, repeatable; default 25")
     parser.add_argument("--vdd", type=float, default=0.7, help="supply of the half-supply curves and C-V drain biases")

@@ -13,7 +13,7 @@ from quvana import cli, paths, spice
 from quvana.fit import errors, points, sweeps, variants
 from quvana.fit.__main__ import FitError, supply_of
 from quvana.fit.sweeps import DeviceModel, Grid, SweepError
-from quvana.kit import KitError
+from quvana.kit import KitError, asap7
 from quvana.model import cards
 
 # Id-Vg run of the constant-current V_T
@@ -184,7 +184,7 @@ def main(argv=None) -> int:
         prog="python -m quvana.fit.threshold",
         description="Match BSIM-CMG's phig to a threshold shift and compare current changes with the VS card's.",
     )
-    parser.add_argument("--process", required=True, choices=sweeps.PROCESSES)
+    parser.add_argument("--process", required=True, choices=asap7.PROCESSES)
     parser.add_argument("--card", required=True, action="append", help="kit model name, repeatable")
     parser.add_argument("--models", required=True, type=Path, help="folder of process folders holding CARD.json")
     parser.add_argument("--shift", required=True, type=float, help="volts, + raises |V_T| of n and p cards alike")

@@ -144,6 +144,14 @@ def corners(limits=LIMITS):
     return found
 
 
+def supply(process, limits=LIMITS):
+    """VDD of the first corner of the limits file that runs a process."""
+    for corner in corners(limits).values():
+        if corner.process == process:
+            return corner.vdd
+    raise KitError(f"no corner of {limits.name} runs process {process}")
+
+
 def corner_of(corner):
     if isinstance(corner, Corner):
         return corner

@@ -12,7 +12,7 @@ from quvana import cli, files, paths, spice
 from quvana.char import ring
 from quvana.fit import benchmark, errors, gate, safe, sensitivity, split, stages
 from quvana.fit.__main__ import run_log_path
-from quvana.fit.sweeps import (GATE_REACH, INTRINSIC, KIT, KIT_INSTANCE, PROCESSES, TEMPERATURES, TOLERANCES,
+from quvana.fit.sweeps import (GATE_REACH, INTRINSIC, KIT, KIT_INSTANCE, TEMPERATURES, TOLERANCES,
                                SweepError, bias_table)
 from quvana.kit import KitError, asap7
 from quvana.report import plots
@@ -243,12 +243,12 @@ def section_runs(entries: list[dict], others: list[str], report_run: dict) -> li
         f" instance {KIT_INSTANCE}), with the supply of its process's corner."
     )
     unswept = [t for t in TEMPERATURES if t not in swept]
-    absent = [process for process in PROCESSES if process not in processes]
+    absent = [process for process in asap7.PROCESSES if process not in processes]
     if unswept or absent:
         left = ([f"the temperatures {degrees(unswept)} C"] if unswept else []) + \
                ([f"the process{'es' if len(absent) > 1 else ''} {listing(absent)}"] if absent else [])
         lines.append("")
-        lines.append(f"The release sweeps {degrees(TEMPERATURES)} C at {listing(PROCESSES)}, and this page does not"
+        lines.append(f"The release sweeps {degrees(TEMPERATURES)} C at {listing(asap7.PROCESSES)}, and this page does not"
                      f" cover {listing(left)}.")
     if others:
         lines.append("")
