@@ -10,7 +10,7 @@ import pytest
 
 from quvana.char import ring
 from quvana.fit import __main__ as fit_command
-from quvana.fit import benchmark, gate, resistance, sensitivity, split, stages
+from quvana.fit import benchmark, gate, identify, sensitivity, split, stages
 from quvana.kit import asap7
 from quvana.model import cards
 from quvana.report import device_fit
@@ -483,17 +483,16 @@ class InlineExecutor:
 
 def fake_fit(monkeypatch, tmp_path, truth, sweep_files, factor: float, seconds: float, date: str):
     """Fakes for one fit of nmos_rvt: sweeps, series resistance, timings, date, stages, what-if runs and the gate's model current."""
-    def fit_card(sweeps, card, resistance, log=print):
+    def fit_card(sweeps, card, resistance, geometry, log=print):
         record = stages.StageRecord("joint", ["vt0"], 589, 3200, 40, 1.0, 0.01, "converged")
         skipped = stages.StageRecord("temperature", ["dvtt"], 0, 1200, message="skipped", skipped=True)
-        return stages.FitResult(dict(truth), [skipped, record])
+        identified = identify.Identified(("vt0",), {"vt0": 1e-4}, {"vt0": ("", 0.0)}, ())
+        return stages.FitResult(dict(truth), [skipped, record], (), identified)
 
     figures = {"fit_set": {"points": 569, "seconds": seconds}, "joint": {"points": 589, "seconds": seconds}}
-    measured = resistance.ResistanceRange(800.0, 0.7, 0.05, 1200.0, 0.35, 0.7, 40)
     monkeypatch.setattr(fit_command, "ProcessPoolExecutor", InlineExecutor)
     monkeypatch.setattr(fit_command, "sweep_card", lambda *arguments: sweep_files[arguments[-1]])
     monkeypatch.setattr(fit_command.variants, "intrinsic_model", lambda process, card: None)
-    monkeypatch.setattr(resistance, "measure_range", lambda *arguments: measured)
     monkeypatch.setattr(fit_command, "utc_date", lambda: date)
     monkeypatch.setattr(fit_command, "RUN_LOGS", tmp_path / "logs")
     monkeypatch.setattr(benchmark, "measure", lambda sweeps, card: figures)
@@ -552,7 +551,8 @@ def test_the_fit_writes_no_card_whose_conductance_signs_differ(monkeypatch, tmp_
     assert "nmos_rvt: not written" in shown.err and "differ in sign from BSIM-CMG" in shown.err and "g_m from V_gs = 1" in shown.err
 
 
-def test_a_rewritten_card_holds_no_date_or_timing_and_the_report_names_its_run_log(monkeypatch, tmp_path, truth, sweep):
+def test_a_rewritten_card_holds_no_date_or_timing_and_the_report_names_its_run_log(monkeypatch, tmp_path, truth, sweep,
+                                                                                   build_folder):
     print("fit and report: two runs at other dates, speeds and core counts")
     sweep_files = save_sweep(monkeypatch, tmp_path / "sweeps", truth, sweep)
     monkeypatch.setattr(gate, "sweep_path", lambda process, card, variant="kit": sweep_files[variant])

@@ -85,11 +85,6 @@ def test_values_a_hair_inside_a_bound_are_written_as_the_bound():
     assert snapped["eta0"] == parameters.bounds("eta0")[1]
     assert snapped["n0"] == 1.2
 
-    print("fit: rs and rd snap to the measured range, not to the table")
-    values["rs"] = values["rd"] = 1800.0 + 1e-9
-    snapped = fit_command.snap_to_bounds(values, {"rs": (1800.0, 3500.0)})
-    assert snapped["rs"] == snapped["rd"] == 1800.0
-
 
 def test_a_sweep_of_the_other_variant_fails_naming_it(tmp_path, truth):
     print("fit: the kit card's sweep read where the intrinsic copy's is expected")

@@ -10,8 +10,11 @@ from quvana.model import parameters, vs
 from quvana.report import device_fit
 from tests.model_sweep import TRUE_THRESHOLD, card_sweeps, model_sweep
 
-# Series resistance range handed to the fit of the model's own sweeps, around the table default of 1000 ohm
-RESISTANCE = (800.0, 1200.0)
+# Series resistance a side that the fit of the model's own sweeps starts from; the sweeps hold 1000 ohm
+RESISTANCE = 1200.0
+
+# Geometry of the table's defaults, which the model sweeps are made with
+GEOMETRY = {name: parameters.defaults()[name] for name in parameters.GEOMETRY}
 
 
 @pytest.fixture(scope="module")
@@ -60,13 +63,13 @@ def test_fit_card_fails_at_the_first_stage_that_runs_out(sweeps):
     print("stages: whole fit with a budget of one evaluation a stage")
     budgets = {name: 1 for name in stages.BUDGETS}
     with pytest.raises(stages.StageError, match=r"nmos_rvt: stage cv_zero did not converge within 1 evaluations"):
-        stages.fit_card(sweeps, "nmos_rvt", RESISTANCE, budgets, log=print)
+        stages.fit_card(sweeps, "nmos_rvt", RESISTANCE, GEOMETRY, budgets, log=print)
 
 
 def test_fit_card_needs_both_sweeps(sweeps):
     print("stages: a fit without the intrinsic sweep")
     with pytest.raises(stages.StageError, match="nmos_rvt: no intrinsic sweep"):
-        stages.fit_card({"kit": sweeps["kit"]}, "nmos_rvt", RESISTANCE)
+        stages.fit_card({"kit": sweeps["kit"]}, "nmos_rvt", RESISTANCE, GEOMETRY)
 
 
 def test_the_intrinsic_sweep_is_met_with_no_series_resistance(truth, sweeps):
@@ -86,33 +89,14 @@ def test_the_intrinsic_sweep_is_met_with_no_series_resistance(truth, sweeps):
     assert np.max(np.abs(stages.Residual(targets, plan["channel_high"], (25.0,))(dict(truth, rs=1500.0, rd=1500.0)))) == 0.0
 
 
-def test_the_resistance_stage_keeps_rs_inside_the_measured_range(truth, sweeps):
-    print("stages: rs fitted alone inside 1100 to 1200 ohm while the sweep was made with 1000 ohm")
+def test_the_resistance_stage_finds_the_sweep_resistance(truth, sweeps):
+    print("stages: rs fitted alone from 1500 ohm while the sweep was made with 1000 ohm")
     targets = stages.CardTargets(sweeps, "nmos_rvt")
     plan = {stage.name: stage for stage in stages.stage_plan(0.7)}
-    limits = stages.resistance_limits((1100.0, 1200.0), "nmos_rvt")
-    start = dict(truth, rs=1150.0, rd=1150.0)
-    fitted, _ = stages.run_stage(plan["resistance"], start, targets, 200, "nmos_rvt", log=print, limits=limits)
-    assert 1100.0 <= fitted["rs"] < 1100.01
+    start = dict(truth, rs=1500.0, rd=1500.0)
+    fitted, _ = stages.run_stage(plan["resistance"], start, targets, 200, "nmos_rvt", log=print)
+    assert fitted["rs"] == pytest.approx(1000.0, rel=1e-6)
     assert fitted["rd"] == fitted["rs"]
-
-
-@pytest.mark.parametrize("measured", [(-1.0, 2000.0), (1000.0, 20001.0), (2000.0, 2000.0), (3000.0, 2000.0)])
-def test_a_measured_range_outside_the_table_or_empty_fails(measured):
-    print(f"stages: measured range {measured}")
-    with pytest.raises(stages.StageError, match="nokit: measured series resistance"):
-        stages.resistance_limits(measured, "nokit")
-
-
-def test_resistance_points_are_strong_inversion_fit_points_inside_the_supply(sweeps):
-    print("stages: the points on which the series resistance is measured")
-    targets = stages.CardTargets(sweeps, "nmos_rvt")
-    points = stages.resistance_points(targets)
-    assert len(points["vgs"]) > 50
-    assert points["vgs"].max() <= 0.7 + 1e-9 and points["vds"].max() <= 0.7 + 1e-9
-    assert points["vds"].min() >= 0.05 - 1e-9
-    fit_pairs = set(zip(np.round(targets.sweeps["kit"].current["vgs"], 6), np.round(targets.sweeps["kit"].current["vds"], 6)))
-    assert set(zip(np.round(points["vgs"], 6), np.round(points["vds"], 6))) <= fit_pairs
 
 
 def test_points_past_0_8_V_weigh_less(sweeps):
@@ -140,7 +124,6 @@ def test_an_unseen_point_changes_nothing_the_fit_uses(truth, sweeps):
         assert before.sweeps[variant].lines == after.sweeps[variant].lines
         for key, value in before.sweeps[variant].current.items():
             assert np.array_equal(value, after.sweeps[variant].current[key]), (variant, key)
-    assert np.array_equal(stages.resistance_points(before)["ids"], stages.resistance_points(after)["ids"])
 
     print("stages: the same stage from the same start on both gives the same card")
     start = dict(truth, vt0=0.32)
@@ -195,34 +178,34 @@ def test_a_sweep_without_the_nominal_temperature_fails_naming_it(truth):
 
 
 def test_a_parameter_within_1_percent_of_a_bound_is_listed_and_one_just_past_is_not(truth, sweeps):
-    print("stages: theta 0.9% and 1.1% of its range above its lower bound")
-    lower, upper = parameters.bounds("theta")
+    print("stages: ptwgt 0.9% and 1.1% of its range below its upper bound")
+    lower, upper = parameters.bounds("ptwgt")
     records = [stages.StageRecord("temperature", [], 0, 1, skipped=True)]
-    limits = stages.resistance_limits(RESISTANCE, "nmos_rvt")
-    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, theta=lower + 0.009 * (upper - lower)), limits, records)
-    assert [entry["name"] for entry in near if entry["name"] == "theta"] == ["theta"]
-    assert near[[entry["name"] for entry in near].index("theta")]["side"] == "lower"
-    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, theta=lower + 0.011 * (upper - lower)), limits, records)
-    assert "theta" not in [entry["name"] for entry in near]
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, ptwgt=upper - 0.009 * (upper - lower)), records)
+    assert "ptwgt" not in [entry["name"] for entry in near]
+    records = [stages.StageRecord("temperature", [], 0, 1)]
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, ptwgt=upper - 0.009 * (upper - lower)), records)
+    assert [entry["side"] for entry in near if entry["name"] == "ptwgt"] == ["upper"]
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, ptwgt=upper - 0.011 * (upper - lower)), records)
+    assert "ptwgt" not in [entry["name"] for entry in near]
 
-    print("stages: rs on the top of its measured range while the sweep was made with 1000 ohm")
-    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=1200.0, rd=1200.0), limits, records)
-    (entry,) = [entry for entry in near if entry["name"] == "rs"]
+    print("stages: beta1 on its upper bound while the sweep was made with 4")
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, beta1=parameters.bounds("beta1")[1]), records)
+    (entry,) = [entry for entry in near if entry["name"] == "beta1"]
     assert entry["side"] == "upper" and entry["on_bound"] and entry["cost_trial"] < entry["cost"]
     assert not stages.holds_back(entry)
     assert "the bound holds nothing back" in stages.describe_near(entry)
 
-    print("stages: rs on the bottom of a range above the 1000 ohm the sweep was made with")
-    limits = stages.resistance_limits((1100.0, 1500.0), "nmos_rvt")
-    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=1100.0, rd=1100.0), limits, records)
-    (entry,) = [entry for entry in near if entry["name"] == "rs"]
+    print("stages: theta on its lower bound, where the sweep was made")
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, theta=0.0), records)
+    (entry,) = [entry for entry in near if entry["name"] == "theta"]
     assert entry["side"] == "lower" and entry["on_bound"] and stages.holds_back(entry)
     assert "the bound holds it back" in stages.describe_near(entry)
 
-    print("stages: rs just inside the bottom of that range, pulled toward it")
-    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=1102.0, rd=1102.0), limits, records)
-    (entry,) = [entry for entry in near if entry["name"] == "rs"]
-    assert not entry["on_bound"] and entry["trial"] == pytest.approx(1101.0) and stages.holds_back(entry)
+    print("stages: theta just inside its lower bound, pulled toward it")
+    near = stages.near_bounds(sweeps, "nmos_rvt", dict(truth, theta=0.002), records)
+    (entry,) = [entry for entry in near if entry["name"] == "theta"]
+    assert not entry["on_bound"] and entry["trial"] == pytest.approx(0.001) and stages.holds_back(entry)
     assert "the data pull it toward the bound" in stages.describe_near(entry)
 
 
@@ -275,18 +258,19 @@ def test_unseen_errors_of_the_model_against_itself_are_zero(truth, sweep):
 
 def test_report_names_its_generator_on_the_first_line(truth, sweeps):
     print("stages: report text from an exact card")
-    record = stages.StageRecord("cv_zero", ["cins"], 26, 600, 12, 0.1, 0.01, "converged")
+    record = stages.StageRecord("cv_zero", ["cq"], 26, 600, 12, 0.1, 0.01, "converged")
     skipped = stages.StageRecord("temperature", ["dvtt"], 0, 1200, message="skipped", skipped=True)
     figures = {"fit_set": {"points": 569, "seconds": 0.05}, "joint": {"points": 582, "seconds": 0.05}}
-    limits = stages.resistance_limits(RESISTANCE, "nmos_rvt")
     meta = {
         "temperatures": [25.0], "vdd": 0.7, "stages": [record.as_dict(), skipped.as_dict()],
-        "near_bounds": stages.near_bounds(sweeps, "nmos_rvt", dict(truth, rs=800.0, rd=800.0), limits, [skipped]),
-        "resistance": {"lowest": 800.0, "lowest_vgs": 0.7, "lowest_vds": 0.05, "highest": 1200.0,
-                       "highest_vgs": 0.35, "highest_vds": 0.7, "count": 40},
+        "near_bounds": stages.near_bounds(sweeps, "nmos_rvt", dict(truth, theta=0.0), [skipped]),
+        "resistance": {"card": 1200.0, "fitted": 1000.0},
         "benchmark": {"figures": figures, "worst_case_seconds": 300.0, "allotment_seconds": 360.0},
         "run": {"command": "python -m quvana.fit --process TT --card nmos_rvt", "date": "Sat Dec 19 00:00:00 UTC 2026",
                 "cores": 8, "fit_seconds": 100.0},
+        "fixed": {"multipliers": [], "silenced": []},
+        "identified": {"cq": {"variable": "cq", "standard_error": 1e-3, "share_of_range": 1e-3 / 4.95, "partner": "",
+                              "correlation": 0.0}},
     }
     kit = sweeps["kit"]
     changes = [{"title": "series resistance removed", "model_terms": "rs = rd = 0", "kit_terms": "rdsw = 0",
@@ -312,7 +296,7 @@ def test_report_names_its_generator_on_the_first_line(truth, sweeps):
 
     print("stages: report figures by hand, I_on lost 0.4/1.4 = 28.57% and 0.5/1.5 = 33.33%")
     assert "28.57%" in text and "33.33%" in text
-    assert "rs" in text and "holds it back" in text
+    assert "theta" in text and "holds it back" in text
 
 
 def test_the_temperature_stage_runs_only_with_two_fit_temperatures(truth):
@@ -330,3 +314,72 @@ def test_the_temperature_stage_runs_only_with_two_fit_temperatures(truth):
     residual = stages.Residual(two, plan["temperature"], two.temperatures)
     intrinsic = two.sweeps["intrinsic"]
     assert set(intrinsic.current["temperature"][residual.current_rows["intrinsic"]]) == {25.0, 100.0}
+
+
+def test_geometry_must_be_whole_and_inside_the_table(truth):
+    print("stages: start values from a card's geometry, one with a missing entry and one past a bound")
+    start = stages.start_values(dict(GEOMETRY, eot=0.75e-9, hfin=34e-9), "nmos_rvt")
+    assert start["eot"] == 0.75e-9 and start["hfin"] == 34e-9 and start["vt0"] == parameters.defaults()["vt0"]
+    with pytest.raises(stages.StageError, match="nokit: card geometry lacks dlc"):
+        stages.start_values({name: value for name, value in GEOMETRY.items() if name != "dlc"}, "nokit")
+    with pytest.raises(stages.StageError, match="nokit: card geometry lacks nothing and has stray cq"):
+        stages.start_values(dict(GEOMETRY, cq=0.3), "nokit")
+    with pytest.raises(stages.StageError, match="parameter eot"):
+        stages.start_values(dict(GEOMETRY, eot=0.4e-9), "nokit")
+
+
+def test_the_fit_varies_the_mobility_exponent_and_writes_ute_back():
+    print("stages: mu0's exponent as the fit variable, with vtht moved in the same step")
+    values = dict(parameters.defaults(), vtht=0.5, ute=-1.0)
+    fitted = stages.to_lmfit(values, ("vtht", "ute"))
+    assert fitted["vs_ute"].value * stages.scale_of("ute") == pytest.approx(-1.5)
+    scale = stages.scale_of("ute")
+    assert (fitted["vs_ute"].min * scale, fitted["vs_ute"].max * scale) == parameters.MOBILITY_EXPONENT
+    fitted["vs_vtht"].value = -0.8 / stages.scale_of("vtht")
+    fitted["vs_ute"].value = -1.2 / stages.scale_of("ute")
+    updated = stages.from_lmfit(values, fitted, ("vtht", "ute"))
+    assert updated["vtht"] == pytest.approx(-0.8)
+    assert updated["ute"] == pytest.approx(-1.2 + 0.8 + 1.0)
+    assert parameters.mobility_exponent(updated) == pytest.approx(-1.2)
+
+
+def test_logarithmic_prefactors_are_varied_as_logarithms():
+    print("stages: agidl varied as its logarithm, and never at zero")
+    values = dict(parameters.defaults(), agidl=2.5e-4)
+    fitted = stages.to_lmfit(values, ("agidl",))
+    lower, upper = parameters.bounds("agidl")
+    scale = stages.scale_of("agidl")
+    assert fitted["vs_agidl"].value * scale == pytest.approx(np.log(2.5e-4))
+    assert fitted["vs_agidl"].min * scale == pytest.approx(np.log(lower))
+    assert fitted["vs_agidl"].max * scale == pytest.approx(np.log(upper))
+    fitted["vs_agidl"].value = np.log(1e-3) / scale
+    assert stages.from_lmfit(values, fitted, ("agidl",))["agidl"] == pytest.approx(1e-3)
+    assert "agidl" not in parameters.vanishable()
+
+
+@pytest.mark.parametrize("share, fixed", [(0.0099, True), (0.0101, False)])
+def test_a_multiplier_near_zero_is_fixed_with_what_acts_through_it(share, fixed):
+    print(f"stages: ua at {share:.2%} of its range, eu then at its default")
+    lower, upper = parameters.bounds("ua")
+    values = dict(parameters.defaults(), ua=lower + share * (upper - lower), eu=2.5, ud=0.0, ptwg=30.0)
+    names = stages.joint_names(set())
+    found = stages.vanishing(values, names)
+    assert ("ua" in found) == fixed
+    assert "ud" in found and "ptwg" not in found
+    held = stages.hold_multipliers(values, found)
+    assert held["ud"] == 0.0 and held["ucs"] == parameters.defaults()["ucs"]
+    if fixed:
+        assert held["ua"] == 0.0 and held["eu"] == parameters.defaults()["eu"]
+        assert not {"ua", "eu", "ud", "ucs"} & set(stages.joint_names(set(), found))
+    else:
+        assert held["eu"] == 2.5
+
+
+def test_ptwg_bends_the_current_down_at_high_gate_voltage(truth):
+    print("stages: with ptwg the channel current falls with V_gs at high V_ds and -40 C")
+    gate_voltages = np.linspace(0.9, 1.2, 7)
+    flat = vs.evaluate(dict(truth, ptwg=0.0), 0.8, gate_voltages, 0.0, temperature=-40.0)["ids"]
+    bent = vs.evaluate(dict(truth, ptwg=100.0, ptwgt=0.01), 0.8, gate_voltages, 0.0, temperature=-40.0)["ids"]
+    assert np.all(np.diff(flat) > 0.0)
+    assert np.all(bent < flat)
+    assert np.diff(bent)[-1] < np.diff(flat)[-1]

@@ -1,5 +1,6 @@
 """BSIM-CMG card copy tests"""
 
+import dataclasses
 import os
 import re
 
@@ -7,6 +8,8 @@ import numpy as np
 import pytest
 
 from quvana.fit import points, sweeps, variants
+from quvana.kit import asap7
+from quvana.model import parameters
 
 JOBS = 2
 TEMPERATURE = 25.0
@@ -206,3 +209,55 @@ def test_cards_model_faults_fail(build_folder):
         variants.cards_model("TT", {"nmos_rvt": {"rdsw": 1.0}, "pmos_rvt": {"rdsx": 0.0}}, "probe")
     with pytest.raises(variants.VariantError, match="is not one word"):
         variants.cards_model("TT", {"nmos_rvt": {"rdsw": 1.0}}, "../probe")
+
+
+def test_every_kit_card_geometry_passes_the_table():
+    print("variants: fin, oxide and length offsets of the 18 kit cards through the table's check")
+    seen = set()
+    for process in asap7.PROCESSES:
+        for card in asap7.model_names():
+            geometry = variants.card_geometry(process, card)
+            checked = parameters.check(geometry, f"{process}/{card}")
+            seen.add((process, geometry["eot"], geometry["hfin"]))
+            assert set(geometry) == set(parameters.GEOMETRY)
+            assert checked["eot"] == geometry["eot"]
+    assert seen == {("TT", 1e-9, 32e-9), ("FF", 0.75e-9, 34e-9), ("SS", 1.25e-9, 30e-9)}
+
+
+def test_a_card_without_its_geometry_fails_naming_it(tmp_path, monkeypatch):
+    print("variants: a kit file whose nmos_rvt lists no eot")
+    kit = sweeps.kit_model("TT", "nmos_rvt")
+    text = kit.model_file.read_text(encoding="latin-1")
+    first = text.lower().index(".model nmos_rvt")
+    card_end = text.lower().index(".model", first + 1)
+    card = re.sub(r"\beot\s*=\s*\S+", "", text[first:card_end], count=1)
+    garbled = text[:first] + card + text[card_end:]
+    path = tmp_path / "7nm_TT.pm"
+    path.write_text(garbled, encoding="latin-1")
+    monkeypatch.setattr(sweeps, "kit_model", lambda process, card: dataclasses.replace(kit, model_file=path))
+    with pytest.raises(variants.VariantError, match="nmos_rvt in .*7nm_TT.pm does not list eot"):
+        variants.card_geometry("TT", "nmos_rvt")
+
+
+def test_card_resistance_of_tt_nmos_rvt_by_hand():
+    print("variants: (0 + 200 + 0.2e-6/25 nm) ohm um * 1.0025 / 0.0705 um, halved, for TT nmos_rvt")
+    expected = 0.5 * (200.0 + 0.2e-6 / 25e-9) * 0.5 * (1.0 + 1.01 ** 0.5) / 0.0705
+    found = variants.card_resistance("TT", "nmos_rvt")
+    print(f"variants: {found:.2f} ohm against {expected:.2f} ohm by hand")
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(1478.9, abs=0.1)
+    assert variants.card_resistance("TT", "pmos_rvt") > found
+
+
+def test_a_card_with_a_gate_voltage_resistance_term_fails(tmp_path, monkeypatch):
+    print("variants: a kit file whose nmos_rvt sets prwgs, which the resistance a side takes as zero")
+    kit = sweeps.kit_model("TT", "nmos_rvt")
+    text = kit.model_file.read_text(encoding="latin-1")
+    first = text.lower().index(".model nmos_rvt")
+    line_end = text.index("\n", first)
+    garbled = text[:line_end] + "\n+prwgs = 0.5" + text[line_end:]
+    path = tmp_path / "7nm_TT.pm"
+    path.write_text(garbled, encoding="latin-1")
+    monkeypatch.setattr(sweeps, "kit_model", lambda process, card: dataclasses.replace(kit, model_file=path))
+    with pytest.raises(variants.VariantError, match="sets prwgs = 0.5"):
+        variants.card_resistance("TT", "nmos_rvt")

@@ -10,7 +10,8 @@ import pytest
 from quvana import paths, spice
 from quvana.model import agreement, cards, parameters, vs
 
-NO_LEAKAGE = {"agidl": 0.0, "aigc": 0.0, "aigsd": 0.0}
+# Leakage prefactors at the lower bounds of their logarithms, a millionth of their fitted sizes or less
+NO_LEAKAGE = {name: parameters.bounds(name)[0] for name in ("agidl", "aigc", "aigsd")}
 
 
 # Declarations
@@ -114,13 +115,15 @@ def test_compare_refuses_missing_or_garbled_values(ours, theirs, message):
 
 
 # Parameter sets for the compiled module
-# The second set turns on every term that the ASAP7 cards hold at zero, so each line of both
-# implementations is compared.
+# The second set turns on every term that the ASAP7 cards hold at zero, with FF's fin and oxide and a
+# C-V length apart from the I-V length, so each line of both implementations is compared.
 EVERY_TERM = {
     "cdsb": 2e-17, "ctr": 0.05, "phitr": 0.0604, "phitail": 0.005, "nq": 1.3, "dvt0": 0.05, "deta": 0.1,
     "dn0": 0.1, "dnd": 0.05, "nd": 0.05, "kbody": 0.1, "lambdasat": 5e-9, "theta": 0.5, "tgidl": -0.005,
     "igt": 2.0, "cigc": 1.0, "dvtt": 0.05, "vsatt": 1e4, "beta2t": 0.5, "rs": 3000.0, "rd": 2000.0,
     "thetasat": 16.0, "aigsd": 1e-8, "bigsd": 0.5, "cigsd": -0.5, "vfbsd": 0.1,
+    "ud": 0.3, "ucs": 0.6, "ptwg": 40.0, "ptwgt": 0.006,
+    "hfin": 34e-9, "tfin": 7e-9, "eot": 0.75e-9, "xl": -0.5e-9, "lint": -2.5e-9, "dlc": 0.5e-9,
 }
 PARAMETER_SETS = {"defaults": {}, "every term": EVERY_TERM}
 

@@ -59,7 +59,8 @@ def test_generated_declarations_read_back_as_the_table():
 def test_groups_follow_the_table_comments():
     print("grouping the table's own entries")
     text = declarations.declarations_text()
-    assert "\n// Charge, eqs. 1 and 2\n(* desc=\"gate insulator capacitance C_ins\"" in text
+    assert "\n// Charge, eqs. 1 and 2\n(* desc=\"quantum and centroid capacitance C_Q of the inversion layer\"" in text
+    assert "\n// Card geometry\n(* desc=\"fin height of the kit card\"" in text
     assert "\n// Temperature, eq. 12\n(* desc=\"threshold temperature coefficient dvtt\"" in text
     assert "Bound vsatt" not in text
 
@@ -115,11 +116,11 @@ def test_garbled_entry_fails(changes, message):
 
 
 def test_command_fails_on_a_garbled_table(tmp_path, monkeypatch):
-    print("running the command on a table whose cins has an infinite upper bound")
+    print("running the command on a table whose cq has an infinite upper bound")
     first = dataclasses.replace(parameters.PARAMETERS[0], upper=math.inf)
     monkeypatch.setattr(parameters, "PARAMETERS", (first,) + parameters.PARAMETERS[1:])
     target = tmp_path / "out.vams"
-    with pytest.raises(declarations.DeclarationError, match="cins holds inf"):
+    with pytest.raises(declarations.DeclarationError, match="cq holds inf"):
         declarations.main(["--out", str(target)])
     assert not target.exists()
 

@@ -18,12 +18,47 @@ def test_names_unique_and_defaults_inside_bounds():
         assert entry.lower < entry.upper, entry.name
 
 
-def test_insulator_bounds_follow_eot():
-    print("checking C_ins bounds against 0.8 nm and 2 nm EOT")
-    lower, upper = parameters.bounds("cins")
-    permittivity = 3.9 * 8.8541878128e-12
-    assert lower == pytest.approx(permittivity / 2e-9, rel=1e-12)
-    assert upper == pytest.approx(permittivity / 0.8e-9, rel=1e-12)
+def test_insulator_capacitance_follows_eot():
+    print("checking C_ins of the TT, FF and SS oxides against 3.9*eps0/eot")
+    for eot, expected in ((1.0e-9, 0.03453), (0.75e-9, 0.04604), (1.25e-9, 0.02763)):
+        values = dict(parameters.defaults(), eot=eot)
+        assert parameters.insulator_capacitance(values) == pytest.approx(expected, rel=2e-4)
+    assert parameters.bounds("eot") == (0.5e-9, 2e-9)
+
+
+def test_kit_lengths():
+    print("checking the I-V and C-V lengths of TT nmos_rvt and FF pmos_rvt at L = 20 nm")
+    tt_n = dict(parameters.defaults(), xl=1e-9, lint=-2e-9, dlc=0.0)
+    ff_p = dict(parameters.defaults(), xl=-0.5e-9, lint=-2.5e-9, dlc=0.0)
+    assert parameters.transport_length(tt_n, 20e-9) == pytest.approx(25e-9)
+    assert parameters.charge_length(tt_n, 20e-9) == pytest.approx(21e-9)
+    assert parameters.transport_length(ff_p, 20e-9) == pytest.approx(24.5e-9)
+    assert parameters.charge_length(ff_p, 20e-9) == pytest.approx(19.5e-9)
+
+
+def test_mobility_exponent_box_keeps_ute_inside_its_bounds():
+    print("checking ute = m - vtht + 1 on every corner of the exponent and vtht bounds")
+    lower, upper = parameters.bounds("ute")
+    reached = [parameters.ute_of(exponent, vtht)
+               for exponent, vtht in itertools.product(parameters.MOBILITY_EXPONENT, parameters.bounds("vtht"))]
+    assert min(reached) == lower and max(reached) == upper
+    values = dict(parameters.defaults(), vtht=-0.87, ute=0.3)
+    assert parameters.mobility_exponent(values) == pytest.approx(-1.57)
+    assert parameters.ute_of(parameters.mobility_exponent(values), -0.87) == pytest.approx(0.3)
+
+
+def test_multipliers_and_what_acts_through_them():
+    print("checking the multipliers and the parameters silenced with them")
+    assert parameters.multipliers() == ("ua", "ud", "ptwg", "agidl", "aigc", "aigsd")
+    assert parameters.silenced(["ua"]) == ("eu",)
+    assert parameters.silenced(["agidl"]) == ("bgidl", "egidl", "cgidl", "tgidl")
+    assert "igt" not in parameters.silenced(["aigc"])
+    assert "igt" in parameters.silenced(["aigc", "aigsd"])
+    assert parameters.vanishable() == ("ua", "ud", "ptwg")
+    for name in parameters.multipliers():
+        entry = parameters.parameter(name)
+        assert (entry.lower == 0.0) == (name in parameters.vanishable()), name
+        assert entry.logarithmic == (name not in parameters.vanishable()), name
 
 
 def test_thermal_velocity_bounds_follow_masses():
@@ -83,7 +118,7 @@ def test_check_completes_with_defaults():
     assert checked["n0"] == parameters.parameter("n0").default
 
 
-@pytest.mark.parametrize("name", ["eta0", "lambda", "cins"])
+@pytest.mark.parametrize("name", ["eta0", "lambda", "eot"])
 def test_check_just_past_each_bound(name):
     lower, upper = parameters.bounds(name)
     print(f"checking {name} at and just past [{lower}, {upper}]")

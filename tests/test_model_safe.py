@@ -238,7 +238,7 @@ def test_tunnelling_at_minus_three_volts_stays_below_the_tangent_bound():
         # Bound the gate current; at V_ds = 0 the two ends share all of it and v_top is 0
         v_oxide = float(parts["v_oxide"])
         gate_bound = (
-            values["aigc"] * width * 20e-9 * v_oxide * abs(gate) * factor
+            values["aigc"] * width * parameters.transport_length(values, 20e-9) * v_oxide * abs(gate) * factor
             * np.exp(exponent_bound(v_oxide, values["bigc"], values["cigc"]))
         )
         past_knee["gate"] += int(v_oxide > vs.TUNNELLING_KNEE)

@@ -10,15 +10,15 @@ from quvana.model.temperature import ZERO_CELSIUS
 
 RESIDUAL_BOUND = 1e-12
 TEMPERATURES = np.array([-40.0, 0.0, 25.0, 75.0, 100.0, 125.0])
-CINS_UPPER = parameters.bounds("cins")[1]
+THINNEST_EOT = parameters.bounds("eot")[0]
 CQ_LOWER = parameters.bounds("cq")[0]
 RS_UPPER = parameters.bounds("rs")[1]
 
 # Parameter sets at corners of the table that are hardest for the Newton solves
 HARD_SETS = {
     "defaults": {},
-    "thin insulator, low C_Q": {"cins": CINS_UPPER, "cq": CQ_LOWER},
-    "low V_T, thin insulator, low C_Q": {"vt0": -0.3, "cins": CINS_UPPER, "cq": CQ_LOWER},
+    "thin insulator, low C_Q": {"eot": THINNEST_EOT, "cq": CQ_LOWER},
+    "low V_T, thin insulator, low C_Q": {"vt0": -0.3, "eot": THINNEST_EOT, "cq": CQ_LOWER},
     "weak gate control": {"n0": 2.0, "nd": 0.5, "eta0": 0.3},
     "trap charge": {"ctr": 0.1, "phitr": 0.0604},
 }
@@ -62,57 +62,48 @@ def fit_like_points(count=2200, seed=1):
     )
 
 
-@pytest.mark.parametrize(
-    "name, change",
-    [
-        ("defaults", {}),
-        ("largest rs and rd", {"rs": RS_UPPER, "rd": RS_UPPER}),
-        ("strong channel, largest rs and rd", {"vt0": -0.3, "lambda": 50e-9, "vth": parameters.bounds("vth")[1], "vsat0": 3e5, "ua": 0.0, "rs": RS_UPPER, "rd": RS_UPPER}),
-        ("no rs", {"rs": 0.0}),
-        ("no rd", {"rd": 0.0}),
-    ],
-)
-def test_node_solve_converges(name, change, monkeypatch):
-    values = parameters.check(change, name)
-    drain, gate, celsius = fit_like_points()
-    print(f"{name}: node solve with {vs.SERIES_STEPS} series and {vs.NODE_STEPS} node steps")
-    result = vs.evaluate(values, drain, gate, 0.0, 0.0, celsius, nfin=2)
-
-    # Solve again with many more steps
-    monkeypatch.setattr(vs, "SERIES_STEPS", 40)
-    monkeypatch.setattr(vs, "NODE_STEPS", 6)
-    reference = vs.evaluate(values, drain, gate, 0.0, 0.0, celsius, nfin=2)
-    for key in ("ids", "igidl", "igisl", "igcs", "igcd", "igs", "igd", "qg", "qd"):
-        scale = np.maximum(np.abs(reference[key]), 1e-30)
-        worst = np.max(np.abs(result[key] - reference[key]) / scale)
-        print(f"{name}: {key} within {worst:.1e} of the 40-step solve")
-        assert worst < 1e-9, key
-
-
-@pytest.mark.parametrize("device_type", [1, -1])
-def test_internal_nodes_stay_between_terminals(device_type):
-    print("solving the internal nodes with every terminal in -3, -1.5, 0, 1.5 and 3 V")
-    values = parameters.defaults()
-    levels = (-3.0, -1.5, 0.0, 1.5, 3.0)
-    drain, gate, source, body = np.array(list(itertools.product(levels, repeat=4))).T
-    result = vs.evaluate(values, drain, gate, source, body, 25.0, device_type=device_type)
-    lowest = np.minimum(np.minimum(drain, gate), np.minimum(source, body))
-    highest = np.maximum(np.maximum(drain, gate), np.maximum(source, body))
-    for key in ("vdi", "vsi"):
-        print(f"{key} from {np.min(result[key]):.4f} to {np.max(result[key]):.4f} V")
-        assert np.all((lowest <= result[key]) & (result[key] <= highest)), key
-
-
-def test_kirchhoff_at_internal_nodes():
+def test_series_resistance_divides_the_channel_current_by_one_plus_g_r():
+    print("resistance factor: zero without rs and rd, the sum rs + rd alone, and per fin")
     values = parameters.defaults()
     drain, gate, celsius = fit_like_points(400)
-    print("checking the resistor currents against the terminal currents")
+    kelvin = celsius + ZERO_CELSIUS
+    intrinsic = vs.channel(dict(values, rs=0.0, rd=0.0), drain, gate, 0.0, 0.0, kelvin, 1, 20e-9, charges=False)
+    assert np.all(intrinsic["resistance_factor"] == 1.0)
+    even = vs.channel(dict(values, rs=1500.0, rd=1500.0), drain, gate, 0.0, 0.0, kelvin, 1, 20e-9, charges=False)
+    source = vs.channel(dict(values, rs=3000.0, rd=0.0), drain, gate, 0.0, 0.0, kelvin, 1, 20e-9, charges=False)
+    assert np.array_equal(even["current"], source["current"])
+    assert np.all(np.abs(even["current"]) < np.abs(intrinsic["current"]))
+    three = vs.channel(dict(values, rs=1500.0, rd=1500.0), drain, gate, 0.0, 0.0, kelvin, 3, 20e-9, charges=False)
+    assert np.allclose(three["current"], 3.0 * even["current"], rtol=1e-12, atol=0.0)
+
+
+def test_resistance_factor_in_weak_inversion_by_hand():
+    print("resistance factor at V_gs = -0.3 V, V_ds = 0.05 V, 25 C, by hand")
+    values = dict(parameters.defaults(), rs=2000.0, rd=2000.0)
+    kelvin = 25.0 + ZERO_CELSIUS
+    parts = vs.channel(values, 0.05, -0.3, 0.0, 0.0, kelvin, 1, 20e-9, charges=False)
+
+    # Take BSIM-CMG's weak-inversion limit: eta = 1, no ua term, saturation of 1
+    phi_t = 1.380649e-23 * kelvin / 1.602176634e-19
+    n_phi = (values["n0"] + values["nd"] * 0.05) * phi_t
+    c_ins = parameters.insulator_capacitance(values)
+    c_eff = 1.0 / (1.0 / c_ins + 1.0 / values["cq"])
+    mu0 = values["vth"] * (kelvin / 300.0) ** values["vtht"] * values["lambda"] / (2.0 * phi_t) \
+        * (kelvin / 300.0) ** values["ute"]
+    mu_eff = mu0 / (1.0 + values["ud"] * 2.0 ** values["ucs"])
+    width = parameters.fin_width(values, 1)
+    length = parameters.transport_length(values, 20e-9)
+    expected = 1.0 + width * mu_eff * c_eff * n_phi / length * (values["rs"] + values["rd"])
+    print(f"factor {float(parts['resistance_factor']):.6f} against {expected:.6f} by hand")
+    assert float(parts["resistance_factor"]) == pytest.approx(expected, rel=1e-3)
+    assert expected - 1.0 > 0.05
+
+
+def test_terminal_currents_balance():
+    values = parameters.defaults()
+    drain, gate, celsius = fit_like_points(400)
+    print("checking that the four terminal currents sum to zero")
     result = vs.evaluate(values, drain, gate, 0.0, 0.0, celsius, nfin=3)
-    through_rd = 3 / values["rd"] * (drain - result["vdi"])
-    through_rs = 3 / values["rs"] * (0.0 - result["vsi"])
-    rounding = 3 / values["rd"] * 1e-15
-    assert np.all(np.abs(through_rd - result["id"]) <= 1e-9 * np.abs(result["id"]) + rounding)
-    assert np.all(np.abs(through_rs - result["is"]) <= 1e-9 * np.abs(result["is"]) + rounding)
     total = result["id"] + result["ig"] + result["is"] + result["ib"]
     assert np.all(np.abs(total) <= 1e-12 * np.abs(result["id"]) + 1e-24)
 
@@ -156,7 +147,7 @@ def test_bsim_sign_of_ids():
 @pytest.mark.parametrize("gate", [0.2, 0.7])
 @pytest.mark.parametrize("celsius", [-40.0, 25.0, 125.0])
 def test_gummel_symmetry_numpy(gate, celsius):
-    values = parameters.check({"agidl": 0.0, "aigc": 0.0, "aigsd": 0.0}, "no leakage")
+    values = parameters.check({name: parameters.bounds(name)[0] for name in ("agidl", "aigc", "aigsd")}, "no leakage")
     offsets = agreement.gummel_offsets()
     currents = agreement.gummel_currents_numpy(values, gate, celsius)
     symmetry = agreement.gummel_symmetry(offsets, currents, f"NumPy at {gate} V and {celsius} C")
@@ -230,5 +221,5 @@ def test_edge_tunnelling_follows_gate_to_end_voltage():
     assert result["igs"] == pytest.approx(expected(np.array([0.0, 0.7])), rel=1e-12)
     assert result["igd"] == pytest.approx(expected(np.array([-0.7, 0.0])), rel=1e-12)
     assert result["igd"][0] < 0.0 < result["igs"][1]
-    silent = vs.evaluate(dict(values, aigsd=0.0), 0.7, 0.7, 0.0)
-    assert silent["igs"] == 0.0 and silent["igd"] == 0.0
+    silent = vs.evaluate(dict(values, aigsd=parameters.bounds("aigsd")[0]), 0.7, 0.7, 0.0)
+    assert abs(silent["igs"]) < 1e-6 * abs(result["igs"][1]) and abs(silent["igd"]) < 1e-6 * abs(result["igd"][0])

@@ -1,11 +1,13 @@
 """Device fit report"""
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from quvana import paths
 from quvana.fit import errors, gate, sensitivity, stages
 from quvana.fit.sweeps import INTRINSIC, KIT
 from quvana.model import cards
@@ -23,17 +25,26 @@ def sweeps(truth, sweep):
     return {KIT: sweep, INTRINSIC: model_sweep(truth, variant=INTRINSIC)}
 
 
-def fitted_card(models: Path, truth: dict, points: int = 569) -> Path:
-    """A fitted file of TT/nmos_rvt with the fit record that the page reads."""
+def identified(name: str, share: float, partner: str, correlation: float) -> dict:
+    """An identified record as the fit writes it, its standard error on a range of 1."""
+    return {"variable": name, "standard_error": share, "share_of_range": share, "partner": partner,
+            "correlation": correlation}
+
+
+def fitted_card(models: Path, truth: dict, points: int = 569, **changes) -> Path:
+    """A fitted file of TT/nmos_rvt with the fit record that the page reads; a change to None drops its key."""
     record = stages.StageRecord("joint", ["vt0"], 589, 3200, 40, 1.0, 0.01, "converged")
     meta = {
         "generator": "tests", "process": "TT", "card": "nmos_rvt", "polarity": 1, "temperatures": [25.0], "vdd": 0.7,
         "stages": [record.as_dict()], "near_bounds": [],
-        "resistance": {"lowest": 800.0, "lowest_vgs": 0.7, "lowest_vds": 0.05, "highest": 1200.0,
-                       "highest_vgs": 0.35, "highest_vds": 0.7, "count": 40},
+        "resistance": {"card": 1200.0, "fitted": 1000.0},
         "benchmark": {"figures": {"fit_set": {"points": points}}, "allotment_seconds": 360.0},
         "run": {"command": FIT_COMMAND},
+        "fixed": {"multipliers": [], "silenced": []},
+        "identified": {"vt0": identified("vt0", 4e-4, "n0", 0.42), "n0": identified("n0", 2e-3, "vt0", 0.42)},
     }
+    meta.update(changes)
+    meta = {key: value for key, value in meta.items() if value is not None}
     return cards.write_fitted(models / "TT" / "nmos_rvt.json", truth, meta)
 
 
@@ -201,6 +212,7 @@ def test_the_page_gives_figures_plots_and_unfitted_cards(monkeypatch, tmp_path, 
     monkeypatch.setattr(device_fit, "PENDING", CASES / "pending")
     monkeypatch.setattr(device_fit, "RING_CORNERS", ("tt",))
     monkeypatch.setattr(device_fit.ring, "result_path", lambda corner: CASES / f"ring_{corner}.json")
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
     out = tmp_path / "doc" / "device_fit.rst"
     images = []
     for _ in range(2):
@@ -226,3 +238,94 @@ def test_the_page_gives_figures_plots_and_unfitted_cards(monkeypatch, tmp_path, 
     assert f"``{FIT_COMMAND}``" in text and f"``{FIT_COMMAND} -j 1``" in text
     assert text.count("``quvana:card:") == 17
     assert "FF/pmos_slvt" in text and "quvana:card:TT/nmos_rvt" not in text
+
+    print("report: geometry row after the resistance section, and the card's fit variables in the build")
+    assert text.index("Series resistance\n") < text.index("Card geometry and fitted parameters\n") \
+        < text.index("I_eff bias points\n")
+    assert "   * - TT/nmos_rvt\n     - 32\n     - 6.5\n     - 1\n     - 0.03453\n     - 25\n     - 21\n" \
+           "     - 2\n     - none\n     - 0\n     - n0 0.2%\n     - 0\n     - vt0 and n0 at +0.420\n" in text
+    tables = tmp_path / "build" / "reports" / "device_fit"
+    assert f"``{tables}/PROCESS_CARD.rst``" in text
+    variables = (tables / "TT_nmos_rvt.rst").read_text()
+    assert variables.startswith(".. Generated file") and device_fit.GENERATOR in variables.splitlines()[0]
+    assert "   * - vt0\n     - 0.0004 V\n     - 0.04%\n     - n0\n     - +0.420\n" in variables
+    assert "   * - n0\n     - 0.002\n     - 0.2%\n     - vt0\n     - +0.420\n" in variables
+
+
+# Geometry and fitted parameters
+def test_the_geometry_row_picks_the_widest_error_and_strongest_correlation_in_either_order(truth):
+    print("report: ud and ptwg at zero, four free variables with unequal errors and correlations")
+    # C_ins = 3.9 * 8.8541878128e-12 / 1.2e-9 = 0.028776; I-V length 20 + 1 + 4 = 25 nm, C-V length 20 + 1 - 3 = 18 nm
+    values = dict(truth, hfin=30e-9, tfin=7e-9, eot=1.2e-9, xl=1e-9, lint=-2e-9, dlc=1.5e-9, ud=0.0, ptwg=0.0)
+    records = {"vt0": identified("vt0", 0.004, "n0", 0.95), "n0": identified("n0", 0.03, "vt0", 0.95),
+               "lambda": identified("lambda", 0.012, "vth", -0.995), "vth": identified("vth", 0.002, "lambda", -0.995)}
+    fixed = {"multipliers": ["ud", "ptwg"], "silenced": ["ucs", "ptwgt"]}
+    for names in (list(records), list(records)[::-1]):
+        meta = {"fixed": fixed, "identified": {name: records[name] for name in names}}
+        device_fit.check_fixed(meta, values, Path("TT/nmos_rvt.json"))
+        device_fit.check_identified(meta, Path("TT/nmos_rvt.json"))
+        row = device_fit.identified_row({"name": "TT/nmos_rvt", "values": values, "meta": meta})
+        assert row == ["TT/nmos_rvt", "30", "7", "1.2", "0.02878", "25", "18", "4", "ud (ucs), ptwg (ptwgt)", "2",
+                       "n0 3%", "2", "lambda and vth at -0.995"]
+
+    print("report: no multiplier fixed, and the strongest correlation positive")
+    meta = {"fixed": {"multipliers": [], "silenced": []},
+            "identified": {"vt0": identified("vt0", 0.004, "n0", 0.5), "n0": identified("n0", 0.009, "vt0", 0.5)}}
+    row = device_fit.identified_row({"name": "TT/nmos_rvt", "values": values, "meta": meta})
+    assert row[8:] == ["none", "0", "n0 0.9%", "0", "vt0 and n0 at +0.500"]
+
+
+def test_a_card_without_or_with_a_garbled_fit_variable_record_fails_naming_the_file(monkeypatch, tmp_path, capsys,
+                                                                                     truth, sweeps):
+    models = tmp_path / "models"
+    path = models / "TT" / "nmos_rvt.json"
+    run_log(tmp_path / "logs" / "nmos_rvt.run.json")
+    fake_runs(monkeypatch, tmp_path, sweeps)
+
+    print("report: meta without identified")
+    fitted_card(models, truth, identified=None)
+    with pytest.raises(device_fit.ReportError, match=re.escape(f"{path}: meta records no identified")):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+    print("report: meta without fixed")
+    fitted_card(models, truth, fixed=None)
+    with pytest.raises(device_fit.ReportError, match=re.escape(f"{path}: meta records no fixed")):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+    print("report: a standard error that is text")
+    garbled = {"vt0": dict(identified("vt0", 4e-4, "n0", 0.42), standard_error="wide"),
+               "n0": identified("n0", 2e-3, "vt0", 0.42)}
+    fitted_card(models, truth, identified=garbled)
+    with pytest.raises(device_fit.ReportError,
+                       match=re.escape(f"{path}: meta 'identified' of vt0: standard_error is 'wide', not a finite")):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+    print("report: an entry without its partner")
+    garbled = {"vt0": identified("vt0", 4e-4, "n0", 0.42), "n0": identified("n0", 2e-3, "vt0", 0.42)}
+    del garbled["n0"]["partner"]
+    fitted_card(models, truth, identified=garbled)
+    with pytest.raises(device_fit.ReportError, match=re.escape(f"{path}: meta 'identified' of n0: no partner")):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+    print("report: ua held at zero by the record but not on the card")
+    fitted_card(models, truth, fixed={"multipliers": ["ua"], "silenced": ["eu"]})
+    with pytest.raises(device_fit.ReportError, match=re.escape(f"{path}: meta 'fixed' holds ua = 0.2 at zero")):
+        device_fit.read_card(models, "TT", "nmos_rvt", 1)
+
+    print("report: the page fails and names the file")
+    fitted_card(models, truth, identified=None)
+    monkeypatch.setattr(device_fit, "PENDING", CASES / "pending")
+    monkeypatch.setattr(device_fit, "RING_CORNERS", ("tt",))
+    monkeypatch.setattr(device_fit.ring, "result_path", lambda corner: CASES / f"ring_{corner}.json")
+    out = tmp_path / "doc" / "device_fit.rst"
+    assert device_fit.main(["--models", str(models), "--out", str(out), "-j", "1"]) == 1
+    assert f"device_fit: {path}: meta records no identified" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_a_card_without_its_kit_resistance_fails_naming_the_file():
+    print("report: meta resistance without the kit card's value, and with a negative one")
+    for resistance in ({"fitted": 1000.0}, {"card": -5.0, "fitted": 1000.0}, {"card": "wide"}, []):
+        with pytest.raises(device_fit.ReportError, match=r"TT/nmos_rvt.json: meta 'resistance' holds no kit card"):
+            device_fit.check_resistance({"resistance": resistance}, Path("TT/nmos_rvt.json"))
+    device_fit.check_resistance({"resistance": {"card": 1478.9, "fitted": 1100.0}}, Path("TT/nmos_rvt.json"))

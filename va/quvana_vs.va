@@ -6,6 +6,7 @@
 `define BOLTZMANN 1.380649e-23
 `define ELEMENTARY_CHARGE 1.602176634e-19
 `define REFERENCE_KELVIN 300.0
+`define OXIDE_PERMITTIVITY (3.9 * 8.8541878128e-12)
 
 // Numerical constants, the values of quvana/model/vs.py
 `define SMOOTHING 5e-3
@@ -18,7 +19,6 @@
 module quvana_vs(d, g, s, b);
 inout d, g, s, b;
 electrical d, g, s, b;
-electrical di, si;
 
 // Device polarity and instance
 parameter integer type = 1 from [-1:1] exclude 0;
@@ -44,18 +44,20 @@ parameter real nfin = 1 from [1:inf);
 (* desc="body charge", units="C" *) real qb;
 
 // Bias
-real vdi, vgi, vsi, vbi, vds, vds_abs, v_top, kelvin, ratio, width, area;
+real vdi, vgi, vsi, vbi, vds, vds_abs, v_top, kelvin, ratio, width, area, transport, charge_length;
 
 // Temperature laws, eq. 12
-real phi_t, vt0_t, vth_t, mu0_t, vsat0_t, beta2_t, linear, bgidl_t, igc_factor;
+real phi_t, vt0_t, vth_t, mu0_t, vsat0_t, beta2_t, linear, bgidl_t, igc_factor, ptwg_t;
 
 // Charge and transport
 real c_ins, c_eff, phi_eff, rolloff_vt, rolloff_n, dibl, vt, n, n_phi;
-real transmission, occupancy, overdrive_top, phi_top, q_top, mu_eff, v_sat, v_dsat1;
+real transmission, occupancy, overdrive_top, phi_top, q_top, normalised, mu_eff, v_sat, v_dsat1;
 real q_topx, relative, square_root, q_min, quantum_drop, trap_drop, v_dsat2, v_dsat_d, v_dsat_s, drop_d, drop_s, v_c_d, v_c_s;
 real phi_s, phi_d, q_s, q_d, q_quantum_d, q_trap_s, q_trap_d;
 real delta_phi, z, ratio_mobile, ratio_quantum, ratio_trap, ratio_power, ratio_product, power_term;
-real numerator_ratio, potential_ratio, channel_ratio, phi_sd, saturation, v_dd_ratio, v_bt_ratio, v_eff, current;
+real numerator_ratio, potential_ratio, channel_ratio, phi_sd, saturation, mean_charge, charge_difference;
+real v_dd_ratio, v_bt_ratio, v_eff, intrinsic_current, mean_channel, thermal_charge, eta, conductance;
+real resistance_factor, current;
 
 // Charges
 real loss, drain_weight, q_source, q_drain, q_mobile, k_bt, q_average, dq, saturation_cv, k_q;
@@ -181,9 +183,9 @@ endfunction
 
 analog begin
     // Mirror a p device
-    vdi = type * V(di);
+    vdi = type * V(d);
     vgi = type * V(g);
-    vsi = type * V(si);
+    vsi = type * V(s);
     vbi = type * V(b);
 
     // Scale with temperature, eq. 12
@@ -196,14 +198,20 @@ analog begin
     vsat0_t = vsat0 + vsatt * (1.0 - ratio);
     beta2_t = beta2 + beta2t * (ratio - 1.0);
 
-    // Scale the leakage coefficients
+    // Scale the leakage and saturation coefficients
     linear = 1.0 + tgidl * (kelvin - `REFERENCE_KELVIN) - 1e-6;
     bgidl_t = bgidl * 0.5 * (linear + sqrt(linear * linear + 4e-6));
     igc_factor = pow(ratio, igt);
+    linear = 1.0 - ptwgt * (kelvin - `REFERENCE_KELVIN) - 1e-6;
+    ptwg_t = ptwg * 0.5 * (linear + sqrt(linear * linear + 4e-6));
+
+    // Set the card geometry
     width = nfin * (2.0 * hfin + tfin);
+    transport = L + xl - 2.0 * lint;
+    charge_length = L + xl - 2.0 * dlc;
 
     // Read the insulator
-    c_ins = cins;
+    c_ins = `OXIDE_PERMITTIVITY / eot;
     c_eff = 1.0 / (1.0 / c_ins + 1.0 / cq);
 
     // Set the band-tail voltage, eq. 2c
@@ -215,25 +223,27 @@ analog begin
     v_top = 0.5 * (vsi + vdi) - 0.5 * vds_abs;
 
     // Set V_T and n, eqs. 3 and 4
-    rolloff_vt = 1.0 / (exp(L / lsc1) - 1.0);
-    rolloff_n = 1.0 / (exp(L / lsc2) - 1.0);
+    rolloff_vt = 1.0 / (exp(transport / lsc1) - 1.0);
+    rolloff_n = 1.0 / (exp(transport / lsc2) - 1.0);
     dibl = (eta0 + deta * rolloff_vt) * vds_abs;
     vt = vt0_t - dvt0 * rolloff_vt - dibl + kbody * (v_top - vbi);
     n = n0 + dn0 * rolloff_n + (nd + dnd * rolloff_n) * vds_abs;
     n_phi = n * phi_eff;
 
     // Solve the top of the barrier, eq. 5
-    transmission = lambda / (lambda + L);
+    transmission = lambda / (lambda + transport);
     occupancy = (2.0 - transmission + transmission * exp(-vds_abs / phi_eff)) / 2.0;
     overdrive_top = vgi - v_top - vt;
     phi_top = solve_potential(overdrive_top, occupancy, n_phi, c_ins, cq, nq, ctr, phitr, c_eff);
     q_top = occupancy * c_ins * n_phi * exp(phi_top / n_phi);
 
     // Set mobility and saturation velocity, eqs. 8c and 8d
-    // Eq. 8c normalises q_top by 0.0259 V at every temperature, as printed.
-    mu_eff = mu0_t / (1.0 + ua * pow(q_top / (0.0259 * c_eff), eu));
-    v_sat = vsat0_t * (1.0 + lambdasat / L);
-    v_dsat1 = v_sat * L / mu_eff;
+    // Eq. 8c normalises q_top by 0.0259 V at every temperature, as printed. The ud term is BSIM-CMG's
+    // low-charge degradation, which lowers the mobility near threshold and fades as the charge grows.
+    normalised = q_top / (0.0259 * c_eff);
+    mu_eff = mu0_t / (1.0 + (ua * pow(normalised, eu) + ud / pow(0.5 * (1.0 + normalised), ucs)));
+    v_sat = vsat0_t * (1.0 + lambdasat / transport);
+    v_dsat1 = v_sat * transport / mu_eff;
 
     // Bound the minimum charge, eqs. 9a and 9b
     // Eq. 9b as printed exceeds q_topx in subthreshold; this form keeps 0 < q_min < q_topx.
@@ -311,7 +321,12 @@ analog begin
     // Set the DD velocity, eqs. 8a and 8b
     phi_sd = delta_phi * (ratio_mobile / c_ins + ratio_quantum / c_ins + ratio_trap / c_eff);
     saturation = pow(1.0 + pow(phi_sd * tanh(phi_sd / `SMOOTHING) / v_dsat1, beta1), 1.0 / beta1);
-    v_dd_ratio = mu_eff / (q_top * L) * numerator_ratio * channel_ratio / potential_ratio / saturation;
+
+    // Lower the saturation velocity with charge, as BSIM-CMG's PTWG term does
+    mean_charge = 0.5 * (q_s + q_d) / c_eff;
+    charge_difference = (q_s - q_d) / c_eff;
+    saturation = saturation + 0.5 * ptwg_t * mean_charge * charge_difference * charge_difference;
+    v_dd_ratio = mu_eff / (q_top * transport) * numerator_ratio * channel_ratio / potential_ratio / saturation;
 
     // Combine with the BT velocity, eqs. 6a and 6b
     v_bt_ratio = vth_t / (2.0 * phi_eff);
@@ -319,7 +334,17 @@ analog begin
     // Square twice and take two square roots, which cost a fraction of pow with a fourth power and root
     // They differ from NumPy's fourth power and root by rounding alone. NumPy keeps its form, because a
     // change at rounding level moved the pmos_rvt joint refinement past its budget.
-    current = width * q_top * v_eff / sqrt(sqrt(1.0 + pow(pow(v_eff / vth_t, 2), 2)));
+    intrinsic_current = width * q_top * v_eff / sqrt(sqrt(1.0 + pow(pow(v_eff / vth_t, 2), 2)));
+
+    // Divide by the series resistance, as BSIM-CMG's rdsmod = 0 does
+    // The channel conductance is W*mu_eff*(q_ia + (2 - eta)*C_eff*n*phi_eff)/(L*saturation), eta falling from 1
+    // in weak inversion to 0 in strong, which is BSIM-CMG's beta*ids0_ov_dqi/(Dmob*Dvsat) in the VS charges.
+    mean_channel = 0.5 * (q_s + q_d);
+    thermal_charge = c_eff * n_phi;
+    eta = thermal_charge / (thermal_charge + mean_channel);
+    conductance = width * mu_eff * (mean_channel + (2.0 - eta) * thermal_charge) / (transport * saturation);
+    resistance_factor = 1.0 + conductance * (rs + rd) / nfin;
+    current = intrinsic_current / resistance_factor;
 
     // Blend DD and BT end charges, eq. 11a
     // The BT charge is the top-of-barrier charge at the source end; the drain end loses the share
@@ -336,7 +361,7 @@ analog begin
 
     // Tunnel from gate to channel
     v_oxide = q_mobile / c_ins;
-    gate_current = aigc * width * L * v_oxide * (vgi - v_top) * exp(tunnelling_exponent(v_oxide, bigc, cigc)) * igc_factor;
+    gate_current = aigc * width * transport * v_oxide * (vgi - v_top) * exp(tunnelling_exponent(v_oxide, bigc, cigc)) * igc_factor;
 
     // Split the gate current between the ends, as BSIM-CMG's pigcd does
     partition = pigcd * vds_abs * channel_ratio;
@@ -360,7 +385,7 @@ analog begin
     dq = q_source + q_trap_s - q_drain - q_trap_d;
     saturation_cv = sqrt(1.0 + thetasat * pow(dq / c_eff, 2));
     k_q = 2.0 * (q_average + c_eff * n_phi) / saturation_cv;
-    area = width * L;
+    area = width * charge_length;
     gate_intrinsic = area * (q_average + dq * dq / (6.0 * k_q)) * k_bt;
     drain_intrinsic = -area * 0.5 * (q_average - dq / 6.0 * (1.0 - dq / k_q * (1.0 + dq / (5.0 * k_q)))) * k_bt;
     source_intrinsic = -gate_intrinsic - drain_intrinsic;
@@ -375,24 +400,14 @@ analog begin
     charge_b = -junction_d - junction_s;
 
     // Stamp currents and charges with the device polarity
-    I(di, si) <+ type * current;
-    I(di, b) <+ type * gidl;
-    I(si, b) <+ type * gisl;
-    I(g, si) <+ type * (gate_si + edge_s);
-    I(g, di) <+ type * (gate_di + edge_d);
-    I(g, si) <+ ddt(type * charge_g);
-    I(di, si) <+ ddt(type * charge_d);
-    I(b, si) <+ ddt(type * charge_b);
-
-    // Stamp series resistance; a zero value shorts the node
-    if (rd > 0.0)
-        I(d, di) <+ V(d, di) * nfin / rd;
-    else
-        V(d, di) <+ 0.0;
-    if (rs > 0.0)
-        I(s, si) <+ V(s, si) * nfin / rs;
-    else
-        V(s, si) <+ 0.0;
+    I(d, s) <+ type * current;
+    I(d, b) <+ type * gidl;
+    I(s, b) <+ type * gisl;
+    I(g, s) <+ type * (gate_si + edge_s);
+    I(g, d) <+ type * (gate_di + edge_d);
+    I(g, s) <+ ddt(type * charge_g);
+    I(d, s) <+ ddt(type * charge_d);
+    I(b, s) <+ ddt(type * charge_b);
 
     // Report operating-point values
     // As in BSIM-CMG, ids keeps the device's sign for either sign of V_ds. Unlike BSIM-CMG, which

@@ -1,8 +1,6 @@
 // Generated file: written by python -m quvana.model.declarations from quvana/model/parameters.py (make osdi). Do not edit.
 
 // Charge, eqs. 1 and 2
-(* desc="gate insulator capacitance C_ins", units="F/m^2" *)
-parameter real cins = 0.034531332469920004 from [0.017265666234960002:0.0431641655874];
 (* desc="quantum and centroid capacitance C_Q of the inversion layer", units="F/m^2" *)
 parameter real cq = 0.25 from [0.05:5.0];
 (* desc="DOS nonlinearity n_q; 1 for the two-dimensional subbands of a silicon fin", units="" *)
@@ -57,6 +55,12 @@ parameter real beta2 = 4.0 from [1.2:20.0];
 parameter real ua = 0.2 from [0.0:5.0];
 (* desc="mobility degradation exponent EU", units="" *)
 parameter real eu = 1.0 from [0.1:3.0];
+(* desc="low-charge mobility degradation factor UD", units="" *)
+parameter real ud = 0.1 from [0.0:5.0];
+(* desc="low-charge mobility degradation exponent UCS", units="" *)
+parameter real ucs = 1.0 from [0.05:3.0];
+(* desc="saturation velocity loss with the channel charge and the square of its difference, PTWG", units="1/V^3" *)
+parameter real ptwg = 5.0 from [0.0:100.0];
 
 // Charge partition, eq. 11b
 (* desc="nonequilibrium charge factor theta", units="1/V" *)
@@ -72,17 +76,27 @@ parameter real dvtt = 0.0 from [-0.5:0.5];
 (* desc="thermal velocity temperature exponent vtht", units="" *)
 parameter real vtht = 0.5 from [-1.0:2.0];
 (* desc="mobility temperature exponent ute", units="" *)
-parameter real ute = -1.0 from [-3.0:3.0];
+parameter real ute = -1.0 from [-4.0:5.0];
 (* desc="saturation velocity temperature coefficient vsatt", units="m/s" *)
 parameter real vsatt = 0.0 from [-60000.0:60000.0];
 (* desc="beta_2 temperature coefficient beta2t", units="" *)
 parameter real beta2t = 0.0 from [-0.6:0.6];
+(* desc="temperature coefficient of ptwg", units="1/K" *)
+parameter real ptwgt = 0.0 from [-0.01:0.01];
 
-// Fin geometry
+// Card geometry
 (* desc="fin height of the kit card", units="m" *)
 parameter real hfin = 3.2e-08 from [1e-09:1e-07];
 (* desc="fin thickness of the kit card", units="m" *)
 parameter real tfin = 6.5e-09 from [1e-09:3e-08];
+(* desc="equivalent oxide thickness of the kit card", units="m" *)
+parameter real eot = 1e-09 from [5e-10:2e-09];
+(* desc="gate length offset of the kit card", units="m" *)
+parameter real xl = 1e-09 from [-1e-08:1e-08];
+(* desc="I-V length reduction a side of the kit card", units="m" *)
+parameter real lint = -2e-09 from [-1e-08:1e-08];
+(* desc="C-V length reduction a side of the kit card", units="m" *)
+parameter real dlc = 0.0 from [-1e-08:1e-08];
 
 // Series resistance
 (* desc="source series resistance of one fin", units="ohm" *)
@@ -100,7 +114,7 @@ parameter real cdsb = 0.0 from [0.0:1e-16];
 
 // Gate-induced drain and source leakage
 (* desc="GIDL and GISL prefactor per width and volt", units="A/(m*V)" *)
-parameter real agidl = 0.0003 from [0.0:1.0];
+parameter real agidl = 0.0003 from [1e-09:1.0];
 (* desc="GIDL and GISL exponential coefficient at 300 K", units="V" *)
 parameter real bgidl = 0.03 from [0.0:5.0];
 (* desc="GIDL and GISL band bending offset", units="V" *)
@@ -112,7 +126,7 @@ parameter real tgidl = 0.0 from [-0.02:0.02];
 
 // Gate tunnelling
 (* desc="gate-channel tunnelling prefactor", units="A/(m^2*V^2)" *)
-parameter real aigc = 700.0 from [0.0:100000.0];
+parameter real aigc = 700.0 from [0.001:1000000.0];
 (* desc="linear gate-channel tunnelling exponent", units="1/V" *)
 parameter real bigc = 2.0 from [-20.0:20.0];
 (* desc="quadratic gate-channel tunnelling exponent", units="1/V^2" *)
@@ -124,7 +138,7 @@ parameter real igt = 0.0 from [-5.0:10.0];
 
 // Gate edge tunnelling to source and drain
 (* desc="gate-source and gate-drain edge tunnelling prefactor", units="A/(m*V^2)" *)
-parameter real aigsd = 3e-06 from [0.0:0.001];
+parameter real aigsd = 3e-06 from [1e-12:0.01];
 (* desc="linear edge tunnelling exponent", units="1/V" *)
 parameter real bigsd = -1.0 from [-20.0:20.0];
 (* desc="quadratic edge tunnelling exponent", units="1/V^2" *)

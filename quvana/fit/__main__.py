@@ -12,7 +12,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from quvana import cli, paths, spice
-from quvana.fit import benchmark, errors, gate, resistance, split, stages, variants
+from quvana.fit import benchmark, errors, gate, split, stages, variants
 from quvana.fit.sweeps import INTRINSIC, KIT, TEMPERATURES, SweepError, load_sweep, sweep_card
 from quvana.kit import KitError, asap7
 from quvana.model import cards, parameters
@@ -59,17 +59,16 @@ def read_sweep(path: Path, card: str, variant: str = KIT) -> dict:
     return sweep
 
 
-def snap_to_bounds(values: dict, limits: dict | None = None) -> dict:
+def snap_to_bounds(values: dict) -> dict:
     """Write a value that the trust region left a hair inside a bound as the bound itself.
 
     The trust-region method keeps every iterate strictly inside the bounds, so a parameter that the
     data push against a bound ends some 1e-30 away from it, which a relative compare would read as a
     change.
     """
-    limits = limits or {}
     snapped = dict(values)
     for name, value in values.items():
-        lower, upper = limits.get(stages.FOLLOWERS.get(name, name), parameters.bounds(name))
+        lower, upper = parameters.bounds(name)
         margin = 1e-9 * (upper - lower)
         if abs(value - lower) < margin:
             snapped[name] = lower
@@ -114,15 +113,15 @@ def fit_one(job: dict) -> dict:
             raise FitError(f"{card}: {variant} sweep failed: {error}") from error
         sweeps[variant] = read_sweep(path, card, variant)
 
-    # Measure the external-equivalent series resistance on the fit points
+    # Read the kit card's geometry and series resistance
     try:
-        points = stages.resistance_points(stages.CardTargets(sweeps, card))
-        measured = resistance.measure_range(variants.intrinsic_model(process, card), points["vgs"], points["vds"],
-                                            points["ids"], stages.NOMINAL_TEMPERATURE, job["jobs"])
-    except (stages.StageError, errors.ErrorsError, split.SplitError, SweepError, spice.SpiceError) as error:
-        raise FitError(f"{card}: series resistance cannot be measured: {error}") from error
-    log(f"{card}: external-equivalent resistance a side {measured.lowest:.0f} to {measured.highest:.0f} ohm"
-        f" over {measured.count} strong-inversion fit points at {stages.NOMINAL_TEMPERATURE:g} C")
+        geometry = variants.card_geometry(process, card)
+        card_resistance = variants.card_resistance(process, card)
+    except SweepError as error:
+        raise FitError(f"{card}: {error}") from error
+    log(f"{card}: hfin {geometry['hfin'] * 1e9:g} nm, tfin {geometry['tfin'] * 1e9:g} nm, eot {geometry['eot'] * 1e9:g} nm,"
+        f" xl {geometry['xl'] * 1e9:g} nm, lint {geometry['lint'] * 1e9:g} nm, dlc {geometry['dlc'] * 1e9:g} nm,"
+        f" series resistance {card_resistance:.0f} ohm a side")
 
     # Time the model on the fit set
     try:
@@ -135,10 +134,9 @@ def fit_one(job: dict) -> dict:
 
     # Fit every stage
     try:
-        result = stages.fit_card(sweeps, card, (measured.lowest, measured.highest), log=log)
-        limits = stages.resistance_limits((measured.lowest, measured.highest), card)
-        values = snap_to_bounds(result.values, limits)
-        near = stages.near_bounds(sweeps, card, values, limits, result.records)
+        result = stages.fit_card(sweeps, card, card_resistance, geometry, log=log)
+        values = snap_to_bounds(result.values)
+        near = stages.near_bounds(sweeps, card, values, result.records)
     except (stages.StageError, errors.ErrorsError, split.SplitError) as error:
         raise FitError(str(error)) from error
     for entry in near:
@@ -174,7 +172,9 @@ def fit_one(job: dict) -> dict:
         "stages": [record.as_dict() for record in result.records],
         "budgets": dict(stages.BUDGETS),
         "tied": dict(stages.FOLLOWERS),
-        "resistance": asdict(measured),
+        "fixed": {"multipliers": list(result.fixed), "silenced": list(parameters.silenced(result.fixed))},
+        "identified": identified_record(result.identified),
+        "resistance": {"card": card_resistance, "fitted": values["rs"]},
         "near_bounds": near,
         "benchmark": {"figures": {name: {"points": figure["points"]} for name, figure in figures.items()},
                       "allotment_seconds": benchmark.ALLOTMENT},
@@ -190,6 +190,21 @@ def fit_one(job: dict) -> dict:
         "gate": [asdict(found) for found in sets],
     }
     return {"card": card, "process": process, "values": values, "meta": meta, "run": run}
+
+
+def identified_record(result) -> dict:
+    """Standard error, its share of the variable's range and the strongest correlation of each free fit variable."""
+    record = {}
+    for name in result.names:
+        partner, correlation = result.strongest[name]
+        record[name] = {
+            "variable": "mobility exponent vtht + ute - 1" if name == "ute" else name,
+            "standard_error": result.standard_errors[name],
+            "share_of_range": stages.share_of_range(result, name),
+            "partner": partner,
+            "correlation": correlation,
+        }
+    return record
 
 
 def write_results(results: list[dict], out: Path) -> dict[str, Path]:

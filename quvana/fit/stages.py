@@ -2,10 +2,12 @@
 
 from dataclasses import dataclass, field
 
+import math
+
 import lmfit
 import numpy as np
 
-from quvana.fit import errors, split
+from quvana.fit import errors, identify, split
 from quvana.fit.sweeps import INTRINSIC, KIT, bias_table
 from quvana.model import parameters
 
@@ -21,6 +23,11 @@ SOLVER = {"ftol": 1e-8, "xtol": 1e-8, "gtol": 1e-8, "x_scale": "jac"}
 # temperatures pmos_slvt at TT crept from a cost of 0.01969 to 0.01951 between evaluations 1000 and 4000,
 # under 1e-4 of itself an iteration, and ran out of its budget at 1e-6.
 JOINT_FTOL = 1e-4
+
+# The channel stages stop once an iteration lowers their cost by less than this share of it. They only start
+# the joint refinement, and at 1e-8 the low-V_ds stage of pmos_rvt at TT crept past 1500 evaluations with
+# ud and lambda trading along a shallow valley.
+CHANNEL_FTOL = 1e-6
 
 # Stages before the temperature laws see only the kit cards' tnom
 NOMINAL_TEMPERATURE = 25.0
@@ -48,7 +55,8 @@ PAST_SUPPLY_WEIGHT = 0.25
 # Leave out the steps where BSIM-CMG's current falls, from V_gs = 1.09 V at -40 and 0 C on the n cards at FF
 # and the lvt and slvt n cards at TT. The fitted VS current keeps rising there, and a group that held those
 # steps drove nmos_slvt at TT to an 81% median error and left nmos_rvt at FF unconverged after 4000
-# evaluations. The safe-operation comparison still counts them.
+# evaluations. With ptwg in the model, the same group still took the n cards at FF to medians of 10 to 18%.
+# The safe-operation comparison still counts them.
 SIGN_SHARE = 0.01
 SIGN_MARGIN = 0.1
 SIGN_WIDTH = 0.1
@@ -67,22 +75,22 @@ SIGNED_SCALE = 0.1 * split.CURRENT_FLOOR
 PROGRESS_EVERY = 250
 
 # Evaluation budgets by count
-# Over -40 to 125 C the 18 kit cards took at most 130 evaluations of cv_zero's 400, 154 of channel_low's 500,
-# 99 of channel_high's 500, 72 of partition's 200, 158 of gidl's 400, 63 of gate's 200, 145 of edge's 300,
-# 16 of resistance's 200, 314 of temperature's 700 and 1408 of joint's 3000, each budget at least twice the
-# larger count. quvana.fit.benchmark fails budgets that could not be spent within the refit allotment at the
-# measured speed.
+# Over -40 to 125 C the 18 kit cards took at most 105 evaluations of cv_zero, 1119 of channel_low, 675 of
+# channel_high, 82 of partition, 87 of gidl, 58 of gate, 130 of edge, 14 of resistance, 438 of temperature and
+# 1777 of a joint refinement, and each budget is at least twice that count. A joint refinement that runs again
+# after fixing a multiplier at zero gets the budget again. quvana.fit.benchmark fails budgets that could not be
+# spent within the refit allotment at the measured speed.
 BUDGETS = {
     "cv_zero": 400,
-    "channel_low": 500,
-    "channel_high": 500,
+    "channel_low": 2400,
+    "channel_high": 1500,
     "partition": 200,
     "gidl": 400,
     "gate": 200,
     "edge": 300,
     "resistance": 200,
-    "temperature": 700,
-    "joint": 3000,
+    "temperature": 900,
+    "joint": 3600,
 }
 
 
@@ -124,6 +132,7 @@ class StageRecord:
     cost_end: float = float("nan")
     message: str = ""
     skipped: bool = False
+    fixed: list[str] = field(default_factory=list)
 
     def as_dict(self) -> dict:
         return dict(self.__dict__)
@@ -133,20 +142,22 @@ class StageRecord:
 class FitResult:
     values: dict
     records: list[StageRecord] = field(default_factory=list)
+    fixed: tuple[str, ...] = ()
+    identified: identify.Identified | None = None
 
 
 # Sweeps and parameter sets of the stages
 CURRENT_SWEEPS = ("idvg_low", "idvg_high", "idvd")
 IDVG = ("idvg_low", "idvg_high")
-CHARGE = ("cins", "cq", "vt0", "n0", "cgso", "cgdo", "cdsb")
-LOW = ("vt0", "n0", "lambda", "ua", "eu")
-HIGH = ("eta0", "nd", "vth", "vsat0", "beta1", "beta2")
+CHARGE = ("cq", "vt0", "n0", "cgso", "cgdo", "cdsb")
+LOW = ("vt0", "n0", "lambda", "ua", "eu", "ud", "ucs")
+HIGH = ("eta0", "nd", "vth", "vsat0", "beta1", "beta2", "ptwg")
 RESISTANCE = ("rs",)
 GIDL = ("agidl", "bgidl", "egidl")
 PARTITION = ("theta", "thetasat", "thetabt")
 GATE = ("aigc", "bigc", "cigc", "pigcd")
 EDGE = ("aigsd", "bigsd", "cigsd", "vfbsd")
-TEMPERATURE = ("dvtt", "vtht", "ute", "vsatt", "beta2t", "tgidl", "igt")
+TEMPERATURE = ("dvtt", "vtht", "ute", "vsatt", "beta2t", "ptwgt", "tgidl", "igt")
 
 
 def above(sweeps, weight: float = 1.0, source: str = INTRINSIC) -> tuple[Group, ...]:
@@ -156,6 +167,9 @@ def above(sweeps, weight: float = 1.0, source: str = INTRINSIC) -> tuple[Group, 
 
 def stage_plan(vdd: float) -> tuple[Stage, ...]:
     """The stages in order; C-V groups keep every fit point, being 26 a drain bias at one temperature.
+
+    The GIDL stage keeps every fit point too: BSIM-CMG's GIDL of the p cards passes the 1e-15 A floor on
+    only 7 to 9 points at 25 C, and every fourth of them left pmos_slvt at SS fitting three parameters to two.
 
     Every stage before the resistance stage fits the intrinsic sweep with rs = rd = 0, the resistance
     stage fits rs alone on the kit card's sweep, and the joint refinement fits both sweeps at once. BSIM-CMG's
@@ -173,11 +187,11 @@ def stage_plan(vdd: float) -> tuple[Stage, ...]:
     return (
         Stage("cv_zero", "C-V at V_ds = 0", CHARGE, (Group("cv", drains=(0.0,)),), stride=1),
         Stage("channel_low", "subthreshold and low V_ds", LOW,
-              (Group("ids", IDVG, region="below"),) + above(("idvg_low",))),
+              (Group("ids", IDVG, region="below"),) + above(("idvg_low",)), ftol=CHANNEL_FTOL),
         Stage("channel_high", "high V_ds and output", HIGH + ("vt0", "n0"),
-              (below,) + above(("idvg_high", "idvd"))),
+              (below,) + above(("idvg_high", "idvd")), ftol=CHANNEL_FTOL),
         Stage("partition", "charge partition", PARTITION, (Group("cv", drains=(half, vdd)),), stride=1),
-        Stage("gidl", "GIDL", GIDL, (Group("igidl", CURRENT_SWEEPS),)),
+        Stage("gidl", "GIDL", GIDL, (Group("igidl", CURRENT_SWEEPS),), stride=1),
         Stage("gate", "gate tunnelling", GATE, (Group("igcs", CURRENT_SWEEPS), Group("igcd", CURRENT_SWEEPS))),
         Stage("edge", "edge tunnelling", EDGE, (Group("igs", CURRENT_SWEEPS), Group("igd", CURRENT_SWEEPS))),
         Stage("resistance", "series resistance on the kit card", RESISTANCE, above(CURRENT_SWEEPS, source=KIT)),
@@ -382,41 +396,80 @@ def current_residual(model, reference, form: str) -> np.ndarray:
     raise ValueError(f"unknown residual form {form!r}")
 
 
-# Parameter scaling
-def scale_of(name: str) -> float:
-    """Typical size of a parameter: its default, or its largest bound where the default is zero."""
-    entry = parameters.parameter(name)
-    if entry.default != 0.0:
-        return abs(entry.default)
-    return max(abs(entry.lower), abs(entry.upper))
+# Fit variables
+# The fit varies mu0's temperature exponent m = vtht + ute - 1 in place of ute and writes ute back. mu0
+# sees only that sum, so ute and vtht correlated at -0.99 when both were free. A logarithmic parameter is
+# varied as its natural logarithm.
+def logarithmic(name: str) -> bool:
+    return name != "ute" and parameters.parameter(name).logarithmic
 
 
-def to_lmfit(values: dict, names, limits: dict | None = None) -> lmfit.Parameters:
-    """Free parameters as multiples of their typical size, bounded by the table or by tighter limits."""
-    limits = limits or {}
-    result = lmfit.Parameters()
-    for name in names:
-        lower, upper = limits.get(name, parameters.bounds(name))
-        scale = scale_of(name)
-        result.add(PREFIX + name, value=values[name] / scale, min=lower / scale, max=upper / scale)
-    return result
+def variable_value(values: dict, name: str) -> float:
+    """The value the fit varies for a table parameter."""
+    if name == "ute":
+        return parameters.mobility_exponent(values)
+    return math.log(values[name]) if logarithmic(name) else values[name]
 
 
-def from_lmfit(values: dict, fitted: lmfit.Parameters, names, limits: dict | None = None) -> dict:
-    limits = limits or {}
+def variable_bounds(name: str) -> tuple[float, float]:
+    if name == "ute":
+        return parameters.MOBILITY_EXPONENT
+    lower, upper = parameters.bounds(name)
+    return (math.log(lower), math.log(upper)) if logarithmic(name) else (lower, upper)
+
+
+def with_variables(values: dict, variables: dict) -> dict:
+    """Values with the fit variables set, ute written back from mu0's exponent, and the followers tied."""
     updated = dict(values)
-    for name in names:
-        lower, upper = limits.get(name, parameters.bounds(name))
-        value = fitted[PREFIX + name].value * scale_of(name)
-        updated[name] = float(min(max(value, lower), upper))
+    for name, value in variables.items():
+        if name != "ute":
+            updated[name] = math.exp(value) if logarithmic(name) else float(value)
+    if "ute" in variables:
+        updated["ute"] = parameters.ute_of(float(variables["ute"]), updated["vtht"])
     for follower, leader in FOLLOWERS.items():
         updated[follower] = updated[leader]
     return updated
 
 
+# Parameter scaling
+def scale_of(name: str) -> float:
+    """Typical size of a fit variable: the table default, or the largest bound where that is zero."""
+    lower, upper = variable_bounds(name)
+    typical = variable_value(parameters.defaults(), name)
+    if typical != 0.0:
+        return abs(typical)
+    return max(abs(lower), abs(upper))
+
+
+def to_lmfit(values: dict, names) -> lmfit.Parameters:
+    """Free parameters as multiples of their typical size, bounded by the table."""
+    result = lmfit.Parameters()
+    for name in names:
+        lower, upper = variable_bounds(name)
+        scale = scale_of(name)
+        result.add(PREFIX + name, value=variable_value(values, name) / scale, min=lower / scale, max=upper / scale)
+    return result
+
+
+def from_lmfit(values: dict, fitted: lmfit.Parameters, names) -> dict:
+    variables = {}
+    for name in names:
+        lower, upper = variable_bounds(name)
+        value = fitted[PREFIX + name].value * scale_of(name)
+        variables[name] = min(max(value, lower), upper)
+    updated = with_variables(values, variables)
+
+    # Hold exponentials inside the table's bounds, which the last bit of exp(log(x)) may cross
+    for name in names:
+        if logarithmic(name):
+            lower, upper = parameters.bounds(name)
+            updated[name] = min(max(updated[name], lower), upper)
+    return updated
+
+
 # Stages
-def run_stage(stage: Stage, values: dict, targets: CardTargets, budget: int, card: str, log=print,
-              limits: dict | None = None) -> tuple[dict, StageRecord]:
+def run_stage(stage: Stage, values: dict, targets: CardTargets, budget: int, card: str,
+              log=print) -> tuple[dict, StageRecord]:
     """One trust-region least-squares stage; no convergence within the budget raises StageError."""
     names = stage.names
     for name in names:
@@ -435,13 +488,13 @@ def run_stage(stage: Stage, values: dict, targets: CardTargets, budget: int, car
         f" budget {budget}, cost {record.cost_start:.4g}")
 
     def objective(fitted):
-        return residual(from_lmfit(values, fitted, names, limits))
+        return residual(from_lmfit(values, fitted, names))
 
     def progress(fitted, evaluation, residual_vector):
         if evaluation % PROGRESS_EVERY == 0:
             log(f"{card}: stage {stage.name}: {evaluation} evaluations, cost {0.5 * np.sum(residual_vector**2):.4g}")
 
-    minimizer = lmfit.Minimizer(objective, to_lmfit(values, names, limits), max_nfev=budget, nan_policy="raise",
+    minimizer = lmfit.Minimizer(objective, to_lmfit(values, names), max_nfev=budget, nan_policy="raise",
                                 iter_cb=progress)
     try:
         outcome = minimizer.minimize(method="least_squares", **dict(SOLVER, ftol=stage.ftol))
@@ -455,7 +508,7 @@ def run_stage(stage: Stage, values: dict, targets: CardTargets, budget: int, car
         raise StageError(
             f"{card}: stage {stage.name} did not converge within {budget} evaluations ({outcome.message})"
         )
-    fitted_values = from_lmfit(values, outcome.params, names, limits)
+    fitted_values = from_lmfit(values, outcome.params, names)
     final = residual(fitted_values)
     record.cost_end = float(0.5 * np.sum(final**2))
     log(f"{card}: stage {stage.name} converged after {record.evaluations} evaluations, cost {record.cost_end:.4g}")
@@ -470,12 +523,62 @@ def check_plan(plan: tuple[Stage, ...]) -> None:
         raise StageError(f"no stage before the joint refinement frees the fitted parameter(s) {', '.join(missing)}")
 
 
-def joint_names(skipped_stages: set[str]) -> tuple[str, ...]:
-    """Every fitted parameter except those of skipped stages."""
-    held = set()
+def joint_names(skipped_stages: set[str], fixed_multipliers=()) -> tuple[str, ...]:
+    """Every fitted parameter except those of skipped stages, multipliers held at zero and what acts through them."""
+    held = set(fixed_multipliers) | set(parameters.silenced(fixed_multipliers))
     if "temperature" in skipped_stages:
         held.update(TEMPERATURE)
     return tuple(name for name in parameters.fitted_names() if name not in held and name not in FOLLOWERS)
+
+
+# Multipliers at zero
+# A multiplier within this share of its range from zero is fixed at zero, with every parameter that acts only
+# through it fixed at its table default, and the joint refinement runs again. Such a parameter has a zero
+# Jacobian column, and a multiplier 1e-9 off zero in one run and on it in the next would change the fitted set.
+VANISHING_SHARE = 0.01
+
+
+def vanishing(values: dict, names) -> tuple[str, ...]:
+    """The free multipliers within VANISHING_SHARE of their range from zero."""
+    found = []
+    for name in parameters.vanishable():
+        if name not in names:
+            continue
+        lower, upper = variable_bounds(name)
+        if abs(values[name]) <= VANISHING_SHARE * (upper - lower):
+            found.append(name)
+    return tuple(found)
+
+
+def hold_multipliers(values: dict, fixed_multipliers) -> dict:
+    """Values with the multipliers at zero and what acts only through them at the table's defaults."""
+    defaults = parameters.defaults()
+    held = dict(values, **{name: 0.0 for name in fixed_multipliers})
+    held.update({name: defaults[name] for name in parameters.silenced(fixed_multipliers)})
+    return held
+
+
+def refine(stage: Stage, values: dict, targets: CardTargets, budget: int, card: str, log,
+           skipped_stages: set[str]) -> tuple[dict, list[StageRecord], tuple[str, ...]]:
+    """The joint refinement, run again with each multiplier that ends near zero fixed there."""
+    fixed = ()
+    records = []
+    while True:
+        names = joint_names(skipped_stages, fixed)
+        joint = Stage(stage.name, stage.title, names, stage.groups, stage.stride, stage.all_temperatures, stage.ftol)
+        values, record = run_stage(joint, values, targets, budget, card, log)
+        record.fixed = list(fixed)
+        records.append(record)
+
+        # Fix the multipliers that ended near zero
+        found = vanishing(values, names)
+        if not found:
+            return values, records, fixed
+        fixed = fixed + found
+        silenced = parameters.silenced(fixed)
+        log(f"{card}: {', '.join(found)} within {VANISHING_SHARE:.0%} of the range from zero; fixing"
+            f" {', '.join(fixed)} at zero and {', '.join(silenced) or 'nothing'} at the table defaults")
+        values = hold_multipliers(values, fixed)
 
 
 def skipped(stage: Stage, targets: CardTargets) -> bool:
@@ -483,48 +586,28 @@ def skipped(stage: Stage, targets: CardTargets) -> bool:
     return stage.name == "temperature" and len(targets.temperatures) < 2
 
 
-# Series resistance points
-# The external-equivalent resistance is measured on the kit sweep's strong-inversion fit points at the
-# nominal temperature with V_ds from 0.05 V to VDD and V_gs up to VDD, where the cells work.
-RESISTANCE_LEAST_DRAIN = 0.05
+def start_values(geometry: dict, card: str) -> dict:
+    """The table's defaults with the kit card's geometry, which every card must give whole."""
+    missing = [name for name in parameters.GEOMETRY if name not in geometry]
+    stray = sorted(set(geometry) - set(parameters.GEOMETRY))
+    if missing or stray:
+        raise StageError(f"{card}: card geometry lacks {', '.join(missing) or 'nothing'} and has stray"
+                         f" {', '.join(stray) or 'nothing'}")
+    try:
+        return parameters.check(geometry, f"{card} geometry")
+    except parameters.ParameterError as error:
+        raise StageError(str(error)) from error
 
 
-def resistance_points(targets: CardTargets) -> dict[str, np.ndarray]:
-    """Bias and current of the kit sweep's fit points on which the series resistance is measured."""
-    sweep = targets.sweeps[KIT]
-    current = sweep.current
-    chosen = (
-        np.isin(current["sweep"], CURRENT_SWEEPS)
-        & (current["temperature"] == NOMINAL_TEMPERATURE)
-        & (current["overdrive"] > errors.STRONG_INVERSION)
-        & (current["vds"] >= RESISTANCE_LEAST_DRAIN - errors.MATCH)
-        & (current["vds"] <= targets.vdd + errors.MATCH)
-        & (current["vgs"] <= targets.vdd + errors.MATCH)
-        & split.above_floor(current["ids"], "ids")
-    )
-    if not chosen.any():
-        raise StageError(f"{sweep.source}: no strong-inversion fit point at {NOMINAL_TEMPERATURE:g} C"
-                         " on which to measure the series resistance")
-    return {key: current[key][chosen] for key in ("vgs", "vds", "ids")}
-
-
-def resistance_limits(resistance: tuple[float, float], card: str) -> dict:
-    """rs between the least and greatest external-equivalent resistance measured on the card."""
-    lower, upper = resistance
-    table_lower, table_upper = parameters.bounds("rs")
-    if not (table_lower <= lower < upper <= table_upper):
-        raise StageError(f"{card}: measured series resistance {lower:g} to {upper:g} ohm is not a range inside"
-                         f" the table's {table_lower:g} to {table_upper:g} ohm")
-    return {"rs": (lower, upper)}
-
-
-def fit_card(sweeps: dict[str, dict], card: str, resistance: tuple[float, float], budgets: dict | None = None,
+def fit_card(sweeps: dict[str, dict], card: str, resistance: float, geometry: dict, budgets: dict | None = None,
              log=print) -> FitResult:
-    """Fit one card through every stage, starting from the table's defaults."""
+    """Fit one card through every stage from the table's defaults and the card's geometry, then judge its Jacobian.
+
+    The resistance stage starts from the kit card's own resistance a side.
+    """
     budgets = dict(BUDGETS if budgets is None else budgets)
     targets = CardTargets(sweeps, card)
-    limits = resistance_limits(resistance, card)
-    values = parameters.defaults()
+    values = start_values(geometry, card)
     result = FitResult(values)
     held = set()
     plan = stage_plan(targets.vdd)
@@ -541,18 +624,62 @@ def fit_card(sweeps: dict[str, dict], card: str, resistance: tuple[float, float]
             result.records.append(StageRecord(stage.name, list(stage.names), 0, budget, message="skipped", skipped=True))
             continue
 
-        # Start the series resistance at the middle of its measured range
+        # Start the series resistance at the kit card's own
         if stage.name == "resistance":
-            values = dict(values, **{name: 0.5 * sum(resistance) for name in RESISTANCES})
+            values = dict(values, **{name: resistance for name in RESISTANCES})
 
         if stage.name == "joint":
-            stage = Stage(stage.name, stage.title, joint_names(held), stage.groups, stage.stride, stage.all_temperatures,
-                          stage.ftol)
-        values, record = run_stage(stage, values, targets, budget, card, log, limits)
+            values, records, result.fixed = refine(stage, values, targets, budget, card, log, held)
+            result.records.extend(records)
+            names = joint_names(held, result.fixed)
+            result.identified = identified(values, targets, stage, names)
+            log(f"{card}: {describe_identified(result.identified)}")
+            if not result.identified.passed:
+                raise StageError(f"{card}: the sweeps do not determine every free parameter:"
+                                 f" {'; '.join(result.identified.problems)}")
+            for line in result.identified.wide + result.identified.correlated:
+                log(f"{card}: {line}")
+            continue
+        values, record = run_stage(stage, values, targets, budget, card, log)
         result.records.append(record)
 
     result.values = values
     return result
+
+
+# Free parameters determined by the data
+def identified(values: dict, targets: CardTargets, joint: Stage, names) -> identify.Identified:
+    """Standard errors and correlations of the free fit variables from the joint refinement's Jacobian."""
+    residual = Residual(targets, joint, targets.temperatures)
+    bounds = [variable_bounds(name) for name in names]
+    start = np.array([variable_value(values, name) for name in names])
+
+    def of(variables):
+        return residual(with_variables(values, dict(zip(names, variables))))
+
+    try:
+        return identify.identify(of, names, start, np.array([bound[0] for bound in bounds]),
+                                 np.array([bound[1] for bound in bounds]))
+    except identify.IdentifyError as error:
+        raise StageError(f"{targets.card}: the Jacobian of the joint refinement cannot be judged: {error}") from error
+
+
+def share_of_range(result: identify.Identified, name: str) -> float:
+    lower, upper = variable_bounds(name)
+    return result.standard_errors[name] / (upper - lower)
+
+
+def describe_identified(result: identify.Identified) -> str:
+    if not result.passed:
+        return f"{len(result.problems)} free parameter fault(s): {'; '.join(result.problems)}"
+    widest = max(result.names, key=lambda name: share_of_range(result, name))
+    strongest = max(result.names, key=lambda name: abs(result.strongest[name][1]))
+    partner, correlation = result.strongest[strongest]
+    return (f"{len(result.names)} free parameters, {len(result.wide)} with a standard error above"
+            f" {identify.STANDARD_ERROR_SHARE:.0%} of the range and {len(result.correlated)} pairs correlated beyond"
+            f" ±{identify.CORRELATION_LIMIT:g}; widest {widest} {result.standard_errors[widest]:.3g}"
+            f" ({share_of_range(result, widest):.2%} of its range), strongest correlation {strongest}"
+            f" with {partner} at {correlation:+.3f}")
 
 
 # Parameters near a bound
@@ -563,33 +690,39 @@ NEAR_BOUND = 0.01
 ON_BOUND = 1e-9
 
 
-def near_bounds(sweeps: dict[str, dict], card: str, values: dict, limits: dict, records: list[StageRecord]) -> list[dict]:
-    """Every fitted parameter within 1% of its range from a bound, with the joint cost's change under a trial step."""
+def variable_label(name: str) -> str:
+    """How the report names the variable the fit varies for a table parameter."""
+    if name == "ute":
+        return "vtht + ute - 1"
+    return f"ln {name}" if logarithmic(name) else name
+
+
+def near_bounds(sweeps: dict[str, dict], card: str, values: dict, records: list[StageRecord]) -> list[dict]:
+    """Every fit variable within 1% of its range from a bound, with the joint cost's change under a trial step."""
     targets = CardTargets(sweeps, card)
     held = {record.name for record in records if record.skipped}
+    fixed = next((tuple(record.fixed) for record in reversed(records) if record.name == "joint"), ())
     joint = next(stage for stage in stage_plan(targets.vdd) if stage.name == "joint")
     residual = Residual(targets, joint, targets.temperatures)
 
     def cost(trial):
-        for follower, leader in FOLLOWERS.items():
-            trial[follower] = trial[leader]
         return float(0.5 * np.sum(residual(trial) ** 2))
 
-    base = cost(dict(values))
+    base = cost(with_variables(values, {}))
     found = []
-    for name in joint_names(held):
-        lower, upper = limits.get(name, parameters.bounds(name))
+    for name in joint_names(held, fixed):
+        lower, upper = variable_bounds(name)
         span = upper - lower
-        value = values[name]
+        value = variable_value(values, name)
         for side, bound, inward in (("lower", lower, 1.0), ("upper", upper, -1.0)):
             distance = abs(value - bound)
             if distance > NEAR_BOUND * span:
                 continue
             on_bound = distance <= ON_BOUND * span
             trial = value + inward * NEAR_BOUND * span if on_bound else value - inward * 0.5 * distance
-            found.append({"name": name, "side": side, "value": value, "bound": bound, "share": distance / span,
-                          "on_bound": on_bound, "trial": trial, "cost": base,
-                          "cost_trial": cost(dict(values, **{name: trial}))})
+            found.append({"name": name, "variable": variable_label(name), "side": side, "value": value,
+                          "bound": bound, "share": distance / span, "on_bound": on_bound, "trial": trial,
+                          "cost": base, "cost_trial": cost(with_variables(values, {name: trial}))})
     return found
 
 
@@ -602,11 +735,11 @@ def holds_back(entry: dict) -> bool:
 def describe_near(entry: dict) -> str:
     cost = f"changes the joint cost from {entry['cost']:.6g} to {entry['cost_trial']:.6g}"
     if entry["on_bound"]:
-        where = f"{entry['name']} = {entry['value']:.4g} is on its {entry['side']} bound"
+        where = f"{entry['variable']} = {entry['value']:.4g} is on its {entry['side']} bound"
         trial = f"a step of {NEAR_BOUND:.0%} of the range inward {cost}"
         verdict = "the bound holds it back" if holds_back(entry) else "the bound holds nothing back"
     else:
-        where = (f"{entry['name']} = {entry['value']:.4g} is {entry['share']:.2%} of its range inside its"
+        where = (f"{entry['variable']} = {entry['value']:.4g} is {entry['share']:.2%} of its range inside its"
                  f" {entry['side']} bound {entry['bound']:.4g}")
         trial = f"halving that distance {cost}"
         verdict = "the data pull it toward the bound" if holds_back(entry) else "it sits at a minimum inside the bound"

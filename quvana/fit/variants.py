@@ -8,6 +8,7 @@ from pathlib import Path
 from quvana import files, paths, spice
 from quvana.fit import points, sweeps
 from quvana.fit.sweeps import DeviceModel, SweepError
+from quvana.model import parameters
 
 # Series resistance terms of the kit cards under rdsmod = 0: rdswmin + rdsw + lrdsw * 1e-6 / Leff, per unit width
 INTRINSIC = "intrinsic"
@@ -18,6 +19,12 @@ MODEL_LINE = re.compile(r"^\.model\s+(\S+)\s+\S+", re.IGNORECASE)
 PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
 PARAMETER_NAME = re.compile(r"[A-Za-z_]\w*")
 VARIANT_NAME = re.compile(r"\w[\w.+-]*")
+
+# Drawn gate length of every kit cell device
+KIT_LENGTH = 20e-9
+
+# Card parameters that card_resistance takes at their BSIM-CMG defaults
+RESISTANCE_NEUTRAL = {"prwgs": 0.0, "wr": 1.0, "prt": 0.0, "nrdsw": 0.0, "prdsw": 0.0, "dlbin": 0.0, "deltaw": 0.0}
 
 # Values read back from the device may differ from those written by the print's rounding alone
 READ_BACK_MATCH = 1e-9
@@ -94,6 +101,45 @@ def card_value(process: str, card: str, name: str) -> float:
     if name.lower() not in entries:
         raise VariantError(f"card {card} in {model.model_file} does not list {name}")
     return entries[name.lower()].value
+
+
+def card_geometry(process: str, card: str) -> dict[str, float]:
+    """Fin, oxide and length offsets of a kit card, under the VS table's names, which are BSIM-CMG's."""
+    model = sweeps.kit_model(process, card)
+    entries = _read_card(_kit_lines(model), card, model.model_file)
+    missing = [name for name in parameters.GEOMETRY if name not in entries]
+    if missing:
+        raise VariantError(f"card {card} in {model.model_file} does not list {', '.join(missing)}")
+    return {name: entries[name].value for name in parameters.GEOMETRY}
+
+
+# BSIM-CMG's rdsmod = 0 resistance at zero charge: with prwgs = 0 the factor 1/(1 + prwgs*q_ia) smooths to
+# 0.5*(1 + sqrt(1.01))
+RESISTANCE_SMOOTHING = 0.5 * (1.0 + math.sqrt(1.01))
+
+
+def card_resistance(process: str, card: str) -> float:
+    """Series resistance a side of one fin that a kit card's BSIM-CMG applies, in ohms.
+
+    R_ds = (rdswmin + rdsw + lrdsw*1e-6/L_eff)*1.0025/(W_eff in um), split evenly between source and drain, at
+    the kit's L = 20 nm, tnom and no gate-voltage term.
+    """
+    model = sweeps.kit_model(process, card)
+    entries = _read_card(_kit_lines(model), card, model.model_file)
+    names = ("rdsw", "rdswmin", "lrdsw", *parameters.GEOMETRY)
+    missing = [name for name in names if name not in entries]
+    if missing:
+        raise VariantError(f"card {card} in {model.model_file} does not list {', '.join(missing)}")
+    for name, neutral in RESISTANCE_NEUTRAL.items():
+        value = entries[name].value if name in entries else neutral
+        if value != neutral:
+            raise VariantError(f"card {card} in {model.model_file} sets {name} = {value:g}, which the resistance"
+                               f" a side takes as {neutral:g}")
+    values = {name: entries[name].value for name in parameters.GEOMETRY}
+    length = parameters.transport_length(values, KIT_LENGTH)
+    width = parameters.fin_width(values, 1)
+    per_width = entries["rdswmin"].value + entries["rdsw"].value + entries["lrdsw"].value * 1e-6 / length
+    return 0.5 * RESISTANCE_SMOOTHING * per_width / (width * 1e6)
 
 
 def _checked_values(process: str, card: str, name: str, values: dict[str, float]) -> dict[str, float]:

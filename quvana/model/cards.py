@@ -21,6 +21,22 @@ class CardError(ValueError):
 
 
 # Model cards
+# ngspice reads a decimal such as -0.6 an ulp or so away from the nearest double, and the module refuses a
+# value past its declared range, so a value on a bound that is not a whole number is written this share of
+# the range inside it.
+BOUND_INSET = 1e-12
+
+
+def written(entry: parameters.Parameter, value: float) -> float:
+    """The value as a card writes it: on a fractional bound, BOUND_INSET of the range inside it."""
+    inset = BOUND_INSET * (entry.upper - entry.lower)
+    if value == entry.lower and not float(value).is_integer():
+        return value + inset
+    if value == entry.upper and not float(value).is_integer():
+        return value - inset
+    return value
+
+
 def model_text(name: str, device_type: int, values: dict, source: str) -> str:
     """One .model statement with every table parameter, checked against the table's bounds."""
     if device_type not in (1, -1):
@@ -31,7 +47,7 @@ def model_text(name: str, device_type: int, values: dict, source: str) -> str:
         raise CardError(str(error)) from None
 
     # Write the values a few to a line
-    pairs = [f"{entry.name}={checked[entry.name]!r}" for entry in parameters.PARAMETERS]
+    pairs = [f"{entry.name}={written(entry, checked[entry.name])!r}" for entry in parameters.PARAMETERS]
     lines = [f".model {name} {MODULE} type={device_type}"]
     for start in range(0, len(pairs), VALUES_PER_LINE):
         lines.append("+ " + " ".join(pairs[start : start + VALUES_PER_LINE]))

@@ -21,6 +21,7 @@ class Scaled:
     beta2: np.ndarray
     bgidl: np.ndarray
     igc_factor: np.ndarray
+    ptwg: np.ndarray
 
 
 def thermal_voltage(kelvin):
@@ -32,8 +33,14 @@ def thermal_velocity(kelvin, mass_ratio):
     return np.sqrt(2.0 * BOLTZMANN * kelvin / (np.pi * mass_ratio * ELECTRON_MASS))
 
 
+def positive_linear(coefficient, kelvin):
+    """1 + coefficient*(T - 300 K), clamped smoothly above zero as BSIM-CMG clamps its linear laws."""
+    linear = 1.0 + coefficient * (kelvin - REFERENCE_KELVIN) - 1e-6
+    return 0.5 * (linear + np.sqrt(linear * linear + 4e-6))
+
+
 def scale(values: dict, kelvin) -> Scaled:
-    """Eq. 12 of the reference paper, and the leakage laws that follow BSIM-CMG's tgidl and igt."""
+    """Eq. 12 of the reference paper, and the laws that follow BSIM-CMG's tgidl, igt and ptwgt."""
     kelvin = np.asarray(kelvin, dtype=float)
     ratio = kelvin / REFERENCE_KELVIN
     phi_t = thermal_voltage(kelvin)
@@ -45,10 +52,9 @@ def scale(values: dict, kelvin) -> Scaled:
     vsat0 = values["vsat0"] + values["vsatt"] * (1.0 - ratio)
     beta2 = values["beta2"] + values["beta2t"] * (ratio - 1.0)
 
-    # Scale the leakage coefficients
-    # The hyperbolic clamp keeps bgidl positive where tgidl would turn it negative, as BSIM-CMG does.
-    linear = 1.0 + values["tgidl"] * (kelvin - REFERENCE_KELVIN) - 1e-6
-    bgidl = values["bgidl"] * 0.5 * (linear + np.sqrt(linear * linear + 4e-6))
+    # Scale the leakage and saturation coefficients
+    bgidl = values["bgidl"] * positive_linear(values["tgidl"], kelvin)
     igc_factor = ratio ** values["igt"]
+    ptwg = values["ptwg"] * positive_linear(-values["ptwgt"], kelvin)
 
-    return Scaled(phi_t, vt0, vth, mu0, vsat0, beta2, bgidl, igc_factor)
+    return Scaled(phi_t, vt0, vth, mu0, vsat0, beta2, bgidl, igc_factor, ptwg)

@@ -13,10 +13,6 @@ SMOOTHING = 5e-3
 # Fixed Newton count of eqs. 1a and 5a, the same in va/quvana_vs.va
 POTENTIAL_STEPS = 5
 
-# Fixed counts of the internal node solve, which ngspice does for the Verilog-A module
-SERIES_STEPS = 6
-NODE_STEPS = 2
-
 # Newton steps on phi are limited to a few n*phi_eff
 DAMPING = 4.0
 
@@ -30,8 +26,7 @@ SERIES_LIMIT = 1e-4
 # 2 V clears the 1.5 V that |V_gd - vfbsd| and q_mobile/C_ins reach in the fit's sweeps.
 TUNNELLING_KNEE = 2.0
 
-# Finite-difference steps of the node Jacobian and the capacitances, in volts
-NODE_PROBE = 1e-6
+# Finite-difference step of the capacitances, in volts
 CHARGE_PROBE = 1e-5
 
 
@@ -98,12 +93,14 @@ def solve_potential(overdrive, occupancy, n_phi, c_ins, c_q, nq, c_tr, phi_tr, c
 
 # Intrinsic device
 def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
-    """Eqs. 1 to 11 and the extrinsic elements at the internal nodes of the mirrored device."""
+    """Eqs. 1 to 11 and the extrinsic elements of the mirrored device, at its terminal voltages."""
     scaled = scale(values, kelvin)
     width = parameters.fin_width(values, nfin)
+    transport = parameters.transport_length(values, length)
+    charge_length = parameters.charge_length(values, length)
 
     # Read the insulator
-    c_ins = values["cins"]
+    c_ins = parameters.insulator_capacitance(values)
     c_q = values["cq"]
     c_eff = 1.0 / (1.0 / c_ins + 1.0 / c_q)
     nq = values["nq"]
@@ -120,25 +117,28 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     v_top = 0.5 * (vsi + vdi) - 0.5 * vds_abs
 
     # Set V_T and n, eqs. 3 and 4
-    rolloff_vt = 1.0 / (np.exp(length / values["lsc1"]) - 1.0)
-    rolloff_n = 1.0 / (np.exp(length / values["lsc2"]) - 1.0)
+    rolloff_vt = 1.0 / (np.exp(transport / values["lsc1"]) - 1.0)
+    rolloff_n = 1.0 / (np.exp(transport / values["lsc2"]) - 1.0)
     dibl = (values["eta0"] + values["deta"] * rolloff_vt) * vds_abs
     vt = scaled.vt0 - values["dvt0"] * rolloff_vt - dibl + values["kbody"] * (v_top - vbi)
     n = values["n0"] + values["dn0"] * rolloff_n + (values["nd"] + values["dnd"] * rolloff_n) * vds_abs
     n_phi = n * phi_eff
 
     # Solve the top of the barrier, eq. 5
-    transmission = values["lambda"] / (values["lambda"] + length)
+    transmission = values["lambda"] / (values["lambda"] + transport)
     occupancy = (2.0 - transmission + transmission * np.exp(-vds_abs / phi_eff)) / 2.0
     overdrive_top = vgi - v_top - vt
     phi_top = solve_potential(overdrive_top, occupancy, n_phi, c_ins, c_q, nq, c_tr, phi_tr, c_eff)
     q_top = occupancy * c_ins * n_phi * np.exp(phi_top / n_phi)
 
     # Set mobility and saturation velocity, eqs. 8c and 8d
-    # Eq. 8c normalises q_top by 0.0259 V at every temperature, as printed.
-    mu_eff = scaled.mu0 / (1.0 + values["ua"] * (q_top / (0.0259 * c_eff)) ** values["eu"])
-    v_sat = scaled.vsat0 * (1.0 + values["lambdasat"] / length)
-    v_dsat1 = v_sat * length / mu_eff
+    # Eq. 8c normalises q_top by 0.0259 V at every temperature, as printed. The ud term is BSIM-CMG's
+    # low-charge degradation, which lowers the mobility near threshold and fades as the charge grows.
+    normalised = q_top / (0.0259 * c_eff)
+    degradation = values["ua"] * normalised ** values["eu"] + values["ud"] / (0.5 * (1.0 + normalised)) ** values["ucs"]
+    mu_eff = scaled.mu0 / (1.0 + degradation)
+    v_sat = scaled.vsat0 * (1.0 + values["lambdasat"] / transport)
+    v_dsat1 = v_sat * transport / mu_eff
 
     # Bound the minimum charge, eqs. 9a and 9b
     # Eq. 9b as printed exceeds q_topx in subthreshold; this form keeps 0 < q_min < q_topx.
@@ -200,12 +200,27 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     phi_sd = delta_phi * (ratio_mobile / c_ins + ratio_quantum / c_ins + ratio_trap / c_eff)
     beta1 = values["beta1"]
     saturation = (1.0 + (smooth_abs(phi_sd) / v_dsat1) ** beta1) ** (1.0 / beta1)
-    v_dd_ratio = mu_eff / (q_top * length) * numerator_ratio * channel_ratio / potential_ratio / saturation
+
+    # Lower the saturation velocity with charge, as BSIM-CMG's PTWG term does
+    mean_charge = 0.5 * (q_s + q_d) / c_eff
+    charge_difference = (q_s - q_d) / c_eff
+    saturation = saturation + 0.5 * scaled.ptwg * mean_charge * charge_difference**2
+    v_dd_ratio = mu_eff / (q_top * transport) * numerator_ratio * channel_ratio / potential_ratio / saturation
 
     # Combine with the BT velocity, eqs. 6a and 6b
     v_bt_ratio = scaled.vth / (2.0 * phi_eff)
     v_eff = vds * v_bt_ratio * v_dd_ratio / (v_bt_ratio + v_dd_ratio)
-    current = width * q_top * v_eff / (1.0 + (v_eff / scaled.vth) ** 4) ** 0.25
+    intrinsic_current = width * q_top * v_eff / (1.0 + (v_eff / scaled.vth) ** 4) ** 0.25
+
+    # Divide by the series resistance, as BSIM-CMG's rdsmod = 0 does
+    # The channel conductance is W*mu_eff*(q_ia + (2 - eta)*C_eff*n*phi_eff)/(L*saturation), eta falling from 1
+    # in weak inversion to 0 in strong, which is BSIM-CMG's beta*ids0_ov_dqi/(Dmob*Dvsat) in the VS charges.
+    mean_channel = 0.5 * (q_s + q_d)
+    thermal_charge = c_eff * n_phi
+    eta = thermal_charge / (thermal_charge + mean_channel)
+    conductance = width * mu_eff * (mean_channel + (2.0 - eta) * thermal_charge) / (transport * saturation)
+    resistance_factor = 1.0 + conductance * (values["rs"] + values["rd"]) / nfin
+    current = intrinsic_current / resistance_factor
 
     # Blend DD and BT end charges, eq. 11a
     # The BT charge is the top-of-barrier charge at the source end; the drain end loses the share
@@ -223,7 +238,7 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     # Tunnel from gate to channel
     v_oxide = q_mobile / c_ins
     gate_current = (
-        values["aigc"] * width * length * v_oxide * (vgi - v_top)
+        values["aigc"] * width * transport * v_oxide * (vgi - v_top)
         * np.exp(tunnelling_exponent(v_oxide, values["bigc"], values["cigc"])) * scaled.igc_factor
     )
 
@@ -243,6 +258,7 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
 
     result = {
         "current": current,
+        "resistance_factor": resistance_factor,
         "gidl": gidl,
         "gisl": gisl,
         "gate_si": gate_si,
@@ -272,8 +288,8 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     gate_density, drain_density = intrinsic_charges(
         q_source + q_trap_s, q_drain + q_trap_d, c_eff, n_phi, values["thetasat"]
     )
-    gate_intrinsic = width * length * gate_density * k_bt
-    drain_intrinsic = width * length * drain_density * k_bt
+    gate_intrinsic = width * charge_length * gate_density * k_bt
+    drain_intrinsic = width * charge_length * drain_density * k_bt
     source_intrinsic = -gate_intrinsic - drain_intrinsic
 
     # Add overlap and junction charge
@@ -331,105 +347,12 @@ def edge_tunnelling(values, scaled, width, v_gate_end):
 
 
 # Terminal device
-def _currents_out(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=False):
-    """Currents out of the internal drain and source nodes into the device, and the channel's parts."""
-    parts = channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=charges)
+def _currents_out(values, vd, vg, vs, vb, kelvin, nfin, length, charges=False):
+    """Currents out of the drain and source terminals into the device, and the channel's parts."""
+    parts = channel(values, vd, vg, vs, vb, kelvin, nfin, length, charges=charges)
     out_of_drain = parts["current"] + parts["gidl"] - parts["gate_di"] - parts["edge_d"]
     out_of_source = -parts["current"] + parts["gisl"] - parts["gate_si"] - parts["edge_s"]
     return out_of_drain, out_of_source, parts
-
-
-def solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length):
-    """Internal drain and source voltages across rd and rs, each stage with a fixed count."""
-    vdi = np.array(vd, dtype=float)
-    vsi = np.array(vs, dtype=float)
-    drain_resistor = values["rd"] > 0.0
-    source_resistor = values["rs"] > 0.0
-    if not (drain_resistor or source_resistor):
-        return vdi, vsi
-    r_d = values["rd"] / nfin
-    r_s = values["rs"] / nfin
-
-    # Clip both nodes to the span of the terminal voltages
-    # A leakage of amperes, lagged by one step, otherwise throws a node thousands of volts past every
-    # terminal, where the channel's powers and exponentials overflow.
-    lowest = np.minimum(np.minimum(vd, vg), np.minimum(vs, vb))
-    highest = np.maximum(np.maximum(vd, vg), np.maximum(vs, vb))
-
-    # Bracket the series current
-    # Node Newton oscillates across V_dsi = 0 when the channel conducts far better than rs and rd, so the
-    # series current is found first by the Illinois form of regula falsi. It lies between 0 and the
-    # current at no drop, and the mismatch rises monotonically with it.
-    def mismatch(series, leak_d, leak_s):
-        vdi = np.clip(vd - r_d * (series + leak_d), lowest, highest)
-        vsi = np.clip(vs + r_s * (series - leak_s), lowest, highest)
-        out_of_drain, out_of_source, parts = _currents_out(values, vdi, vg, vsi, vb, kelvin, nfin, length)
-        leak_d = out_of_drain - parts["current"]
-        leak_s = out_of_source + parts["current"]
-        return series - parts["current"], leak_d, leak_s
-
-    # Evaluate both ends of the bracket
-    # The series current is no larger than the current at no drop, nor than V_ds across rs + rd.
-    zero = np.zeros_like(vdi)
-    lower_mismatch, leak_d, leak_s = mismatch(zero, zero, zero)
-    unlimited = -lower_mismatch
-    limit = np.abs(vd - vs) / (r_d + r_s)
-    full = np.sign(unlimited) * np.minimum(np.abs(unlimited), limit)
-    upper_mismatch, leak_d, leak_s = mismatch(full, leak_d, leak_s)
-    lower, upper = zero, full
-    series = zero
-    last_side = np.zeros_like(vdi)
-
-    for _ in range(SERIES_STEPS):
-        # Cut the bracket where its chord crosses zero
-        span = upper_mismatch - lower_mismatch
-        safe = np.where(span == 0.0, 1.0, span)
-        series = np.where(span == 0.0, lower, lower - lower_mismatch * (upper - lower) / safe)
-        here, leak_d, leak_s = mismatch(series, leak_d, leak_s)
-
-        # Keep the sign change, halving the value at an end kept twice
-        same_as_lower = np.sign(here) == np.sign(lower_mismatch)
-        lower_mismatch = np.where(same_as_lower, here, np.where(last_side < 0, 0.5 * lower_mismatch, lower_mismatch))
-        upper_mismatch = np.where(~same_as_lower, here, np.where(last_side > 0, 0.5 * upper_mismatch, upper_mismatch))
-        lower = np.where(same_as_lower, series, lower)
-        upper = np.where(~same_as_lower, series, upper)
-        last_side = np.where(same_as_lower, 1.0, -1.0)
-
-    # Set the nodes from the series current
-    vdi = np.clip(vd - r_d * (series + leak_d), lowest, highest)
-    vsi = np.clip(vs + r_s * (series - leak_s), lowest, highest)
-
-    g_d = 1.0 / r_d if drain_resistor else 0.0
-    g_s = 1.0 / r_s if source_resistor else 0.0
-    for _ in range(NODE_STEPS):
-        # Probe the node currents
-        drain, source, _ = _currents_out(values, vdi, vg, vsi, vb, kelvin, nfin, length)
-        drain_dd, source_dd, _ = _currents_out(values, vdi + NODE_PROBE, vg, vsi, vb, kelvin, nfin, length)
-        drain_ds, source_ds, _ = _currents_out(values, vdi, vg, vsi + NODE_PROBE, vb, kelvin, nfin, length)
-
-        # Form KCL residuals and Jacobian; a node without a series resistor keeps its terminal voltage
-        if drain_resistor:
-            f_d = g_d * (vd - vdi) - drain
-            j_dd = -g_d - (drain_dd - drain) / NODE_PROBE
-            j_ds = -(drain_ds - drain) / NODE_PROBE
-        else:
-            f_d = np.zeros_like(vdi)
-            j_dd = -np.ones_like(vdi)
-            j_ds = np.zeros_like(vdi)
-        if source_resistor:
-            f_s = g_s * (vs - vsi) - source
-            j_sd = -(source_dd - source) / NODE_PROBE
-            j_ss = -g_s - (source_ds - source) / NODE_PROBE
-        else:
-            f_s = np.zeros_like(vsi)
-            j_sd = np.zeros_like(vsi)
-            j_ss = -np.ones_like(vsi)
-
-        # Step both nodes
-        determinant = j_dd * j_ss - j_ds * j_sd
-        vdi = np.clip(vdi - (j_ss * f_d - j_ds * f_s) / determinant, lowest, highest)
-        vsi = np.clip(vsi - (j_dd * f_s - j_sd * f_d) / determinant, lowest, highest)
-    return vdi, vsi
 
 
 def evaluate(params: dict, vd, vg, vs, vb=0.0, temperature=25.0, nfin=1, length=20e-9, device_type=1) -> dict:
@@ -443,9 +366,8 @@ def evaluate(params: dict, vd, vg, vs, vb=0.0, temperature=25.0, nfin=1, length=
     # Mirror a p device
     vd, vg, vs, vb = (device_type * x for x in (vd, vg, vs, vb))
 
-    # Solve the internal nodes
-    vdi, vsi = solve_nodes(values, vd, vg, vs, vb, kelvin, nfin, length)
-    out_of_drain, out_of_source, parts = _currents_out(values, vdi, vg, vsi, vb, kelvin, nfin, length, charges=True)
+    # Evaluate the device
+    out_of_drain, out_of_source, parts = _currents_out(values, vd, vg, vs, vb, kelvin, nfin, length, charges=True)
     gate = parts["gate_si"] + parts["gate_di"] + parts["edge_s"] + parts["edge_d"]
 
     # Restore the device polarity
@@ -469,8 +391,6 @@ def evaluate(params: dict, vd, vg, vs, vb=0.0, temperature=25.0, nfin=1, length=
         "qd": device_type * parts["qd"],
         "qs": device_type * parts["qs"],
         "qb": device_type * parts["qb"],
-        "vdi": device_type * vdi,
-        "vsi": device_type * vsi,
     }
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import shlex
 import sys
 from pathlib import Path
@@ -10,11 +11,12 @@ import numpy as np
 
 from quvana import cli, files, paths, spice
 from quvana.char import ring
-from quvana.fit import benchmark, errors, gate, safe, sensitivity, split, stages
+from quvana.fit import benchmark, errors, gate, identify, safe, sensitivity, split, stages
 from quvana.fit.__main__ import run_log_path
 from quvana.fit.sweeps import (GATE_REACH, INTRINSIC, KIT, KIT_INSTANCE, TEMPERATURES, TOLERANCES,
                                SweepError, bias_table)
 from quvana.kit import KitError, asap7
+from quvana.model import parameters
 from quvana.report import plots
 
 GENERATOR = "python -m quvana.report.device_fit"
@@ -29,7 +31,10 @@ REGIONS = ("below threshold", "moderate inversion", "strong inversion")
 SPANS = {"below threshold": 0.5, "moderate inversion": 0.2, "strong inversion": 0.1}
 
 # Fit record that the page reads from a card's meta
-META_KEYS = ("stages", "benchmark", "resistance", "near_bounds", "run")
+META_KEYS = ("stages", "benchmark", "resistance", "near_bounds", "run", "fixed", "identified")
+
+# Record of each free fit variable of the final joint refinement
+IDENTIFIED_KEYS = ("variable", "standard_error", "share_of_range", "partner", "correlation")
 
 
 class ReportError(RuntimeError):
@@ -83,6 +88,15 @@ def scope(entries: list[dict]) -> str:
 
 def image_name(entry: dict) -> str:
     return f"{entry['process']}_{entry['card']}.png"
+
+
+def variables_name(entry: dict) -> str:
+    return f"{entry['process']}_{entry['card']}.rst"
+
+
+def tables_folder(folder: str) -> Path:
+    """Folder of the page's per-card tables under the build."""
+    return paths.BUILD / "reports" / folder
 
 
 # Channel current by region
@@ -169,6 +183,66 @@ def read_run_log(path: Path, meta: dict, card_path: Path) -> dict:
     return found
 
 
+def finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_fixed(meta: dict, values: dict, path: Path) -> None:
+    """Multipliers fixed at zero, with the parameters they silence as the table gives them."""
+    fixed = meta["fixed"]
+    if not isinstance(fixed, dict) or not all(isinstance(fixed.get(key), list) for key in ("multipliers", "silenced")):
+        raise ReportError(f"{path}: meta 'fixed' holds no lists of multipliers and silenced parameters")
+    multipliers = fixed["multipliers"]
+    unknown = [str(name) for name in multipliers if name not in parameters.vanishable()]
+    if unknown:
+        raise ReportError(f"{path}: meta 'fixed' names {', '.join(unknown)}, and the fit fixes only"
+                          f" {listing(parameters.vanishable())} at zero")
+    expected = list(parameters.silenced(multipliers))
+    if fixed["silenced"] != expected:
+        raise ReportError(f"{path}: meta 'fixed' silences {fixed['silenced']}, and {multipliers} at zero silence"
+                          f" {expected}")
+    moved = [f"{name} = {values[name]:g}" for name in multipliers if values[name] != 0.0]
+    if moved:
+        raise ReportError(f"{path}: meta 'fixed' holds {', '.join(moved)} at zero")
+
+
+def check_resistance(meta: dict, path: Path) -> None:
+    """The kit card's own series resistance a side, a positive number of ohms."""
+    resistance = meta["resistance"]
+    card = resistance.get("card") if isinstance(resistance, dict) else None
+    if isinstance(card, bool) or not isinstance(card, (int, float)) or not math.isfinite(card) or card <= 0.0:
+        raise ReportError(f"{path}: meta 'resistance' holds no kit card resistance a side, found {resistance!r}")
+
+
+def check_identified(meta: dict, path: Path) -> None:
+    """Standard error, share of range and strongest correlation of every free fit variable."""
+    identified = meta["identified"]
+    if not isinstance(identified, dict) or not identified:
+        raise ReportError(f"{path}: meta 'identified' names no free fit variable")
+    for name, record in identified.items():
+        where = f"{path}: meta 'identified' of {name}"
+        if name not in parameters.fitted_names():
+            raise ReportError(f"{where}: not a fitted parameter of the table")
+        if not isinstance(record, dict):
+            raise ReportError(f"{where}: not an object")
+        missing = [key for key in IDENTIFIED_KEYS if key not in record]
+        if missing:
+            raise ReportError(f"{where}: no {', '.join(missing)}")
+        if not isinstance(record["variable"], str) or not record["variable"]:
+            raise ReportError(f"{where}: variable is {record['variable']!r}, not a name")
+        for key in ("standard_error", "share_of_range"):
+            if not finite(record[key]) or record[key] < 0.0:
+                raise ReportError(f"{where}: {key} is {record[key]!r}, not a finite number of at least 0")
+
+        # Allow no partner only to a single free variable
+        partner, correlation = record["partner"], record["correlation"]
+        alone = partner == "" and len(identified) == 1
+        if not alone and (partner not in identified or partner == name):
+            raise ReportError(f"{where}: partner is {partner!r}, not another free fit variable")
+        if not finite(correlation) or abs(correlation) > 1.0:
+            raise ReportError(f"{where}: correlation is {correlation!r}, not a number from -1 to 1")
+
+
 def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
     """Fitted values, fit record, run log, unseen errors, device gate and what-if figures of one card."""
     fitted_path = models / process / f"{card}.json"
@@ -178,6 +252,9 @@ def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
         missing = [key for key in META_KEYS if key not in meta]
         if missing:
             raise ReportError(f"{fitted_path}: meta records no {', '.join(missing)}")
+        check_fixed(meta, values, fitted_path)
+        check_resistance(meta, fitted_path)
+        check_identified(meta, fitted_path)
         if values["phitail"] != 0.0:
             raise ReportError(f"{fitted_path}: phitail is {values['phitail']:g} V, and the page states that it is"
                               " held at 0")
@@ -298,12 +375,14 @@ def section_split() -> list[str]:
 
 def section_threshold(entries: list[dict]) -> list[str]:
     lines = heading("Threshold voltage", "-")
+    width = parameters.fin_width(parameters.defaults(), 1)
     lines.append(
         f"You find V_T on the BSIM-CMG curves themselves: on each Id-Vg curve (V_ds = 0.05, 0.63, 0.7"
         f" and 0.77 V) V_T is the gate voltage at which the channel current reaches"
-        f" {errors.CRITICAL_CURRENT * 1e9:g} nA times W/L ({errors.critical_current() * 1e9:.1f} nA for one fin,"
-        f" W = 2·hfin + tfin = 70.5 nm, L = 20 nm), interpolated in log current. A straight line through"
-        f" those four values gives V_T at any V_ds. Strong inversion means V_gs - V_T above"
+        f" {errors.CRITICAL_CURRENT * 1e9:g} nA times W/L, interpolated in log current. The criterion's width is TT's"
+        f" fin for every card, whatever the card's own fin. With W = 2·hfin + tfin = {width * 1e9:g} nm and"
+        f" L = {errors.LENGTH * 1e9:g} nm it is {errors.critical_current() * 1e9:.1f} nA for one fin. A straight"
+        f" line through those four values gives V_T at any V_ds. Strong inversion means V_gs - V_T above"
         f" {errors.STRONG_INVERSION:g} V at the point's own V_ds; on a reversed point both are taken from the"
         " lower-potential terminal, which is the source the device sees. The fit sorts its own points by"
         " lines built the same way from its fit points alone, so that no unseen point moves a fitted parameter."
@@ -368,9 +447,8 @@ def section_strong(entries: list[dict]) -> list[str]:
         f" V_gs = VDD/2), reversed (every reversed point) and temperature (every point at"
         f" {split.UNSEEN_TEMPERATURE:g} C), each counting the points with the gate at most"
         f" {split.FULL_WEIGHT_REACH:g} V above the lower terminal and \\|V_ds\\| at most {split.FULL_WEIGHT_REACH:g} V,"
-        " where the fit weighs them fully. The fit writes no card that misses it. Past that reach the kit card's"
-        " series resistance, which BSIM-CMG applies as 1 + G_ch·R_ds, and the VS card's external rs and rd part"
-        " ways, and the row past the reach gives the error there."
+        " where the fit weighs them fully. The fit writes no card that misses it. The row past the reach gives the"
+        " error there."
     )
     lines.append("")
     rows = []
@@ -408,31 +486,127 @@ def section_strong(entries: list[dict]) -> list[str]:
 def section_resistance(entries: list[dict]) -> list[str]:
     lines = heading("Series resistance", "-")
     lines.append(
-        "The kit cards hold their series resistance inside BSIM-CMG (``rdsmod = 0``), which divides the current by"
-        " 1 + G_ch·R_ds, so no single external resistor reproduces it. For each strong-inversion fit point at"
-        f" {stages.NOMINAL_TEMPERATURE:g} C with V_ds from {stages.RESISTANCE_LEAST_DRAIN:g} V to VDD and"
-        " V_gs up to VDD, ``quvana.fit.resistance`` finds the resistance a side that brings the intrinsic"
-        " copy's current down to the kit card's. The range of those values bounds rs, and rd follows rs."
+        "The kit cards hold their series resistance inside BSIM-CMG (``rdsmod = 0``), which divides the channel"
+        " current by 1 + G_ch·R_ds, with G_ch its channel conductance in the card's own charge terms. The VS card"
+        " does the same with its own charges and rs + rd, and rd follows rs. The card's value a side is"
+        " (rdswmin + rdsw + lrdsw·1e-6/L_eff)·1.0025/W_eff in µm, halved, where 1.0025 is BSIM-CMG's smoothing"
+        " of its gate-voltage term at prwgs = 0. The fit starts rs there and bounds it by the parameter table."
         " I_on is the channel current at V_gs = V_ds = VDD, and the share lost is 1 - I_on/I_on without the"
         " resistance, on the VS card with rs = rd = 0 and on BSIM-CMG's intrinsic copy."
     )
     lines.append("")
     rows = []
     for entry in entries:
-        measured = entry["meta"]["resistance"]
+        card = entry["meta"]["resistance"]["card"]
         removed = next(row for row in entry["changes"] if row["title"] == "series resistance removed")
         rows.append([
             entry["name"],
-            f"{measured['lowest']:.0f} at ({measured['lowest_vgs']:g} V, {measured['lowest_vds']:g} V)",
-            f"{measured['highest']:.0f} at ({measured['highest_vgs']:g} V, {measured['highest_vds']:g} V)",
-            str(measured["count"]),
+            f"{card:.0f}",
             f"{entry['values']['rs']:.0f}",
+            f"{entry['values']['rs'] / card:.2f}",
             percent(removed["model"] / (1.0 + removed["model"])),
             percent(removed["kit"] / (1.0 + removed["kit"])),
         ])
-    return lines + table(["card", "least (ohm at V_gs, V_ds)", "greatest (ohm at V_gs, V_ds)", "points",
-                          "fitted rs (ohm)", "I_on lost, VS", "I_on lost, BSIM-CMG"], rows,
-                         f"Series resistance, {scope(entries)}")
+    return lines + table(["card", "kit card a side (ohm)", "fitted rs (ohm)", "fitted over kit", "I_on lost, VS",
+                          "I_on lost, BSIM-CMG"], rows, f"Series resistance, {scope(entries)}")
+
+
+def fixed_cell(fixed: dict) -> str:
+    """Each multiplier fixed at zero, with the parameters it silences in brackets."""
+    cells = []
+    for multiplier in fixed["multipliers"]:
+        silenced = [name for name in fixed["silenced"] if multiplier in parameters.parameter(name).through]
+        cells.append(f"{multiplier} ({', '.join(silenced)})" if silenced else multiplier)
+    return ", ".join(cells) or "none"
+
+
+def share(value: float) -> str:
+    return f"{value * 100:.3g}%"
+
+
+def identified_row(entry: dict) -> list[str]:
+    """Geometry, C_ins, lengths, free variables, fixed multipliers, widest standard error and strongest correlation."""
+    values, meta = entry["values"], entry["meta"]
+    identified = meta["identified"]
+    wide = [name for name, record in identified.items()
+            if record["share_of_range"] > identify.STANDARD_ERROR_SHARE]
+    correlated = [name for name, record in identified.items()
+                  if abs(record["correlation"]) > identify.CORRELATION_LIMIT]
+    widest = max(identified, key=lambda name: identified[name]["share_of_range"])
+    strongest = max(identified, key=lambda name: abs(identified[name]["correlation"]))
+    partner, correlation = identified[strongest]["partner"], identified[strongest]["correlation"]
+    pair = sorted((strongest, partner), key=parameters.fitted_names().index) if partner else []
+    return [
+        entry["name"],
+        f"{values['hfin'] * 1e9:.4g}",
+        f"{values['tfin'] * 1e9:.4g}",
+        f"{values['eot'] * 1e9:.4g}",
+        f"{parameters.insulator_capacitance(values):.4g}",
+        f"{parameters.transport_length(values, errors.LENGTH) * 1e9:.4g}",
+        f"{parameters.charge_length(values, errors.LENGTH) * 1e9:.4g}",
+        str(len(identified)),
+        fixed_cell(meta["fixed"]),
+        str(len(wide)),
+        f"{widest} {share(identified[widest]['share_of_range'])}",
+        str(len(correlated)),
+        f"{listing(pair)} at {correlation:+.3f}" if pair else "none",
+    ]
+
+
+def section_identified(entries: list[dict], folder: str) -> list[str]:
+    lines = heading("Card geometry and fitted parameters", "-")
+    logarithmic = [entry.name for entry in parameters.PARAMETERS if entry.logarithmic]
+    multipliers = parameters.vanishable()
+    alternatives = ", ".join(multipliers[:-1]) + " or " + multipliers[-1]
+    lines.append(
+        "Each card holds the fin, oxide and length offsets of the kit card it fits. C_ins is"
+        f" {parameters.OXIDE_PERMITTIVITY / parameters.VACUUM_PERMITTIVITY:g}·ε0/eot, the I-V length is"
+        " L + xl - 2·lint and the C-V length is L + xl - 2·dlc, both at the drawn length L that every kit device"
+        f" shares. When {alternatives} ends within {stages.VANISHING_SHARE:.0%} of its range"
+        " from zero, the fit fixes it at zero, holds the parameters that act only through it at their table"
+        " defaults and runs the joint refinement again. The table gives those parameters in brackets."
+    )
+    lines.append("")
+    lines.append(
+        "You judge how firmly the sweeps fix each free variable of the final joint refinement by its standard"
+        " error, the square root of the diagonal of s²·(JᵀJ)⁻¹. J is the Jacobian of the weighted residual"
+        " vector at the fitted point and s² is the residual sum of squares over the degrees of freedom. The"
+        " variable of ute is mu0's temperature exponent vtht + ute - 1, and the variables of"
+        f" {listing(logarithmic)} are their natural logarithms. The fit holds each standard error to"
+        f" {identify.STANDARD_ERROR_SHARE:.0%} of the variable's bound range and each correlation between two"
+        f" variables within ±{identify.CORRELATION_LIMIT:g}. A variable without effect or a singular Jacobian"
+        " fails the card in the fit. A wider standard error or a stronger correlation does not, and"
+        " ``signoff/pending`` lists each card that has one."
+        f" ``{paths.shown(tables_folder(folder))}/PROCESS_CARD.rst`` gives every variable of a card with its"
+        " standard error, share of range, strongest partner and correlation."
+    )
+    lines.append("")
+    return lines + table(["card", "hfin (nm)", "tfin (nm)", "eot (nm)", "C_ins (F/m^2)", "I-V length (nm)",
+                          "C-V length (nm)", "free variables", "fixed at zero (silenced)",
+                          "standard errors above the limit", "widest standard error (share of range)",
+                          "variables correlated past the limit", "strongest correlation"],
+                         [identified_row(entry) for entry in entries],
+                         f"Card geometry and fitted parameters, {scope(entries)}")
+
+
+def variables_page(entry: dict) -> str:
+    """Every free fit variable of a card with its standard error, share of range and strongest correlation."""
+    lines = [f".. Generated file: written by {GENERATOR}. Do not edit.", ""]
+    lines += heading(f"Fit variables of {entry['name']}", "=")
+    lines.append(
+        "Each standard error is in the units of its fit variable. The Device fit page says how it is found and"
+        " what limits apply, under Card geometry and fitted parameters."
+    )
+    lines.append("")
+    rows = []
+    for name, record in entry["meta"]["identified"].items():
+        variable = f"ln {name}" if stages.logarithmic(name) else record["variable"]
+        unit = "" if stages.logarithmic(name) or name == "ute" else parameters.parameter(name).unit
+        rows.append([variable, f"{record['standard_error']:.3g} {unit}".rstrip(), share(record["share_of_range"]),
+                     record["partner"] or "none", f"{record['correlation']:+.3f}"])
+    lines += table(["variable", "standard error", "share of range", "strongest partner", "correlation"], rows,
+                   f"Free variables of the joint refinement, {scope([entry])}")
+    return "\n".join(lines).rstrip() + "\n"
 
 
 def section_effective(entries: list[dict]) -> list[str]:
@@ -689,6 +863,8 @@ def section_held(entries: list[dict]) -> list[str]:
         " terms (tgidl, igt) stay at their table defaults when a single temperature is swept"
         + (f", as on {listing(single)}." if single else "; every card of this page was swept at several."),
         "- rd follows rs, because the kit cards' series resistance is symmetric (rdsmod = 0).",
+        "- A multiplier (ua, ud, ptwg) that ends within 1% of its range from zero is fixed there, and the parameters"
+        " that act only through it at their table defaults.",
         "- Every stage before the resistance stage fits the intrinsic sweep with rs = rd = 0; the resistance stage"
         " fits rs alone on the kit card's sweep, and the joint refinement fits both sweeps with every intrinsic"
         " parameter shared.",
@@ -697,9 +873,10 @@ def section_held(entries: list[dict]) -> list[str]:
         "",
     ]
     lines.append(
-        f"Every fitted parameter within {stages.NEAR_BOUND:.0%} of its range from a bound, rs against its measured"
-        " range. A parameter on its bound is stepped 1% of its range inward and one inside it is moved halfway to"
-        " the bound; the change of the joint cost says whether the bound holds the data back."
+        f"Every fit variable within {stages.NEAR_BOUND:.0%} of its range from a bound, in the variable the fit varies:"
+        " the natural logarithm of agidl, aigc and aigsd and mu0's exponent vtht + ute - 1 for ute. A variable on"
+        " its bound is stepped 1% of its range inward and one inside it is moved halfway to the bound; the change"
+        " of the joint cost says whether the bound holds the data back."
     )
     lines.append("")
     rows = []
@@ -711,12 +888,12 @@ def section_held(entries: list[dict]) -> list[str]:
             else:
                 verdict = "pulls it toward the bound" if stages.holds_back(near) else "minimum inside"
                 where = percent(near["share"])
-            rows.append([entry["name"], near["name"], f"{near['value']:.4g}", f"{near['side']} {near['bound']:.4g}",
+            rows.append([entry["name"], near["variable"], f"{near['value']:.4g}", f"{near['side']} {near['bound']:.4g}",
                          where, f"{near['cost']:.6g} to {near['cost_trial']:.6g}", verdict])
     if not rows:
         return lines + [f"No fitted parameter of {listing(entry['name'] for entry in entries)} lies within 1% of"
                         " its range from a bound.", ""]
-    return lines + table(["card", "parameter", "value", "bound", "distance", "joint cost", "verdict"], rows,
+    return lines + table(["card", "variable", "value", "bound", "distance", "joint cost", "verdict"], rows,
                          f"Parameters near a bound, {scope(entries)}")
 
 
@@ -732,9 +909,10 @@ def render(entries: list[dict], unfitted: list[list[str]], ring_lines: list[str]
     lines.append("")
     for section in (section_runs(entries, others, report_run), section_unfitted(unfitted, models), section_split(),
                     section_threshold(entries), section_regions(entries, folder), section_strong(entries),
-                    section_resistance(entries), section_effective(entries), section_leakage(entries),
-                    section_reach(entries), section_capacitance(entries), section_safe(entries),
-                    section_whatif(entries), ring_lines, section_fit(entries), section_held(entries)):
+                    section_resistance(entries), section_identified(entries, folder), section_effective(entries),
+                    section_leakage(entries), section_reach(entries), section_capacitance(entries),
+                    section_safe(entries), section_whatif(entries), ring_lines, section_fit(entries),
+                    section_held(entries)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"
 
@@ -779,9 +957,11 @@ def main(argv=None) -> int:
         entries = [read_card(arguments.models, *card.split("/"), jobs) for card in chosen]
         text = render(entries, pending, ring_lines, others, arguments.models, folder.name, report_run)
 
-        # Write the figures, then the page that shows them
+        # Write the figures and the tables of fit variables, then the page that shows them
         for entry in entries:
             written = plots.error_histograms(folder / image_name(entry), *figure_of(entry, report_run))
+            print(f"{entry['name']}: wrote {written}", flush=True)
+            written = files.write_text(tables_folder(folder.name) / variables_name(entry), variables_page(entry))
             print(f"{entry['name']}: wrote {written}", flush=True)
     except (ReportError, spice.SpiceError, SweepError, errors.ErrorsError, split.SplitError, stages.StageError,
             plots.PlotError, KitError) as error:
