@@ -8,16 +8,16 @@ This page gives the errors of the fitted VS cards on bias points that the fit di
 What was run
 ------------
 
-This page covers every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C. Each card was swept with BSIM-CMG as the kit gives it and as an intrinsic copy with ``rdsw``, ``rdswmin`` and ``lrdsw`` at zero, at the temperatures its fit records, by ``quvana.fit.sweeps`` (abstol 1e-18, reltol 1e-08, vntol 1e-12, instance L=2e-08 nfin=1), with the supply of its process's corner.
+This page covers every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C. Each card was swept with BSIM-CMG as the kit gives it and as an intrinsic copy with ``rdsw``, ``rdswmin`` and ``lrdsw`` at zero, at the temperatures its fit records, by ``quvana.fit.sweeps`` (abstol 1e-18, reltol 1e-08, vntol 1e-12, instance L=2e-08 nfin=1), with the supply of its process's corner.
 
-.. list-table:: Runs, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Runs, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - run
      - command
    * - fit of TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt and TT/pmos_slvt
      - ``python -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7``
-   * - fit of FF/pmos_slvt
+   * - fit of FF/pmos_lvt and FF/pmos_slvt
      - ``python -m quvana.fit --process FF --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7``
    * - fit of SS/nmos_rvt, SS/pmos_rvt, SS/nmos_lvt, SS/pmos_lvt, SS/nmos_slvt and SS/pmos_slvt
      - ``python -m quvana.fit --process SS --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7``
@@ -39,25 +39,22 @@ These cards have no fitted file under ``models/asap7``, so no library uses them.
      - reason
    * - TT/nmos_lvt
      - ``quvana:card:TT/nmos_lvt``
-     - not met: safe operation, 1 of 8828 compared intervals differs in sign from BSIM-CMG (g_m from V_gs = 1.14 to 1.15 V at -40 C and V_ds = 0.77 V); BSIM-CMG's current falls with V_gs from 1.09 V at -40 and 0 C, where the fitted VS current keeps rising; unseen medians 2.98% to 4.54%
+     - not met: safe operation, 1 of 8828 compared intervals differs in sign from BSIM-CMG (g_m from V_gs = 1.14 to 1.15 V at -40 C and V_ds = 0.77 V, -1.29 uS in BSIM-CMG, +49.4 uS in the model); BSIM-CMG's current falls with V_gs from 1.09 V at -40 and 0 C, where the VS current is held by the thermal-velocity limit of eq. 6a and keeps rising; unseen medians 2.88% to 3.55%
    * - TT/nmos_slvt
      - ``quvana:card:TT/nmos_slvt``
-     - not met: reversed unseen median 5.49% of the device gate's 5%, and 18 of 8999 compared intervals differ in sign from BSIM-CMG; BSIM-CMG's current falls with V_gs from 1.09 V at -40 and 0 C, where the fitted VS current keeps rising
+     - not met: safe operation, 18 of 8999 compared intervals differ in sign from BSIM-CMG above V_gs = 1.13 V at -40 and 0 C, where BSIM-CMG's current falls with V_gs and the VS current keeps rising; unseen medians 2.70% to 3.39%
    * - FF/nmos_rvt
      - ``quvana:card:FF/nmos_rvt``
-     - not met: half-supply curves unseen median 5.68% of the device gate's 5%, and 44 of 9861 compared intervals differ in sign from BSIM-CMG; BSIM-CMG's current falls with V_gs from 1.09 V at -40 and 0 C, where the fitted VS current keeps rising
+     - not met: safe operation, 44 of 9861 compared intervals differ in sign from BSIM-CMG above V_gs = 1.17 V at -40 and 0 C, where BSIM-CMG's current falls with V_gs and the VS current keeps rising; unseen medians 2.12% to 3.27%
    * - FF/pmos_rvt
      - ``quvana:card:FF/pmos_rvt``
-     - not met: half-supply curves unseen median 8.30% and reversed 5.20% of the device gate's 5%; at 25 C the fit runs 10 to 17% high near threshold, at V_gs = 0.3 and 0.4 V on every drain bias
+     - not met: half-supply curves unseen median 5.11% of the device gate's 5%; the fit runs 6 to 9% high near threshold, at V_gs = 0.3 to 0.4 V on every drain bias; the other unseen medians are 2.05% to 2.72%
    * - FF/nmos_lvt
      - ``quvana:card:FF/nmos_lvt``
-     - not met: unseen medians 5.89% (between), 8.01% (curves), 7.19% (temperature) and 7.41% (reversed) of the device gate's 5%, and 95 of 10055 compared intervals differ in sign from BSIM-CMG; BSIM-CMG's current falls with V_gs from 1.09 V at -40 and 0 C, where the fitted VS current keeps rising
-   * - FF/pmos_lvt
-     - ``quvana:card:FF/pmos_lvt``
-     - not met: unseen medians 6.94% (curves) and 5.45% (temperature) of the device gate's 5%
+     - not met: safe operation, 95 of 10055 compared intervals differ in sign from BSIM-CMG above V_gs = 1.13 V at -40 and 0 C, where BSIM-CMG's current falls with V_gs and the VS current keeps rising; unseen medians 2.41% to 3.38%
    * - FF/nmos_slvt
      - ``quvana:card:FF/nmos_slvt``
-     - not met: unseen medians 6.70% (between), 7.56% (curves), 7.76% (temperature) and 5.68% (reversed) of the device gate's 5%, and 166 of 10226 compared intervals differ in sign from BSIM-CMG; BSIM-CMG's current falls with V_gs from 1.09 V at -40 and 0 C, where the fitted VS current keeps rising
+     - not met: safe operation, 166 of 10226 compared intervals differ in sign from BSIM-CMG above V_gs = 1.2 V at -40 and 0 C, where BSIM-CMG's current falls with V_gs and the VS current keeps rising; unseen medians 1.51% to 2.48%
 
 Split
 -----
@@ -87,9 +84,9 @@ The split is fixed in ``quvana/fit/split.py``. Every figure below is taken on th
 Threshold voltage
 -----------------
 
-You find V_T on the BSIM-CMG curves themselves: on each Id-Vg curve (V_ds = 0.05, 0.63, 0.7 and 0.77 V) V_T is the gate voltage at which the channel current reaches 100 nA times W/L (352.5 nA for one fin, W = 2·hfin + tfin = 70.5 nm, L = 20 nm), interpolated in log current. A straight line through those four values gives V_T at any V_ds. Strong inversion means V_gs - V_T above 0.1 V at the point's own V_ds; on a reversed point both are taken from the lower-potential terminal, which is the source the device sees. The fit sorts its own points by lines built the same way from its fit points alone, so that no unseen point moves a fitted parameter.
+You find V_T on the BSIM-CMG curves themselves: on each Id-Vg curve (V_ds = 0.05, 0.63, 0.7 and 0.77 V) V_T is the gate voltage at which the channel current reaches 100 nA times W/L, interpolated in log current. The criterion's width is TT's fin for every card, whatever the card's own fin. With W = 2·hfin + tfin = 70.5 nm and L = 20 nm it is 352.5 nA for one fin. A straight line through those four values gives V_T at any V_ds. Strong inversion means V_gs - V_T above 0.1 V at the point's own V_ds; on a reversed point both are taken from the lower-potential terminal, which is the source the device sees. The fit sorts its own points by lines built the same way from its fit points alone, so that no unseen point moves a fitted parameter.
 
-.. list-table:: Threshold lines, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Threshold lines, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -192,6 +189,30 @@ You find V_T on the BSIM-CMG curves themselves: on each Id-Vg curve (V_ds = 0.05
      - 125
      - 0.1216
      - 56.5
+   * - FF/pmos_lvt
+     - -40
+     - 0.2697
+     - 38.4
+   * - FF/pmos_lvt
+     - 0
+     - 0.2474
+     - 42.1
+   * - FF/pmos_lvt
+     - 25
+     - 0.2329
+     - 44.6
+   * - FF/pmos_lvt
+     - 75
+     - 0.2032
+     - 50.6
+   * - FF/pmos_lvt
+     - 100
+     - 0.1880
+     - 54.0
+   * - FF/pmos_lvt
+     - 125
+     - 0.1724
+     - 57.5
    * - FF/pmos_slvt
      - -40
      - 0.2087
@@ -366,7 +387,7 @@ Channel current by region
 
 The histograms give the channel-current error (VS - BSIM-CMG)/\|BSIM-CMG\| of each card on the four unseen sets of the device gate, one panel a region and one line a set. The regions follow V_gs - V_T from the kit card's V_T lines: below threshold up to 0, moderate inversion up to 0.1 V and strong inversion above it. A set holds the unseen points inside the full-weight reach whose BSIM-CMG channel current is at least 1e-14 A. The curves and temperature sets share the half-supply curves at 75 C, and the table counts those points once. An error past a panel's axis counts in its end bin, and the legend gives how many did. Each figure names the fit that made the card and the command of this page under its panels.
 
-.. list-table:: Unseen points by region, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Unseen points by region, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -377,168 +398,183 @@ The histograms give the channel-current error (VS - BSIM-CMG)/\|BSIM-CMG\| of ea
    * - TT/nmos_rvt
      - below threshold
      - 1367
-     - 8.64%
-     - 15.87%
+     - 3.63%
+     - 9.28%
    * - TT/nmos_rvt
      - moderate inversion
      - 918
-     - 6.76%
-     - 9.99%
+     - 1.80%
+     - 5.45%
    * - TT/nmos_rvt
      - strong inversion
      - 2343
-     - 2.84%
-     - 8.19%
+     - 3.26%
+     - 5.97%
    * - TT/pmos_rvt
      - below threshold
      - 1344
-     - 5.62%
-     - 15.80%
+     - 3.20%
+     - 10.14%
    * - TT/pmos_rvt
      - moderate inversion
      - 805
-     - 9.34%
-     - 12.95%
+     - 5.33%
+     - 7.77%
    * - TT/pmos_rvt
      - strong inversion
      - 2494
-     - 2.70%
-     - 8.10%
+     - 1.57%
+     - 4.61%
    * - TT/pmos_lvt
      - below threshold
      - 1081
-     - 6.13%
-     - 16.28%
+     - 3.72%
+     - 9.98%
    * - TT/pmos_lvt
      - moderate inversion
      - 579
-     - 9.13%
-     - 12.52%
+     - 4.84%
+     - 6.84%
    * - TT/pmos_lvt
      - strong inversion
      - 3042
-     - 3.21%
-     - 10.00%
+     - 1.67%
+     - 4.82%
    * - TT/pmos_slvt
      - below threshold
      - 875
-     - 5.97%
-     - 16.16%
+     - 3.40%
+     - 10.20%
    * - TT/pmos_slvt
      - moderate inversion
      - 466
-     - 10.52%
-     - 14.54%
+     - 6.28%
+     - 8.64%
    * - TT/pmos_slvt
      - strong inversion
      - 3412
-     - 2.54%
-     - 11.70%
+     - 1.50%
+     - 4.59%
+   * - FF/pmos_lvt
+     - below threshold
+     - 1038
+     - 3.66%
+     - 11.10%
+   * - FF/pmos_lvt
+     - moderate inversion
+     - 493
+     - 6.19%
+     - 9.48%
+   * - FF/pmos_lvt
+     - strong inversion
+     - 3174
+     - 2.59%
+     - 7.13%
    * - FF/pmos_slvt
      - below threshold
      - 844
-     - 7.10%
-     - 19.72%
+     - 3.56%
+     - 11.04%
    * - FF/pmos_slvt
      - moderate inversion
      - 445
-     - 15.27%
-     - 19.42%
+     - 8.11%
+     - 10.54%
    * - FF/pmos_slvt
      - strong inversion
      - 3467
-     - 4.24%
-     - 13.08%
+     - 2.23%
+     - 7.30%
    * - SS/nmos_rvt
      - below threshold
      - 1563
-     - 7.28%
-     - 13.46%
+     - 3.58%
+     - 9.33%
    * - SS/nmos_rvt
      - moderate inversion
      - 840
-     - 4.84%
-     - 8.10%
+     - 2.07%
+     - 6.15%
    * - SS/nmos_rvt
      - strong inversion
      - 2203
-     - 2.37%
-     - 8.16%
+     - 2.98%
+     - 5.69%
    * - SS/pmos_rvt
      - below threshold
      - 1490
-     - 5.19%
-     - 13.24%
+     - 3.03%
+     - 8.73%
    * - SS/pmos_rvt
      - moderate inversion
      - 871
-     - 6.08%
-     - 10.89%
+     - 3.31%
+     - 6.62%
    * - SS/pmos_rvt
      - strong inversion
      - 2269
-     - 2.12%
-     - 7.77%
+     - 1.28%
+     - 3.65%
    * - SS/nmos_lvt
      - below threshold
      - 1217
-     - 7.87%
-     - 15.97%
+     - 2.96%
+     - 8.90%
    * - SS/nmos_lvt
      - moderate inversion
      - 802
-     - 4.74%
-     - 7.78%
+     - 1.31%
+     - 4.51%
    * - SS/nmos_lvt
      - strong inversion
      - 2672
-     - 2.53%
-     - 10.23%
+     - 2.56%
+     - 4.69%
    * - SS/pmos_lvt
      - below threshold
      - 1131
-     - 5.33%
-     - 14.31%
+     - 3.57%
+     - 8.89%
    * - SS/pmos_lvt
      - moderate inversion
      - 753
-     - 6.89%
-     - 9.58%
+     - 3.57%
+     - 5.50%
    * - SS/pmos_lvt
      - strong inversion
      - 2809
-     - 2.24%
-     - 9.84%
+     - 1.37%
+     - 3.69%
    * - SS/nmos_slvt
      - below threshold
      - 914
-     - 8.63%
-     - 19.81%
+     - 2.99%
+     - 9.89%
    * - SS/nmos_slvt
      - moderate inversion
      - 492
-     - 6.69%
-     - 12.05%
+     - 1.92%
+     - 5.38%
    * - SS/nmos_slvt
      - strong inversion
      - 3344
-     - 2.80%
-     - 11.68%
+     - 2.75%
+     - 5.25%
    * - SS/pmos_slvt
      - below threshold
      - 912
-     - 5.57%
-     - 15.39%
+     - 3.15%
+     - 9.17%
    * - SS/pmos_slvt
      - moderate inversion
      - 504
-     - 7.48%
-     - 11.27%
+     - 4.06%
+     - 6.85%
    * - SS/pmos_slvt
      - strong inversion
      - 3333
-     - 2.44%
-     - 11.46%
+     - 1.39%
+     - 3.74%
 
 TT/nmos_rvt:
 
@@ -559,6 +595,11 @@ TT/pmos_slvt:
 
 .. image:: device_fit/TT_pmos_slvt.png
    :alt: channel-current error histograms of TT/pmos_slvt
+
+FF/pmos_lvt:
+
+.. image:: device_fit/FF_pmos_lvt.png
+   :alt: channel-current error histograms of FF/pmos_lvt
 
 FF/pmos_slvt:
 
@@ -598,9 +639,9 @@ SS/pmos_slvt:
 Channel current in strong inversion
 -----------------------------------
 
-The error is (VS - BSIM-CMG)/\|BSIM-CMG\| of the channel current alone (``ids``), GIDL and gate current left out. The reversed points take the gate up to 1.15 V above the lower terminal, and the fitted curves reach VDD + 0.45 V. The device gate, ``python -m quvana.fit.gate``, holds each card to a median of at most 5% on each unseen set of the kit card's sweep: between (odd grid indices of the fitted curves), curves (Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2), reversed (every reversed point) and temperature (every point at 75 C), each counting the points with the gate at most 0.8 V above the lower terminal and \|V_ds\| at most 0.8 V, where the fit weighs them fully. The fit writes no card that misses it. Past that reach the kit card's series resistance, which BSIM-CMG applies as 1 + G_ch·R_ds, and the VS card's external rs and rd part ways, and the row past the reach gives the error there.
+The error is (VS - BSIM-CMG)/\|BSIM-CMG\| of the channel current alone (``ids``), GIDL and gate current left out. The reversed points take the gate up to 1.15 V above the lower terminal, and the fitted curves reach VDD + 0.45 V. The device gate, ``python -m quvana.fit.gate``, holds each card to a median of at most 5% on each unseen set of the kit card's sweep: between (odd grid indices of the fitted curves), curves (Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2), reversed (every reversed point) and temperature (every point at 75 C), each counting the points with the gate at most 0.8 V above the lower terminal and \|V_ds\| at most 0.8 V, where the fit weighs them fully. The fit writes no card that misses it. The row past the reach gives the error there.
 
-.. list-table:: Strong inversion on the kit card's sweep, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Strong inversion on the kit card's sweep, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -612,799 +653,871 @@ The error is (VS - BSIM-CMG)/\|BSIM-CMG\| of the channel current alone (``ids``)
    * - TT/nmos_rvt
      - every unseen point inside the reach
      - 2343
-     - 2.84%
-     - 8.19%
+     - 3.26%
+     - 5.97%
      - -
    * - TT/nmos_rvt
      - unseen at -40 C
      - 292
-     - 2.27%
-     - 9.52%
+     - 4.61%
+     - 7.07%
      - -
    * - TT/nmos_rvt
      - unseen at 0 C
      - 311
-     - 2.98%
-     - 9.11%
+     - 3.44%
+     - 5.49%
      - -
    * - TT/nmos_rvt
      - unseen at 25 C
      - 336
-     - 3.25%
-     - 8.66%
+     - 3.05%
+     - 4.90%
      - -
    * - TT/nmos_rvt
      - unseen at 75 C
      - 636
-     - 2.94%
-     - 7.92%
+     - 3.10%
+     - 4.57%
      - -
    * - TT/nmos_rvt
      - unseen at 100 C
      - 366
-     - 2.90%
-     - 7.33%
+     - 3.13%
+     - 4.93%
      - -
    * - TT/nmos_rvt
      - unseen at 125 C
      - 402
-     - 2.63%
-     - 6.77%
+     - 3.26%
+     - 5.54%
      - -
    * - TT/nmos_rvt
      - unseen past the full-weight reach
      - 1878
-     - 13.21%
-     - 37.75%
+     - 5.72%
+     - 15.81%
      - not gated
    * - TT/nmos_rvt
      - between
      - 1350
-     - 2.61%
-     - 8.70%
+     - 3.43%
+     - 6.38%
      - pass
    * - TT/nmos_rvt
      - curves
      - 314
-     - 3.10%
-     - 6.36%
+     - 2.90%
+     - 4.50%
      - pass
    * - TT/nmos_rvt
      - temperature
      - 636
-     - 2.94%
-     - 7.92%
+     - 3.10%
+     - 4.57%
      - pass
    * - TT/nmos_rvt
      - reversed
      - 86
-     - 4.19%
-     - 9.14%
+     - 2.83%
+     - 5.92%
      - pass
    * - TT/pmos_rvt
      - every unseen point inside the reach
      - 2494
-     - 2.70%
-     - 8.10%
+     - 1.57%
+     - 4.61%
      - -
    * - TT/pmos_rvt
      - unseen at -40 C
      - 290
-     - 2.15%
-     - 8.85%
+     - 1.29%
+     - 5.38%
      - -
    * - TT/pmos_rvt
      - unseen at 0 C
      - 318
-     - 2.39%
-     - 8.22%
+     - 1.35%
+     - 4.48%
      - -
    * - TT/pmos_rvt
      - unseen at 25 C
      - 342
-     - 2.66%
-     - 8.24%
+     - 1.44%
+     - 5.03%
      - -
    * - TT/pmos_rvt
      - unseen at 75 C
      - 677
-     - 2.90%
-     - 8.27%
+     - 1.64%
+     - 4.65%
      - -
    * - TT/pmos_rvt
      - unseen at 100 C
      - 421
-     - 3.14%
-     - 7.07%
+     - 1.79%
+     - 4.46%
      - -
    * - TT/pmos_rvt
      - unseen at 125 C
      - 446
-     - 2.70%
-     - 6.80%
+     - 1.76%
+     - 3.65%
      - -
    * - TT/pmos_rvt
      - unseen past the full-weight reach
      - 1878
-     - 12.96%
-     - 37.64%
+     - 2.71%
+     - 10.28%
      - not gated
    * - TT/pmos_rvt
      - between
      - 1372
-     - 2.33%
-     - 7.96%
+     - 1.53%
+     - 4.64%
      - pass
    * - TT/pmos_rvt
      - curves
      - 432
-     - 4.32%
-     - 8.16%
+     - 2.14%
+     - 4.75%
      - pass
    * - TT/pmos_rvt
      - temperature
      - 677
-     - 2.90%
-     - 8.27%
+     - 1.64%
+     - 4.65%
      - pass
    * - TT/pmos_rvt
      - reversed
      - 89
-     - 3.65%
-     - 9.66%
+     - 1.03%
+     - 3.75%
      - pass
    * - TT/pmos_lvt
      - every unseen point inside the reach
      - 3042
-     - 3.21%
-     - 10.00%
+     - 1.67%
+     - 4.82%
      - -
    * - TT/pmos_lvt
      - unseen at -40 C
      - 356
-     - 2.91%
-     - 10.97%
+     - 1.33%
+     - 5.38%
      - -
    * - TT/pmos_lvt
      - unseen at 0 C
      - 426
-     - 3.96%
-     - 10.66%
+     - 1.79%
+     - 4.84%
      - -
    * - TT/pmos_lvt
      - unseen at 25 C
      - 444
-     - 3.97%
-     - 10.92%
+     - 1.87%
+     - 5.17%
      - -
    * - TT/pmos_lvt
      - unseen at 75 C
      - 812
-     - 3.32%
-     - 9.89%
+     - 1.72%
+     - 4.94%
      - -
    * - TT/pmos_lvt
      - unseen at 100 C
      - 499
-     - 3.38%
-     - 9.24%
+     - 1.68%
+     - 4.47%
      - -
    * - TT/pmos_lvt
      - unseen at 125 C
      - 505
-     - 2.53%
-     - 8.46%
+     - 1.50%
+     - 3.76%
      - -
    * - TT/pmos_lvt
      - unseen past the full-weight reach
      - 1878
-     - 14.56%
-     - 39.51%
+     - 3.38%
+     - 11.32%
      - not gated
    * - TT/pmos_lvt
      - between
      - 1573
-     - 2.88%
-     - 10.38%
+     - 1.52%
+     - 4.50%
      - pass
    * - TT/pmos_lvt
      - curves
      - 689
-     - 4.11%
-     - 8.41%
+     - 2.68%
+     - 5.07%
      - pass
    * - TT/pmos_lvt
      - temperature
      - 812
-     - 3.32%
-     - 9.89%
+     - 1.72%
+     - 4.94%
      - pass
    * - TT/pmos_lvt
      - reversed
      - 99
-     - 3.81%
-     - 11.22%
+     - 1.22%
+     - 4.17%
      - pass
    * - TT/pmos_slvt
      - every unseen point inside the reach
      - 3412
-     - 2.54%
-     - 11.70%
+     - 1.50%
+     - 4.59%
      - -
    * - TT/pmos_slvt
      - unseen at -40 C
      - 469
-     - 2.45%
-     - 13.80%
+     - 1.30%
+     - 5.28%
      - -
    * - TT/pmos_slvt
      - unseen at 0 C
      - 500
-     - 2.82%
-     - 13.05%
+     - 1.66%
+     - 4.75%
      - -
    * - TT/pmos_slvt
      - unseen at 25 C
      - 503
-     - 2.83%
-     - 12.58%
+     - 1.72%
+     - 4.87%
      - -
    * - TT/pmos_slvt
      - unseen at 75 C
      - 871
-     - 2.65%
-     - 11.88%
+     - 1.53%
+     - 4.67%
      - -
    * - TT/pmos_slvt
      - unseen at 100 C
      - 524
-     - 2.26%
-     - 10.54%
+     - 1.47%
+     - 4.27%
      - -
    * - TT/pmos_slvt
      - unseen at 125 C
      - 545
-     - 2.07%
-     - 9.57%
+     - 1.39%
+     - 3.86%
      - -
    * - TT/pmos_slvt
      - unseen past the full-weight reach
      - 1878
-     - 15.64%
-     - 44.07%
+     - 3.85%
+     - 11.43%
      - not gated
    * - TT/pmos_slvt
      - between
      - 1759
-     - 2.97%
-     - 12.83%
+     - 1.52%
+     - 4.76%
      - pass
    * - TT/pmos_slvt
      - curves
      - 813
-     - 1.97%
-     - 5.99%
+     - 1.61%
+     - 3.83%
      - pass
    * - TT/pmos_slvt
      - temperature
      - 871
-     - 2.65%
-     - 11.88%
+     - 1.53%
+     - 4.67%
      - pass
    * - TT/pmos_slvt
      - reversed
      - 106
-     - 3.52%
-     - 12.07%
+     - 1.18%
+     - 3.56%
+     - pass
+   * - FF/pmos_lvt
+     - every unseen point inside the reach
+     - 3174
+     - 2.59%
+     - 7.13%
+     - -
+   * - FF/pmos_lvt
+     - unseen at -40 C
+     - 434
+     - 3.12%
+     - 6.59%
+     - -
+   * - FF/pmos_lvt
+     - unseen at 0 C
+     - 442
+     - 2.90%
+     - 6.94%
+     - -
+   * - FF/pmos_lvt
+     - unseen at 25 C
+     - 450
+     - 2.74%
+     - 7.35%
+     - -
+   * - FF/pmos_lvt
+     - unseen at 75 C
+     - 837
+     - 2.49%
+     - 7.87%
+     - -
+   * - FF/pmos_lvt
+     - unseen at 100 C
+     - 503
+     - 2.44%
+     - 6.86%
+     - -
+   * - FF/pmos_lvt
+     - unseen at 125 C
+     - 508
+     - 2.34%
+     - 5.91%
+     - -
+   * - FF/pmos_lvt
+     - unseen past the full-weight reach
+     - 2619
+     - 3.31%
+     - 12.53%
+     - not gated
+   * - FF/pmos_lvt
+     - between
+     - 1587
+     - 2.41%
+     - 6.58%
+     - pass
+   * - FF/pmos_lvt
+     - curves
+     - 782
+     - 4.04%
+     - 7.03%
+     - pass
+   * - FF/pmos_lvt
+     - temperature
+     - 837
+     - 2.49%
+     - 7.87%
+     - pass
+   * - FF/pmos_lvt
+     - reversed
+     - 100
+     - 1.86%
+     - 7.28%
      - pass
    * - FF/pmos_slvt
      - every unseen point inside the reach
      - 3467
-     - 4.24%
-     - 13.08%
+     - 2.23%
+     - 7.30%
      - -
    * - FF/pmos_slvt
      - unseen at -40 C
      - 483
-     - 3.54%
-     - 13.73%
+     - 2.31%
+     - 6.74%
      - -
    * - FF/pmos_slvt
      - unseen at 0 C
      - 502
-     - 4.47%
-     - 13.81%
+     - 2.35%
+     - 7.74%
      - -
    * - FF/pmos_slvt
      - unseen at 25 C
      - 507
-     - 4.62%
-     - 13.69%
+     - 2.29%
+     - 8.08%
      - -
    * - FF/pmos_slvt
      - unseen at 75 C
      - 877
-     - 4.41%
-     - 12.57%
+     - 2.09%
+     - 7.54%
      - -
    * - FF/pmos_slvt
      - unseen at 100 C
      - 539
-     - 4.19%
-     - 13.29%
+     - 2.16%
+     - 7.56%
      - -
    * - FF/pmos_slvt
      - unseen at 125 C
      - 559
-     - 3.94%
-     - 12.31%
+     - 2.25%
+     - 6.59%
      - -
    * - FF/pmos_slvt
      - unseen past the full-weight reach
      - 2641
-     - 15.45%
-     - 40.49%
+     - 3.35%
+     - 13.02%
      - not gated
    * - FF/pmos_slvt
      - between
      - 1802
-     - 4.61%
-     - 13.72%
+     - 2.38%
+     - 7.46%
      - pass
    * - FF/pmos_slvt
      - curves
      - 820
-     - 3.96%
-     - 9.18%
+     - 2.13%
+     - 6.07%
      - pass
    * - FF/pmos_slvt
      - temperature
      - 877
-     - 4.41%
-     - 12.57%
+     - 2.09%
+     - 7.54%
      - pass
    * - FF/pmos_slvt
      - reversed
      - 106
-     - 3.73%
-     - 14.19%
+     - 1.70%
+     - 6.46%
      - pass
    * - SS/nmos_rvt
      - every unseen point inside the reach
      - 2203
-     - 2.37%
-     - 8.16%
+     - 2.98%
+     - 5.69%
      - -
    * - SS/nmos_rvt
      - unseen at -40 C
      - 288
-     - 1.79%
-     - 9.68%
+     - 3.88%
+     - 5.93%
      - -
    * - SS/nmos_rvt
      - unseen at 0 C
      - 293
-     - 2.47%
-     - 9.27%
+     - 2.85%
+     - 4.58%
      - -
    * - SS/nmos_rvt
      - unseen at 25 C
      - 300
-     - 2.66%
-     - 8.73%
+     - 2.72%
+     - 4.33%
      - -
    * - SS/nmos_rvt
      - unseen at 75 C
      - 626
-     - 2.59%
-     - 7.60%
+     - 2.80%
+     - 4.68%
      - -
    * - SS/nmos_rvt
      - unseen at 100 C
      - 347
-     - 2.27%
-     - 7.01%
+     - 3.01%
+     - 5.56%
      - -
    * - SS/nmos_rvt
      - unseen at 125 C
      - 349
-     - 1.73%
-     - 6.51%
+     - 3.27%
+     - 6.19%
      - -
    * - SS/nmos_rvt
      - unseen past the full-weight reach
      - 1448
-     - 12.93%
-     - 30.23%
+     - 4.18%
+     - 13.94%
      - not gated
    * - SS/nmos_rvt
      - between
      - 1292
-     - 2.15%
-     - 8.59%
+     - 3.24%
+     - 5.82%
      - pass
    * - SS/nmos_rvt
      - curves
      - 242
-     - 2.65%
-     - 7.46%
+     - 2.40%
+     - 3.92%
      - pass
    * - SS/nmos_rvt
      - temperature
      - 626
-     - 2.59%
-     - 7.60%
+     - 2.80%
+     - 4.68%
      - pass
    * - SS/nmos_rvt
      - reversed
      - 84
-     - 3.30%
-     - 9.24%
+     - 2.63%
+     - 6.57%
      - pass
    * - SS/pmos_rvt
      - every unseen point inside the reach
      - 2269
-     - 2.12%
-     - 7.77%
+     - 1.28%
+     - 3.65%
      - -
    * - SS/pmos_rvt
      - unseen at -40 C
      - 288
-     - 2.34%
-     - 8.70%
+     - 1.37%
+     - 5.04%
      - -
    * - SS/pmos_rvt
      - unseen at 0 C
      - 301
-     - 2.20%
-     - 8.52%
+     - 1.20%
+     - 3.96%
      - -
    * - SS/pmos_rvt
      - unseen at 25 C
      - 326
-     - 2.33%
-     - 8.43%
+     - 1.36%
+     - 3.50%
      - -
    * - SS/pmos_rvt
      - unseen at 75 C
      - 639
-     - 2.33%
-     - 7.79%
+     - 1.37%
+     - 3.29%
      - -
    * - SS/pmos_rvt
      - unseen at 100 C
      - 353
-     - 2.00%
-     - 6.99%
+     - 1.21%
+     - 3.05%
      - -
    * - SS/pmos_rvt
      - unseen at 125 C
      - 362
-     - 1.77%
-     - 6.02%
+     - 1.12%
+     - 3.06%
      - -
    * - SS/pmos_rvt
      - unseen past the full-weight reach
      - 1448
-     - 12.34%
-     - 35.08%
+     - 3.52%
+     - 9.71%
      - not gated
    * - SS/pmos_rvt
      - between
      - 1333
-     - 2.10%
-     - 7.99%
+     - 1.35%
+     - 3.99%
      - pass
    * - SS/pmos_rvt
      - curves
      - 254
-     - 1.67%
-     - 5.02%
+     - 1.08%
+     - 2.31%
      - pass
    * - SS/pmos_rvt
      - temperature
      - 639
-     - 2.33%
-     - 7.79%
+     - 1.37%
+     - 3.29%
      - pass
    * - SS/pmos_rvt
      - reversed
      - 86
-     - 2.77%
-     - 7.43%
+     - 0.92%
+     - 2.38%
      - pass
    * - SS/nmos_lvt
      - every unseen point inside the reach
      - 2672
-     - 2.53%
-     - 10.23%
+     - 2.56%
+     - 4.69%
      - -
    * - SS/nmos_lvt
      - unseen at -40 C
      - 349
-     - 2.42%
-     - 12.27%
+     - 3.22%
+     - 5.82%
      - -
    * - SS/nmos_lvt
      - unseen at 0 C
      - 355
-     - 2.99%
-     - 11.72%
+     - 2.41%
+     - 4.42%
      - -
    * - SS/nmos_lvt
      - unseen at 25 C
      - 359
-     - 3.04%
-     - 11.12%
+     - 2.23%
+     - 4.11%
      - -
    * - SS/nmos_lvt
      - unseen at 75 C
      - 695
-     - 2.80%
-     - 9.95%
+     - 2.44%
+     - 4.24%
      - -
    * - SS/nmos_lvt
      - unseen at 100 C
      - 438
-     - 2.48%
-     - 8.79%
+     - 2.54%
+     - 4.39%
      - -
    * - SS/nmos_lvt
      - unseen at 125 C
      - 476
-     - 1.81%
-     - 7.88%
+     - 2.80%
+     - 4.76%
      - -
    * - SS/nmos_lvt
      - unseen past the full-weight reach
      - 1448
-     - 14.62%
-     - 34.82%
+     - 5.40%
+     - 9.93%
      - not gated
    * - SS/nmos_lvt
      - between
      - 1505
-     - 2.45%
-     - 11.10%
+     - 2.86%
+     - 5.09%
      - pass
    * - SS/nmos_lvt
      - curves
      - 453
-     - 2.50%
-     - 8.34%
+     - 2.09%
+     - 3.82%
      - pass
    * - SS/nmos_lvt
      - temperature
      - 695
-     - 2.80%
-     - 9.95%
+     - 2.44%
+     - 4.24%
      - pass
    * - SS/nmos_lvt
      - reversed
      - 97
-     - 4.28%
-     - 10.45%
+     - 1.94%
+     - 4.21%
      - pass
    * - SS/pmos_lvt
      - every unseen point inside the reach
      - 2809
-     - 2.24%
-     - 9.84%
+     - 1.37%
+     - 3.69%
      - -
    * - SS/pmos_lvt
      - unseen at -40 C
      - 348
-     - 2.56%
-     - 11.13%
+     - 1.33%
+     - 5.08%
      - -
    * - SS/pmos_lvt
      - unseen at 0 C
      - 354
-     - 2.24%
-     - 11.15%
+     - 1.19%
+     - 4.00%
      - -
    * - SS/pmos_lvt
      - unseen at 25 C
      - 362
-     - 2.06%
-     - 11.03%
+     - 1.30%
+     - 3.60%
      - -
    * - SS/pmos_lvt
      - unseen at 75 C
      - 762
-     - 2.52%
-     - 9.99%
+     - 1.56%
+     - 3.41%
      - -
    * - SS/pmos_lvt
      - unseen at 100 C
      - 483
-     - 2.67%
-     - 8.39%
+     - 1.48%
+     - 3.18%
      - -
    * - SS/pmos_lvt
      - unseen at 125 C
      - 500
-     - 1.74%
-     - 7.37%
+     - 1.27%
+     - 3.00%
      - -
    * - SS/pmos_lvt
      - unseen past the full-weight reach
      - 1448
-     - 13.76%
-     - 38.19%
+     - 4.08%
+     - 10.14%
      - not gated
    * - SS/pmos_lvt
      - between
      - 1551
-     - 2.19%
-     - 10.34%
+     - 1.35%
+     - 4.06%
      - pass
    * - SS/pmos_lvt
      - curves
      - 510
-     - 2.29%
-     - 5.36%
+     - 1.48%
+     - 3.23%
      - pass
    * - SS/pmos_lvt
      - temperature
      - 762
-     - 2.52%
-     - 9.99%
+     - 1.56%
+     - 3.41%
      - pass
    * - SS/pmos_lvt
      - reversed
      - 97
-     - 3.51%
-     - 9.40%
+     - 0.97%
+     - 2.94%
      - pass
    * - SS/nmos_slvt
      - every unseen point inside the reach
      - 3344
-     - 2.80%
-     - 11.68%
+     - 2.75%
+     - 5.25%
      - -
    * - SS/nmos_slvt
      - unseen at -40 C
      - 468
-     - 2.42%
-     - 14.32%
+     - 3.58%
+     - 6.44%
      - -
    * - SS/nmos_slvt
      - unseen at 0 C
      - 496
-     - 3.44%
-     - 13.39%
+     - 2.55%
+     - 4.80%
      - -
    * - SS/nmos_slvt
      - unseen at 25 C
      - 500
-     - 3.41%
-     - 12.87%
+     - 2.36%
+     - 4.52%
      - -
    * - SS/nmos_slvt
      - unseen at 75 C
      - 858
-     - 2.81%
-     - 12.37%
+     - 2.56%
+     - 4.74%
      - -
    * - SS/nmos_slvt
      - unseen at 100 C
      - 508
-     - 2.13%
-     - 10.35%
+     - 2.76%
+     - 5.06%
      - -
    * - SS/nmos_slvt
      - unseen at 125 C
      - 514
-     - 1.85%
-     - 9.47%
+     - 3.09%
+     - 5.48%
      - -
    * - SS/nmos_slvt
      - unseen past the full-weight reach
      - 1448
-     - 16.28%
-     - 39.13%
+     - 6.50%
+     - 11.24%
      - not gated
    * - SS/nmos_slvt
      - between
      - 1713
-     - 3.01%
-     - 12.57%
+     - 2.97%
+     - 5.61%
      - pass
    * - SS/nmos_slvt
      - curves
      - 803
-     - 2.27%
-     - 8.42%
+     - 2.56%
+     - 5.13%
      - pass
    * - SS/nmos_slvt
      - temperature
      - 858
-     - 2.81%
-     - 12.37%
+     - 2.56%
+     - 4.74%
      - pass
    * - SS/nmos_slvt
      - reversed
      - 105
-     - 4.91%
-     - 11.00%
+     - 2.14%
+     - 4.46%
      - pass
    * - SS/pmos_slvt
      - every unseen point inside the reach
      - 3333
-     - 2.44%
-     - 11.46%
+     - 1.39%
+     - 3.74%
      - -
    * - SS/pmos_slvt
      - unseen at -40 C
      - 433
-     - 3.20%
-     - 13.62%
+     - 1.11%
+     - 5.17%
      - -
    * - SS/pmos_slvt
      - unseen at 0 C
      - 491
-     - 3.21%
-     - 12.58%
+     - 1.47%
+     - 4.00%
      - -
    * - SS/pmos_slvt
      - unseen at 25 C
      - 501
-     - 3.08%
-     - 12.05%
+     - 1.53%
+     - 3.75%
      - -
    * - SS/pmos_slvt
      - unseen at 75 C
      - 865
-     - 2.26%
-     - 12.21%
+     - 1.48%
+     - 3.52%
      - -
    * - SS/pmos_slvt
      - unseen at 100 C
      - 515
-     - 1.77%
-     - 9.85%
+     - 1.38%
+     - 3.22%
      - -
    * - SS/pmos_slvt
      - unseen at 125 C
      - 528
-     - 1.73%
-     - 8.96%
+     - 1.33%
+     - 2.99%
      - -
    * - SS/pmos_slvt
      - unseen past the full-weight reach
      - 1448
-     - 15.09%
-     - 41.96%
+     - 4.54%
+     - 10.53%
      - not gated
    * - SS/pmos_slvt
      - between
      - 1715
-     - 2.66%
-     - 12.64%
+     - 1.44%
+     - 4.14%
      - pass
    * - SS/pmos_slvt
      - curves
      - 784
-     - 1.87%
-     - 5.89%
+     - 1.38%
+     - 2.95%
      - pass
    * - SS/pmos_slvt
      - temperature
      - 865
-     - 2.26%
-     - 12.21%
+     - 1.48%
+     - 3.52%
      - pass
    * - SS/pmos_slvt
      - reversed
      - 105
-     - 3.84%
-     - 10.67%
+     - 1.00%
+     - 2.84%
      - pass
 
 The intrinsic copy's sweep is met by the same card with rs = rd = 0. Its errors say how well the intrinsic parameters describe BSIM-CMG without its series resistance. They are reported, and the device gate does not apply to them.
 
-.. list-table:: Strong inversion on the intrinsic copy's sweep, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Strong inversion on the intrinsic copy's sweep, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -1415,323 +1528,517 @@ The intrinsic copy's sweep is met by the same card with rs = rd = 0. Its errors 
    * - TT/nmos_rvt
      - between
      - 1372
-     - 3.44%
-     - 7.89%
+     - 2.81%
+     - 8.13%
    * - TT/nmos_rvt
      - curves
      - 357
-     - 4.27%
-     - 5.73%
+     - 2.67%
+     - 4.50%
    * - TT/nmos_rvt
      - temperature
      - 640
-     - 3.18%
-     - 7.20%
+     - 3.43%
+     - 9.22%
    * - TT/nmos_rvt
      - reversed
      - 88
-     - 3.23%
-     - 5.01%
+     - 3.73%
+     - 10.90%
    * - TT/pmos_rvt
      - between
      - 1388
-     - 3.45%
-     - 6.40%
+     - 2.00%
+     - 5.22%
    * - TT/pmos_rvt
      - curves
      - 455
-     - 1.74%
-     - 4.38%
+     - 3.20%
+     - 4.89%
    * - TT/pmos_rvt
      - temperature
      - 689
-     - 2.64%
-     - 4.71%
+     - 2.52%
+     - 4.78%
    * - TT/pmos_rvt
      - reversed
      - 90
-     - 2.53%
-     - 5.16%
+     - 2.97%
+     - 6.12%
    * - TT/pmos_lvt
      - between
      - 1579
-     - 4.03%
-     - 7.55%
+     - 2.22%
+     - 6.15%
    * - TT/pmos_lvt
      - curves
      - 716
-     - 2.25%
-     - 5.50%
+     - 3.83%
+     - 5.62%
    * - TT/pmos_lvt
      - temperature
      - 825
-     - 2.73%
-     - 5.76%
+     - 2.92%
+     - 5.60%
    * - TT/pmos_lvt
      - reversed
      - 100
-     - 3.76%
-     - 6.54%
+     - 3.56%
+     - 7.61%
    * - TT/pmos_slvt
      - between
      - 1782
-     - 4.06%
-     - 8.08%
+     - 2.46%
+     - 6.69%
    * - TT/pmos_slvt
      - curves
      - 816
-     - 3.47%
-     - 6.40%
+     - 3.66%
+     - 6.16%
    * - TT/pmos_slvt
      - temperature
      - 874
-     - 3.53%
-     - 6.29%
+     - 2.84%
+     - 5.92%
    * - TT/pmos_slvt
      - reversed
      - 106
-     - 3.69%
-     - 6.10%
+     - 4.13%
+     - 7.82%
+   * - FF/pmos_lvt
+     - between
+     - 1597
+     - 2.75%
+     - 9.39%
+   * - FF/pmos_lvt
+     - curves
+     - 785
+     - 4.99%
+     - 7.89%
+   * - FF/pmos_lvt
+     - temperature
+     - 848
+     - 3.41%
+     - 8.52%
+   * - FF/pmos_lvt
+     - reversed
+     - 100
+     - 4.85%
+     - 12.24%
    * - FF/pmos_slvt
      - between
      - 1824
-     - 4.75%
-     - 9.82%
+     - 3.00%
+     - 9.70%
    * - FF/pmos_slvt
      - curves
      - 824
-     - 3.59%
-     - 7.03%
+     - 4.01%
+     - 7.13%
    * - FF/pmos_slvt
      - temperature
      - 889
-     - 3.98%
-     - 8.56%
+     - 3.37%
+     - 9.00%
    * - FF/pmos_slvt
      - reversed
      - 106
-     - 5.17%
-     - 9.09%
+     - 5.13%
+     - 12.75%
    * - SS/nmos_rvt
      - between
      - 1303
-     - 2.68%
-     - 5.52%
+     - 2.96%
+     - 6.76%
    * - SS/nmos_rvt
      - curves
      - 246
-     - 3.14%
-     - 4.46%
+     - 3.19%
+     - 4.63%
    * - SS/nmos_rvt
      - temperature
      - 630
-     - 2.31%
-     - 4.63%
+     - 3.61%
+     - 7.55%
    * - SS/nmos_rvt
      - reversed
      - 84
-     - 2.21%
-     - 4.05%
+     - 3.97%
+     - 9.36%
    * - SS/pmos_rvt
      - between
      - 1345
-     - 2.96%
-     - 5.80%
+     - 1.75%
+     - 4.23%
    * - SS/pmos_rvt
      - curves
      - 263
-     - 2.49%
-     - 4.48%
+     - 2.75%
+     - 5.41%
    * - SS/pmos_rvt
      - temperature
      - 642
-     - 2.25%
-     - 4.33%
+     - 1.90%
+     - 4.13%
    * - SS/pmos_rvt
      - reversed
      - 86
-     - 1.98%
-     - 4.24%
+     - 2.30%
+     - 5.11%
    * - SS/nmos_lvt
      - between
      - 1528
-     - 3.53%
-     - 7.12%
+     - 2.83%
+     - 4.65%
    * - SS/nmos_lvt
      - curves
      - 495
-     - 4.02%
-     - 6.22%
+     - 3.25%
+     - 5.09%
    * - SS/nmos_lvt
      - temperature
      - 715
-     - 3.01%
-     - 6.36%
+     - 3.16%
+     - 4.75%
    * - SS/nmos_lvt
      - reversed
      - 97
-     - 2.91%
-     - 4.93%
+     - 3.11%
+     - 5.06%
    * - SS/pmos_lvt
      - between
      - 1559
-     - 3.54%
-     - 6.49%
+     - 1.83%
+     - 5.18%
    * - SS/pmos_lvt
      - curves
      - 523
-     - 2.33%
-     - 4.63%
+     - 3.09%
+     - 5.81%
    * - SS/pmos_lvt
      - temperature
      - 783
-     - 2.68%
-     - 4.90%
+     - 2.40%
+     - 4.67%
    * - SS/pmos_lvt
      - reversed
      - 98
-     - 2.85%
-     - 5.06%
+     - 2.95%
+     - 6.15%
    * - SS/nmos_slvt
      - between
      - 1729
-     - 4.17%
-     - 8.87%
+     - 2.96%
+     - 5.01%
    * - SS/nmos_slvt
      - curves
      - 805
-     - 3.73%
-     - 7.47%
+     - 3.92%
+     - 5.71%
    * - SS/nmos_slvt
      - temperature
      - 859
-     - 3.51%
-     - 7.66%
+     - 3.21%
+     - 5.05%
    * - SS/nmos_slvt
      - reversed
      - 106
-     - 3.45%
-     - 6.44%
+     - 3.03%
+     - 5.29%
    * - SS/pmos_slvt
      - between
      - 1730
-     - 3.99%
-     - 7.58%
+     - 2.03%
+     - 5.70%
    * - SS/pmos_slvt
      - curves
      - 798
-     - 2.74%
-     - 5.76%
+     - 3.17%
+     - 6.33%
    * - SS/pmos_slvt
      - temperature
      - 866
-     - 3.31%
-     - 5.83%
+     - 2.33%
+     - 5.32%
    * - SS/pmos_slvt
      - reversed
      - 106
-     - 3.29%
-     - 5.47%
+     - 3.39%
+     - 7.36%
 
 Series resistance
 -----------------
 
-The kit cards hold their series resistance inside BSIM-CMG (``rdsmod = 0``), which divides the current by 1 + G_ch·R_ds, so no single external resistor reproduces it. For each strong-inversion fit point at 25 C with V_ds from 0.05 V to VDD and V_gs up to VDD, ``quvana.fit.resistance`` finds the resistance a side that brings the intrinsic copy's current down to the kit card's. The range of those values bounds rs, and rd follows rs. I_on is the channel current at V_gs = V_ds = VDD, and the share lost is 1 - I_on/I_on without the resistance, on the VS card with rs = rd = 0 and on BSIM-CMG's intrinsic copy.
+The kit cards hold their series resistance inside BSIM-CMG (``rdsmod = 0``), which divides the channel current by 1 + G_ch·R_ds, with G_ch its channel conductance in the card's own charge terms. The VS card does the same with its own charges and rs + rd, and rd follows rs. The card's value a side is (rdswmin + rdsw + lrdsw·1e-6/L_eff)·1.0025/W_eff in µm, halved, where 1.0025 is BSIM-CMG's smoothing of its gate-voltage term at prwgs = 0. The fit starts rs there and bounds it by the parameter table. I_on is the channel current at V_gs = V_ds = VDD, and the share lost is 1 - I_on/I_on without the resistance, on the VS card with rs = rd = 0 and on BSIM-CMG's intrinsic copy.
 
-.. list-table:: Series resistance, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Series resistance, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
-     - least (ohm at V_gs, V_ds)
-     - greatest (ohm at V_gs, V_ds)
-     - points
+     - kit card a side (ohm)
      - fitted rs (ohm)
+     - fitted over kit
      - I_on lost, VS
      - I_on lost, BSIM-CMG
    * - TT/nmos_rvt
-     - 1812 at (0.7 V, 0.05 V)
-     - 3543 at (0.4 V, 0.12 V)
-     - 176
-     - 2097
-     - 27.80%
+     - 1479
+     - 1103
+     - 0.75
+     - 37.34%
      - 32.53%
    * - TT/pmos_rvt
-     - 2119 at (0.7 V, 0.05 V)
-     - 3752 at (0.4 V, 0.14 V)
-     - 182
-     - 2365
-     - 32.98%
+     - 1777
+     - 1577
+     - 0.89
+     - 37.21%
      - 35.97%
    * - TT/pmos_lvt
-     - 2072 at (0.7 V, 0.05 V)
-     - 3495 at (0.32 V, 0.63 V)
-     - 191
-     - 2378
-     - 36.13%
+     - 1777
+     - 1562
+     - 0.88
+     - 41.35%
      - 40.22%
    * - TT/pmos_slvt
-     - 2035 at (0.7 V, 0.05 V)
-     - 3557 at (0.3 V, 0.16 V)
-     - 233
-     - 2395
-     - 37.68%
+     - 1777
+     - 1562
+     - 0.88
+     - 44.28%
      - 43.54%
+   * - FF/pmos_lvt
+     - 1624
+     - 1435
+     - 0.88
+     - 51.45%
+     - 50.63%
    * - FF/pmos_slvt
-     - 1838 at (0.76 V, 0.05 V)
-     - 3807 at (0.24 V, 0.77 V)
-     - 284
-     - 2186
-     - 46.20%
+     - 1624
+     - 1430
+     - 0.88
+     - 54.02%
      - 53.56%
    * - SS/nmos_rvt
-     - 2126 at (0.62 V, 0.05 V)
-     - 3101 at (0.42 V, 0.05 V)
-     - 80
-     - 2282
-     - 22.97%
+     - 1652
+     - 1212
+     - 0.73
+     - 31.26%
      - 26.18%
    * - SS/pmos_rvt
-     - 2411 at (0.62 V, 0.05 V)
-     - 3600 at (0.4 V, 0.32 V)
-     - 97
-     - 2570
-     - 24.90%
+     - 1954
+     - 1719
+     - 0.88
+     - 28.28%
      - 27.00%
    * - SS/nmos_lvt
-     - 2044 at (0.62 V, 0.05 V)
-     - 3167 at (0.4 V, 0.14 V)
-     - 116
-     - 2278
-     - 23.88%
+     - 1652
+     - 1271
+     - 0.77
+     - 33.47%
      - 29.17%
    * - SS/pmos_lvt
-     - 2339 at (0.62 V, 0.05 V)
-     - 3369 at (0.4 V, 0.18 V)
-     - 116
-     - 2589
-     - 27.98%
+     - 1954
+     - 1711
+     - 0.88
+     - 32.73%
      - 31.24%
    * - SS/nmos_slvt
-     - 1989 at (0.62 V, 0.05 V)
-     - 3506 at (0.3 V, 0.12 V)
-     - 151
-     - 2281
-     - 24.37%
+     - 1652
+     - 1269
+     - 0.77
+     - 35.13%
      - 31.40%
    * - SS/pmos_slvt
-     - 2285 at (0.62 V, 0.05 V)
-     - 3693 at (0.3 V, 0.16 V)
-     - 151
-     - 2617
-     - 29.92%
+     - 1954
+     - 1712
+     - 0.88
+     - 36.14%
      - 34.71%
+
+Card geometry and fitted parameters
+-----------------------------------
+
+Each card holds the fin, oxide and length offsets of the kit card it fits. C_ins is 3.9·ε0/eot, the I-V length is L + xl - 2·lint and the C-V length is L + xl - 2·dlc, both at the drawn length L that every kit device shares. When ua, ud or ptwg ends within 1% of its range from zero, the fit fixes it at zero, holds the parameters that act only through it at their table defaults and runs the joint refinement again. The table gives those parameters in brackets.
+
+You judge how firmly the sweeps fix each free variable of the final joint refinement by its standard error, the square root of the diagonal of s²·(JᵀJ)⁻¹. J is the Jacobian of the weighted residual vector at the fitted point and s² is the residual sum of squares over the degrees of freedom. The variable of ute is mu0's temperature exponent vtht + ute - 1, and the variables of agidl, aigc and aigsd are their natural logarithms. The fit holds each standard error to 1% of the variable's bound range and each correlation between two variables within ±0.99. A variable without effect or a singular Jacobian fails the card in the fit. A wider standard error or a stronger correlation does not, and ``signoff/pending`` lists each card that has one. ``build/reports/device_fit/PROCESS_CARD.rst`` gives every variable of a card with its standard error, share of range, strongest partner and correlation.
+
+.. list-table:: Card geometry and fitted parameters, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+   :header-rows: 1
+
+   * - card
+     - hfin (nm)
+     - tfin (nm)
+     - eot (nm)
+     - C_ins (F/m^2)
+     - I-V length (nm)
+     - C-V length (nm)
+     - free variables
+     - fixed at zero (silenced)
+     - standard errors above the limit
+     - widest standard error (share of range)
+     - variables correlated past the limit
+     - strongest correlation
+   * - TT/nmos_rvt
+     - 32
+     - 6.5
+     - 1
+     - 0.03453
+     - 25
+     - 21
+     - 37
+     - ua (eu), ud (ucs)
+     - 7
+     - beta2t 11.5%
+     - 0
+     - bgidl and egidl at -0.967
+   * - TT/pmos_rvt
+     - 32
+     - 6.5
+     - 1
+     - 0.03453
+     - 26
+     - 21
+     - 41
+     - none
+     - 12
+     - beta1 50.9%
+     - 0
+     - bgidl and egidl at -0.983
+   * - TT/pmos_lvt
+     - 32
+     - 6.5
+     - 1
+     - 0.03453
+     - 26
+     - 21
+     - 41
+     - none
+     - 10
+     - beta1 106%
+     - 0
+     - bgidl and egidl at -0.985
+   * - TT/pmos_slvt
+     - 32
+     - 6.5
+     - 1
+     - 0.03453
+     - 26
+     - 21
+     - 41
+     - none
+     - 11
+     - beta1 77%
+     - 0
+     - bgidl and egidl at -0.990
+   * - FF/pmos_lvt
+     - 34
+     - 7
+     - 0.75
+     - 0.04604
+     - 24.5
+     - 19.5
+     - 41
+     - none
+     - 13
+     - beta1 77.2%
+     - 0
+     - bgidl and egidl at -0.986
+   * - FF/pmos_slvt
+     - 34
+     - 7
+     - 0.75
+     - 0.04604
+     - 24.5
+     - 19.5
+     - 41
+     - none
+     - 12
+     - beta1 70.3%
+     - 0
+     - bgidl and egidl at -0.988
+   * - SS/nmos_rvt
+     - 30
+     - 6
+     - 1.25
+     - 0.02763
+     - 26.5
+     - 22.5
+     - 37
+     - ua (eu), ud (ucs)
+     - 6
+     - beta2t 11.3%
+     - 0
+     - vsat0 and beta1 at -0.957
+   * - SS/pmos_rvt
+     - 30
+     - 6
+     - 1.25
+     - 0.02763
+     - 27.5
+     - 22.5
+     - 41
+     - none
+     - 10
+     - beta1 192%
+     - 0
+     - bgidl and egidl at -0.987
+   * - SS/nmos_lvt
+     - 30
+     - 6
+     - 1.25
+     - 0.02763
+     - 26.5
+     - 22.5
+     - 41
+     - none
+     - 9
+     - beta2t 11.9%
+     - 0
+     - lambda and ud at +0.962
+   * - SS/pmos_lvt
+     - 30
+     - 6
+     - 1.25
+     - 0.02763
+     - 27.5
+     - 22.5
+     - 41
+     - none
+     - 10
+     - beta1 124%
+     - 0
+     - bgidl and egidl at -0.988
+   * - SS/nmos_slvt
+     - 30
+     - 6
+     - 1.25
+     - 0.02763
+     - 26.5
+     - 22.5
+     - 41
+     - none
+     - 9
+     - beta2t 11.8%
+     - 0
+     - vsat0 and beta1 at -0.959
+   * - SS/pmos_slvt
+     - 30
+     - 6
+     - 1.25
+     - 0.02763
+     - 27.5
+     - 22.5
+     - 41
+     - none
+     - 10
+     - beta1 95.3%
+     - 0
+     - bgidl and egidl at -0.990
 
 I_eff bias points
 -----------------
 
 I_H is the channel current at V_gs = VDD, V_ds = VDD/2, I_L at V_gs = VDD/2, V_ds = VDD, and I_eff = (I_H + I_L)/2. Both points lie on the half-supply curves, which the fit never sees.
 
-.. list-table:: I_eff errors, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: I_eff errors, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -1743,406 +2050,442 @@ I_H is the channel current at V_gs = VDD, V_ds = VDD/2, I_L at V_gs = VDD/2, V_d
    * - TT/nmos_rvt
      - -40
      - yes
-     - +4.22%
-     - +4.69%
-     - +4.23%
+     - -4.69%
+     - -4.02%
+     - -4.67%
    * - TT/nmos_rvt
      - 0
      - yes
-     - +4.42%
-     - +6.65%
-     - +4.54%
+     - -3.32%
+     - -1.77%
+     - -3.24%
    * - TT/nmos_rvt
      - 25
      - yes
-     - +4.43%
-     - +6.39%
-     - +4.55%
+     - -2.86%
+     - -1.69%
+     - -2.79%
    * - TT/nmos_rvt
      - 75
      - yes
-     - +4.33%
-     - +4.62%
-     - +4.35%
+     - -2.44%
+     - -2.71%
+     - -2.46%
    * - TT/nmos_rvt
      - 100
      - yes
-     - +4.25%
-     - +3.53%
-     - +4.18%
+     - -2.38%
+     - -3.42%
+     - -2.47%
    * - TT/nmos_rvt
      - 125
      - yes
-     - +4.16%
-     - +2.45%
-     - +3.98%
+     - -2.37%
+     - -4.14%
+     - -2.55%
    * - TT/pmos_rvt
      - -40
      - yes
-     - +2.06%
-     - +10.50%
-     - +2.38%
+     - -1.09%
+     - +4.67%
+     - -0.87%
    * - TT/pmos_rvt
      - 0
      - yes
-     - +2.67%
-     - +11.88%
-     - +3.21%
+     - -0.09%
+     - +6.73%
+     - +0.31%
    * - TT/pmos_rvt
      - 25
      - yes
-     - +2.89%
-     - +11.14%
-     - +3.50%
+     - +0.28%
+     - +6.53%
+     - +0.74%
    * - TT/pmos_rvt
      - 75
      - yes
-     - +2.90%
-     - +8.15%
-     - +3.46%
+     - +0.54%
+     - +4.66%
+     - +0.97%
    * - TT/pmos_rvt
      - 100
      - yes
-     - +2.68%
-     - +6.36%
-     - +3.13%
-   * - TT/pmos_rvt
-     - 125
-     - yes
-     - +2.30%
-     - +4.52%
-     - +2.61%
-   * - TT/pmos_lvt
-     - -40
-     - yes
-     - +2.85%
-     - +7.48%
-     - +3.33%
-   * - TT/pmos_lvt
-     - 0
-     - yes
-     - +3.08%
-     - +7.70%
-     - +3.67%
-   * - TT/pmos_lvt
-     - 25
-     - yes
-     - +3.12%
-     - +7.05%
-     - +3.68%
-   * - TT/pmos_lvt
-     - 75
-     - yes
-     - +2.83%
-     - +4.87%
-     - +3.19%
-   * - TT/pmos_lvt
-     - 100
-     - yes
-     - +2.49%
-     - +3.56%
-     - +2.69%
-   * - TT/pmos_lvt
-     - 125
-     - yes
-     - +2.01%
-     - +2.19%
-     - +2.04%
-   * - TT/pmos_slvt
-     - -40
-     - yes
-     - +4.29%
-     - +1.74%
-     - +3.80%
-   * - TT/pmos_slvt
-     - 0
-     - yes
-     - +4.23%
-     - +2.44%
-     - +3.86%
-   * - TT/pmos_slvt
-     - 25
-     - yes
-     - +4.09%
-     - +2.34%
-     - +3.70%
-   * - TT/pmos_slvt
-     - 75
-     - yes
-     - +3.45%
-     - +1.40%
-     - +2.95%
-   * - TT/pmos_slvt
-     - 100
-     - yes
-     - +2.94%
-     - +0.68%
-     - +2.36%
-   * - TT/pmos_slvt
-     - 125
-     - yes
-     - +2.28%
-     - -0.15%
-     - +1.63%
-   * - FF/pmos_slvt
-     - -40
-     - yes
-     - +5.37%
-     - +2.43%
-     - +4.69%
-   * - FF/pmos_slvt
-     - 0
-     - yes
-     - +5.23%
-     - +3.30%
-     - +4.76%
-   * - FF/pmos_slvt
-     - 25
-     - yes
-     - +5.00%
-     - +3.39%
-     - +4.59%
-   * - FF/pmos_slvt
-     - 75
-     - yes
-     - +4.18%
-     - +2.87%
-     - +3.83%
-   * - FF/pmos_slvt
-     - 100
-     - yes
-     - +3.57%
-     - +2.36%
-     - +3.23%
-   * - FF/pmos_slvt
-     - 125
-     - yes
-     - +2.83%
-     - +1.73%
-     - +2.51%
-   * - SS/nmos_rvt
-     - -40
-     - yes
-     - +2.25%
-     - +1.99%
-     - +2.25%
-   * - SS/nmos_rvt
-     - 0
-     - yes
-     - +2.88%
-     - +7.04%
-     - +2.97%
-   * - SS/nmos_rvt
-     - 25
-     - yes
-     - +3.03%
-     - +7.36%
-     - +3.15%
-   * - SS/nmos_rvt
-     - 75
-     - yes
-     - +2.99%
-     - +5.34%
-     - +3.10%
-   * - SS/nmos_rvt
-     - 100
-     - yes
-     - +2.88%
-     - +3.84%
-     - +2.93%
-   * - SS/nmos_rvt
-     - 125
-     - yes
-     - +2.74%
-     - +2.31%
-     - +2.71%
-   * - SS/pmos_rvt
-     - -40
-     - yes
-     - -0.19%
-     - +6.97%
-     - -0.07%
-   * - SS/pmos_rvt
-     - 0
-     - yes
-     - +0.96%
-     - +10.85%
-     - +1.29%
-   * - SS/pmos_rvt
-     - 25
-     - yes
-     - +1.43%
-     - +10.53%
-     - +1.85%
-   * - SS/pmos_rvt
-     - 75
-     - yes
-     - +1.79%
-     - +7.47%
-     - +2.23%
-   * - SS/pmos_rvt
-     - 100
-     - yes
-     - +1.69%
-     - +5.48%
-     - +2.05%
-   * - SS/pmos_rvt
-     - 125
-     - yes
-     - +1.42%
+     - +0.48%
      - +3.42%
-     - +1.65%
-   * - SS/nmos_lvt
-     - -40
-     - yes
-     - +4.11%
-     - +2.46%
-     - +3.99%
-   * - SS/nmos_lvt
-     - 0
-     - yes
-     - +4.47%
-     - +4.71%
-     - +4.50%
-   * - SS/nmos_lvt
-     - 25
-     - yes
-     - +4.52%
-     - +4.63%
-     - +4.53%
-   * - SS/nmos_lvt
-     - 75
-     - yes
-     - +4.36%
-     - +3.01%
-     - +4.19%
-   * - SS/nmos_lvt
-     - 100
-     - yes
-     - +4.21%
-     - +1.92%
-     - +3.90%
-   * - SS/nmos_lvt
+     - +0.83%
+   * - TT/pmos_rvt
      - 125
      - yes
-     - +4.03%
-     - +0.81%
-     - +3.57%
-   * - SS/pmos_lvt
-     - -40
-     - yes
-     - +0.87%
-     - +7.05%
-     - +1.27%
-   * - SS/pmos_lvt
-     - 0
-     - yes
-     - +1.54%
-     - +7.83%
+     - +0.30%
      - +2.11%
-   * - SS/pmos_lvt
-     - 25
-     - yes
-     - +1.79%
-     - +7.13%
-     - +2.37%
-   * - SS/pmos_lvt
-     - 75
-     - yes
-     - +1.85%
-     - +4.56%
-     - +2.24%
-   * - SS/pmos_lvt
-     - 100
-     - yes
-     - +1.64%
-     - +3.02%
-     - +1.86%
-   * - SS/pmos_lvt
-     - 125
-     - yes
-     - +1.28%
-     - +1.43%
-     - +1.31%
-   * - SS/nmos_slvt
+     - +0.55%
+   * - TT/pmos_lvt
      - -40
      - yes
-     - +5.54%
-     - +0.90%
-     - +4.77%
-   * - SS/nmos_slvt
+     - -0.45%
+     - +2.38%
+     - -0.16%
+   * - TT/pmos_lvt
      - 0
      - yes
-     - +5.78%
-     - +2.34%
-     - +5.17%
-   * - SS/nmos_slvt
+     - +0.44%
+     - +3.53%
+     - +0.83%
+   * - TT/pmos_lvt
      - 25
      - yes
-     - +5.76%
-     - +2.37%
-     - +5.13%
-   * - SS/nmos_slvt
-     - 75
-     - yes
-     - +5.46%
-     - +1.43%
-     - +4.64%
-   * - SS/nmos_slvt
-     - 100
-     - yes
-     - +5.23%
      - +0.73%
-     - +4.28%
+     - +3.45%
+     - +1.12%
+   * - TT/pmos_lvt
+     - 75
+     - yes
+     - +0.85%
+     - +2.36%
+     - +1.11%
+   * - TT/pmos_lvt
+     - 100
+     - yes
+     - +0.72%
+     - +1.57%
+     - +0.88%
+   * - TT/pmos_lvt
+     - 125
+     - yes
+     - +0.48%
+     - +0.71%
+     - +0.53%
+   * - TT/pmos_slvt
+     - -40
+     - yes
+     - +0.15%
+     - -0.27%
+     - +0.07%
+   * - TT/pmos_slvt
+     - 0
+     - yes
+     - +0.98%
+     - +0.80%
+     - +0.94%
+   * - TT/pmos_slvt
+     - 25
+     - yes
+     - +1.20%
+     - +0.96%
+     - +1.15%
+   * - TT/pmos_slvt
+     - 75
+     - yes
+     - +1.19%
+     - +0.59%
+     - +1.05%
+   * - TT/pmos_slvt
+     - 100
+     - yes
+     - +1.02%
+     - +0.19%
+     - +0.80%
+   * - TT/pmos_slvt
+     - 125
+     - yes
+     - +0.74%
+     - -0.29%
+     - +0.46%
+   * - FF/pmos_lvt
+     - -40
+     - yes
+     - -1.26%
+     - +2.91%
+     - -0.65%
+   * - FF/pmos_lvt
+     - 0
+     - yes
+     - -0.11%
+     - +3.68%
+     - +0.52%
+   * - FF/pmos_lvt
+     - 25
+     - yes
+     - +0.20%
+     - +3.56%
+     - +0.80%
+   * - FF/pmos_lvt
+     - 75
+     - yes
+     - +0.16%
+     - +2.55%
+     - +0.65%
+   * - FF/pmos_lvt
+     - 100
+     - yes
+     - -0.12%
+     - +1.82%
+     - +0.30%
+   * - FF/pmos_lvt
+     - 125
+     - yes
+     - -0.55%
+     - +1.00%
+     - -0.20%
+   * - FF/pmos_slvt
+     - -40
+     - yes
+     - -0.43%
+     - -0.84%
+     - -0.52%
+   * - FF/pmos_slvt
+     - 0
+     - yes
+     - +0.67%
+     - +0.21%
+     - +0.56%
+   * - FF/pmos_slvt
+     - 25
+     - yes
+     - +0.90%
+     - +0.43%
+     - +0.78%
+   * - FF/pmos_slvt
+     - 75
+     - yes
+     - +0.67%
+     - +0.20%
+     - +0.54%
+   * - FF/pmos_slvt
+     - 100
+     - yes
+     - +0.29%
+     - -0.15%
+     - +0.16%
+   * - FF/pmos_slvt
+     - 125
+     - yes
+     - -0.24%
+     - -0.60%
+     - -0.35%
+   * - SS/nmos_rvt
+     - -40
+     - yes
+     - -3.66%
+     - -2.65%
+     - -3.64%
+   * - SS/nmos_rvt
+     - 0
+     - yes
+     - -2.51%
+     - +1.96%
+     - -2.42%
+   * - SS/nmos_rvt
+     - 25
+     - yes
+     - -2.26%
+     - +2.16%
+     - -2.14%
+   * - SS/nmos_rvt
+     - 75
+     - yes
+     - -2.36%
+     - +0.09%
+     - -2.25%
+   * - SS/nmos_rvt
+     - 100
+     - yes
+     - -2.58%
+     - -1.37%
+     - -2.52%
+   * - SS/nmos_rvt
+     - 125
+     - yes
+     - -2.87%
+     - -2.85%
+     - -2.87%
+   * - SS/pmos_rvt
+     - -40
+     - yes
+     - -1.08%
+     - +2.48%
+     - -1.02%
+   * - SS/pmos_rvt
+     - 0
+     - yes
+     - +0.02%
+     - +6.39%
+     - +0.24%
+   * - SS/pmos_rvt
+     - 25
+     - yes
+     - +0.47%
+     - +6.43%
+     - +0.75%
+   * - SS/pmos_rvt
+     - 75
+     - yes
+     - +0.90%
+     - +4.35%
+     - +1.17%
+   * - SS/pmos_rvt
+     - 100
+     - yes
+     - +0.92%
+     - +2.90%
+     - +1.11%
+   * - SS/pmos_rvt
+     - 125
+     - yes
+     - +0.84%
+     - +1.40%
+     - +0.90%
+   * - SS/nmos_lvt
+     - -40
+     - yes
+     - -3.02%
+     - -4.59%
+     - -3.13%
+   * - SS/nmos_lvt
+     - 0
+     - yes
+     - -1.81%
+     - -1.82%
+     - -1.81%
+   * - SS/nmos_lvt
+     - 25
+     - yes
+     - -1.46%
+     - -1.50%
+     - -1.46%
+   * - SS/nmos_lvt
+     - 75
+     - yes
+     - -1.23%
+     - -2.32%
+     - -1.36%
+   * - SS/nmos_lvt
+     - 100
+     - yes
+     - -1.25%
+     - -3.04%
+     - -1.48%
+   * - SS/nmos_lvt
+     - 125
+     - yes
+     - -1.30%
+     - -3.80%
+     - -1.66%
+   * - SS/pmos_lvt
+     - -40
+     - yes
+     - -0.47%
+     - +1.97%
+     - -0.31%
+   * - SS/pmos_lvt
+     - 0
+     - yes
+     - +0.48%
+     - +3.63%
+     - +0.77%
+   * - SS/pmos_lvt
+     - 25
+     - yes
+     - +0.85%
+     - +3.53%
+     - +1.15%
+   * - SS/pmos_lvt
+     - 75
+     - yes
+     - +1.20%
+     - +2.18%
+     - +1.34%
+   * - SS/pmos_lvt
+     - 100
+     - yes
+     - +1.19%
+     - +1.23%
+     - +1.20%
+   * - SS/pmos_lvt
+     - 125
+     - yes
+     - +1.09%
+     - +0.24%
+     - +0.94%
+   * - SS/nmos_slvt
+     - -40
+     - yes
+     - -2.46%
+     - -5.52%
+     - -2.97%
+   * - SS/nmos_slvt
+     - 0
+     - yes
+     - -1.07%
+     - -3.84%
+     - -1.56%
+   * - SS/nmos_slvt
+     - 25
+     - yes
+     - -0.64%
+     - -3.57%
+     - -1.18%
+   * - SS/nmos_slvt
+     - 75
+     - yes
+     - -0.30%
+     - -3.95%
+     - -1.04%
+   * - SS/nmos_slvt
+     - 100
+     - yes
+     - -0.27%
+     - -4.37%
+     - -1.14%
    * - SS/nmos_slvt
      - 125
      - yes
-     - +4.98%
-     - -0.03%
-     - +3.88%
+     - -0.29%
+     - -4.83%
+     - -1.29%
    * - SS/pmos_slvt
      - -40
      - yes
-     - +1.86%
-     - +3.38%
-     - +2.08%
+     - +0.09%
+     - -0.51%
+     - +0.00%
    * - SS/pmos_slvt
      - 0
      - yes
-     - +2.17%
-     - +3.78%
-     - +2.45%
+     - +0.91%
+     - +0.76%
+     - +0.88%
    * - SS/pmos_slvt
      - 25
      - yes
-     - +2.24%
-     - +3.37%
-     - +2.45%
+     - +1.22%
+     - +0.90%
+     - +1.16%
    * - SS/pmos_slvt
      - 75
      - yes
-     - +1.98%
-     - +1.75%
-     - +1.93%
+     - +1.47%
+     - +0.36%
+     - +1.23%
    * - SS/pmos_slvt
      - 100
      - yes
-     - +1.63%
-     - +0.70%
-     - +1.42%
+     - +1.45%
+     - -0.12%
+     - +1.08%
    * - SS/pmos_slvt
      - 125
      - yes
-     - +1.14%
-     - -0.43%
-     - +0.75%
+     - +1.34%
+     - -0.68%
+     - +0.84%
 
 GIDL, gate current and off current
 ----------------------------------
 
 Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG value is at least 1e-15 A. The leakage currents count from that floor and the channel current from 1e-14 A. A dash means that no such point exists.
 
-.. list-table:: Leakage currents, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Leakage currents, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -2153,8 +2496,8 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - TT/nmos_rvt
      - igidl
      - 2339
-     - 0.44%
-     - 94.80%
+     - 0.01%
+     - 0.06%
    * - TT/nmos_rvt
      - igisl
      - 0
@@ -2163,28 +2506,28 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - TT/nmos_rvt
      - igcs
      - 4820
-     - 4.07%
-     - 12.15%
+     - 24.80%
+     - 84.77%
    * - TT/nmos_rvt
      - igcd
      - 4820
-     - 3.31%
-     - 14.12%
+     - 29.99%
+     - 115.02%
    * - TT/nmos_rvt
      - igs
      - 6369
-     - 18.51%
-     - 44.86%
+     - 1.53%
+     - 3.48%
    * - TT/nmos_rvt
      - igd
      - 6272
-     - 11.17%
-     - 267.84%
+     - 1.56%
+     - 3.50%
    * - TT/pmos_rvt
      - igidl
      - 170
      - 11.15%
-     - 30.73%
+     - 30.60%
    * - TT/pmos_rvt
      - igisl
      - 0
@@ -2193,23 +2536,23 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - TT/pmos_rvt
      - igcs
      - 5413
-     - 4.56%
-     - 24.70%
+     - 6.23%
+     - 27.81%
    * - TT/pmos_rvt
      - igcd
      - 5413
-     - 5.02%
-     - 34.44%
+     - 7.14%
+     - 27.96%
    * - TT/pmos_rvt
      - igs
      - 6421
-     - 16.24%
-     - 147.95%
+     - 22.89%
+     - 156.71%
    * - TT/pmos_rvt
      - igd
      - 6309
-     - 26.49%
-     - 207.08%
+     - 21.37%
+     - 69.12%
    * - TT/pmos_lvt
      - igidl
      - 110
@@ -2223,23 +2566,23 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - TT/pmos_lvt
      - igcs
      - 5602
-     - 4.42%
-     - 25.19%
+     - 7.60%
+     - 30.91%
    * - TT/pmos_lvt
      - igcd
      - 5602
-     - 5.14%
-     - 35.13%
+     - 8.80%
+     - 31.19%
    * - TT/pmos_lvt
      - igs
      - 6467
-     - 11.93%
-     - 40.83%
+     - 4.19%
+     - 23.81%
    * - TT/pmos_lvt
      - igd
      - 6421
-     - 9.12%
-     - 208.62%
+     - 4.05%
+     - 23.13%
    * - TT/pmos_slvt
      - igidl
      - 57
@@ -2253,23 +2596,53 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - TT/pmos_slvt
      - igcs
      - 5751
-     - 9.71%
-     - 30.48%
+     - 8.90%
+     - 36.88%
    * - TT/pmos_slvt
      - igcd
      - 5750
-     - 9.76%
-     - 40.17%
+     - 11.00%
+     - 38.13%
    * - TT/pmos_slvt
      - igs
      - 6487
-     - 8.94%
-     - 30.74%
+     - 3.03%
+     - 15.20%
    * - TT/pmos_slvt
      - igd
      - 6459
-     - 9.23%
-     - 237.70%
+     - 3.36%
+     - 21.65%
+   * - FF/pmos_lvt
+     - igidl
+     - 124
+     - 14.65%
+     - 55.54%
+   * - FF/pmos_lvt
+     - igisl
+     - 0
+     - -
+     - -
+   * - FF/pmos_lvt
+     - igcs
+     - 6371
+     - 9.62%
+     - 33.83%
+   * - FF/pmos_lvt
+     - igcd
+     - 6371
+     - 10.04%
+     - 34.12%
+   * - FF/pmos_lvt
+     - igs
+     - 7244
+     - 3.31%
+     - 19.45%
+   * - FF/pmos_lvt
+     - igd
+     - 7196
+     - 3.86%
+     - 22.13%
    * - FF/pmos_slvt
      - igidl
      - 66
@@ -2283,28 +2656,28 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - FF/pmos_slvt
      - igcs
      - 6518
-     - 11.94%
-     - 39.69%
+     - 10.38%
+     - 36.42%
    * - FF/pmos_slvt
      - igcd
      - 6518
-     - 11.95%
-     - 53.96%
+     - 12.07%
+     - 37.84%
    * - FF/pmos_slvt
      - igs
      - 7264
-     - 8.89%
-     - 37.06%
+     - 2.89%
+     - 15.42%
    * - FF/pmos_slvt
      - igd
      - 7242
-     - 10.88%
-     - 277.35%
+     - 3.36%
+     - 21.15%
    * - SS/nmos_rvt
      - igidl
      - 2309
-     - 0.31%
-     - 87.41%
+     - 0.01%
+     - 0.06%
    * - SS/nmos_rvt
      - igisl
      - 0
@@ -2313,23 +2686,23 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - SS/nmos_rvt
      - igcs
      - 4220
-     - 1.95%
-     - 9.19%
+     - 22.75%
+     - 69.37%
    * - SS/nmos_rvt
      - igcd
      - 4219
-     - 4.00%
-     - 15.11%
+     - 27.55%
+     - 93.69%
    * - SS/nmos_rvt
      - igs
      - 5695
-     - 13.82%
-     - 37.81%
+     - 1.25%
+     - 2.81%
    * - SS/nmos_rvt
      - igd
      - 5843
-     - 7.30%
-     - 201.17%
+     - 1.26%
+     - 2.83%
    * - SS/pmos_rvt
      - igidl
      - 157
@@ -2343,28 +2716,28 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - SS/pmos_rvt
      - igcs
      - 4989
-     - 3.31%
-     - 16.73%
+     - 5.34%
+     - 23.75%
    * - SS/pmos_rvt
      - igcd
      - 4988
-     - 3.84%
-     - 23.06%
+     - 5.69%
+     - 23.88%
    * - SS/pmos_rvt
      - igs
      - 5980
-     - 17.08%
-     - 52.34%
+     - 22.23%
+     - 53.77%
    * - SS/pmos_rvt
      - igd
      - 5864
-     - 24.92%
-     - 195.88%
+     - 21.36%
+     - 68.25%
    * - SS/nmos_lvt
      - igidl
      - 2017
-     - 1.04%
-     - 98.37%
+     - 0.03%
+     - 0.18%
    * - SS/nmos_lvt
      - igisl
      - 0
@@ -2373,28 +2746,28 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - SS/nmos_lvt
      - igcs
      - 4654
-     - 2.00%
-     - 10.95%
+     - 27.40%
+     - 73.12%
    * - SS/nmos_lvt
      - igcd
      - 4654
-     - 4.40%
-     - 17.44%
+     - 32.71%
+     - 98.36%
    * - SS/nmos_lvt
      - igs
      - 5932
-     - 16.67%
-     - 41.47%
+     - 1.25%
+     - 2.80%
    * - SS/nmos_lvt
      - igd
      - 5725
-     - 12.47%
-     - 220.21%
+     - 1.25%
+     - 2.78%
    * - SS/pmos_lvt
      - igidl
      - 96
      - 11.57%
-     - 30.41%
+     - 30.38%
    * - SS/pmos_lvt
      - igisl
      - 0
@@ -2403,28 +2776,28 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - SS/pmos_lvt
      - igcs
      - 5176
-     - 3.53%
-     - 18.39%
+     - 6.14%
+     - 27.17%
    * - SS/pmos_lvt
      - igcd
      - 5175
-     - 3.75%
-     - 25.00%
+     - 7.07%
+     - 27.75%
    * - SS/pmos_lvt
      - igs
      - 6030
-     - 11.20%
-     - 50.36%
+     - 4.43%
+     - 43.42%
    * - SS/pmos_lvt
      - igd
      - 5976
-     - 7.77%
-     - 187.14%
+     - 4.12%
+     - 23.67%
    * - SS/nmos_slvt
      - igidl
      - 1772
-     - 2.38%
-     - 100.00%
+     - 0.04%
+     - 0.21%
    * - SS/nmos_slvt
      - igisl
      - 0
@@ -2433,28 +2806,28 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - SS/nmos_slvt
      - igcs
      - 4945
-     - 2.72%
-     - 14.82%
+     - 29.34%
+     - 84.79%
    * - SS/nmos_slvt
      - igcd
      - 4945
-     - 4.78%
-     - 20.17%
+     - 34.47%
+     - 112.99%
    * - SS/nmos_slvt
      - igs
      - 5582
-     - 20.31%
-     - 44.82%
+     - 1.47%
+     - 3.31%
    * - SS/nmos_slvt
      - igd
      - 5553
-     - 18.49%
-     - 232.63%
+     - 1.48%
+     - 3.31%
    * - SS/pmos_slvt
      - igidl
      - 46
-     - 12.01%
-     - 26.59%
+     - 12.05%
+     - 26.69%
    * - SS/pmos_slvt
      - igisl
      - 0
@@ -2463,27 +2836,27 @@ Leakage errors are relative, on the unseen points with V_ds >= 0 whose BSIM-CMG 
    * - SS/pmos_slvt
      - igcs
      - 5324
-     - 6.70%
-     - 22.72%
+     - 6.88%
+     - 33.77%
    * - SS/pmos_slvt
      - igcd
      - 5324
-     - 6.71%
-     - 29.30%
+     - 9.76%
+     - 35.86%
    * - SS/pmos_slvt
      - igs
      - 6056
-     - 9.07%
-     - 26.22%
+     - 3.32%
+     - 15.53%
    * - SS/pmos_slvt
      - igd
      - 6032
-     - 7.99%
-     - 234.80%
+     - 3.39%
+     - 23.81%
 
 The off current is channel plus GIDL at V_ds = VDD, counted here whatever its size. V_gs = 0 lies on an even index and is a fit point at the fit temperatures; its unseen neighbours at V_gs = -10 and +10 mV are listed with it.
 
-.. list-table:: Off current at V_ds = VDD, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Off current at V_ds = VDD, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -2499,1430 +2872,1559 @@ The off current is channel plus GIDL at V_ds = VDD, counted here whatever its si
      - yes
      - 6.10
      - 98%
-     - +0.06%
+     - -0.05%
    * - TT/nmos_rvt
      - -40
      - +0
      - no
      - 6.06
      - 98%
-     - +0.10%
+     - -0.09%
    * - TT/nmos_rvt
      - -40
      - +10
      - yes
      - 6.06
      - 96%
-     - +0.15%
+     - -0.14%
    * - TT/nmos_rvt
      - 0
      - -10
      - yes
      - 7.76
      - 78%
-     - +1.92%
+     - +0.41%
    * - TT/nmos_rvt
      - 0
      - +0
      - no
      - 8.51
      - 70%
-     - +2.63%
+     - +0.59%
    * - TT/nmos_rvt
      - 0
      - +10
      - yes
      - 9.68
      - 61%
-     - +3.46%
+     - +0.80%
    * - TT/nmos_rvt
      - 25
      - -10
      - yes
      - 13.18
      - 47%
-     - +5.18%
+     - +1.73%
    * - TT/nmos_rvt
      - 25
      - +0
      - no
      - 16.29
      - 37%
-     - +6.08%
+     - +2.08%
    * - TT/nmos_rvt
      - 25
      - +10
      - yes
      - 20.85
      - 29%
-     - +6.88%
+     - +2.41%
    * - TT/nmos_rvt
      - 75
      - -10
      - yes
      - 76.14
      - 8%
-     - +7.85%
+     - +2.97%
    * - TT/nmos_rvt
      - 75
      - +0
      - yes
      - 102.46
      - 6%
-     - +8.01%
+     - +3.10%
    * - TT/nmos_rvt
      - 75
      - +10
      - yes
      - 138.76
      - 4%
-     - +8.12%
+     - +3.20%
    * - TT/nmos_rvt
      - 100
      - -10
      - yes
      - 183.49
      - 3%
-     - +7.07%
+     - +2.48%
    * - TT/nmos_rvt
      - 100
      - +0
      - no
      - 245.16
      - 3%
-     - +7.12%
+     - +2.56%
    * - TT/nmos_rvt
      - 100
      - +10
      - yes
      - 328.37
      - 2%
-     - +7.14%
+     - +2.62%
    * - TT/nmos_rvt
      - 125
      - -10
      - yes
      - 408.77
      - 2%
-     - +5.84%
+     - +1.68%
    * - TT/nmos_rvt
      - 125
      - +0
      - no
      - 538.85
      - 1%
-     - +5.84%
+     - +1.73%
    * - TT/nmos_rvt
      - 125
      - +10
      - yes
      - 711.03
      - 1%
-     - +5.83%
+     - +1.78%
    * - TT/pmos_rvt
      - -40
      - -10
      - yes
      - 0.10
      - 0%
-     - +5.14%
+     - +0.25%
    * - TT/pmos_rvt
      - -40
      - +0
      - no
      - 0.16
      - 0%
-     - +4.54%
+     - -0.02%
    * - TT/pmos_rvt
      - -40
      - +10
      - yes
      - 0.26
      - 0%
-     - +3.95%
+     - -0.30%
    * - TT/pmos_rvt
      - 0
      - -10
      - yes
      - 2.45
      - 0%
-     - +8.39%
+     - +5.19%
    * - TT/pmos_rvt
      - 0
      - +0
      - no
      - 3.71
      - 0%
-     - +7.87%
+     - +4.88%
    * - TT/pmos_rvt
      - 0
      - +10
      - yes
      - 5.64
      - 0%
-     - +7.35%
+     - +4.57%
    * - TT/pmos_rvt
      - 25
      - -10
      - yes
      - 12.21
      - 0%
-     - +7.78%
+     - +5.27%
    * - TT/pmos_rvt
      - 25
      - +0
      - no
      - 17.91
      - 0%
-     - +7.31%
+     - +4.95%
    * - TT/pmos_rvt
      - 25
      - +10
      - yes
      - 26.27
      - 0%
-     - +6.83%
+     - +4.61%
    * - TT/pmos_rvt
      - 75
      - -10
      - yes
      - 159.52
      - 0%
-     - +3.14%
+     - +1.33%
    * - TT/pmos_rvt
      - 75
      - +0
      - yes
      - 221.36
      - 0%
-     - +2.78%
+     - +1.00%
    * - TT/pmos_rvt
      - 75
      - +10
      - yes
      - 307.15
      - 0%
-     - +2.42%
+     - +0.68%
    * - TT/pmos_rvt
      - 100
      - -10
      - yes
      - 453.50
      - 0%
-     - -0.05%
+     - -1.78%
    * - TT/pmos_rvt
      - 100
      - +0
      - no
      - 615.34
      - 0%
-     - -0.34%
+     - -2.06%
    * - TT/pmos_rvt
      - 100
      - +10
      - yes
      - 834.72
      - 0%
-     - -0.61%
+     - -2.34%
    * - TT/pmos_rvt
      - 125
      - -10
      - yes
      - 1140.78
      - 0%
-     - -3.41%
+     - -5.14%
    * - TT/pmos_rvt
      - 125
      - +0
      - no
      - 1517.01
      - 0%
-     - -3.59%
+     - -5.36%
    * - TT/pmos_rvt
      - 125
      - +10
      - yes
      - 2016.34
      - 0%
-     - -3.74%
+     - -5.55%
    * - TT/pmos_lvt
      - -40
      - -10
      - yes
      - 1.84
      - 0%
-     - +1.62%
+     - -2.25%
    * - TT/pmos_lvt
      - -40
      - +0
      - no
      - 3.00
      - 0%
-     - +1.37%
+     - -2.51%
    * - TT/pmos_lvt
      - -40
      - +10
      - yes
      - 4.89
      - 0%
-     - +1.09%
+     - -2.79%
    * - TT/pmos_lvt
      - 0
      - -10
      - yes
      - 30.71
      - 0%
-     - +7.25%
+     - +2.95%
    * - TT/pmos_lvt
      - 0
      - +0
      - no
      - 46.58
      - 0%
-     - +6.86%
+     - +2.60%
    * - TT/pmos_lvt
      - 0
      - +10
      - yes
      - 70.67
      - 0%
-     - +6.46%
+     - +2.24%
    * - TT/pmos_lvt
      - 25
      - -10
      - yes
      - 124.70
      - 0%
-     - +7.44%
+     - +3.15%
    * - TT/pmos_lvt
      - 25
      - +0
      - no
      - 182.65
      - 0%
-     - +7.01%
+     - +2.77%
    * - TT/pmos_lvt
      - 25
      - +10
      - yes
      - 267.49
      - 0%
-     - +6.57%
+     - +2.39%
    * - TT/pmos_lvt
      - 75
      - -10
      - yes
      - 1173.23
      - 0%
-     - +3.53%
+     - -0.40%
    * - TT/pmos_lvt
      - 75
      - +0
      - yes
      - 1623.94
      - 0%
-     - +3.17%
+     - -0.70%
    * - TT/pmos_lvt
      - 75
      - +10
      - yes
      - 2246.36
      - 0%
-     - +2.83%
+     - -0.96%
    * - TT/pmos_lvt
      - 100
      - -10
      - yes
      - 2913.78
      - 0%
-     - +0.62%
+     - -3.06%
    * - TT/pmos_lvt
      - 100
      - +0
      - no
      - 3938.32
      - 0%
-     - +0.38%
+     - -3.23%
    * - TT/pmos_lvt
      - 100
      - +10
      - yes
      - 5317.92
      - 0%
-     - +0.19%
+     - -3.35%
    * - TT/pmos_lvt
      - 125
      - -10
      - yes
      - 6486.61
      - 0%
-     - -2.38%
+     - -5.78%
    * - TT/pmos_lvt
      - 125
      - +0
      - no
      - 8580.04
      - 0%
-     - -2.47%
+     - -5.81%
    * - TT/pmos_lvt
      - 125
      - +10
      - yes
      - 11334.63
      - 0%
-     - -2.50%
+     - -5.77%
    * - TT/pmos_slvt
      - -40
      - -10
      - yes
      - 37.40
      - 0%
-     - -2.83%
+     - -4.92%
    * - TT/pmos_slvt
      - -40
      - +0
      - no
      - 60.84
      - 0%
-     - -3.32%
+     - -5.30%
    * - TT/pmos_slvt
      - -40
      - +10
      - yes
      - 98.98
      - 0%
-     - -3.79%
+     - -5.69%
    * - TT/pmos_slvt
      - 0
      - -10
      - yes
      - 402.22
      - 0%
-     - +2.89%
+     - +0.54%
    * - TT/pmos_slvt
      - 0
      - +0
      - no
      - 608.81
      - 0%
-     - +2.52%
+     - +0.16%
    * - TT/pmos_slvt
      - 0
      - +10
      - yes
      - 921.09
      - 0%
-     - +2.18%
+     - -0.20%
    * - TT/pmos_slvt
      - 25
      - -10
      - yes
      - 1315.05
      - 0%
-     - +3.86%
+     - +1.22%
    * - TT/pmos_slvt
      - 25
      - +0
      - no
      - 1919.28
      - 0%
-     - +3.65%
+     - +0.94%
    * - TT/pmos_slvt
      - 25
      - +10
      - yes
      - 2798.35
      - 0%
-     - +3.51%
+     - +0.71%
    * - TT/pmos_slvt
      - 75
      - -10
      - yes
      - 8673.36
      - 0%
-     - +3.06%
+     - -0.29%
    * - TT/pmos_slvt
      - 75
      - +0
      - yes
      - 11908.06
      - 0%
-     - +3.32%
+     - -0.16%
    * - TT/pmos_slvt
      - 75
      - +10
      - yes
      - 16314.21
      - 0%
-     - +3.71%
+     - +0.06%
    * - TT/pmos_slvt
      - 100
      - -10
      - yes
      - 18524.25
      - 0%
-     - +2.09%
+     - -1.59%
    * - TT/pmos_slvt
      - 100
      - +0
      - no
      - 24776.24
      - 0%
-     - +2.57%
+     - -1.26%
    * - TT/pmos_slvt
      - 100
      - +10
      - yes
      - 33049.05
      - 0%
-     - +3.16%
+     - -0.83%
    * - TT/pmos_slvt
      - 125
      - -10
      - yes
      - 35949.42
      - 0%
-     - +0.92%
+     - -3.01%
    * - TT/pmos_slvt
      - 125
      - +0
      - no
      - 46943.88
      - 0%
-     - +1.56%
+     - -2.51%
    * - TT/pmos_slvt
      - 125
      - +10
      - yes
      - 61102.69
      - 0%
-     - +2.27%
+     - -1.94%
+   * - FF/pmos_lvt
+     - -40
+     - -10
+     - yes
+     - 2.88
+     - 0%
+     - -4.18%
+   * - FF/pmos_lvt
+     - -40
+     - +0
+     - no
+     - 4.70
+     - 0%
+     - -4.34%
+   * - FF/pmos_lvt
+     - -40
+     - +10
+     - yes
+     - 7.66
+     - 0%
+     - -4.53%
+   * - FF/pmos_lvt
+     - 0
+     - -10
+     - yes
+     - 46.38
+     - 0%
+     - +1.38%
+   * - FF/pmos_lvt
+     - 0
+     - +0
+     - no
+     - 70.37
+     - 0%
+     - +1.05%
+   * - FF/pmos_lvt
+     - 0
+     - +10
+     - yes
+     - 106.76
+     - 0%
+     - +0.70%
+   * - FF/pmos_lvt
+     - 25
+     - -10
+     - yes
+     - 185.15
+     - 0%
+     - +1.64%
+   * - FF/pmos_lvt
+     - 25
+     - +0
+     - no
+     - 271.20
+     - 0%
+     - +1.24%
+   * - FF/pmos_lvt
+     - 25
+     - +10
+     - yes
+     - 397.19
+     - 0%
+     - +0.83%
+   * - FF/pmos_lvt
+     - 75
+     - -10
+     - yes
+     - 1695.19
+     - 0%
+     - -2.04%
+   * - FF/pmos_lvt
+     - 75
+     - +0
+     - yes
+     - 2346.15
+     - 0%
+     - -2.40%
+   * - FF/pmos_lvt
+     - 75
+     - +10
+     - yes
+     - 3244.85
+     - 0%
+     - -2.75%
+   * - FF/pmos_lvt
+     - 100
+     - -10
+     - yes
+     - 4163.36
+     - 0%
+     - -4.81%
+   * - FF/pmos_lvt
+     - 100
+     - +0
+     - no
+     - 5626.09
+     - 0%
+     - -5.06%
+   * - FF/pmos_lvt
+     - 100
+     - +10
+     - yes
+     - 7594.91
+     - 0%
+     - -5.27%
+   * - FF/pmos_lvt
+     - 125
+     - -10
+     - yes
+     - 9177.08
+     - 0%
+     - -7.67%
+   * - FF/pmos_lvt
+     - 125
+     - +0
+     - no
+     - 12135.33
+     - 0%
+     - -7.78%
+   * - FF/pmos_lvt
+     - 125
+     - +10
+     - yes
+     - 16025.73
+     - 0%
+     - -7.84%
    * - FF/pmos_slvt
      - -40
      - -10
      - yes
      - 58.41
      - 0%
-     - -2.98%
+     - -6.58%
    * - FF/pmos_slvt
      - -40
      - +0
      - no
      - 95.05
      - 0%
-     - -3.57%
+     - -6.96%
    * - FF/pmos_slvt
      - -40
      - +10
      - yes
      - 154.63
      - 0%
-     - -4.15%
+     - -7.37%
    * - FF/pmos_slvt
      - 0
      - -10
      - yes
      - 606.24
      - 0%
-     - +2.56%
+     - -1.24%
    * - FF/pmos_slvt
      - 0
      - +0
      - no
      - 917.63
      - 0%
-     - +2.10%
+     - -1.70%
    * - FF/pmos_slvt
      - 0
      - +10
      - yes
      - 1388.22
      - 0%
-     - +1.69%
+     - -2.15%
    * - FF/pmos_slvt
      - 25
      - -10
      - yes
      - 1947.36
      - 0%
-     - +3.46%
+     - -0.73%
    * - FF/pmos_slvt
      - 25
      - +0
      - no
      - 2841.58
      - 0%
-     - +3.19%
+     - -1.11%
    * - FF/pmos_slvt
      - 25
      - +10
      - yes
      - 4141.88
      - 0%
-     - +3.00%
+     - -1.45%
    * - FF/pmos_slvt
      - 75
      - -10
      - yes
      - 12479.38
      - 0%
-     - +2.65%
+     - -2.61%
    * - FF/pmos_slvt
      - 75
      - +0
      - yes
      - 17124.09
      - 0%
-     - +2.91%
+     - -2.60%
    * - FF/pmos_slvt
      - 75
      - +10
      - yes
      - 23443.69
      - 0%
-     - +3.30%
+     - -2.48%
    * - FF/pmos_slvt
      - 100
      - -10
      - yes
      - 26337.75
      - 0%
-     - +1.73%
+     - -4.06%
    * - FF/pmos_slvt
      - 100
      - +0
      - no
      - 35199.19
      - 0%
-     - +2.25%
+     - -3.83%
    * - FF/pmos_slvt
      - 100
      - +10
      - yes
      - 46904.91
      - 0%
-     - +2.89%
+     - -3.48%
    * - FF/pmos_slvt
      - 125
      - -10
      - yes
      - 50563.31
      - 0%
-     - +0.68%
+     - -5.57%
    * - FF/pmos_slvt
      - 125
      - +0
      - no
      - 65954.16
      - 0%
-     - +1.40%
+     - -5.14%
    * - FF/pmos_slvt
      - 125
      - +10
      - yes
      - 85728.09
      - 0%
-     - +2.23%
+     - -4.59%
    * - SS/nmos_rvt
      - -40
      - -10
      - yes
      - 3.27
      - 99%
-     - +0.04%
+     - -0.05%
    * - SS/nmos_rvt
      - -40
      - +0
      - no
      - 3.24
      - 98%
-     - +0.06%
+     - -0.09%
    * - SS/nmos_rvt
      - -40
      - +10
      - yes
      - 3.23
      - 96%
-     - +0.09%
+     - -0.15%
    * - SS/nmos_rvt
      - 0
      - -10
      - yes
      - 4.16
      - 79%
-     - +1.86%
+     - +0.65%
    * - SS/nmos_rvt
      - 0
      - +0
      - no
      - 4.55
      - 71%
-     - +2.56%
+     - +0.91%
    * - SS/nmos_rvt
      - 0
      - +10
      - yes
      - 5.16
      - 61%
-     - +3.39%
+     - +1.24%
    * - SS/nmos_rvt
      - 25
      - -10
      - yes
      - 7.11
      - 47%
-     - +5.25%
+     - +2.43%
    * - SS/nmos_rvt
      - 25
      - +0
      - no
      - 8.78
      - 37%
-     - +6.17%
+     - +2.90%
    * - SS/nmos_rvt
      - 25
      - +10
      - yes
      - 11.23
      - 29%
-     - +7.01%
+     - +3.35%
    * - SS/nmos_rvt
      - 75
      - -10
      - yes
      - 42.78
      - 8%
-     - +7.68%
+     - +3.64%
    * - SS/nmos_rvt
      - 75
      - +0
      - yes
      - 57.66
      - 6%
-     - +7.84%
+     - +3.78%
    * - SS/nmos_rvt
      - 75
      - +10
      - yes
      - 78.19
      - 4%
-     - +7.95%
+     - +3.90%
    * - SS/nmos_rvt
      - 100
      - -10
      - yes
      - 105.51
      - 3%
-     - +6.53%
+     - +2.67%
    * - SS/nmos_rvt
      - 100
      - +0
      - no
      - 141.15
      - 2%
-     - +6.57%
+     - +2.74%
    * - SS/nmos_rvt
      - 100
      - +10
      - yes
      - 189.27
      - 2%
-     - +6.60%
+     - +2.81%
    * - SS/nmos_rvt
      - 125
      - -10
      - yes
      - 240.15
      - 1%
-     - +4.88%
+     - +1.29%
    * - SS/nmos_rvt
      - 125
      - +0
      - no
      - 316.90
      - 1%
-     - +4.89%
+     - +1.35%
    * - SS/nmos_rvt
      - 125
      - +10
      - yes
      - 418.58
      - 1%
-     - +4.88%
+     - +1.40%
    * - SS/pmos_rvt
      - -40
      - -10
      - yes
      - 0.06
      - 0%
-     - +4.72%
+     - -0.04%
    * - SS/pmos_rvt
      - -40
      - +0
      - no
      - 0.10
      - 0%
-     - +4.19%
+     - -0.20%
    * - SS/pmos_rvt
      - -40
      - +10
      - yes
      - 0.16
      - 0%
-     - +3.67%
+     - -0.37%
    * - SS/pmos_rvt
      - 0
      - -10
      - yes
      - 1.61
      - 0%
-     - +8.35%
+     - +5.57%
    * - SS/pmos_rvt
      - 0
      - +0
      - no
      - 2.45
      - 0%
-     - +7.88%
+     - +5.35%
    * - SS/pmos_rvt
      - 0
      - +10
      - yes
      - 3.72
      - 0%
-     - +7.42%
+     - +5.12%
    * - SS/pmos_rvt
      - 25
      - -10
      - yes
      - 8.17
      - 0%
-     - +7.94%
+     - +5.94%
    * - SS/pmos_rvt
      - 25
      - +0
      - no
      - 11.99
      - 0%
-     - +7.51%
+     - +5.69%
    * - SS/pmos_rvt
      - 25
      - +10
      - yes
      - 17.59
      - 0%
-     - +7.09%
+     - +5.43%
    * - SS/pmos_rvt
      - 75
      - -10
      - yes
      - 109.38
      - 0%
-     - +3.61%
+     - +2.33%
    * - SS/pmos_rvt
      - 75
      - +0
      - yes
      - 151.81
      - 0%
-     - +3.28%
+     - +2.05%
    * - SS/pmos_rvt
      - 75
      - +10
      - yes
      - 210.69
      - 0%
-     - +2.96%
+     - +1.76%
    * - SS/pmos_rvt
      - 100
      - -10
      - yes
      - 314.02
      - 0%
-     - +0.52%
+     - -0.71%
    * - SS/pmos_rvt
      - 100
      - +0
      - no
      - 426.19
      - 0%
-     - +0.26%
+     - -0.98%
    * - SS/pmos_rvt
      - 100
      - +10
      - yes
      - 578.27
      - 0%
-     - +0.02%
+     - -1.24%
    * - SS/pmos_rvt
      - 125
      - -10
      - yes
      - 796.86
      - 0%
-     - -2.76%
+     - -4.08%
    * - SS/pmos_rvt
      - 125
      - +0
      - no
      - 1059.96
      - 0%
-     - -2.93%
+     - -4.29%
    * - SS/pmos_rvt
      - 125
      - +10
      - yes
      - 1409.30
      - 0%
-     - -3.06%
+     - -4.48%
    * - SS/nmos_lvt
      - -40
      - -10
      - yes
      - 4.08
      - 70%
-     - +0.78%
+     - -0.82%
    * - SS/nmos_lvt
      - -40
      - +0
      - no
      - 4.78
      - 59%
-     - +1.06%
+     - -1.14%
    * - SS/nmos_lvt
      - -40
      - +10
      - yes
      - 5.94
      - 46%
-     - +1.36%
+     - -1.51%
    * - SS/nmos_lvt
      - 0
      - -10
      - yes
      - 17.32
      - 17%
-     - +7.91%
+     - +3.00%
    * - SS/nmos_lvt
      - 0
      - +0
      - no
      - 24.55
      - 12%
-     - +8.38%
+     - +3.16%
    * - SS/nmos_lvt
      - 0
      - +10
      - yes
      - 35.46
      - 8%
-     - +8.71%
+     - +3.26%
    * - SS/nmos_lvt
      - 25
      - -10
      - yes
      - 52.54
      - 6%
-     - +10.00%
+     - +4.30%
    * - SS/nmos_lvt
      - 25
      - +0
      - no
      - 75.03
      - 4%
-     - +10.16%
+     - +4.35%
    * - SS/nmos_lvt
      - 25
      - +10
      - yes
      - 107.79
      - 3%
-     - +10.26%
+     - +4.38%
    * - SS/nmos_lvt
      - 75
      - -10
      - yes
      - 364.25
      - 1%
-     - +8.95%
+     - +3.01%
    * - SS/nmos_lvt
      - 75
      - +0
      - yes
      - 500.90
      - 1%
-     - +8.95%
+     - +3.00%
    * - SS/nmos_lvt
      - 75
      - +10
      - yes
      - 689.26
      - 0%
-     - +8.94%
+     - +2.98%
    * - SS/nmos_lvt
      - 100
      - -10
      - yes
      - 815.03
      - 0%
-     - +7.32%
+     - +1.47%
    * - SS/nmos_lvt
      - 100
      - +0
      - no
      - 1098.37
      - 0%
-     - +7.30%
+     - +1.45%
    * - SS/nmos_lvt
      - 100
      - +10
      - yes
      - 1480.56
      - 0%
-     - +7.28%
+     - +1.43%
    * - SS/nmos_lvt
      - 125
      - -10
      - yes
      - 1665.18
      - 0%
-     - +5.43%
+     - -0.28%
    * - SS/nmos_lvt
      - 125
      - +0
      - no
      - 2203.23
      - 0%
-     - +5.41%
+     - -0.30%
    * - SS/nmos_lvt
      - 125
      - +10
      - yes
      - 2915.28
      - 0%
-     - +5.39%
+     - -0.31%
    * - SS/pmos_lvt
      - -40
      - -10
      - yes
      - 1.18
      - 0%
-     - +1.53%
+     - -1.59%
    * - SS/pmos_lvt
      - -40
      - +0
      - no
      - 1.92
      - 0%
-     - +1.34%
+     - -1.79%
    * - SS/pmos_lvt
      - -40
      - +10
      - yes
      - 3.13
      - 0%
-     - +1.13%
+     - -2.01%
    * - SS/pmos_lvt
      - 0
      - -10
      - yes
      - 20.26
      - 0%
-     - +7.48%
+     - +3.92%
    * - SS/pmos_lvt
      - 0
      - +0
      - no
      - 30.74
      - 0%
-     - +7.16%
+     - +3.63%
    * - SS/pmos_lvt
      - 0
      - +10
      - yes
      - 46.64
      - 0%
-     - +6.82%
+     - +3.32%
    * - SS/pmos_lvt
      - 25
      - -10
      - yes
      - 83.59
      - 0%
-     - +7.86%
+     - +4.24%
    * - SS/pmos_lvt
      - 25
      - +0
      - no
      - 122.45
      - 0%
-     - +7.49%
+     - +3.92%
    * - SS/pmos_lvt
      - 25
      - +10
      - yes
      - 179.37
      - 0%
-     - +7.11%
+     - +3.59%
    * - SS/pmos_lvt
      - 75
      - -10
      - yes
      - 806.56
      - 0%
-     - +4.22%
+     - +0.80%
    * - SS/pmos_lvt
      - 75
      - +0
      - yes
      - 1116.81
      - 0%
-     - +3.89%
+     - +0.53%
    * - SS/pmos_lvt
      - 75
      - +10
      - yes
      - 1545.51
      - 0%
-     - +3.58%
+     - +0.29%
    * - SS/pmos_lvt
      - 100
      - -10
      - yes
      - 2024.27
      - 0%
-     - +1.36%
+     - -1.88%
    * - SS/pmos_lvt
      - 100
      - +0
      - no
      - 2737.33
      - 0%
-     - +1.14%
+     - -2.03%
    * - SS/pmos_lvt
      - 100
      - +10
      - yes
      - 3698.20
      - 0%
-     - +0.97%
+     - -2.15%
    * - SS/pmos_lvt
      - 125
      - -10
      - yes
      - 4549.18
      - 0%
-     - -1.61%
+     - -4.65%
    * - SS/pmos_lvt
      - 125
      - +0
      - no
      - 6020.78
      - 0%
-     - -1.69%
+     - -4.67%
    * - SS/pmos_lvt
      - 125
      - +10
      - yes
      - 7958.88
      - 0%
-     - -1.72%
+     - -4.64%
    * - SS/nmos_slvt
      - -40
      - -10
      - yes
      - 26.66
      - 9%
-     - +2.54%
+     - -2.77%
    * - SS/nmos_slvt
      - -40
      - +0
      - no
      - 41.43
      - 6%
-     - +2.64%
+     - -2.85%
    * - SS/nmos_slvt
      - -40
      - +10
      - yes
      - 65.31
      - 4%
-     - +2.70%
+     - -2.88%
    * - SS/nmos_slvt
      - 0
      - -10
      - yes
      - 187.50
      - 1%
-     - +10.33%
+     - +3.71%
    * - SS/nmos_slvt
      - 0
      - +0
      - no
      - 280.76
      - 1%
-     - +10.38%
+     - +3.76%
    * - SS/nmos_slvt
      - 0
      - +10
      - yes
      - 421.09
      - 1%
-     - +10.41%
+     - +3.80%
    * - SS/nmos_slvt
      - 25
      - -10
      - yes
      - 518.85
      - 1%
-     - +11.71%
+     - +4.90%
    * - SS/nmos_slvt
      - 25
      - +0
      - no
      - 753.07
      - 0%
-     - +11.73%
+     - +4.94%
    * - SS/nmos_slvt
      - 25
      - +10
      - yes
      - 1093.55
      - 0%
-     - +11.73%
+     - +4.98%
    * - SS/nmos_slvt
      - 75
      - -10
      - yes
      - 2707.98
      - 0%
-     - +10.26%
+     - +3.71%
    * - SS/nmos_slvt
      - 75
      - +0
      - yes
      - 3728.48
      - 0%
-     - +10.25%
+     - +3.73%
    * - SS/nmos_slvt
      - 75
      - +10
      - yes
      - 5133.05
      - 0%
-     - +10.24%
+     - +3.76%
    * - SS/nmos_slvt
      - 100
      - -10
      - yes
      - 5330.95
      - 0%
-     - +8.50%
+     - +2.24%
    * - SS/nmos_slvt
      - 100
      - +0
      - no
      - 7182.68
      - 0%
-     - +8.48%
+     - +2.27%
    * - SS/nmos_slvt
      - 100
      - +10
      - yes
      - 9675.34
      - 0%
-     - +8.47%
+     - +2.30%
    * - SS/nmos_slvt
      - 125
      - -10
      - yes
      - 9713.79
      - 0%
-     - +6.47%
+     - +0.56%
    * - SS/nmos_slvt
      - 125
      - +0
      - no
      - 12839.43
      - 0%
-     - +6.45%
+     - +0.59%
    * - SS/nmos_slvt
      - 125
      - +10
      - yes
      - 16964.37
      - 0%
-     - +6.43%
+     - +0.62%
    * - SS/pmos_slvt
      - -40
      - -10
      - yes
      - 23.94
      - 0%
-     - -0.69%
+     - -3.93%
    * - SS/pmos_slvt
      - -40
      - +0
      - no
      - 38.96
      - 0%
-     - -1.01%
+     - -4.24%
    * - SS/pmos_slvt
      - -40
      - +10
      - yes
      - 63.40
      - 0%
-     - -1.37%
+     - -4.56%
    * - SS/pmos_slvt
      - 0
      - -10
      - yes
      - 266.05
      - 0%
-     - +5.29%
+     - +1.68%
    * - SS/pmos_slvt
      - 0
      - +0
      - no
      - 402.84
      - 0%
-     - +4.88%
+     - +1.34%
    * - SS/pmos_slvt
      - 0
      - +10
      - yes
      - 609.73
      - 0%
-     - +4.47%
+     - +1.02%
    * - SS/pmos_slvt
      - 25
      - -10
      - yes
      - 884.21
      - 0%
-     - +5.91%
+     - +2.36%
    * - SS/pmos_slvt
      - 25
      - +0
      - no
      - 1291.13
      - 0%
-     - +5.55%
+     - +2.10%
    * - SS/pmos_slvt
      - 25
      - +10
      - yes
      - 1883.66
      - 0%
-     - +5.23%
+     - +1.88%
    * - SS/pmos_slvt
      - 75
      - -10
      - yes
      - 5991.63
      - 0%
-     - +3.76%
+     - +0.67%
    * - SS/pmos_slvt
      - 75
      - +0
      - yes
      - 8233.69
      - 0%
-     - +3.75%
+     - +0.77%
    * - SS/pmos_slvt
      - 75
      - +10
      - yes
      - 11292.47
      - 0%
-     - +3.83%
+     - +0.96%
    * - SS/pmos_slvt
      - 100
      - -10
      - yes
      - 12944.19
      - 0%
-     - +2.01%
+     - -0.77%
    * - SS/pmos_slvt
      - 100
      - +0
      - no
      - 17332.84
      - 0%
-     - +2.19%
+     - -0.48%
    * - SS/pmos_slvt
      - 100
      - +10
      - yes
      - 23151.93
      - 0%
-     - +2.45%
+     - -0.11%
    * - SS/pmos_slvt
      - 125
      - -10
      - yes
      - 25385.96
      - 0%
-     - +0.08%
+     - -2.36%
    * - SS/pmos_slvt
      - 125
      - +0
      - no
      - 33197.36
      - 0%
-     - +0.40%
+     - -1.93%
    * - SS/pmos_slvt
      - 125
      - +10
      - yes
      - 43282.39
      - 0%
-     - +0.79%
+     - -1.43%
 
 Gate current far from the supply
 --------------------------------
 
 Gate current of one fin at V_gs = -3 V in the device's own terms, drain, source and body at 0 and 25 C, the sum of the channel and edge tunnelling currents (``igcs``, ``igcd``, ``igs`` and ``igd``). The tunnelling exponents of the VS model continue linearly past a fixed bias, so that no current can overflow.
 
-.. list-table:: Gate current at 25 C, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_slvt, SS/nmos_rvt, SS/pmos_rvt, SS/nmos_lvt, SS/pmos_lvt, SS/nmos_slvt and SS/pmos_slvt
+.. list-table:: Gate current at 25 C, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt, FF/pmos_slvt, SS/nmos_rvt, SS/pmos_rvt, SS/nmos_lvt, SS/pmos_lvt, SS/nmos_slvt and SS/pmos_slvt
    :header-rows: 1
 
    * - card
      - VS (uA)
      - BSIM-CMG (uA)
    * - TT/nmos_rvt
-     - -1.2
+     - -1.22
      - -24
    * - TT/pmos_rvt
-     - -65.4
+     - -211
      - -279
    * - TT/pmos_lvt
-     - -8.59
+     - -9.54
      - -297
    * - TT/pmos_slvt
-     - -3.92
+     - -4.11
      - -317
+   * - FF/pmos_lvt
+     - -10.2
+     - -316
    * - FF/pmos_slvt
-     - -4.22
+     - -4.38
      - -337
    * - SS/nmos_rvt
-     - -1.12
+     - -1.14
      - -22.5
    * - SS/pmos_rvt
-     - -62.3
+     - -201
      - -261
    * - SS/nmos_lvt
-     - -0.754
+     - -0.767
      - -11.3
    * - SS/pmos_lvt
-     - -8.02
+     - -8.87
      - -278
    * - SS/nmos_slvt
-     - -0.53
+     - -0.546
      - -6.06
    * - SS/pmos_slvt
-     - -3.68
+     - -3.85
      - -296
 
 C-V
@@ -3930,7 +4432,7 @@ C-V
 
 C-V errors are relative, on the unseen C-V points at each V_ds, as median / 95th percentile. C_gd and C_dg carry the gate-drain charge of every switching edge.
 
-.. list-table:: C-V errors, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: C-V errors, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -3943,241 +4445,262 @@ C-V errors are relative, on the unseen C-V points at each V_ds, as median / 95th
    * - TT/nmos_rvt
      - 0
      - 176
-     - 1.73% / 4.28%
-     - 2.45% / 4.28%
-     - 2.45% / 5.24%
-     - 2.98% / 27.76%
+     - 1.39% / 6.51%
+     - 1.85% / 5.74%
+     - 1.85% / 5.74%
+     - 2.18% / 6.84%
    * - TT/nmos_rvt
      - 0.35
      - 176
-     - 1.73% / 15.49%
-     - 2.45% / 22.54%
-     - 2.45% / 13.81%
-     - 2.45% / 5.16%
+     - 2.17% / 9.30%
+     - 2.10% / 6.75%
+     - 1.85% / 12.09%
+     - 2.12% / 8.65%
    * - TT/nmos_rvt
      - 0.7
      - 176
-     - 1.73% / 23.22%
-     - 2.46% / 3.25%
-     - 2.45% / 17.54%
-     - 2.20% / 2.45%
+     - 2.03% / 12.14%
+     - 2.14% / 5.77%
+     - 1.86% / 16.10%
+     - 2.12% / 3.39%
    * - TT/pmos_rvt
      - 0
      - 176
-     - 0.70% / 4.54%
-     - 1.46% / 4.18%
-     - 1.47% / 4.17%
-     - 1.06% / 23.36%
+     - 1.14% / 6.25%
+     - 1.23% / 6.51%
+     - 1.23% / 6.51%
+     - 1.35% / 6.58%
    * - TT/pmos_rvt
      - 0.35
      - 176
-     - 1.00% / 9.23%
-     - 1.54% / 15.13%
-     - 2.54% / 10.22%
-     - 0.72% / 4.82%
+     - 1.32% / 6.16%
+     - 1.49% / 12.22%
+     - 1.89% / 7.59%
+     - 0.73% / 9.73%
    * - TT/pmos_rvt
      - 0.7
      - 176
-     - 1.56% / 16.00%
-     - 1.49% / 10.06%
-     - 2.84% / 9.31%
-     - 0.72% / 4.25%
+     - 1.23% / 6.67%
+     - 0.64% / 2.02%
+     - 1.67% / 8.07%
+     - 0.73% / 2.37%
    * - TT/pmos_lvt
      - 0
      - 176
-     - 1.35% / 5.05%
-     - 1.87% / 4.48%
-     - 1.97% / 4.33%
-     - 4.11% / 24.50%
+     - 1.37% / 6.52%
+     - 1.39% / 6.71%
+     - 1.39% / 6.71%
+     - 1.50% / 6.41%
    * - TT/pmos_lvt
      - 0.35
      - 176
-     - 1.38% / 9.27%
-     - 1.85% / 17.72%
-     - 1.93% / 10.59%
-     - 0.97% / 8.41%
+     - 1.94% / 6.64%
+     - 1.79% / 14.74%
+     - 2.47% / 8.36%
+     - 0.81% / 12.88%
    * - TT/pmos_lvt
      - 0.7
      - 176
-     - 1.52% / 17.26%
-     - 1.77% / 15.72%
-     - 2.96% / 9.52%
-     - 0.97% / 6.53%
+     - 1.67% / 7.01%
+     - 0.99% / 2.25%
+     - 2.17% / 8.71%
+     - 0.81% / 3.58%
    * - TT/pmos_slvt
      - 0
      - 176
-     - 1.65% / 5.24%
-     - 2.78% / 4.52%
-     - 2.78% / 4.78%
-     - 7.73% / 26.98%
+     - 1.91% / 7.48%
+     - 1.92% / 7.69%
+     - 1.92% / 7.69%
+     - 2.47% / 6.29%
    * - TT/pmos_slvt
      - 0.35
      - 176
-     - 2.73% / 8.80%
-     - 3.05% / 22.65%
-     - 3.27% / 12.04%
-     - 0.94% / 10.86%
+     - 2.84% / 7.44%
+     - 2.16% / 16.81%
+     - 3.62% / 9.04%
+     - 0.70% / 15.71%
    * - TT/pmos_slvt
      - 0.7
      - 176
-     - 3.14% / 17.50%
-     - 2.91% / 21.98%
-     - 4.53% / 10.51%
-     - 0.84% / 9.41%
+     - 2.06% / 7.72%
+     - 1.58% / 4.08%
+     - 2.35% / 9.30%
+     - 0.70% / 5.47%
+   * - FF/pmos_lvt
+     - 0
+     - 176
+     - 1.53% / 8.74%
+     - 1.56% / 8.90%
+     - 1.56% / 8.90%
+     - 1.45% / 8.27%
+   * - FF/pmos_lvt
+     - 0.385
+     - 176
+     - 1.96% / 8.68%
+     - 2.16% / 15.37%
+     - 2.47% / 10.43%
+     - 0.95% / 11.99%
+   * - FF/pmos_lvt
+     - 0.77
+     - 176
+     - 2.01% / 9.32%
+     - 1.12% / 2.98%
+     - 1.82% / 11.24%
+     - 0.95% / 4.61%
    * - FF/pmos_slvt
      - 0
      - 176
-     - 2.68% / 7.14%
-     - 2.79% / 6.72%
-     - 2.72% / 6.79%
-     - 8.69% / 29.71%
+     - 1.98% / 9.58%
+     - 1.92% / 9.77%
+     - 1.92% / 9.77%
+     - 2.64% / 7.57%
    * - FF/pmos_slvt
      - 0.385
      - 176
-     - 3.73% / 13.02%
-     - 3.48% / 39.99%
-     - 2.93% / 12.21%
-     - 0.62% / 9.30%
+     - 2.53% / 9.28%
+     - 2.77% / 17.44%
+     - 3.26% / 10.78%
+     - 0.79% / 14.75%
    * - FF/pmos_slvt
      - 0.77
      - 176
-     - 4.74% / 25.41%
-     - 3.15% / 30.70%
-     - 2.66% / 11.69%
-     - 0.62% / 13.90%
+     - 2.45% / 9.82%
+     - 1.64% / 5.07%
+     - 2.28% / 11.50%
+     - 0.79% / 6.80%
    * - SS/nmos_rvt
      - 0
      - 176
-     - 1.43% / 3.02%
-     - 2.09% / 3.36%
-     - 2.09% / 4.18%
-     - 2.62% / 25.40%
+     - 0.94% / 4.45%
+     - 1.47% / 4.14%
+     - 1.47% / 4.14%
+     - 2.20% / 5.20%
    * - SS/nmos_rvt
      - 0.315
      - 176
-     - 1.43% / 11.86%
-     - 2.11% / 11.62%
-     - 2.09% / 12.77%
-     - 2.62% / 10.55%
+     - 1.44% / 7.25%
+     - 1.71% / 8.19%
+     - 1.47% / 9.86%
+     - 2.20% / 13.79%
    * - SS/nmos_rvt
      - 0.63
      - 176
-     - 1.47% / 17.39%
-     - 2.13% / 3.28%
-     - 2.09% / 16.45%
-     - 2.46% / 2.62%
+     - 1.53% / 8.46%
+     - 1.68% / 4.94%
+     - 1.47% / 12.91%
+     - 2.20% / 3.38%
    * - SS/pmos_rvt
      - 0
      - 176
-     - 0.51% / 3.08%
-     - 1.03% / 2.86%
-     - 1.04% / 3.07%
-     - 1.32% / 20.83%
+     - 0.83% / 4.19%
+     - 0.90% / 4.42%
+     - 0.90% / 4.42%
+     - 1.03% / 5.09%
    * - SS/pmos_rvt
      - 0.315
      - 176
-     - 0.79% / 7.29%
-     - 1.03% / 7.06%
-     - 1.48% / 9.96%
-     - 1.12% / 9.53%
+     - 1.22% / 4.83%
+     - 1.15% / 13.22%
+     - 1.71% / 6.47%
+     - 0.80% / 11.45%
    * - SS/pmos_rvt
      - 0.63
      - 176
-     - 1.04% / 11.26%
-     - 1.06% / 6.45%
-     - 4.94% / 9.18%
-     - 1.12% / 2.84%
+     - 0.85% / 5.04%
+     - 0.45% / 1.65%
+     - 2.48% / 6.44%
+     - 0.80% / 2.03%
    * - SS/nmos_lvt
      - 0
      - 176
-     - 1.94% / 3.40%
-     - 2.87% / 3.51%
-     - 2.97% / 4.49%
-     - 5.82% / 27.08%
+     - 1.11% / 6.01%
+     - 1.62% / 4.76%
+     - 1.62% / 4.76%
+     - 3.27% / 5.37%
    * - SS/nmos_lvt
      - 0.315
      - 176
-     - 1.94% / 12.02%
-     - 2.98% / 18.72%
-     - 2.97% / 13.35%
-     - 3.40% / 13.77%
+     - 2.34% / 9.05%
+     - 2.56% / 10.87%
+     - 2.69% / 14.45%
+     - 3.27% / 18.36%
    * - SS/nmos_lvt
      - 0.63
      - 176
-     - 1.94% / 19.80%
-     - 2.97% / 3.54%
-     - 2.97% / 16.77%
-     - 2.84% / 3.40%
+     - 2.65% / 11.89%
+     - 2.31% / 5.93%
+     - 3.31% / 14.48%
+     - 3.17% / 3.57%
    * - SS/pmos_lvt
      - 0
      - 176
-     - 0.95% / 3.65%
-     - 1.34% / 3.22%
-     - 1.38% / 3.17%
-     - 3.70% / 22.13%
+     - 1.05% / 4.53%
+     - 1.10% / 4.71%
+     - 1.10% / 4.71%
+     - 1.18% / 4.91%
    * - SS/pmos_lvt
      - 0.315
      - 176
-     - 1.09% / 7.48%
-     - 1.20% / 8.72%
-     - 1.47% / 10.26%
-     - 1.47% / 13.26%
+     - 1.79% / 5.18%
+     - 1.42% / 14.93%
+     - 2.31% / 7.08%
+     - 0.88% / 13.85%
    * - SS/pmos_lvt
      - 0.63
      - 176
-     - 1.17% / 12.11%
-     - 1.25% / 10.32%
-     - 5.66% / 9.51%
-     - 1.47% / 4.70%
+     - 1.14% / 5.35%
+     - 0.64% / 1.82%
+     - 2.96% / 7.02%
+     - 0.88% / 3.10%
    * - SS/nmos_slvt
      - 0
      - 176
-     - 2.26% / 4.36%
-     - 2.37% / 4.33%
-     - 3.40% / 4.59%
-     - 10.83% / 28.18%
+     - 1.42% / 6.96%
+     - 2.12% / 5.12%
+     - 2.12% / 5.12%
+     - 4.13% / 5.62%
    * - SS/nmos_slvt
      - 0.315
      - 176
-     - 2.40% / 12.57%
-     - 3.82% / 23.80%
-     - 3.82% / 12.96%
-     - 4.23% / 16.60%
+     - 3.43% / 9.27%
+     - 3.60% / 11.95%
+     - 4.48% / 16.17%
+     - 4.13% / 21.03%
    * - SS/nmos_slvt
      - 0.63
      - 176
-     - 2.40% / 21.03%
-     - 3.82% / 7.04%
-     - 4.62% / 16.45%
-     - 3.48% / 4.24%
+     - 4.04% / 13.66%
+     - 2.79% / 6.28%
+     - 5.24% / 17.24%
+     - 3.27% / 4.13%
    * - SS/pmos_slvt
      - 0
      - 176
-     - 1.13% / 4.01%
-     - 1.76% / 3.36%
-     - 1.80% / 3.30%
-     - 6.90% / 24.03%
+     - 1.47% / 5.14%
+     - 1.43% / 5.28%
+     - 1.43% / 5.28%
+     - 1.66% / 4.55%
    * - SS/pmos_slvt
      - 0.315
      - 176
-     - 1.81% / 7.47%
-     - 1.74% / 9.42%
-     - 1.98% / 11.30%
-     - 1.71% / 16.28%
+     - 2.36% / 5.55%
+     - 1.74% / 15.41%
+     - 2.92% / 7.38%
+     - 0.77% / 15.38%
    * - SS/pmos_slvt
      - 0.63
      - 176
-     - 1.72% / 12.11%
-     - 1.80% / 14.12%
-     - 6.01% / 10.09%
-     - 1.71% / 6.49%
+     - 1.42% / 5.66%
+     - 1.05% / 2.67%
+     - 3.23% / 7.10%
+     - 0.77% / 4.06%
 
 Safe operation
 --------------
 
 On every forward curve of the kit card's sweep, up to V_gs = VDD + 0.45 V and V_ds = VDD + 0.1 V, ``quvana.fit.safe`` compares the sign of g_m and of g_ds between neighbouring grid points with BSIM-CMG's, wherever BSIM-CMG's conductance exceeds 1% of the largest on that curve. BSIM-CMG itself has negative g_m in places, so the rule is a comparison. A card that breaks it fails its fit and the device gate.
 
-.. list-table:: Signs of g_m and g_ds, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Signs of g_m and g_ds, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -4198,6 +4721,10 @@ On every forward curve of the kit card's sweep, up to V_gs = VDD + 0.45 V and V_
      - -
    * - TT/pmos_slvt
      - 9063
+     - 0
+     - -
+   * - FF/pmos_lvt
+     - 10115
      - 0
      - -
    * - FF/pmos_slvt
@@ -4234,7 +4761,7 @@ What-if response
 
 A fitted parameter must mean what its name says, because you change it to ask what a cell does. Each row changes the VS card and BSIM-CMG's card alike and gives the relative change of I_on (V_gs = V_ds = VDD, 25 C). The VS thermal velocity also sets the low-field mobility through eq. 12c, so its counterpart is BSIM-CMG's ``u0`` and ``vsat`` together. These are figures, not a gate.
 
-.. list-table:: I_on changes at 25 C, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_slvt, SS/nmos_rvt, SS/pmos_rvt, SS/nmos_lvt, SS/pmos_lvt, SS/nmos_slvt and SS/pmos_slvt
+.. list-table:: I_on changes at 25 C, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt, FF/pmos_slvt, SS/nmos_rvt, SS/pmos_rvt, SS/nmos_lvt, SS/pmos_lvt, SS/nmos_slvt and SS/pmos_slvt
    :header-rows: 1
 
    * - card
@@ -4246,145 +4773,169 @@ A fitted parameter must mean what its name says, because you change it to ask wh
    * - TT/nmos_rvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -4.24%
+     - -4.29%
      - u0 x 0.9 and vsat x 0.9
      - -6.76%
    * - TT/nmos_rvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -3.52%
+     - -2.49%
      - vsat x 0.9
      - -3.67%
    * - TT/nmos_rvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -9.80%
+     - -8.74%
      - phig moved 30 mV
      - -8.89%
    * - TT/nmos_rvt
      - series resistance removed
      - rs = rd = 0
-     - +38.50%
+     - +59.58%
      - rdsw = rdswmin = lrdsw = 0
      - +48.22%
    * - TT/pmos_rvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -6.30%
+     - -6.01%
      - u0 x 0.9 and vsat x 0.9
      - -6.51%
    * - TT/pmos_rvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -0.95%
+     - -0.62%
      - vsat x 0.9
      - -0.35%
    * - TT/pmos_rvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -10.55%
+     - -9.59%
      - phig moved 30 mV
      - -9.46%
    * - TT/pmos_rvt
      - series resistance removed
      - rs = rd = 0
-     - +49.21%
+     - +59.27%
      - rdsw = rdswmin = lrdsw = 0
      - +56.19%
    * - TT/pmos_lvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -5.95%
+     - -5.54%
      - u0 x 0.9 and vsat x 0.9
      - -6.12%
    * - TT/pmos_lvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -1.00%
+     - -0.69%
      - vsat x 0.9
      - -0.42%
    * - TT/pmos_lvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -8.77%
+     - -7.64%
      - phig moved 30 mV
      - -7.27%
    * - TT/pmos_lvt
      - series resistance removed
      - rs = rd = 0
-     - +56.56%
+     - +70.50%
      - rdsw = rdswmin = lrdsw = 0
      - +67.29%
    * - TT/pmos_slvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -5.51%
+     - -5.22%
      - u0 x 0.9 and vsat x 0.9
      - -5.88%
    * - TT/pmos_slvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -1.27%
+     - -0.72%
      - vsat x 0.9
      - -0.45%
    * - TT/pmos_slvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -7.44%
+     - -6.06%
      - phig moved 30 mV
      - -5.54%
    * - TT/pmos_slvt
      - series resistance removed
      - rs = rd = 0
-     - +60.47%
+     - +79.46%
      - rdsw = rdswmin = lrdsw = 0
      - +77.10%
+   * - FF/pmos_lvt
+     - thermal velocity 10% lower
+     - vth x 0.9
+     - -4.38%
+     - u0 x 0.9 and vsat x 0.9
+     - -5.27%
+   * - FF/pmos_lvt
+     - saturation velocity 10% lower
+     - vsat0 x 0.9
+     - -0.86%
+     - vsat x 0.9
+     - -0.39%
+   * - FF/pmos_lvt
+     - threshold 30 mV higher
+     - vt0 + 30 mV
+     - -6.05%
+     - phig moved 30 mV
+     - -5.47%
+   * - FF/pmos_lvt
+     - series resistance removed
+     - rs = rd = 0
+     - +105.98%
+     - rdsw = rdswmin = lrdsw = 0
+     - +102.56%
    * - FF/pmos_slvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -4.89%
+     - -4.08%
      - u0 x 0.9 and vsat x 0.9
      - -5.11%
    * - FF/pmos_slvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -0.90%
+     - -0.91%
      - vsat x 0.9
      - -0.41%
    * - FF/pmos_slvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -6.15%
+     - -4.92%
      - phig moved 30 mV
      - -4.16%
    * - FF/pmos_slvt
      - series resistance removed
      - rs = rd = 0
-     - +85.87%
+     - +117.50%
      - rdsw = rdswmin = lrdsw = 0
      - +115.35%
    * - SS/nmos_rvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -4.56%
+     - -4.94%
      - u0 x 0.9 and vsat x 0.9
      - -7.31%
    * - SS/nmos_rvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -3.73%
+     - -2.44%
      - vsat x 0.9
      - -3.60%
    * - SS/nmos_rvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -12.62%
+     - -12.11%
      - phig moved 30 mV
      - -12.17%
    * - SS/nmos_rvt
      - series resistance removed
      - rs = rd = 0
-     - +29.82%
+     - +45.48%
      - rdsw = rdswmin = lrdsw = 0
      - +35.46%
    * - SS/pmos_rvt
@@ -4396,158 +4947,161 @@ A fitted parameter must mean what its name says, because you change it to ask wh
    * - SS/pmos_rvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -1.02%
+     - -0.49%
      - vsat x 0.9
      - -0.30%
    * - SS/pmos_rvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -13.24%
+     - -12.68%
      - phig moved 30 mV
      - -12.68%
    * - SS/pmos_rvt
      - series resistance removed
      - rs = rd = 0
-     - +33.16%
+     - +39.44%
      - rdsw = rdswmin = lrdsw = 0
      - +36.98%
    * - SS/nmos_lvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -3.89%
+     - -3.93%
      - u0 x 0.9 and vsat x 0.9
      - -7.05%
    * - SS/nmos_lvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -4.30%
+     - -3.23%
      - vsat x 0.9
      - -3.93%
    * - SS/nmos_lvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -9.95%
+     - -9.36%
      - phig moved 30 mV
      - -9.18%
    * - SS/nmos_lvt
      - series resistance removed
      - rs = rd = 0
-     - +31.36%
+     - +50.30%
      - rdsw = rdswmin = lrdsw = 0
      - +41.18%
    * - SS/pmos_lvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -6.49%
+     - -6.48%
      - u0 x 0.9 and vsat x 0.9
      - -6.90%
    * - SS/pmos_lvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -1.28%
+     - -0.57%
      - vsat x 0.9
      - -0.41%
    * - SS/pmos_lvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -10.79%
+     - -9.99%
      - phig moved 30 mV
      - -9.75%
    * - SS/pmos_lvt
      - series resistance removed
      - rs = rd = 0
-     - +38.85%
+     - +48.65%
      - rdsw = rdswmin = lrdsw = 0
      - +45.44%
    * - SS/nmos_slvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -3.62%
+     - -3.52%
      - u0 x 0.9 and vsat x 0.9
      - -6.89%
    * - SS/nmos_slvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -4.49%
+     - -3.48%
      - vsat x 0.9
      - -4.02%
    * - SS/nmos_slvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -8.27%
+     - -7.55%
      - phig moved 30 mV
      - -7.24%
    * - SS/nmos_slvt
      - series resistance removed
      - rs = rd = 0
-     - +32.23%
+     - +54.15%
      - rdsw = rdswmin = lrdsw = 0
      - +45.78%
    * - SS/pmos_slvt
      - thermal velocity 10% lower
      - vth x 0.9
-     - -5.96%
+     - -6.11%
      - u0 x 0.9 and vsat x 0.9
      - -6.59%
    * - SS/pmos_slvt
      - saturation velocity 10% lower
      - vsat0 x 0.9
-     - -1.67%
+     - -0.62%
      - vsat x 0.9
      - -0.47%
    * - SS/pmos_slvt
      - threshold 30 mV higher
      - vt0 + 30 mV
-     - -8.92%
+     - -7.86%
      - phig moved 30 mV
      - -7.44%
    * - SS/pmos_slvt
      - series resistance removed
      - rs = rd = 0
-     - +42.70%
+     - +56.60%
      - rdsw = rdswmin = lrdsw = 0
      - +53.17%
 
 Low-field mobility at 25 C, from eq. 12c of the VS card and ``u0`` of the kit card:
 
-.. list-table:: Mobility at 25 C, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_slvt, SS/nmos_rvt, SS/pmos_rvt, SS/nmos_lvt, SS/pmos_lvt, SS/nmos_slvt and SS/pmos_slvt
+.. list-table:: Mobility at 25 C, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt, FF/pmos_slvt, SS/nmos_rvt, SS/pmos_rvt, SS/nmos_lvt, SS/pmos_lvt, SS/nmos_slvt and SS/pmos_slvt
    :header-rows: 1
 
    * - card
      - VS mu_0 (cm^2/Vs)
      - BSIM-CMG u0 (cm^2/Vs)
    * - TT/nmos_rvt
-     - 232
+     - 238
      - 252
    * - TT/pmos_rvt
-     - 76
+     - 382
      - 209
    * - TT/pmos_lvt
-     - 124
+     - 396
      - 227
    * - TT/pmos_slvt
-     - 87
+     - 375
+     - 237
+   * - FF/pmos_lvt
+     - 494
      - 237
    * - FF/pmos_slvt
-     - 101
+     - 386
      - 247
    * - SS/nmos_rvt
-     - 185
+     - 244
      - 242
    * - SS/pmos_rvt
-     - 66
+     - 322
      - 199
    * - SS/nmos_lvt
-     - 221
+     - 634
      - 273
    * - SS/pmos_lvt
-     - 105
+     - 328
      - 217
    * - SS/nmos_slvt
-     - 263
+     - 791
      - 293
    * - SS/pmos_slvt
-     - 109
+     - 277
      - 227
 
 Ring oscillators
@@ -4577,9 +5131,9 @@ Ring oscillators
      - 3
      - 0.7
      - 25
-     - 496.21
+     - 504.04
      - 498.09
-     - -0.38%
+     - +1.20%
      - 5.00%
      - pass
    * - ff
@@ -4601,9 +5155,9 @@ Ring oscillators
      - 3
      - 0.63
      - 100
-     - 756.18
+     - 771.53
      - 761.29
-     - -0.67%
+     - +1.35%
      - 5.00%
      - pass
 
@@ -4632,41 +5186,41 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 111
-     - 0.012 to 0.000122
+     - 104
+     - 0.0132 to 0.000102
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 34
-     - 500
-     - 90
-     - 4.55 to 0.083
+     - 2400
+     - 244
+     - 3.49 to 0.0583
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 166
-     - 500
-     - 90
-     - 0.0736 to 0.00057
+     - 1500
+     - 675
+     - 0.135 to 0.0146
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.0101 to 0.00507
+     - 76
+     - 0.0213 to 0.00835
    * - gidl
      - agidl, bgidl, egidl
-     - 62
+     - 250
      - 400
      - 52
-     - 4.21 to 1.48e-08
+     - 3.96 to 1.15e-08
    * - gate
      - aigc, bigc, cigc, pigcd
      - 134
      - 200
      - 45
-     - 0.0703 to 0.00203
+     - 0.137 to 0.02
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 324
@@ -4677,20 +5231,32 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - rs
      - 142
      - 200
-     - 16
-     - 0.0117 to 0.00654
+     - 14
+     - 0.0338 to 0.0197
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1581
-     - 700
-     - 149
-     - 0.253 to 0.00333
+     - 900
+     - 270
+     - 0.734 to 0.0533
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 8094
-     - 3000
-     - 938
-     - 0.1 to 0.017
+     - 3600
+     - 1135
+     - 0.107 to 0.00564
+   * - joint
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - 8094
+     - 3600
+     - 841
+     - 0.0441 to 0.0101
+   * - joint
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - 8094
+     - 3600
+     - 76
+     - 0.0101 to 0.0101
 
 .. list-table:: Stages of TT/pmos_rvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -4702,65 +5268,65 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 78
-     - 0.00585 to 0.000131
+     - 87
+     - 0.00566 to 0.000106
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 35
-     - 500
-     - 105
-     - 6.41 to 0.0293
+     - 2400
+     - 367
+     - 4.9 to 0.0267
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 166
-     - 500
-     - 90
-     - 0.0341 to 0.00168
+     - 1500
+     - 162
+     - 0.0365 to 0.00172
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
      - 72
-     - 0.00227 to 0.000995
+     - 0.00562 to 0.00202
    * - gidl
      - agidl, bgidl, egidl
-     - 7
+     - 25
      - 400
-     - 120
-     - 15.9 to 5.16e-11
+     - 49
+     - 10.7 to 6.47e-11
    * - gate
      - aigc, bigc, cigc, pigcd
      - 151
      - 200
-     - 62
-     - 1.87 to 0.00107
+     - 40
+     - 1.21 to 0.0165
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 324
      - 300
-     - 50
+     - 55
      - 2.23 to 0.119
    * - resistance
      - rs
      - 143
      - 200
-     - 14
-     - 0.0115 to 0.00783
+     - 10
+     - 0.00729 to 0.00272
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1530
-     - 700
-     - 132
-     - 0.851 to 0.00605
+     - 900
+     - 157
+     - 1.15 to 0.00999
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 8097
-     - 3000
-     - 273
-     - 0.0164 to 0.0139
+     - 3600
+     - 1777
+     - 0.0218 to 0.00611
 
 .. list-table:: Stages of TT/pmos_lvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -4772,65 +5338,65 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 113
-     - 0.00622 to 0.000144
+     - 67
+     - 0.00469 to 0.000118
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 34
-     - 500
-     - 98
-     - 6.89 to 0.0251
+     - 2400
+     - 1119
+     - 5.35 to 0.0222
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 168
-     - 500
-     - 99
-     - 0.0314 to 0.00184
+     - 1500
+     - 120
+     - 0.0353 to 0.00219
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.00272 to 0.00112
+     - 76
+     - 0.0074 to 0.00188
    * - gidl
      - agidl, bgidl, egidl
-     - 4
+     - 17
      - 400
-     - 106
-     - 14.8 to 1.67e-11
+     - 58
+     - 14.7 to 1.01e-10
    * - gate
      - aigc, bigc, cigc, pigcd
      - 163
      - 200
-     - 50
-     - 2.71 to 0.0015
+     - 58
+     - 1.8 to 0.0193
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 313
      - 300
-     - 55
+     - 45
      - 2.25 to 1.76e-13
    * - resistance
      - rs
      - 146
      - 200
-     - 14
-     - 0.01 to 0.0081
+     - 10
+     - 0.00994 to 0.00228
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1523
-     - 700
-     - 306
-     - 0.789 to 0.0071
+     - 900
+     - 147
+     - 1.05 to 0.0105
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 8134
-     - 3000
-     - 706
-     - 0.019 to 0.0157
+     - 3600
+     - 1224
+     - 0.0214 to 0.00629
 
 .. list-table:: Stages of TT/pmos_slvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -4842,65 +5408,135 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 111
-     - 0.0153 to 0.000155
+     - 105
+     - 0.0132 to 0.000127
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 35
-     - 500
-     - 79
-     - 7.01 to 0.0249
+     - 2400
+     - 1015
+     - 5.47 to 0.022
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 171
-     - 500
-     - 99
-     - 0.0381 to 0.00202
+     - 1500
+     - 162
+     - 0.0417 to 0.00207
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.00288 to 0.00115
+     - 80
+     - 0.00707 to 0.00195
    * - gidl
      - agidl, bgidl, egidl
-     - 3
+     - 9
      - 400
-     - 149
-     - 17.9 to 1.1e-29
+     - 67
+     - 18.4 to 4.76e-11
    * - gate
      - aigc, bigc, cigc, pigcd
      - 166
      - 200
-     - 55
-     - 3.15 to 0.00321
+     - 35
+     - 2.33 to 0.0245
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 313
      - 300
-     - 50
+     - 35
      - 2.73 to 2.52e-13
    * - resistance
      - rs
      - 160
      - 200
-     - 12
-     - 0.0133 to 0.0113
+     - 10
+     - 0.00876 to 0.00274
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1536
-     - 700
-     - 314
-     - 0.889 to 0.00762
+     - 900
+     - 131
+     - 1.21 to 0.0126
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 8172
-     - 3000
-     - 625
-     - 0.0238 to 0.0197
+     - 3600
+     - 1099
+     - 0.0243 to 0.0076
+
+.. list-table:: Stages of FF/pmos_lvt, fitted at -40, 0, 25, 100 and 125 C
+   :header-rows: 1
+
+   * - stage
+     - free parameters
+     - points
+     - budget
+     - evaluations
+     - cost
+   * - cv_zero
+     - cq, vt0, n0, cgso, cgdo, cdsb
+     - 26
+     - 400
+     - 74
+     - 0.00864 to 0.00017
+   * - channel_low
+     - vt0, n0, lambda, ua, eu, ud, ucs
+     - 35
+     - 2400
+     - 594
+     - 7.24 to 0.0135
+   * - channel_high
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
+     - 191
+     - 1500
+     - 180
+     - 0.0373 to 0.00379
+   * - partition
+     - theta, thetasat, thetabt
+     - 52
+     - 200
+     - 76
+     - 0.011 to 0.00396
+   * - gidl
+     - agidl, bgidl, egidl
+     - 19
+     - 400
+     - 58
+     - 10.7 to 2.19e-10
+   * - gate
+     - aigc, bigc, cigc, pigcd
+     - 186
+     - 200
+     - 40
+     - 1.62 to 0.0403
+   * - edge
+     - aigsd, bigsd, cigsd, vfbsd
+     - 344
+     - 300
+     - 130
+     - 2.02 to 9.01e-13
+   * - resistance
+     - rs
+     - 171
+     - 200
+     - 12
+     - 0.0105 to 0.00459
+   * - temperature
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
+     - 1726
+     - 900
+     - 166
+     - 1.16 to 0.0161
+   * - joint
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - 9071
+     - 3600
+     - 1524
+     - 0.0381 to 0.00972
 
 .. list-table:: Stages of FF/pmos_slvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -4912,65 +5548,65 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 116
-     - 0.0375 to 0.000434
+     - 75
+     - 0.019 to 0.000183
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 36
-     - 500
-     - 66
-     - 2.68 to 0.0186
+     - 2400
+     - 899
+     - 6.6 to 0.0135
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 192
-     - 500
-     - 99
-     - 0.0457 to 0.00286
+     - 1500
+     - 162
+     - 0.0383 to 0.00362
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 8
-     - 0.00237 to 0.00237
+     - 82
+     - 0.0119 to 0.00425
    * - gidl
      - agidl, bgidl, egidl
-     - 3
+     - 10
      - 400
-     - 158
-     - 10.1 to 4.91e-27
+     - 66
+     - 12.6 to 1.21e-10
    * - gate
      - aigc, bigc, cigc, pigcd
      - 189
      - 200
-     - 50
-     - 2.79 to 0.00471
+     - 35
+     - 2.08 to 0.0345
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 344
      - 300
-     - 50
-     - 2.62 to 1.33e-12
+     - 35
+     - 2.53 to 1.33e-12
    * - resistance
      - rs
      - 183
      - 200
-     - 14
-     - 0.0226 to 0.0159
+     - 12
+     - 0.0139 to 0.00692
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1760
-     - 700
-     - 122
-     - 0.857 to 0.0104
+     - 900
+     - 165
+     - 1.28 to 0.0168
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 9104
-     - 3000
-     - 703
-     - 0.0405 to 0.0296
+     - 3600
+     - 1308
+     - 0.0418 to 0.0113
 
 .. list-table:: Stages of SS/nmos_rvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -4982,41 +5618,41 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 111
-     - 0.0214 to 9.14e-05
+     - 73
+     - 0.0124 to 7.03e-05
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 33
-     - 500
-     - 154
-     - 3.63 to 0.0873
+     - 2400
+     - 280
+     - 2.44 to 0.0632
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 154
-     - 500
-     - 99
-     - 0.0783 to 0.000401
+     - 1500
+     - 161
+     - 0.158 to 0.0161
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.00793 to 0.00375
+     - 76
+     - 0.0139 to 0.00476
    * - gidl
      - agidl, bgidl, egidl
-     - 61
+     - 246
      - 400
      - 48
-     - 3.79 to 2.4e-08
+     - 3.43 to 1.81e-08
    * - gate
      - aigc, bigc, cigc, pigcd
      - 122
      - 200
      - 50
-     - 0.124 to 0.00124
+     - 0.122 to 0.0188
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 285
@@ -5027,20 +5663,32 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - rs
      - 122
      - 200
-     - 14
-     - 0.00551 to 0.00415
+     - 12
+     - 0.0193 to 0.0108
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1527
-     - 700
-     - 115
-     - 0.221 to 0.00307
+     - 900
+     - 200
+     - 0.581 to 0.0296
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 7558
-     - 3000
-     - 859
-     - 0.0189 to 0.0117
+     - 3600
+     - 1346
+     - 0.0585 to 0.00487
+   * - joint
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - 7558
+     - 3600
+     - 720
+     - 0.0602 to 0.0082
+   * - joint
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - 7558
+     - 3600
+     - 114
+     - 0.0082 to 0.0082
 
 .. list-table:: Stages of SS/pmos_rvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -5052,65 +5700,65 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 79
-     - 0.00687 to 0.0001
+     - 78
+     - 0.00317 to 7.51e-05
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 32
-     - 500
-     - 104
-     - 5.1 to 0.0361
+     - 2400
+     - 353
+     - 3.43 to 0.0343
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 155
-     - 500
-     - 90
-     - 0.041 to 0.00147
+     - 1500
+     - 140
+     - 0.0462 to 0.0018
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 68
-     - 0.00196 to 0.000991
+     - 72
+     - 0.00443 to 0.00163
    * - gidl
      - agidl, bgidl, egidl
-     - 6
+     - 23
      - 400
-     - 106
-     - 16.6 to 1.53e-11
+     - 64
+     - 13.9 to 3.14e-11
    * - gate
      - aigc, bigc, cigc, pigcd
      - 139
      - 200
-     - 50
-     - 2.16 to 0.00152
+     - 46
+     - 1.28 to 0.0143
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 338
      - 300
-     - 60
-     - 2.42 to 0.123
+     - 70
+     - 2.41 to 0.123
    * - resistance
      - rs
      - 127
      - 200
-     - 12
-     - 0.00489 to 0.00431
+     - 10
+     - 0.00651 to 0.00165
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1394
-     - 700
-     - 123
-     - 0.808 to 0.00506
+     - 900
+     - 177
+     - 1.1 to 0.00736
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 7565
-     - 3000
-     - 351
-     - 0.0132 to 0.0103
+     - 3600
+     - 1522
+     - 0.0177 to 0.00475
 
 .. list-table:: Stages of SS/nmos_lvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -5122,65 +5770,65 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 94
-     - 0.00283 to 0.000104
+     - 70
+     - 0.00114 to 8.09e-05
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 35
-     - 500
-     - 61
-     - 4.41 to 0.0822
+     - 2400
+     - 286
+     - 3.08 to 0.0548
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 156
-     - 500
-     - 81
-     - 0.0753 to 0.0015
+     - 1500
+     - 120
+     - 0.146 to 0.0151
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.0095 to 0.00505
+     - 76
+     - 0.0181 to 0.00625
    * - gidl
      - agidl, bgidl, egidl
-     - 53
+     - 211
      - 400
      - 24
-     - 0.0186 to 4.24e-10
+     - 0.0148 to 4.75e-09
    * - gate
      - aigc, bigc, cigc, pigcd
      - 269
      - 200
-     - 45
-     - 0.163 to 0.00243
+     - 40
+     - 0.142 to 0.0135
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 248
      - 300
-     - 25
-     - 0.0113 to 6.61e-14
+     - 20
+     - 0.00859 to 6.61e-14
    * - resistance
      - rs
      - 133
      - 200
-     - 14
-     - 0.00842 to 0.00658
+     - 12
+     - 0.0248 to 0.014
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1492
-     - 700
-     - 112
-     - 0.231 to 0.00598
+     - 900
+     - 211
+     - 0.569 to 0.0297
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 7598
-     - 3000
-     - 899
-     - 0.922 to 0.0156
+     - 3600
+     - 1304
+     - 0.0634 to 0.00638
 
 .. list-table:: Stages of SS/pmos_lvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -5192,65 +5840,65 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 89
-     - 0.00139 to 0.00011
+     - 49
+     - 0.00168 to 8.35e-05
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 34
-     - 500
-     - 78
-     - 5.58 to 0.035
+     - 2400
+     - 570
+     - 3.84 to 0.0323
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 156
-     - 500
-     - 90
-     - 0.0351 to 0.00147
+     - 1500
+     - 181
+     - 0.045 to 0.00297
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.00221 to 0.00109
+     - 80
+     - 0.00579 to 0.00168
    * - gidl
      - agidl, bgidl, egidl
-     - 4
+     - 14
      - 400
-     - 143
-     - 20.7 to 3.46e-13
+     - 58
+     - 16.8 to 1.59e-11
    * - gate
      - aigc, bigc, cigc, pigcd
      - 149
      - 200
      - 50
-     - 3.02 to 0.00145
+     - 1.85 to 0.0193
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 319
      - 300
-     - 55
-     - 2.32 to 1.35e-13
+     - 45
+     - 2.37 to 1.35e-13
    * - resistance
      - rs
      - 133
      - 200
-     - 12
-     - 0.00653 to 0.00608
+     - 10
+     - 0.00874 to 0.00202
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1454
-     - 700
-     - 155
-     - 0.788 to 0.00589
+     - 900
+     - 169
+     - 1.11 to 0.0118
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 7601
-     - 3000
-     - 980
-     - 0.0147 to 0.0117
+     - 3600
+     - 1690
+     - 0.023 to 0.0046
 
 .. list-table:: Stages of SS/nmos_slvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -5262,65 +5910,65 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
      - 89
-     - 0.00281 to 0.000114
+     - 0.00405 to 8.94e-05
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 35
-     - 500
-     - 60
-     - 4.64 to 0.0793
+     - 2400
+     - 263
+     - 3.28 to 0.0533
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 158
-     - 500
-     - 81
-     - 0.0791 to 0.00142
+     - 1500
+     - 130
+     - 0.127 to 0.013
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.0114 to 0.00607
+     - 76
+     - 0.0208 to 0.00744
    * - gidl
      - agidl, bgidl, egidl
-     - 47
+     - 187
      - 400
      - 37
-     - 0.538 to 7.36e-09
+     - 0.293 to 5.77e-09
    * - gate
      - aigc, bigc, cigc, pigcd
      - 137
      - 200
-     - 45
-     - 0.233 to 0.00341
+     - 40
+     - 0.122 to 0.0118
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 281
      - 300
      - 35
-     - 0.12 to 6.52e-14
+     - 0.124 to 6.52e-14
    * - resistance
      - rs
      - 146
      - 200
-     - 16
-     - 0.0132 to 0.00928
+     - 12
+     - 0.0261 to 0.0139
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1528
-     - 700
-     - 116
-     - 0.239 to 0.00662
+     - 900
+     - 295
+     - 0.599 to 0.0244
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 7633
-     - 3000
-     - 743
-     - 2.08 to 0.0193
+     - 3600
+     - 1303
+     - 0.0565 to 0.00749
 
 .. list-table:: Stages of SS/pmos_slvt, fitted at -40, 0, 25, 100 and 125 C
    :header-rows: 1
@@ -5332,69 +5980,69 @@ Each stage is an lmfit ``Minimizer`` with the trust-region method ``least_square
      - evaluations
      - cost
    * - cv_zero
-     - cins, cq, vt0, n0, cgso, cgdo, cdsb
+     - cq, vt0, n0, cgso, cgdo, cdsb
      - 26
      - 400
-     - 91
-     - 0.00628 to 0.000119
+     - 96
+     - 0.00835 to 9.09e-05
    * - channel_low
-     - vt0, n0, lambda, ua, eu
+     - vt0, n0, lambda, ua, eu, ud, ucs
      - 34
-     - 500
-     - 85
-     - 5.71 to 0.0332
+     - 2400
+     - 416
+     - 4.01 to 0.0305
    * - channel_high
-     - eta0, nd, vth, vsat0, beta1, beta2, vt0, n0
+     - eta0, nd, vth, vsat0, beta1, beta2, ptwg, vt0, n0
      - 158
-     - 500
-     - 99
-     - 0.0403 to 0.00167
+     - 1500
+     - 150
+     - 0.0486 to 0.00267
    * - partition
      - theta, thetasat, thetabt
      - 52
      - 200
-     - 72
-     - 0.00254 to 0.00125
+     - 80
+     - 0.00584 to 0.00183
    * - gidl
      - agidl, bgidl, egidl
-     - 2
+     - 7
      - 400
-     - 152
-     - 28.8 to 3.26e-18
+     - 87
+     - 21.1 to 5.01e-12
    * - gate
      - aigc, bigc, cigc, pigcd
      - 152
      - 200
-     - 63
-     - 3.52 to 0.00228
+     - 48
+     - 2.39 to 0.0178
    * - edge
      - aigsd, bigsd, cigsd, vfbsd
      - 297
      - 300
-     - 50
-     - 2.85 to 1.35e-13
+     - 35
+     - 2.95 to 1.35e-13
    * - resistance
      - rs
      - 146
      - 200
-     - 12
-     - 0.0101 to 0.00906
+     - 10
+     - 0.00948 to 0.00253
    * - temperature
-     - dvtt, vtht, ute, vsatt, beta2t, tgidl, igt
+     - dvtt, vtht, ute, vsatt, beta2t, ptwgt, tgidl, igt
      - 1432
-     - 700
-     - 181
-     - 0.839 to 0.00661
+     - 900
+     - 140
+     - 1.2 to 0.0124
    * - joint
-     - cins, cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
+     - cq, vt0, eta0, n0, nd, lambda, vth, vsat0, beta1, beta2, ua, eu, ud, ucs, ptwg, theta, thetasat, thetabt, dvtt, vtht, ute, vsatt, beta2t, ptwgt, rs, cgso, cgdo, cdsb, agidl, bgidl, egidl, tgidl, aigc, bigc, cigc, pigcd, igt, aigsd, bigsd, cigsd, vfbsd
      - 7637
-     - 3000
-     - 1181
-     - 0.0183 to 0.0153
+     - 3600
+     - 1352
+     - 0.0231 to 0.00584
 
 The budgets are counts, and every stage run took at most half its budget. The fit times one model evaluation (the median of five, after one untimed call) over each stage's points at the table's defaults, as ``python -m quvana.fit.benchmark`` does. It writes the time over the whole fit set and the worst case, the time a card would take if every stage spent its whole budget at the measured speed, to its run log, and this table takes them from there. A refit of two cards is allotted 30 minutes of CPU time in CI, one process a card, so each card's worst case is set against 900 s; ``python -m quvana.fit.benchmark`` exits 1 past it. An evaluation costs mostly its fixed per-call time, so every fourth point saves less than its share. The times change from run to run and machine to machine, and the budgets and evaluations used do not.
 
-.. list-table:: Budgets and timings, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Budgets and timings, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
@@ -5406,90 +6054,97 @@ The budgets are counts, and every stage run took at most half its budget. The fi
      - allotment (s)
    * - TT/nmos_rvt
      - 7483
-     - 134.6
-     - 6400
-     - 1598
-     - 490
+     - 23.7
+     - 17300
+     - 3567
+     - 119
      - 900
    * - TT/pmos_rvt
      - 7487
-     - 129.4
-     - 6400
-     - 996
-     - 522
+     - 25.3
+     - 10100
+     - 2776
+     - 128
      - 900
    * - TT/pmos_lvt
      - 7561
-     - 141.5
-     - 6400
-     - 1619
-     - 527
+     - 23.2
+     - 10100
+     - 2924
+     - 119
      - 900
    * - TT/pmos_slvt
      - 7635
-     - 142.7
-     - 6400
-     - 1566
-     - 542
+     - 15.4
+     - 10100
+     - 2739
+     - 116
+     - 900
+   * - FF/pmos_lvt
+     - 8493
+     - 25.6
+     - 10100
+     - 2854
+     - 124
      - 900
    * - FF/pmos_slvt
      - 8560
-     - 159.7
-     - 6400
-     - 1386
-     - 546
+     - 25.9
+     - 10100
+     - 2839
+     - 131
      - 900
    * - SS/nmos_rvt
      - 6949
-     - 129.6
-     - 6400
-     - 1557
-     - 528
+     - 21.3
+     - 17300
+     - 3115
+     - 118
      - 900
    * - SS/pmos_rvt
      - 6960
-     - 118.8
-     - 6400
-     - 1043
-     - 476
+     - 13.9
+     - 10100
+     - 2532
+     - 89
      - 900
    * - SS/nmos_lvt
      - 7029
-     - 125.5
-     - 6400
-     - 1427
-     - 539
+     - 20.6
+     - 10100
+     - 2163
+     - 99
      - 900
    * - SS/pmos_lvt
      - 7032
-     - 136.9
-     - 6400
-     - 1724
-     - 499
+     - 20.6
+     - 10100
+     - 2902
+     - 112
      - 900
    * - SS/nmos_slvt
      - 7102
-     - 130.4
-     - 6400
-     - 1294
-     - 514
+     - 20.7
+     - 10100
+     - 2280
+     - 112
      - 900
    * - SS/pmos_slvt
      - 7105
-     - 126.5
-     - 6400
-     - 1986
-     - 524
+     - 20.5
+     - 10100
+     - 2414
+     - 85
      - 900
 
-.. list-table:: Timing runs, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Timing runs, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - run log
      - command that timed it
    * - TT/nmos_rvt (``build/fit/TT/nmos_rvt.run.json``), TT/pmos_rvt (``build/fit/TT/pmos_rvt.run.json``), TT/pmos_lvt (``build/fit/TT/pmos_lvt.run.json``) and TT/pmos_slvt (``build/fit/TT/pmos_slvt.run.json``)
      - ``python -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 8``
-   * - FF/pmos_slvt (``build/fit/FF/pmos_slvt.run.json``)
+   * - FF/pmos_lvt (``build/fit/FF/pmos_lvt.run.json``) and FF/pmos_slvt (``build/fit/FF/pmos_slvt.run.json``)
      - ``python -m quvana.fit --process FF --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 8``
    * - SS/nmos_rvt (``build/fit/SS/nmos_rvt.run.json``), SS/pmos_rvt (``build/fit/SS/pmos_rvt.run.json``), SS/nmos_lvt (``build/fit/SS/nmos_lvt.run.json``), SS/pmos_lvt (``build/fit/SS/pmos_lvt.run.json``), SS/nmos_slvt (``build/fit/SS/nmos_slvt.run.json``) and SS/pmos_slvt (``build/fit/SS/pmos_slvt.run.json``)
      - ``python -m quvana.fit --process SS --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 8``
@@ -5501,760 +6156,621 @@ Parameters held or tied
 - The band-tail term of eq. 2c is held at phitail = 0 on every card of this page, and it stays inactive from -40 to 125 C.
 - The temperature laws of eq. 12 (dvtt, vtht, ute, vsatt, beta2t) and the leakage temperature terms (tgidl, igt) stay at their table defaults when a single temperature is swept; every card of this page was swept at several.
 - rd follows rs, because the kit cards' series resistance is symmetric (rdsmod = 0).
+- A multiplier (ua, ud, ptwg) that ends within 1% of its range from zero is fixed there, and the parameters that act only through it at their table defaults.
 - Every stage before the resistance stage fits the intrinsic sweep with rs = rd = 0; the resistance stage fits rs alone on the kit card's sweep, and the joint refinement fits both sweeps with every intrinsic parameter shared.
 - GISL shares agidl, bgidl and egidl with GIDL, and is fitted through GIDL only: BSIM-CMG's igisl is zero at every V_ds >= 0 point.
 
-Every fitted parameter within 1% of its range from a bound, rs against its measured range. A parameter on its bound is stepped 1% of its range inward and one inside it is moved halfway to the bound; the change of the joint cost says whether the bound holds the data back.
+Every fit variable within 1% of its range from a bound, in the variable the fit varies: the natural logarithm of agidl, aigc and aigsd and mu0's exponent vtht + ute - 1 for ute. A variable on its bound is stepped 1% of its range inward and one inside it is moved halfway to the bound; the change of the joint cost says whether the bound holds the data back.
 
-.. list-table:: Parameters near a bound, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
+.. list-table:: Parameters near a bound, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
    :header-rows: 1
 
    * - card
-     - parameter
+     - variable
      - value
      - bound
      - distance
      - joint cost
      - verdict
    * - TT/nmos_rvt
-     - vth
-     - 1.7e+05
-     - upper 1.701e+05
-     - 0.13%
-     - 0.0170429 to 0.0170433
-     - minimum inside
-   * - TT/nmos_rvt
-     - ua
-     - 0.006951
-     - lower 0
-     - 0.14%
-     - 0.0170429 to 0.021267
-     - minimum inside
+     - vsat0
+     - 3e+05
+     - upper 3e+05
+     - on
+     - 0.0101234 to 0.0101415
+     - holds it back
    * - TT/nmos_rvt
      - theta
      - 0
      - lower 0
      - on
-     - 0.0170429 to 0.0172427
+     - 0.0101234 to 0.0104259
      - holds it back
    * - TT/nmos_rvt
      - thetasat
      - 0
      - lower 0
      - on
-     - 0.0170429 to 0.0170539
+     - 0.0101234 to 0.0101369
      - holds it back
    * - TT/nmos_rvt
      - thetabt
      - 1
      - upper 1
      - on
-     - 0.0170429 to 0.0170582
+     - 0.0101234 to 0.0101316
+     - holds it back
+   * - TT/nmos_rvt
+     - vsatt
+     - 6e+04
+     - upper 6e+04
+     - on
+     - 0.0101234 to 0.0101251
+     - holds it back
+   * - TT/nmos_rvt
+     - beta2t
+     - -0.6
+     - lower -0.6
+     - on
+     - 0.0101234 to 0.0101235
      - holds it back
    * - TT/nmos_rvt
      - cdsb
-     - 5.527e-19
+     - 4.472e-19
      - lower 0
-     - 0.55%
-     - 0.0170429 to 0.0171646
-     - minimum inside
-   * - TT/nmos_rvt
-     - agidl
-     - 0.0003277
-     - lower 0
-     - 0.03%
-     - 0.0170429 to 0.0194444
+     - 0.45%
+     - 0.0101234 to 0.0102041
      - minimum inside
    * - TT/nmos_rvt
      - bgidl
      - 0.02993
      - lower 0
      - 0.60%
-     - 0.0170429 to 0.0172956
-     - minimum inside
-   * - TT/nmos_rvt
-     - aigc
-     - 783
-     - lower 0
-     - 0.78%
-     - 0.0170429 to 0.0199638
+     - 0.0101234 to 0.0103761
      - minimum inside
    * - TT/nmos_rvt
      - pigcd
      - 0.01
      - lower 0.01
      - on
-     - 0.0170429 to 0.0170439
+     - 0.0101234 to 0.0101271
      - holds it back
-   * - TT/nmos_rvt
-     - aigsd
-     - 3.309e-06
-     - lower 0
-     - 0.33%
-     - 0.0170429 to 0.0204097
-     - minimum inside
    * - TT/pmos_rvt
      - nd
-     - 0.0001919
+     - 0.002467
      - lower 0
-     - 0.04%
-     - 0.0138595 to 0.0138594
+     - 0.49%
+     - 0.00611213 to 0.00616015
+     - minimum inside
+   * - TT/pmos_rvt
+     - vth
+     - 1.701e+05
+     - upper 1.701e+05
+     - 0.01%
+     - 0.00611213 to 0.0061121
      - pulls it toward the bound
    * - TT/pmos_rvt
+     - vsat0
+     - 3e+05
+     - upper 3e+05
+     - 0.01%
+     - 0.00611213 to 0.00611211
+     - pulls it toward the bound
+   * - TT/pmos_rvt
+     - theta
+     - 0
+     - lower 0
+     - on
+     - 0.00611213 to 0.00642586
+     - holds it back
+   * - TT/pmos_rvt
+     - thetasat
+     - 0
+     - lower 0
+     - on
+     - 0.00611213 to 0.00613779
+     - holds it back
+   * - TT/pmos_rvt
+     - vsatt
+     - 6e+04
+     - upper 6e+04
+     - 0.00%
+     - 0.00611213 to 0.00611213
+     - pulls it toward the bound
+   * - TT/pmos_rvt
+     - cdsb
+     - 1.337e-19
+     - lower 0
+     - 0.13%
+     - 0.00611213 to 0.00611939
+     - minimum inside
+   * - TT/pmos_lvt
+     - nd
+     - 0.003577
+     - lower 0
+     - 0.72%
+     - 0.00628598 to 0.00639938
+     - minimum inside
+   * - TT/pmos_lvt
+     - vth
+     - 1.696e+05
+     - upper 1.701e+05
+     - 0.48%
+     - 0.00628598 to 0.00628967
+     - minimum inside
+   * - TT/pmos_lvt
+     - vsat0
+     - 3e+05
+     - upper 3e+05
+     - 0.00%
+     - 0.00628598 to 0.00628598
+     - pulls it toward the bound
+   * - TT/pmos_lvt
      - beta1
      - 10
      - upper 10
      - on
-     - 0.0138595 to 0.0138607
+     - 0.00628598 to 0.00628598
      - holds it back
-   * - TT/pmos_rvt
-     - ua
-     - 0
-     - lower 0
-     - on
-     - 0.0138595 to 0.0198217
-     - holds it back
-   * - TT/pmos_rvt
+   * - TT/pmos_lvt
      - theta
      - 0
      - lower 0
      - on
-     - 0.0138595 to 0.0140404
+     - 0.00628598 to 0.00664711
      - holds it back
-   * - TT/pmos_rvt
+   * - TT/pmos_lvt
      - thetasat
      - 0
      - lower 0
      - on
-     - 0.0138595 to 0.0138656
+     - 0.00628598 to 0.00631384
      - holds it back
-   * - TT/pmos_rvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.0138595 to 0.0138645
-     - holds it back
-   * - TT/pmos_rvt
-     - vsatt
-     - 6e+04
-     - upper 6e+04
-     - on
-     - 0.0138595 to 0.0138647
-     - holds it back
-   * - TT/pmos_rvt
-     - cdsb
-     - 2.459e-19
-     - lower 0
-     - 0.25%
-     - 0.0138595 to 0.0138838
-     - minimum inside
-   * - TT/pmos_rvt
-     - agidl
-     - 0.0006926
-     - lower 0
-     - 0.07%
-     - 0.0138595 to 0.0162594
-     - minimum inside
    * - TT/pmos_lvt
-     - nd
-     - 9.754e-05
-     - lower 0
-     - 0.02%
-     - 0.0157445 to 0.0157439
+     - vsatt
+     - 5.996e+04
+     - upper 6e+04
+     - 0.04%
+     - 0.00628598 to 0.00628598
      - pulls it toward the bound
    * - TT/pmos_lvt
+     - cdsb
+     - 1.638e-19
+     - lower 0
+     - 0.16%
+     - 0.00628598 to 0.00629662
+     - minimum inside
+   * - TT/pmos_slvt
+     - vsat0
+     - 2.996e+05
+     - upper 3e+05
+     - 0.13%
+     - 0.00759689 to 0.00759679
+     - pulls it toward the bound
+   * - TT/pmos_slvt
      - beta1
-     - 9.998
+     - 10
      - upper 10
-     - 0.02%
-     - 0.0157445 to 0.0157445
-     - pulls it toward the bound
-   * - TT/pmos_lvt
-     - beta2
-     - 1.286
-     - lower 1.2
-     - 0.46%
-     - 0.0157445 to 0.0158028
-     - minimum inside
-   * - TT/pmos_lvt
+     - on
+     - 0.00759689 to 0.00759694
+     - holds it back
+   * - TT/pmos_slvt
      - theta
      - 0
      - lower 0
      - on
-     - 0.0157445 to 0.0159025
+     - 0.00759689 to 0.00799026
      - holds it back
-   * - TT/pmos_lvt
+   * - TT/pmos_slvt
      - thetasat
      - 0
      - lower 0
      - on
-     - 0.0157445 to 0.0157492
+     - 0.00759689 to 0.00762188
      - holds it back
-   * - TT/pmos_lvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.0157445 to 0.015751
-     - holds it back
-   * - TT/pmos_lvt
-     - vsatt
-     - 6e+04
-     - upper 6e+04
-     - on
-     - 0.0157445 to 0.0157498
-     - holds it back
-   * - TT/pmos_lvt
-     - cdsb
-     - 3.072e-19
-     - lower 0
-     - 0.31%
-     - 0.0157445 to 0.0157811
-     - minimum inside
-   * - TT/pmos_lvt
-     - agidl
-     - 0.0006719
-     - lower 0
-     - 0.07%
-     - 0.0157445 to 0.0181408
-     - minimum inside
    * - TT/pmos_slvt
+     - vsatt
+     - 5.884e+04
+     - upper 6e+04
+     - 0.97%
+     - 0.00759689 to 0.00759686
+     - pulls it toward the bound
+   * - TT/pmos_slvt
+     - cdsb
+     - 2.08e-19
+     - lower 0
+     - 0.21%
+     - 0.00759689 to 0.0076134
+     - minimum inside
+   * - FF/pmos_lvt
      - nd
-     - 0.004526
+     - 0.0005079
      - lower 0
-     - 0.91%
-     - 0.0197476 to 0.0199596
+     - 0.10%
+     - 0.00971549 to 0.00971754
      - minimum inside
-   * - TT/pmos_slvt
-     - beta2
-     - 1.2
-     - lower 1.2
-     - 0.00%
-     - 0.0197476 to 0.0197476
+   * - FF/pmos_lvt
+     - vth
+     - 1.698e+05
+     - upper 1.701e+05
+     - 0.28%
+     - 0.00971549 to 0.009715
      - pulls it toward the bound
-   * - TT/pmos_slvt
-     - ua
-     - 0.0007772
-     - lower 0
-     - 0.02%
-     - 0.0197476 to 0.0197485
+   * - FF/pmos_lvt
+     - beta1
+     - 9.964
+     - upper 10
+     - 0.40%
+     - 0.00971549 to 0.00971549
      - minimum inside
-   * - TT/pmos_slvt
+   * - FF/pmos_lvt
      - theta
-     - 0.01506
+     - 0
      - lower 0
-     - 0.15%
-     - 0.0197476 to 0.0197487
-     - minimum inside
-   * - TT/pmos_slvt
-     - thetasat
-     - 7.61e-07
-     - lower 0
-     - 0.00%
-     - 0.0197476 to 0.0197476
-     - pulls it toward the bound
-   * - TT/pmos_slvt
-     - thetabt
-     - 1
-     - upper 1
      - on
-     - 0.0197476 to 0.0197546
+     - 0.00971549 to 0.0101939
      - holds it back
-   * - TT/pmos_slvt
-     - vtht
-     - -0.999
-     - lower -1
-     - 0.03%
-     - 0.0197476 to 0.0197475
-     - pulls it toward the bound
-   * - TT/pmos_slvt
+   * - FF/pmos_lvt
+     - thetasat
+     - 0.3587
+     - lower 0
+     - 0.36%
+     - 0.00971549 to 0.00971585
+     - minimum inside
+   * - FF/pmos_lvt
      - vsatt
      - 6e+04
      - upper 6e+04
      - on
-     - 0.0197476 to 0.0197571
+     - 0.00971549 to 0.00971557
      - holds it back
-   * - TT/pmos_slvt
+   * - FF/pmos_lvt
      - cdsb
-     - 4.092e-19
+     - 1.738e-19
      - lower 0
-     - 0.41%
-     - 0.0197476 to 0.0198102
-     - minimum inside
-   * - TT/pmos_slvt
-     - agidl
-     - 0.0008271
-     - lower 0
-     - 0.08%
-     - 0.0197476 to 0.0221435
+     - 0.17%
+     - 0.00971549 to 0.00972614
      - minimum inside
    * - FF/pmos_slvt
      - nd
-     - 0.003545
+     - 0.002615
      - lower 0
-     - 0.71%
-     - 0.0296036 to 0.0297387
+     - 0.52%
+     - 0.0112924 to 0.0113702
      - minimum inside
    * - FF/pmos_slvt
      - vth
-     - 1.7e+05
+     - 1.701e+05
      - upper 1.701e+05
-     - 0.08%
-     - 0.0296036 to 0.0296033
+     - 0.05%
+     - 0.0112924 to 0.0112919
      - pulls it toward the bound
    * - FF/pmos_slvt
      - beta1
      - 10
      - upper 10
      - on
-     - 0.0296036 to 0.0296066
+     - 0.0112924 to 0.0112925
      - holds it back
    * - FF/pmos_slvt
-     - beta2
-     - 1.2
-     - lower 1.2
-     - on
-     - 0.0296036 to 0.030755
-     - holds it back
-   * - FF/pmos_slvt
-     - ua
+     - theta
      - 0
      - lower 0
      - on
-     - 0.0296036 to 35.6747
-     - holds it back
-   * - FF/pmos_slvt
-     - eu
-     - 2.992
-     - upper 3
-     - 0.27%
-     - 0.0296036 to 0.0296036
-     - minimum inside
-   * - FF/pmos_slvt
-     - thetasat
-     - 0.001307
-     - lower 0
-     - 0.00%
-     - 0.0296036 to 0.0296036
-     - pulls it toward the bound
-   * - FF/pmos_slvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.0296036 to 0.0296142
+     - 0.0112924 to 0.0118258
      - holds it back
    * - FF/pmos_slvt
      - vsatt
      - 6e+04
      - upper 6e+04
      - on
-     - 0.0296036 to 0.029613
+     - 0.0112924 to 0.0112926
      - holds it back
    * - FF/pmos_slvt
      - cdsb
-     - 3.932e-19
+     - 1.997e-19
+     - lower 0
+     - 0.20%
+     - 0.0112924 to 0.011306
+     - minimum inside
+   * - SS/nmos_rvt
+     - vsat0
+     - 3e+05
+     - upper 3e+05
+     - on
+     - 0.00819616 to 0.00820927
+     - holds it back
+   * - SS/nmos_rvt
+     - theta
+     - 0
+     - lower 0
+     - on
+     - 0.00819616 to 0.00844281
+     - holds it back
+   * - SS/nmos_rvt
+     - thetasat
+     - 0
+     - lower 0
+     - on
+     - 0.00819616 to 0.00822046
+     - holds it back
+   * - SS/nmos_rvt
+     - thetabt
+     - 1
+     - upper 1
+     - on
+     - 0.00819616 to 0.00820146
+     - holds it back
+   * - SS/nmos_rvt
+     - vsatt
+     - 6e+04
+     - upper 6e+04
+     - on
+     - 0.00819616 to 0.00819789
+     - holds it back
+   * - SS/nmos_rvt
+     - beta2t
+     - -0.6
+     - lower -0.6
+     - 0.00%
+     - 0.00819616 to 0.00819616
+     - pulls it toward the bound
+   * - SS/nmos_rvt
+     - cdsb
+     - 3.874e-19
      - lower 0
      - 0.39%
-     - 0.0296036 to 0.0296552
+     - 0.00819616 to 0.00826558
      - minimum inside
-   * - FF/pmos_slvt
-     - agidl
-     - 0.001398
+   * - SS/nmos_rvt
+     - bgidl
+     - 0.03745
      - lower 0
+     - 0.75%
+     - 0.00819616 to 0.00847303
+     - minimum inside
+   * - SS/nmos_rvt
+     - pigcd
+     - 0.01
+     - lower 0.01
+     - on
+     - 0.00819616 to 0.00819978
+     - holds it back
+   * - SS/pmos_rvt
+     - nd
+     - 0.002097
+     - lower 0
+     - 0.42%
+     - 0.00474918 to 0.00478151
+     - minimum inside
+   * - SS/pmos_rvt
+     - vsat0
+     - 2.996e+05
+     - upper 3e+05
      - 0.14%
-     - 0.0296036 to 0.0320034
-     - minimum inside
-   * - SS/nmos_rvt
-     - ua
-     - 0.003655
-     - lower 0
-     - 0.07%
-     - 0.0117268 to 0.0143537
-     - minimum inside
-   * - SS/nmos_rvt
-     - theta
-     - 0
-     - lower 0
-     - on
-     - 0.0117268 to 0.0119485
-     - holds it back
-   * - SS/nmos_rvt
-     - thetasat
-     - 0
-     - lower 0
-     - on
-     - 0.0117268 to 0.0117401
-     - holds it back
-   * - SS/nmos_rvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.0117268 to 0.0117381
-     - holds it back
-   * - SS/nmos_rvt
-     - cdsb
-     - 4.978e-19
-     - lower 0
-     - 0.50%
-     - 0.0117268 to 0.0118399
-     - minimum inside
-   * - SS/nmos_rvt
-     - agidl
-     - 0.0002454
-     - lower 0
-     - 0.02%
-     - 0.0117268 to 0.0141285
-     - minimum inside
-   * - SS/nmos_rvt
-     - bgidl
-     - 0.03744
-     - lower 0
-     - 0.75%
-     - 0.0117268 to 0.0120036
-     - minimum inside
-   * - SS/nmos_rvt
-     - aigc
-     - 860.6
-     - lower 0
-     - 0.86%
-     - 0.0117268 to 0.0149244
-     - minimum inside
-   * - SS/nmos_rvt
-     - pigcd
-     - 0.01
-     - lower 0.01
-     - on
-     - 0.0117268 to 0.0117276
-     - holds it back
-   * - SS/nmos_rvt
-     - aigsd
-     - 3.096e-06
-     - lower 0
-     - 0.31%
-     - 0.0117268 to 0.0153353
-     - minimum inside
-   * - SS/pmos_rvt
-     - nd
-     - 3.792e-05
-     - lower 0
-     - 0.01%
-     - 0.010297 to 0.010297
+     - 0.00474918 to 0.00474891
      - pulls it toward the bound
    * - SS/pmos_rvt
-     - ua
-     - 0
-     - lower 0
-     - on
-     - 0.010297 to 0.100036
-     - holds it back
-   * - SS/pmos_rvt
      - theta
      - 0
      - lower 0
      - on
-     - 0.010297 to 0.0105269
+     - 0.00474918 to 0.00502432
      - holds it back
    * - SS/pmos_rvt
      - thetasat
      - 0
      - lower 0
      - on
-     - 0.010297 to 0.0103104
+     - 0.00474918 to 0.00478252
      - holds it back
-   * - SS/pmos_rvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.010297 to 0.0103007
-     - holds it back
-   * - SS/pmos_rvt
-     - vsatt
-     - 6e+04
-     - upper 6e+04
-     - 0.00%
-     - 0.010297 to 0.010297
-     - pulls it toward the bound
    * - SS/pmos_rvt
      - cdsb
-     - 2.252e-19
+     - 1.183e-19
      - lower 0
-     - 0.23%
-     - 0.010297 to 0.0103202
-     - minimum inside
-   * - SS/pmos_rvt
-     - agidl
-     - 0.0005917
-     - lower 0
-     - 0.06%
-     - 0.010297 to 0.0126963
+     - 0.12%
+     - 0.00474918 to 0.00475567
      - minimum inside
    * - SS/nmos_lvt
-     - ua
-     - 0.005571
-     - lower 0
-     - 0.11%
-     - 0.0155751 to 0.0190838
-     - minimum inside
+     - vth
+     - 1.701e+05
+     - upper 1.701e+05
+     - on
+     - 0.00638481 to 0.00647732
+     - holds it back
+   * - SS/nmos_lvt
+     - beta1
+     - 1
+     - lower 1
+     - on
+     - 0.00638481 to 0.00864379
+     - holds it back
    * - SS/nmos_lvt
      - theta
      - 0
      - lower 0
      - on
-     - 0.0155751 to 0.0157876
+     - 0.00638481 to 0.00666939
      - holds it back
    * - SS/nmos_lvt
      - thetasat
      - 0
      - lower 0
      - on
-     - 0.0155751 to 0.0155867
+     - 0.00638481 to 0.00640545
      - holds it back
    * - SS/nmos_lvt
      - thetabt
-     - 1
+     - 0.9995
      - upper 1
-     - on
-     - 0.0155751 to 0.0155902
-     - holds it back
-   * - SS/nmos_lvt
-     - cdsb
-     - 6.724e-19
-     - lower 0
-     - 0.67%
-     - 0.0155751 to 0.015773
-     - minimum inside
-   * - SS/nmos_lvt
-     - agidl
-     - 0.0002453
-     - lower 0
-     - 0.02%
-     - 0.0155751 to 0.0179773
-     - minimum inside
-   * - SS/nmos_lvt
-     - bgidl
-     - 0.03726
-     - lower 0
-     - 0.75%
-     - 0.0155751 to 0.0158495
-     - minimum inside
-   * - SS/nmos_lvt
-     - aigc
-     - 861.1
-     - lower 0
-     - 0.86%
-     - 0.0155751 to 0.0188828
-     - minimum inside
-   * - SS/nmos_lvt
-     - pigcd
-     - 0.01
-     - lower 0.01
-     - on
-     - 0.0155751 to 0.0155761
-     - holds it back
-   * - SS/nmos_lvt
-     - aigsd
-     - 3.097e-06
-     - lower 0
-     - 0.31%
-     - 0.0155751 to 0.0191813
-     - minimum inside
-   * - SS/pmos_lvt
-     - nd
-     - 4.456e-05
-     - lower 0
-     - 0.01%
-     - 0.0117403 to 0.0117402
-     - pulls it toward the bound
-   * - SS/pmos_lvt
-     - beta2
-     - 1.338
-     - lower 1.2
-     - 0.74%
-     - 0.0117403 to 0.0118707
-     - minimum inside
-   * - SS/pmos_lvt
-     - theta
-     - 0
-     - lower 0
-     - on
-     - 0.0117403 to 0.0119823
-     - holds it back
-   * - SS/pmos_lvt
-     - thetasat
-     - 0
-     - lower 0
-     - on
-     - 0.0117403 to 0.0117549
-     - holds it back
-   * - SS/pmos_lvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.0117403 to 0.0117447
-     - holds it back
-   * - SS/pmos_lvt
-     - vsatt
-     - 6e+04
-     - upper 6e+04
-     - 0.00%
-     - 0.0117403 to 0.0117403
-     - pulls it toward the bound
-   * - SS/pmos_lvt
-     - cdsb
-     - 2.818e-19
-     - lower 0
-     - 0.28%
-     - 0.0117403 to 0.0117753
-     - minimum inside
-   * - SS/pmos_lvt
-     - agidl
-     - 0.000532
-     - lower 0
      - 0.05%
-     - 0.0117403 to 0.0141394
+     - 0.00638481 to 0.00638481
      - minimum inside
-   * - SS/nmos_slvt
-     - beta2
-     - 1.229
-     - lower 1.2
-     - 0.16%
-     - 0.0193495 to 0.0193537
+   * - SS/nmos_lvt
+     - vsatt
+     - 6e+04
+     - upper 6e+04
+     - 0.00%
+     - 0.00638481 to 0.00638481
+     - pulls it toward the bound
+   * - SS/nmos_lvt
+     - cdsb
+     - 5.157e-19
+     - lower 0
+     - 0.52%
+     - 0.00638481 to 0.00650303
      - minimum inside
-   * - SS/nmos_slvt
-     - ua
-     - 0.007466
+   * - SS/nmos_lvt
+     - bgidl
+     - 0.03727
+     - lower 0
+     - 0.75%
+     - 0.00638481 to 0.00665924
+     - minimum inside
+   * - SS/nmos_lvt
+     - pigcd
+     - 0.01
+     - lower 0.01
+     - on
+     - 0.00638481 to 0.00639039
+     - holds it back
+   * - SS/pmos_lvt
+     - nd
+     - 0.003617
+     - lower 0
+     - 0.72%
+     - 0.00459579 to 0.00470534
+     - minimum inside
+   * - SS/pmos_lvt
+     - vsat0
+     - 3e+05
+     - upper 3e+05
+     - 0.00%
+     - 0.00459579 to 0.00459579
+     - pulls it toward the bound
+   * - SS/pmos_lvt
+     - beta1
+     - 9.999
+     - upper 10
+     - 0.01%
+     - 0.00459579 to 0.00459579
+     - pulls it toward the bound
+   * - SS/pmos_lvt
+     - theta
+     - 0
+     - lower 0
+     - on
+     - 0.00459579 to 0.00491478
+     - holds it back
+   * - SS/pmos_lvt
+     - thetasat
+     - 0
+     - lower 0
+     - on
+     - 0.00459579 to 0.00463228
+     - holds it back
+   * - SS/pmos_lvt
+     - cdsb
+     - 1.46e-19
      - lower 0
      - 0.15%
-     - 0.0193495 to 0.0239903
+     - 0.00459579 to 0.00460536
      - minimum inside
+   * - SS/nmos_slvt
+     - vth
+     - 1.701e+05
+     - upper 1.701e+05
+     - 0.00%
+     - 0.00749404 to 0.00749402
+     - pulls it toward the bound
+   * - SS/nmos_slvt
+     - beta1
+     - 1
+     - lower 1
+     - on
+     - 0.00749404 to 0.00994426
+     - holds it back
    * - SS/nmos_slvt
      - theta
      - 0
      - lower 0
      - on
-     - 0.0193495 to 0.019528
+     - 0.00749404 to 0.00782147
      - holds it back
    * - SS/nmos_slvt
      - thetasat
-     - 0
+     - 0.4559
      - lower 0
-     - on
-     - 0.0193495 to 0.0193597
-     - holds it back
-   * - SS/nmos_slvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.0193495 to 0.019368
-     - holds it back
-   * - SS/nmos_slvt
-     - beta2t
-     - 0.5919
-     - upper 0.6
-     - 0.67%
-     - 0.0193495 to 0.0193495
+     - 0.46%
+     - 0.00749404 to 0.00749433
      - minimum inside
+   * - SS/nmos_slvt
+     - vsatt
+     - 6e+04
+     - upper 6e+04
+     - on
+     - 0.00749404 to 0.00749577
+     - holds it back
    * - SS/nmos_slvt
      - cdsb
-     - 8.507e-19
+     - 6.613e-19
      - lower 0
-     - 0.85%
-     - 0.0193495 to 0.0196525
-     - minimum inside
-   * - SS/nmos_slvt
-     - agidl
-     - 0.0002454
-     - lower 0
-     - 0.02%
-     - 0.0193495 to 0.0217516
+     - 0.66%
+     - 0.00749404 to 0.00768074
      - minimum inside
    * - SS/nmos_slvt
      - bgidl
-     - 0.03725
+     - 0.03724
      - lower 0
-     - 0.75%
-     - 0.0193495 to 0.0196565
-     - minimum inside
-   * - SS/nmos_slvt
-     - aigc
-     - 814.4
-     - lower 0
-     - 0.81%
-     - 0.0193495 to 0.0227253
+     - 0.74%
+     - 0.00749404 to 0.00780103
      - minimum inside
    * - SS/nmos_slvt
      - pigcd
      - 0.01
      - lower 0.01
      - on
-     - 0.0193495 to 0.0193505
+     - 0.00749404 to 0.00749997
      - holds it back
-   * - SS/nmos_slvt
-     - aigsd
-     - 3.102e-06
-     - lower 0
-     - 0.31%
-     - 0.0193495 to 0.0229009
+   * - SS/pmos_slvt
+     - vth
+     - 1.691e+05
+     - upper 1.701e+05
+     - 0.90%
+     - 0.00584298 to 0.00586406
      - minimum inside
    * - SS/pmos_slvt
-     - nd
-     - 0.002364
-     - lower 0
-     - 0.47%
-     - 0.0152717 to 0.0153281
-     - minimum inside
+     - vsat0
+     - 3e+05
+     - upper 3e+05
+     - 0.00%
+     - 0.00584298 to 0.00584298
+     - pulls it toward the bound
    * - SS/pmos_slvt
-     - beta2
-     - 1.212
-     - lower 1.2
-     - 0.07%
-     - 0.0152717 to 0.0152737
-     - minimum inside
+     - beta1
+     - 10
+     - upper 10
+     - on
+     - 0.00584298 to 0.00584302
+     - holds it back
    * - SS/pmos_slvt
      - theta
      - 0
      - lower 0
      - on
-     - 0.0152717 to 0.0155516
+     - 0.00584298 to 0.00617884
      - holds it back
    * - SS/pmos_slvt
      - thetasat
      - 0
      - lower 0
      - on
-     - 0.0152717 to 0.0152859
-     - holds it back
-   * - SS/pmos_slvt
-     - thetabt
-     - 1
-     - upper 1
-     - on
-     - 0.0152717 to 0.015277
-     - holds it back
-   * - SS/pmos_slvt
-     - vsatt
-     - 6e+04
-     - upper 6e+04
-     - on
-     - 0.0152717 to 0.0152746
+     - 0.00584298 to 0.0058777
      - holds it back
    * - SS/pmos_slvt
      - cdsb
-     - 3.644e-19
+     - 1.734e-19
      - lower 0
-     - 0.36%
-     - 0.0152717 to 0.015328
-     - minimum inside
-   * - SS/pmos_slvt
-     - agidl
-     - 0.000492
-     - lower 0
-     - 0.05%
-     - 0.0152717 to 0.017672
+     - 0.17%
+     - 0.00584298 to 0.00585602
      - minimum inside
