@@ -172,7 +172,7 @@ A measured look at the first landed fit showed parameters that fit without meani
      - With rdsw = 0 as a perfect intrinsic fit and rs = rd = R, the R that matches nmos_rvt at TT runs from 1765 to 3812 Ω. A stage bounded on the printed rdsw ends 10 to 20% off.
      - high
      - The resistance a side that matches is measured on each card's strong-inversion fit points from its two sweeps and bounds rs. The joint refinement fits both sweeps with the intrinsic parameters shared.
-     - ``tests/test_fit_resistance.py`` recovers a known 2000 Ω within 1 Ω from a second simulation. The measured range is 1812 to 3543 Ω (n) and 2119 to 3752 Ω (p), and rs is 2108 Ω and 2374 Ω.
+     - This fix was built and measured, and then replaced by the ``rdsmod = 0`` form of case T7, in which the VS card divides its current as BSIM-CMG does and no external-equivalent range is needed. The joint refinement of both sweeps stays.
    * - S3
      - Zeroing rdsw and rdswmin leaves the binned lrdsw term of pmos_rvt, worth 11.9% of I_on.
      - high
@@ -269,3 +269,85 @@ Fitting all 18 kit cards from -40 to 125 C gave these cases. Each row gives the 
      - The FF cards miss the device gate on the half-supply curves, from 5.68% (nmos_rvt) to 8.30% (pmos_rvt). pmos_rvt at FF runs 10 to 17% high at V_gs = 0.3 and 0.4 V on every drain bias at 25 C. Raising v_th's upper bound to an effective mass of 0.03 m_0 left it at 7.98%.
      - None in the model yet. The cards are not committed, and no cell is built at ff.
      - The rows of FF nmos_rvt, pmos_rvt, nmos_lvt, pmos_lvt and nmos_slvt in ``signoff/pending``, with their medians.
+
+Device-fit change review
+------------------------
+
+Seven of the 18 kit cards missed the device gate, and a measured look found that each card had been fitted with TT's fin and oxide, that the sweeps could not determine several parameters, and that two shapes of the kit's current had no term in the model. The design then took each card's own geometry, made the parameter set one that the Jacobian can judge, and added a low-charge mobility term and a velocity-saturation loss with charge. A reviewer with only the requirements and the changed architecture worked cards through it and gave G1 to G5. The figures after the change come from ``make fit JOBS=8`` started at 10:09 UTC on 2026-12-20, on the code of commit 9e020f7, and the device fit report it wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - TT/pmos_rvt has ``ua`` = 0 on its bound and ``eu`` = 0.2303. Fixing ``ua`` leaves ``eu`` with a zero Jacobian column, and the card fails.
+     - high
+     - Each parameter names the multipliers it acts through (``eu`` through ``ua``, ``ucs`` through ``ud``, ``ptwgt`` through ``ptwg``, the GIDL and tunnelling terms through their prefactors). A multiplier within 1% of its range from zero is fixed there with every parameter that acts only through it, and the joint refinement runs again.
+     - ``test_a_multiplier_near_zero_is_fixed_with_what_acts_through_it`` at 0.99% and 1.01% of the range, and ``test_multipliers_and_what_acts_through_them``. In the run, ``ua`` and ``ud`` were fixed on TT/nmos_rvt and SS/nmos_rvt.
+   * - G2
+     - ``nd`` = 1.92e-4 on TT/pmos_rvt. A standard error relative to the value fails the card, and a 1% refit compare would need it to 1.9e-6.
+     - high
+     - The standard error of each free variable is judged against its bound range, in ``quvana/fit/identify.py``.
+     - ``tests/test_fit_identify.py``, with the standard errors of a straight-line fit against their closed forms, a case at 0.99% and 1.01% of the range and correlations of ±0.9899 and ±0.9901. No card meets the rule (case T6).
+   * - G3
+     - C_ins of the FF oxide, 0.04604 F/m², lies outside the table's bounds.
+     - medium
+     - Each card holds its kit card's ``eot``, with bounds of 0.5 to 2 nm, and C_ins is 3.9·ε0/eot. C_ins is no longer fitted, and C_Q is fitted in series.
+     - ``test_every_kit_card_geometry_passes_the_table`` over the 18 kit cards, and ``test_insulator_capacitance_follows_eot``.
+   * - G4
+     - Fixing ``vtht`` at 0.5 goes against the p-card fits, which put it near -0.87.
+     - medium
+     - The fit varies ``vtht`` and mu0's exponent ``vtht`` + ``ute`` - 1 within -3 to 3, and writes ``ute`` back. ``ute``'s bounds, -4 to 5, are those that the two ranges give.
+     - ``test_the_fit_varies_the_mobility_exponent_and_writes_ute_back`` and ``test_mobility_exponent_box_keeps_ute_inside_its_bounds``. No card's ``vtht`` and ``ute`` correlate past 0.99.
+   * - G5
+     - A reversed point at V_ds = -0.35 V and V_gs = 0.8 V has its gate 1.15 V above the lower terminal, and a reach counted from the source would hold it.
+     - medium
+     - The gate counts points whose gate and drain are each at most 0.8 V from the lower-potential terminal.
+     - ``test_the_sets_hold_points_inside_the_full_weight_reach_only``.
+
+Cases of the device-fit change
+------------------------------
+
+Fitting the 18 cards with the changed design gave these cases. Each row gives the run that showed it and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - T5
+     - The prefactors ``agidl``, ``aigc`` and ``aigsd`` were fitted between 0 and 1, 1e5 and 1e-3, so fitted values of 3e-4, 800 and 3e-6 lay within 1% of the range from zero. The multiplier rule fixed all three on TT/nmos_rvt, and its joint cost rose from 0.027 to 1.09.
+     - The fit varies the natural logarithm of each prefactor, with positive lower bounds of 1e-9, 1e-3 and 1e-12. The multiplier rule applies to ``ua``, ``ud`` and ``ptwg`` alone.
+     - ``test_logarithmic_prefactors_are_varied_as_logarithms``.
+   * - T6
+     - Every card has free variables whose standard error passes 1% of the range, from 6 (SS/nmos_rvt) to 13 (FF/pmos_lvt) a card, widest ``beta1`` on the p cards (51% to 192% of its range) and ``beta2t`` on the n cards (11% to 12%). Under the plan's rule no card would be written. Before the resistance change, ``bgidl`` and ``tgidl`` of SS/pmos_slvt correlated at -0.996.
+     - The fit records each standard error and correlation in the card and the report. A variable without effect or a singular Jacobian fails the card. A wider standard error or a stronger correlation does not, and the cards stand in ``signoff/pending`` as ``quvana:fit:standard-errors`` until the parameter set is reduced.
+     - ``test_a_standard_error_past_its_share_of_the_range_is_named`` and ``test_a_correlation_past_the_limit_is_named``. In the run no correlation passed 0.99, the strongest being ``bgidl`` and ``egidl`` at -0.990 on TT/pmos_slvt and SS/pmos_slvt.
+   * - T7
+     - With external rs and rd at internal nodes, BSIM-CMG's kit-to-intrinsic current ratio could not be followed. At V_gs = 0.2 V it is 0.77 (TT/nmos_slvt) to 0.88 (FF/pmos_rvt), where a series resistor takes almost nothing, and at V_ds = 0.05 V the resistance that matches it on TT/nmos_slvt runs from 5350 Ω at V_gs = 0.3 V to 3300 Ω at 0.8 V. With the other changes alone, 9 cards passed, and TT/nmos_slvt missed its reversed set at 6.01%, SS/nmos_slvt at 5.14% and FF/pmos_rvt its half-supply curves at 7.36%.
+     - The channel current is divided by 1 + G_ch·(rs + rd), BSIM-CMG's ``rdsmod = 0`` form, with G_ch = W·µ_eff·(q_ia + (2 - η)·C_eff·n·φ_eff)/(L·saturation) in the VS charges. The internal nodes and the search for an external-equivalent resistance are gone, and rs starts from the kit card's own resistance a side. This replaces the series-resistance element of the architecture's model table.
+     - ``test_series_resistance_divides_the_channel_current_by_one_plus_g_r`` and ``test_resistance_factor_in_weak_inversion_by_hand``, and ``test_card_resistance_of_tt_nmos_rvt_by_hand`` at 1478.9 Ω. In the run 12 cards pass, every unseen median of the 18 cards but FF/pmos_rvt's half-supply curves (5.11%) lies at 3.55% or below, the median past 0.8 V fell from 12.3% to 16.3% to 2.7% to 6.5%, and one fit takes about a minute.
+   * - T8
+     - With ``ptwg`` in the model, a sign group that held BSIM-CMG's falling steps still took the n cards at FF to medians of 10% to 18% with external resistors, and TT/nmos_slvt to 45% with the ``rdsmod = 0`` form.
+     - The sign group keeps the rising steps alone, as in case T2. The VS current at those biases is held by the thermal-velocity limit of eq. 6a.
+     - The five n cards that differ in sign above V_gs = 1.13 V at -40 and 0 C stand in ``signoff/pending`` with their counts and medians.
+   * - T9
+     - The p cards' GIDL passes the 1e-15 A floor on only 7 to 9 points at 25 C. At every fourth point the GIDL stage of SS/pmos_slvt fitted three parameters to two points, and its joint refinement crept from a cost of 0.239 to 0.231 over 3000 evaluations.
+     - The GIDL stage keeps every fit point.
+     - SS/pmos_slvt converges in the run with unseen medians of 1.00% to 1.48%.
+   * - T10
+     - ``beta2t`` = -0.6 on its bound was read by ngspice just past it, and the module refused the card: ``Parameter beta2t is out of bounds!``.
+     - A card writes a value on a bound that is not a whole number 1e-12 of the range inside it.
+     - ``test_a_value_on_a_fractional_bound_is_written_just_inside``.
+   * - T11
+     - At a stop of 1e-8 of its cost, the low-V_ds channel stage of TT/pmos_rvt crept past 1500 evaluations with ``ud`` and ``lambda`` trading along a shallow valley.
+     - The two channel stages stop at 1e-6 of their cost. They only start the joint refinement.
+     - Every card's channel stages converged within 1119 evaluations in the run.

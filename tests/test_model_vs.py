@@ -1,7 +1,5 @@
 """NumPy VS model tests"""
 
-import itertools
-
 import numpy as np
 import pytest
 

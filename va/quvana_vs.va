@@ -55,7 +55,7 @@ real transmission, occupancy, overdrive_top, phi_top, q_top, normalised, mu_eff,
 real q_topx, relative, square_root, q_min, quantum_drop, trap_drop, v_dsat2, v_dsat_d, v_dsat_s, drop_d, drop_s, v_c_d, v_c_s;
 real phi_s, phi_d, q_s, q_d, q_quantum_d, q_trap_s, q_trap_d;
 real delta_phi, z, ratio_mobile, ratio_quantum, ratio_trap, ratio_power, ratio_product, power_term;
-real numerator_ratio, potential_ratio, channel_ratio, phi_sd, saturation, mean_charge, charge_difference;
+real numerator_ratio, potential_ratio, channel_ratio, phi_sd, saturation, charge_difference;
 real v_dd_ratio, v_bt_ratio, v_eff, intrinsic_current, mean_channel, thermal_charge, eta, conductance;
 real resistance_factor, current;
 
@@ -323,9 +323,9 @@ analog begin
     saturation = pow(1.0 + pow(phi_sd * tanh(phi_sd / `SMOOTHING) / v_dsat1, beta1), 1.0 / beta1);
 
     // Lower the saturation velocity with charge, as BSIM-CMG's PTWG term does
-    mean_charge = 0.5 * (q_s + q_d) / c_eff;
+    mean_channel = 0.5 * (q_s + q_d);
     charge_difference = (q_s - q_d) / c_eff;
-    saturation = saturation + 0.5 * ptwg_t * mean_charge * charge_difference * charge_difference;
+    saturation = saturation + 0.5 * ptwg_t * (mean_channel / c_eff) * charge_difference * charge_difference;
     v_dd_ratio = mu_eff / (q_top * transport) * numerator_ratio * channel_ratio / potential_ratio / saturation;
 
     // Combine with the BT velocity, eqs. 6a and 6b
@@ -339,7 +339,6 @@ analog begin
     // Divide by the series resistance, as BSIM-CMG's rdsmod = 0 does
     // The channel conductance is W*mu_eff*(q_ia + (2 - eta)*C_eff*n*phi_eff)/(L*saturation), eta falling from 1
     // in weak inversion to 0 in strong, which is BSIM-CMG's beta*ids0_ov_dqi/(Dmob*Dvsat) in the VS charges.
-    mean_channel = 0.5 * (q_s + q_d);
     thermal_charge = c_eff * n_phi;
     eta = thermal_charge / (thermal_charge + mean_channel);
     conductance = width * mu_eff * (mean_channel + (2.0 - eta) * thermal_charge) / (transport * saturation);

@@ -202,9 +202,9 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     saturation = (1.0 + (smooth_abs(phi_sd) / v_dsat1) ** beta1) ** (1.0 / beta1)
 
     # Lower the saturation velocity with charge, as BSIM-CMG's PTWG term does
-    mean_charge = 0.5 * (q_s + q_d) / c_eff
+    mean_channel = 0.5 * (q_s + q_d)
     charge_difference = (q_s - q_d) / c_eff
-    saturation = saturation + 0.5 * scaled.ptwg * mean_charge * charge_difference**2
+    saturation = saturation + 0.5 * scaled.ptwg * (mean_channel / c_eff) * charge_difference**2
     v_dd_ratio = mu_eff / (q_top * transport) * numerator_ratio * channel_ratio / potential_ratio / saturation
 
     # Combine with the BT velocity, eqs. 6a and 6b
@@ -215,7 +215,6 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
     # Divide by the series resistance, as BSIM-CMG's rdsmod = 0 does
     # The channel conductance is W*mu_eff*(q_ia + (2 - eta)*C_eff*n*phi_eff)/(L*saturation), eta falling from 1
     # in weak inversion to 0 in strong, which is BSIM-CMG's beta*ids0_ov_dqi/(Dmob*Dvsat) in the VS charges.
-    mean_channel = 0.5 * (q_s + q_d)
     thermal_charge = c_eff * n_phi
     eta = thermal_charge / (thermal_charge + mean_channel)
     conductance = width * mu_eff * (mean_channel + (2.0 - eta) * thermal_charge) / (transport * saturation)

@@ -15,11 +15,11 @@ Quvana fits the unified virtual-source (VS) transistor model of the reference pa
 | ring | a 17-stage fanout-of-3 ring oscillator of `INVx1_ASAP7_75t_R` at each corner, VS cards against BSIM-CMG | `build/ring/CORNER.json` |
 | verify | own checks, then `signoff` | `build/signoff/asap7_ci/report.json` |
 
-The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.va`) evaluate the same equations with the same fixed Newton counts, and both read the one parameter table in `quvana/model/parameters.py`: make writes the module's parameter declarations from it into `va/quvana_vs_parameters.vams` before OpenVAF runs. The model follows eqs. 1 to 12 of the reference paper, with the guarded form of eq. 9b, the virtual source placed at the lower-potential end of the channel, series resistance, overlap and junction charge, GIDL and GISL, and gate and edge tunnelling. The length terms of eqs. 3 and 4 stay at their long-channel values, because every kit device has L = 20 nm.
+The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.va`) evaluate the same equations with the same fixed Newton counts, and both read the one parameter table in `quvana/model/parameters.py`: make writes the module's parameter declarations from it into `va/quvana_vs_parameters.vams` before OpenVAF runs. The model follows eqs. 1 to 12 of the reference paper, with the guarded form of eq. 9b, the virtual source placed at the lower-potential end of the channel, overlap and junction charge, GIDL and GISL, and gate and edge tunnelling. Three elements follow the kit's BSIM-CMG. The series resistance divides the channel current by 1 + G_ch·(rs + rd), as `rdsmod = 0` does, with G_ch the channel conductance in the VS charges. A low-charge mobility term (`ud`, `ucs`) lowers the mobility near threshold, and `ptwg` with `ptwgt` lowers the saturation velocity with the channel charge, more so below 25 C. Each card holds the fin height and thickness, the oxide and the length offsets of the kit card it fits, so C_ins is 3.9·ε0/`eot` and the transmission factor of eq. 5 takes BSIM-CMG's I-V length L + `xl` - 2·`lint`. The length terms of eqs. 3 and 4 stay at their long-channel values, because every kit device has L = 20 nm.
 
 The kit has 18 cards, nmos and pmos of rvt, lvt and slvt in each of the TT, FF and SS files. A cell's suffix picks its cards (`_R` rvt, `_L` lvt, `_SL` slvt) and its corner picks the file, through one function, `quvana.kit.asap7.card`. The VS card file `build/models/asap7/7nm_PROCESS_vs.pm` uses the kit's model names, so a kit netlist runs against it by including it in place of the kit's file.
 
-Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card inside the range of external resistance that matches it, and a joint refinement fits both sweeps with the intrinsic parameters shared. Each card is fitted at -40, 0, 25, 100 and 125 C with the temperature laws of eq. 12 of the reference paper, and every point at 75 C is unseen. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Channel-current residuals leave out currents below 1e-14 A, because BSIM-CMG's own channel current stops following the gate near 1e-15 A. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit does not write it. `doc/device_fit.rst` gives the errors on each sweep and each unseen set, the resistance against its measured range, the parameters near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer.
+Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card from the card's own resistance a side, and a joint refinement fits both sweeps with the intrinsic parameters shared. A multiplier (`ua`, `ud`, `ptwg`) that ends within 1% of its range from zero is fixed there with what acts through it, and the refinement runs again. The fit then takes the Jacobian of the joint refinement and records each free variable's standard error and strongest correlation in the card. Each card is fitted at -40, 0, 25, 100 and 125 C with the temperature laws of eq. 12 of the reference paper, and every point at 75 C is unseen. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Channel-current residuals leave out currents below 1e-14 A, because BSIM-CMG's own channel current stops following the gate near 1e-15 A. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit does not write it. `doc/device_fit.rst` gives the errors on each sweep and each unseen set, the resistance against the kit card's own, each card's geometry and standard errors, the parameters near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer.
 
 ## Set-up and normal use
 
@@ -66,91 +66,94 @@ You ask what a threshold shift or a lower thermal velocity does to a cell by cha
 
 ## Results
 
-The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 04:54 UTC on 2026-12-20 on the code of the commit that holds them. It took 764 s on 8 cores. `make lib` on a fresh clone of commit d925235, started at 04:21 UTC on six cores, fitted the same parameters for all 11 cards, and the cards differ from those only in the recorded benchmark allotment. The other figures come from one run of `bash .ci/run` on a clean clone of commit d925235, pinned to two cores with `taskset -c 0,1`, with CI=true and an empty HOME, started at 04:21 UTC. Its `make check` took 1497 s.
+The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 10:09 UTC on 2026-12-20 on eight cores, on the code of commit 9e020f7. The other figures come from one run of `bash .ci/run` on a clean clone of commit f786549, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 10:23 UTC.
 
 ### Fitted cards
 
-Eleven of the kit's 18 cards pass the device gate and are committed. The other seven are not written, and each stands in `signoff/pending` with its figures. The table gives the worst median of the four unseen sets in strong inversion, and the safe-operation comparison, as the fit printed them.
+Twelve of the kit's 18 cards pass the device gate and are committed. The other six are not written, and each stands in `signoff/pending` with its figures. The table gives the worst median of the four unseen sets in strong inversion, and the safe-operation comparison, as the fit printed them.
 
 | card | written | worst unseen set | median | sign of g_m and g_ds |
 |---|---|---|---|---|
-| TT/nmos_rvt | yes | reversed | 4.19% | agrees on 8626 intervals |
-| TT/pmos_rvt | yes | curves | 4.32% | agrees on 8702 intervals |
-| TT/nmos_lvt | no | reversed | 4.54% | differs on 1 of 8828 |
-| TT/pmos_lvt | yes | curves | 4.11% | agrees on 8880 intervals |
-| TT/nmos_slvt | no | reversed | 5.49% | differs on 18 of 8999 |
-| TT/pmos_slvt | yes | reversed | 3.52% | agrees on 9063 intervals |
-| FF/nmos_rvt | no | curves | 5.68% | differs on 44 of 9861 |
-| FF/pmos_rvt | no | curves | 8.30% | agrees on 9937 intervals |
-| FF/nmos_lvt | no | curves | 8.01% | differs on 95 of 10055 |
-| FF/pmos_lvt | no | curves | 6.94% | agrees on 10115 intervals |
-| FF/nmos_slvt | no | temperature | 7.76% | differs on 166 of 10226 |
-| FF/pmos_slvt | yes | between | 4.61% | agrees on 10299 intervals |
-| SS/nmos_rvt | yes | reversed | 3.30% | agrees on 6924 intervals |
-| SS/pmos_rvt | yes | reversed | 2.77% | agrees on 7006 intervals |
-| SS/nmos_lvt | yes | reversed | 4.28% | agrees on 7087 intervals |
-| SS/pmos_lvt | yes | reversed | 3.51% | agrees on 7149 intervals |
-| SS/nmos_slvt | yes | reversed | 4.91% | agrees on 7236 intervals |
-| SS/pmos_slvt | yes | reversed | 3.84% | agrees on 7294 intervals |
+| TT/nmos_rvt | yes | between | 3.43% | agrees on 8626 intervals |
+| TT/pmos_rvt | yes | curves | 2.14% | agrees on 8702 intervals |
+| TT/nmos_lvt | no | between | 3.55% | differs on 1 of 8828 |
+| TT/pmos_lvt | yes | curves | 2.68% | agrees on 8880 intervals |
+| TT/nmos_slvt | no | between | 3.39% | differs on 18 of 8999 |
+| TT/pmos_slvt | yes | curves | 1.61% | agrees on 9063 intervals |
+| FF/nmos_rvt | no | between | 3.27% | differs on 44 of 9861 |
+| FF/pmos_rvt | no | curves | 5.11% | agrees on 9937 intervals |
+| FF/nmos_lvt | no | between | 3.38% | differs on 95 of 10055 |
+| FF/pmos_lvt | yes | curves | 4.04% | agrees on 10115 intervals |
+| FF/nmos_slvt | no | between | 2.48% | differs on 166 of 10226 |
+| FF/pmos_slvt | yes | between | 2.38% | agrees on 10299 intervals |
+| SS/nmos_rvt | yes | between | 3.24% | agrees on 6924 intervals |
+| SS/pmos_rvt | yes | temperature | 1.37% | agrees on 7006 intervals |
+| SS/nmos_lvt | yes | between | 2.86% | agrees on 7087 intervals |
+| SS/pmos_lvt | yes | temperature | 1.56% | agrees on 7149 intervals |
+| SS/nmos_slvt | yes | between | 2.97% | agrees on 7236 intervals |
+| SS/pmos_slvt | yes | temperature | 1.48% | agrees on 7294 intervals |
 
-Every differing interval lies at V_gs of 1.09 V or more, at -40 or 0 C, where BSIM-CMG's current falls with the gate and the fitted VS current still rises. Five of the FF cards also miss on the half-supply curves, the unseen Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2. So no cell is built at ff, and INVx8_ASAP7_75t_SL is built at ss alone.
+Every differing interval lies at V_gs of 1.13 V or more, at -40 or 0 C, where BSIM-CMG's current falls with the gate and the VS current, held by the thermal-velocity limit of eq. 6a, still rises. FF/pmos_rvt misses on the half-supply curves, where it runs 6 to 9% high near threshold. So no cell is built at ff, and INVx8_ASAP7_75t_SL is built at ss alone.
+
+Each card's Jacobian gives the standard error of every free variable. Every card has 6 to 13 whose standard error passes 1% of the variable's range, widest `beta1` on the p cards and `beta2t` on the n cards, and no pair correlates past 0.99. The fit writes such a card, and `quvana:fit:standard-errors` stands in `signoff/pending` for it.
 
 ### signoff
 
-The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present` and `INVx8_ASAP7_75t_SL/tt/present`, for the cards above. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
+The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present` and `INVx8_ASAP7_75t_SL/tt/present`, for the cards above, and the inverted-transmission fault, which no item catches. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
 
 | item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at ss |
 |---|---|---|---|
-| delay A-Y fall | -3.7% | -0.9% | -4.4% |
-| slew A-Y fall | -1.0% | -1.7% | -2.1% |
-| delay A-Y fall, between points | -2.9% | -1.0% | -2.0% |
-| slew A-Y fall, between points | -0.7% | -1.2% | -1.1% |
-| delay A-Y rise | -2.6% | -0.9% | +1.6% |
-| slew A-Y rise | 0.0% | -0.8% | +0.2% |
-| delay A-Y rise, between points | -2.3% | -1.1% | -2.7% |
-| slew A-Y rise, between points | +0.5% | +0.3% | +0.8% |
-| leakage (!A&Y) | 299.4 against 283.0 pW | 2286 against 2146 pW | 117.8 against 108.6 nW |
-| leakage (A&!Y) | 322.9 against 311.8 pW | 6461 against 6452 pW | 267.8 against 262.1 nW |
-| capacitance A | 4.543 against 4.522 to 4.532 fF | 4.225 against 4.198 to 4.204 fF | 4.551 against 4.505 to 4.515 fF |
-| energy rise plus fall at 5 ps, 5.76 fF | 1.135 against 1.12 fJ | 0.9311 against 0.9162 fJ | 0.9598 against 0.8998 fJ |
+| delay A-Y fall | +2.9% | +2.2% | +1.0% |
+| slew A-Y fall | +0.3% | +1.2% | -1.1% |
+| delay A-Y fall, between points | +2.7% | +1.4% | +1.5% |
+| slew A-Y fall, between points | +0.5% | +0.7% | -0.7% |
+| delay A-Y rise | +0.4% | -0.2% | -0.5% |
+| slew A-Y rise | -0.2% | -1.1% | -0.7% |
+| delay A-Y rise, between points | +0.4% | -1.0% | -1.2% |
+| slew A-Y rise, between points | 0.0% | -0.4% | -0.7% |
+| leakage (!A&Y) | 288.2 against 283.0 pW | 2204 against 2146 pW | 111.1 against 108.6 nW |
+| leakage (A&!Y) | 315.8 against 311.8 pW | 6381 against 6452 pW | 260.8 against 262.1 nW |
+| capacitance A | 4.552 against 4.522 to 4.532 fF | 4.237 against 4.198 to 4.204 fF | 4.577 against 4.505 to 4.515 fF |
+| energy rise plus fall at 5 ps, 5.76 fF | 1.146 against 1.12 fJ | 0.9386 against 0.9162 fJ | 0.8967 against 0.8998 fJ |
 
-Against the kit's own tables, the median error of the delays and slews is 2.46% over 520 entries at tt and 2.94% over 960 entries at ss, where the bound for plain netlists is 25%. The four planted faults were caught in 339 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
+Against the kit's own tables, the median error of the delays and slews is 3.89% over 520 entries at tt and 3.73% over 960 entries at ss, where the bound for plain netlists is 25%. Three of the four planted faults were caught in 113 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
 
 ### Ring oscillator
 
 | corner | VS period | BSIM-CMG period | error |
 |---|---|---|---|
-| tt, 0.7 V, 25 C | 496.21 ps | 498.09 ps | -0.38% |
-| ss, 0.63 V, 100 C | 756.18 ps | 761.29 ps | -0.67% |
+| tt, 0.7 V, 25 C | 504.04 ps | 498.09 ps | +1.20% |
+| ss, 0.63 V, 100 C | 771.53 ps | 761.29 ps | +1.35% |
 | ff, 0.77 V, 0 C | not run | not run | FF nmos_rvt and pmos_rvt are not fitted |
 
 ### Own checks
 
 | check | bound | worst figure |
 |---|---|---|
-| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.0183 of the bound, 1.83e-20 A of ids at V_ds = 0 |
-| refit of nmos_rvt and pmos_rvt at TT against the committed cards | 1% a parameter | 0 of 39 parameters differ in each, fit wall 248 s |
-| device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 11 committed cards pass, 7 pending with no cell built on them |
-| ring oscillator period | 5% | 0.67% at ss |
-| leakage of each state against BSIM-CMG | 20% | 8.48%, INVx8_SL at ss in (!A * Y) |
-| input capacitance of A, both edges, against BSIM-CMG | 5% | 0.62%, INVx8_SL at ss |
-| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 2.03%, INVx8_SL at ss |
-| I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | I_on of pmos_rvt, -10.55% against -9.46% |
-| delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_R at ss, rise at 30 ps and 230.4 fF, +25.41 against +24.33 ps |
+| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.00968 of the bound, on ids |
+| refit of nmos_rvt and pmos_rvt at TT against the committed cards | 1% a parameter | 0 of 42 parameters differ in each, fit wall 47 s |
+| refit from currents scaled by 1 + 1e-12, a listed miss | 1% a parameter | 2 of 42 differ on nmos_rvt and 7 on pmos_rvt |
+| device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 12 committed cards pass, 6 pending with no cell built on them |
+| ring oscillator period | 5% | 1.35% at ss |
+| leakage of each state against BSIM-CMG | 20% | 4.88%, INVx8_R at tt in (A * !Y) |
+| input capacitance of A, both edges, against BSIM-CMG | 5% | 1.19%, INVx8_SL at ss |
+| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.22%, INVx8_R at ss |
+| I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | current at VDD/2 of nmos_rvt, -49.88% against -50.88% |
+| delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_R at ss, fall at 30 ps and 230.4 fF, +20.96 against +20.25 ps |
 
 ### Refined grids
 
-`make grids JOBS=8` refined each built cell's grid with the committed VS cards, finishing at 03:45 UTC on 2026-12-20. Each file in `models/asap7/grids/` records its figures.
+`make grids JOBS=8` refined each built cell's grid with the committed VS cards, finishing at 10:17 UTC on 2026-12-20. Each file in `models/asap7/grids/` records its figures.
 
 | cell and corner | grid | transients | worst midpoint against 0.4 ps |
 |---|---|---|---|
-| INVx8_ASAP7_75t_R at tt | 10 x 13 | 367 | 0.297 ps |
-| INVx8_ASAP7_75t_R at ss | 10 x 12 | 338 | 0.327 ps |
-| INVx8_ASAP7_75t_SL at ss | 10 x 12 | 338 | 0.280 ps |
+| INVx8_ASAP7_75t_R at tt | 10 x 13 | 367 | 0.282 ps |
+| INVx8_ASAP7_75t_R at ss | 10 x 12 | 338 | 0.319 ps |
+| INVx8_ASAP7_75t_SL at ss | 10 x 12 | 338 | 0.283 ps |
 
 ### Model speed
 
-On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.67 of BSIM-CMG's wall time, the median of 20 runs of each in turn. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 6 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 04:50 UTC on 2026-12-20 on one core, while the CI run of commit 30293b0 held cores 0 and 1. The pairs ranged from 0.37 to 1.08, so the machine was noisy.
+On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.70 of BSIM-CMG's wall time, the median of 20 runs of each in turn. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 6 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 10:20 UTC on 2026-12-20 on one core, while pytest ran on others. The pairs ranged from 0.55 to 0.91.
 
 ## Planted faults
 
@@ -158,12 +161,12 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 
 | fault | patch | rebuilds | caught by |
 |---|---|---|---|
-| inverted transmission | T = L/(λ + L) in both implementations | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/rise` |
+| inverted transmission | T = L/(λ + L) in both implementations | INVx8_ASAP7_75t_R at tt | not caught: the delays move by -3.9% (rise) and -2.8% (fall), inside signoff's 5% |
 | DIBL sign | the η term of eq. 3 raises V_T in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/leakage/(A&!Y)` |
 | wrong flavour | the card function answers rvt for SL | INVx8_ASAP7_75t_SL at ss | `arcs:INVx8_ASAP7_75t_SL/ss/delay/A-Y/fall` |
 | C_ins scale | C_ins read 1000 times too large in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/fall` |
 
-The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. It is placed at ss because INVx8_ASAP7_75t_SL is not built at tt.
+The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. It is placed at ss because INVx8_ASAP7_75t_SL is not built at tt. The inverted transmission stands in `signoff/pending` as a listed miss, because with the series resistance in BSIM-CMG's form the cell's delays barely answer it.
 
 ## Layout
 
@@ -173,7 +176,7 @@ The characteriser binds every device of a kit netlist to the models that the car
 | `va/` | Verilog-A module and its parameter declarations (generated from the table, committed) |
 | `quvana/decks/` | SPICE deck templates |
 | `quvana/spice.py` | ngspice runner and cache |
-| `quvana/fit/` | sweeps, card copies, series resistance, split, staged fit, unseen-point errors, safe operation, what-if response, threshold matching, device gate, benchmark |
+| `quvana/fit/` | sweeps, card copies with their geometry and resistance, split, staged fit, Jacobian check, unseen-point errors, safe operation, what-if response, threshold matching, device gate, benchmark |
 | `quvana/kit/` | ASAP7 corners, cards, netlists, Liberty headers |
 | `quvana/char/` | measurements, functions, waveform, grids, what-if, speed decks, ring oscillator, own checks |
 | `quvana/liberty/` | writer and merge |
