@@ -328,7 +328,7 @@ Fitting the 18 cards with the changed design gave these cases. Each row gives th
      - The fit varies the natural logarithm of each prefactor, with positive lower bounds of 1e-9, 1e-3 and 1e-12. The multiplier rule applies to ``ua``, ``ud`` and ``ptwg`` alone.
      - ``test_logarithmic_prefactors_are_varied_as_logarithms``.
    * - T6
-     - Every card has free variables whose standard error passes 1% of the range, from 6 (SS/nmos_rvt) to 13 (FF/pmos_lvt) a card, widest ``beta1`` on the p cards (51% to 192% of its range) and ``beta2t`` on the n cards (11% to 12%). Under the plan's rule no card would be written. Before the resistance change, ``bgidl`` and ``tgidl`` of SS/pmos_slvt correlated at -0.996.
+     - Every card has free variables whose standard error passes 1% of the range, from 6 (SS/nmos_rvt) to 13 (FF/pmos_lvt) a card, widest ``beta1`` on the p cards (51% to 192% of its range) and ``beta2t`` on the n cards (11% to 12%). Under the architecture's rule no card would be written. Before the resistance change, ``bgidl`` and ``tgidl`` of SS/pmos_slvt correlated at -0.996.
      - The fit records each standard error and correlation in the card and the report. A variable without effect or a singular Jacobian fails the card. A wider standard error or a stronger correlation does not, and the cards stand in ``signoff/pending`` as ``quvana:fit:standard-errors`` until the parameter set is reduced.
      - ``test_a_standard_error_past_its_share_of_the_range_is_named`` and ``test_a_correlation_past_the_limit_is_named``. In the run no correlation passed 0.99, the strongest being ``bgidl`` and ``egidl`` at -0.990 on TT/pmos_slvt and SS/pmos_slvt.
    * - T7

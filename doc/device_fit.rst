@@ -6054,87 +6054,87 @@ The budgets are counts, and every stage run took at most half its budget. The fi
      - allotment (s)
    * - TT/nmos_rvt
      - 7483
-     - 23.7
+     - 17.9
      - 17300
      - 3567
-     - 119
+     - 74
      - 900
    * - TT/pmos_rvt
      - 7487
-     - 25.3
+     - 16.6
      - 10100
      - 2776
-     - 128
+     - 78
      - 900
    * - TT/pmos_lvt
      - 7561
-     - 23.2
+     - 14.9
      - 10100
      - 2924
-     - 119
+     - 76
      - 900
    * - TT/pmos_slvt
      - 7635
-     - 15.4
+     - 23.7
      - 10100
      - 2739
-     - 116
+     - 114
      - 900
    * - FF/pmos_lvt
      - 8493
-     - 25.6
+     - 28.0
      - 10100
      - 2854
-     - 124
+     - 133
      - 900
    * - FF/pmos_slvt
      - 8560
-     - 25.9
+     - 27.2
      - 10100
      - 2839
-     - 131
+     - 127
      - 900
    * - SS/nmos_rvt
      - 6949
-     - 21.3
+     - 13.4
      - 17300
      - 3115
-     - 118
+     - 72
      - 900
    * - SS/pmos_rvt
      - 6960
-     - 13.9
+     - 16.6
      - 10100
      - 2532
-     - 89
+     - 113
      - 900
    * - SS/nmos_lvt
      - 7029
      - 20.6
      - 10100
      - 2163
-     - 99
+     - 91
      - 900
    * - SS/pmos_lvt
      - 7032
-     - 20.6
+     - 14.6
      - 10100
      - 2902
-     - 112
+     - 118
      - 900
    * - SS/nmos_slvt
      - 7102
-     - 20.7
+     - 23.5
      - 10100
      - 2280
-     - 112
+     - 130
      - 900
    * - SS/pmos_slvt
      - 7105
-     - 20.5
+     - 25.0
      - 10100
      - 2414
-     - 85
+     - 132
      - 900
 
 .. list-table:: Timing runs, every card of SS, TT/nmos_rvt, TT/pmos_rvt, TT/pmos_lvt, TT/pmos_slvt, FF/pmos_lvt and FF/pmos_slvt at -40, 0, 25, 75, 100 and 125 C
@@ -6143,11 +6143,11 @@ The budgets are counts, and every stage run took at most half its budget. The fi
    * - run log
      - command that timed it
    * - TT/nmos_rvt (``build/fit/TT/nmos_rvt.run.json``), TT/pmos_rvt (``build/fit/TT/pmos_rvt.run.json``), TT/pmos_lvt (``build/fit/TT/pmos_lvt.run.json``) and TT/pmos_slvt (``build/fit/TT/pmos_slvt.run.json``)
-     - ``python -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 8``
+     - ``python -m quvana.fit --process TT --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 6``
    * - FF/pmos_lvt (``build/fit/FF/pmos_lvt.run.json``) and FF/pmos_slvt (``build/fit/FF/pmos_slvt.run.json``)
-     - ``python -m quvana.fit --process FF --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 8``
+     - ``python -m quvana.fit --process FF --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 6``
    * - SS/nmos_rvt (``build/fit/SS/nmos_rvt.run.json``), SS/pmos_rvt (``build/fit/SS/pmos_rvt.run.json``), SS/nmos_lvt (``build/fit/SS/nmos_lvt.run.json``), SS/pmos_lvt (``build/fit/SS/pmos_lvt.run.json``), SS/nmos_slvt (``build/fit/SS/nmos_slvt.run.json``) and SS/pmos_slvt (``build/fit/SS/pmos_slvt.run.json``)
-     - ``python -m quvana.fit --process SS --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 8``
+     - ``python -m quvana.fit --process SS --card nmos_rvt --card pmos_rvt --card nmos_lvt --card pmos_lvt --card nmos_slvt --card pmos_slvt --out models/asap7 -j 6``
 
 Parameters held or tied
 -----------------------

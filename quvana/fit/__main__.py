@@ -198,7 +198,7 @@ def identified_record(result) -> dict:
     for name in result.names:
         partner, correlation = result.strongest[name]
         record[name] = {
-            "variable": "mobility exponent vtht + ute - 1" if name == "ute" else name,
+            "variable": stages.variable_label(name),
             "standard_error": result.standard_errors[name],
             "share_of_range": stages.share_of_range(result, name),
             "partner": partner,

@@ -600,9 +600,8 @@ def variables_page(entry: dict) -> str:
     lines.append("")
     rows = []
     for name, record in entry["meta"]["identified"].items():
-        variable = f"ln {name}" if stages.logarithmic(name) else record["variable"]
         unit = "" if stages.logarithmic(name) or name == "ute" else parameters.parameter(name).unit
-        rows.append([variable, f"{record['standard_error']:.3g} {unit}".rstrip(), share(record["share_of_range"]),
+        rows.append([record["variable"], f"{record['standard_error']:.3g} {unit}".rstrip(), share(record["share_of_range"]),
                      record["partner"] or "none", f"{record['correlation']:+.3f}"])
     lines += table(["variable", "standard error", "share of range", "strongest partner", "correlation"], rows,
                    f"Free variables of the joint refinement, {scope([entry])}")

@@ -66,7 +66,7 @@ You ask what a threshold shift or a lower thermal velocity does to a cell by cha
 
 ## Results
 
-The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 10:09 UTC on 2026-12-20 on eight cores, on the code of commit 9e020f7. The other figures come from one run of `bash .ci/run` on a clean clone of commit f786549, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 10:23 UTC.
+The cards and `doc/device_fit.rst` come from `make fit JOBS=6`, started at 10:47 UTC on 2026-12-20 on six cores, on the code of the commit that holds them. An earlier `make fit JOBS=8` at 10:09 UTC, on the code of commit 9e020f7, gave the same parameters for the same 12 cards. The other figures come from one run of `bash .ci/run` on a clean clone of commit f786549, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 10:23 UTC.
 
 ### Fitted cards
 
