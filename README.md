@@ -66,7 +66,7 @@ You ask what a threshold shift or a lower thermal velocity does to a cell by cha
 
 ## Results
 
-The cards and `doc/device_fit.rst` come from `make fit JOBS=6`, started at 10:47 UTC on 2026-12-20 on six cores, on the code of the commit that holds them. An earlier `make fit JOBS=8` at 10:09 UTC, on the code of commit 9e020f7, gave the same parameters for the same 12 cards. The other figures come from one run of `bash .ci/run` on a clean clone of commit f786549, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 10:23 UTC.
+The cards and `doc/device_fit.rst` come from `make fit JOBS=6`, started at 10:47 UTC on 2026-12-20 on six cores, on the code of the commit that holds them. An earlier `make fit JOBS=8` at 10:09 UTC, on the code of commit 9e020f7, gave the same parameters for the same 12 cards. The other figures come from one run of `bash .ci/run` on a clean clone of commit 20e4f7f, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 10:53 UTC. Its `make check` took 840 s.
 
 ### Fitted cards
 
@@ -116,7 +116,7 @@ The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present` and `INVx
 | capacitance A | 4.552 against 4.522 to 4.532 fF | 4.237 against 4.198 to 4.204 fF | 4.577 against 4.505 to 4.515 fF |
 | energy rise plus fall at 5 ps, 5.76 fF | 1.146 against 1.12 fJ | 0.9386 against 0.9162 fJ | 0.8967 against 0.8998 fJ |
 
-Against the kit's own tables, the median error of the delays and slews is 3.89% over 520 entries at tt and 3.73% over 960 entries at ss, where the bound for plain netlists is 25%. Three of the four planted faults were caught in 113 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
+Against the kit's own tables, the median error of the delays and slews is 3.89% over 520 entries at tt and 3.73% over 960 entries at ss, where the bound for plain netlists is 25%. Three of the four planted faults were caught in 103 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
 
 ### Ring oscillator
 
@@ -131,7 +131,7 @@ Against the kit's own tables, the median error of the delays and slews is 3.89% 
 | check | bound | worst figure |
 |---|---|---|
 | NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.00968 of the bound, on ids |
-| refit of nmos_rvt and pmos_rvt at TT against the committed cards | 1% a parameter | 0 of 42 parameters differ in each, fit wall 47 s |
+| refit of nmos_rvt and pmos_rvt at TT against the committed cards | 1% a parameter | 0 of 42 parameters differ in each, fit wall 103 s |
 | refit from currents scaled by 1 + 1e-12, a listed miss | 1% a parameter | 2 of 42 differ on nmos_rvt and 7 on pmos_rvt |
 | device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 12 committed cards pass, 6 pending with no cell built on them |
 | ring oscillator period | 5% | 1.35% at ss |
