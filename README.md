@@ -49,7 +49,7 @@ A run of ngspice uses one thread, and each worker has its own run folder under `
 
 The VS cards write `build/lib/CORNER/CELL.lib`. `python -m quvana.char CELL --corner tt --kind bsimcmg` writes under `build/lib/bsimcmg/CORNER/` instead, and the first line of each cell file names the model that made it. Merge takes exactly the configured cells of a flavour, made with the VS cards, and fails on a missing one.
 
-Every command stops with one line that names the file and the fault, and leaves no half-written file. Where `HOME` is empty or cannot be written, make gives the tools `build/home` instead. The fit keeps its dates, core counts and timings in `build/fit/PROCESS/CARD.run.json`, so the committed cards and `doc/device_fit.rst` change only when a result does.
+Every command stops with one line that names the file and the fault, and leaves no half-written file. Where `HOME` is empty or cannot be written, make gives the tools `build/home` instead. The fit keeps its dates, core counts and timings in `build/fit/PROCESS/CARD.run.json`, so the committed cards change only when a result does. The evaluation times in the timing table of `doc/device_fit.rst` come from those logs, so that table changes with each `make fit`.
 
 ## What-if
 
