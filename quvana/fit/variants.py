@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from quvana import files, paths, spice
-from quvana.fit import points, sweeps
+from quvana.fit import errors, points, sweeps
 from quvana.fit.sweeps import DeviceModel, SweepError
 from quvana.model import parameters
 
@@ -19,9 +19,6 @@ MODEL_LINE = re.compile(r"^\.model\s+(\S+)\s+\S+", re.IGNORECASE)
 PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
 PARAMETER_NAME = re.compile(r"[A-Za-z_]\w*")
 VARIANT_NAME = re.compile(r"\w[\w.+-]*")
-
-# Drawn gate length of every kit cell device
-KIT_LENGTH = 20e-9
 
 # Card parameters that card_resistance takes at their BSIM-CMG defaults
 RESISTANCE_NEUTRAL = {"prwgs": 0.0, "wr": 1.0, "prt": 0.0, "nrdsw": 0.0, "prdsw": 0.0, "dlbin": 0.0, "deltaw": 0.0}
@@ -94,23 +91,28 @@ def _kit_lines(model: DeviceModel) -> list[str]:
     return model.model_file.read_text(encoding="latin-1").splitlines(keepends=True)
 
 
+def _card_entries(process: str, card: str) -> tuple[Path, dict[str, Entry]]:
+    model = sweeps.kit_model(process, card)
+    return model.model_file, _read_card(_kit_lines(model), card, model.model_file)
+
+
+def card_values(process: str, card: str, names) -> dict[str, float]:
+    """The values a kit card lists for several parameters; one it does not list fails naming it."""
+    path, entries = _card_entries(process, card)
+    missing = [name for name in names if name.lower() not in entries]
+    if missing:
+        raise VariantError(f"card {card} in {path} does not list {', '.join(missing)}")
+    return {name: entries[name.lower()].value for name in names}
+
+
 def card_value(process: str, card: str, name: str) -> float:
     """The value a kit card lists for a parameter."""
-    model = sweeps.kit_model(process, card)
-    entries = _read_card(_kit_lines(model), card, model.model_file)
-    if name.lower() not in entries:
-        raise VariantError(f"card {card} in {model.model_file} does not list {name}")
-    return entries[name.lower()].value
+    return card_values(process, card, (name,))[name]
 
 
 def card_geometry(process: str, card: str) -> dict[str, float]:
     """Fin, oxide and length offsets of a kit card, under the VS table's names, which are BSIM-CMG's."""
-    model = sweeps.kit_model(process, card)
-    entries = _read_card(_kit_lines(model), card, model.model_file)
-    missing = [name for name in parameters.GEOMETRY if name not in entries]
-    if missing:
-        raise VariantError(f"card {card} in {model.model_file} does not list {', '.join(missing)}")
-    return {name: entries[name].value for name in parameters.GEOMETRY}
+    return card_values(process, card, parameters.GEOMETRY)
 
 
 # BSIM-CMG's rdsmod = 0 resistance at zero charge: with prwgs = 0 the factor 1/(1 + prwgs*q_ia) smooths to
@@ -124,21 +126,16 @@ def card_resistance(process: str, card: str) -> float:
     R_ds = (rdswmin + rdsw + lrdsw*1e-6/L_eff)*1.0025/(W_eff in um), split evenly between source and drain, at
     the kit's L = 20 nm, tnom and no gate-voltage term.
     """
-    model = sweeps.kit_model(process, card)
-    entries = _read_card(_kit_lines(model), card, model.model_file)
-    names = ("rdsw", "rdswmin", "lrdsw", *parameters.GEOMETRY)
-    missing = [name for name in names if name not in entries]
-    if missing:
-        raise VariantError(f"card {card} in {model.model_file} does not list {', '.join(missing)}")
+    listed = card_values(process, card, ("rdsw", "rdswmin", "lrdsw", *parameters.GEOMETRY))
+    path, entries = _card_entries(process, card)
     for name, neutral in RESISTANCE_NEUTRAL.items():
         value = entries[name].value if name in entries else neutral
         if value != neutral:
-            raise VariantError(f"card {card} in {model.model_file} sets {name} = {value:g}, which the resistance"
-                               f" a side takes as {neutral:g}")
-    values = {name: entries[name].value for name in parameters.GEOMETRY}
-    length = parameters.transport_length(values, KIT_LENGTH)
-    width = parameters.fin_width(values, 1)
-    per_width = entries["rdswmin"].value + entries["rdsw"].value + entries["lrdsw"].value * 1e-6 / length
+            raise VariantError(f"card {card} in {path} sets {name} = {value:g}, which the resistance a side takes"
+                               f" as {neutral:g}")
+    length = parameters.transport_length(listed, errors.LENGTH)
+    width = parameters.fin_width(listed, 1)
+    per_width = listed["rdswmin"] + listed["rdsw"] + listed["lrdsw"] * 1e-6 / length
     return 0.5 * RESISTANCE_SMOOTHING * per_width / (width * 1e6)
 
 

@@ -210,7 +210,7 @@ def check_resistance(meta: dict, path: Path) -> None:
     """The kit card's own series resistance a side, a positive number of ohms."""
     resistance = meta["resistance"]
     card = resistance.get("card") if isinstance(resistance, dict) else None
-    if isinstance(card, bool) or not isinstance(card, (int, float)) or not math.isfinite(card) or card <= 0.0:
+    if not finite(card) or card <= 0.0:
         raise ReportError(f"{path}: meta 'resistance' holds no kit card resistance a side, found {resistance!r}")
 
 
