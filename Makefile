@@ -107,8 +107,15 @@ check: venv test refit-check device-gate liberty own-checks pending signoff
 test: venv osdi cards
 	$(PYTHON) -m pytest
 
+# Refit pmos_rvt a second time on NumPy's AVX2 kernels, whose exp, log and power round otherwise than
+# AVX-512's, so that the committed cards cannot hang on the last bit of one CPU's arithmetic. These are the
+# AVX-512 groups that the pinned NumPy 2.4 dispatches; it warns on the older names.
+AVX2_ONLY := X86_V4 AVX512_ICL AVX512_SPR
+
 refit-check: venv
 	$(PYTHON) -m quvana.fit $(FIT_CARDS) --out build/refit/asap7 --compare models/asap7 -j $(JOBS)
+	NPY_DISABLE_CPU_FEATURES="$(AVX2_ONLY)" $(PYTHON) -m quvana.fit --process TT --card pmos_rvt \
+	  --out build/refit-avx2/asap7 --compare models/asap7 -j $(JOBS)
 
 device-gate: venv
 	$(PYTHON) -m quvana.fit.gate --models models/asap7 --pending signoff/pending --config $(CONFIG) -j $(JOBS)

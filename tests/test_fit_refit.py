@@ -15,8 +15,6 @@ SCALE = 1e-12
 JOBS = 2
 
 
-# Listed miss: quvana:fit:joint-convergence in signoff/pending holds the parameters that move
-@pytest.mark.xfail(reason="listed in signoff/pending as quvana:fit:joint-convergence", strict=False)
 @pytest.mark.parametrize("card", ["nmos_rvt", "pmos_rvt"])
 def test_a_refit_from_scaled_currents_matches_the_committed_card(card):
     print(f"refit: TT {card} with every current and capacitance scaled by 1 + {SCALE:g}")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quvana.fit import errors, gate, split, stages
+from quvana.fit import errors, gate, identify, split, stages
 from quvana.model import parameters, vs
 from quvana.report import device_fit
 from tests.model_sweep import TRUE_THRESHOLD, card_sweeps, model_sweep
@@ -209,26 +209,28 @@ def test_a_parameter_within_1_percent_of_a_bound_is_listed_and_one_just_past_is_
     assert "the data pull it toward the bound" in stages.describe_near(entry)
 
 
-def test_sign_pairs_count_rising_steps_over_1_percent_of_the_curve_largest(sweeps):
-    print("stages: one Id-Vg curve whose steps are 100, 1.01, 0.99 and -50 units; the falling step is left out")
+def test_sign_pairs_count_steps_over_1_percent_of_the_curve_largest_either_way(sweeps):
+    print("stages: one Id-Vg curve whose steps are 100, 1.01, 0.99, -50, -1.01 and -0.99 units")
     targets = stages.CardTargets(sweeps, "nmos_rvt").sweeps["kit"]
-    steps = np.array([100.0, 1.01, 0.99, -50.0]) * 1e-9
+    gates = np.array([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    steps = np.array([100.0, 1.01, 0.99, -50.0, -1.01, -0.99]) * 1e-9
     currents = np.concatenate([[1e-6], 1e-6 + np.cumsum(steps)])
-    order = [2, 0, 1, 3, 4]
+    order = [2, 0, 1, 3, 6, 4, 5]
     targets.current = {
-        "sweep": np.array(["idvg_low"] * 5), "temperature": np.full(5, 25.0), "vds": np.full(5, 0.05),
-        "vgs": np.array([0.3, 0.4, 0.5, 0.6, 0.7])[order], "ids": currents[order],
+        "sweep": np.array(["idvg_low"] * 7), "temperature": np.full(7, 25.0), "vds": np.full(7, 0.05),
+        "vgs": gates[order], "ids": currents[order],
     }
     first, second = targets.sign_pairs(stages.Group("sign", ("idvg_low",)))
     pairs = sorted(zip(targets.current["vgs"][first].tolist(), targets.current["vgs"][second].tolist()))
-    assert pairs == [(0.3, 0.4), (0.4, 0.5)]
+    assert pairs == [(0.3, 0.4), (0.4, 0.5), (0.6, 0.7), (0.7, 0.8)]
 
-    print("stages: steps of -100, 1.01 and 0.99 units, largest falling")
-    targets.current["ids"] = np.concatenate([[1e-6], 1e-6 + np.cumsum(np.array([-100.0, 1.01, 0.99, 0.5]) * 1e-9)])
-    targets.current["vgs"] = np.array([0.3, 0.4, 0.5, 0.6, 0.7])
+    print("stages: steps of -100, 1.01, 0.99, 0.5, -1.01 and -0.99 units, largest falling")
+    steps = np.array([-100.0, 1.01, 0.99, 0.5, -1.01, -0.99]) * 1e-9
+    targets.current["ids"] = np.concatenate([[1e-6], 1e-6 + np.cumsum(steps)])
+    targets.current["vgs"] = gates
     first, second = targets.sign_pairs(stages.Group("sign", ("idvg_low",)))
     pairs = sorted(zip(targets.current["vgs"][first].tolist(), targets.current["vgs"][second].tolist()))
-    assert pairs == [(0.4, 0.5)]
+    assert pairs == [(0.3, 0.4), (0.4, 0.5), (0.7, 0.8)]
 
 
 def test_the_sign_group_is_zero_on_agreement_and_grows_on_a_reversed_slope(truth, sweeps):
@@ -285,14 +287,21 @@ def test_report_names_its_generator_on_the_first_line(truth, sweeps):
                       "intrinsic": gate.evaluate(sweeps["intrinsic"], stages.model_values_of(truth, "intrinsic"), "n")},
              "safe": gate.safe_operation(kit, truth, "nmos_rvt"), "changes": changes,
              "mobility": {"model": 0.025, "kit": 0.0252}, "reach": {"model": -1e-6, "kit": -2e-5}}
-    text = device_fit.render([entry], [], [], [], Path("models/asap7"), "device_fit",
+    entry["thresholds"], entry["on"] = device_fit.model_figures(kit, truth, "nmos_rvt")
+    page = device_fit.render([entry], [], [], [], Path("models/asap7"), "device_fit",
                              {"command": device_fit.GENERATOR})
-    first = text.splitlines()[0]
+    first = page.splitlines()[0]
     assert first.startswith(".. Generated file") and device_fit.GENERATOR in first
+    assert "\n".join(device_fit.section_split()) in page
+    for row in split.describe():
+        assert row[1].replace("|", "\\|") in page
+
+    print("stages: details page of the same card")
+    text = device_fit.render_details([entry], Path("doc/device_fit.rst"), "device_fit",
+                                     {"command": device_fit.GENERATOR})
+    assert text.splitlines()[0].startswith(".. Generated file")
     assert "eqs. 3 and 4" in text and "phitail = 0" in text
     assert "up to 1.15 V above the lower terminal" in text
-    for row in split.describe():
-        assert row[1].replace("|", "\\|") in text
 
     print("stages: report figures by hand, I_on lost 0.4/1.4 = 28.57% and 0.5/1.5 = 33.33%")
     assert "28.57%" in text and "33.33%" in text
@@ -359,20 +368,32 @@ def test_logarithmic_prefactors_are_varied_as_logarithms():
 
 @pytest.mark.parametrize("share, fixed", [(0.0099, True), (0.0101, False)])
 def test_a_multiplier_near_zero_is_fixed_with_what_acts_through_it(share, fixed):
-    print(f"stages: ua at {share:.2%} of its range, eu then at its default")
-    lower, upper = parameters.bounds("ua")
-    values = dict(parameters.defaults(), ua=lower + share * (upper - lower), eu=2.5, ud=0.0, ptwg=30.0)
+    print(f"stages: ud at {share:.2%} of its range, ucs then at its default; ptwg at zero; ua at 0.6%")
+    lower, upper = parameters.bounds("ud")
+    values = dict(parameters.defaults(), ud=lower + share * (upper - lower), ucs=2.5, ptwg=0.0, ptwgt=0.004,
+                  ua=0.006 * parameters.bounds("ua")[1])
     names = stages.joint_names(set())
     found = stages.vanishing(values, names)
-    assert ("ua" in found) == fixed
-    assert "ud" in found and "ptwg" not in found
+    assert ("ud" in found) == fixed
+    assert "ptwg" in found and "ua" not in found
     held = stages.hold_multipliers(values, found)
-    assert held["ud"] == 0.0 and held["ucs"] == parameters.defaults()["ucs"]
+    assert held["ptwg"] == 0.0 and held["ptwgt"] == parameters.defaults()["ptwgt"]
+    assert held["ua"] == values["ua"]
     if fixed:
-        assert held["ua"] == 0.0 and held["eu"] == parameters.defaults()["eu"]
-        assert not {"ua", "eu", "ud", "ucs"} & set(stages.joint_names(set(), found))
+        assert held["ud"] == 0.0 and held["ucs"] == parameters.defaults()["ucs"]
+        assert not {"ud", "ucs", "ptwg", "ptwgt"} & set(stages.joint_names(set(), found))
     else:
-        assert held["eu"] == 2.5
+        assert held["ucs"] == 2.5
+
+
+@pytest.mark.parametrize("share, fixed", [(1e-9, True), (2e-9, False), (0.006, False)])
+def test_ua_is_fixed_only_on_its_bound(share, fixed):
+    print(f"stages: ua at {share:g} of its range, with eu at 1.45")
+    values = dict(parameters.defaults(), ua=share * parameters.bounds("ua")[1], eu=1.45)
+    found = stages.vanishing(values, stages.joint_names(set()))
+    assert ("ua" in found) == fixed
+    held = stages.hold_multipliers(values, found)
+    assert held["eu"] == (parameters.defaults()["eu"] if fixed else 1.45)
 
 
 def test_ptwg_bends_the_current_down_at_high_gate_voltage(truth):
@@ -383,3 +404,16 @@ def test_ptwg_bends_the_current_down_at_high_gate_voltage(truth):
     assert np.all(np.diff(flat) > 0.0)
     assert np.all(bent < flat)
     assert np.diff(bent)[-1] < np.diff(flat)[-1]
+
+
+@pytest.mark.parametrize("names", [("vt0", "n0"), ("n0", "vt0")])
+def test_the_widest_standard_error_is_the_largest_share_of_range_in_either_order(names):
+    print(f"stages: vt0 at 2% and n0 at 3% of their ranges, listed as {names}")
+    errors = {"vt0": 0.02 * 1.1, "n0": 0.03 * 1.0}
+    strongest = {"vt0": ("n0", -0.5), "n0": ("vt0", -0.5)}
+    wide = tuple(f"{name}: wide" for name in names)
+    result = identify.Identified(names, {name: errors[name] for name in names}, strongest, (), wide)
+    line = stages.describe_identified(result)
+    print(f"stages: {line}")
+    assert "widest n0 0.03 (3.00% of its range)" in line
+    assert "2 with a standard error above 1%" in line

@@ -224,18 +224,27 @@ def test_every_kit_card_geometry_passes_the_table():
     assert seen == {("TT", 1e-9, 32e-9), ("FF", 0.75e-9, 34e-9), ("SS", 1.25e-9, 30e-9)}
 
 
-def test_a_card_without_its_geometry_fails_naming_it(tmp_path, monkeypatch):
-    print("variants: a kit file whose nmos_rvt lists no eot")
+@pytest.mark.parametrize(
+    "pattern, replacement, message",
+    [
+        (r"\bhfin\s*=\s*\S+", "", r"nmos_rvt in .*7nm_TT\.pm does not list hfin"),
+        (r"\beot\s*=\s*\S+", "", r"nmos_rvt in .*7nm_TT\.pm does not list eot"),
+        (r"\beot\s*=\s*\S+", "eot     = 1e-0O9", r"value '1e-0O9' of eot in card nmos_rvt is not a number"),
+    ],
+)
+def test_a_card_without_its_geometry_fails_naming_it(tmp_path, monkeypatch, pattern, replacement, message):
+    print(f"variants: a kit file whose nmos_rvt has {pattern!r} written as {replacement!r}")
     kit = sweeps.kit_model("TT", "nmos_rvt")
     text = kit.model_file.read_text(encoding="latin-1")
     first = text.lower().index(".model nmos_rvt")
     card_end = text.lower().index(".model", first + 1)
-    card = re.sub(r"\beot\s*=\s*\S+", "", text[first:card_end], count=1)
+    card, count = re.subn(pattern, replacement, text[first:card_end], count=1)
+    assert count == 1
     garbled = text[:first] + card + text[card_end:]
     path = tmp_path / "7nm_TT.pm"
     path.write_text(garbled, encoding="latin-1")
     monkeypatch.setattr(sweeps, "kit_model", lambda process, card: dataclasses.replace(kit, model_file=path))
-    with pytest.raises(variants.VariantError, match="nmos_rvt in .*7nm_TT.pm does not list eot"):
+    with pytest.raises(variants.VariantError, match=message):
         variants.card_geometry("TT", "nmos_rvt")
 
 

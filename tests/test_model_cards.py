@@ -148,12 +148,12 @@ def test_kit_cards_without_fitted_files(tmp_path):
 
 
 def test_a_value_on_a_fractional_bound_is_written_just_inside(tmp_path):
-    print("cards: beta2t on its lower bound of -0.6 and ua on its lower bound of 0")
+    print("cards: beta2t on its lower bound of -0.6 and ud on its lower bound of 0")
     lower = parameters.bounds("beta2t")[0]
-    text = cards.model_text("nmos_rvt", 1, dict(parameters.defaults(), beta2t=lower, ua=0.0), "test")
+    text = cards.model_text("nmos_rvt", 1, dict(parameters.defaults(), beta2t=lower, ud=0.0), "test")
     pairs = dict(word.split("=") for line in text.splitlines() if line.startswith("+") for word in line[1:].split())
     span = parameters.bounds("beta2t")[1] - lower
     assert float(pairs["beta2t"]) == lower + cards.BOUND_INSET * span
     assert lower < float(pairs["beta2t"]) < lower + 1e-9
-    assert float(pairs["ua"]) == 0.0
+    assert float(pairs["ud"]) == 0.0
     assert float(pairs["eta0"]) == parameters.defaults()["eta0"]

@@ -54,7 +54,7 @@ def test_multipliers_and_what_acts_through_them():
     assert parameters.silenced(["agidl"]) == ("bgidl", "egidl", "cgidl", "tgidl")
     assert "igt" not in parameters.silenced(["aigc"])
     assert "igt" in parameters.silenced(["aigc", "aigsd"])
-    assert parameters.vanishable() == ("ua", "ud", "ptwg")
+    assert parameters.vanishable() == ("nd", "ua", "ud", "ptwg", "theta", "thetasat", "thetabt", "cdsb")
     for name in parameters.multipliers():
         entry = parameters.parameter(name)
         assert (entry.lower == 0.0) == (name in parameters.vanishable()), name
@@ -101,8 +101,20 @@ def test_held_terms():
 
 
 def test_fin_width():
-    print("checking the ASAP7 width of three fins")
+    print("checking the width of three fins with TT's and FF's fins")
     assert parameters.fin_width(parameters.defaults(), 3) == pytest.approx(3 * 70.5e-9)
+    fast = dict(parameters.defaults(), hfin=34e-9, tfin=7e-9)
+    assert parameters.fin_width(fast, 3) == pytest.approx(3 * (2 * 34e-9 + 7e-9))
+
+
+@pytest.mark.parametrize("celsius", [-40.0, 125.0])
+def test_mu0_is_the_same_through_both_forms_of_its_temperature_law(celsius):
+    print(f"checking mu0 at {celsius:g} C from vtht and ute against mu0(300 K)*(T/300 K)^m")
+    values = dict(parameters.defaults(), vth=1.1e5, vtht=-0.87, ute=0.3, **{"lambda": 12e-9})
+    kelvin = celsius + ZERO_CELSIUS
+    exponent = parameters.mobility_exponent(values)
+    reference = scale(values, 300.0).mu0
+    assert float(scale(values, kelvin).mu0) == pytest.approx(float(reference) * (kelvin / 300.0) ** exponent, rel=1e-12)
 
 
 def test_lookup_of_unknown_name():

@@ -19,10 +19,11 @@ EARLY_STRIDE = 4
 # evaluations to 991, at the same cost.
 SOLVER = {"ftol": 1e-8, "xtol": 1e-8, "gtol": 1e-8, "x_scale": "jac"}
 
-# The joint refinement stops once an iteration lowers its cost by less than this share of it. Over five
-# temperatures pmos_slvt at TT crept from a cost of 0.01969 to 0.01951 between evaluations 1000 and 4000,
-# under 1e-4 of itself an iteration, and ran out of its budget at 1e-6.
-JOINT_FTOL = 1e-4
+# The joint refinement stops on the parameter step alone, at the solver's xtol. Stopped on a cost change of
+# 1e-4 of itself, a refit of TT/pmos_rvt from currents scaled by 1 + 1e-12 moved 7 of its parameters by more
+# than 1%. Stopped on the step, its cost fell from 0.00682 to 0.00610 over 4393 evaluations and the same refit
+# moved none but nd, which the multiplier rule now fixes at zero.
+JOINT_FTOL = None
 
 # The channel stages stop once an iteration lowers their cost by less than this share of it. They only start
 # the joint refinement, and at 1e-8 the low-V_ds stage of pmos_rvt at TT crept past 1500 evaluations with
@@ -48,15 +49,12 @@ RESISTANCES = ("rs", "rd")
 PAST_SUPPLY_WEIGHT = 0.25
 
 # Conductance signs
-# A sign group holds pairs of neighbouring fit points on each forward curve where BSIM-CMG's current rises
-# by more than SIGN_SHARE of the curve's largest step. Its residual grows as the model's step falls below
-# SIGN_MARGIN of BSIM-CMG's, and is a smooth hinge of width SIGN_WIDTH so that the trust region keeps a
-# continuous Jacobian. A fit then cannot trade a rising current for accuracy elsewhere.
-# Leave out the steps where BSIM-CMG's current falls, from V_gs = 1.09 V at -40 and 0 C on the n cards at FF
-# and the lvt and slvt n cards at TT. The fitted VS current keeps rising there, and a group that held those
-# steps drove nmos_slvt at TT to an 81% median error and left nmos_rvt at FF unconverged after 4000
-# evaluations. With ptwg in the model, the same group still took the n cards at FF to medians of 10 to 18%.
-# The safe-operation comparison still counts them.
+# A sign group holds pairs of neighbouring fit points on each forward curve where BSIM-CMG's current changes
+# by more than SIGN_SHARE of the curve's largest step, rising or falling. Its residual grows as the model's
+# step, taken in the sense of BSIM-CMG's, falls below SIGN_MARGIN of BSIM-CMG's, and is a smooth hinge of
+# width SIGN_WIDTH so that the trust region keeps a continuous Jacobian. A fit then cannot trade the sense of
+# a step for accuracy elsewhere. The falling steps lie above V_gs = 1.09 V at -40 and 0 C on the n cards, and
+# the model follows them through ua, eu and ptwg together.
 SIGN_SHARE = 0.01
 SIGN_MARGIN = 0.1
 SIGN_WIDTH = 0.1
@@ -90,7 +88,7 @@ BUDGETS = {
     "edge": 300,
     "resistance": 200,
     "temperature": 900,
-    "joint": 3600,
+    "joint": 10000,
 }
 
 
@@ -118,7 +116,7 @@ class Stage:
     groups: tuple[Group, ...]
     stride: int = EARLY_STRIDE
     all_temperatures: bool = False
-    ftol: float = SOLVER["ftol"]
+    ftol: float | None = SOLVER["ftol"]
 
 
 @dataclass
@@ -157,7 +155,7 @@ GIDL = ("agidl", "bgidl", "egidl")
 PARTITION = ("theta", "thetasat", "thetabt")
 GATE = ("aigc", "bigc", "cigc", "pigcd")
 EDGE = ("aigsd", "bigsd", "cigsd", "vfbsd")
-TEMPERATURE = ("dvtt", "vtht", "ute", "vsatt", "beta2t", "ptwgt", "tgidl", "igt")
+TEMPERATURE = ("dvtt", "vtht", "ute", "vsatt", "ptwgt", "tgidl", "igt")
 
 
 def above(sweeps, weight: float = 1.0, source: str = INTRINSIC) -> tuple[Group, ...]:
@@ -265,7 +263,7 @@ class Targets:
                     steps = np.diff(current["ids"][curve])
                     if len(steps) == 0:
                         continue
-                    counted = steps > SIGN_SHARE * np.max(np.abs(steps))
+                    counted = np.abs(steps) > SIGN_SHARE * np.max(np.abs(steps))
                     first.extend(curve[:-1][counted])
                     second.extend(curve[1:][counted])
         return np.array(first, dtype=int), np.array(second, dtype=int)
@@ -497,7 +495,9 @@ def run_stage(stage: Stage, values: dict, targets: CardTargets, budget: int, car
     minimizer = lmfit.Minimizer(objective, to_lmfit(values, names), max_nfev=budget, nan_policy="raise",
                                 iter_cb=progress)
     try:
-        outcome = minimizer.minimize(method="least_squares", **dict(SOLVER, ftol=stage.ftol))
+        # Switch off the cost and gradient tests together, so that only the step stops the stage
+        settings = dict(SOLVER, ftol=stage.ftol) if stage.ftol is not None else dict(SOLVER, ftol=None, gtol=None)
+        outcome = minimizer.minimize(method="least_squares", **settings)
     except ValueError as error:
         raise StageError(f"{card}: stage {stage.name} failed: {error}") from error
 
@@ -531,21 +531,33 @@ def joint_names(skipped_stages: set[str], fixed_multipliers=()) -> tuple[str, ..
     return tuple(name for name in parameters.fitted_names() if name not in held and name not in FOLLOWERS)
 
 
+# A value within this share of its range from a bound lies on it
+ON_BOUND = 1e-9
+
 # Multipliers at zero
 # A multiplier within this share of its range from zero is fixed at zero, with every parameter that acts only
 # through it fixed at its table default, and the joint refinement runs again. Such a parameter has a zero
 # Jacobian column, and a multiplier 1e-9 off zero in one run and on it in the next would change the fitted set.
+# The lone terms marked vanishing in the table are held the same way. In refits from currents scaled by
+# 1 + 1e-12, nd of TT/pmos_rvt at 0.4% of its range moved by 1.45% at the same joint cost to seven digits,
+# and thetasat of TT/nmos_rvt at 0.24% by 1.07%.
 VANISHING_SHARE = 0.01
+
+# Hold ua to the snap of a value on its bound instead. Its term ua*x^eu has x = q/(0.0259 V*C_eff) past 30
+# at full drive, so on the n cards ua = 0.031 with eu = 1.45, 0.6% of its range, moves the channel current
+# by up to 13%. Fixed at zero by the 1% rule, it raised the joint cost of TT/nmos_rvt from 0.0056 to 0.0101
+# and left nmos_slvt no term with which to follow BSIM-CMG's falling current at -40 C.
+VANISHING_SHARES = {"ua": ON_BOUND}
 
 
 def vanishing(values: dict, names) -> tuple[str, ...]:
-    """The free multipliers within VANISHING_SHARE of their range from zero."""
+    """The free multipliers and vanishing terms within VANISHING_SHARE of their range from zero."""
     found = []
     for name in parameters.vanishable():
         if name not in names:
             continue
         lower, upper = variable_bounds(name)
-        if abs(values[name]) <= VANISHING_SHARE * (upper - lower):
+        if abs(values[name]) <= VANISHING_SHARES.get(name, VANISHING_SHARE) * (upper - lower):
             found.append(name)
     return tuple(found)
 
@@ -687,7 +699,6 @@ def describe_identified(result: identify.Identified) -> str:
 # the same share of its range, and one inside it is moved halfway to the bound; the joint cost's change
 # says whether the bound holds the data back.
 NEAR_BOUND = 0.01
-ON_BOUND = 1e-9
 
 
 def variable_label(name: str) -> str:

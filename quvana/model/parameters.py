@@ -32,6 +32,7 @@ class Parameter:
     description: str
     through: tuple[str, ...] = ()
     logarithmic: bool = False
+    vanishing: bool = False
 
 
 PARAMETERS = (
@@ -53,7 +54,7 @@ PARAMETERS = (
     Parameter("deta", "", 0.0, 0.0, 1.0, False, "DIBL roll-off factor d_eta"),
     Parameter("n0", "", 1.1, 1.0, 2.0, True, "long-channel ideality factor n_0"),
     Parameter("dn0", "", 0.0, 0.0, 2.0, False, "swing degradation factor dn0"),
-    Parameter("nd", "1/V", 0.0, 0.0, 0.5, True, "punch-through factor n_d"),
+    Parameter("nd", "1/V", 0.0, 0.0, 0.5, True, "punch-through factor n_d", vanishing=True),
     Parameter("dnd", "1/V", 0.0, 0.0, 1.0, False, "punch-through degradation factor dnd"),
     Parameter("lsc2", "m", 10e-9, 1e-9, 100e-9, False, "ideality scaling length l_sc2"),
     Parameter("kbody", "", 0.0, 0.0, 1.0, False, "threshold shift per volt of V_sb; no body effect in ASAP7 fins"),
@@ -74,20 +75,22 @@ PARAMETERS = (
               "saturation velocity loss with the channel charge and the square of its difference, PTWG"),
 
     # Charge partition, eq. 11b
-    Parameter("theta", "1/V", 0.0, 0.0, 10.0, True, "nonequilibrium charge factor theta"),
-    Parameter("thetasat", "1/V^2", 0.0, 0.0, 100.0, True, "velocity saturation factor of the charge partition"),
-    Parameter("thetabt", "", 0.0, 0.0, 1.0, True, "share of the BT charge that the drain end loses at high V_ds"),
+    Parameter("theta", "1/V", 0.0, 0.0, 10.0, True, "nonequilibrium charge factor theta", vanishing=True),
+    Parameter("thetasat", "1/V^2", 0.0, 0.0, 100.0, True, "velocity saturation factor of the charge partition", vanishing=True),
+    Parameter("thetabt", "", 0.0, 0.0, 1.0, True, "share of the BT charge that the drain end loses at high V_ds", vanishing=True),
 
     # Temperature, eq. 12
     # Bound vsatt and beta2t so that every value inside the box keeps v_sat(T) above zero and beta_2(T)
     # at 1 or more from -40 to 125 C: |1 - T/300 K| reaches 0.327 at 125 C, and vsat0 and beta2 start
     # at 2e4 m/s and 1.2. The fit varies mu0's exponent vtht + ute - 1 within MOBILITY_EXPONENT in place
-    # of ute, so ute's bounds are those that the exponent's and vtht's bounds give.
+    # of ute, so ute's bounds are those that the exponent's and vtht's bounds give. beta2t is held at zero:
+    # its standard error was 6% to 12% of its range on every card fitted, and a refit of TT/pmos_rvt from
+    # currents scaled by 1 + 1e-12 moved it by 2.7% with every other parameter within 1%.
     Parameter("dvtt", "V", 0.0, -0.5, 0.5, True, "threshold temperature coefficient dvtt"),
     Parameter("vtht", "", 0.5, -1.0, 2.0, True, "thermal velocity temperature exponent vtht"),
     Parameter("ute", "", -1.0, -4.0, 5.0, True, "mobility temperature exponent ute"),
     Parameter("vsatt", "m/s", 0.0, -6e4, 6e4, True, "saturation velocity temperature coefficient vsatt"),
-    Parameter("beta2t", "", 0.0, -0.6, 0.6, True, "beta_2 temperature coefficient beta2t"),
+    Parameter("beta2t", "", 0.0, -0.6, 0.6, False, "beta_2 temperature coefficient beta2t"),
     Parameter("ptwgt", "1/K", 0.0, -0.01, 0.01, True, "temperature coefficient of ptwg", through=("ptwg",)),
 
     # Card geometry
@@ -109,7 +112,7 @@ PARAMETERS = (
     # Overlap and junction charge
     Parameter("cgso", "F", 1e-17, 0.0, 1e-16, True, "gate-source overlap and fringe capacitance of one fin"),
     Parameter("cgdo", "F", 1e-17, 0.0, 1e-16, True, "gate-drain overlap and fringe capacitance of one fin"),
-    Parameter("cdsb", "F", 0.0, 0.0, 1e-16, True, "drain-body and source-body capacitance of one fin"),
+    Parameter("cdsb", "F", 0.0, 0.0, 1e-16, True, "drain-body and source-body capacitance of one fin", vanishing=True),
 
     # Gate-induced drain and source leakage
     # The leakage prefactors span decades from card to card, so the fit varies their logarithms and they
@@ -228,8 +231,10 @@ def multipliers() -> tuple[str, ...]:
 
 
 def vanishable() -> tuple[str, ...]:
-    """Multipliers that a fit can take to zero: those fitted on a linear scale from a lower bound of zero."""
-    return tuple(name for name in multipliers() if not BY_NAME[name].logarithmic and BY_NAME[name].lower == 0.0)
+    """Parameters that a fit can take to zero: multipliers, and terms marked vanishing, fitted on a linear scale from a lower bound of zero."""
+    named = set(multipliers())
+    return tuple(entry.name for entry in PARAMETERS
+                 if (entry.name in named or entry.vanishing) and not entry.logarithmic and entry.lower == 0.0)
 
 
 def silenced(fixed_multipliers) -> tuple[str, ...]:
