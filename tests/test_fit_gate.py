@@ -578,10 +578,12 @@ def test_a_rewritten_card_holds_no_date_or_timing_and_the_report_names_its_run_l
         log = (tmp_path / "logs" / "TT" / "nmos_rvt.run.json").read_text()
         report = tmp_path / "device_fit.rst"
         assert device_fit.main(["--card", "TT/nmos_rvt", "--models", str(models), "--out", str(report), "-j", "1"]) == 0
-        runs.append((card, log, report.read_text()))
+        details = device_fit.tables_folder(report.stem) / device_fit.DETAILS
+        runs.append((card, log, report.read_text(), details.read_text()))
 
     print("fit and report: compare the two runs")
-    (card, log, text), (card_again, log_again, text_again) = runs
+    (card, log, text, details), (card_again, log_again, text_again, details_again) = runs
+    assert text == text_again
     assert card == card_again
     assert '"cores": 2' in log and '"date": "Tue Jan  6 11:30:00 UTC 2026"' in log_again and '"cores": 3' in log_again
     assert f'"command": "python -m quvana.fit --process TT --card nmos_rvt --out {models} --temperature 25"' in card
@@ -590,6 +592,6 @@ def test_a_rewritten_card_holds_no_date_or_timing_and_the_report_names_its_run_l
     for key in ('"date"', '"cores"', '"fit_seconds"', '"seconds"', '"worst_case_seconds"'):
         assert key not in card
 
-    print("fit and report: the page takes each run's timing from its run log")
-    assert "50.0" in text and "90.0" in text_again
-    assert str(tmp_path / "logs" / "TT" / "nmos_rvt.run.json") in text
+    print("fit and report: the details page takes each run's timing from its run log")
+    assert "50.0" in details and "90.0" in details_again
+    assert str(tmp_path / "logs" / "TT" / "nmos_rvt.run.json") in details

@@ -48,9 +48,9 @@ def fitted_card(models: Path, truth: dict, points: int = 569, **changes) -> Path
     return cards.write_fitted(models / "TT" / "nmos_rvt.json", truth, meta)
 
 
-def run_log(path: Path, points: int = 569) -> Path:
-    figures = {"fit_set": {"points": points, "seconds": 0.0421}}
-    log = {"command": f"{FIT_COMMAND} -j 1", "benchmark": {"figures": figures, "worst_case_seconds": 123.4}}
+def run_log(path: Path, points: int = 569, seconds: float = 0.0421, worst: float = 123.4) -> Path:
+    figures = {"fit_set": {"points": points, "seconds": seconds}}
+    log = {"command": f"{FIT_COMMAND} -j 1", "benchmark": {"figures": figures, "worst_case_seconds": worst}}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(log))
     return path
@@ -203,53 +203,142 @@ def test_a_missing_sweep_or_run_log_fails_naming_the_file(monkeypatch, tmp_path,
         device_fit.read_card(models, "TT", "nmos_rvt", 1)
 
 
-def test_the_page_gives_figures_plots_and_unfitted_cards(monkeypatch, tmp_path, capsys, truth, sweeps):
-    print("report: one card 2% high on every unseen point, written twice")
+def write_page(monkeypatch, tmp_path, truth, sweeps, factor: float = 1.02, seconds: float = 0.0421,
+               worst: float = 123.4) -> tuple[str, str]:
+    """The committed page and the details page of one fitted card, with the run log's timings given."""
     models = tmp_path / "models"
     fitted_card(models, truth)
-    run_log(tmp_path / "logs" / "nmos_rvt.run.json")
-    fake_runs(monkeypatch, tmp_path, sweeps, factor=1.02)
+    run_log(tmp_path / "logs" / "nmos_rvt.run.json", seconds=seconds, worst=worst)
+    fake_runs(monkeypatch, tmp_path, sweeps, factor=factor)
     monkeypatch.setattr(device_fit, "PENDING", CASES / "pending")
     monkeypatch.setattr(device_fit, "RING_CORNERS", ("tt",))
     monkeypatch.setattr(device_fit.ring, "result_path", lambda corner: CASES / f"ring_{corner}.json")
     monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
     out = tmp_path / "doc" / "device_fit.rst"
-    images = []
+    assert device_fit.main(["--models", str(models), "--out", str(out), "-j", "1"]) == 0
+    return out.read_text(), (tmp_path / "build" / "reports" / "device_fit" / device_fit.DETAILS).read_text()
+
+
+# A measured time, a date or a time of day, a core count
+TIMES = (r"\d\s*(ms|s|seconds?|minutes?|hours?)\b", r"\((ms|s)\)", r"\d{4}-\d{2}-\d{2}", r"\b\d{1,2}:\d{2}\b",
+         r"\bUTC\b", r"\b(Mon|Tue|Wed|Thu|Fri|Sat|Sun|Jan|Feb|Mar|Apr|Jun|Jul|Aug|Sep|Oct|Nov|Dec)\b",
+         r"\d\s+cores\b")
+
+
+def timed(text: str) -> list[str]:
+    return [found.group(0) for pattern in TIMES for found in re.finditer(pattern, text)]
+
+
+def test_the_page_gives_figures_plots_and_unfitted_cards(monkeypatch, tmp_path, capsys, truth, sweeps):
+    print("report: one card 2% high on every unseen point, written twice")
+    images, pages = [], []
     for _ in range(2):
-        assert device_fit.main(["--models", str(models), "--out", str(out), "-j", "1"]) == 0
+        pages.append(write_page(monkeypatch, tmp_path, truth, sweeps))
         images.append((tmp_path / "doc" / "device_fit" / "TT_nmos_rvt.png").read_bytes())
-    assert images[0] == images[1]
-    text = out.read_text()
-    assert text.startswith(".. Generated file") and device_fit.GENERATOR in text.splitlines()[0]
+    assert images[0] == images[1] and pages[0] == pages[1]
+    text, details = pages[0]
+    for page in (text, details):
+        assert page.startswith(".. Generated file") and device_fit.GENERATOR in page.splitlines()[0]
 
-    print("report: histogram, region figures by hand, scope of each table")
+    print("report: histogram, summary row by hand, scope of each table")
     assert ".. image:: device_fit/TT_nmos_rvt.png" in text
-    assert "   * - TT/nmos_rvt\n     - strong inversion\n" in text
-    assert "     - 2.00%\n     - 2.00%\n" in text
-    titles = [line for line in text.splitlines() if line.startswith(".. list-table::")]
-    for title in titles:
-        assert ("TT/nmos_rvt" in title and "25 C" in title) or "at tt" in title or "unseen at 75 C" in title \
-            or "no fitted file under" in title, title
+    # Every set is 2% high, so any of the four may come out worst
+    assert re.search(r"   \* - TT/nmos_rvt\n     - 2.00% \((between|curves|temperature|reversed)\)\n     - 2.00%\n"
+                     r"     - \+2.00% at 25 C\n", text)
+    assert "     - 2 / 38\n     - n0 0.2%\n" in text
+    for page in (text, details):
+        titles = [line for line in page.splitlines() if line.startswith(".. list-table::")]
+        for title in titles:
+            assert ("TT/nmos_rvt" in title and "25 C" in title) or "at tt" in title or "unseen at 75 C" in title \
+                or "no fitted file under" in title, title
 
-    print("report: floors, band tail, timing and the unfitted cards")
-    assert "channel current from 1e-14 A" in text and "at least 1e-15 A" in text
-    assert "phitail = 0" in text and "from -40 to 125 C" in text
-    assert "     - 42.1\n" in text and "     - 123\n" in text
-    assert f"``{FIT_COMMAND}``" in text and f"``{FIT_COMMAND} -j 1``" in text
+    print("report: the unfitted cards and the runs on the page")
+    assert f"``{FIT_COMMAND}``" in text
     assert text.count("``quvana:card:") == 17
     assert "FF/pmos_slvt" in text and "quvana:card:TT/nmos_rvt" not in text
+    assert f"``{tmp_path / 'build' / 'reports' / 'device_fit'}/``, which is not committed" in text
+
+    print("report: regions, floors, band tail and timing in the details")
+    assert "   * - TT/nmos_rvt\n     - strong inversion\n" in details
+    assert "     - 2.00%\n     - 2.00%\n" in details
+    assert "channel current from 1e-14 A" in details and "at least 1e-15 A" in details
+    assert "phitail = 0" in details and "from -40 to 125 C" in details
+    assert "     - 42.1\n" in details and "     - 123\n" in details
+    assert f"``{FIT_COMMAND} -j 1``" in details
 
     print("report: geometry row after the resistance section, and the card's fit variables in the build")
-    assert text.index("Series resistance\n") < text.index("Card geometry and fitted parameters\n") \
-        < text.index("I_eff bias points\n")
+    assert details.index("Series resistance\n") < details.index("Card geometry and fitted parameters\n") \
+        < details.index("I_eff bias points\n")
     assert "   * - TT/nmos_rvt\n     - 32\n     - 6.5\n     - 1\n     - 0.03453\n     - 25\n     - 21\n" \
-           "     - 2\n     - none\n     - 0\n     - n0 0.2%\n     - 0\n     - vt0 and n0 at +0.420\n" in text
+           "     - 2\n     - none\n     - 0\n     - n0 0.2%\n     - 0\n     - vt0 and n0 at +0.420\n" in details
     tables = tmp_path / "build" / "reports" / "device_fit"
-    assert f"``{tables}/PROCESS_CARD.rst``" in text
+    assert f"``{tables}/PROCESS_CARD.rst``" in details
     variables = (tables / "TT_nmos_rvt.rst").read_text()
     assert variables.startswith(".. Generated file") and device_fit.GENERATOR in variables.splitlines()[0]
     assert "   * - vt0\n     - 0.0004 V\n     - 0.04%\n     - n0\n     - +0.420\n" in variables
     assert "   * - n0\n     - 0.002\n     - 0.2%\n     - vt0\n     - +0.420\n" in variables
+
+
+def test_the_committed_page_holds_no_time_or_date(monkeypatch, tmp_path, truth, sweeps):
+    print("report: two run logs of the same fit, 42.1 ms and 97.3 ms an evaluation")
+    text, details = write_page(monkeypatch, tmp_path, truth, sweeps)
+    text_again, details_again = write_page(monkeypatch, tmp_path, truth, sweeps, seconds=0.0973, worst=251.7)
+    assert text == text_again
+    assert "     - 42.1\n" in details and "     - 97.3\n" in details_again
+
+    print("report: no time, date or core count on the written page, and one in the details")
+    assert timed(text) == []
+    assert timed(details)
+
+    print(f"report: no time, date or core count on {paths.shown(device_fit.OUTPUT)}")
+    committed = device_fit.OUTPUT.read_text()
+    assert committed.startswith(".. Generated file")
+    assert timed(committed) == []
+
+
+def summary_entry(sets: list) -> dict:
+    """A card's figures as read_card gives them, with unequal errors at two temperatures."""
+    line = errors.ThresholdLine
+    off = [{"temperature": 25.0, "vgs": vgs, "unseen": vgs != 0.0, "reference": 1e-11, "error": error,
+            "gidl_share": 0.1} for vgs, error in ((-0.01, 0.5), (0.0, -0.04), (0.01, 0.3))]
+    off.append({"temperature": 75.0, "vgs": 0.0, "unseen": True, "reference": 3e-11, "error": 0.06, "gidl_share": 0.2})
+    spread = {"median": 0.01, "p95": 0.02}
+    capacitance = [{"vds": -0.0, "points": 50, "cgg": spread, "cgd": {"median": 0.031, "p95": 0.05}, "cdg": spread,
+                    "cdd": spread},
+                   {"vds": 0.7, "points": 50, "cgg": spread, "cgd": spread, "cdg": spread,
+                    "cdd": {"median": 0.025, "p95": 0.08}}]
+    return {
+        "name": "TT/nmos_rvt", "gate": sets,
+        "on": [{"temperature": 25.0, "unseen": False, "reference": 4e-5, "error": 0.01},
+               {"temperature": 75.0, "unseen": True, "reference": 3.5e-5, "error": -0.03}],
+        "figures": {"off": off, "capacitance": capacitance},
+        "thresholds": {"kit": {25.0: line(0.25, -0.030, ()), 75.0: line(0.23, -0.035, ())},
+                       "model": {25.0: line(0.252, -0.031, ()), 75.0: line(0.226, -0.035, ())}},
+        "values": {"rs": 1103.2},
+        "meta": {"resistance": {"card": 1478.9},
+                 "identified": {"vt0": identified("vt0", 4e-4, "n0", 0.42), "n0": identified("n0", 2e-3, "vt0", 0.42)}},
+    }
+
+
+def test_the_summary_gives_the_largest_of_the_four_set_medians_in_either_order():
+    print("report: four unseen sets with unequal medians, curves the largest")
+    sets = [gate.SetResult("between", 400, 0.021, 0.05), gate.SetResult("curves", 80, 0.034, 0.09),
+            gate.SetResult("temperature", 600, 0.027, 0.06), gate.SetResult("reversed", 20, 0.012, 0.03)]
+    for ordered in (sets, sets[::-1]):
+        row = device_fit.summary_row(summary_entry(ordered))
+        assert row == ["TT/nmos_rvt", "3.40% (curves)", "9.00%", "-3.00% at 75 C", "+6.00% at 75 C",
+                       "0.2260 / 0.2300 at 75 C", "31.0 / 30.0 at 25 C", "C_gd 3.10% at V_ds = 0 V", "1103 / 1479",
+                       "2 / 38", "n0 0.2%"]
+
+    print("report: the largest set first and last, past the gate's 5%, and a set with no points")
+    sets = [gate.SetResult("between", 400, 0.061, 0.12), gate.SetResult("curves", 80, 0.034, 0.09),
+            gate.SetResult("temperature", reason="swept at 25 C only"), gate.SetResult("reversed", 20, 0.012, 0.03)]
+    for ordered in (sets, sets[::-1]):
+        assert device_fit.summary_row(summary_entry(ordered))[1:3] == ["6.10% (between) MISS", "12.00%"]
+
+    print("report: no set with points fails naming the card")
+    with pytest.raises(device_fit.ReportError, match="TT/nmos_rvt: no unseen set holds a point"):
+        device_fit.summary_row(summary_entry([gate.SetResult("curves", reason="none")]))
 
 
 # Geometry and fitted parameters
@@ -307,9 +396,9 @@ def test_a_card_without_or_with_a_garbled_fit_variable_record_fails_naming_the_f
     with pytest.raises(device_fit.ReportError, match=re.escape(f"{path}: meta 'identified' of n0: no partner")):
         device_fit.read_card(models, "TT", "nmos_rvt", 1)
 
-    print("report: ua held at zero by the record but not on the card")
-    fitted_card(models, truth, fixed={"multipliers": ["ua"], "silenced": ["eu"]})
-    with pytest.raises(device_fit.ReportError, match=re.escape(f"{path}: meta 'fixed' holds ua = 0.2 at zero")):
+    print("report: ud held at zero by the record but not on the card")
+    fitted_card(models, truth, fixed={"multipliers": ["ud"], "silenced": ["ucs"]})
+    with pytest.raises(device_fit.ReportError, match=re.escape(f"{path}: meta 'fixed' holds ud = 0.1 at zero")):
         device_fit.read_card(models, "TT", "nmos_rvt", 1)
 
     print("report: the page fails and names the file")
@@ -317,10 +406,11 @@ def test_a_card_without_or_with_a_garbled_fit_variable_record_fails_naming_the_f
     monkeypatch.setattr(device_fit, "PENDING", CASES / "pending")
     monkeypatch.setattr(device_fit, "RING_CORNERS", ("tt",))
     monkeypatch.setattr(device_fit.ring, "result_path", lambda corner: CASES / f"ring_{corner}.json")
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
     out = tmp_path / "doc" / "device_fit.rst"
     assert device_fit.main(["--models", str(models), "--out", str(out), "-j", "1"]) == 1
     assert f"device_fit: {path}: meta records no identified" in capsys.readouterr().err
-    assert not out.exists()
+    assert not out.exists() and not (tmp_path / "build" / "reports").exists()
 
 
 def test_a_card_without_its_kit_resistance_fails_naming_the_file():

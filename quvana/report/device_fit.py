@@ -23,6 +23,14 @@ GENERATOR = "python -m quvana.report.device_fit"
 OUTPUT = paths.ROOT / "doc" / "device_fit.rst"
 PENDING = paths.SIGNOFF / "pending"
 
+# Page of the tables by temperature, region, stage and parameter, beside the per-card pages under the build
+DETAILS = "details.rst"
+
+# I_on is the channel current at V_gs = V_ds = VDD on this sweep
+ON_SWEEP = "idvg_high"
+
+CAPACITANCE_LABELS = {"cgg": "C_gg", "cgd": "C_gd", "cdg": "C_dg", "cdd": "C_dd"}
+
 # Ring oscillators, in table order
 RING_CORNERS = ("tt", "ff", "ss")
 
@@ -129,6 +137,30 @@ def channel_errors(sweep: dict, values: dict, source: str) -> tuple[dict, dict]:
             for name, mask in masks.items()}
     union = np.logical_or.reduce(list(masks.values()))
     return sets, {region: relative[union & counted & by_region[region]] for region in REGIONS}
+
+
+def model_figures(sweep: dict, values: dict, source: str) -> tuple[dict, list[dict]]:
+    """Threshold lines of BSIM-CMG and of the VS card at each temperature, and the I_on error at each."""
+    model_ids = gate.channel_current(values, sweep)
+    vdd = float(sweep["vdd"])
+    try:
+        lines = {"kit": errors.threshold_lines(sweep, source),
+                 "model": errors.threshold_lines(dict(sweep, ids=model_ids), f"{source} VS card")}
+        _, unseen = split.current_masks(sweep, source)
+    except (errors.ErrorsError, split.SplitError) as error:
+        raise ReportError(str(error)) from error
+    on = []
+    for temperature in lines["kit"]:
+        chosen = ((sweep["sweep"] == ON_SWEEP) & (np.abs(sweep["vgs"] - vdd) < errors.MATCH)
+                  & (np.abs(sweep["vds"] - vdd) < errors.MATCH) & (sweep["temperature"] == temperature))
+        found = np.nonzero(chosen)[0]
+        if len(found) != 1:
+            raise ReportError(f"{source}: {len(found)} {ON_SWEEP} points at V_gs = V_ds = {vdd:g} V and"
+                              f" {temperature:g} C, where I_on needs one")
+        index = found[0]
+        on.append({"temperature": temperature, "unseen": bool(unseen[index]), "reference": float(sweep["ids"][index]),
+                   "error": float(errors.relative(model_ids[index], sweep["ids"][index]))})
+    return lines, on
 
 
 def region_rows(entry: dict) -> list[list[str]]:
@@ -256,14 +288,15 @@ def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
         check_resistance(meta, fitted_path)
         check_identified(meta, fitted_path)
         if values["phitail"] != 0.0:
-            raise ReportError(f"{fitted_path}: phitail is {values['phitail']:g} V, and the page states that it is"
-                              " held at 0")
+            raise ReportError(f"{fitted_path}: phitail is {values['phitail']:g} V, and the details page states"
+                              " that it is held at 0")
         timing = read_run_log(run_log_path(process, card), meta, fitted_path)
         temperatures, vdd = meta["temperatures"], float(meta["vdd"])
         kit = gate.sweep_of(process, card, temperatures, vdd, jobs)
         intrinsic = gate.sweep_of(process, card, temperatures, vdd, jobs, INTRINSIC)
         print(f"{name}: errors on the unseen points of its sweeps", flush=True)
         figures = errors.unseen_errors(kit, values, name)
+        thresholds, on = model_figures(kit, values, name)
         histogram, by_region = channel_errors(kit, values, name)
         sets = {KIT: gate.evaluate(kit, values, name),
                 INTRINSIC: gate.evaluate(intrinsic, stages.model_values_of(values, INTRINSIC), f"{name} {INTRINSIC}")}
@@ -277,7 +310,8 @@ def read_card(models: Path, process: str, card: str, jobs: int) -> dict:
     except (gate.GateError, SweepError) as error:
         raise ReportError(str(error)) from error
     return {"name": name, "process": process, "card": card, "path": fitted_path, "values": values, "meta": meta,
-            "timing": timing, "figures": figures, "histogram": histogram, "regions": by_region, "gate": sets[KIT],
+            "timing": timing, "figures": figures, "thresholds": thresholds, "on": on, "histogram": histogram,
+            "regions": by_region, "gate": sets[KIT],
             "sets": sets, "safe": comparison, "changes": changes, "mobility": mobility, "reach": reach}
 
 
@@ -342,8 +376,8 @@ def section_runs(entries: list[dict], others: list[str], report_run: dict) -> li
     lines += table(["run", "command"], rows, f"Runs, {scope(entries)}")
     lines.append(
         "Each fit prints its date, the cores it used and its timings as it runs and writes them to"
-        " ``build/fit/PROCESS/CARD.run.json``. This page takes the time of one model evaluation from there and"
-        " leaves the date and cores out."
+        " ``build/fit/PROCESS/CARD.run.json``. This page reads each card's log to check that it comes from the fit"
+        " that wrote the card, and leaves those figures out, so that it changes only when a result does."
     )
     lines.append("")
     return lines
@@ -373,6 +407,106 @@ def section_split() -> list[str]:
                          f" and unseen at {split.UNSEEN_TEMPERATURE:g} C")
 
 
+def held_parameters(entry: dict) -> list[str]:
+    """Fitted parameters of the table that the final joint refinement held, leaving out those that follow another."""
+    identified = entry["meta"]["identified"]
+    return [name for name in parameters.fitted_names() if name not in identified and name not in stages.FOLLOWERS]
+
+
+def summary_row(entry: dict) -> list[str]:
+    """A card's worst unseen set, I_on and I_off errors, V_T and DIBL, C-V error, rs and fit variables."""
+    try:
+        worst = gate.worst(entry["gate"])
+    except gate.GateError as error:
+        raise ReportError(f"{entry['name']}: {error}") from error
+    on = max(entry["on"], key=lambda row: abs(row["error"]))
+    off = max((row for row in entry["figures"]["off"] if row["vgs"] == 0.0), key=lambda row: abs(row["error"]))
+
+    # Take V_T and DIBL where VS and BSIM-CMG differ most
+    kit, model = entry["thresholds"]["kit"], entry["thresholds"]["model"]
+    threshold = max(kit, key=lambda t: abs(model[t].intercept - kit[t].intercept))
+    dibl = max(kit, key=lambda t: abs(model[t].slope - kit[t].slope))
+
+    median, name, vds = max((row[name]["median"], name, row["vds"]) for row in entry["figures"]["capacitance"]
+                            for name in errors.CAPACITANCES)
+    identified = entry["meta"]["identified"]
+    return [
+        entry["name"],
+        f"{percent(worst.median)} ({worst.name})" + ("" if worst.passed else " MISS"),
+        percent(worst.p95),
+        f"{signed(on['error'])} at {on['temperature']:g} C",
+        f"{signed(off['error'])} at {off['temperature']:g} C",
+        f"{model[threshold].intercept:.4f} / {kit[threshold].intercept:.4f} at {threshold:g} C",
+        f"{-model[dibl].slope * 1e3:.1f} / {-kit[dibl].slope * 1e3:.1f} at {dibl:g} C",
+        # Show a drain bias of -0.0 as 0
+        f"{CAPACITANCE_LABELS[name]} {percent(median)} at V_ds = {vds + 0.0:g} V",
+        f"{entry['values']['rs']:.0f} / {entry['meta']['resistance']['card']:.0f}",
+        f"{len(identified)} / {len(held_parameters(entry))}",
+        widest_cell(identified),
+    ]
+
+
+def section_summary(entries: list[dict]) -> list[str]:
+    lines = heading("Results by card", "-")
+    lower, upper = parameters.bounds("rs")
+    lines.append(
+        "Each row gives a card's worst figures. The median is that of the channel-current error"
+        " (VS - BSIM-CMG)/\\|BSIM-CMG\\| in strong inversion on the worst of the four unseen sets of the device"
+        f" gate, ``python -m quvana.fit.gate``, which fails a card above {gate.MEDIAN_LIMIT:.0%}."
+        " I_on is the channel current at V_gs = V_ds = VDD and I_off the channel and GIDL current at V_gs = 0 and"
+        " V_ds = VDD, each at the swept temperature where its error is largest. V_T at V_ds = 0 and DIBL come from"
+        f" the gate voltage at which each Id-Vg curve reaches {errors.CRITICAL_CURRENT * 1e9:g} nA·W/L, on"
+        " BSIM-CMG's curves and the VS card's alike, at the temperature where the two differ most. The C-V column"
+        " gives the largest median error of C_gg, C_gd, C_dg and C_dd over the C-V drain biases. The fit starts rs"
+        f" at the kit card's own resistance a side and bounds it from {lower:g} to {upper:g} ohm. The free"
+        " parameters are those of the final joint refinement, the fixed ones the table's other fitted parameters,"
+        " and rd, which follows rs, is in neither. A standard error wider than"
+        f" {identify.STANDARD_ERROR_SHARE:.0%} of its range does not fail a card."
+    )
+    lines.append("")
+    return lines + table(["card", "worst unseen median (set)", "its 95th percentile", "I_on error", "I_off error",
+                          "V_T at V_ds = 0, VS / BSIM-CMG (V)", "DIBL, VS / BSIM-CMG (mV/V)", "worst C-V median",
+                          "rs, fitted / kit card (ohm)", "free / fixed parameters",
+                          "widest standard error (share of range)"],
+                         [summary_row(entry) for entry in entries], f"Results by card, {scope(entries)}")
+
+
+def bound_cells(entry: dict) -> list[str]:
+    """Fit variables near a bound, split by whether the bound holds the fit back."""
+    held, free = [], []
+    for near in entry["meta"]["near_bounds"]:
+        where = near["side"] if near["on_bound"] else f"{share(near['share'])} inside {near['side']}"
+        (held if stages.holds_back(near) else free).append(f"{near['variable']} ({where})")
+    return [", ".join(held) or "none", ", ".join(free) or "none"]
+
+
+def held_cell(entry: dict) -> str:
+    """Multipliers fixed at zero and the other held parameters, at their table defaults."""
+    multipliers = entry["meta"]["fixed"]["multipliers"]
+    others = [name for name in held_parameters(entry) if name not in multipliers]
+    cells = ([f"{listing(multipliers)} at 0"] if multipliers else []) + \
+            ([f"{listing(others)} at their defaults"] if others else [])
+    return ", ".join(cells) or "none"
+
+
+def section_bounds(entries: list[dict]) -> list[str]:
+    lines = heading("Parameters fixed or near a bound", "-")
+    lines.append(
+        f"A multiplier or lone term ({', '.join(parameters.vanishable())}) that ends within {stages.VANISHING_SHARE:.0%} of its"
+        " range from zero is fixed there, and the parameters that act only through it stay at their table defaults."
+        f" {listing(sorted(stages.VANISHING_SHARES))} is fixed only when it ends on zero, because its term reaches"
+        " 13% of the current of the n cards at 0.6% of its range."
+        f" A fit variable within {stages.NEAR_BOUND:.0%} of its range from a bound is stepped inward, and the"
+        " change of the joint cost says whether the bound holds the fit back. A side alone means that the variable"
+        " lies on that bound. The details page gives each step's cost and the parameters that every fit holds"
+        " or ties."
+    )
+    lines.append("")
+    rows = [[entry["name"], held_cell(entry), *bound_cells(entry)] for entry in entries]
+    return lines + table(["card", "fixed", "held back by a bound", "near a bound, not held back"], rows,
+                         f"Parameters fixed or near a bound, {scope(entries)}")
+
+
 def section_threshold(entries: list[dict]) -> list[str]:
     lines = heading("Threshold voltage", "-")
     width = parameters.fin_width(parameters.defaults(), 1)
@@ -386,36 +520,48 @@ def section_threshold(entries: list[dict]) -> list[str]:
         f" {errors.STRONG_INVERSION:g} V at the point's own V_ds; on a reversed point both are taken from the"
         " lower-potential terminal, which is the source the device sees. The fit sorts its own points by"
         " lines built the same way from its fit points alone, so that no unseen point moves a fitted parameter."
+        " The VS columns take the same criterion on the VS card's channel current at the same biases."
     )
     lines.append("")
     rows = []
     for entry in entries:
-        for temperature, (intercept, slope) in entry["figures"]["thresholds"].items():
-            rows.append([entry["name"], temperature, f"{intercept:.4f}", f"{-slope * 1e3:.1f}"])
-    return lines + table(["card", "temperature (C)", "V_T at V_ds = 0 (V)", "DIBL (mV/V)"], rows,
-                         f"Threshold lines, {scope(entries)}")
+        kit, model = entry["thresholds"]["kit"], entry["thresholds"]["model"]
+        for temperature in kit:
+            rows.append([entry["name"], f"{temperature:g}", f"{kit[temperature].intercept:.4f}",
+                         f"{model[temperature].intercept:.4f}", f"{-kit[temperature].slope * 1e3:.1f}",
+                         f"{-model[temperature].slope * 1e3:.1f}"])
+    return lines + table(["card", "temperature (C)", "V_T at V_ds = 0, BSIM-CMG (V)", "V_T at V_ds = 0, VS (V)",
+                          "DIBL, BSIM-CMG (mV/V)", "DIBL, VS (mV/V)"], rows, f"Threshold lines, {scope(entries)}")
 
 
-def section_regions(entries: list[dict], folder: str) -> list[str]:
+def section_histograms(entries: list[dict], folder: str) -> list[str]:
     lines = heading("Channel current by region", "-")
     lines.append(
         "The histograms give the channel-current error (VS - BSIM-CMG)/\\|BSIM-CMG\\| of each card on the four"
         " unseen sets of the device gate, one panel a region and one line a set. The regions follow V_gs - V_T"
         f" from the kit card's V_T lines: below threshold up to 0, moderate inversion up to"
         f" {errors.STRONG_INVERSION:g} V and strong inversion above it. A set holds the unseen points inside"
-        f" the full-weight reach whose BSIM-CMG channel current is at least {split.CHANNEL_FLOOR:g} A. The curves"
-        f" and temperature sets share the half-supply curves at {split.UNSEEN_TEMPERATURE:g} C, and the table counts"
-        " those points once. An error past a panel's axis counts in its end bin, and the legend gives how many did."
+        f" the full-weight reach whose BSIM-CMG channel current is at least {split.CHANNEL_FLOOR:g} A."
+        " An error past a panel's axis counts in its end bin, and the legend gives how many did."
         " Each figure names the fit that made the card and the command of this page under its panels."
     )
     lines.append("")
-    rows = [row for entry in entries for row in region_rows(entry)]
-    lines += table(["card", "region", "points", "median", "95th percentile"], rows,
-                   f"Unseen points by region, {scope(entries)}")
     for entry in entries:
-        lines += [f"{entry['name']}:", "", f".. image:: {folder}/{image_name(entry)}",
+        lines += [f".. image:: {folder}/{image_name(entry)}",
                   f"   :alt: channel-current error histograms of {entry['name']}", ""]
     return lines
+
+
+def section_regions(entries: list[dict]) -> list[str]:
+    lines = heading("Channel current by region", "-")
+    lines.append(
+        "The regions and sets are those of the histograms on the Device fit page. The curves and temperature sets"
+        f" share the half-supply curves at {split.UNSEEN_TEMPERATURE:g} C, and this table counts those points once."
+    )
+    lines.append("")
+    rows = [row for entry in entries for row in region_rows(entry)]
+    return lines + table(["card", "region", "points", "median", "95th percentile"], rows,
+                         f"Unseen points by region, {scope(entries)}")
 
 
 def reversed_reach() -> float:
@@ -524,6 +670,12 @@ def share(value: float) -> str:
     return f"{value * 100:.3g}%"
 
 
+def widest_cell(identified: dict) -> str:
+    """The free variable with the widest standard error, with its share of range."""
+    widest = max(identified, key=lambda name: identified[name]["share_of_range"])
+    return f"{widest} {share(identified[widest]['share_of_range'])}"
+
+
 def identified_row(entry: dict) -> list[str]:
     """Geometry, C_ins, lengths, free variables, fixed multipliers, widest standard error and strongest correlation."""
     values, meta = entry["values"], entry["meta"]
@@ -532,7 +684,6 @@ def identified_row(entry: dict) -> list[str]:
             if record["share_of_range"] > identify.STANDARD_ERROR_SHARE]
     correlated = [name for name, record in identified.items()
                   if abs(record["correlation"]) > identify.CORRELATION_LIMIT]
-    widest = max(identified, key=lambda name: identified[name]["share_of_range"])
     strongest = max(identified, key=lambda name: abs(identified[name]["correlation"]))
     partner, correlation = identified[strongest]["partner"], identified[strongest]["correlation"]
     pair = sorted((strongest, partner), key=parameters.fitted_names().index) if partner else []
@@ -547,7 +698,7 @@ def identified_row(entry: dict) -> list[str]:
         str(len(identified)),
         fixed_cell(meta["fixed"]),
         str(len(wide)),
-        f"{widest} {share(identified[widest]['share_of_range'])}",
+        widest_cell(identified),
         str(len(correlated)),
         f"{listing(pair)} at {correlation:+.3f}" if pair else "none",
     ]
@@ -594,8 +745,8 @@ def variables_page(entry: dict) -> str:
     lines = [f".. Generated file: written by {GENERATOR}. Do not edit.", ""]
     lines += heading(f"Fit variables of {entry['name']}", "=")
     lines.append(
-        "Each standard error is in the units of its fit variable. The Device fit page says how it is found and"
-        " what limits apply, under Card geometry and fitted parameters."
+        f"Each standard error is in the units of its fit variable. ``{DETAILS}`` in this folder says how it is found"
+        " and what limits apply, under Card geometry and fitted parameters."
     )
     lines.append("")
     rows = []
@@ -606,6 +757,22 @@ def variables_page(entry: dict) -> str:
     lines += table(["variable", "standard error", "share of range", "strongest partner", "correlation"], rows,
                    f"Free variables of the joint refinement, {scope([entry])}")
     return "\n".join(lines).rstrip() + "\n"
+
+
+def section_on(entries: list[dict]) -> list[str]:
+    lines = heading("On current", "-")
+    lines.append(
+        "I_on is the channel current at V_gs = V_ds = VDD on the kit card's Id-Vg curve at V_ds = VDD. The unseen"
+        " column says whether the fit saw the point."
+    )
+    lines.append("")
+    rows = []
+    for entry in entries:
+        for row in entry["on"]:
+            rows.append([entry["name"], f"{row['temperature']:g}", "yes" if row["unseen"] else "no",
+                         f"{row['reference'] * 1e6:.2f}", signed(row["error"])])
+    return lines + table(["card", "temperature (C)", "unseen", "BSIM-CMG (uA)", "error"], rows,
+                         f"I_on errors, {scope(entries)}")
 
 
 def section_effective(entries: list[dict]) -> list[str]:
@@ -714,29 +881,38 @@ def section_safe(entries: list[dict]) -> list[str]:
 def section_whatif(entries: list[dict]) -> list[str]:
     lines = heading("What-if response", "-")
     lines.append(
-        "A fitted parameter must mean what its name says, because you change it to ask what a cell does. Each row"
-        f" changes the VS card and BSIM-CMG's card alike and gives the relative change of I_on (V_gs = V_ds = VDD,"
-        f" {sensitivity.ON_TEMPERATURE:g} C). The VS thermal velocity also sets the low-field mobility through"
-        " eq. 12c, so its counterpart is BSIM-CMG's ``u0`` and ``vsat`` together. These are figures, not a gate."
+        "A fitted parameter must mean what its name says, because you change it to ask what a cell does. Each"
+        " column changes the VS card and BSIM-CMG's card alike, as its heading gives for each, and each cell gives"
+        f" the relative change of I_on (V_gs = V_ds = VDD, {sensitivity.ON_TEMPERATURE:g} C), VS first. The VS"
+        " thermal velocity also sets the low-field mobility through eq. 12c, so its counterpart is BSIM-CMG's"
+        " ``u0`` and ``vsat`` together. These are figures, not a gate."
     )
     lines.append("")
+    changes = entries[0]["changes"]
+    titles = [change["title"] for change in changes]
     rows = []
     for entry in entries:
-        for row in entry["changes"]:
-            rows.append([entry["name"], row["title"], row["model_terms"], signed(row["model"]), row["kit_terms"],
-                         signed(row["kit"])])
-    names = listing(entry["name"] for entry in entries)
-    lines += table(["card", "change", "VS", "VS I_on", "BSIM-CMG", "BSIM-CMG I_on"], rows,
-                   f"I_on changes at {sensitivity.ON_TEMPERATURE:g} C, {names}")
+        found = {row["title"]: row for row in entry["changes"]}
+        if list(found) != titles:
+            raise ReportError(f"{entry['name']}: I_on changes {', '.join(found)}, where {entries[0]['name']} has"
+                              f" {', '.join(titles)}")
+        rows.append([entry["name"], *(f"{signed(found[title]['model'])} / {signed(found[title]['kit'])}"
+                                      for title in titles)])
+    header = ["card", *(f"{change['title']}: {change['model_terms']} / {change['kit_terms']}" for change in changes)]
+    return lines + table(header, rows, f"I_on changes at {sensitivity.ON_TEMPERATURE:g} C, VS / BSIM-CMG,"
+                                       f" {listing(entry['name'] for entry in entries)}")
 
+
+def section_mobility(entries: list[dict]) -> list[str]:
+    lines = heading("Low-field mobility", "-")
     lines.append(
-        f"Low-field mobility at {sensitivity.ON_TEMPERATURE:g} C, from eq. 12c of the VS card and ``u0`` of the kit card:"
+        f"Low-field mobility at {sensitivity.ON_TEMPERATURE:g} C, from eq. 12c of the VS card and ``u0`` of the kit card."
     )
     lines.append("")
     rows = [[entry["name"], f"{entry['mobility']['model'] * 1e4:.0f}", f"{entry['mobility']['kit'] * 1e4:.0f}"]
             for entry in entries]
     return lines + table(["card", "VS mu_0 (cm^2/Vs)", "BSIM-CMG u0 (cm^2/Vs)"], rows,
-                         f"Mobility at {sensitivity.ON_TEMPERATURE:g} C, {names}")
+                         f"Mobility at {sensitivity.ON_TEMPERATURE:g} C, {listing(entry['name'] for entry in entries)}")
 
 
 def ring_cards_missing(corner: str, fitted: list[str]) -> list[str]:
@@ -903,15 +1079,33 @@ def render(entries: list[dict], unfitted: list[list[str]], ring_lines: list[str]
     lines.append(
         "This page gives the errors of the fitted VS cards on bias points that the fit did not see, against"
         f" the kit's BSIM-CMG cards. You regenerate it, with its figures in ``{folder}/``, by the command of this"
-        " page under What was run, after the fit and the ring oscillator runs."
+        " page under What was run, after the fit and the ring oscillator runs. The same command writes the tables"
+        " by temperature, region, stage and parameter, with the measured evaluation times, to"
+        f" ``{paths.shown(tables_folder(folder))}/``, which is not committed."
     )
     lines.append("")
     for section in (section_runs(entries, others, report_run), section_unfitted(unfitted, models), section_split(),
-                    section_threshold(entries), section_regions(entries, folder), section_strong(entries),
-                    section_resistance(entries), section_identified(entries, folder), section_effective(entries),
-                    section_leakage(entries), section_reach(entries), section_capacitance(entries),
-                    section_safe(entries), section_whatif(entries), ring_lines, section_fit(entries),
-                    section_held(entries)):
+                    section_summary(entries), section_histograms(entries, folder), section_whatif(entries),
+                    ring_lines, section_bounds(entries)):
+        lines += section
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def render_details(entries: list[dict], page: Path, folder: str, report_run: dict) -> str:
+    lines = [f".. Generated file: written by {GENERATOR} (make fit). Do not edit.", ""]
+    lines += heading("Device fit details", "=")
+    lines.append(
+        f"This page gives the tables behind ``{paths.shown(page)}`` for {scope(entries)}. The command of that page,"
+        f" ``{report_run['command']}``, writes it to the build and nothing commits it, because it holds the"
+        " measured time of a model evaluation, which changes from run to run. Every error is taken on the unseen"
+        " set of the split that the Device fit page gives."
+    )
+    lines.append("")
+    for section in (section_threshold(entries), section_regions(entries), section_strong(entries),
+                    section_resistance(entries), section_identified(entries, folder), section_on(entries),
+                    section_effective(entries), section_leakage(entries), section_reach(entries),
+                    section_capacitance(entries), section_safe(entries), section_mobility(entries),
+                    section_fit(entries), section_held(entries)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"
 
@@ -955,13 +1149,16 @@ def main(argv=None) -> int:
 
         entries = [read_card(arguments.models, *card.split("/"), jobs) for card in chosen]
         text = render(entries, pending, ring_lines, others, arguments.models, folder.name, report_run)
+        details = render_details(entries, arguments.out, folder.name, report_run)
 
-        # Write the figures and the tables of fit variables, then the page that shows them
+        # Write the figures, the tables of fit variables and the details, then the page that shows them
         for entry in entries:
             written = plots.error_histograms(folder / image_name(entry), *figure_of(entry, report_run))
             print(f"{entry['name']}: wrote {written}", flush=True)
             written = files.write_text(tables_folder(folder.name) / variables_name(entry), variables_page(entry))
             print(f"{entry['name']}: wrote {written}", flush=True)
+        written = files.write_text(tables_folder(folder.name) / DETAILS, details)
+        print(f"wrote {written}", flush=True)
     except (ReportError, spice.SpiceError, SweepError, errors.ErrorsError, split.SplitError, stages.StageError,
             plots.PlotError, KitError) as error:
         print(f"device_fit: {error}", file=sys.stderr)
