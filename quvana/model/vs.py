@@ -272,6 +272,10 @@ def channel(values, vdi, vgi, vsi, vbi, kelvin, nfin, length, charges=True):
         "v_dsat2": v_dsat2,
         "v_dsat_d": v_dsat_d,
         "v_dsat_s": v_dsat_s,
+        "charge_source": q_s,
+        "charge_drain": q_d,
+        "saturation": saturation,
+        "mobility": mu_eff,
     }
     if not charges:
         return result
