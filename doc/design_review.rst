@@ -337,7 +337,7 @@ Fitting the 18 cards with the changed design gave these cases. Each row gives th
      - ``test_series_resistance_divides_the_channel_current_by_one_plus_g_r`` and ``test_resistance_factor_in_weak_inversion_by_hand``, and ``test_card_resistance_of_tt_nmos_rvt_by_hand`` at 1478.9 Ω. In the run 12 cards pass, every unseen median of the 18 cards but FF/pmos_rvt's half-supply curves (5.11%) lies at 3.55% or below, the median past 0.8 V fell from 12.3% to 16.3% to 2.7% to 6.5%, and one fit takes about a minute.
    * - T8
      - With ``ptwg`` in the model, a sign group that held BSIM-CMG's falling steps still took the n cards at FF to medians of 10% to 18% with external resistors, and TT/nmos_slvt to 45% with the ``rdsmod = 0`` form.
-     - The sign group keeps the rising steps alone, as in case T2. The VS current at those biases is held by the thermal-velocity limit of eq. 6a.
+     - The sign group kept the rising steps alone, as in case T2, until case T16.
      - The five n cards that differ in sign above V_gs = 1.13 V at -40 and 0 C stand in ``signoff/pending`` with their counts and medians.
    * - T9
      - The p cards' GIDL passes the 1e-15 A floor on only 7 to 9 points at 25 C. At every fourth point the GIDL stage of SS/pmos_slvt fitted three parameters to two points, and its joint refinement crept from a cost of 0.239 to 0.231 over 3000 evaluations.
@@ -351,3 +351,23 @@ Fitting the 18 cards with the changed design gave these cases. Each row gives th
      - At a stop of 1e-8 of its cost, the low-V_ds channel stage of TT/pmos_rvt crept past 1500 evaluations with ``ud`` and ``lambda`` trading along a shallow valley.
      - The two channel stages stop at 1e-6 of their cost. They only start the joint refinement.
      - Every card's channel stages converged within 1119 evaluations in the run.
+   * - T12
+     - Stopped once an iteration lowered its cost by less than 1e-4 of it, the joint refinement left TT/nmos_rvt at a cost of 0.0170 and TT/pmos_rvt at 0.0068. A refit from currents scaled by 1 + 1e-12 moved 2 and 7 of their parameters by more than 1%.
+     - The joint refinement stops on the parameter step alone, with the solver's cost and gradient tests off, within 10000 evaluations.
+     - ``tests/test_fit_refit.py`` and ``make refit-check``, which also refits TT/pmos_rvt on NumPy's AVX2 kernels. In the run of ``make fit`` the final joint costs were 0.0056 (TT/nmos_rvt) and 0.0061 (TT/pmos_rvt).
+   * - T13
+     - ``nd`` of TT/pmos_rvt, 0.4% of its range above zero, moved by 1.45% in the scaled refit at the same joint cost to seven digits, and ``thetasat`` of TT/nmos_rvt, at 0.24% of its range, by 1.07%.
+     - A lone term whose value vanishes at zero (``nd``, ``theta``, ``thetasat``, ``thetabt``, ``cdsb``) is held by the multiplier rule too.
+     - ``test_multipliers_and_what_acts_through_them`` lists them. In the run ``nd`` was fixed on every p card.
+   * - T14
+     - The standard error of ``beta2t`` was 6% to 12% of its range on every card fitted, and the scaled refit moved it by 2.7% on TT/pmos_rvt with every other parameter within 1%.
+     - ``beta2t`` is not fitted and stays at zero, so β2 keeps its 300 K value at every temperature.
+     - The scaled refit. A trial fit of TT/nmos_rvt with ``beta2t`` held gave unseen medians of 2.82% to 3.40%, against 2.83% to 3.43% with it free.
+   * - T15
+     - On the n cards ``ua`` = 0.031 with ``eu`` = 1.45 lies at 0.6% of its range, yet its term moves the channel current by up to 13%, because x = q/(0.0259 V·C_eff) passes 30 at full drive. The 1% rule fixed it at zero on every n card, TT/nmos_rvt's joint cost rose from 0.0056 to 0.0101, and TT/nmos_slvt had no term left with which to follow BSIM-CMG's falling current. Fitted as a logarithm instead, ``ua`` of TT/pmos_rvt went to 3.8e-5 in one run and stayed at 0.98 in the scaled refit, two minima of the same cost.
+     - ``ua`` stays linear and is fixed only when it ends on zero, where ``eu`` has a zero column as in G1. The 1% rule holds for every other multiplier and lone term.
+     - ``test_ua_is_fixed_only_on_its_bound`` at 1e-9, 2e-9 and 0.6% of its range.
+   * - T16
+     - With ``ua`` fixed at zero, a sign group that carried BSIM-CMG's falling steps took TT/nmos_slvt to unseen medians of 38% to 51% at a joint cost of 1.61 (case T8).
+     - With ``ua`` kept (T15), the sign group carries every step of BSIM-CMG's current over 1% of the curve's largest, rising or falling.
+     - ``test_sign_pairs_count_steps_over_1_percent_of_the_curve_largest_either_way``. In the run TT/nmos_slvt and FF/nmos_rvt take BSIM-CMG's sign on every compared interval and are committed.

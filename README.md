@@ -19,7 +19,7 @@ The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.v
 
 The kit has 18 cards, nmos and pmos of rvt, lvt and slvt in each of the TT, FF and SS files. A cell's suffix picks its cards (`_R` rvt, `_L` lvt, `_SL` slvt) and its corner picks the file, through one function, `quvana.kit.asap7.card`. The VS card file `build/models/asap7/7nm_PROCESS_vs.pm` uses the kit's model names, so a kit netlist runs against it by including it in place of the kit's file.
 
-Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card from the card's own resistance a side, and a joint refinement fits both sweeps with the intrinsic parameters shared. A multiplier (`ua`, `ud`, `ptwg`) that ends within 1% of its range from zero is fixed there with what acts through it, and the refinement runs again. The fit then takes the Jacobian of the joint refinement and records each free variable's standard error and strongest correlation in the card. Each card is fitted at -40, 0, 25, 100 and 125 C with the temperature laws of eq. 12 of the reference paper, and every point at 75 C is unseen. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Channel-current residuals leave out currents below 1e-14 A, because BSIM-CMG's own channel current stops following the gate near 1e-15 A. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit does not write it. `doc/device_fit.rst` gives the errors on each sweep and each unseen set, the resistance against the kit card's own, each card's geometry and standard errors, the parameters near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer.
+Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card from the card's own resistance a side, and a joint refinement fits both sweeps with the intrinsic parameters shared. The joint refinement stops on the parameter step alone, so that a refit lands on the same card. A multiplier (`ud`, `ptwg`) or a lone term (`nd`, `theta`, `thetasat`, `thetabt`, `cdsb`) that ends within 1% of its range from zero is fixed there with what acts through it, and the refinement runs again. `ua` is fixed only when it ends on zero, because at 0.6% of its range its term still moves the n cards' current by 13%. `beta2t` is not fitted, because no sweep set determines it. The fit then takes the Jacobian of the joint refinement and records each free variable's standard error and strongest correlation in the card. Each card is fitted at -40, 0, 25, 100 and 125 C with the temperature laws of eq. 12 of the reference paper, and every point at 75 C is unseen. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Channel-current residuals leave out currents below 1e-14 A, because BSIM-CMG's own channel current stops following the gate near 1e-15 A. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit does not write it. The fit holds the sense of every step of BSIM-CMG's current, rising or falling, so the n cards follow its falling current above V_gs = 1.09 V at -40 and 0 C. The device gate counts points whose gate and drain are each within 0.8 V of the lower-potential terminal. `doc/device_fit.rst` gives one row a card with its worst unseen median, I_on, I_off, V_T, DIBL, C-V and resistance errors and its widest standard error, the histograms, the parameters fixed or near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer. The same command writes the tables by temperature, stage and parameter, with the measured evaluation times, to `build/reports/device_fit/`.
 
 ## Set-up and normal use
 
@@ -38,7 +38,7 @@ The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and 
 
 | target | does |
 |---|---|
-| `make fit` | refits all 18 kit cards, runs the ring oscillator at each corner, rewrites `models/asap7/` and `doc/device_fit.rst`, and holds every card to the device gate |
+| `make fit` | refits all 18 kit cards, runs the ring oscillator at each corner, rewrites `models/asap7/`, `doc/device_fit.rst` and `build/reports/device_fit/`, and holds every card to the device gate |
 | `make liberty` | characterises from the committed fitted cards, without refitting |
 | `make grids` | refines the index grids with the VS cards and rewrites `models/asap7/grids/` |
 | `make device-gate` | sweeps all 18 kit cards, evaluates every committed card on its unseen points, and holds every other card to its row in `signoff/pending` |
@@ -49,7 +49,7 @@ A run of ngspice uses one thread, and each worker has its own run folder under `
 
 The VS cards write `build/lib/CORNER/CELL.lib`. `python -m quvana.char CELL --corner tt --kind bsimcmg` writes under `build/lib/bsimcmg/CORNER/` instead, and the first line of each cell file names the model that made it. Merge takes exactly the configured cells of a flavour, made with the VS cards, and fails on a missing one.
 
-Every command stops with one line that names the file and the fault, and leaves no half-written file. Where `HOME` is empty or cannot be written, make gives the tools `build/home` instead. The fit keeps its dates, core counts and timings in `build/fit/PROCESS/CARD.run.json`, so the committed cards change only when a result does. The evaluation times in the timing table of `doc/device_fit.rst` come from those logs, so that table changes with each `make fit`.
+Every command stops with one line that names the file and the fault, and leaves no half-written file. Where `HOME` is empty or cannot be written, make gives the tools `build/home` instead. The fit keeps its dates, core counts and timings in `build/fit/PROCESS/CARD.run.json`, so the committed cards and `doc/device_fit.rst` change only when a result does.
 
 ## What-if
 
