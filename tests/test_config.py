@@ -18,7 +18,8 @@ def test_ci_configuration():
     assert facts["kit"] == "asap7"
     assert facts["cells"] == ["INVx8_ASAP7_75t_R", "INVx8_ASAP7_75t_SL"]
     assert facts["corners"] == ["tt", "ss"]
-    assert facts["builds"] == [("tt", "INVx8_ASAP7_75t_R"), ("ss", "INVx8_ASAP7_75t_R"), ("ss", "INVx8_ASAP7_75t_SL")]
+    assert facts["builds"] == [("tt", "INVx8_ASAP7_75t_R"), ("tt", "INVx8_ASAP7_75t_SL"), ("ss", "INVx8_ASAP7_75t_R"),
+                               ("ss", "INVx8_ASAP7_75t_SL")]
 
 
 def test_a_cell_is_built_where_its_flavour_library_is_listed():
@@ -88,12 +89,13 @@ def test_make_passes_the_kit_and_cells():
     print("make -n liberty with the CI configuration")
     result = make("liberty")
     assert result.returncode == 0, result.stderr
-    builds = "tt:INVx8_ASAP7_75t_R ss:INVx8_ASAP7_75t_R ss:INVx8_ASAP7_75t_SL"
+    builds = "tt:INVx8_ASAP7_75t_R tt:INVx8_ASAP7_75t_SL ss:INVx8_ASAP7_75t_R ss:INVx8_ASAP7_75t_SL"
     assert f"for build in {builds}; do" in result.stdout
     assert "quvana.char ${build#*:} --kit asap7 --corner ${build%%:*}" in result.stdout
     merges = re.findall(r"quvana\.liberty\.merge ([^|]*?) \|\| exit 1", result.stdout)
     assert merges == [
         "--kit asap7 --flavour R --corner tt --cell INVx8_ASAP7_75t_R",
+        "--kit asap7 --flavour SL --corner tt --cell INVx8_ASAP7_75t_SL",
         "--kit asap7 --flavour R --corner ss --cell INVx8_ASAP7_75t_R",
         "--kit asap7 --flavour SL --corner ss --cell INVx8_ASAP7_75t_SL",
     ]
