@@ -330,7 +330,7 @@ Fitting the 18 cards with the changed design gave these cases. Each row gives th
    * - T6
      - Every card has free variables whose standard error passes 1% of the range, from 6 (SS/nmos_rvt) to 13 (FF/pmos_lvt) a card, widest ``beta1`` on the p cards (51% to 192% of its range) and ``beta2t`` on the n cards (11% to 12%). Under the architecture's rule no card would be written. Before the resistance change, ``bgidl`` and ``tgidl`` of SS/pmos_slvt correlated at -0.996.
      - The fit records each standard error and correlation in the card and the report. A variable without effect or a singular Jacobian fails the card. A wider standard error or a stronger correlation does not, and the cards stand in ``signoff/pending`` as ``quvana:fit:standard-errors`` until the parameter set is reduced.
-     - ``test_a_standard_error_past_its_share_of_the_range_is_named`` and ``test_a_correlation_past_the_limit_is_named``. In the run no correlation passed 0.99, the strongest being ``bgidl`` and ``egidl`` at -0.990 on TT/pmos_slvt and SS/pmos_slvt.
+     - ``test_a_standard_error_past_its_share_of_the_range_is_named`` and ``test_a_correlation_past_the_limit_is_named``. After cases T12 to T16, ``make fit`` at 13:00 UTC still left 8 to 11 wide variables a card, widest ``beta1`` on the p cards (44% to 121%) and ``pigcd`` or ``ud`` on the n cards (5.2% to 12.2%), and no correlation past 0.99. A trial that held ``beta1``, ``vsatt``, ``beta2t``, ``thetabt``, ``cigc`` and ``pigcd`` left 4 to 6 wide variables a card and raised the 95th percentile of TT/nmos_rvt's between set from 6.4% to 10.0%.
    * - T7
      - With external rs and rd at internal nodes, BSIM-CMG's kit-to-intrinsic current ratio could not be followed. At V_gs = 0.2 V it is 0.77 (TT/nmos_slvt) to 0.88 (FF/pmos_rvt), where a series resistor takes almost nothing, and at V_ds = 0.05 V the resistance that matches it on TT/nmos_slvt runs from 5350 Ω at V_gs = 0.3 V to 3300 Ω at 0.8 V. With the other changes alone, 9 cards passed, and TT/nmos_slvt missed its reversed set at 6.01%, SS/nmos_slvt at 5.14% and FF/pmos_rvt its half-supply curves at 7.36%.
      - The channel current is divided by 1 + G_ch·(rs + rd), BSIM-CMG's ``rdsmod = 0`` form, with G_ch = W·µ_eff·(q_ia + (2 - η)·C_eff·n·φ_eff)/(L·saturation) in the VS charges. The internal nodes and the search for an external-equivalent resistance are gone, and rs starts from the kit card's own resistance a side. This replaces the series-resistance element of the architecture's model table.

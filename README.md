@@ -66,94 +66,108 @@ You ask what a threshold shift or a lower thermal velocity does to a cell by cha
 
 ## Results
 
-The cards and `doc/device_fit.rst` come from `make fit JOBS=6`, started at 10:47 UTC on 2026-12-20 on six cores, on the code of the commit that holds them. An earlier `make fit JOBS=8` at 10:09 UTC, on the code of commit 9e020f7, gave the same parameters for the same 12 cards. The other figures come from one run of `bash .ci/run` on a clean clone of commit 20e4f7f, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 10:53 UTC. Its `make check` took 840 s.
+The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 13:00 UTC on 2026-12-20 on eight cores, on the code of the commit that holds them. The other figures come from one run of `bash .ci/run` on a clean clone of commit f9a44e7, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 13:23 UTC. It took 21 minutes, of which `make check` took 1264 s.
 
 ### Fitted cards
 
-Twelve of the kit's 18 cards pass the device gate and are committed. The other six are not written, and each stands in `signoff/pending` with its figures. The table gives the worst median of the four unseen sets in strong inversion, and the safe-operation comparison, as the fit printed them.
+Fourteen of the kit's 18 cards pass the device gate and are committed. The other four are not written, and each stands in `signoff/pending` with its figures. The table gives the worst median of the four unseen sets in strong inversion, and the safe-operation comparison, as the fit printed them.
 
 | card | written | worst unseen set | median | sign of g_m and g_ds |
 |---|---|---|---|---|
-| TT/nmos_rvt | yes | between | 3.43% | agrees on 8626 intervals |
-| TT/pmos_rvt | yes | curves | 2.14% | agrees on 8702 intervals |
-| TT/nmos_lvt | no | between | 3.55% | differs on 1 of 8828 |
-| TT/pmos_lvt | yes | curves | 2.68% | agrees on 8880 intervals |
-| TT/nmos_slvt | no | between | 3.39% | differs on 18 of 8999 |
-| TT/pmos_slvt | yes | curves | 1.61% | agrees on 9063 intervals |
-| FF/nmos_rvt | no | between | 3.27% | differs on 44 of 9861 |
-| FF/pmos_rvt | no | curves | 5.11% | agrees on 9937 intervals |
-| FF/nmos_lvt | no | between | 3.38% | differs on 95 of 10055 |
-| FF/pmos_lvt | yes | curves | 4.04% | agrees on 10115 intervals |
-| FF/nmos_slvt | no | between | 2.48% | differs on 166 of 10226 |
-| FF/pmos_slvt | yes | between | 2.38% | agrees on 10299 intervals |
-| SS/nmos_rvt | yes | between | 3.24% | agrees on 6924 intervals |
-| SS/pmos_rvt | yes | temperature | 1.37% | agrees on 7006 intervals |
-| SS/nmos_lvt | yes | between | 2.86% | agrees on 7087 intervals |
-| SS/pmos_lvt | yes | temperature | 1.56% | agrees on 7149 intervals |
-| SS/nmos_slvt | yes | between | 2.97% | agrees on 7236 intervals |
-| SS/pmos_slvt | yes | temperature | 1.48% | agrees on 7294 intervals |
+| TT/nmos_rvt | yes | between | 2.75% | agrees on 8626 intervals |
+| TT/pmos_rvt | yes | curves | 2.15% | agrees on 8702 intervals |
+| TT/nmos_lvt | no | between | 2.82% | differs on 1 of 8828 |
+| TT/pmos_lvt | yes | curves | 2.62% | agrees on 8880 intervals |
+| TT/nmos_slvt | yes | curves | 3.40% | agrees on 8999 intervals |
+| TT/pmos_slvt | yes | between | 1.62% | agrees on 9063 intervals |
+| FF/nmos_rvt | yes | between | 3.56% | agrees on 9861 intervals |
+| FF/pmos_rvt | no | curves | 5.17% | agrees on 9937 intervals |
+| FF/nmos_lvt | no | between | 3.67% | differs on 3 of 10055 |
+| FF/pmos_lvt | yes | curves | 3.99% | agrees on 10115 intervals |
+| FF/nmos_slvt | no | reversed | 4.47% | differs on 4 of 10226 |
+| FF/pmos_slvt | yes | between | 2.31% | agrees on 10299 intervals |
+| SS/nmos_rvt | yes | between | 2.66% | agrees on 6924 intervals |
+| SS/pmos_rvt | yes | temperature | 1.38% | agrees on 7006 intervals |
+| SS/nmos_lvt | yes | between | 2.87% | agrees on 7087 intervals |
+| SS/pmos_lvt | yes | temperature | 1.55% | agrees on 7149 intervals |
+| SS/nmos_slvt | yes | between | 3.05% | agrees on 7236 intervals |
+| SS/pmos_slvt | yes | temperature | 1.47% | agrees on 7294 intervals |
 
-Every differing interval lies at V_gs of 1.13 V or more, at -40 or 0 C, where BSIM-CMG's current falls with the gate and the VS current, held by the thermal-velocity limit of eq. 6a, still rises. FF/pmos_rvt misses on the half-supply curves, where it runs 6 to 9% high near threshold. So no cell is built at ff, and INVx8_ASAP7_75t_SL is built at ss alone.
+Every differing interval lies at -40 C above V_gs = 1.09 V, where BSIM-CMG's current falls with the gate and the VS current still rises. FF/pmos_rvt misses on the half-supply curves, with `vth` and `vsat0` on their upper bounds. So no cell is built at ff.
 
-Each card's Jacobian gives the standard error of every free variable. Every card has 6 to 13 whose standard error passes 1% of the variable's range, widest `beta1` on the p cards and `beta2t` on the n cards, and no pair correlates past 0.99. The fit writes such a card, and `quvana:fit:standard-errors` stands in `signoff/pending` for it.
+Each card's Jacobian gives the standard error of every free variable. Every card has 8 to 11 whose standard error passes 1% of the variable's range, widest `beta1` on the p cards and `pigcd` or `ud` on the n cards, and no pair correlates past 0.99. The fit writes such a card, and `quvana:fit:standard-errors` stands in `signoff/pending` for it.
 
 ### signoff
 
-The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present` and `INVx8_ASAP7_75t_SL/tt/present`, for the cards above, and the inverted-transmission fault, which no item catches. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
+The run ended `| item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at tt | INVx8_SL at ss |
+|---|---|---|---|---|
+| delay A-Y fall | +1.7% (181.2 against 178.2 ps) | +1.3% (52.68 against 52.01 ps) | +1.7% (134.8 against 132.5 ps) | +1.1% (180.5 against 178.5 ps) |
+| slew A-Y fall | -0.1% (349.4 against 349.6 ps) | -0.3% (57.54 against 57.72 ps) | -0.5% (280.9 against 282.3 ps) | -1.0% (372.6 against 376.4 ps) |
+| delay A-Y fall, between points | +1.7% (33.48 against 32.93 ps) | +1.1% (226.1 against 223.6 ps) | +18.0% (11.66 against 9.88 ps) | +1.6% (102.9 against 101.3 ps) |
+| slew A-Y fall, between points | +0.2% (55.87 against 55.78 ps) | +0.3% (265.7 against 264.9 ps) | -0.2% (59.66 against 59.79 ps) | -0.7% (175 against 176.2 ps) |
+| delay A-Y rise | +0.4% (52.75 against 52.56 ps) | -0.1% (104.7 against 104.8 ps) | -0.0% (93.59 against 93.63 ps) | -0.4% (61.99 against 62.23 ps) |
+| slew A-Y rise | -0.2% (111.5 against 111.7 ps) | -1.1% (178.3 against 180.2 ps) | +0.5% (178.2 against 177.4 ps) | -0.6% (108.3 against 109 ps) |
+| delay A-Y rise, between points | +0.4% (135 against 134.5 ps) | -1.1% (33.2 against 33.56 ps) | +0.1% (10.35 against 10.34 ps) | -1.1% (97.28 against 98.34 ps) |
+| slew A-Y rise, between points | +0.1% (276.3 against 276.1 ps) | -0.3% (39.03 against 39.16 ps) | +0.5% (17.79 against 17.7 ps) | -0.6% (218.9 against 220.3 ps) |
+| leakage (!A&Y) | 286.9 against 283 pW | 2175 against 2146 pW | 2.381e+04 against 2.307e+04 pW | 1.11e+05 against 1.086e+05 pW |
+| leakage (A&!Y) | 315.5 against 311.8 pW | 6386 against 6452 pW | 3.25e+04 against 3.226e+04 pW | 2.607e+05 against 2.621e+05 pW |
+| capacitance A | 4.574 against 4.522 to 4.532 fF | 4.25 against 4.198 to 4.204 fF | 4.954 against 4.889 to 4.901 fF | 4.582 against 4.505 to 4.515 fF |
+| energy rise plus fall at 5 ps, 5.76 fF | 1.142 against 1.12 fJ | 0.9361 against 0.9162 fJ | 1.159 against 1.136 fJ | 0.8967 against 0.8998 fJ | OPEN asap7_ci`. The open items are `ff/present`, for the cards above, and the inverted-transmission fault, which no item catches. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
 
-| item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at ss |
-|---|---|---|---|
-| delay A-Y fall | +2.9% | +2.2% | +1.0% |
-| slew A-Y fall | +0.3% | +1.2% | -1.1% |
-| delay A-Y fall, between points | +2.7% | +1.4% | +1.5% |
-| slew A-Y fall, between points | +0.5% | +0.7% | -0.7% |
-| delay A-Y rise | +0.4% | -0.2% | -0.5% |
-| slew A-Y rise | -0.2% | -1.1% | -0.7% |
-| delay A-Y rise, between points | +0.4% | -1.0% | -1.2% |
-| slew A-Y rise, between points | 0.0% | -0.4% | -0.7% |
-| leakage (!A&Y) | 288.2 against 283.0 pW | 2204 against 2146 pW | 111.1 against 108.6 nW |
-| leakage (A&!Y) | 315.8 against 311.8 pW | 6381 against 6452 pW | 260.8 against 262.1 nW |
-| capacitance A | 4.552 against 4.522 to 4.532 fF | 4.237 against 4.198 to 4.204 fF | 4.577 against 4.505 to 4.515 fF |
-| energy rise plus fall at 5 ps, 5.76 fF | 1.146 against 1.12 fJ | 0.9386 against 0.9162 fJ | 0.8967 against 0.8998 fJ |
+| item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at tt | INVx8_SL at ss |
+|---|---|---|---|---|
+| delay A-Y fall | +1.7% (181.2 against 178.2 ps) | +1.3% (52.68 against 52.01 ps) | +1.7% (134.8 against 132.5 ps) | +1.1% (180.5 against 178.5 ps) |
+| slew A-Y fall | -0.1% (349.4 against 349.6 ps) | -0.3% (57.54 against 57.72 ps) | -0.5% (280.9 against 282.3 ps) | -1.0% (372.6 against 376.4 ps) |
+| delay A-Y fall, between points | +1.7% (33.48 against 32.93 ps) | +1.1% (226.1 against 223.6 ps) | +18.0% (11.66 against 9.88 ps) | +1.6% (102.9 against 101.3 ps) |
+| slew A-Y fall, between points | +0.2% (55.87 against 55.78 ps) | +0.3% (265.7 against 264.9 ps) | -0.2% (59.66 against 59.79 ps) | -0.7% (175 against 176.2 ps) |
+| delay A-Y rise | +0.4% (52.75 against 52.56 ps) | -0.1% (104.7 against 104.8 ps) | -0.0% (93.59 against 93.63 ps) | -0.4% (61.99 against 62.23 ps) |
+| slew A-Y rise | -0.2% (111.5 against 111.7 ps) | -1.1% (178.3 against 180.2 ps) | +0.5% (178.2 against 177.4 ps) | -0.6% (108.3 against 109 ps) |
+| delay A-Y rise, between points | +0.4% (135 against 134.5 ps) | -1.1% (33.2 against 33.56 ps) | +0.1% (10.35 against 10.34 ps) | -1.1% (97.28 against 98.34 ps) |
+| slew A-Y rise, between points | +0.1% (276.3 against 276.1 ps) | -0.3% (39.03 against 39.16 ps) | +0.5% (17.79 against 17.7 ps) | -0.6% (218.9 against 220.3 ps) |
+| leakage (!A&Y) | 286.9 against 283 pW | 2175 against 2146 pW | 2.381e+04 against 2.307e+04 pW | 1.11e+05 against 1.086e+05 pW |
+| leakage (A&!Y) | 315.5 against 311.8 pW | 6386 against 6452 pW | 3.25e+04 against 3.226e+04 pW | 2.607e+05 against 2.621e+05 pW |
+| capacitance A | 4.574 against 4.522 to 4.532 fF | 4.25 against 4.198 to 4.204 fF | 4.954 against 4.889 to 4.901 fF | 4.582 against 4.505 to 4.515 fF |
+| energy rise plus fall at 5 ps, 5.76 fF | 1.142 against 1.12 fJ | 0.9361 against 0.9162 fJ | 1.159 against 1.136 fJ | 0.8967 against 0.8998 fJ |
 
-Against the kit's own tables, the median error of the delays and slews is 3.89% over 520 entries at tt and 3.73% over 960 entries at ss, where the bound for plain netlists is 25%. Three of the four planted faults were caught in 103 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
+Against the kit's own tables, the median error of the delays and slews is 3.07% over 960 entries at tt and 3.62% over 960 entries at ss, where the bound for plain netlists is 25%. Three of the four planted faults were caught in 111 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
 
 ### Ring oscillator
 
 | corner | VS period | BSIM-CMG period | error |
 |---|---|---|---|
-| tt, 0.7 V, 25 C | 504.04 ps | 498.09 ps | +1.20% |
-| ss, 0.63 V, 100 C | 771.53 ps | 761.29 ps | +1.35% |
-| ff, 0.77 V, 0 C | not run | not run | FF nmos_rvt and pmos_rvt are not fitted |
+| tt, 0.7 V, 25 C | 504.24 ps | 498.09 ps | +1.24% |
+| ss, 0.63 V, 100 C | 769.14 ps | 761.29 ps | +1.03% |
+| ff, 0.77 V, 0 C | not run | not run | FF/pmos_rvt is not fitted |
 
 ### Own checks
 
 | check | bound | worst figure |
 |---|---|---|
-| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.00968 of the bound, on ids |
-| refit of nmos_rvt and pmos_rvt at TT against the committed cards | 1% a parameter | 0 of 42 parameters differ in each, fit wall 103 s |
-| refit from currents scaled by 1 + 1e-12, a listed miss | 1% a parameter | 2 of 42 differ on nmos_rvt and 7 on pmos_rvt |
-| device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 12 committed cards pass, 6 pending with no cell built on them |
-| ring oscillator period | 5% | 1.35% at ss |
-| leakage of each state against BSIM-CMG | 20% | 4.88%, INVx8_R at tt in (A * !Y) |
-| input capacitance of A, both edges, against BSIM-CMG | 5% | 1.19%, INVx8_SL at ss |
-| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.22%, INVx8_R at ss |
-| I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | current at VDD/2 of nmos_rvt, -49.88% against -50.88% |
-| delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_R at ss, fall at 30 ps and 230.4 fF, +20.96 against +20.25 ps |
+| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.00634 of the bound, on ids |
+| refit of nmos_rvt and pmos_rvt at TT against the committed cards, and of pmos_rvt on NumPy's AVX2 kernels | 1% a parameter | 0 of 41 parameters differ in each |
+| refit from currents scaled by 1 + 1e-12 | 1% a parameter | 0 of 41 differ on nmos_rvt and on pmos_rvt |
+| device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 14 committed cards pass, 4 pending with no cell built on them |
+| ring oscillator period | 5% | 1.24% at tt |
+| leakage of each state against BSIM-CMG | 20% | 4.77%, INVx8_R at tt in (A * !Y) |
+| input capacitance of A, both edges, against BSIM-CMG | 5% | 1.30%, INVx8_SL at ss |
+| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.16%, INVx8_SL at tt |
+| I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | I_on of nmos_rvt, -9.11% against -8.89% |
+| delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_R at ss, fall at 30 ps and 230.4 fF, +21.04 against +20.25 ps |
 
 ### Refined grids
 
-`make grids JOBS=8` refined each built cell's grid with the committed VS cards, finishing at 10:17 UTC on 2026-12-20. Each file in `models/asap7/grids/` records its figures.
+`make grids JOBS=8` refined each built cell's grid with the committed VS cards at 13:12 UTC on 2026-12-20. Each file in `models/asap7/grids/` records its figures.
 
 | cell and corner | grid | transients | worst midpoint against 0.4 ps |
 |---|---|---|---|
 | INVx8_ASAP7_75t_R at tt | 10 x 13 | 367 | 0.282 ps |
-| INVx8_ASAP7_75t_R at ss | 10 x 12 | 338 | 0.319 ps |
+| INVx8_ASAP7_75t_SL at tt | 10 x 11 | 309 | 0.363 ps |
+| INVx8_ASAP7_75t_R at ss | 10 x 12 | 338 | 0.318 ps |
 | INVx8_ASAP7_75t_SL at ss | 10 x 12 | 338 | 0.283 ps |
 
 ### Model speed
 
-On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.70 of BSIM-CMG's wall time, the median of 20 runs of each in turn. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 6 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 10:20 UTC on 2026-12-20 on one core, while pytest ran on others. The pairs ranged from 0.55 to 0.91.
+On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.64 of BSIM-CMG's CPU time, the median of 20 runs of each in turn. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 7 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 13:19 UTC on 2026-12-20 on one core, while CI ran on two others. The pairs ranged from 0.42 to 0.94. The module and cards of commit b625cd1, before the `ud` and `ptwg` terms, took 0.72 in the same way right after.
 
 ## Planted faults
 
@@ -161,12 +175,12 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 
 | fault | patch | rebuilds | caught by |
 |---|---|---|---|
-| inverted transmission | T = L/(λ + L) in both implementations | INVx8_ASAP7_75t_R at tt | not caught: the delays move by -3.9% (rise) and -2.8% (fall), inside signoff's 5% |
+| inverted transmission | T = L/(λ + L) in both implementations | INVx8_ASAP7_75t_R at tt | not caught: the rise delay moves by -3.7% and the fall delay not at all, inside signoff's 5% |
 | DIBL sign | the η term of eq. 3 raises V_T in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/leakage/(A&!Y)` |
-| wrong flavour | the card function answers rvt for SL | INVx8_ASAP7_75t_SL at ss | `arcs:INVx8_ASAP7_75t_SL/ss/delay/A-Y/fall` |
+| wrong flavour | the card function answers rvt for SL | INVx8_ASAP7_75t_SL at tt | `arcs:INVx8_ASAP7_75t_SL/tt/delay/A-Y/fall` |
 | C_ins scale | C_ins read 1000 times too large in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/fall` |
 
-The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. It is placed at ss because INVx8_ASAP7_75t_SL is not built at tt. The inverted transmission stands in `signoff/pending` as a listed miss, because with the series resistance in BSIM-CMG's form the cell's delays barely answer it.
+The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. The inverted transmission stands in `signoff/pending` as a listed miss, because with the series resistance in BSIM-CMG's form the cell's delays barely answer it.
 
 ## Layout
 
