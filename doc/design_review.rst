@@ -371,3 +371,11 @@ Fitting the 18 cards with the changed design gave these cases. Each row gives th
      - With ``ua`` fixed at zero, a sign group that carried BSIM-CMG's falling steps took TT/nmos_slvt to unseen medians of 38% to 51% at a joint cost of 1.61 (case T8).
      - With ``ua`` kept (T15), the sign group carries every step of BSIM-CMG's current over 1% of the curve's largest, rising or falling.
      - ``test_sign_pairs_count_steps_over_1_percent_of_the_curve_largest_either_way``. In the run TT/nmos_slvt and FF/nmos_rvt take BSIM-CMG's sign on every compared interval and are committed.
+   * - T17
+     - At b625cd1 the fitted FF/pmos_rvt ran +10.3% at V_gs = 0.30 V, +17.8% at 0.35 V and -9.5% at 0.70 V against BSIM-CMG on Id-Vg at V_ds = 0.05 V and 25 C, because BSIM-CMG rises from threshold faster than ``ua·x^eu`` allows. Lowering ``eu`` below zero to follow it moved ``n0`` from 1.012 to 1.188, so ``n0`` was no longer the subthreshold ideality.
+     - A low-charge mobility term ``ud``/(½(1 + x))^``ucs`` lowers the mobility near threshold and fades as the charge grows, in both implementations, with ``ud`` the multiplier of ``ucs``.
+     - ``test_n0_gives_the_subthreshold_swing_of_the_fitted_card`` holds the least swing of every committed card at 25 C and V_ds = 0.05 V within 2% of the one ``n0`` gives (0.9% at most in the run), and ``test_the_swing_check_catches_a_mobility_that_rises_in_subthreshold`` shows a card with ``ud`` = 3 and ``ucs`` = 3 caught at 7.7%. FF/pmos_rvt's half-supply median fell from 8.30% to 5.17%, still past the gate.
+   * - T18
+     - BSIM-CMG's nmos_slvt at TT and -40 C falls by 0.27% from V_gs = 1.09 to 1.15 V through its ``PTWG`` term, which the VS model had no way to follow.
+     - ``ptwg`` and ``ptwgt`` add 0.5·``ptwg``(T)·(q_mean/C_eff)·((q_s - q_d)/C_eff)² to the velocity-saturation divisor, with ``ptwg``(T) = ``ptwg``·(1 - ``ptwgt``·(T - 300 K)), in both implementations.
+     - ``test_ptwg_adds_its_term_to_the_saturation_divisor_by_hand`` at V_gs = 0.8 V, V_ds = 0.7 V, -40 and 125 C, ``test_ptwg_bends_the_current_down_at_high_gate_voltage``, and the agreement run's every-term set with ``ud`` = 0.3, ``ucs`` = 0.6, ``ptwg`` = 40 and ``ptwgt`` = 0.006 at -40, 25 and 125 C.
