@@ -49,17 +49,54 @@ $(error configuration $(CONFIG) cannot be built, for the reason printed above)
 endif
 endif
 KIT := $(patsubst kit=%,%,$(filter kit=%,$(CONFIG_WORDS)))
-CELLS := $(patsubst cell=%,%,$(filter cell=%,$(CONFIG_WORDS)))
-CORNERS := $(patsubst corner=%,%,$(filter corner=%,$(CONFIG_WORDS)))
+CONFIGURED_CELLS := $(patsubst cell=%,%,$(filter cell=%,$(CONFIG_WORDS)))
+CONFIGURED_CORNERS := $(patsubst corner=%,%,$(filter corner=%,$(CONFIG_WORDS)))
+UNBUILT_CORNERS := $(patsubst unbuilt=%,%,$(filter unbuilt=%,$(CONFIG_WORDS)))
+CONFIGURED_BUILDS := $(patsubst build=%,%,$(filter build=%,$(CONFIG_WORDS)))
+CELLS := $(CONFIGURED_CELLS)
+CORNERS := $(CONFIGURED_CORNERS)
 FLAVOURS := $(sort $(foreach cell,$(CELLS),$(lastword $(subst _, ,$(cell)))))
 
 # Cells built at each corner, as CORNER:CELL, narrowed by CELLS and CORNERS
-BUILDS := $(foreach build,$(patsubst build=%,%,$(filter build=%,$(CONFIG_WORDS))),$(if $(and \
+BUILDS := $(foreach build,$(CONFIGURED_BUILDS),$(if $(and \
   $(filter $(firstword $(subst :, ,$(build))),$(CORNERS)),$(filter $(lastword $(subst :, ,$(build))),$(CELLS))),$(build)))
 
 # Cells built at a corner, and those of one flavour there
 built_at = $(patsubst $(1):%,%,$(filter $(1):%,$(BUILDS)))
 built_flavour = $(filter %_$(2),$(call built_at,$(1)))
+
+# Corners at which the configuration builds a cell
+configured_at = $(patsubst %:$(1),%,$(filter %:$(1),$(CONFIGURED_BUILDS)))
+
+# Check CELLS and CORNERS
+# A cell or corner named on the command line must be configured and take part in at least one build, so that
+# a misspelt or unbuilt name stops make before anything is built instead of running an empty loop.
+ifneq ($(CONFIG_WORDS),)
+ifeq ($(strip $(CELLS)),)
+$(error CELLS names no cell)
+endif
+ifeq ($(strip $(CORNERS)),)
+$(error CORNERS names no corner)
+endif
+$(foreach cell,$(CELLS),$(if $(filter $(cell),$(CONFIGURED_CELLS)),, \
+  $(error CELLS names $(cell), which $(CONFIG) does not configure)))
+$(foreach corner,$(CORNERS),$(if $(filter $(corner),$(CONFIGURED_CORNERS)),,$(if $(filter $(corner),$(UNBUILT_CORNERS)), \
+  $(error CORNERS names $(corner), at which $(CONFIG) builds no cell), \
+  $(error CORNERS names $(corner), which $(CONFIG) does not configure))))
+ifneq ($(origin CELLS),file)
+$(foreach cell,$(CELLS),$(if $(filter %:$(cell),$(BUILDS)),, \
+  $(error CELLS names $(cell), which is not built at $(CORNERS) ($(CONFIG) builds it at \
+  $(or $(call configured_at,$(cell)),no corner)))))
+endif
+ifneq ($(origin CORNERS),file)
+$(foreach corner,$(CORNERS),$(if $(call built_at,$(corner)),, \
+  $(error CORNERS names $(corner), at which $(CONFIG) builds none of $(CELLS))))
+endif
+endif
+
+# Merged libraries of the narrowed build
+MERGED_LIBRARIES := $(strip $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS), \
+  $(if $(call built_flavour,$(corner),$(flavour)),build/lib/quvana_$(KIT)_$(flavour)_$(corner).lib))))
 
 lib: fit liberty
 
@@ -94,7 +131,10 @@ fit: venv osdi
 cards: venv
 	$(PYTHON) -m quvana.model.cards --models models/asap7 --out build/models/asap7
 
+# Remove the merged libraries first, so that a failed characterisation or merge leaves none that signoff
+# could read as current
 liberty: venv osdi cards
+	rm -f $(MERGED_LIBRARIES)
 	for build in $(BUILDS); do \
 	  $(PYTHON) -m quvana.char $${build#*:} --kit $(KIT) --corner $${build%%:*} --kind vs || exit 1; \
 	done

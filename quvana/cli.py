@@ -1,7 +1,26 @@
 """Command-line failures"""
 
 import argparse
+import signal
 import sys
+import threading
+
+from quvana import spice
+
+# Signals that end a command with one line
+STOP_SIGNALS = (signal.SIGTERM, signal.SIGINT)
+
+
+class Stopped(BaseException):
+    """A stop signal, raised in the main thread so that every cleanup on the way out runs."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
+
+
+def _raise_stop(number, frame):
+    raise Stopped(number)
 
 
 def describe(error):
@@ -22,9 +41,24 @@ def positive_count(text):
 
 
 def run(prog, main, failures=()):
-    """Call main and return its exit status; an OS error or a listed failure ends it with one line."""
+    """Call main and return its exit status; an OS error, a listed failure or a stop signal ends it with one line."""
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        previous = {number: signal.signal(number, _raise_stop) for number in STOP_SIGNALS}
     try:
         return main()
     except (OSError, *failures) as error:
         print(f"{prog}: failed: {describe(error)}", file=sys.stderr, flush=True)
         return 1
+    except Stopped as stopped:
+        # Ignore a second signal while the ngspice runs of the worker threads are killed
+        for number in previous:
+            signal.signal(number, signal.SIG_IGN)
+        name = spice.signal_name(stopped.number)
+        spice.stop(f"{prog} was stopped by {name}")
+        print(f"{prog}: stopped by {name}", file=sys.stderr, flush=True)
+        return 128 + stopped.number
+    finally:
+        # Restore the handlers of the caller, whose handler is None where C code set it
+        for number, handler in previous.items():
+            signal.signal(number, signal.SIG_DFL if handler is None else handler)

@@ -5,10 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from quvana import kit
+from quvana import kit, paths
 from quvana.liberty import merge
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 class ConfigError(Exception):
@@ -46,7 +44,7 @@ def read_table(path, chain=()):
 
 def resolve(name):
     path = Path(name)
-    return path if path.is_absolute() else ROOT / path
+    return path if path.is_absolute() else paths.ROOT / path
 
 
 def as_list(value, key, source):
@@ -85,7 +83,7 @@ def join_corners(entries, source):
 # Facts for make
 
 def build_facts(path):
-    """Kit, cells, flavours, the corners that have a lib and the cells built at each, from one configuration."""
+    """Kit, cells, flavours, the corners that have a lib, those that have none and the cells built at each."""
     table = read_table(path)
 
     # Check the kit
@@ -110,10 +108,12 @@ def build_facts(path):
         if flavour not in flavours:
             flavours.append(flavour)
 
-    # Check the corners that are built
+    # Check the built corners
     corners = []
+    unbuilt = []
     for entry in table.get("corner", []):
         if not entry.get("lib"):
+            unbuilt.append(entry["name"])
             continue
         missing = [key for key in ("process", "vdd", "temp") if key not in entry]
         if missing:
@@ -133,7 +133,7 @@ def build_facts(path):
             raise ConfigError(f"{path}: corner {corner} lists {', '.join(stray)}, which is no merged library of a"
                               f" configured flavour at {corner}")
         builds += [(corner, cell) for cell in cells if merged[facts.flavour(cell)] in libraries[corner]]
-    return {"kit": name, "cells": cells, "flavours": flavours, "corners": corners, "builds": builds}
+    return {"kit": name, "cells": cells, "flavours": flavours, "corners": corners, "unbuilt": unbuilt, "builds": builds}
 
 
 def main(arguments=None):
@@ -151,6 +151,7 @@ def main(arguments=None):
     words += [f"cell={cell}" for cell in facts["cells"]]
     words += [f"flavour={flavour}" for flavour in facts["flavours"]]
     words += [f"corner={corner}" for corner in facts["corners"]]
+    words += [f"unbuilt={corner}" for corner in facts["unbuilt"]]
     words += [f"build={corner}:{cell}" for corner, cell in facts["builds"]]
     print(" ".join(words))
     return 0

@@ -14,11 +14,11 @@ def write_text(path, text, check=None):
     path.parent.mkdir(parents=True, exist_ok=True)
 
     # Create the temporary file with open() rather than mkstemp, which makes it 600,
-    # so that the written file gets the umask's mode
+    # so that the written file gets the umask's mode. It opens inside the try, so that a
+    # stop signal just after the open still removes it.
     temporary = path.with_name(f".{path.name}.{secrets.token_hex(6)}")
-    stream = open(temporary, "x", encoding="utf-8")
     try:
-        with stream:
+        with open(temporary, "x", encoding="utf-8") as stream:
             stream.write(text)
         if check is not None:
             check(temporary)

@@ -11,6 +11,7 @@ import re
 import shlex
 import signal
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -19,7 +20,7 @@ from typing import Iterable, Mapping
 
 import jinja2
 
-from quvana import paths
+from quvana import files, paths
 
 
 class SpiceError(Exception):
@@ -46,12 +47,18 @@ FAILED_OPERATING_POINT = re.compile(
 # A cached result is keyed on the rules that accepted it, so a stricter rule runs the deck again
 ACCEPTANCE = "\n".join((ERROR_LINE.pattern, FAILED_OPERATING_POINT.pattern))
 
+# Key entries on their format too, so that entries written before the content check are never read
+ENTRY_FORMAT = "key, values and the SHA-256 of both"
+
 # ngspice prints its accounting block on quitting in batch mode, and its
 # "Stack = 0 bytes" line would read as a value, so parsing stops there.
 ACCOUNTING_START = "Total elapsed time"
 
 # The title line echoes the deck's first line, which may hold any word
 TITLE_START = "Circuit:"
+
+# Suffix of a cache entry that failed its check, kept beside the entries for a look
+SET_ASIDE = ".bad"
 
 
 # Deck templates
@@ -145,6 +152,7 @@ def deck_key(deck: str, name: str) -> str:
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
     digest.update(ACCEPTANCE.encode())
+    digest.update(ENTRY_FORMAT.encode())
     digest.update(deck.encode())
     for path in input_files(deck, name):
         digest.update(str(path).encode())
@@ -219,6 +227,131 @@ def _check_expected(values: dict, expect: Iterable[str], where: str) -> None:
         raise SpiceError(f"{where}: missing value(s) {', '.join(missing)}")
 
 
+# Cache entries
+def _entry_digest(key: str, values: dict) -> str:
+    canonical = json.dumps(values, separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(f"{key}\n{canonical}".encode()).hexdigest()
+
+
+def entry_text(key: str, values: dict) -> str:
+    """A cache entry: the deck's key, its values and a SHA-256 of both."""
+    return json.dumps({"key": key, "values": values, "sha256": _entry_digest(key, values)}) + "\n"
+
+
+def _values_fault(values) -> str | None:
+    if not isinstance(values, dict):
+        return "holds no table of values"
+    for name, numbers in values.items():
+        if not (isinstance(numbers, list) and numbers):
+            return f"holds no list of numbers for {name!r}"
+        if not all(type(number) is float and math.isfinite(number) for number in numbers):
+            return f"holds a value of {name!r} that is not a finite floating-point number"
+    return None
+
+
+def read_entry(path: Path, key: str) -> tuple[dict | None, str]:
+    """The values of a cache entry, or None and why the entry fails its check."""
+    try:
+        entry = json.loads(path.read_bytes().decode("utf-8"))
+    except OSError as error:
+        return None, f"cannot be read: {error.strerror or type(error).__name__}"
+    except UnicodeDecodeError as error:
+        return None, f"is not UTF-8 text: {error.reason} at byte {error.start}"
+    except (ValueError, RecursionError) as error:
+        return None, f"is not JSON: {error}"
+
+    # Check the shape, then the digest
+    if not isinstance(entry, dict):
+        return None, f"holds a JSON {type(entry).__name__}, not a table of key, values and sha256"
+    if "sha256" not in entry:
+        return None, "has no SHA-256 of its content"
+    if set(entry) != {"key", "values", "sha256"}:
+        return None, f"holds fields {sorted(entry)}, not key, values and sha256"
+    if entry["key"] != key:
+        return None, "holds the entry of another deck"
+    fault = _values_fault(entry["values"])
+    if fault:
+        return None, fault
+    if entry["sha256"] != _entry_digest(key, entry["values"]):
+        return None, "fails its SHA-256 check"
+    return entry["values"], ""
+
+
+def _set_aside(path: Path, name: str, reason: str) -> None:
+    # Rename the entry rather than delete it, so that it can be looked at
+    aside = path.with_name(path.name + SET_ASIDE)
+    try:
+        os.replace(path, aside)
+    except FileNotFoundError:
+        return
+    except OSError as error:
+        raise SpiceError(
+            f"deck {name}: cache file {path} {reason}, and it cannot be set aside: {error.strerror}"
+        ) from error
+    print(f"deck {name}: cache file {path} {reason}; set aside as {aside.name}, running the deck again",
+          file=sys.stderr, flush=True)
+
+
+# Live runs
+# Only the main thread takes a stop signal, so a stopped command kills the ngspice runs of its
+# worker threads from here and waits for those runs to end. Python 3.11 marks a pool thread as
+# ended when a signal interrupts its join, and exits without it, so the wait keeps a run from
+# being cut short in the middle of a cache write.
+_runs = threading.Condition()
+_live: set[subprocess.Popen] = set()
+_running: set[int] = set()
+_stops: list[str] = []
+
+
+def stop(reason: str) -> None:
+    """Kill every ngspice of this process, refuse new runs with reason, and wait for the runs under way to end."""
+    this_thread = threading.get_ident()
+    with _runs:
+        _stops.append(reason)
+        for process in _live:
+            process.kill()
+        _runs.wait_for(lambda: not _running - {this_thread})
+
+
+@contextmanager
+def _counted(name: str):
+    this_thread = threading.get_ident()
+    with _runs:
+        if _stops:
+            raise SpiceError(f"deck {name}: not started, {_stops[0]}")
+        _running.add(this_thread)
+    try:
+        yield
+    finally:
+        with _runs:
+            _running.discard(this_thread)
+            _runs.notify_all()
+
+
+def _ngspice(deck_path: Path, where: str) -> tuple[int, str, str]:
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with _runs:
+        if _stops:
+            raise SpiceError(f"{where}: not started, {_stops[0]}")
+        process = subprocess.Popen(
+            ["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=subprocess.PIPE,
+            stderr=subprocess.PIPE, env=environment,
+        )
+        _live.add(process)
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        with _runs:
+            _live.discard(process)
+    if process.returncode < 0 and _stops:
+        raise SpiceError(f"{where}: ngspice ended, {_stops[0]}")
+    return process.returncode, stdout.decode(errors="replace"), stderr.decode(errors="replace")
+
+
 def signal_name(number: int) -> str:
     try:
         return signal.Signals(number).name
@@ -229,48 +362,43 @@ def signal_name(number: int) -> str:
 # Single run
 def run(deck: str, name: str, *, expect: Iterable[str] = (), cache: bool = True) -> dict[str, list[float]]:
     """Run one deck in batch mode and return its printed values, lower-cased names in print order."""
-    expect = list(expect)
+    with _counted(name):
+        return _run(deck, name, list(expect), cache)
+
+
+def _run(deck: str, name: str, expect: list[str], cache: bool) -> dict[str, list[float]]:
     key = deck_key(deck, name)
     cache_path = paths.BUILD / "cache" / f"{key}.json"
 
-    # Return a cached result
+    # Return a cached result that passes its check, else set the entry aside
     if cache and cache_path.is_file():
-        try:
-            values = json.loads(cache_path.read_text())
-        except json.JSONDecodeError as error:
-            raise SpiceError(f"deck {name}: cache file {cache_path} is unreadable: {error}") from error
-        _check_expected(values, expect, f"deck {name} (cache {cache_path})")
-        return values
+        values, fault = read_entry(cache_path, key)
+        if values is not None:
+            _check_expected(values, expect, f"deck {name} (cache {cache_path})")
+            return values
+        _set_aside(cache_path, name, fault)
 
     # Run ngspice in a worker folder
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     with _worker_folder() as folder:
         deck_path = folder / f"{_file_stem(name)}.sp"
-        deck_path.write_text(deck)
-        completed = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, env=environment, check=False
-        )
-        stdout = completed.stdout.decode(errors="replace")
-        stderr = completed.stderr.decode(errors="replace")
-        deck_path.with_suffix(".log").write_text(stdout + "\n" + stderr)
+        where = f"deck {name} ({deck_path})"
+        files.write_text(deck_path, deck)
+        returncode, stdout, stderr = _ngspice(deck_path, where)
+        files.write_text(deck_path.with_suffix(".log"), stdout + "\n" + stderr)
 
     # Check the run
-    where = f"deck {name} ({deck_path})"
-    if completed.returncode < 0:
-        raise SpiceError(f"{where}: ngspice was stopped by {signal_name(-completed.returncode)}")
-    if completed.returncode != 0:
+    if returncode < 0:
+        raise SpiceError(f"{where}: ngspice was stopped by {signal_name(-returncode)}")
+    if returncode != 0:
         lines = [line for line in stderr.splitlines() if line.strip()]
         shown = _error_lines(lines)[:5] or lines[-1:] or ["no message"]
-        raise SpiceError(f"{where}: ngspice exited with {completed.returncode}: {'; '.join(shown)}")
+        raise SpiceError(f"{where}: ngspice exited with {returncode}: {'; '.join(shown)}")
     values = parse_output(stdout, stderr, where)
     _check_expected(values, expect, where)
 
     # Store only a passing run
     if cache:
-        cache_path.parent.mkdir(parents=True, exist_ok=True)
-        partial = cache_path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
-        partial.write_text(json.dumps(values))
-        os.replace(partial, cache_path)
+        files.write_text(cache_path, entry_text(key, values))
     return values
 
 
@@ -307,5 +435,5 @@ def run_all(
         except SpiceError as error:
             failures.append(str(error))
     if failures:
-        raise SpiceError(f"{len(failures)} of {len(decks)} decks failed:\n" + "\n".join(failures))
+        raise SpiceError(f"{len(failures)} of {len(decks)} decks failed: " + "; ".join(failures))
     return results

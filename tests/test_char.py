@@ -2,6 +2,7 @@
 
 import itertools
 import os
+import re
 import subprocess
 import sys
 
@@ -13,6 +14,7 @@ from quvana.char.__main__ import main
 from quvana.liberty.header import Parser
 from quvana.liberty.writer import model_comment
 from quvana.paths import shown
+from tests.test_kit import fitted_cards, garbled_run, refuse_ngspice
 
 INVERTER = "INVx8_ASAP7_75t_R"
 INDEX_1 = [10.0, 40.0]
@@ -179,3 +181,38 @@ def test_unwritable_build_folder_gives_one_line(tmp_path):
     assert result.returncode == 1
     assert result.stderr.splitlines() == [f"char: failed: {path}: Not a directory"]
     assert [entry.name for entry in tmp_path.iterdir()] == ["build"] and build.is_file()
+
+
+# Cards read before ngspice
+
+def test_garbled_kit_card_stops_a_bsimcmg_run(tmp_path, monkeypatch, capsys):
+    fault = garbled_run(tmp_path, monkeypatch, "nmos_rvt")
+    out = tmp_path / "INVx8.lib"
+    print(f"char {INVERTER} at tt with BSIM-CMG")
+    assert main([INVERTER, "--corner", "tt", "--kind", "bsimcmg", "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert re.fullmatch(f"char: failed: {fault}\n", error)
+    assert not out.exists()
+
+
+def test_cards_not_fitted_stop_a_vs_run(tmp_path, monkeypatch, capsys):
+    written = fitted_cards(paths.BUILD)
+    refuse_ngspice(monkeypatch)
+    out = tmp_path / "INVx8.lib"
+    card = paths.BUILD / "models" / "asap7" / "7nm_FF_vs.pm"
+    print(f"char {INVERTER} at ff, where {card} holds {card.read_text().count('.model')} cards")
+    assert card in written
+    assert main([INVERTER, "--corner", "ff", "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert error.splitlines() == [f"char: failed: {INVERTER} (vs at ff): {card}: {unfitted_rvt()}"]
+    assert not out.exists()
+
+
+def unfitted_rvt() -> str:
+    """The message that names the FF rvt cards without a committed fitted file."""
+    missing = [f"FF/{card}" for card in ("nmos_rvt", "pmos_rvt")
+               if not (paths.ROOT / "models" / "asap7" / "FF" / f"{card}.json").exists()]
+    assert missing, "both FF rvt cards are fitted, so no ff run lacks its cards"
+    return " and ".join(missing) + (" are" if len(missing) > 1 else " is") + " not fitted"

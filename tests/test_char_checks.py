@@ -1,9 +1,13 @@
 """Own checks of leakage and input capacitance."""
 
+import re
+
 import pytest
 
-from quvana import paths
+from quvana import paths, spice
 from quvana.char import checks
+from quvana.kit import asap7
+from tests.test_kit import garbled_run
 
 LEAKAGE = {"(A * !Y)": 300.0, "(!A * Y)": 280.0}
 
@@ -92,6 +96,49 @@ def test_missing_vs_cards_fail(capsys):
     assert out.rstrip().endswith("checks: FAIL")
 
 
+# Own decks of the kit card
+def own_deck(card, netlist, conditions, title, options, source, control):
+    return (f"* {title}\n.include {card.path}\n{netlist.text}\n.temp {conditions.temp:g}\n.options {options} noacct\n"
+            f"VDD vdd 0 {conditions.vdd:g}\nVSS vss 0 0\nVIN a 0 {source}\nX1 vss vdd a y {netlist.name}\n"
+            f".control\npre_osdi {card.osdi}\n{control}\n.endc\n.end\n")
+
+
+def own_figures(cell, corner):
+    """Leakage (pW) at each input level and pin capacitance (fF) of each edge of a one-input cell, by plain decks."""
+    card = asap7.card(asap7.flavour(cell), corner, "bsimcmg")
+    netlist = asap7.cell_netlist(cell)
+    assert netlist.ports == ["VSS", "VDD", "A", "Y"]
+    conditions = asap7.corner_of(corner)
+    vdd = conditions.vdd
+
+    # Hold A low, then high
+    # Converge currents to 10 fA. ngspice's default tolerances read INVx8 0.22% high with A low.
+    control = f"op\nlet low = -i(vdd)\nprint low\nalter vin dc={vdd}\nop\nlet high = -i(vdd)\nprint high"
+    deck = own_deck(card, netlist, conditions, f"{cell} leakage", "abstol=1e-14 vntol=1e-9", "0", control)
+    currents = spice.run(deck, f"{cell} own leakage", expect=["low", "high"], cache=False)
+
+    # Ramp A up and down, 300 ps apart, and take the charge of each swing
+    # The charge over a whole settled swing does not depend on the edge's shape, so a linear ramp will do.
+    ramp = f"PWL(0 0 10p 0 16p {vdd} 310p {vdd} 316p 0)"
+    control = ("tran 0.1p 610p 0 0.1p\nmeas tran rise integ i(vin) from=0 to=310p\n"
+               "meas tran fall integ i(vin) from=310p to=610p")
+    deck = own_deck(card, netlist, conditions, f"{cell} pin charge", "reltol=1e-5", ramp, control)
+    charges = spice.run(deck, f"{cell} own pin charge", expect=["rise", "fall"], cache=False)
+
+    return {
+        ("leakage", "(!A * Y)"): vdd * currents["low"][0] * 1e12,
+        ("leakage", "(A * !Y)"): vdd * currents["high"][0] * 1e12,
+        ("capacitance", "A rise"): -charges["rise"][0] / vdd * 1e15,
+        ("capacitance", "A fall"): charges["fall"][0] / vdd * 1e15,
+    }
+
+
+FIGURE_LINE = re.compile(r"^(leakage|capacitance) INVx8_ASAP7_75t_R tt (.+): (\S+) (?:pW|fF) against (\S+) ")
+
+# Printed figures carry four decimals. A linear ramp moves the pin charge of the kit's driver waveform by 0.003%.
+OWN_MATCH = {"leakage": 1e-5, "capacitance": 1e-3}
+
+
 def test_bsimcmg_against_itself_passes(capsys):
     print("BSIM-CMG judged against BSIM-CMG")
     assert checks.main(["INVx8_ASAP7_75t_R", "--corner", "tt", "--kind", "bsimcmg"]) == 0
@@ -99,3 +146,30 @@ def test_bsimcmg_against_itself_passes(capsys):
     print(out)
     assert "leakage INVx8_ASAP7_75t_R tt: 2 of 2 within 20%" in out
     assert "capacitance INVx8_ASAP7_75t_R tt: 2 of 2 within 5%" in out
+    printed = {}
+    for line in out.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            printed[match.group(1), match.group(2)] = (float(match.group(3)), float(match.group(4)))
+
+    print("the same figures from the test's own leakage and pin-charge decks")
+    own = own_figures("INVx8_ASAP7_75t_R", "tt")
+    assert sorted(printed) == sorted(own)
+    for key, value in own.items():
+        candidate, reference = printed[key]
+        print(f"  {key[0]} {key[1]}: checks {candidate:.4f} and {reference:.4f}, own deck {value:.4f}")
+        assert candidate == pytest.approx(value, rel=OWN_MATCH[key[0]]), key
+        assert reference == pytest.approx(value, rel=OWN_MATCH[key[0]]), key
+
+
+# Garbled kit cards
+@pytest.mark.parametrize("check, card", [("leakage", "nmos_rvt"), ("capacitance", "pmos_rvt")])
+def test_garbled_kit_card_stops_the_check(tmp_path, monkeypatch, capsys, check, card):
+    fault = garbled_run(tmp_path, monkeypatch, card)
+    print(f"{check} of INVx8_ASAP7_75t_R at tt, BSIM-CMG against BSIM-CMG")
+    assert checks.main(["INVx8_ASAP7_75t_R", "--corner", "tt", "--kind", "bsimcmg", "--check", check]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    lines = out.splitlines()
+    assert re.fullmatch(f"{check} INVx8_ASAP7_75t_R tt: cannot run: {fault}", lines[-2])
+    assert lines[-1] == "checks: FAIL"

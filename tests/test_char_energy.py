@@ -10,6 +10,7 @@ from quvana.char import characterise, energy, measure
 from quvana.kit.asap7 import Card, CellNetlist
 from quvana.liberty.cell import Table
 from quvana.liberty.header import LibertyError
+from tests.test_kit import garbled_run
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = "INVx8_ASAP7_75t_R"
@@ -238,3 +239,16 @@ def test_unknown_related_pin_is_named():
     print("cycle from pin Q")
     with pytest.raises(measure.MeasureError, match="Q is not an input"):
         energy.cycle_energy(INVERTER, CORNER, "Q", "Y", 5.0, 5.76)
+
+
+# Garbled kit cards
+
+def test_garbled_kit_card_stops_the_cycle_runs(tmp_path, monkeypatch, capsys):
+    fault = garbled_run(tmp_path, monkeypatch, "pmos_rvt")
+    monkeypatch.setattr(energy, "cell_group", lambda path, cell: None)
+    print(f"energy of {INVERTER} at {CORNER}, its written cell taken as read")
+    assert energy.main([INVERTER, "--corner", CORNER]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert re.fullmatch(f"energy {INVERTER} {CORNER}: cannot run: {fault}", lines[-2])
+    assert lines[-1] == "energy: FAIL"

@@ -15,6 +15,7 @@ from quvana import paths, spice
 from quvana.char import ring
 from quvana.kit.asap7 import Card, CellNetlist
 from quvana.model import cards
+from tests.test_kit import fitted_cards, garbled_run, refuse_ngspice
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt"
@@ -248,3 +249,35 @@ def test_check_at_tt_writes_a_readable_result(osdi, build_folder, capsys):
     verdict = "pass" if written["passed"] else "MISS"
     assert lines[-1] == f"ring tt: vs {written['error']:+.2%} from bsimcmg, limit 5%: {verdict}"
     assert not [path for path in (build_folder / "ring").iterdir() if path.name != "tt.json"]
+
+
+# Cards read before ngspice
+
+def test_garbled_kit_card_stops_the_ring(build_folder, tmp_path, monkeypatch, capsys):
+    fitted_cards(build_folder)
+    fault = garbled_run(tmp_path, monkeypatch, "nmos_rvt")
+    print(f"rings at {CORNER} with the committed VS cards and a garbled BSIM-CMG card")
+    assert ring.main(["--corner", CORNER]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert re.fullmatch(f"ring: failed: {fault}\n", error)
+    assert not ring.result_path(CORNER).exists()
+
+
+def test_cards_not_fitted_stop_the_vs_ring(build_folder, monkeypatch, capsys):
+    fitted_cards(build_folder)
+    refuse_ngspice(monkeypatch)
+    card = build_folder / "models" / "asap7" / "7nm_FF_vs.pm"
+    print(f"rings at ff, where {card} holds {card.read_text().count('.model')} cards")
+    assert ring.main(["--corner", "ff"]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert error.splitlines() == [f"ring: failed: ring vs at ff: {card}: {unfitted_rvt()}"]
+
+
+def unfitted_rvt() -> str:
+    """The message that names the FF rvt cards without a committed fitted file."""
+    missing = [f"FF/{card}" for card in ("nmos_rvt", "pmos_rvt")
+               if not (paths.ROOT / "models" / "asap7" / "FF" / f"{card}.json").exists()]
+    assert missing, "both FF rvt cards are fitted, so no ff run lacks its cards"
+    return " and ".join(missing) + (" are" if len(missing) > 1 else " is") + " not fitted"

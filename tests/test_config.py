@@ -18,6 +18,7 @@ def test_ci_configuration():
     assert facts["kit"] == "asap7"
     assert facts["cells"] == ["INVx8_ASAP7_75t_R", "INVx8_ASAP7_75t_SL"]
     assert facts["corners"] == ["tt", "ss"]
+    assert facts["unbuilt"] == ["ff"]
     assert facts["builds"] == [("tt", "INVx8_ASAP7_75t_R"), ("tt", "INVx8_ASAP7_75t_SL"), ("ss", "INVx8_ASAP7_75t_R"),
                                ("ss", "INVx8_ASAP7_75t_SL")]
 
@@ -105,3 +106,44 @@ def test_make_passes_the_kit_and_cells():
     assert result.returncode == 0, result.stderr
     assert "for build in ss:INVx8_ASAP7_75t_SL; do" in " ".join(result.stdout.split())
     assert "--flavour SL --corner ss --cell INVx8_ASAP7_75t_SL" in result.stdout and "--flavour R" not in result.stdout
+
+
+@pytest.mark.parametrize(
+    "goal, arguments, message",
+    [
+        ("liberty", ["CELLS=NOPE_ASAP7_75t_R", "CORNERS=tt"],
+         "CELLS names NOPE_ASAP7_75t_R, which signoff/asap7_ci.toml does not configure"),
+        ("liberty", ["CORNERS=xx"], "CORNERS names xx, which signoff/asap7_ci.toml does not configure"),
+        ("liberty", ["CORNERS=ff"], "CORNERS names ff, at which signoff/asap7_ci.toml builds no cell"),
+        ("liberty", ["CONFIG=tests/cases/config/sl_at_ss_only.toml", "CELLS=INVx8_ASAP7_75t_SL", "CORNERS=tt"],
+         "CELLS names INVx8_ASAP7_75t_SL, which is not built at tt (tests/cases/config/sl_at_ss_only.toml builds"
+         " it at ss)"),
+        ("liberty", ["CONFIG=tests/cases/config/sl_at_ss_only.toml", "CELLS=INVx8_ASAP7_75t_SL", "CORNERS=tt ss"],
+         "CORNERS names tt, at which tests/cases/config/sl_at_ss_only.toml builds none of INVx8_ASAP7_75t_SL"),
+        ("liberty", ["CELLS="], "CELLS names no cell"),
+        ("liberty", ["CORNERS="], "CORNERS names no corner"),
+        ("own-checks", ["CELLS=NOPE"], "CELLS names NOPE, which signoff/asap7_ci.toml does not configure"),
+        ("grids", ["CORNERS=ff"], "CORNERS names ff, at which signoff/asap7_ci.toml builds no cell"),
+    ],
+)
+def test_make_stops_on_cells_or_corners_that_build_nothing(goal, arguments, message):
+    print(f"make -n {goal}", *arguments)
+    result = make(goal, *arguments)
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert f"*** {message}.  Stop." in result.stderr
+    assert result.stdout == ""
+
+
+def test_make_narrows_by_cells_or_corners_alone():
+    print("make -n liberty narrowed to tt")
+    result = make("liberty", "CORNERS=tt")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"for build in (.*?); do", result.stdout)[1].split() == ["tt:INVx8_ASAP7_75t_R",
+                                                                             "tt:INVx8_ASAP7_75t_SL"]
+
+    print("make -n liberty narrowed to the SL cell")
+    result = make("liberty", "CELLS=INVx8_ASAP7_75t_SL")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"for build in (.*?); do", result.stdout)[1].split() == ["tt:INVx8_ASAP7_75t_SL",
+                                                                             "ss:INVx8_ASAP7_75t_SL"]

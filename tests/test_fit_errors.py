@@ -3,9 +3,10 @@
 import numpy as np
 import pytest
 
-from quvana.fit import errors, split
+from quvana.fit import errors, split, threshold_voltage
+from quvana.fit.sweeps import FigureError, levels
 
-# Hand values of the log-linear test curves
+# Log-linear curve hand values
 THRESHOLD_LOW = 0.305
 THRESHOLD_HIGH = 0.27
 DECADE = 0.1
@@ -13,7 +14,7 @@ DECADE = 0.1
 
 def loglinear_sweep():
     """Id-Vg at 0.05 and 0.7 V whose constant-current V_T is known by hand, 0 to 0.8 V in 0.1 V steps."""
-    level = errors.critical_current()
+    level = threshold_voltage.critical_current()
     names, index, vgs, vds, ids = [], [], [], [], []
     for name, drain, threshold in (("idvg_low", 0.05, THRESHOLD_LOW), ("idvg_high", 0.7, THRESHOLD_HIGH)):
         for number in range(9):
@@ -41,15 +42,15 @@ def test_spread_matches_a_hand_calculation_in_both_orders():
 
 def test_spread_of_nothing_or_of_a_nan_fails_naming_it():
     print("errors: empty and non-finite errors")
-    with pytest.raises(errors.ErrorsError, match="nokit strong"):
+    with pytest.raises(FigureError, match="nokit strong"):
         errors.spread([], "nokit strong")
-    with pytest.raises(errors.ErrorsError, match="nokit strong"):
+    with pytest.raises(FigureError, match="nokit strong"):
         errors.spread([0.01, float("nan")], "nokit strong")
 
 
 def test_threshold_line_matches_the_hand_values():
     print("errors: constant-current V_T at two drain biases")
-    lines = errors.threshold_lines(loglinear_sweep(), "hand")
+    lines = threshold_voltage.threshold_lines(loglinear_sweep(), "hand")
     line = lines[25.0]
     assert line.at(0.05) == pytest.approx(THRESHOLD_LOW, abs=1e-9)
     assert line.at(0.7) == pytest.approx(THRESHOLD_HIGH, abs=1e-9)
@@ -60,14 +61,14 @@ def test_a_curve_that_never_reaches_the_level_fails_naming_it():
     print("errors: Id-Vg without a crossing")
     sweep = loglinear_sweep()
     sweep["ids"] = sweep["ids"] * 1e-9
-    with pytest.raises(errors.ErrorsError, match=r"nokit\.npz: idvg_low at 25 C and V_ds = 0\.05"):
-        errors.threshold_lines(sweep, "nokit.npz")
+    with pytest.raises(FigureError, match=r"nokit\.npz: idvg_low at 25 C and V_ds = 0\.05"):
+        threshold_voltage.threshold_lines(sweep, "nokit.npz")
 
 
 def test_strong_inversion_median_and_p95_match_a_hand_calculation():
     print("errors: strong inversion on unseen points")
     sweep = loglinear_sweep()
-    lines = errors.threshold_lines(sweep, "hand")
+    lines = threshold_voltage.threshold_lines(sweep, "hand")
     _, unseen = split.current_masks(sweep, "hand")
 
     # Strong and unseen by hand: odd indices with V_gs - V_T above 0.1 V, that is V_gs = 0.5 and 0.7 V
@@ -79,7 +80,7 @@ def test_strong_inversion_median_and_p95_match_a_hand_calculation():
         row = np.nonzero((sweep["sweep"] == name) & (sweep["index"] == number))[0][0]
         model[row] *= 1.0 + error
 
-    # Plant an error on a fit point and a weak point, which must not count
+    # Plant fit-point and weak-point errors
     model[(sweep["sweep"] == "idvg_low") & (sweep["index"] == 6)] *= 1.5
     model[(sweep["sweep"] == "idvg_low") & (sweep["index"] == 3)] *= 1.5
 
@@ -96,24 +97,24 @@ def test_strong_inversion_median_and_p95_match_a_hand_calculation():
 
 def test_overdrive_of_a_reversed_point_counts_from_the_lower_terminal():
     print("errors: reversed-point overdrive")
-    lines = errors.threshold_lines(loglinear_sweep(), "hand")
-    forward = errors.overdrive(lines, [25.0], [0.5], [0.35])
-    reversed_point = errors.overdrive(lines, [25.0], [0.15], [-0.35])
+    lines = threshold_voltage.threshold_lines(loglinear_sweep(), "hand")
+    forward = threshold_voltage.overdrive(lines, [25.0], [0.5], [0.35])
+    reversed_point = threshold_voltage.overdrive(lines, [25.0], [0.15], [-0.35])
     assert reversed_point[0] == pytest.approx(forward[0], abs=1e-12)
 
 
 def test_a_temperature_without_a_threshold_line_fails_naming_it():
     print("errors: missing V_T line")
-    lines = errors.threshold_lines(loglinear_sweep(), "hand")
-    with pytest.raises(errors.ErrorsError, match="75 C"):
-        errors.overdrive(lines, [75.0], [0.5], [0.7])
+    lines = threshold_voltage.threshold_lines(loglinear_sweep(), "hand")
+    with pytest.raises(FigureError, match="75 C"):
+        threshold_voltage.overdrive(lines, [75.0], [0.5], [0.7])
 
 
 def test_printed_biases_a_hair_off_the_grid_group_with_it():
     print("errors: drain biases printed 1e-11 V apart")
     sweep = loglinear_sweep()
     sweep["vds"] = sweep["vds"] + np.where(np.arange(len(sweep["vds"])) % 2, 1e-11, -1e-11)
-    line = errors.threshold_lines(sweep, "hand")[25.0]
+    line = threshold_voltage.threshold_lines(sweep, "hand")[25.0]
     assert len(line.points) == 2
     assert line.at(0.05) == pytest.approx(THRESHOLD_LOW, abs=1e-9)
-    assert errors.levels(sweep["vds"]).tolist() == [0.05, 0.7]
+    assert levels(sweep["vds"]).tolist() == [0.05, 0.7]

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from quvana.fit import errors, safe
+from quvana.fit import safe, sweeps
 from quvana.model import vs
 
 VDD = 0.7
@@ -255,7 +255,7 @@ def vs_sweep(values: dict) -> dict:
 
 def vs_current(values: dict, sweep: dict) -> np.ndarray:
     return vs.evaluate(values, sweep["vds"], sweep["vgs"], 0.0, 0.0, sweep["temperature"],
-                       errors.NFIN, errors.LENGTH, 1)["ich"]
+                       sweeps.SWEEP_FINS, sweeps.DRAWN_LENGTH, 1)["ich"]
 
 
 def test_the_vs_model_against_itself_has_no_mismatch(truth):
@@ -276,4 +276,4 @@ def test_the_vs_model_against_itself_has_no_mismatch(truth):
 
     # Count 15 intervals from 1 to 1.15 V on each of six curves
     assert len(found) == 2 * 3 * 15
-    assert all(mismatch.axis == "vgs" and mismatch.start >= 1.0 - errors.MATCH for mismatch in found)
+    assert all(mismatch.axis == "vgs" and mismatch.start >= 1.0 - sweeps.LEVEL_MATCH for mismatch in found)

@@ -15,6 +15,16 @@ def card_values(polarity: int) -> dict:
     return values
 
 
+def hand_changes(values: dict) -> dict:
+    """Card values of each change, written out from its title."""
+    return {
+        "thermal velocity 10% lower": dict(values, vth=0.9 * values["vth"]),
+        "saturation velocity 10% lower": dict(values, vsat0=0.9 * values["vsat0"]),
+        "threshold 30 mV higher": dict(values, vt0=values["vt0"] + 0.03),
+        "series resistance removed": dict(values, rs=0.0, rd=0.0),
+    }
+
+
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_model_changes_equal_direct_evaluations(polarity):
     print(f"sensitivity: VS on-current changes of a {'n' if polarity > 0 else 'p'} card against vs.evaluate")
@@ -24,11 +34,17 @@ def test_model_changes_equal_direct_evaluations(polarity):
         return float(vs.evaluate(trial, polarity * 0.7, polarity * 0.7, 0.0, 0.0, 25.0, 1, 20e-9, polarity)["ich"])
 
     base = sensitivity.model_on_current(values, 0.7, polarity)
-    assert base == pytest.approx(polarity * direct(values), rel=1e-12)
+    assert base == pytest.approx(polarity * direct(values), rel=1e-12, abs=0.0)
     assert base > 0
+
+    # Evaluate each change from card values written out by hand, not from the change's own function
+    hand = hand_changes(values)
+    assert sorted(change.title for change in sensitivity.CHANGES) == sorted(hand)
     for change in sensitivity.CHANGES:
         changed = sensitivity.model_on_current(change.model(values), 0.7, polarity)
-        assert changed == pytest.approx(polarity * direct(change.model(values)), rel=1e-12), change.title
+        expected = polarity * direct(hand[change.title])
+        print(f"  {change.title}: {changed / base - 1:+.4%} of I_on, by hand {expected / base - 1:+.4%}")
+        assert changed == pytest.approx(expected, rel=1e-12, abs=0.0), change.title
 
     print("sensitivity: a threshold 30 mV higher and a lower thermal velocity lower I_on, no resistance raises it")
     changes = {change.title: change for change in sensitivity.CHANGES}

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from quvana import paths, spice
-from quvana.fit import errors, sweeps, threshold, variants
+from quvana.fit import sweeps, threshold, variants
 from quvana.fit.sweeps import Grid, Sweep
 from quvana.model import cards, vs
 
@@ -80,7 +80,7 @@ def test_model_threshold_against_a_fine_evaluation(card):
 def test_threshold_outside_the_run_fails(build_folder):
     print("extracting V_T of TT nmos_rvt with phig 1 V lower, which conducts past the level at V_gs = 0")
     copy = threshold.phig_copy("TT", "nmos_rvt", variants.card_value("TT", "nmos_rvt", "phig") - 1.0)
-    with pytest.raises(errors.ErrorsError, match="does not cross"):
+    with pytest.raises(sweeps.FigureError, match="does not cross"):
         threshold.extracted_threshold(copy, threshold.LINEAR_DRAIN, jobs=JOBS)
 
 

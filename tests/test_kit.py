@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from quvana import kit
+from quvana import kit, paths, spice
 from quvana.kit import KitError, asap7
+from quvana.model import cards
+from tests.made_up_kit import made_up_kit
 
 CASES = Path(__file__).parent / "cases"
 CASE_PDK = CASES / "kit_pdk"
@@ -128,6 +130,103 @@ def test_the_kit_has_eighteen_logic_cards():
     for name in ("nmos_nokit", "nmos_sram", "NMOS_RVT"):
         with pytest.raises(KitError, match=f"card '{name}' is not a logic card of the kit"):
             asap7.check_model(name)
+
+
+# Card values read before a run
+
+# One phig a card of 7nm_TT.pm written so that ngspice reads a shorter number and says nothing
+GARBLED = {
+    "nmos_rvt": ("phig    = 4.372", "phig    = 4.3x2", 108),
+    "pmos_rvt": ("phig    = 4.8108", "phig    = 4.8x08", 364),
+}
+
+
+def garbled_kit(folder, card, old, new):
+    """A kit folder whose TT model file has one value of card changed, with the kit's netlists and BSIM-CMG module."""
+    netlists = asap7.pdk_root() / "netlist"
+    model_file = made_up_kit(folder)
+    text = model_file.read_text(encoding="latin-1")
+    position = text.index(old, text.index(f".model {card} "))
+    model_file.write_text(text[:position] + new + text[position + len(old):], encoding="latin-1")
+    (folder / "asap7" / "netlist").symlink_to(netlists)
+    return model_file
+
+
+def refuse_ngspice(monkeypatch):
+    """Fail the test at any deck that reaches ngspice, one run or many."""
+    monkeypatch.setattr(spice, "run", lambda deck, name, **options: pytest.fail(f"deck {name} reached ngspice"))
+
+
+def garbled_run(tmp_path, monkeypatch, card):
+    """PDK_ROOT on a kit copy with card's phig garbled and every ngspice run refused; the fault as a pattern."""
+    old, new, line = GARBLED[card]
+    path = garbled_kit(tmp_path / "kit", card, old, new)
+    print(f"kit copy {path} with {old!r} of {card} written as {new!r}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    refuse_ngspice(monkeypatch)
+    value = new.split("=")[1].strip()
+    return re.escape(f"{path} line {line}: value '{value}' of phig in card {card} is not a number")
+
+
+def fitted_cards(build):
+    """The VS card files of the committed cards under build, beside an empty module file that no run loads."""
+    written = cards.write_kit_cards(paths.MODELS / "asap7", build / "models" / "asap7")
+    module = build / "osdi" / "quvana_vs.osdi"
+    module.parent.mkdir(parents=True, exist_ok=True)
+    module.write_bytes(b"")
+    return written
+
+
+@pytest.mark.parametrize("card", list(GARBLED))
+def test_a_garbled_kit_card_fails_naming_its_line(tmp_path, monkeypatch, card):
+    fault = garbled_run(tmp_path, monkeypatch, card)
+    print(f"card: R at tt, bsimcmg, with {card} garbled")
+    with pytest.raises(KitError, match=fault):
+        asap7.card("R", "tt", "bsimcmg")
+
+    print("card: the lvt cards of the same file read in full, and the VS card file is not read")
+    assert asap7.card("L", "tt", "bsimcmg").nmos == "nmos_lvt"
+    assert asap7.card("R", "tt", "vs").kind == "vs"
+
+
+def test_a_missing_kit_file_fails(tmp_path, monkeypatch):
+    print("card: R at tt, bsimcmg, with PDK_ROOT at an empty folder")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=re.escape(f"missing file {tmp_path / 'asap7' / 'models'}")):
+        asap7.card("R", "tt", "bsimcmg")
+
+
+@pytest.mark.parametrize(
+    "defined, fault",
+    [
+        (["pmos_lvt", "pmos_slvt"], "FF/nmos_rvt and FF/pmos_rvt are not fitted"),
+        (["nmos_rvt"], "FF/pmos_rvt is not fitted"),
+        (["pmos_rvt"], "FF/nmos_rvt is not fitted"),
+    ],
+)
+def test_a_card_that_the_vs_file_lacks_is_not_fitted(tmp_path, defined, fault):
+    path = tmp_path / "7nm_FF_vs.pm"
+    path.write_text("".join(f".model {name} quvana_vs type=1\n+ vt0=0.2 n0=1.1\n\n" for name in defined))
+    print(f"read_cards: R at ff from a VS file of {', '.join(defined)}")
+    found = asap7.Card(path, None, "nmos_rvt", "pmos_rvt", "vs")
+    with pytest.raises(KitError, match=re.escape(f"{path}: {fault}")):
+        asap7.read_cards(found, "FF")
+
+
+def test_the_vs_files_of_the_committed_cards_read(tmp_path):
+    written = fitted_cards(tmp_path)
+    print(f"read_cards: every card of {len(written)} VS files written from the committed cards")
+    for path in written:
+        process = path.name.split("_")[1]
+        for name in re.findall(r"^\.model (\S+)", path.read_text(), re.M):
+            asap7.read_cards(asap7.Card(path, None, name, name, "vs"), process)
+
+    print("read_cards: a VS value that is not a number")
+    path = tmp_path / "models" / "asap7" / "7nm_TT_vs.pm"
+    text = path.read_text()
+    path.write_text(text.replace("vt0=", "vt0=x", 1))
+    with pytest.raises(KitError, match=r"7nm_TT_vs\.pm line \d+: value 'x[^']*' of vt0 in card nmos_rvt is not a number"):
+        asap7.read_cards(asap7.Card(path, None, "nmos_rvt", "pmos_rvt", "vs"), "TT")
 
 
 def test_require_names_a_missing_file(tmp_path):

@@ -242,6 +242,19 @@ def test_garbled_cell_file_is_named_and_leaves_no_file(tmp_path):
     assert not out_path.parent.exists() or not list(out_path.parent.iterdir())
 
 
+@pytest.mark.parametrize("fault", ["garbled", "none"])
+def test_failed_merge_removes_the_earlier_library(tmp_path, fault):
+    out_path = tmp_path / "quvana_asap7_R_tt.lib"
+    out_path.write_text("library (quvana_asap7_R_tt) {\n}\n")
+    cell_path = tmp_path / "tt" / "INVx8_ASAP7_75t_R.lib"
+    cell_path.parent.mkdir()
+    cell_path.write_text("cell (INVx8_ASAP7_75t_R) {\n")
+    print(f"merge: {fault} cell files over an earlier library")
+    with pytest.raises(LibertyError):
+        merging.merge("R", "tt", [cell_path] if fault == "garbled" else [], out_path, check=False)
+    assert not out_path.exists()
+
+
 def test_merge_refuses_another_flavour(tmp_path):
     cell_path = write_cell(synthetic_cell("INVx8_ASAP7_75t_SL"), tmp_path / "INVx8_ASAP7_75t_SL.lib", vs_card())
     print("merge: an SL cell into an R library")

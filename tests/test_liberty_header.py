@@ -42,18 +42,29 @@ FAULTS = [
      "capacitive_load_unit -1 is not a positive size"),
 ]
 
-# Line of the valid case and a replacement just inside its limit
+# Line of the valid case, a replacement just inside its limit and the value read back
 LIMITS = [
-    ("  slew_upper_threshold_pct_rise : 90;", "  slew_upper_threshold_pct_rise : 10.001;"),
-    ("  slew_lower_threshold_pct_fall : 10;", "  slew_lower_threshold_pct_fall : 0.001;"),
-    ("  output_threshold_pct_fall : 50;", "  output_threshold_pct_fall : 99.999;"),
-    ("  slew_derate_from_library : 1;", "  slew_derate_from_library : 0.001;"),
-    ('  pulling_resistance_unit : "1kohm";', '  pulling_resistance_unit : "1ohm";'),
-    ("  nom_temperature : 25;", "  nom_temperature : -40;"),
-    ("  capacitive_load_unit (1,ff);", "  capacitive_load_unit (1,pf);"),
-    ("  nom_voltage : 0.7;", "  nom_voltage : .7;"),
-    ("  nom_voltage : 0.7;", "  nom_voltage : 7.e-1;"),
+    ("  slew_upper_threshold_pct_rise : 90;", "  slew_upper_threshold_pct_rise : 10.001;",
+     "slew_upper_threshold_pct_rise", 10.001),
+    ("  slew_lower_threshold_pct_fall : 10;", "  slew_lower_threshold_pct_fall : 0.001;",
+     "slew_lower_threshold_pct_fall", 0.001),
+    ("  output_threshold_pct_fall : 50;", "  output_threshold_pct_fall : 99.999;", "output_threshold_pct_fall", 99.999),
+    ("  slew_derate_from_library : 1;", "  slew_derate_from_library : 0.001;", "slew_derate_from_library", 0.001),
+    ('  pulling_resistance_unit : "1kohm";', '  pulling_resistance_unit : "1ohm";', "pulling_resistance_unit", 1.0),
+    ("  nom_temperature : 25;", "  nom_temperature : -40;", "nom_temperature", -40.0),
+    ("  capacitive_load_unit (1,ff);", "  capacitive_load_unit (1,pf);", "capacitive_load_unit", 1e-12),
+    ("  nom_voltage : 0.7;", "  nom_voltage : .7;", "nom_voltage", 0.7),
+    ("  nom_voltage : 0.7;", "  nom_voltage : 7.e-1;", "nom_voltage", 0.7),
 ]
+
+
+def header_value(header, name):
+    """A threshold, a unit's size in SI units or a nominal condition of a read header."""
+    if name in header.thresholds:
+        return header.thresholds[name]
+    if name.endswith("_unit"):
+        return header.scale(name)
+    return getattr(header, name)
 
 
 def changed_case(tmp_path, old, new):
@@ -75,11 +86,12 @@ def test_fault_names_file_and_line(tmp_path, old, new, message):
         read_header(path)
 
 
-@pytest.mark.parametrize("old, new", LIMITS, ids=[new.strip() for _, new in LIMITS])
-def test_value_inside_the_limit_reads(tmp_path, old, new):
+@pytest.mark.parametrize("old, new, name, expected", LIMITS, ids=[new.strip() for _, new, _, _ in LIMITS])
+def test_value_inside_the_limit_reads(tmp_path, old, new, name, expected):
     path, line = changed_case(tmp_path, old, new)
-    print(f"header line {line}: {new.strip()}")
-    read_header(path)
+    found = header_value(read_header(path), name)
+    print(f"header line {line}: {new.strip()} reads {name} {found!r}")
+    assert found == pytest.approx(expected, rel=1e-12, abs=0.0)
 
 
 def test_valid_case_reads():

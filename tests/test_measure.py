@@ -85,6 +85,30 @@ def test_supply_fed_back_fails():
         measure.leakage(bench)
 
 
+# Port directions of kit cells with many ports
+
+def test_port_states_hold_every_port_low_then_raise_each_alone():
+    print("port states of three ports and of none")
+    assert measure.port_states(3) == [(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1)]
+    assert measure.port_states(0) == [()]
+
+
+def test_aoi222_inputs_are_its_six_input_pins():
+    bench = measure.Bench("AOI222xp33_ASAP7_75t_R", "tt", "bsimcmg")
+    print(f"AOI222xp33 ports {bench.signals}")
+    directions = measure.port_directions(bench)
+    print(f"AOI222xp33 directions {directions}")
+    assert directions == {**dict.fromkeys(["A1", "A2", "B2", "B1", "C1", "C2"], "input"), "Y": "output"}
+
+
+def test_seven_inputs_are_one_past_the_limit():
+    bench = measure.Bench("AOI322xp5_ASAP7_75t_R", "tt", "bsimcmg")
+    print(f"AOI322xp5 ports {bench.signals}")
+    with pytest.raises(measure.MeasureError, match="AOI322xp5_ASAP7_75t_R bsimcmg tt: 7 inputs; truth tables are built"
+                                                   " for up to 6"):
+        measure.truth_table(bench)
+
+
 # Pin capacitance
 
 def test_pin_capacitance_of_a_capacitor(inverter):

@@ -162,7 +162,7 @@ def test_planted_differences_are_caught(osdi):
     drain, gate, source, body = agreement.reached_voltages(result, points, name).T
 
     # Compare the clean model
-    ours = vs.evaluate(values, drain, gate, source, body, 25.0, agreement.NFIN, agreement.LENGTH)
+    ours = vs.evaluate(values, drain, gate, source, body, 25.0, agreement.NFIN, agreement.DRAWN_LENGTH)
     assert all(row.passed for row in agreement.compare(ours, device, agreement.CURRENTS + agreement.CHARGES, name))
 
     # Plant a change in one device value
@@ -174,7 +174,7 @@ def test_planted_differences_are_caught(osdi):
     assert not rows["igcd"].passed and rows["igcd"].index == index
 
     # Plant a change in the NumPy model
-    shifted = vs.evaluate(dict(values, eta0=values["eta0"] + 1e-4), drain, gate, source, body, 25.0, agreement.NFIN, agreement.LENGTH)
+    shifted = vs.evaluate(dict(values, eta0=values["eta0"] + 1e-4), drain, gate, source, body, 25.0, agreement.NFIN, agreement.DRAWN_LENGTH)
     rows = {row.quantity: row for row in agreement.compare(shifted, device, agreement.CURRENTS, name)}
     print("eta0 1e-4 higher in NumPy:", rows["ids"])
     assert not rows["ids"].passed

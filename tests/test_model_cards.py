@@ -140,6 +140,18 @@ def test_kit_cards_from_process_folders(tmp_path):
     assert ".model nmos_rvt quvana_vs type=1" in text and ".model pmos_rvt quvana_vs type=-1" in text
 
 
+def test_a_garbled_fitted_file_leaves_no_earlier_card_file(tmp_path):
+    print("writing kit card files over an earlier one from a garbled fitted file")
+    models = tmp_path / "models"
+    fitted_file(models, "nmos_rvt.json")
+    written = cards.write_kit_cards(models, tmp_path / "out")
+    assert written[0].is_file()
+    (models / "TT" / "nmos_rvt.json").write_text("{garbled")
+    with pytest.raises(cards.CardError, match="nmos_rvt.json"):
+        cards.write_kit_cards(models, tmp_path / "out")
+    assert not written[0].exists()
+
+
 def test_kit_cards_without_fitted_files(tmp_path):
     print("writing kit card files from an empty folder")
     (tmp_path / "models" / "TT").mkdir(parents=True)

@@ -101,7 +101,7 @@ def test_device_finite_within_three_volts(osdi):
             decks[deck_name] = agreement.agreement_deck(deck_name, device_type, values, celsius, points, osdi)
             counts[deck_name] = len(points)
 
-    # Run every deck; an error line or a failed operating point fails the run
+    # Run every deck
     print(f"running {len(decks)} decks of {max(counts.values())} points")
     results = spice.run_all(decks, jobs=2)
 
@@ -133,14 +133,14 @@ def test_device_tunnelling_matches_numpy_past_the_knee(osdi):
     for deck_name, (device_type, values) in cases.items():
         result = results[deck_name]
         drain, gate, source, body = (np.array(result[f"v({node})"]) for _, node in agreement.TERMINALS)
-        ours = vs.evaluate(values, drain, gate, source, body, 25.0, agreement.NFIN, agreement.LENGTH, device_type)
+        ours = vs.evaluate(values, drain, gate, source, body, 25.0, agreement.NFIN, agreement.DRAWN_LENGTH, device_type)
         rows = agreement.compare(ours, agreement.device_values(result, deck_name), TUNNELLING, deck_name)
         print(deck_name, " ".join(f"{row.quantity}:{row.ratio:.2g}" for row in rows))
         assert all(row.passed for row in rows)
 
         # Count the ends past the knee
         mirrored = [device_type * column for column in (drain, gate, source, body)]
-        parts = vs.channel(values, *mirrored, np.array(25.0 + ZERO_CELSIUS), agreement.NFIN, agreement.LENGTH)
+        parts = vs.channel(values, *mirrored, np.array(25.0 + ZERO_CELSIUS), agreement.NFIN, agreement.DRAWN_LENGTH)
         v_gate_end = np.concatenate([mirrored[1] - mirrored[0], mirrored[1] - mirrored[2]])
         past_knee["edge"] += int(np.sum(np.sqrt((v_gate_end - values["vfbsd"]) ** 2 + 1e-4) > vs.TUNNELLING_KNEE))
         past_knee["gate"] += int(np.sum(parts["v_oxide"] > vs.TUNNELLING_KNEE))
@@ -227,7 +227,7 @@ def test_tunnelling_at_minus_three_volts_stays_below_the_tangent_bound():
         width = parameters.fin_width(values, 1)
         factor = float(scale(values, kelvin).igc_factor)
 
-        # Bound the edge current of each end
+        # Bound each end's edge current
         v_effective = np.sqrt((gate - values["vfbsd"]) ** 2 + 1e-4)
         edge_bound = (
             values["aigsd"] * width * abs(gate) * v_effective * factor

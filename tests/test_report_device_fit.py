@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from quvana import paths
-from quvana.fit import errors, gate, sensitivity, stages
+from quvana.fit import errors, gate, sensitivity, stages, threshold_voltage
 from quvana.fit.sweeps import INTRINSIC, KIT
 from quvana.model import cards
 from quvana.report import device_fit, plots
@@ -298,7 +298,7 @@ def test_the_committed_page_holds_no_time_or_date(monkeypatch, tmp_path, truth, 
 
 def summary_entry(sets: list) -> dict:
     """A card's figures as read_card gives them, with unequal errors at two temperatures."""
-    line = errors.ThresholdLine
+    line = threshold_voltage.ThresholdLine
     off = [{"temperature": 25.0, "vgs": vgs, "unseen": vgs != 0.0, "reference": 1e-11, "error": error,
             "gidl_share": 0.1} for vgs, error in ((-0.01, 0.5), (0.0, -0.04), (0.01, 0.3))]
     off.append({"temperature": 75.0, "vgs": 0.0, "unseen": True, "reference": 3e-11, "error": 0.06, "gidl_share": 0.2})

@@ -4,7 +4,6 @@ import os
 import shutil
 import signal
 import threading
-import time
 from pathlib import Path
 
 import pytest
@@ -139,14 +138,71 @@ def test_missing_value(tmp_path):
         spice.run(divider(tmp_path), "missing_value", expect=["middle", "absent"])
 
 
-def test_garbled_cache_file(tmp_path, build_folder):
-    print("garbling the cached result of a divider")
+# Cache entries that fail their check
+# Each garbling takes the entry's text and key and returns the bytes to store
+GARBLINGS = {
+    "changed_digit": lambda text, key: text.replace("[0.5]", "[0.6]").encode(),
+    "not_utf8": lambda text, key: b"\xff\xfe" + text.encode(),
+    "list": lambda text, key: b"[1, 2]",
+    "stray_name": lambda text, key: b'{"input1": "x"}',
+    "truncated": lambda text, key: text[:len(text) // 2].encode(),
+    "empty": lambda text, key: b"",
+    "without_check": lambda text, key: b'{"middle": [0.5]}',
+    "checked_list": lambda text, key: spice.entry_text(key, [1, 2]).encode(),
+    "checked_stray_name": lambda text, key: spice.entry_text(key, {"input1": "x"}).encode(),
+    "checked_whole_number": lambda text, key: spice.entry_text(key, {"middle": [1]}).encode(),
+    "not_finite": lambda text, key: text.replace("[0.5]", "[Infinity]").encode(),
+    "empty_list": lambda text, key: text.replace("[0.5]", "[]").encode(),
+    "other_deck": lambda text, key: spice.entry_text("0" * 64, {"middle": [0.5]}).encode(),
+    "extra_field": lambda text, key: text.replace('{"key"', '{"note": 1, "key"').encode(),
+    "deep": lambda text, key: b"[" * 100000,
+}
+
+
+@pytest.mark.parametrize("garbling", sorted(GARBLINGS))
+def test_failed_cache_entry_is_set_aside_and_run_again(tmp_path, build_folder, capsys, garbling):
+    print("caching a divider")
     deck = divider(tmp_path)
-    spice.run(deck, "garbled_cache")
+    key = spice.deck_key(deck, "checked_cache")
+    assert spice.run(deck, "checked_cache")["middle"] == [0.5]
     (cache_file,) = cached_files(build_folder)
-    cache_file.write_text("{not json")
-    with pytest.raises(spice.SpiceError, match="garbled_cache.*cache file.*unreadable"):
-        spice.run(deck, "garbled_cache")
+    text = cache_file.read_text()
+
+    print("garbling the entry:", garbling)
+    garbled = GARBLINGS[garbling](text, key)
+    cache_file.write_bytes(garbled)
+    (log,) = (build_folder / "run").glob("worker-*/checked_cache.log")
+    log.unlink()
+    capsys.readouterr()
+    assert spice.run(deck, "checked_cache")["middle"] == [0.5]
+
+    messages = capsys.readouterr().err.splitlines()
+    print(messages)
+    aside = cache_file.with_name(cache_file.name + ".bad")
+    assert len(messages) == 1
+    assert str(cache_file) in messages[0] and "set aside as" in messages[0] and "running the deck again" in messages[0]
+    assert aside.read_bytes() == garbled
+    assert log.is_file()
+    assert cache_file.read_text() == text
+    assert spice.read_entry(cache_file, key) == ({"middle": [0.5]}, "")
+
+    print("running a third time from the new entry")
+    log.unlink()
+    assert spice.run(deck, "checked_cache")["middle"] == [0.5]
+    assert capsys.readouterr().err == ""
+    assert not log.exists()
+
+
+def test_cache_entry_digest_covers_order_and_key(tmp_path):
+    print("checking entries that differ in name order or key")
+    values = {"first": [1.0], "second": [2.0]}
+    entry = tmp_path / "entry.json"
+    entry.write_text(spice.entry_text("a" * 64, values))
+    assert spice.read_entry(entry, "a" * 64) == (values, "")
+    assert spice.read_entry(entry, "b" * 64)[1] == "holds the entry of another deck"
+    swapped = entry.read_text().replace('"first": [1.0], "second": [2.0]', '"second": [2.0], "first": [1.0]')
+    entry.write_text(swapped)
+    assert spice.read_entry(entry, "a" * 64) == (None, "fails its SHA-256 check")
 
 
 def test_missing_value_on_cache_hit(tmp_path):
@@ -248,6 +304,17 @@ def test_run_all_names_every_failure(tmp_path):
     assert results["good_two"]["middle"] == pytest.approx([0.25])
 
 
+def test_run_all_failures_are_one_line(tmp_path):
+    print("running two bad decks")
+    bad = divider(tmp_path, extra="print nosuchvector")
+    with pytest.raises(spice.SpiceError) as failure:
+        spice.run_all({"bad_one": bad, "bad_two": bad + "\n"}, jobs=2)
+    message = str(failure.value)
+    print(message)
+    assert message.startswith("2 of 2 decks failed: deck bad_")
+    assert "\n" not in message and "; deck bad_" in message
+
+
 def test_run_all_worker_folders(tmp_path, build_folder):
     print("running eight decks on four workers")
     decks = {f"point_{index}": divider(tmp_path).replace("V1 top 0 1", f"V1 top 0 {index}") for index in range(8)}
@@ -340,12 +407,14 @@ def test_result_accepted_by_older_rules_runs_again(build_folder, monkeypatch):
 
 
 # Killed runs
+# The deck writes a line to a FIFO after its operating point, which the test waits for
 LONG_RUN = """* long run
 V1 a 0 sin(0 1 1g)
 R1 a b 1k
 C1 b 0 1p
 .control
 op
+echo started > {marker}
 tran 1p 10u
 print v(b)[0]
 .endc
@@ -367,30 +436,65 @@ def ngspice_processes(deck_name):
     return found
 
 
-def test_killed_run_names_the_signal(build_folder):
-    print("starting a long transient")
+def start_long_run(tmp_path, name):
+    """A thread running LONG_RUN, its outcome, and the first line of the FIFO once ngspice or the thread writes it."""
+    marker = tmp_path / f"{name}.fifo"
+    os.mkfifo(marker)
+
+    # Hold the FIFO open for reading and writing, so that neither end waits for the other to open
+    reader = os.fdopen(os.open(marker, os.O_RDWR), "r")
     outcome = {}
 
     def target():
         try:
-            spice.run(LONG_RUN, "killed_run", cache=False)
+            outcome["values"] = spice.run(LONG_RUN.format(marker=marker), name, cache=False)
         except spice.SpiceError as error:
             outcome["error"] = str(error)
+        finally:
+            # Wake the reader in case ngspice ended before its echo
+            try:
+                descriptor = os.open(marker, os.O_WRONLY | os.O_NONBLOCK)
+            except OSError:
+                return
+            os.write(descriptor, b"ended\n")
+            os.close(descriptor)
 
     thread = threading.Thread(target=target)
     thread.start()
+    with reader:
+        line = reader.readline().strip()
+    return thread, outcome, line
 
-    # Kill ngspice once its operating point has printed its notes
-    for _ in range(400):
-        processes = ngspice_processes("killed_run.sp")
-        if processes:
-            time.sleep(0.3)
-            print("killing ngspice", processes[0])
-            os.kill(processes[0], signal.SIGKILL)
-            break
-        time.sleep(0.05)
+
+def test_killed_run_names_the_signal(tmp_path, build_folder):
+    print("starting a long transient")
+    thread, outcome, line = start_long_run(tmp_path, "killed_run")
+    assert line == "started", outcome
+
+    print("killing ngspice after its operating point")
+    (process,) = ngspice_processes("killed_run.sp")
+    os.kill(process, signal.SIGKILL)
     thread.join()
 
     print(outcome)
     assert "stopped by SIGKILL" in outcome["error"]
     assert "gmin" not in outcome["error"]
+
+
+def test_stop_ends_runs_and_refuses_new_ones(tmp_path, build_folder, monkeypatch):
+    monkeypatch.setattr(spice, "_stops", [])
+    print("starting a long transient")
+    thread, outcome, line = start_long_run(tmp_path, "stopped_run")
+    assert line == "started", outcome
+
+    print("stopping the runs of this process")
+    spice.stop("case was stopped by SIGTERM")
+    thread.join()
+    print(outcome)
+    assert outcome["error"].endswith("stopped_run.sp): ngspice ended, case was stopped by SIGTERM")
+    assert ngspice_processes("stopped_run.sp") == []
+
+    print("starting a run after the stop")
+    with pytest.raises(spice.SpiceError, match="after_stop.*not started, case was stopped by SIGTERM"):
+        spice.run(divider(tmp_path), "after_stop")
+    assert cached_files(build_folder) == []

@@ -226,7 +226,17 @@ def balanced_curve():
 
 def test_balance_holds():
     print("checking a balanced curve")
-    sweeps.check_balance("balanced", balanced_curve())
+    assert sweeps.check_balance("balanced", balanced_curve()) is None
+
+    # Move one terminal at one point by a part in 1e8, ten times the bound, at each terminal and point
+    for terminal, label in (("ideff", "drain"), ("iseff", "source")):
+        for point in (0, 1):
+            curve = balanced_curve()
+            curve[terminal][point] *= 1 + 1e-8
+            where = f"vgs={curve['vgs'][point]:g}"
+            print(f"moving the {label} current at {where} by a part in 1e8")
+            with pytest.raises(sweeps.SweepError, match=rf"deck moved: {label} current .* at {where},"):
+                sweeps.check_balance("moved", curve)
 
 
 @pytest.mark.parametrize("first, second", [("igcs", "igcd"), ("igcd", "igcs"), ("igs", "igd"), ("igd", "igs")])

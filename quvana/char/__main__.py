@@ -49,7 +49,7 @@ def main(arguments=None):
                   f" cards {card.path}", flush=True)
         characterise(options.cell, options.corner, options.kind, out, options.jobs, kit, card)
     except FAILURES as error:
-        print(f"char: failed: {error}", file=sys.stderr)
+        print(f"char: failed: {cli.describe(error)}", file=sys.stderr)
         return 1
     return 0
 

@@ -9,12 +9,12 @@ from quvana.char import measure
 from quvana.char.function import FunctionError
 from quvana.char.waveform import WaveformError
 from quvana.kit import KitError
+from quvana.kit.asap7 import REFERENCE_KIND
 from quvana.liberty.header import LibertyError
 from quvana.spice import SpiceError
 
 LEAKAGE_LIMIT = 0.20
 CAPACITANCE_LIMIT = 0.05
-REFERENCE_KIND = "bsimcmg"
 
 FAILURES = (KitError, LibertyError, SpiceError, measure.MeasureError, FunctionError, WaveformError)
 

@@ -12,22 +12,19 @@ from quvana.char import function, measure
 from quvana.char.characterise import library_path
 from quvana.char.function import FunctionError
 from quvana.char.grid import GridError, interpolate
-from quvana.char.measure import FEMTO, PICOSECOND, MeasureError
-from quvana.char.waveform import WaveformError, driver_pwl
+from quvana.char.measure import FEMTO, INITIAL_ALLOWANCE_PS, MeasureError
+from quvana.char.waveform import PICOSECOND, WaveformError, driver_pwl
 from quvana.kit import KitError
+from quvana.kit.asap7 import REFERENCE_KIND
 from quvana.liberty.cell import Table
 from quvana.liberty.header import LibertyError, indices, parse_text, table_values
 from quvana.spice import SpiceError
-
-REFERENCE_KIND = "bsimcmg"
 
 # The bound of the timing arcs. It catches C * VDD^2 taken off a falling edge and a factor
 # of 2 in internal energy at the smallest slew and load.
 ENERGY_LIMIT = 0.05
 
-# Window allowance past the input edge, doubled until the output settles; INVx8 at 320 ps
-# and 368.64 fF took two doublings
-INITIAL_ALLOWANCE_PS = 200.0
+# Window doublings, of which INVx8 took two at 320 ps and 368.64 fF
 RERUNS = 4
 
 FAILURES = (KitError, LibertyError, SpiceError, MeasureError, FunctionError, WaveformError, GridError)
@@ -107,12 +104,12 @@ def bench_cycle_energy(bench, related_pin, output_pin, slew_ps, load_ff, side_st
     side_state = dict(side_state)
     first_edge = measure.output_edge(bench, related_pin, output_pin, side_state)
 
-    # Find the DC leakage after each input edge
+    # Find leakage after each edge
     inputs = measure.truth_table(bench)["inputs"]
     powers = measure.state_leakage(bench)
     leakages = [powers[function.state_of(inputs, related_pin, bit, side_state)] for bit in (1, 0)]
 
-    # Run the cycle, doubling the window until the output settles in both halves
+    # Run until both halves settle
     window = measure.edge_duration(bench, slew_ps) + INITIAL_ALLOWANCE_PS
     label = f"{bench.label()} cycle {related_pin}->{output_pin} slew {slew_ps:g} load {load_ff:g}"
     for attempt in range(RERUNS + 1):
@@ -120,7 +117,7 @@ def bench_cycle_energy(bench, related_pin, output_pin, slew_ps, load_ff, side_st
         deck = cycle_deck(bench, related_pin, output_pin, side_state, slew_ps, load_ff, window)
         values = spice.run(deck, name, expect=["charge1", "charge2", "begin1", "begin2", "final1", "final2"])
 
-        # Check both edges went the expected way and settled
+        # Check both edges
         unsettled = []
         for index, edge in ((1, first_edge), (2, "fall" if first_edge == "rise" else "rise")):
             if not measure.edge_settled(bench, values, index, edge, name):
@@ -131,7 +128,7 @@ def bench_cycle_energy(bench, related_pin, output_pin, slew_ps, load_ff, side_st
     else:
         raise MeasureError(f"{name}: {', '.join(unsettled)} after {RERUNS} reruns")
 
-    # Take the leakage of each half off the supply energy
+    # Take leakage off the energy
     charge = values["charge1"][-1] + values["charge2"][-1]
     leakage = sum(leakages) * window * PICOSECOND
     energy = (bench.vdd * charge - leakage) / FEMTO

@@ -5,13 +5,12 @@ import time
 
 from quvana import spice
 from quvana.char import function
-from quvana.char.waveform import driver_pwl
-from quvana.kit import asap7
+from quvana.char.waveform import PICOSECOND, driver_pwl
+from quvana.kit import KitError, asap7
 from quvana.liberty.cell import Leakage
 
 SUPPLY_PORTS = ("VDD", "VSS")
 
-PICOSECOND = 1e-12
 FEMTO = 1e-15
 
 # An output counts as settled within a thousandth of VDD of its rail. The load's charge
@@ -23,11 +22,10 @@ SETTLE_FRACTION = 1e-3
 # miss near 0.05 ps. The input needs no limit: its PWL corners are breakpoints.
 CROSSING_ERROR_PS = 0.05
 
-# Windows of the first entry measured have no neighbour to follow; the settle check
-# reruns any that fall short.
+# Window allowance without a neighbour
 INITIAL_ALLOWANCE_PS = 200.0
 
-# Charge integrator of the arc and pin decks, a time constant of 1 ms
+# Deck charge integrator
 INTEGRATOR = {"farads": 1.0, "ohms": 1e-3}
 
 # Window margin and reruns
@@ -37,7 +35,7 @@ RERUNS = 3
 # A rerun for a coarse step takes a step below the limit, since its own transition moves a little
 RERUN_STEP = 0.8
 
-# DC levels that name a logic value and a port direction
+# Logic and direction levels
 LEVEL_FRACTION = 0.1
 FOLLOW_FRACTION = 0.01
 PORT_RESISTANCE = 1e6
@@ -72,7 +70,14 @@ class Bench:
             if path is not None and not path.is_file():
                 raise MeasureError(f"{self.cell} ({kind} at {self.corner.name}): missing card file {path}")
 
-        # Check the header against the corner
+        # Check the fitted VS cards
+        if self.card.kind == "vs":
+            try:
+                asap7.read_cards(self.card, self.corner.process)
+            except KitError as error:
+                raise MeasureError(f"{self.cell} ({kind} at {self.corner.name}): {error}") from None
+
+        # Check the header's corner
         conditions = self.header.default_conditions()
         if not math.isclose(conditions.voltage, self.vdd) or not math.isclose(conditions.temperature, self.temperature):
             raise MeasureError(
@@ -114,20 +119,31 @@ def dc_states(bench, template, driven, states, prints, name, resistance=None):
     return values
 
 
+def port_states(count):
+    """Every port low, then each port alone high, as tuples of bits in port order.
+
+    Outputs are ports too, so these states are not input states and take no input limit.
+    Every assignment of AOI333xp33's ten ports, 1024 operating points in one BSIM-CMG deck
+    at tt, took 700 s.
+    """
+    return [(0,) * count] + [tuple(int(other == port) for other in range(count)) for port in range(count)]
+
+
 def port_directions(bench):
     """Input or output for every signal port, from DC runs with every port driven through a resistor.
 
-    A gate follows its source; an output sits at the rail the cell drives and leaves
-    its source in half the states. Driving ports through PORT_RESISTANCE rather than
+    A gate follows its source. An output sits at the rail that its inputs set, and raising
+    its own source alone leaves those inputs low, so it leaves its source either with every
+    port low or with its own source high. Driving ports through PORT_RESISTANCE rather than
     ideal sources keeps outputs out of fights that stall the operating point.
     """
     signals = bench.signals
-    bits = function.input_states(signals)
+    bits = port_states(len(signals))
     states = [dict(zip(signals, (bit * bench.vdd for bit in state))) for state in bits]
     prints = [(f"level_{port.lower()}", f"v({port})") for port in signals]
     values = dc_states(bench, "truth.sp", signals, states, prints, f"{bench.label()} ports", PORT_RESISTANCE)
 
-    # Sort ports by the largest gap between a port and its source
+    # Sort ports by source gap
     directions = {}
     for position, (port, (print_name, _)) in enumerate(zip(signals, prints)):
         gap = max(abs(volts - state[position] * bench.vdd) for volts, state in zip(values[print_name], bits))
@@ -161,7 +177,7 @@ def truth_table(bench):
     if len(inputs) > function.MAX_INPUTS:
         raise MeasureError(f"{bench.label()}: {len(inputs)} inputs; truth tables are built for up to {function.MAX_INPUTS}")
 
-    # Read output levels at every input state
+    # Read every state's outputs
     bits = function.input_states(inputs)
     states = [dict(zip(inputs, (bit * bench.vdd for bit in state))) for state in bits]
     prints = [(f"level_{output.lower()}", f"v({output})") for output in outputs]
@@ -184,7 +200,7 @@ def truth_table(bench):
                 )
         rows[state] = levels
 
-    # Build each function and check it against the rows
+    # Build and check each function
     functions = {}
     for output in outputs:
         text = function.function_text(inputs, rows, output)
@@ -265,7 +281,7 @@ def arc_deck(bench, related_pin, output_pin, side_state, entry, window_ps, step_
     slew, load = entry
     second_edge = "fall" if first_edge == "rise" else "rise"
 
-    # Drive both input edges, each at the start of its half
+    # Drive both input edges
     pwl = driver_pwl(bench.header, slew, "rise", bench.vdd, 0.0)
     pwl += driver_pwl(bench.header, slew, "fall", bench.vdd, window_ps)
     halves = []
@@ -319,7 +335,7 @@ def arc_figures(bench, values, halves, load_ff, where):
         final = values[f"final{index}"][0]
         settled = edge_settled(bench, values, index, edge, where) and settled
 
-        # Time the edge, the upper crossing after the lower one on a rise and before it on a fall
+        # Time the edge
         delay = values[f"output{index}"][0] - values[f"input{index}"][0]
         lower = values[f"lower{index}"][0]
         upper = values[f"upper{index}"][0]
@@ -390,7 +406,7 @@ def measure_wave(bench, related_pin, output_pin, side_state, plans, first_edge, 
         names = dict(zip(pending, decks))
         values = spice.run_all(decks, jobs=jobs)
 
-        # Check each entry and plan its rerun
+        # Check entries, plan reruns
         rerun = {}
         for entry, (window, step) in pending.items():
             figures, settled = arc_figures(bench, values[names[entry]], halves[entry], entry[1], names[entry])
@@ -417,7 +433,7 @@ def measure_entries(bench, related_pin, output_pin, side_state, entries, jobs=No
     side_state = dict(side_state)
     first_edge = output_edge(bench, related_pin, output_pin, side_state)
 
-    # Find the DC leakage after each input edge
+    # Find leakage after each edge
     inputs = truth_table(bench)["inputs"]
     powers = state_leakage(bench)
     leakages = [powers[function.state_of(inputs, related_pin, bit, side_state)] for bit in (1, 0)]
@@ -482,7 +498,7 @@ def pin_capacitance(bench, pin, slew_ps=None):
     allowance = INITIAL_ALLOWANCE_PS
 
     for _ in range(RERUNS + 1):
-        # Drive both edges and integrate the pin current over each half
+        # Drive edges, integrate pin current
         window = duration + allowance
         pwl = driver_pwl(bench.header, slew, "rise", bench.vdd, 0.0)
         pwl += driver_pwl(bench.header, slew, "fall", bench.vdd, window)
@@ -493,7 +509,7 @@ def pin_capacitance(bench, pin, slew_ps=None):
         name = f"{bench.label()} pincap {pin} window {window:.6g}"
         values = spice.run(spice.render("pincap.sp", **context), name, expect=["charge_end1", "charge_end2"])
 
-        # Check that every output has settled at a rail
+        # Check outputs settled at rails
         unsettled = []
         for index in (1, 2):
             for output in outputs:
@@ -526,7 +542,7 @@ def state_leakage(bench):
     if len(values["supply"]) != len(states):
         raise MeasureError(f"deck {name}: {len(values['supply'])} supply currents for {len(states)} states")
 
-    # Check that VDD supplies every state
+    # Check VDD supplies every state
     for state, current in zip(bits, values["supply"]):
         if not (current >= 0 and math.isfinite(current)):
             raise MeasureError(

@@ -8,19 +8,20 @@ import sys
 from pathlib import Path
 
 from quvana import cli, files, kit, paths, spice
-from quvana.char.measure import PICOSECOND
+from quvana.char.waveform import PICOSECOND
 from quvana.kit import KitError, asap7
+from quvana.kit.asap7 import REFERENCE_KIND
 from quvana.spice import SpiceError
 
-# The ring of section V of the reference paper
+# The paper's section V ring
 CELL = "INVx1_ASAP7_75t_R"
 STAGES = 17
 FANOUT = 3
 INPUT_PIN = "A"
 OUTPUT_PIN = "Y"
 
+# Card kinds
 CANDIDATE_KIND = "vs"
-REFERENCE_KIND = "bsimcmg"
 KINDS = (CANDIDATE_KIND, REFERENCE_KIND)
 
 LIMIT = 0.05
@@ -69,10 +70,15 @@ def ring_deck(corner, kind, netlist=None, card=None):
     card = card or asap7.card(asap7.flavour(CELL), corner, kind)
     netlist = netlist or asap7.bind_cards(asap7.cell_netlist(CELL), card)
 
-    # Check the card files and the ports
+    # Check card files and ports
     for path in (card.path, card.osdi):
         if path is not None and not Path(path).is_file():
             raise RingError(f"ring {kind} at {corner.name}: missing card file {path}")
+    if card.kind == "vs":
+        try:
+            asap7.read_cards(card, corner.process)
+        except KitError as error:
+            raise RingError(f"ring {kind} at {corner.name}: {error}") from None
     if sorted(netlist.ports) != sorted(["VSS", "VDD", INPUT_PIN, OUTPUT_PIN]):
         raise RingError(f"{netlist.source}: {netlist.name} has ports {' '.join(netlist.ports)}, "
                         f"expected VSS, VDD, {INPUT_PIN} and {OUTPUT_PIN}")
@@ -147,7 +153,7 @@ def read_result(path):
         if not valid:
             raise RingError(f"{path}: {key} is {value!r}, not a {kind.__name__}")
 
-    # Check the ring and the verdict
+    # Check ring and verdict
     expected = {"cell": CELL, "stages": STAGES, "fanout": FANOUT, "limit": LIMIT}
     for key, value in expected.items():
         if result[key] != value:

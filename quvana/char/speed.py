@@ -1,18 +1,26 @@
 """Arc decks for a model speed comparison"""
 
 import argparse
+import os
 import shlex
 import sys
 
 from quvana import cli, files, paths
 from quvana.char import measure
+from quvana.char.function import FunctionError
+from quvana.char.waveform import WaveformError
+from quvana.kit import KitError
+from quvana.liberty.header import LibertyError
+from quvana.spice import SpiceError
 
 # The arc compared, slew in ps and load in fF, and the smaller entry whose BSIM-CMG figures plan its window
 # Take the kit's largest entry, so that the transient and not ngspice's start-up sets the time.
 ENTRY = (320.0, 368.64)
 PLANNING_ENTRY = (40.0, 92.16)
 KINDS = ("vs", "bsimcmg")
-RUNS = 5
+RUNS = 20
+
+FAILURES = (KitError, LibertyError, SpiceError, measure.MeasureError, FunctionError, WaveformError)
 
 
 def write_decks(cell: str, corner: str, related_pin: str, output_pin: str, folder) -> dict:
@@ -45,14 +53,15 @@ def main(argv=None) -> int:
     folder = paths.BUILD / "speed" / arguments.corner / arguments.cell
     try:
         written = write_decks(arguments.cell, arguments.corner, arguments.related_pin, arguments.output_pin, folder)
-    except measure.MeasureError as error:
+    except FAILURES as error:
         print(f"speed: {error}", file=sys.stderr)
         return 1
     for kind, path in written.items():
         print(f"speed: wrote {path}")
 
-    # Print the paired timing
-    command = (f"cd {shlex.quote(str(folder))} && farm-bench -n {RUNS} --pin 0 --timeout 600"
+    # Print the paired timing on the last core that this process may use
+    core = max(os.sched_getaffinity(0))
+    command = (f"cd {shlex.quote(str(folder))} && farm-bench -n {RUNS} --pin {core} --timeout 600"
                f" --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp")
     print(f"speed: time the pair, VS over BSIM-CMG, with: {command}")
     return 0

@@ -288,7 +288,7 @@ def main(argv=None) -> int:
         figures = scale_figures(arguments.cell, arguments.corner, REPORTED_SCALE, arguments.jobs)
     except (WhatIfError, KitError, LibertyError, SpiceError, SweepError, measure.MeasureError, grid.GridError,
             cards.CardError) as error:
-        print(f"what-if {arguments.cell} {arguments.corner}: cannot run: {error}", file=sys.stderr)
+        print(f"what-if {arguments.cell} {arguments.corner}: cannot run: {cli.describe(error)}", file=sys.stderr)
         print("whatif: FAIL")
         return 1
 

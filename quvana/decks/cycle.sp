@@ -1,24 +1,6 @@
 * cycle {{ cell }} {{ related_pin }} to {{ output_pin }} at {{ slew_ps }} ps and {{ load_ff }} fF
-{% if card.path %}
-.include {{ card.path }}
-{% endif %}
-
-* Cell
-{{ netlist.text }}
-
-* Bench
-.temp {{ temperature }}
-.options reltol=1e-5 chgtol=1e-18 itl1=400 itl4=100 noacct
-VDD vdd 0 {{ vdd }}
-VSS vss 0 0
-VIN {{ related_pin }} 0 PWL(
-{% for time, volts in pwl %}
-+ {{ "%.9e" | format(time) }} {{ "%.9g" | format(volts) }}
-{% endfor %}
-+ )
-{% for pin, volts in side %}
-VSIDE_{{ pin }} {{ pin }} 0 {{ volts }}
-{% endfor %}
+{% set input_pin = related_pin %}
+{% include "cell_bench.sp" %}
 CLOAD {{ output_pin }} 0 {{ "%.9g" | format(load_ff) }}f
 X1 {{ nodes | join(" ") }} {{ cell }}
 

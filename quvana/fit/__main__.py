@@ -12,8 +12,8 @@ from dataclasses import asdict
 from pathlib import Path
 
 from quvana import cli, paths, spice
-from quvana.fit import benchmark, errors, gate, split, stages, variants
-from quvana.fit.sweeps import INTRINSIC, KIT, TEMPERATURES, SweepError, load_sweep, sweep_card
+from quvana.fit import benchmark, gate, split, stages, variants
+from quvana.fit.sweeps import INTRINSIC, KIT, TEMPERATURES, FigureError, SweepError, load_sweep, sweep_card
 from quvana.kit import KitError, asap7
 from quvana.model import cards, parameters
 
@@ -103,7 +103,7 @@ def fit_one(job: dict) -> dict:
     def log(line):
         print(line, flush=True)
 
-    # Sweep the kit card and its intrinsic copy, from the run cache where they are unchanged
+    # Sweep kit and intrinsic cards
     sweeps = {}
     for variant in (KIT, INTRINSIC):
         log(f"{card}: sweeping the {variant} card at {process} at {', '.join(f'{t:g}' for t in job['temperatures'])} C")
@@ -113,7 +113,7 @@ def fit_one(job: dict) -> dict:
             raise FitError(f"{card}: {variant} sweep failed: {error}") from error
         sweeps[variant] = read_sweep(path, card, variant)
 
-    # Read the kit card's geometry and series resistance
+    # Read kit geometry and resistance
     try:
         geometry = variants.card_geometry(process, card)
         card_resistance = variants.card_resistance(process, card)
@@ -123,11 +123,11 @@ def fit_one(job: dict) -> dict:
         f" xl {geometry['xl'] * 1e9:g} nm, lint {geometry['lint'] * 1e9:g} nm, dlc {geometry['dlc'] * 1e9:g} nm,"
         f" series resistance {card_resistance:.0f} ohm a side")
 
-    # Time the model on the fit set
+    # Time the model
     try:
         figures = benchmark.measure(sweeps, card)
         worst = benchmark.worst_case(stages.BUDGETS, figures)
-    except (benchmark.BenchmarkError, stages.StageError, errors.ErrorsError, split.SplitError) as error:
+    except (benchmark.BenchmarkError, stages.StageError, FigureError, split.SplitError) as error:
         raise FitError(f"{card}: benchmark failed: {error}") from error
     log(f"{card}: {figures['fit_set']['seconds'] * 1e3:.1f} ms an evaluation over {figures['fit_set']['points']}"
         f" fit points; the budgets take up to {worst:.0f} s")
@@ -137,12 +137,12 @@ def fit_one(job: dict) -> dict:
         result = stages.fit_card(sweeps, card, card_resistance, geometry, log=log)
         values = snap_to_bounds(result.values)
         near = stages.near_bounds(sweeps, card, values, result.records)
-    except (stages.StageError, errors.ErrorsError, split.SplitError) as error:
+    except (stages.StageError, FigureError, split.SplitError) as error:
         raise FitError(str(error)) from error
     for entry in near:
         log(f"{card}: {stages.describe_near(entry)}")
 
-    # Hold the card to the device gate and the safe-operation comparison before it is written
+    # Check gate and safe operation
     kit_sweep = sweeps[KIT]
     try:
         sets = gate.evaluate(kit_sweep, values, card)
@@ -219,7 +219,7 @@ def write_results(results: list[dict], out: Path) -> dict[str, Path]:
             partial.unlink(missing_ok=True)
         raise
 
-    # Put the cards in place together, then log their runs
+    # Place cards, then log runs
     for card, partial in partials.items():
         os.replace(partial, targets[card])
     for result in results:
@@ -270,7 +270,7 @@ def main(argv=None) -> int:
         for card in arguments.card
     ]
 
-    # Fit the cards in parallel, one process a card
+    # Fit cards in parallel
     start = time.perf_counter()
     print(f"fitting {', '.join(arguments.card)} at {arguments.process} on {cores} cores: {processes} processes,"
           f" {jobs[0]['jobs']} ngspice workers a card", flush=True)
@@ -289,7 +289,7 @@ def main(argv=None) -> int:
         print(f"fit: wrote nothing to {arguments.out}", file=sys.stderr)
         return 1
 
-    # Write the cards that passed together
+    # Write the passed cards
     try:
         written = write_results(results, arguments.out)
     except cards.CardError as error:

@@ -7,8 +7,8 @@ import time
 import numpy as np
 
 from quvana import cli
-from quvana.fit import errors, split, stages
-from quvana.fit.sweeps import SweepError, load_sweep, sweep_path
+from quvana.fit import split, stages
+from quvana.fit.sweeps import FigureError, SweepError, levels, load_sweep, sweep_path
 from quvana.model import parameters
 
 # Timed evaluations a stage; the median is kept
@@ -40,7 +40,7 @@ def measure(sweeps: dict, card: str, repeats: int = REPEATS) -> dict:
     """Seconds a model evaluation over the whole fit set of both sweeps and over each stage's points, at the table's defaults."""
     targets = stages.CardTargets(sweeps, card)
     values = parameters.defaults()
-    drains = tuple(errors.levels(targets.sweeps[stages.INTRINSIC].capacitance["cv_vds"]))
+    drains = tuple(levels(targets.sweeps[stages.INTRINSIC].capacitance["cv_vds"]))
     every = stages.Stage(
         "fit_set", "every fit point", (),
         (stages.Group("cv", drains=drains),
@@ -101,7 +101,7 @@ def main(argv=None) -> int:
         print(f"{card}: timing {arguments.repeats} evaluations a stage", flush=True)
         try:
             figures = measure(sweeps, card, arguments.repeats)
-        except (stages.StageError, errors.ErrorsError, split.SplitError) as error:
+        except (stages.StageError, FigureError, split.SplitError) as error:
             print(f"benchmark: {error}", file=sys.stderr)
             return 1
         for name, figure in figures.items():
@@ -109,7 +109,7 @@ def main(argv=None) -> int:
             shown = f", budget {budget}, up to {budget * figure['seconds']:.0f} s" if name != "fit_set" else ""
             print(f"{card}: {name}: {figure['points']} points, {figure['seconds'] * 1e3:.1f} ms an evaluation{shown}")
 
-        # Hold the budgets to the allotment
+        # Hold budgets to the allotment
         try:
             seconds = check(stages.BUDGETS, figures)
             print(f"{card}: budgets take up to {seconds:.0f} s of the {ALLOTMENT:.0f} s allotment")

@@ -1,108 +1,14 @@
 """Unseen-point errors of a fitted card"""
 
-from dataclasses import dataclass
-
 import numpy as np
 
 from quvana.fit import split
-from quvana.fit.sweeps import CAPACITANCES, CURRENTS
-from quvana.model import parameters, vs
+from quvana.fit.sweeps import CAPACITANCES, CURRENTS, DRAWN_LENGTH, LEVEL_MATCH, SWEEP_FINS, FigureError, levels
+from quvana.fit.threshold_voltage import overdrive, threshold_lines
+from quvana.model import vs
 
-# Kit instance of every sweep
-LENGTH = 20e-9
-NFIN = 1
-
-# Constant-current threshold, per square of the fin's W/L
-CRITICAL_CURRENT = 100e-9
-
-# Strong inversion lies this far above V_T
+# Strong-inversion overdrive
 STRONG_INVERSION = 0.1
-
-THRESHOLD_SWEEPS = ("idvg_low", "idvg_high")
-
-# Printed biases sit within 1e-9 V of their grid value, so biases are grouped to the microvolt
-MATCH = 1e-6
-BIAS_DIGITS = 6
-
-
-class ErrorsError(ValueError):
-    """A sweep from which a figure cannot be formed."""
-
-
-@dataclass(frozen=True)
-class ThresholdLine:
-    intercept: float
-    slope: float
-    points: tuple[tuple[float, float], ...]
-
-    def at(self, vds):
-        return self.intercept + self.slope * np.asarray(vds)
-
-
-def levels(bias) -> np.ndarray:
-    """Distinct bias values of a set of points, to the microvolt."""
-    return np.unique(np.round(np.asarray(bias, dtype=float), BIAS_DIGITS))
-
-
-# Threshold voltage
-def critical_current(nfin: int = NFIN, length: float = LENGTH) -> float:
-    width = parameters.fin_width(parameters.defaults(), nfin)
-    return CRITICAL_CURRENT * width / length
-
-
-def crossing(vgs, current, level: float, where: str) -> float:
-    """V_gs at which a rising Id-Vg curve first reaches level, interpolated in log current."""
-    vgs = np.asarray(vgs, dtype=float)
-    current = np.asarray(current, dtype=float)
-    order = np.argsort(vgs)
-    vgs, current = vgs[order], current[order]
-    above = np.nonzero(current >= level)[0]
-    if len(above) == 0 or above[0] == 0:
-        raise ErrorsError(f"{where}: the channel current does not cross {level:.3g} A inside the sweep")
-    upper = above[0]
-    lower = upper - 1
-    if current[lower] <= 0:
-        raise ErrorsError(f"{where}: current {current[lower]:.3g} A below the crossing is not positive")
-    fraction = np.log(level / current[lower]) / np.log(current[upper] / current[lower])
-    return float(vgs[lower] + fraction * (vgs[upper] - vgs[lower]))
-
-
-def threshold_lines(sweep: dict, source: str = "sweep") -> dict[float, ThresholdLine]:
-    """Constant-current V_T of the reference at each Id-Vg drain bias, as a line in V_ds for each temperature."""
-    level = critical_current()
-    lines = {}
-    for temperature in np.unique(sweep["temperature"]):
-        points = []
-        for name in THRESHOLD_SWEEPS:
-            chosen = (sweep["sweep"] == name) & (sweep["temperature"] == temperature)
-            for vds in levels(sweep["vds"][chosen]):
-                curve = chosen & (np.abs(sweep["vds"] - vds) < MATCH)
-                where = f"{source}: {name} at {temperature:g} C and V_ds = {vds:g} V"
-                points.append((float(vds), crossing(sweep["vgs"][curve], sweep["ids"][curve], level, where)))
-        if len(points) < 2:
-            raise ErrorsError(f"{source}: fewer than two Id-Vg curves at {temperature:g} C for the V_T line")
-
-        # Fit V_T = intercept + slope * V_ds
-        drains = np.array([point[0] for point in points])
-        thresholds = np.array([point[1] for point in points])
-        slope, intercept = np.polyfit(drains, thresholds, 1)
-        lines[float(temperature)] = ThresholdLine(float(intercept), float(slope), tuple(points))
-    return lines
-
-
-def overdrive(lines: dict[float, ThresholdLine], temperature, vgs, vds) -> np.ndarray:
-    """V_gs - V_T, both from the lower-potential end of the channel, so reversed points count like forward ones."""
-    temperature = np.asarray(temperature, dtype=float)
-    vgs = np.asarray(vgs, dtype=float)
-    vds = np.asarray(vds, dtype=float)
-    result = np.empty_like(vgs)
-    for value in np.unique(temperature):
-        if float(value) not in lines:
-            raise ErrorsError(f"no V_T line at {value:g} C")
-        chosen = temperature == value
-        gate_to_lower = vgs[chosen] - np.minimum(vds[chosen], 0.0)
-        result[chosen] = gate_to_lower - lines[float(value)].at(np.abs(vds[chosen]))
-    return result
 
 
 # Statistics
@@ -115,17 +21,16 @@ def spread(errors, name: str) -> tuple[float, float]:
     """Median and 95th percentile of |error|, numpy's linear interpolation between ranks."""
     magnitude = np.abs(np.asarray(errors, dtype=float))
     if magnitude.size == 0:
-        raise ErrorsError(f"{name}: no points to form a median")
+        raise FigureError(f"{name}: no points to form a median")
     if not np.all(np.isfinite(magnitude)):
-        raise ErrorsError(f"{name}: the model gave a non-finite value")
+        raise FigureError(f"{name}: the model gave a non-finite value")
     return float(np.median(magnitude)), float(np.percentile(magnitude, 95.0))
 
 
-# Model values in the sweep's terms
-# Leakage currents, every swept current but ids
+# Model values in sweep terms
 CURRENT_NAMES = tuple(name for name in CURRENTS if name != "ids")
 
-# Gate and drain steps of vs.capacitances, in the order gate up, gate down, drain up, drain down
+# Probe steps, (drain, gate) pairs
 PROBES = ((0.0, 1.0), (0.0, -1.0), (1.0, 0.0), (-1.0, 0.0))
 
 
@@ -141,19 +46,19 @@ def model_values(values: dict, current_bias: tuple, capacitance_bias: tuple, pol
     count = len(vgs)
     cv_count = len(cv_vgs)
 
-    # Stack the current points and the four probe copies of the C-V points
+    # Stack currents and probe copies
     gate = [polarity * vgs] + [np.add(polarity * cv_vgs, gate_step * probe) for _, gate_step in PROBES]
     drain = [polarity * vds] + [np.add(polarity * cv_vds, drain_step * probe) for drain_step, _ in PROBES]
     kelvin = [temperature] + [cv_temperature] * len(PROBES)
     result = vs.evaluate(values, np.concatenate(drain), np.concatenate(gate), 0.0, 0.0,
-                         np.concatenate(kelvin), NFIN, LENGTH, polarity)
+                         np.concatenate(kelvin), SWEEP_FINS, DRAWN_LENGTH, polarity)
 
     # Read the currents
     currents = {"ids": polarity * result["ich"][:count]}
     for name in CURRENT_NAMES:
         currents[name] = polarity * result[name][:count]
 
-    # Difference the charges as vs.capacitances does
+    # Difference charges as vs.capacitances
     def block(name, number):
         start = count + number * cv_count
         return result[name][start:start + cv_count]
@@ -189,13 +94,13 @@ def strong_inversion(sweep: dict, model_ids, unseen, lines: dict, source: str = 
 def _point(sweep: dict, name: str, vgs: float, vds: float, temperature: float, source: str) -> int:
     chosen = (
         (sweep["sweep"] == name)
-        & (np.abs(sweep["vgs"] - vgs) < MATCH)
-        & (np.abs(sweep["vds"] - vds) < MATCH)
+        & (np.abs(sweep["vgs"] - vgs) < LEVEL_MATCH)
+        & (np.abs(sweep["vds"] - vds) < LEVEL_MATCH)
         & (sweep["temperature"] == temperature)
     )
     found = np.nonzero(chosen)[0]
     if len(found) != 1:
-        raise ErrorsError(f"{source}: {len(found)} {name} points at V_gs = {vgs:g} V, V_ds = {vds:g} V, {temperature:g} C")
+        raise FigureError(f"{source}: {len(found)} {name} points at V_gs = {vgs:g} V, V_ds = {vds:g} V, {temperature:g} C")
     return int(found[0])
 
 
@@ -212,7 +117,7 @@ def unseen_errors(sweep: dict, values: dict, source: str = "sweep") -> dict:
     )
     figures = {"thresholds": {f"{t:g}": [line.intercept, line.slope] for t, line in lines.items()}}
 
-    # Channel current in strong inversion, inside the full-weight reach and past it
+    # Strong inversion by reach
     inside = split.within_full_weight(sweep["vgs"], sweep["vds"])
     figures["strong_inversion"] = strong_inversion(sweep, model["ids"], unseen & inside, lines, source)
     figures["past_supply"] = strong_inversion(sweep, model["ids"], unseen & ~inside, lines, f"{source}: past the reach")[0]
@@ -233,7 +138,7 @@ def unseen_errors(sweep: dict, values: dict, source: str = "sweep") -> dict:
         })
     figures["effective"] = effective
 
-    # Leakage currents, each on its own
+    # Leakage currents
     leakage = {}
     for name in CURRENT_NAMES:
         chosen = unseen & (sweep["vds"] >= 0) & split.above_floor(sweep[name], name)
@@ -261,7 +166,7 @@ def unseen_errors(sweep: dict, values: dict, source: str = "sweep") -> dict:
     # C-V at each drain bias
     cv_rows = []
     for vds in levels(sweep["cv_vds"]):
-        chosen = cv_unseen & (np.abs(sweep["cv_vds"] - vds) < MATCH)
+        chosen = cv_unseen & (np.abs(sweep["cv_vds"] - vds) < LEVEL_MATCH)
         row = {"vds": float(vds), "points": int(chosen.sum())}
         for name in CAPACITANCES:
             median, p95 = spread(relative(capacitance[name][chosen], sweep[name][chosen]), f"{source}: {name}")

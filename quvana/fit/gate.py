@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from quvana import cli, config, spice
-from quvana.fit import errors, safe, split
-from quvana.fit.sweeps import KIT, TEMPERATURES, SweepError, load_sweep, sweep_card, sweep_path
+from quvana.fit import errors, safe, split, threshold_voltage
+from quvana.fit.sweeps import (KIT, LEVEL_MATCH, TEMPERATURES, FigureError, SweepError, load_sweep, sweep_card,
+                               sweep_path)
 from quvana.kit import KitError, asap7
 from quvana.model import cards
 
@@ -88,10 +89,10 @@ def channel_current(values: dict, sweep: dict) -> np.ndarray:
 def evaluate(sweep: dict, values: dict, source: str) -> list[SetResult]:
     """Gate figures of a card on each unseen set; a set that cannot be evaluated raises GateError."""
     try:
-        lines = errors.threshold_lines(sweep, source)
+        lines = threshold_voltage.threshold_lines(sweep, source)
         masks = set_masks(sweep, source)
         model_ids = channel_current(values, sweep)
-    except (errors.ErrorsError, split.SplitError) as error:
+    except (FigureError, split.SplitError) as error:
         raise GateError(str(error)) from error
     swept = sorted(float(value) for value in np.unique(sweep["temperature"]))
 
@@ -108,7 +109,7 @@ def evaluate(sweep: dict, values: dict, source: str) -> list[SetResult]:
 
         try:
             overall = errors.strong_inversion(sweep, model_ids, mask, lines, f"{source}: {name} set")[0]
-        except errors.ErrorsError as error:
+        except FigureError as error:
             raise GateError(str(error)) from error
         results.append(SetResult(name, overall["points"], overall["median"], overall["p95"]))
     return results
@@ -119,7 +120,7 @@ def safe_operation(sweep: dict, values: dict, source: str) -> safe.Comparison:
     """Signs of g_m and g_ds of the card against BSIM-CMG's on the sweep's forward curves."""
     try:
         return safe.compare(sweep, channel_current(values, sweep), source)
-    except (safe.SafeError, errors.ErrorsError) as error:
+    except (safe.SafeError, FigureError) as error:
         raise GateError(str(error)) from error
 
 
@@ -169,7 +170,7 @@ def read_card(path: Path) -> tuple[dict, dict]:
     if not isinstance(meta, dict):
         raise GateError(f"{path}: no 'meta' object")
 
-    # Check the record of what was swept
+    # Check the sweep record
     temperatures = meta.get("temperatures")
     if (not isinstance(temperatures, list) or not temperatures
             or not all(isinstance(value, (int, float)) for value in temperatures)):
@@ -186,7 +187,7 @@ def fits_card(sweep: dict, card: str, temperatures, vdd: float, variant: str = K
     return (str(sweep["model_name"]) == card
             and str(sweep["variant"]) == variant
             and int(sweep["polarity"]) == cards.polarity(card)
-            and abs(float(sweep["vdd"]) - vdd) < errors.MATCH
+            and abs(float(sweep["vdd"]) - vdd) < LEVEL_MATCH
             and set(np.unique(sweep["temperature"]).tolist()) == {float(value) for value in temperatures})
 
 
@@ -237,7 +238,7 @@ def read_pending(path: Path) -> dict[str, str]:
             continue
         key, where = words[0], f"{path} line {number}"
 
-        # Check the card and the reason
+        # Check card and reason
         parts = key.removeprefix(CARD_ROW).split("/")
         card = "/".join(parts[:2])
         if len(parts) not in (2, 3) or not all(parts) or card not in known:
@@ -261,7 +262,7 @@ def configured_cards(path: Path) -> dict[str, list[str]]:
     except config.ConfigError as error:
         raise GateError(str(error)) from error
 
-    # Map corners to processes and flavours to cards as the characteriser does
+    # Map corners and flavours
     used = {}
     try:
         for corner, cell in facts["builds"]:
@@ -354,7 +355,7 @@ def main(argv=None) -> int:
         print(f"gate: failed: {error}", file=sys.stderr)
         return 1
 
-    # Evaluate every committed card, each on its own
+    # Evaluate each committed card
     known = asap7.kit_cards()
     committed = {f"{path.parent.name}/{path.stem}": path for path in found}
     verdicts = {}
@@ -365,7 +366,7 @@ def main(argv=None) -> int:
         passed, figures = judge_committed(path, jobs)
         verdicts[card] = committed_verdict(card, passed, figures, card in listed, arguments.pending)
 
-    # Sweep the cards that are not committed, then account for them
+    # Sweep and list uncommitted cards
     for card in known:
         if card in committed:
             continue
@@ -378,7 +379,7 @@ def main(argv=None) -> int:
         verdicts[card] = uncommitted_verdict(card, card in listed, used.get(card, []), arguments.models,
                                              arguments.pending, arguments.config)
 
-    # Print one line a card, in the kit's order
+    # Print cards in kit order
     ordered = [verdicts[card] for card in known] + [verdicts[card] for card in committed if card not in known]
     for verdict in ordered:
         print(verdict.line(), flush=True)

@@ -4,14 +4,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from quvana.fit.errors import BIAS_DIGITS, MATCH, levels
 from quvana.fit.split import REVERSED_SWEEP
-from quvana.fit.sweeps import DRAIN_REACH, GATE_REACH
+from quvana.fit.sweeps import BIAS_DIGITS, DRAIN_REACH, GATE_REACH, LEVEL_MATCH, levels
 
 # Share of a curve's largest BSIM-CMG conductance that an interval must exceed to be compared
 SHARE = 0.01
 
-# Swept axis of each forward sweep
+# Forward sweeps' swept axis
 AXES = {
     "idvg_low": "vgs",
     "idvg_high": "vgs",
@@ -121,13 +120,13 @@ def _compare_curve(curve, reach, held_reach, header: tuple, where: str) -> tuple
     reference = np.diff(reference_ids) / step
     model = np.diff(model_ids) / step
 
-    # Keep intervals with both ends inside the reach
-    inside = (np.abs(swept) <= reach + MATCH) & (np.abs(held) <= held_reach + MATCH)
+    # Keep intervals inside the reach
+    inside = (np.abs(swept) <= reach + LEVEL_MATCH) & (np.abs(held) <= held_reach + LEVEL_MATCH)
     kept = inside[:-1] & inside[1:]
     if not kept.any():
         return 0, []
 
-    # Compare where BSIM-CMG's conductance exceeds its share of the curve's largest
+    # Compare conducting intervals
     largest = np.max(np.abs(reference[kept]))
     compared = kept & (np.abs(reference) > SHARE * largest)
     found = [
@@ -143,7 +142,7 @@ def compare(sweep: dict, model_ids, source: str = "sweep") -> Comparison:
     reach = {"vgs": vdd + GATE_REACH, "vds": vdd + DRAIN_REACH}
 
     # Leave out V_ds < 0 to the microvolt, as a V_ds = 0 point may print up to 1e-9 V below zero
-    forward = (points["sweep"] != REVERSED_SWEEP) & (points["vds"] >= -MATCH)
+    forward = (points["sweep"] != REVERSED_SWEEP) & (points["vds"] >= -LEVEL_MATCH)
     if not forward.any():
         raise SafeError(f"{source}: the sweep holds no forward points")
 

@@ -7,8 +7,8 @@ import math
 import lmfit
 import numpy as np
 
-from quvana.fit import errors, identify, split
-from quvana.fit.sweeps import INTRINSIC, KIT, bias_table
+from quvana.fit import errors, identify, split, threshold_voltage
+from quvana.fit.sweeps import INTRINSIC, KIT, LEVEL_MATCH, bias_table, levels
 from quvana.model import parameters
 
 # Early stages see every fourth fit point of each current group
@@ -153,8 +153,8 @@ HIGH = ("eta0", "nd", "vth", "vsat0", "beta1", "beta2", "ptwg")
 RESISTANCE = ("rs",)
 GIDL = ("agidl", "bgidl", "egidl")
 PARTITION = ("theta", "thetasat", "thetabt")
-GATE = ("aigc", "bigc", "cigc", "pigcd")
-EDGE = ("aigsd", "bigsd", "cigsd", "vfbsd")
+GATE_TUNNELLING = ("aigc", "bigc", "cigc", "pigcd")
+EDGE_TUNNELLING = ("aigsd", "bigsd", "cigsd", "vfbsd")
 TEMPERATURE = ("dvtt", "vtht", "ute", "vsatt", "ptwgt", "tgidl", "igt")
 
 
@@ -190,8 +190,8 @@ def stage_plan(vdd: float) -> tuple[Stage, ...]:
               (below,) + above(("idvg_high", "idvd")), ftol=CHANNEL_FTOL),
         Stage("partition", "charge partition", PARTITION, (Group("cv", drains=(half, vdd)),), stride=1),
         Stage("gidl", "GIDL", GIDL, (Group("igidl", CURRENT_SWEEPS),), stride=1),
-        Stage("gate", "gate tunnelling", GATE, (Group("igcs", CURRENT_SWEEPS), Group("igcd", CURRENT_SWEEPS))),
-        Stage("edge", "edge tunnelling", EDGE, (Group("igs", CURRENT_SWEEPS), Group("igd", CURRENT_SWEEPS))),
+        Stage("gate", "gate tunnelling", GATE_TUNNELLING, (Group("igcs", CURRENT_SWEEPS), Group("igcd", CURRENT_SWEEPS))),
+        Stage("edge", "edge tunnelling", EDGE_TUNNELLING, (Group("igs", CURRENT_SWEEPS), Group("igd", CURRENT_SWEEPS))),
         Stage("resistance", "series resistance on the kit card", RESISTANCE, above(CURRENT_SWEEPS, source=KIT)),
         Stage("temperature", "temperature laws of eq. 12", TEMPERATURE,
               (below,) + above(CURRENT_SWEEPS) + leakage[:2], all_temperatures=True),
@@ -224,9 +224,9 @@ class Targets:
         # Keep the fit points
         self.current = {key: np.asarray(sweep[key])[fit] for key in
                         ("sweep", "index", "temperature", "vgs", "vds", "ids", *errors.CURRENT_NAMES)}
-        lines = errors.threshold_lines(self.current, source)
+        lines = threshold_voltage.threshold_lines(self.current, source)
         self.lines = lines
-        self.current["overdrive"] = errors.overdrive(lines, self.current["temperature"], self.current["vgs"], self.current["vds"])
+        self.current["overdrive"] = threshold_voltage.overdrive(lines, self.current["temperature"], self.current["vgs"], self.current["vds"])
         self.capacitance = {key: np.asarray(sweep[key])[cv_fit] for key in
                             ("cv_index", "cv_temperature", "cv_vgs", "cv_vds", *errors.CAPACITANCES)}
 
@@ -243,7 +243,7 @@ class Targets:
     def capacitance_rows(self, group: Group, stride: int) -> np.ndarray:
         chosen = np.zeros(len(self.capacitance["cv_vds"]), dtype=bool)
         for drain in group.drains:
-            chosen |= np.abs(self.capacitance["cv_vds"] - drain) < errors.MATCH
+            chosen |= np.abs(self.capacitance["cv_vds"] - drain) < LEVEL_MATCH
         return np.nonzero(chosen)[0][::stride]
 
     def sign_pairs(self, group: Group) -> tuple[np.ndarray, np.ndarray]:
@@ -256,9 +256,9 @@ class Targets:
             held = "vgs" if axis == "vds" else "vds"
             on_sweep = (current["sweep"] == name) & (current["vds"] >= 0)
             for temperature in np.unique(current["temperature"][on_sweep]):
-                for level in errors.levels(current[held][on_sweep & (current["temperature"] == temperature)]):
+                for level in levels(current[held][on_sweep & (current["temperature"] == temperature)]):
                     curve = np.nonzero(on_sweep & (current["temperature"] == temperature)
-                                       & (np.abs(current[held] - level) < errors.MATCH))[0]
+                                       & (np.abs(current[held] - level) < LEVEL_MATCH))[0]
                     curve = curve[np.argsort(current[axis][curve])]
                     steps = np.diff(current["ids"][curve])
                     if len(steps) == 0:

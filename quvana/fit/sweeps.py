@@ -23,7 +23,7 @@ TEMPERATURES = (-40.0, 0.0, 25.0, 75.0, 100.0, 125.0)
 CURRENTS = ("ids", "igidl", "igisl", "igcs", "igcd", "igs", "igd")
 CAPACITANCES = ("cgg", "cgd", "cdg", "cdd")
 
-# Drain and source terminal currents, kept to check the current balance at every point
+# Terminal currents for the balance
 TERMINAL_CURRENTS = ("ideff", "iseff")
 
 # Solver tolerances of the sweep and agreement decks
@@ -31,13 +31,18 @@ TERMINAL_CURRENTS = ("ideff", "iseff")
 # another for the same subthreshold point.
 TOLERANCES = {"abstol": 1e-18, "reltol": 1e-8, "vntol": 1e-12}
 
-KIT_INSTANCE = "L=2e-08 nfin=1"
+# Kit instance of every sweep
+DRAWN_LENGTH = 20e-9
+SWEEP_FINS = 1
+KIT_INSTANCE = f"L={DRAWN_LENGTH:g} nfin={SWEEP_FINS}"
+
+# C-V signal frequency
 CV_FREQUENCY = 1e6
 
-# Terminal drive of the sweep and agreement decks: a current source across this many ohms
+# Terminal drive resistance
 DRIVE_RESISTANCE = 1e-6
 
-# Sign convention written into every sweep file
+# Sweep file sign convention
 CONVENTION = (
     "bias and currents in the device's own terms: p-device voltages and currents are multiplied by -1;"
     " currents by terminal, ids from drain to source, gate currents from the gate"
@@ -50,9 +55,23 @@ BIAS_MATCH = 1e-9
 BALANCE_MATCH = 1e-9
 BALANCE_FLOOR = 1e-21
 
+# Bias levels
+# Printed biases sit within BIAS_MATCH of their grid value, so biases are grouped to the microvolt
+LEVEL_MATCH = 1e-6
+BIAS_DIGITS = 6
+
 
 class SweepError(Exception):
     """A sweep that cannot be set up, read or assembled."""
+
+
+class FigureError(ValueError):
+    """A sweep from which a figure cannot be formed."""
+
+
+def levels(bias) -> np.ndarray:
+    """Distinct bias values of a set of points, to the microvolt."""
+    return np.unique(np.round(np.asarray(bias, dtype=float), BIAS_DIGITS))
 
 
 @dataclass(frozen=True)
@@ -209,7 +228,7 @@ def read_curve(name: str, values: dict, sweep: Sweep, fixed: float, quantities) 
     grid = sweep.grid.values()
     swept, held = ("vds", "vgs") if sweep.axis == "vds" else ("vgs", "vds")
 
-    # Check the count and bias of every point
+    # Check point counts and biases
     for quantity in (swept, held, *quantities):
         count = len(values.get(quantity, []))
         if count != len(grid):
@@ -259,7 +278,7 @@ def sweep_model(model: DeviceModel, temperatures=(25.0,), vdd: float = 0.7, jobs
     decks = sweep_decks(model, temperatures, vdd)
     results = spice.run_all({name: deck.text for name, deck in decks.items()}, jobs=jobs)
 
-    # Gather the points of each deck
+    # Gather each deck's points
     current_curves = []
     capacitance_curves = []
     for name, (temperature, sweep, fixed, _) in decks.items():

@@ -10,13 +10,13 @@ from typing import Callable
 import numpy as np
 
 from quvana import cli, paths, spice
-from quvana.fit import errors, points, sweeps, variants
+from quvana.fit import errors, points, sweeps, threshold_voltage, variants
 from quvana.fit.__main__ import FitError, supply_of
 from quvana.fit.sweeps import DeviceModel, Grid, SweepError
 from quvana.kit import KitError, asap7
 from quvana.model import cards
 
-# Id-Vg run of the constant-current V_T
+# Constant-current V_T run
 GATE = Grid(0.0, 0.6, 0.005)
 LINEAR_DRAIN = 0.05
 TEMPERATURE = 25.0
@@ -75,7 +75,7 @@ def extracted_threshold(model: DeviceModel, vds: float, temperature: float = TEM
     vgs = GATE.values()
     data = points.operating_points(model, vgs, np.full_like(vgs, vds), temperature, jobs)
     where = f"{model.label} at V_ds = {vds:g} V, {temperature:g} C"
-    return errors.crossing(data["vgs"], data["ids"], errors.critical_current(), where)
+    return threshold_voltage.crossing(data["vgs"], data["ids"], threshold_voltage.critical_current(), where)
 
 
 def model_currents(values: dict, polarity: int, vgs, vds, temperature: float = TEMPERATURE) -> np.ndarray:
@@ -92,7 +92,7 @@ def model_threshold(values: dict, polarity: int, vds: float, temperature: float 
     vgs = GATE.values()
     ids = model_currents(values, polarity, vgs, vds, temperature)
     where = f"VS card at V_ds = {vds:g} V, {temperature:g} C"
-    return errors.crossing(vgs, ids, errors.critical_current(), where)
+    return threshold_voltage.crossing(vgs, ids, threshold_voltage.critical_current(), where)
 
 
 def model_shift(values: dict, polarity: int, shift: float, vds: float) -> float:
@@ -145,7 +145,7 @@ def matched_phig(process: str, card: str, shift: float, jobs=None) -> Match:
     except ThresholdError as error:
         raise ThresholdError(f"{process}/{card}: phig for a {1e3 * shift:+g} mV shift: {error}") from None
 
-    # Measure both shifts of the matched copy
+    # Measure both matched shifts
     copy = phig_copy(process, card, phig)
     linear = extracted_threshold(copy, LINEAR_DRAIN, jobs=jobs) - base
     supply = extracted_threshold(copy, vdd, jobs=jobs) - extracted_threshold(kit, vdd, jobs=jobs)
@@ -167,7 +167,7 @@ def device_changes(process: str, values: dict, match: Match, vdd: float, jobs=No
     vgs = np.array([vdd, vdd / 2])
     vds = np.array([vdd, vdd])
 
-    # Run both sides at the same biases
+    # Run both at equal biases
     model = model_currents(dict(values, vt0=values["vt0"] + shift), kit.polarity, vgs, vds)
     model = model / model_currents(values, kit.polarity, vgs, vds) - 1.0
     reference = points.operating_points(copy, vgs, vds, TEMPERATURE, jobs)["ids"]
@@ -192,7 +192,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     process, shift = arguments.process, arguments.shift
 
-    # Read every input before the first run
+    # Read inputs before running
     folder = arguments.models / process
     if not folder.is_dir():
         raise ThresholdError(f"models folder {paths.shown(folder)} not found")
@@ -231,6 +231,6 @@ def main(argv=None) -> int:
 if __name__ == "__main__":
     # Run the imported module's main, so that its error classes are those that the functions raise
     from quvana.fit import threshold
-    failures = (threshold.ThresholdError, SweepError, spice.SpiceError, errors.ErrorsError, cards.CardError,
+    failures = (threshold.ThresholdError, SweepError, spice.SpiceError, sweeps.FigureError, cards.CardError,
                 FitError, KitError)
     sys.exit(cli.run("threshold", threshold.main, failures))

@@ -6,12 +6,11 @@ import re
 from pathlib import Path
 
 from quvana import files, paths, spice
-from quvana.fit import errors, points, sweeps
+from quvana.fit import points, sweeps
 from quvana.fit.sweeps import DeviceModel, SweepError
 from quvana.model import parameters
 
 # Series resistance terms of the kit cards under rdsmod = 0: rdswmin + rdsw + lrdsw * 1e-6 / Leff, per unit width
-INTRINSIC = "intrinsic"
 SERIES_RESISTANCE = ("rdsw", "rdswmin", "lrdsw")
 
 # Card text
@@ -20,7 +19,7 @@ PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
 PARAMETER_NAME = re.compile(r"[A-Za-z_]\w*")
 VARIANT_NAME = re.compile(r"\w[\w.+-]*")
 
-# Card parameters that card_resistance takes at their BSIM-CMG defaults
+# Defaults card_resistance assumes
 RESISTANCE_NEUTRAL = {"prwgs": 0.0, "wr": 1.0, "prt": 0.0, "nrdsw": 0.0, "prdsw": 0.0, "dlbin": 0.0, "deltaw": 0.0}
 
 # Values read back from the device may differ from those written by the print's rounding alone
@@ -50,7 +49,7 @@ def _card_lines(lines: list[str], card: str, path: Path) -> tuple[int, int]:
     if len(starts) > 1:
         raise VariantError(f"card {card!r} is defined {len(starts)} times in {path}")
 
-    # Take continuation, comment and blank lines up to the next statement
+    # Take the card's following lines
     end = starts[0] + 1
     while end < len(lines) and (lines[end][:1] in ("+", "*") or not lines[end].strip()):
         end += 1
@@ -133,7 +132,7 @@ def card_resistance(process: str, card: str) -> float:
         if value != neutral:
             raise VariantError(f"card {card} in {path} sets {name} = {value:g}, which the resistance a side takes"
                                f" as {neutral:g}")
-    length = parameters.transport_length(listed, errors.LENGTH)
+    length = parameters.transport_length(listed, sweeps.DRAWN_LENGTH)
     width = parameters.fin_width(listed, 1)
     per_width = listed["rdswmin"] + listed["rdsw"] + listed["lrdsw"] * 1e-6 / length
     return 0.5 * RESISTANCE_SMOOTHING * per_width / (width * 1e6)
@@ -163,13 +162,13 @@ def _set_values(lines: list[str], card: str, values: dict[str, float], path: Pat
     entries = _read_card(lines, card, path)
     first, end = _card_lines(lines, card, path)
 
-    # Replace listed values in place, right to left along each line
+    # Replace values right to left
     listed = sorted((entries[parameter], value) for parameter, value in values.items() if parameter in entries)
     for entry, value in reversed(listed):
         line = lines[entry.line]
         lines[entry.line] = f"{line[:entry.start]}{value:.12g}{line[entry.end:]}"
 
-    # Add the others after the card's last continuation line
+    # Append the other values
     added = [f"+{parameter} = {value:.12g}\n" for parameter, value in values.items() if parameter not in entries]
     last = max(index for index in range(first, end) if index == first or lines[index].startswith("+"))
     if not lines[last].endswith("\n"):
@@ -191,6 +190,22 @@ def _read_back(model: DeviceModel, values: dict[str, float]) -> None:
             )
 
 
+def _write_checked(path: Path, lines: list[str], check) -> None:
+    # Remove the copy and the folders made for it when its check fails, so that a failed run leaves neither
+    made = [folder for folder in (path.parent, *path.parent.parents) if not folder.exists()]
+    files.write_text(path, "".join(lines))
+    try:
+        check()
+    except BaseException:
+        path.unlink(missing_ok=True)
+        for folder in made:
+            try:
+                folder.rmdir()
+            except OSError:
+                break
+        raise
+
+
 def variant_path(process: str, card: str, name: str) -> Path:
     return paths.BUILD / "cards" / process / card / name / f"7nm_{process}.pm"
 
@@ -204,9 +219,8 @@ def variant_model(process: str, card: str, name: str, values: dict[str, float]) 
     _set_values(lines, card, values, kit.model_file)
 
     path = variant_path(process, card, name)
-    files.write_text(path, "".join(lines))
     model = dataclasses.replace(kit, label=f"{process}/{card}/{name}", model_file=path)
-    _read_back(model, values)
+    _write_checked(path, lines, lambda: _read_back(model, values))
     return model
 
 
@@ -231,23 +245,26 @@ def cards_model(process: str, cards: dict[str, dict[str, float]], name: str) -> 
     kits = {card: sweeps.kit_model(process, card) for card in cards}
     checked = {card: _checked_values(process, card, name, values) for card, values in cards.items()}
 
-    # Set each card in turn on one copy of the process's model file
+    # Set cards on one copy
     source = next(iter(kits.values()))
     lines = _kit_lines(source)
     for card, values in checked.items():
         _set_values(lines, card, values, source.model_file)
 
     path = cards_path(process, name)
-    files.write_text(path, "".join(lines))
     models = {
         card: dataclasses.replace(kit, label=f"{process}/{name}/{card}", model_file=path)
         for card, kit in kits.items()
     }
-    for card, values in checked.items():
-        _read_back(models[card], values)
+
+    def read_back_each():
+        for card, values in checked.items():
+            _read_back(models[card], values)
+
+    _write_checked(path, lines, read_back_each)
     return CardsModel(path, models)
 
 
 def intrinsic_model(process: str, card: str) -> DeviceModel:
     """The card copy with its series resistance at zero."""
-    return variant_model(process, card, INTRINSIC, dict.fromkeys(SERIES_RESISTANCE, 0.0))
+    return variant_model(process, card, sweeps.INTRINSIC, dict.fromkeys(SERIES_RESISTANCE, 0.0))

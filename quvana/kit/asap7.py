@@ -19,14 +19,16 @@ FLAVOURS = {"R": "rvt", "L": "lvt", "SL": "slvt"}
 THRESHOLD_TAGS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CELL_SUFFIX = "_ASAP7_75t_"
 
-# Liberty cell groups, searched in this order
+# Cell groups in search order
 GROUPS = ("INVBUF", "SIMPLE", "AO", "OA", "SEQ")
 
 TIMING_TABLES = DELAY_TABLES + CONSTRAINT_TABLES
 
-CARD_KINDS = ("vs", "bsimcmg")
+# Card kinds
+REFERENCE_KIND = "bsimcmg"
+CARD_KINDS = ("vs", REFERENCE_KIND)
 
-# Model files of the kit, one a process, each holding an nmos and a pmos card of every threshold
+# Model files, one a process
 PROCESSES = ("TT", "FF", "SS")
 DEVICES = ("nmos", "pmos")
 
@@ -211,10 +213,39 @@ def card_file(process, kind="vs"):
 
 
 def card(flavour_name, corner, kind="vs"):
+    """Cards of a flavour at a corner; the kit's BSIM-CMG cards are read in full before any run loads them."""
     check_flavour(flavour_name)
     threshold = FLAVOURS[flavour_name]
-    path, osdi = card_file(corner_of(corner).process, kind)
-    return Card(path, osdi, model_name("nmos", threshold), model_name("pmos", threshold), kind)
+    process = corner_of(corner).process
+    path, osdi = card_file(process, kind)
+    found = Card(path, osdi, model_name("nmos", threshold), model_name("pmos", threshold), kind)
+    if kind == "bsimcmg":
+        read_cards(found, process)
+    return found
+
+
+def read_cards(found, process):
+    """Every value of the n and the p card of a card file, read as the sweeps read the kit's.
+
+    ngspice reads phig = 4.3x2 as 4.3 and says nothing, so a value that is not a number fails
+    here naming its line. A VS card file holds only the fitted cards, so a card that it lacks
+    fails as not fitted.
+    """
+    # Import here, since the card reader builds on this module
+    from quvana.fit import variants
+
+    lines = require(found.path).read_text(encoding="latin-1").splitlines(keepends=True)
+    if found.kind == "vs":
+        defined = {match.group(1).lower() for line in lines if (match := variants.MODEL_LINE.match(line))}
+        unfitted = [f"{process}/{name}" for name in (found.nmos, found.pmos) if name.lower() not in defined]
+        if unfitted:
+            verb = "is" if len(unfitted) == 1 else "are"
+            raise KitError(f"{found.path}: {' and '.join(unfitted)} {verb} not fitted")
+    for name in (found.nmos, found.pmos):
+        try:
+            variants._read_card(lines, name, found.path)
+        except variants.VariantError as error:
+            raise KitError(str(error)) from None
 
 
 # Cell netlists
@@ -282,7 +313,7 @@ def cell_netlist(cell):
     if cell not in found:
         raise KitError(f"cell {cell} is not in {path}")
 
-    # Collect the cell and the parasitic subcircuits it calls
+    # Collect cell and parasitic subcircuits
     order = []
     pending = [cell]
     while pending:
@@ -432,7 +463,7 @@ def kit_cell(cell, corner):
         pins.append(pin)
     result = KitCell(cell, path, pins)
 
-    # Derive limits from the last index values of the delay tables
+    # Derive limits from delay indices
     def delay_tables(arcs):
         return [table for arc in arcs for kind, table in arc.tables.items() if kind in DELAY_TABLES]
 

@@ -160,8 +160,13 @@ def table_templates(header, used):
 
 def merge(flavour, corner, cell_files, out_path, header=None, check=True, kit_name="asap7"):
     """Write one library from per-cell files made with the VS cards; a failure leaves no file at out_path."""
-    kit = load(kit_name)
     out_path = Path(out_path)
+
+    # Remove an earlier library first, so that a failed merge leaves none that signoff could read as current
+    if out_path.is_file():
+        out_path.unlink()
+
+    kit = load(kit_name)
     cell_files = [Path(path) for path in cell_files]
     if not cell_files:
         raise LibertyError(f"no cell files to merge into {out_path}")

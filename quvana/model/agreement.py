@@ -10,7 +10,7 @@ import jinja2
 import numpy as np
 
 from quvana import cli, paths, spice
-from quvana.fit.sweeps import CURRENTS, DRIVE_RESISTANCE, TOLERANCES
+from quvana.fit.sweeps import BIAS_MATCH, CURRENTS, DRAWN_LENGTH, DRIVE_RESISTANCE, TOLERANCES
 from quvana.model import cards, parameters, vs
 
 # Bounds of the agreement check
@@ -19,13 +19,12 @@ CURRENT_FLOOR = 1e-18
 CHARGE_FLOOR = 1e-24
 CHARGES = ("qg", "qd", "qs", "qb")
 
-# Agreement grid, in the frame of an n device
+# Agreement grid, n-device frame
 TEMPERATURES = (-40.0, 25.0, 125.0)
 GATE_VOLTAGES = (-0.3, -0.1, 0.1, 0.3, 0.5, 0.7, 0.8)
 DRAIN_VOLTAGES = (-0.8, -0.35, -0.05, 0.0, 0.05, 0.35, 0.8)
 SOURCE_VOLTAGES = (0.0, 0.35)
 NFIN = 2
-LENGTH = 20e-9
 
 # Gummel symmetry samples and bounds
 # Samples 50 uV apart lie well inside the 5 mV smoothing of |V_dsi|, so the one-sided differences of a
@@ -59,7 +58,6 @@ STEPPING = f"optran 1 {GMIN_STEPS} {SOURCE_STEPS} 0 1e-6 0"
 # stalled that way with the fitted cards. A terminal then sits I*R from its set value, up to a few
 # 1e-10 V on this grid, so the deck prints the node voltages reached and NumPy is evaluated at those.
 TERMINALS = (("drain", "d"), ("gate", "g"), ("source", "s"), ("body", "b"))
-BIAS_MATCH = 1e-9
 
 DECK = jinja2.Template(
     """* {{ name }}
@@ -127,7 +125,7 @@ def compare(numpy_values: dict, device_values: dict, quantities, where: str) -> 
     """The worst point of each quantity against 1e-6 of the larger value or the quantity's floor."""
     worst = []
     for quantity in quantities:
-        # Check both sides hold the quantity
+        # Check both sides' quantity
         for side, values in (("NumPy", numpy_values), ("device", device_values)):
             if quantity not in values:
                 raise AgreementError(f"{where}: {side} values have no '{quantity}'")
@@ -140,7 +138,7 @@ def compare(numpy_values: dict, device_values: dict, quantities, where: str) -> 
         if not (np.all(np.isfinite(ours)) and np.all(np.isfinite(theirs))):
             raise AgreementError(f"{where}: '{quantity}' holds a value that is not finite")
 
-        # Pick the point furthest past its bound
+        # Pick the worst point
         bound = np.maximum(RELATIVE_BOUND * np.maximum(np.abs(ours), np.abs(theirs)), floor_of(quantity))
         ratio = np.abs(ours - theirs) / bound
         index = int(np.argmax(ratio))
@@ -172,7 +170,7 @@ def agreement_deck(name: str, device_type: int, values: dict, celsius: float, po
         terminals=TERMINALS,
         drive_resistance=DRIVE_RESISTANCE,
         model=model,
-        length=LENGTH,
+        length=DRAWN_LENGTH,
         nfin=NFIN,
         osdi=Path(osdi).resolve(),
         stepping=STEPPING,
@@ -206,7 +204,7 @@ def reached_voltages(result: dict, points, where: str) -> np.ndarray:
         columns.append(result[key])
     reached = np.array(columns, dtype=float).T
 
-    # Check that every drive held its node
+    # Check every drive held
     offset = np.abs(reached - points)
     index, column = np.unravel_index(int(np.argmax(offset)), offset.shape)
     if offset[index, column] > BIAS_MATCH:
@@ -240,11 +238,11 @@ def run_agreement(by_type: dict[int, dict], osdi=OSDI, temperatures=TEMPERATURES
     print(f"running {len(decks)} agreement decks")
     results = spice.run_all(decks, jobs=jobs)
 
-    # Evaluate NumPy at the voltages the device saw
+    # Evaluate NumPy at seen voltages
     report = {}
     for name, (device_type, values, celsius, points) in cases.items():
         drain, gate, source, body = reached_voltages(results[name], points, name).T
-        ours = vs.evaluate(values, drain, gate, source, body, celsius, NFIN, LENGTH, device_type)
+        ours = vs.evaluate(values, drain, gate, source, body, celsius, NFIN, DRAWN_LENGTH, device_type)
         report[name] = compare(ours, device_values(results[name], name), CURRENTS + CHARGES, name)
     return report
 
@@ -330,7 +328,7 @@ print i(vd)
 
 def gummel_currents_numpy(values, gate, celsius=25.0, device_type=1, offsets=None) -> np.ndarray:
     offsets = gummel_offsets() if offsets is None else np.asarray(offsets)
-    result = vs.evaluate(values, offsets, gate, -offsets, 0.0, celsius, 1, LENGTH, device_type)
+    result = vs.evaluate(values, offsets, gate, -offsets, 0.0, celsius, 1, DRAWN_LENGTH, device_type)
     return result["id"]
 
 
@@ -344,7 +342,7 @@ def gummel_deck(name: str, device_type: int, values: dict, gate: float, celsius:
         card=cards.model_text(model, device_type, values, name),
         gate=gate,
         model=model,
-        length=LENGTH,
+        length=DRAWN_LENGTH,
         osdi=Path(check_osdi(osdi)).resolve(),
         stepping=STEPPING,
         offsets=[float(offset) for offset in offsets],
@@ -411,7 +409,7 @@ def declaration_mismatches(text: str, source: str) -> list[str]:
         if name not in table_names and name not in MODULE_PARAMETERS:
             mismatches.append(f"{source}: declared parameter {name} is not in the table")
 
-    # Compare each declaration with its entry
+    # Compare declarations with entries
     for entry in parameters.PARAMETERS:
         match = declared.get(entry.name)
         if match is None:
@@ -458,7 +456,7 @@ def main(argv=None) -> int:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
-    # Print the worst point of each quantity
+    # Print each quantity's worst point
     failed = 0
     for name, rows in report.items():
         for row in rows:

@@ -128,8 +128,11 @@ def write_kit_cards(models_folder, out_folder) -> list[Path]:
         fitted = sorted(path for path in process_folder.iterdir() if CARD_FILE.match(path.name))
         if not fitted:
             continue
-        cards = {path.stem: (polarity(path.stem), read_fitted(path)) for path in fitted}
         target = Path(out_folder) / f"7nm_{process_folder.name}_vs.pm"
+
+        # Remove the earlier card file first, so that a fitted file that cannot be read leaves none
+        target.unlink(missing_ok=True)
+        cards = {path.stem: (polarity(path.stem), read_fitted(path)) for path in fitted}
         print(f"writing {target} from {len(cards)} fitted file(s) in {process_folder}")
         written.append(write_cards(target, cards, f"{GENERATOR} from {process_folder}"))
     if not written:

@@ -11,10 +11,10 @@ import numpy as np
 
 from quvana import cli, files, paths, spice
 from quvana.char import ring
-from quvana.fit import benchmark, errors, gate, identify, safe, sensitivity, split, stages
+from quvana.fit import benchmark, errors, gate, identify, safe, sensitivity, split, stages, threshold_voltage
 from quvana.fit.__main__ import run_log_path
-from quvana.fit.sweeps import (GATE_REACH, INTRINSIC, KIT, KIT_INSTANCE, TEMPERATURES, TOLERANCES,
-                               SweepError, bias_table)
+from quvana.fit.sweeps import (DRAWN_LENGTH, GATE_REACH, INTRINSIC, KIT, KIT_INSTANCE, LEVEL_MATCH, TEMPERATURES,
+                               TOLERANCES, FigureError, SweepError, bias_table)
 from quvana.kit import KitError, asap7
 from quvana.model import parameters
 from quvana.report import plots
@@ -124,10 +124,10 @@ def channel_errors(sweep: dict, values: dict, source: str) -> tuple[dict, dict]:
     The curves and temperature sets share the half-supply curves at 75 C, so the union counts those points once.
     """
     try:
-        lines = errors.threshold_lines(sweep, source)
+        lines = threshold_voltage.threshold_lines(sweep, source)
         masks = gate.set_masks(sweep, source)
-        drive = errors.overdrive(lines, sweep["temperature"], sweep["vgs"], sweep["vds"])
-    except (errors.ErrorsError, split.SplitError) as error:
+        drive = threshold_voltage.overdrive(lines, sweep["temperature"], sweep["vgs"], sweep["vds"])
+    except (FigureError, split.SplitError) as error:
         raise ReportError(str(error)) from error
     counted = split.above_floor(sweep["ids"], "ids")
     relative = np.full(len(counted), np.nan)
@@ -144,15 +144,15 @@ def model_figures(sweep: dict, values: dict, source: str) -> tuple[dict, list[di
     model_ids = gate.channel_current(values, sweep)
     vdd = float(sweep["vdd"])
     try:
-        lines = {"kit": errors.threshold_lines(sweep, source),
-                 "model": errors.threshold_lines(dict(sweep, ids=model_ids), f"{source} VS card")}
+        lines = {"kit": threshold_voltage.threshold_lines(sweep, source),
+                 "model": threshold_voltage.threshold_lines(dict(sweep, ids=model_ids), f"{source} VS card")}
         _, unseen = split.current_masks(sweep, source)
-    except (errors.ErrorsError, split.SplitError) as error:
+    except (FigureError, split.SplitError) as error:
         raise ReportError(str(error)) from error
     on = []
     for temperature in lines["kit"]:
-        chosen = ((sweep["sweep"] == ON_SWEEP) & (np.abs(sweep["vgs"] - vdd) < errors.MATCH)
-                  & (np.abs(sweep["vds"] - vdd) < errors.MATCH) & (sweep["temperature"] == temperature))
+        chosen = ((sweep["sweep"] == ON_SWEEP) & (np.abs(sweep["vgs"] - vdd) < LEVEL_MATCH)
+                  & (np.abs(sweep["vds"] - vdd) < LEVEL_MATCH) & (sweep["temperature"] == temperature))
         found = np.nonzero(chosen)[0]
         if len(found) != 1:
             raise ReportError(f"{source}: {len(found)} {ON_SWEEP} points at V_gs = V_ds = {vdd:g} V and"
@@ -455,7 +455,7 @@ def section_summary(entries: list[dict]) -> list[str]:
         f" gate, ``python -m quvana.fit.gate``, which fails a card above {gate.MEDIAN_LIMIT:.0%}."
         " I_on is the channel current at V_gs = V_ds = VDD and I_off the channel and GIDL current at V_gs = 0 and"
         " V_ds = VDD, each at the swept temperature where its error is largest. V_T at V_ds = 0 and DIBL come from"
-        f" the gate voltage at which each Id-Vg curve reaches {errors.CRITICAL_CURRENT * 1e9:g} nA·W/L, on"
+        f" the gate voltage at which each Id-Vg curve reaches {threshold_voltage.CRITICAL_CURRENT * 1e9:g} nA·W/L, on"
         " BSIM-CMG's curves and the VS card's alike, at the temperature where the two differ most. The C-V column"
         " gives the largest median error of C_gg, C_gd, C_dg and C_dd over the C-V drain biases. The fit starts rs"
         f" at the kit card's own resistance a side and bounds it from {lower:g} to {upper:g} ohm. The free"
@@ -513,9 +513,9 @@ def section_threshold(entries: list[dict]) -> list[str]:
     lines.append(
         f"You find V_T on the BSIM-CMG curves themselves: on each Id-Vg curve (V_ds = 0.05, 0.63, 0.7"
         f" and 0.77 V) V_T is the gate voltage at which the channel current reaches"
-        f" {errors.CRITICAL_CURRENT * 1e9:g} nA times W/L, interpolated in log current. The criterion's width is TT's"
+        f" {threshold_voltage.CRITICAL_CURRENT * 1e9:g} nA times W/L, interpolated in log current. The criterion's width is TT's"
         f" fin for every card, whatever the card's own fin. With W = 2·hfin + tfin = {width * 1e9:g} nm and"
-        f" L = {errors.LENGTH * 1e9:g} nm it is {errors.critical_current() * 1e9:.1f} nA for one fin. A straight"
+        f" L = {DRAWN_LENGTH * 1e9:g} nm it is {threshold_voltage.critical_current() * 1e9:.1f} nA for one fin. A straight"
         f" line through those four values gives V_T at any V_ds. Strong inversion means V_gs - V_T above"
         f" {errors.STRONG_INVERSION:g} V at the point's own V_ds; on a reversed point both are taken from the"
         " lower-potential terminal, which is the source the device sees. The fit sorts its own points by"
@@ -693,8 +693,8 @@ def identified_row(entry: dict) -> list[str]:
         f"{values['tfin'] * 1e9:.4g}",
         f"{values['eot'] * 1e9:.4g}",
         f"{parameters.insulator_capacitance(values):.4g}",
-        f"{parameters.transport_length(values, errors.LENGTH) * 1e9:.4g}",
-        f"{parameters.charge_length(values, errors.LENGTH) * 1e9:.4g}",
+        f"{parameters.transport_length(values, DRAWN_LENGTH) * 1e9:.4g}",
+        f"{parameters.charge_length(values, DRAWN_LENGTH) * 1e9:.4g}",
         str(len(identified)),
         fixed_cell(meta["fixed"]),
         str(len(wide)),
@@ -1159,7 +1159,7 @@ def main(argv=None) -> int:
             print(f"{entry['name']}: wrote {written}", flush=True)
         written = files.write_text(tables_folder(folder.name) / DETAILS, details)
         print(f"wrote {written}", flush=True)
-    except (ReportError, spice.SpiceError, SweepError, errors.ErrorsError, split.SplitError, stages.StageError,
+    except (ReportError, spice.SpiceError, SweepError, FigureError, split.SplitError, stages.StageError,
             plots.PlotError, KitError) as error:
         print(f"device_fit: {error}", file=sys.stderr)
         return 1
