@@ -148,6 +148,56 @@ Trying the build as a new user would, on a fresh clone and with bad input, gave 
      - medium
      - The script runs the imported module's ``main`` with that module's error classes.
      - ``test_command_line_unknown_card_of_the_intrinsic_copy_fails_in_one_line``.
+   * - F7
+     - A digit changed in a file of ``build/cache/`` became a Liberty value, with exit 0. Bytes that are not UTF-8, ``[1, 2]`` and ``{"input1": "x"}`` gave tracebacks, and a truncated file failed every rerun.
+     - high
+     - Each cache entry holds its key, its values and a SHA-256 of both, and the cache key holds the entry's format. An entry that fails the check or cannot be read is renamed to ``KEY.json.bad``, a line names it, and the deck runs again.
+     - ``test_failed_cache_entry_is_set_aside_and_run_again`` (15 garblings, the issue's five among them) and ``test_cache_entry_digest_covers_order_and_key``.
+   * - F8
+     - In a copy of the kit with ``phig = 4.3x2`` in nmos_rvt, the BSIM-CMG leakage check passed at 2649 pW against the real 283 pW, because ngspice reads ``4.3x2`` as 4.3.
+     - high
+     - The card function reads every value of a flavour's n and p kit cards with the sweeps' card reader before any BSIM-CMG run, so char, leakage, capacitance, energy, the ring oscillator, the what-if reference and the speed decks all stop on it.
+     - ``test_a_garbled_kit_card_fails_naming_its_line``, ``test_garbled_kit_card_stops_a_bsimcmg_run``, ``test_garbled_kit_card_stops_the_check``, ``test_garbled_kit_card_stops_the_cycle_runs``, ``test_garbled_kit_card_stops_the_ring``, ``test_a_garbled_kit_card_stops_the_reference`` and ``test_a_garbled_kit_card_stops_the_decks``.
+   * - F9
+     - ``make liberty`` with ``CELLS`` or ``CORNERS`` naming nothing built, and ``make -n own-checks CELLS=NOPE``, ran empty loops and exited 0.
+     - medium
+     - Make stops, before it builds anything, when ``CELLS`` or ``CORNERS`` names a cell or corner that the configuration does not hold or that takes part in no build.
+     - ``test_make_stops_on_cells_or_corners_that_build_nothing`` (nine cases) and ``test_make_narrows_by_cells_or_corners_alone``.
+   * - F10
+     - After a good build, a failed ``make liberty`` (PDK_ROOT unset or wrong, FLOW_HOME unset) left the earlier merged library that signoff reads, and a garbled fitted file left the earlier VS card file.
+     - high
+     - ``make liberty`` removes the merged libraries it will write before it starts, merge removes its output before it reads the cells, and the card writer removes each card file before it reads the fitted files.
+     - ``test_failed_characterisation_removes_the_merged_library``, ``test_failed_merge_removes_the_merged_library``, ``test_failed_card_write_removes_the_card_file``, ``test_failed_merge_removes_the_earlier_library`` and ``test_a_garbled_fitted_file_leaves_no_earlier_card_file``.
+   * - F11
+     - The README's what-if command on AOI222xp33_ASAP7_75t_R failed with "7 inputs", because the port search counted the output as an input.
+     - medium
+     - Port directions come from n + 1 states, every port low and then each alone high, and the truth table counts inputs only.
+     - ``test_aoi222_inputs_are_its_six_input_pins`` and ``test_port_states_hold_every_port_low_then_raise_each_alone``. The command ran its first arc, A1 to Y on 49 entries, before it was stopped.
+   * - F12
+     - A shifted run past the threshold search printed two lines, SIGTERM to a characterisation printed nothing and left a half-written file, and a VS run at ff failed with ngspice's ``Error on line 179``.
+     - medium
+     - Deck errors join on one line, SIGTERM and SIGINT stop the ngspice runs and print one line naming the signal, and a VS run whose card file lacks the cell's models stops first with a line naming the card that is not fitted.
+     - ``test_run_all_failures_are_one_line``, ``test_shifted_failure_is_one_line``, ``test_stop_signal_ends_a_characterisation``, ``test_stop_signal_during_a_write``, ``test_cards_not_fitted_stop_a_vs_run`` and ``test_cards_not_fitted_stop_the_vs_ring``.
+   * - F13
+     - Five tests could not fail: BSIM-CMG against a cached copy of itself, two that asserted nothing, ``vs.evaluate`` against itself, and ``WRITTEN_MATCH`` could be 1e3. The what-if delay change had no second simulation.
+     - high
+     - Each now compares with an independent value (a deck the test writes, a value read back, a planted change, or a hand calculation), and a what-if delay change is compared with a separate BSIM-CMG deck at one entry.
+     - ``test_bsimcmg_against_itself_passes``, ``test_value_inside_the_limit_reads``, ``test_balance_holds``, ``test_model_changes_equal_direct_evaluations``, ``test_written_entry_within_a_ten_thousandth_of_a_direct_run`` and ``test_bsim_cmg_delay_change_against_a_separate_deck``.
+   * - F14
+     - ``tests/test_spice.py`` waited up to 20 s for ngspice to start and slept 0.3 s before a kill.
+     - low
+     - The test blocks on a line that the deck writes to a FIFO after its operating point.
+     - ``test_killed_run_names_the_signal``.
+   * - F15
+     - A failed ``--kind bsimcmg --dvt-n 1e300`` left ``build/cards/TT/nmos_rvt/phig_1e+300/``, and the speed decks printed ``-n 5 --pin 0``.
+     - low
+     - A card copy that fails its read-back removes what it created, and the speed line runs 20 pairs on the last core the process may use.
+     - ``test_failed_card_copy_is_removed`` and ``test_the_timing_line_runs_twenty_pairs_on_a_core_of_this_process``.
+   * - F16
+     - Seven constants were defined twice or three times, ``GATE`` named gate tunnelling beside the gate of the device gate, ``errors.py`` held the V_T extraction, and five deck templates repeated blocks.
+     - low
+     - Each constant is defined once, the stage sets are ``GATE_TUNNELLING`` and ``EDGE_TUNNELLING``, the V_T extraction is ``quvana/fit/threshold_voltage.py`` and its error ``FigureError``, and the decks share ``device_sweep.sp`` and ``cell_bench.sp`` by include, rendering byte for byte as before.
+     - ``test_a_shared_name_is_defined_in_one_module``, ``test_deck_renders_as_recorded`` and ``test_sibling_decks_share_their_common_lines_through_an_include``.
 
 Fit change review
 -----------------

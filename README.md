@@ -34,7 +34,7 @@ Both create a virtual environment in `.venv` and install the project into it fro
 
 `signoff` is the project's sign-off and a tool that the project needs. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every part of the first release not yet built, a row each with its reason. `make check` prints that list before it runs signoff.
 
-The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and of its included limits file, whose corners have a `lib`. Make builds a cell at a corner whose `lib` lists the merged library of the cell's flavour, such as `build/lib/quvana_asap7_SL_ss.lib`, so a cell whose cards are not fitted at a corner stays out of that corner. `CONFIG=FILE` picks another configuration. Make stops with a message, before it builds anything, when the configuration cannot be read, is empty, names a kit that Quvana does not know, lists no cell or builds no corner. You can narrow a build with `make liberty CELLS=INVx8_ASAP7_75t_R CORNERS=tt`, which is also how each planted fault rebuilds.
+The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and of its included limits file, whose corners have a `lib`. Make builds a cell at a corner whose `lib` lists the merged library of the cell's flavour, such as `build/lib/quvana_asap7_SL_ss.lib`, so a cell whose cards are not fitted at a corner stays out of that corner. `CONFIG=FILE` picks another configuration. Make stops with a message, before it builds anything, when the configuration cannot be read, is empty, names a kit that Quvana does not know, lists no cell or builds no corner. You can narrow a build with `make liberty CELLS=INVx8_ASAP7_75t_R CORNERS=tt`, which is also how each planted fault rebuilds. Make also stops when `CELLS` or `CORNERS` names a cell or corner that the configuration does not hold, or one that takes part in no build, such as a cell at a corner whose cards are not fitted. A failed `make liberty` leaves none of the merged libraries it would have written, and a failed `make cards` leaves no card file from an earlier fit.
 
 | target | does |
 |---|---|
@@ -45,7 +45,7 @@ The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and 
 | `make own-checks` | model agreement, the ring oscillator, leakage and input capacitance against BSIM-CMG, full-cycle energy, the threshold what-if |
 | `make signoff` | `signoff run signoff/asap7_ci.toml` |
 
-A run of ngspice uses one thread, and each worker has its own run folder under `build/run/`. `JOBS=N` sets the number of workers for the characteriser, the fit and signoff, and it defaults to the cores that the process may run on. Results are cached in `build/cache/` under a hash of the deck, of every file it includes or loads, of the ngspice version and of the rules that accept a run. A run fails on any error line, on a failed operating point (a singular matrix, a failed gmin or source stepping, or ngspice's fallback to a transient operating point), on a failed `.measure`, on a missing value and on a signal, which its message names. A failed run is never cached.
+A run of ngspice uses one thread, and each worker has its own run folder under `build/run/`. `JOBS=N` sets the number of workers for the characteriser, the fit and signoff, and it defaults to the cores that the process may run on. Results are cached in `build/cache/` under a hash of the deck, of every file it includes or loads, of the ngspice version and of the rules that accept a run. A run fails on any error line, on a failed operating point (a singular matrix, a failed gmin or source stepping, or ngspice's fallback to a transient operating point), on a failed `.measure`, on a missing value and on a signal, which its message names. A failed run is never cached. Each cache entry holds its values with a SHA-256 of them and of its key. An entry that fails that check or cannot be read is renamed to `KEY.json.bad`, a line names it, and the deck runs again. A command that gets SIGTERM or SIGINT stops its ngspice runs, removes any file it was writing, prints one line such as `char: stopped by SIGTERM` and exits with 128 plus the signal number.
 
 The VS cards write `build/lib/CORNER/CELL.lib`. `python -m quvana.char CELL --corner tt --kind bsimcmg` writes under `build/lib/bsimcmg/CORNER/` instead, and the first line of each cell file names the model that made it. Merge takes exactly the configured cells of a flavour, made with the VS cards, and fails on a missing one.
 
@@ -167,7 +167,7 @@ Against the kit's own tables, the median error of the delays and slews is 3.07% 
 
 ### Model speed
 
-On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.64 of BSIM-CMG's CPU time, the median of 20 runs of each in turn. `python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` wrote the two decks, which differ only in their card and module lines, and `farm-bench -n 20 --pin 7 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 13:19 UTC on 2026-12-20 on one core, while CI ran on two others. The pairs ranged from 0.42 to 0.94. The module and cards of commit b625cd1, before the `ud` and `ptwg` terms, took 0.72 in the same way right after.
+On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.64 of BSIM-CMG's CPU time, the median of 20 runs of each in turn. `.venv/bin/python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` writes the two decks, which differ only in their card and module lines, and prints the `farm-bench -n 20` line that times them on the last core the process may use. `farm-bench -n 20 --pin 7 --timeout 1200 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 13:19 UTC on 2026-12-20 on one core, while CI ran on two others. The pairs ranged from 0.42 to 0.94. The module and cards of commit b625cd1, before the `ud` and `ptwg` terms, took 0.72 in the same way right after.
 
 ## Planted faults
 
@@ -198,7 +198,7 @@ The characteriser binds every device of a kit netlist to the models that the car
 | `quvana/config.py`, `quvana/cli.py` | configuration reading for make, one-line command failures |
 | `models/asap7/` | fitted cards and refined grids (generated, committed) |
 | `signoff/` | configurations, locked limits, pending list |
-| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (outside files) and `faults/` (planted faults) |
+| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
 | `doc/` | device fit report with its figures in `doc/device_fit/`, and the design review table |
 | `mk/` | make rules for the OpenVAF compile and the grid refinement |
 | `.ci/` | the CI script |
