@@ -73,11 +73,12 @@ SIGNED_SCALE = 0.1 * split.CURRENT_FLOOR
 PROGRESS_EVERY = 250
 
 # Evaluation budgets by count
-# Over -40 to 125 C the 18 kit cards took at most 105 evaluations of cv_zero, 1119 of channel_low, 675 of
-# channel_high, 82 of partition, 87 of gidl, 58 of gate, 130 of edge, 14 of resistance, 438 of temperature and
-# 1777 of a joint refinement, and each budget is at least twice that count. A joint refinement that runs again
-# after fixing a multiplier at zero gets the budget again. quvana.fit.benchmark fails budgets that could not be
-# spent within the refit allotment at the measured speed.
+# In make fit at 13:00 UTC on 2026-12-20 the 18 kit cards took at most 105 evaluations of cv_zero, 1119 of
+# channel_low, 675 of channel_high, 82 of partition, 87 of gidl, 58 of gate, 130 of edge, 14 of resistance and
+# 356 of temperature, and each of those budgets is at least twice that count. A joint refinement, stopped on the
+# parameter step, took at most 7402 of its 10000 (FF/nmos_slvt). A joint refinement that runs again after fixing
+# a multiplier at zero gets the budget again. quvana.fit.benchmark fails budgets that could not be spent within
+# the refit allotment at the measured speed.
 BUDGETS = {
     "cv_zero": 400,
     "channel_low": 2400,
