@@ -198,6 +198,11 @@ Trying the build as a new user would, on a fresh clone and with bad input, gave 
      - low
      - Each constant is defined once, the stage sets are ``GATE_TUNNELLING`` and ``EDGE_TUNNELLING``, the V_T extraction is ``quvana/fit/threshold_voltage.py`` and its error ``FigureError``, and the decks share ``device_sweep.sp`` and ``cell_bench.sp`` by include, rendering byte for byte as before.
      - ``test_a_shared_name_is_defined_in_one_module``, ``test_deck_renders_as_recorded`` and ``test_sibling_decks_share_their_common_lines_through_an_include``.
+   * - F17
+     - After the kit-card check went into the card function, the wrong-flavour fault's patch no longer applied (``Hunk #1 FAILED at 204``), and signoff ended ``SIGNOFF FAIL`` on a CI run of 93e3250. No test applied the patches.
+     - medium
+     - The patch is written again against the card function as it is.
+     - ``test_a_fault_patch_applies_to_the_tree_and_says_what_it_is`` on every patch of ``tests/faults/``, and ``test_every_configured_fault_has_its_patch``.
 
 Fit change review
 -----------------
