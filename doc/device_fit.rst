@@ -39,16 +39,16 @@ These cards have no fitted file under ``models/asap7``, so no library uses them.
      - reason
    * - TT/nmos_lvt
      - ``quvana:card:TT/nmos_lvt``
-     - not met: safe operation, 1 of 8828 compared intervals differs in sign from BSIM-CMG (g_m from V_gs = 1.14 to 1.15 V at -40 C and V_ds = 0.77 V, -1.29 uS in BSIM-CMG, +49.4 uS in the model); BSIM-CMG's current falls with V_gs from 1.09 V at -40 and 0 C, where the VS current is held by the thermal-velocity limit of eq. 6a and keeps rising; unseen medians 2.88% to 3.55%
+     - not met: safe operation, 1 of 8828 compared intervals differs in sign from BSIM-CMG (g_m from V_gs = 1.14 to 1.15 V at -40 C and V_ds = 0.77 V, -1.29 uS in BSIM-CMG, +35.7 uS in the model), where BSIM-CMG's current falls with V_gs; unseen medians 1.94% to 2.82%
    * - FF/pmos_rvt
      - ``quvana:card:FF/pmos_rvt``
-     - not met: half-supply curves unseen median 5.11% of the device gate's 5%; the fit runs 6 to 9% high near threshold, at V_gs = 0.3 to 0.4 V on every drain bias; the other unseen medians are 2.05% to 2.72%
+     - not met: half-supply curves unseen median 5.17% of the device gate's 5%, 95th percentile 8.43%; vth and vsat0 end on their upper bounds; the other unseen medians are 2.14% to 2.70%
    * - FF/nmos_lvt
      - ``quvana:card:FF/nmos_lvt``
-     - not met: safe operation, 95 of 10055 compared intervals differ in sign from BSIM-CMG above V_gs = 1.13 V at -40 and 0 C, where BSIM-CMG's current falls with V_gs and the VS current keeps rising; unseen medians 2.41% to 3.38%
+     - not met: safe operation, 3 of 10055 compared intervals differ in sign from BSIM-CMG, from V_gs = 1.13 V at -40 C and V_ds = 0.63 V, where BSIM-CMG's current falls with V_gs and the model's still rises by under 1 uS a step; unseen medians 2.41% to 3.67%
    * - FF/nmos_slvt
      - ``quvana:card:FF/nmos_slvt``
-     - not met: safe operation, 166 of 10226 compared intervals differ in sign from BSIM-CMG above V_gs = 1.2 V at -40 and 0 C, where BSIM-CMG's current falls with V_gs and the VS current keeps rising; unseen medians 1.51% to 2.48%
+     - not met: safe operation, 4 of 10226 compared intervals differ in sign from BSIM-CMG, from V_gs = 1.09 V at -40 C and V_ds = 0.63 V, where BSIM-CMG's current falls with V_gs and the model's still rises by under 1 uS a step; unseen medians 3.16% to 4.47%
 
 Split
 -----

@@ -180,7 +180,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | wrong flavour | the card function answers rvt for SL | INVx8_ASAP7_75t_SL at tt | `arcs:INVx8_ASAP7_75t_SL/tt/delay/A-Y/fall` |
 | C_ins scale | C_ins read 1000 times too large in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/fall` |
 
-The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. The inverted transmission stands in `signoff/pending` as a listed miss, because with the series resistance in BSIM-CMG's form the cell's delays barely answer it.
+The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. The inverted transmission stands in `signoff/pending` as a listed miss. TT/nmos_rvt's fitted λ, 25.05 nm, equals its I-V length of 25 nm, so λ/(λ + L) and L/(λ + L) are both 0.5 on the n device, and the p device moves the rise delay by less than signoff's 5%.
 
 ## Layout
 
