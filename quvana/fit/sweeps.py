@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from quvana import cli, paths, spice
-from quvana.kit import KitError, asap7
+from quvana.kit import KitError, asap7, card_text
 
 TEMPERATURES = (-40.0, 0.0, 25.0, 75.0, 100.0, 125.0)
 
@@ -155,9 +155,6 @@ def bias_table(vdd: float) -> list[Sweep]:
 # Kit cards
 def kit_model(process: str, card: str) -> DeviceModel:
     """BSIM-CMG card of the ASAP7 kit, read in full, with its polarity from the card's type."""
-    # Import here, since the card copies build on this module
-    from quvana.fit import variants
-
     try:
         model_file, osdi_file = asap7.card_file(process, "bsimcmg")
     except KitError as error:
@@ -168,7 +165,10 @@ def kit_model(process: str, card: str) -> DeviceModel:
 
     # Read every value of the card before ngspice does, since ngspice reads phig = 4.3x72 as 4.3 and says nothing
     lines = model_file.read_text(encoding="latin-1").splitlines(keepends=True)
-    entries = variants._read_card(lines, card, model_file)
+    try:
+        entries = card_text.read_card(lines, card, model_file)
+    except KitError as error:
+        raise SweepError(str(error)) from None
     try:
         asap7.check_model(card)
     except KitError as error:

@@ -8,14 +8,14 @@ from pathlib import Path
 from quvana import files, paths, spice
 from quvana.fit import points, sweeps
 from quvana.fit.sweeps import DeviceModel, SweepError
+from quvana.kit import KitError
+from quvana.kit.card_text import Entry, card_lines, read_card
 from quvana.model import parameters
 
 # Series resistance terms of the kit cards under rdsmod = 0: rdswmin + rdsw + lrdsw * 1e-6 / Leff, per unit width
 SERIES_RESISTANCE = ("rdsw", "rdswmin", "lrdsw")
 
 # Card text
-MODEL_LINE = re.compile(r"^\.model\s+(\S+)\s+\S+", re.IGNORECASE)
-PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
 PARAMETER_NAME = re.compile(r"[A-Za-z_]\w*")
 VARIANT_NAME = re.compile(r"\w[\w.+-]*")
 
@@ -30,68 +30,28 @@ class VariantError(SweepError):
     """A card copy that cannot be read, written or loaded."""
 
 
-@dataclasses.dataclass(frozen=True, order=True)
-class Entry:
-    line: int
-    start: int
-    end: int
-    value: float
-
-
-def _card_lines(lines: list[str], card: str, path: Path) -> tuple[int, int]:
-    # Find the card's .model line
-    starts = [
-        index for index, line in enumerate(lines)
-        if (match := MODEL_LINE.match(line)) and match.group(1).lower() == card.lower()
-    ]
-    if not starts:
-        raise VariantError(f"card {card!r} not found in {path}")
-    if len(starts) > 1:
-        raise VariantError(f"card {card!r} is defined {len(starts)} times in {path}")
-
-    # Take the card's following lines
-    end = starts[0] + 1
-    while end < len(lines) and (lines[end][:1] in ("+", "*") or not lines[end].strip()):
-        end += 1
-    return starts[0], end
-
-
 def _read_card(lines: list[str], card: str, path: Path) -> dict[str, Entry]:
-    first, end = _card_lines(lines, card, path)
-    entries = {}
-    for index in range(first, end):
-        line = lines[index]
-        if index == first:
-            offset = MODEL_LINE.match(line).end()
-        elif line.startswith("+"):
-            offset = 1
-        else:
-            continue
-
-        # Read every name = value pair; any other text on the line fails
-        position = offset
-        for match in PARAMETER.finditer(line, offset):
-            if line[position:match.start()].strip():
-                break
-            name, text = match.group(1).lower(), match.group(2)
-            where = f"{path} line {index + 1}"
-            if not spice.NUMBER.fullmatch(text):
-                raise VariantError(f"{where}: value {text!r} of {name} in card {card} is not a number")
-            if name in entries:
-                raise VariantError(f"{where}: {name} is given twice in card {card}")
-            entries[name] = Entry(index, match.start(2), match.end(2), float(text))
-            position = match.end()
-        if line[position:].strip():
-            raise VariantError(f"{path} line {index + 1}: unreadable text {line[position:].strip()!r} in card {card}")
-    return entries
+    try:
+        return read_card(lines, card, path)
+    except KitError as error:
+        raise VariantError(str(error)) from None
 
 
 def _kit_lines(model: DeviceModel) -> list[str]:
     return model.model_file.read_text(encoding="latin-1").splitlines(keepends=True)
 
 
+def _kit_model(process: str, card: str) -> DeviceModel:
+    try:
+        return sweeps.kit_model(process, card)
+    except VariantError:
+        raise
+    except SweepError as error:
+        raise VariantError(str(error)) from None
+
+
 def _card_entries(process: str, card: str) -> tuple[Path, dict[str, Entry]]:
-    model = sweeps.kit_model(process, card)
+    model = _kit_model(process, card)
     return model.model_file, _read_card(_kit_lines(model), card, model.model_file)
 
 
@@ -160,7 +120,7 @@ def _check_name(name: str) -> None:
 
 def _set_values(lines: list[str], card: str, values: dict[str, float], path: Path) -> None:
     entries = _read_card(lines, card, path)
-    first, end = _card_lines(lines, card, path)
+    first, end = card_lines(lines, card, path)
 
     # Replace values right to left
     listed = sorted((entries[parameter], value) for parameter, value in values.items() if parameter in entries)
@@ -214,7 +174,7 @@ def variant_model(process: str, card: str, name: str, values: dict[str, float]) 
     """A copy of a kit model file with one card's parameters set, as a model that every sweep runs."""
     _check_name(name)
     values = _checked_values(process, card, name, values)
-    kit = sweeps.kit_model(process, card)
+    kit = _kit_model(process, card)
     lines = _kit_lines(kit)
     _set_values(lines, card, values, kit.model_file)
 
@@ -242,7 +202,7 @@ def cards_model(process: str, cards: dict[str, dict[str, float]], name: str) -> 
         raise VariantError(f"variant {name} of {process} sets no card")
     if len({card.lower() for card in cards}) < len(cards):
         raise VariantError(f"variant {name} of {process} names a card twice")
-    kits = {card: sweeps.kit_model(process, card) for card in cards}
+    kits = {card: _kit_model(process, card) for card in cards}
     checked = {card: _checked_values(process, card, name, values) for card, values in cards.items()}
 
     # Set cards on one copy

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from quvana import paths
-from quvana.kit import KitError
+from quvana.kit import KitError, card_text
 from quvana.liberty.cell import CONSTRAINT_TABLES, DELAY_TABLES
 from quvana.liberty.header import LibertyError, Parser, indices, read_header
 
@@ -225,27 +225,16 @@ def card(flavour_name, corner, kind="vs"):
 
 
 def read_cards(found, process):
-    """Every value of the n and the p card of a card file, read as the sweeps read the kit's.
-
-    ngspice reads phig = 4.3x2 as 4.3 and says nothing, so a value that is not a number fails
-    here naming its line. A VS card file holds only the fitted cards, so a card that it lacks
-    fails as not fitted.
-    """
-    # Import here, since the card reader builds on this module
-    from quvana.fit import variants
-
+    """Every value of the n and the p card of a card file; a VS card file that lacks one has not fitted it."""
     lines = require(found.path).read_text(encoding="latin-1").splitlines(keepends=True)
     if found.kind == "vs":
-        defined = {match.group(1).lower() for line in lines if (match := variants.MODEL_LINE.match(line))}
+        defined = {match.group(1).lower() for line in lines if (match := card_text.MODEL_LINE.match(line))}
         unfitted = [f"{process}/{name}" for name in (found.nmos, found.pmos) if name.lower() not in defined]
         if unfitted:
             verb = "is" if len(unfitted) == 1 else "are"
             raise KitError(f"{found.path}: {' and '.join(unfitted)} {verb} not fitted")
     for name in (found.nmos, found.pmos):
-        try:
-            variants._read_card(lines, name, found.path)
-        except variants.VariantError as error:
-            raise KitError(str(error)) from None
+        card_text.read_card(lines, name, found.path)
 
 
 # Cell netlists
