@@ -173,6 +173,7 @@ own-checks: venv osdi cards liberty
 	    --dvt-n $(WHATIF_DVT) --dvt-p $(WHATIF_DVT) || exit 1; \
 	  $(PYTHON) -m quvana.char.whatif $$cell --kit $(KIT) --corner $$corner --dvt $(WHATIF_DVT) || exit 1; \
 	done
+	$(PYTHON) -m quvana.char.playback --kit $(KIT) $(foreach build,$(BUILDS),--build $(build)) -j $(JOBS)
 
 pending:
 	@echo "signoff/pending (figures not yet met and parts not yet built):"

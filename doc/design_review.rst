@@ -408,7 +408,7 @@ Fitting the 18 cards with the changed design gave these cases. Each row gives th
      - Every card's channel stages converged within 1119 evaluations in the run.
    * - T12
      - Stopped once an iteration lowered its cost by less than 1e-4 of it, the joint refinement left TT/nmos_rvt at a cost of 0.0170 and TT/pmos_rvt at 0.0068. A refit from currents scaled by 1 + 1e-12 moved 2 and 7 of their parameters by more than 1%.
-     - The joint refinement stops on the parameter step alone, with the solver's cost and gradient tests off, within 10000 evaluations.
+     - The joint refinement stops on the parameter step alone, with the solver's cost and gradient tests off, within its evaluation budget.
      - ``tests/test_fit_refit.py`` and ``make refit-check``, which also refits TT/pmos_rvt on NumPy's AVX2 kernels. In the run of ``make fit`` the final joint costs were 0.0056 (TT/nmos_rvt) and 0.0061 (TT/pmos_rvt).
    * - T13
      - ``nd`` of TT/pmos_rvt, 0.4% of its range above zero, moved by 1.45% in the scaled refit at the same joint cost to seven digits, and ``thetasat`` of TT/nmos_rvt, at 0.24% of its range, by 1.07%.
@@ -434,3 +434,7 @@ Fitting the 18 cards with the changed design gave these cases. Each row gives th
      - BSIM-CMG's nmos_slvt at TT and -40 C falls by 0.27% from V_gs = 1.09 to 1.15 V through its ``PTWG`` term, which the VS model had no way to follow.
      - ``ptwg`` and ``ptwgt`` add 0.5·``ptwg``(T)·(q_mean/C_eff)·((q_s - q_d)/C_eff)² to the velocity-saturation divisor, with ``ptwg``(T) = ``ptwg``·(1 - ``ptwgt``·(T - 300 K)), in both implementations.
      - ``test_ptwg_adds_its_term_to_the_saturation_divisor_by_hand`` at V_gs = 0.8 V, V_ds = 0.7 V, -40 and 125 C, ``test_ptwg_bends_the_current_down_at_high_gate_voltage``, and the agreement run's every-term set with ``ud`` = 0.3, ``ucs`` = 0.6, ``ptwg`` = 40 and ``ptwgt`` = 0.006 at -40, 25 and 125 C.
+   * - T19
+     - INVx8_ASAP7_75t_SL's ``cell_fall`` at tt ran 2.5 ps over BSIM-CMG, with TT/nmos_slvt 4% low at V_ds = 0.7 V.
+     - The joint refinement fits the kit card's high-V_ds Id-Vg again, at weight 2.
+     - ``quvana.char.playback``.

@@ -199,20 +199,21 @@ def test_garbled_kit_card_stops_a_bsimcmg_run(tmp_path, monkeypatch, capsys):
 def test_cards_not_fitted_stop_a_vs_run(tmp_path, monkeypatch, capsys):
     written = fitted_cards(paths.BUILD)
     refuse_ngspice(monkeypatch)
+    cell = "INVx8_ASAP7_75t_SL"
     out = tmp_path / "INVx8.lib"
     card = paths.BUILD / "models" / "asap7" / "7nm_FF_vs.pm"
-    print(f"char {INVERTER} at ff, where {card} holds {card.read_text().count('.model')} cards")
+    print(f"char {cell} at ff, where {card} holds {card.read_text().count('.model')} cards")
     assert card in written
-    assert main([INVERTER, "--corner", "ff", "--out", str(out)]) == 1
+    assert main([cell, "--corner", "ff", "--out", str(out)]) == 1
     error = capsys.readouterr().err
     print(error.strip())
-    assert error.splitlines() == [f"char: failed: {INVERTER} (vs at ff): {card}: {unfitted_rvt()}"]
+    assert error.splitlines() == [f"char: failed: {cell} (vs at ff): {card}: {unfitted('slvt')}"]
     assert not out.exists()
 
 
-def unfitted_rvt() -> str:
-    """The message that names the FF rvt cards without a committed fitted file."""
-    missing = [f"FF/{card}" for card in ("nmos_rvt", "pmos_rvt")
+def unfitted(threshold: str) -> str:
+    """The message that names the FF cards of a threshold without a committed fitted file."""
+    missing = [f"FF/{card}" for card in (f"nmos_{threshold}", f"pmos_{threshold}")
                if not (paths.ROOT / "models" / "asap7" / "FF" / f"{card}.json").exists()]
-    assert missing, "both FF rvt cards are fitted, so no ff run lacks its cards"
+    assert missing, f"both FF {threshold} cards are fitted, so no ff run lacks its cards"
     return " and ".join(missing) + (" are" if len(missing) > 1 else " is") + " not fitted"

@@ -264,20 +264,20 @@ def test_garbled_kit_card_stops_the_ring(build_folder, tmp_path, monkeypatch, ca
     assert not ring.result_path(CORNER).exists()
 
 
-def test_cards_not_fitted_stop_the_vs_ring(build_folder, monkeypatch, capsys):
-    fitted_cards(build_folder)
+def test_cards_not_fitted_stop_the_vs_ring(build_folder, tmp_path, monkeypatch, capsys):
+    # Write the card files from a copy of the committed cards without FF/pmos_rvt
+    models = tmp_path / "models"
+    shutil.copytree(paths.MODELS / "asap7", models, ignore=shutil.ignore_patterns("grids"))
+    (models / "FF" / "pmos_rvt.json").unlink()
+    cards.write_kit_cards(models, build_folder / "models" / "asap7")
+    module = build_folder / "osdi" / "quvana_vs.osdi"
+    module.parent.mkdir(parents=True, exist_ok=True)
+    module.write_bytes(b"")
+
     refuse_ngspice(monkeypatch)
     card = build_folder / "models" / "asap7" / "7nm_FF_vs.pm"
     print(f"rings at ff, where {card} holds {card.read_text().count('.model')} cards")
     assert ring.main(["--corner", "ff"]) == 1
     error = capsys.readouterr().err
     print(error.strip())
-    assert error.splitlines() == [f"ring: failed: ring vs at ff: {card}: {unfitted_rvt()}"]
-
-
-def unfitted_rvt() -> str:
-    """The message that names the FF rvt cards without a committed fitted file."""
-    missing = [f"FF/{card}" for card in ("nmos_rvt", "pmos_rvt")
-               if not (paths.ROOT / "models" / "asap7" / "FF" / f"{card}.json").exists()]
-    assert missing, "both FF rvt cards are fitted, so no ff run lacks its cards"
-    return " and ".join(missing) + (" are" if len(missing) > 1 else " is") + " not fitted"
+    assert error.splitlines() == [f"ring: failed: ring vs at ff: {card}: FF/pmos_rvt is not fitted"]

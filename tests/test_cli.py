@@ -32,6 +32,8 @@ COMMANDS = {
                   "--shift", "0.03", "-j", "1"],
     "whatif": ["-m", "quvana.char.whatif", CELL, "--corner", "tt", "--dvt", "0.03", "-j", "1"],
     "char_shifted": ["-m", "quvana.char", CELL, "--corner", "tt", "--dvt-n", "0.03", "-j", "1"],
+    "playback": ["-m", "quvana.char.playback", "--build", "tt:INVx8_ASAP7_75t_SL", "--build", "ss:INVx8_ASAP7_75t_SL",
+                 "-j", "1"],
 }
 
 # Commands whose one line starts otherwise than NAME: failed:

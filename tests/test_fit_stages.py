@@ -112,6 +112,34 @@ def test_points_past_0_8_V_weigh_less(sweeps):
     assert weights.tolist() == [1.0, stages.PAST_SUPPLY_WEIGHT, 1.0]
 
 
+def test_the_switching_group_holds_the_kit_card_from_threshold_to_vdd(sweeps):
+    print("stages: switching rows of the kit card's high-V_ds Id-Vg at 25 C, up to VDD and just past it")
+    targets = stages.CardTargets(sweeps, "nmos_rvt").sweeps["kit"]
+    group = stages.Group("ids", ("idvg_high",), region="switching", source="kit")
+    rows = targets.current_rows(group, 1)
+    current = targets.current
+    gates = current["vgs"][rows]
+    print(f"stages: {len(rows)} rows, V_gs {gates.min():.2f} to {gates.max():.2f} V")
+    assert set(current["sweep"][rows]) == {"idvg_high"}
+    assert np.all(current["overdrive"][rows] > 0)
+    assert np.isclose(gates.max(), targets.vdd)
+
+    # Keep every above-threshold point up to VDD and leave out the next fit point, 20 mV past it
+    above = targets.current_rows(stages.Group("ids", ("idvg_high",), region="above", source="kit"), 1)
+    past = above[current["vgs"][above] > targets.vdd + 1e-6]
+    assert np.isclose(current["vgs"][past].min(), targets.vdd + 0.02)
+    assert sorted(rows.tolist()) == sorted(set(above.tolist()) - set(past.tolist()))
+
+
+def test_the_joint_refinement_fits_the_kit_card_switching_current_again():
+    joint = stages.stage_plan(0.7)[-1]
+    found = [group for group in joint.groups if group.region == "switching"]
+    print(f"stages: joint switching groups {found}")
+    assert found == [stages.Group("ids", ("idvg_high",), region="switching", weight=stages.SWITCHING_WEIGHT,
+                                  source="kit")]
+    assert stages.SWITCHING_WEIGHT == 2.0
+
+
 def test_an_unseen_point_changes_nothing_the_fit_uses(truth, sweeps):
     print("stages: raise every unseen current tenfold, the threshold crossings included")
     changed = {}

@@ -60,6 +60,13 @@ SIGN_MARGIN = 0.1
 SIGN_WIDTH = 0.1
 SIGN_WEIGHT = 1.0
 
+# Switching current
+# The joint refinement fits the kit card's Id-Vg curves at high V_ds from threshold up to VDD a second time, at
+# this weight, because a cell switches there on the kit card's own resistance. The intrinsic copy pulls the shared
+# parameters the other way, since no external rs and rd divide the current as BSIM-CMG's internal resistance does,
+# and without this group TT/nmos_slvt ended 4% to 5% below BSIM-CMG from V_gs = 0.25 to 0.45 V at V_ds = 0.7 V.
+SWITCHING_WEIGHT = 2.0
+
 # Leakage groups weigh this much in the joint refinement, where the gate current's dependence on the
 # channel charge would otherwise let a misfit gate current pull the channel parameters
 LEAKAGE_WEIGHT = 0.1
@@ -73,10 +80,10 @@ SIGNED_SCALE = 0.1 * split.CURRENT_FLOOR
 PROGRESS_EVERY = 250
 
 # Evaluation budgets by count
-# In make fit at 13:00 UTC on 2026-12-20 the 18 kit cards took at most 105 evaluations of cv_zero, 1119 of
+# In make fit at 21:15 UTC on 2026-12-20 the 18 kit cards took at most 105 evaluations of cv_zero, 1119 of
 # channel_low, 675 of channel_high, 82 of partition, 87 of gidl, 58 of gate, 130 of edge, 14 of resistance and
 # 356 of temperature, and each of those budgets is at least twice that count. A joint refinement, stopped on the
-# parameter step, took at most 7402 of its 10000 (FF/nmos_slvt). A joint refinement that runs again after fixing
+# parameter step, took at most 11017 of its 25000 (FF/pmos_rvt). A joint refinement that runs again after fixing
 # a multiplier at zero gets the budget again. quvana.fit.benchmark fails budgets that could not be spent within
 # the refit allotment at the measured speed.
 BUDGETS = {
@@ -89,7 +96,7 @@ BUDGETS = {
     "edge": 300,
     "resistance": 200,
     "temperature": 900,
-    "joint": 10000,
+    "joint": 25000,
 }
 
 
@@ -199,7 +206,8 @@ def stage_plan(vdd: float) -> tuple[Stage, ...]:
         Stage("joint", "joint refinement of both sweeps", (),
               (Group("cv", drains=every_cv), below) + above(CURRENT_SWEEPS) + leakage
               + (Group("cv", drains=every_cv, source=KIT), kit_below) + above(CURRENT_SWEEPS, source=KIT)
-              + (Group("sign", CURRENT_SWEEPS, weight=SIGN_WEIGHT, source=KIT),),
+              + (Group("ids", ("idvg_high",), region="switching", weight=SWITCHING_WEIGHT, source=KIT),
+                 Group("sign", CURRENT_SWEEPS, weight=SIGN_WEIGHT, source=KIT)),
               stride=1, all_temperatures=True, ftol=JOINT_FTOL),
     )
 
@@ -239,6 +247,8 @@ class Targets:
             chosen &= self.current["overdrive"] <= 0
         elif group.region == "above":
             chosen &= self.current["overdrive"] > 0
+        elif group.region == "switching":
+            chosen &= (self.current["overdrive"] > 0) & (self.current["vgs"] <= self.vdd + LEVEL_MATCH)
         return np.nonzero(chosen)[0][::stride]
 
     def capacitance_rows(self, group: Group, stride: int) -> np.ndarray:

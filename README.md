@@ -19,7 +19,7 @@ The NumPy model (`quvana/model/vs.py`) and the Verilog-A module (`va/quvana_vs.v
 
 The kit has 18 cards, nmos and pmos of rvt, lvt and slvt in each of the TT, FF and SS files. A cell's suffix picks its cards (`_R` rvt, `_L` lvt, `_SL` slvt) and its corner picks the file, through one function, `quvana.kit.asap7.card`. The VS card file `build/models/asap7/7nm_PROCESS_vs.pm` uses the kit's model names, so a kit netlist runs against it by including it in place of the kit's file.
 
-Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card from the card's own resistance a side, and a joint refinement fits both sweeps with the intrinsic parameters shared. The joint refinement stops on the parameter step alone, so that a refit lands on the same card. A multiplier (`ud`, `ptwg`) or a lone term (`nd`, `theta`, `thetasat`, `thetabt`, `cdsb`) that ends within 1% of its range from zero is fixed there with what acts through it, and the refinement runs again. `ua` is fixed only when it ends on zero, because at 0.6% of its range its term still moves the n cards' current by 13%. `beta2t` is not fitted, because no sweep set determines it. The fit then takes the Jacobian of the joint refinement and records each free variable's standard error and strongest correlation in the card. Each card is fitted at -40, 0, 25, 100 and 125 C with the temperature laws of eq. 12 of the reference paper, and every point at 75 C is unseen. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Channel-current residuals leave out currents below 1e-14 A, because BSIM-CMG's own channel current stops following the gate near 1e-15 A. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit does not write it. The fit holds the sense of every step of BSIM-CMG's current, rising or falling, so the n cards follow its falling current above V_gs = 1.09 V at -40 and 0 C. The device gate counts points whose gate and drain are each within 0.8 V of the lower-potential terminal. `doc/device_fit.rst` gives one row a card with its worst unseen median, I_on, I_off, V_T, DIBL, C-V and resistance errors and its widest standard error, the histograms, the parameters fixed or near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer. The same command writes the tables by temperature, stage and parameter, with the measured evaluation times, to `build/reports/device_fit/`.
+Each fitted parameter keeps the meaning of its name, because you change it to ask what a cell does. The kit cards hold their series resistance inside BSIM-CMG, so the fit sweeps each card twice, as given and as an intrinsic copy with `rdsw`, `rdswmin` and `lrdsw` at zero. The intrinsic parameters are fitted to the copy with rs = rd = 0, rs is then fitted alone to the card from the card's own resistance a side, and a joint refinement fits both sweeps with the intrinsic parameters shared. The joint refinement fits the card's Id-Vg curves at high V_ds from threshold up to VDD once more, at twice the weight, because every cell switches there on the card's own resistance, and the intrinsic copy pulls the shared parameters away from it. The joint refinement stops on the parameter step alone, so that a refit lands on the same card. A multiplier (`ud`, `ptwg`) or a lone term (`nd`, `theta`, `thetasat`, `thetabt`, `cdsb`) that ends within 1% of its range from zero is fixed there with what acts through it, and the refinement runs again. `ua` is fixed only when it ends on zero, because at 0.6% of its range its term still moves the n cards' current by 13%. `beta2t` is not fitted, because no sweep set determines it. The fit then takes the Jacobian of the joint refinement and records each free variable's standard error and strongest correlation in the card. Each card is fitted at -40, 0, 25, 100 and 125 C with the temperature laws of eq. 12 of the reference paper, and every point at 75 C is unseen. The sweeps reach VDD + 0.45 V on the gate, and the points past 0.8 V enter the fit at a quarter weight. Channel-current residuals leave out currents below 1e-14 A, because BSIM-CMG's own channel current stops following the gate near 1e-15 A. Two half-supply curves, Id-Vg at V_ds = VDD/2 and Id-Vd at V_gs = VDD/2, pass through the I_eff points and are never fitted. A fitted card must keep BSIM-CMG's signs of g_m and g_ds and pass the device gate, or the fit does not write it. The fit holds the sense of every step of BSIM-CMG's current, rising or falling, so the n cards follow its falling current above V_gs = 1.09 V at -40 and 0 C. The device gate counts points whose gate and drain are each within 0.8 V of the lower-potential terminal. `doc/device_fit.rst` gives one row a card with its worst unseen median, I_on, I_off, V_T, DIBL, C-V and resistance errors and its widest standard error, the histograms, the parameters fixed or near a bound, and how I_on answers a lower thermal velocity, a lower saturation velocity, a 30 mV threshold shift and the loss of the series resistance, beside BSIM-CMG's answer. The same command writes the tables by temperature, stage and parameter, with the measured evaluation times, to `build/reports/device_fit/`.
 
 ## Set-up and normal use
 
@@ -42,8 +42,10 @@ The configured kit, cells and corners are those of `signoff/asap7_ci.toml`, and 
 | `make liberty` | characterises from the committed fitted cards, without refitting |
 | `make grids` | refines the index grids with the VS cards and rewrites `models/asap7/grids/` |
 | `make device-gate` | sweeps all 18 kit cards, evaluates every committed card on its unseen points, and holds every other card to its row in `signoff/pending` |
-| `make own-checks` | model agreement, the ring oscillator, leakage and input capacitance against BSIM-CMG, full-cycle energy, the threshold what-if |
+| `make own-checks` | model agreement, the ring oscillator, leakage and input capacitance against BSIM-CMG, full-cycle energy, the threshold what-if, the cell playback |
 | `make signoff` | `signoff run signoff/asap7_ci.toml` |
+
+The cell playback in `make own-checks` looks at more of a table than signoff's two points. Each row of `signoff/playback.toml` names a timing table of a built cell and some of its slew rows. `python -m quvana.char.playback` runs BSIM-CMG on the kit netlist, driven by the library's driver waveform, at every load and load midpoint of those rows and of the midpoints between them. Each Liberty value must lie within 5% or 2 ps of BSIM-CMG's, whichever is larger, and a miss fails `make check`. The rows hold `cell_fall` of INVx8_ASAP7_75t_SL at tt and ss on its 240 and 320 ps rows.
 
 A run of ngspice uses one thread, and each worker has its own run folder under `build/run/`. `JOBS=N` sets the number of workers for the characteriser, the fit and signoff, and it defaults to the cores that the process may run on. Results are cached in `build/cache/` under a hash of the deck, of every file it includes or loads, of the ngspice version and of the rules that accept a run. A run fails on any error line, on a failed operating point (a singular matrix, a failed gmin or source stepping, or ngspice's fallback to a transient operating point), on a failed `.measure`, on a missing value and on a signal, which its message names. A failed run is never cached. Each cache entry holds its values with a SHA-256 of them and of its key. An entry that fails that check or cannot be read is renamed to `KEY.json.bad`, a line names it, and the deck runs again. A command that gets SIGTERM or SIGINT stops its ngspice runs, removes any file it was writing, prints one line such as `char: stopped by SIGTERM` and exits with 128 plus the signal number.
 
@@ -70,32 +72,32 @@ The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 13:00
 
 ### Fitted cards
 
-Fourteen of the kit's 18 cards pass the device gate and are committed. The other four are not written, and each stands in `signoff/pending` with its figures. The table gives the worst median of the four unseen sets in strong inversion, and the safe-operation comparison, as the fit printed them.
+Fifteen of the kit's 18 cards pass the device gate and are committed. The other three are not written, and each stands in `signoff/pending` with its figures. The table gives the worst median of the four unseen sets in strong inversion, and the safe-operation comparison, as the fit printed them.
 
 | card | written | worst unseen set | median | sign of g_m and g_ds |
 |---|---|---|---|---|
-| TT/nmos_rvt | yes | between | 2.75% | agrees on 8626 intervals |
-| TT/pmos_rvt | yes | curves | 2.15% | agrees on 8702 intervals |
-| TT/nmos_lvt | no | between | 2.82% | differs on 1 of 8828 |
-| TT/pmos_lvt | yes | curves | 2.62% | agrees on 8880 intervals |
-| TT/nmos_slvt | yes | curves | 3.40% | agrees on 8999 intervals |
-| TT/pmos_slvt | yes | between | 1.62% | agrees on 9063 intervals |
-| FF/nmos_rvt | yes | between | 3.56% | agrees on 9861 intervals |
-| FF/pmos_rvt | no | curves | 5.17% | agrees on 9937 intervals |
-| FF/nmos_lvt | no | between | 3.67% | differs on 3 of 10055 |
-| FF/pmos_lvt | yes | curves | 3.99% | agrees on 10115 intervals |
-| FF/nmos_slvt | no | reversed | 4.47% | differs on 4 of 10226 |
-| FF/pmos_slvt | yes | between | 2.31% | agrees on 10299 intervals |
-| SS/nmos_rvt | yes | between | 2.66% | agrees on 6924 intervals |
-| SS/pmos_rvt | yes | temperature | 1.38% | agrees on 7006 intervals |
-| SS/nmos_lvt | yes | between | 2.87% | agrees on 7087 intervals |
-| SS/pmos_lvt | yes | temperature | 1.55% | agrees on 7149 intervals |
-| SS/nmos_slvt | yes | between | 3.05% | agrees on 7236 intervals |
-| SS/pmos_slvt | yes | temperature | 1.47% | agrees on 7294 intervals |
+| TT/nmos_rvt | yes | reversed | 1.45% | agrees on 8626 intervals |
+| TT/pmos_rvt | yes | curves | 2.89% | agrees on 8702 intervals |
+| TT/nmos_lvt | no | reversed | 1.76% | differs on 1 of 8828 |
+| TT/pmos_lvt | yes | curves | 3.21% | agrees on 8880 intervals |
+| TT/nmos_slvt | yes | reversed | 1.73% | agrees on 8999 intervals |
+| TT/pmos_slvt | yes | curves | 3.09% | agrees on 9063 intervals |
+| FF/nmos_rvt | yes | reversed | 3.26% | agrees on 9861 intervals |
+| FF/pmos_rvt | yes | curves | 4.25% | agrees on 9937 intervals |
+| FF/nmos_lvt | no | reversed | 3.34% | differs on 4 of 10055 |
+| FF/pmos_lvt | yes | curves | 3.77% | agrees on 10115 intervals |
+| FF/nmos_slvt | no | reversed | 4.06% | differs on 4 of 10226 |
+| FF/pmos_slvt | yes | curves | 3.25% | agrees on 10299 intervals |
+| SS/nmos_rvt | yes | reversed | 1.22% | agrees on 6924 intervals |
+| SS/pmos_rvt | yes | curves | 2.23% | agrees on 7006 intervals |
+| SS/nmos_lvt | yes | reversed | 1.48% | agrees on 7087 intervals |
+| SS/pmos_lvt | yes | curves | 2.62% | agrees on 7149 intervals |
+| SS/nmos_slvt | yes | reversed | 1.62% | agrees on 7236 intervals |
+| SS/pmos_slvt | yes | curves | 2.70% | agrees on 7294 intervals |
 
-Every differing interval lies at -40 C above V_gs = 1.09 V, where BSIM-CMG's current falls with the gate and the VS current still rises. FF/pmos_rvt misses on the half-supply curves, with `vth` and `vsat0` on their upper bounds. So no cell is built at ff.
+Every differing interval lies at -40 C above V_gs = 1.09 V, where BSIM-CMG's current falls with the gate and the VS current still rises. So no SL cell is built at ff, and the CI configuration builds no cell there.
 
-Each card's Jacobian gives the standard error of every free variable. Every card has 8 to 11 whose standard error passes 1% of the variable's range, widest `beta1` on the p cards and `pigcd` or `ud` on the n cards, and no pair correlates past 0.99. The fit writes such a card, and `quvana:fit:standard-errors` stands in `signoff/pending` for it.
+Each card's Jacobian gives the standard error of every free variable. Every card has 8 to 12 whose standard error passes 1% of the variable's range, widest `beta1` on the p cards and `pigcd` or `ud` on the n cards, and no pair correlates past 0.99. The fit writes such a card, and `quvana:fit:standard-errors` stands in `signoff/pending` for it.
 
 ### signoff
 
@@ -135,9 +137,11 @@ Against the kit's own tables, the median error of the delays and slews is 3.07% 
 
 | corner | VS period | BSIM-CMG period | error |
 |---|---|---|---|
-| tt, 0.7 V, 25 C | 504.24 ps | 498.09 ps | +1.24% |
-| ss, 0.63 V, 100 C | 769.14 ps | 761.29 ps | +1.03% |
-| ff, 0.77 V, 0 C | not run | not run | FF/pmos_rvt is not fitted |
+| tt, 0.7 V, 25 C | 495.37 ps | 498.09 ps | -0.54% |
+| ss, 0.63 V, 100 C | 759.87 ps | 761.29 ps | -0.19% |
+| ff, 0.77 V, 0 C | 358.16 ps | 356.65 ps | +0.42% |
+
+`make fit` runs the ring at all three corners, and `make check` at tt and ss, where the CI configuration builds cells. The ff row comes from `make fit`.
 
 ### Own checks
 
@@ -156,18 +160,18 @@ Against the kit's own tables, the median error of the delays and slews is 3.07% 
 
 ### Refined grids
 
-`make grids JOBS=8` refined each built cell's grid with the committed VS cards at 13:12 UTC on 2026-12-20. Each file in `models/asap7/grids/` records its figures.
+`make grids JOBS=8` refined each built cell's grid with the committed VS cards at 21:33 UTC on 2026-12-20. Each file in `models/asap7/grids/` records its figures.
 
 | cell and corner | grid | transients | worst midpoint against 0.4 ps |
 |---|---|---|---|
-| INVx8_ASAP7_75t_R at tt | 10 x 13 | 367 | 0.282 ps |
-| INVx8_ASAP7_75t_SL at tt | 10 x 11 | 309 | 0.363 ps |
-| INVx8_ASAP7_75t_R at ss | 10 x 12 | 338 | 0.318 ps |
-| INVx8_ASAP7_75t_SL at ss | 10 x 12 | 338 | 0.283 ps |
+| INVx8_ASAP7_75t_R at tt | 10 x 13 | 367 | 0.283 ps |
+| INVx8_ASAP7_75t_SL at tt | 10 x 11 | 309 | 0.357 ps |
+| INVx8_ASAP7_75t_R at ss | 10 x 12 | 338 | 0.316 ps |
+| INVx8_ASAP7_75t_SL at ss | 10 x 12 | 338 | 0.280 ps |
 
 ### Model speed
 
-On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.64 of BSIM-CMG's CPU time, the median of 20 runs of each in turn. `.venv/bin/python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` writes the two decks, which differ only in their card and module lines, and prints the `farm-bench -n 20` line that times them on the last core the process may use. `farm-bench -n 20 --pin 7 --timeout 1200 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 13:19 UTC on 2026-12-20 on one core, while CI ran on two others. The pairs ranged from 0.42 to 0.94. The module and cards of commit b625cd1, before the `ud` and `ptwg` terms, took 0.72 in the same way right after.
+On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.61 of BSIM-CMG's CPU time, the median of 20 runs of each in turn. `.venv/bin/python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` writes the two decks, which differ only in their card and module lines, and prints the `farm-bench -n 20` line that times them on the last core the process may use. `farm-bench -n 20 --pin 7 --timeout 600 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 21:43 UTC on 2026-12-20 on one core, while the tests ran on others. The pairs ranged from 0.53 to 0.91.
 
 ## Planted faults
 
@@ -175,12 +179,12 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 
 | fault | patch | rebuilds | caught by |
 |---|---|---|---|
-| inverted transmission | T = L/(λ + L) in both implementations | INVx8_ASAP7_75t_R at tt | not caught: the rise delay moves by -3.7% and the fall delay not at all, inside signoff's 5% |
+| inverted transmission | T = L/(λ + L) in both implementations | INVx8_ASAP7_75t_R at tt | not caught: the fall delay moves by +1.9% and the rise delay by -0.9%, inside signoff's 5% |
 | DIBL sign | the η term of eq. 3 raises V_T in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/leakage/(A&!Y)` |
 | wrong flavour | the card function answers rvt for SL | INVx8_ASAP7_75t_SL at tt | `arcs:INVx8_ASAP7_75t_SL/tt/delay/A-Y/fall` |
 | C_ins scale | C_ins read 1000 times too large in both | INVx8_ASAP7_75t_R at tt | `arcs:INVx8_ASAP7_75t_R/tt/delay/A-Y/fall` |
 
-The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. The inverted transmission stands in `signoff/pending` as a listed miss. TT/nmos_rvt's fitted λ, 25.05 nm, equals its I-V length of 25 nm, so λ/(λ + L) and L/(λ + L) are both 0.5 on the n device, and the p device moves the rise delay by less than signoff's 5%.
+The characteriser binds every device of a kit netlist to the models that the card function names, so the wrong-flavour fault reaches the deck. The inverted transmission stands in `signoff/pending` as a listed miss. TT/nmos_rvt's fitted λ of 41.7 nm against its I-V length of 25 nm takes T from 0.63 to 0.37 on the n device, yet the delays move by less than 2%.
 
 ## Layout
 
