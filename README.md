@@ -101,20 +101,7 @@ Each card's Jacobian gives the standard error of every free variable. Every card
 
 ### signoff
 
-The run ended `| item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at tt | INVx8_SL at ss |
-|---|---|---|---|---|
-| delay A-Y fall | +1.7% (181.2 against 178.2 ps) | +1.3% (52.68 against 52.01 ps) | +1.7% (134.8 against 132.5 ps) | +1.1% (180.5 against 178.5 ps) |
-| slew A-Y fall | -0.1% (349.4 against 349.6 ps) | -0.3% (57.54 against 57.72 ps) | -0.5% (280.9 against 282.3 ps) | -1.0% (372.6 against 376.4 ps) |
-| delay A-Y fall, between points | +1.7% (33.48 against 32.93 ps) | +1.1% (226.1 against 223.6 ps) | +18.0% (11.66 against 9.88 ps) | +1.6% (102.9 against 101.3 ps) |
-| slew A-Y fall, between points | +0.2% (55.87 against 55.78 ps) | +0.3% (265.7 against 264.9 ps) | -0.2% (59.66 against 59.79 ps) | -0.7% (175 against 176.2 ps) |
-| delay A-Y rise | +0.4% (52.75 against 52.56 ps) | -0.1% (104.7 against 104.8 ps) | -0.0% (93.59 against 93.63 ps) | -0.4% (61.99 against 62.23 ps) |
-| slew A-Y rise | -0.2% (111.5 against 111.7 ps) | -1.1% (178.3 against 180.2 ps) | +0.5% (178.2 against 177.4 ps) | -0.6% (108.3 against 109 ps) |
-| delay A-Y rise, between points | +0.4% (135 against 134.5 ps) | -1.1% (33.2 against 33.56 ps) | +0.1% (10.35 against 10.34 ps) | -1.1% (97.28 against 98.34 ps) |
-| slew A-Y rise, between points | +0.1% (276.3 against 276.1 ps) | -0.3% (39.03 against 39.16 ps) | +0.5% (17.79 against 17.7 ps) | -0.6% (218.9 against 220.3 ps) |
-| leakage (!A&Y) | 286.9 against 283 pW | 2175 against 2146 pW | 2.381e+04 against 2.307e+04 pW | 1.11e+05 against 1.086e+05 pW |
-| leakage (A&!Y) | 315.5 against 311.8 pW | 6386 against 6452 pW | 3.25e+04 against 3.226e+04 pW | 2.607e+05 against 2.621e+05 pW |
-| capacitance A | 4.574 against 4.522 to 4.532 fF | 4.25 against 4.198 to 4.204 fF | 4.954 against 4.889 to 4.901 fF | 4.582 against 4.505 to 4.515 fF |
-| energy rise plus fall at 5 ps, 5.76 fF | 1.142 against 1.12 fJ | 0.9361 against 0.9162 fJ | 1.159 against 1.136 fJ | 0.8967 against 0.8998 fJ | OPEN asap7_ci`. The open items are `ff/present`, for the cards above, and the inverted-transmission fault, which no item catches. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
+The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present`, for the cards above, and the inverted-transmission fault, which no item catches. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
 
 | item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at tt | INVx8_SL at ss |
 |---|---|---|---|---|
@@ -153,7 +140,7 @@ Against the kit's own tables, the median error of the delays and slews is 3.07% 
 | device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 14 committed cards pass, 4 pending with no cell built on them |
 | ring oscillator period | 5% | 1.24% at tt |
 | leakage of each state against BSIM-CMG | 20% | 4.77%, INVx8_R at tt in (A * !Y) |
-| input capacitance of A, both edges, against BSIM-CMG | 5% | 1.30%, INVx8_SL at ss |
+| input capacitance of A, the charge of a whole input edge over VDD, both edges, against BSIM-CMG | 5% | 1.30%, INVx8_SL at ss |
 | rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.16%, INVx8_SL at tt |
 | I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | I_on of nmos_rvt, -9.11% against -8.89% |
 | delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_R at ss, fall at 30 ps and 230.4 fF, +21.04 against +20.25 ps |
@@ -171,7 +158,7 @@ Against the kit's own tables, the median error of the delays and slews is 3.07% 
 
 ### Model speed
 
-On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.61 of BSIM-CMG's CPU time, the median of 20 runs of each in turn. `.venv/bin/python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` writes the two decks, which differ only in their card and module lines, and prints the `farm-bench -n 20` line that times them on the last core the process may use. `farm-bench -n 20 --pin 7 --timeout 600 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 21:43 UTC on 2026-12-20 on one core, while the tests ran on others. The pairs ranged from 0.53 to 0.91.
+On one INVx8_ASAP7_75t_R arc at tt, with a slew of 320 ps and a load of 368.64 fF, the VS module with the committed cards takes 0.61 of BSIM-CMG's CPU time, the median of 20 runs of each in turn. `.venv/bin/python -m quvana.char.speed INVx8_ASAP7_75t_R --corner tt` writes the two decks, which differ only in their card and module lines, and prints the `farm-bench -n 20` line that times them on the last core the process may use. `farm-bench -n 20 --pin 7 --timeout 600 --vs 'ngspice -b bsimcmg.sp' -- ngspice -b vs.sp` timed them at 21:43 UTC on 2026-12-20 on one core, while the tests ran on others. The pairs ranged from 0.53 to 0.91. The ratio holds for a single arc. Multi-stage netlists have run many times slower with the VS module than with BSIM-CMG.
 
 ## Planted faults
 
