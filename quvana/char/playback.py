@@ -20,7 +20,7 @@ from quvana.spice import SpiceError
 
 ROWS = paths.SIGNOFF / "playback.toml"
 
-# The cell-level bound of the brief, against direct transistor-level runs
+# Cell-level bound against direct transistor-level runs
 LIMIT_SHARE = 0.05
 LIMIT_PS = 2.0
 
