@@ -39,13 +39,13 @@ These cards have no fitted file under ``models/asap7``, so no library uses them.
      - reason
    * - TT/nmos_lvt
      - ``quvana:card:TT/nmos_lvt``
-     - not met: safe operation, 1 of 8828 compared intervals differs in sign from BSIM-CMG (g_m from V_gs = 1.14 to 1.15 V at -40 C and V_ds = 0.77 V, -1.29 uS in BSIM-CMG, +35.7 uS in the model), where BSIM-CMG's current falls with V_gs; unseen medians 1.94% to 2.82%
+     - not met: safe operation, 1 of 8828 compared intervals differs in sign from BSIM-CMG (g_m from V_gs = 1.14 to 1.15 V at -40 C and V_ds = 0.77 V, -1.29 uS in BSIM-CMG, +32.5 uS in the model), where BSIM-CMG's current falls with V_gs; unseen medians 0.68% to 1.76%
    * - FF/nmos_lvt
      - ``quvana:card:FF/nmos_lvt``
-     - not met: safe operation, 3 of 10055 compared intervals differ in sign from BSIM-CMG, from V_gs = 1.13 V at -40 C and V_ds = 0.63 V, where BSIM-CMG's current falls with V_gs and the model's still rises by under 1 uS a step; unseen medians 2.41% to 3.67%
+     - not met: safe operation, 4 of 10055 compared intervals differ in sign from BSIM-CMG, from V_gs = 1.13 V at -40 C and V_ds = 0.63 V, where BSIM-CMG's current falls with V_gs and the model's still rises by under 1 uS a step; unseen medians 0.98% to 3.34%
    * - FF/nmos_slvt
      - ``quvana:card:FF/nmos_slvt``
-     - not met: safe operation, 4 of 10226 compared intervals differ in sign from BSIM-CMG, from V_gs = 1.09 V at -40 C and V_ds = 0.63 V, where BSIM-CMG's current falls with V_gs and the model's still rises by under 1 uS a step; unseen medians 3.16% to 4.47%
+     - not met: safe operation, 4 of 10226 compared intervals differ in sign from BSIM-CMG, from V_gs = 1.09 V at -40 C and V_ds = 0.63 V, where BSIM-CMG's current falls with V_gs and the model's still rises by under 1 uS a step; unseen medians 1.61% to 4.06%
 
 Split
 -----
