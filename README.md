@@ -68,7 +68,7 @@ You ask what a threshold shift or a lower thermal velocity does to a cell by cha
 
 ## Results
 
-The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 13:00 UTC on 2026-12-20 on eight cores, on the code of the commit that holds them. The other figures come from one run of `bash .ci/run` on a clean clone of commit f9a44e7, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 13:23 UTC. It took 21 minutes, of which `make check` took 1264 s.
+The cards and `doc/device_fit.rst` come from `make fit JOBS=8`, started at 21:15 UTC on 2026-12-20 on eight cores, on the code of the commit that holds them. The other figures come from one run of `bash .ci/run` on a clean clone of commit 10b6fe2, pinned to two cores with `taskset -c 0,1`, with CI=true, an empty HOME and `shared/` beside it, started at 21:53 UTC. It took 22 minutes, of which `make check` took 1290 s.
 
 ### Fitted cards
 
@@ -95,30 +95,30 @@ Fifteen of the kit's 18 cards pass the device gate and are committed. The other 
 | SS/nmos_slvt | yes | reversed | 1.62% | agrees on 7236 intervals |
 | SS/pmos_slvt | yes | curves | 2.70% | agrees on 7294 intervals |
 
-Every differing interval lies at -40 C above V_gs = 1.09 V, where BSIM-CMG's current falls with the gate and the VS current still rises. So no SL cell is built at ff, and the CI configuration builds no cell there.
+Every differing interval lies at -40 C above V_gs = 1.09 V, where BSIM-CMG's current falls with the gate and the VS current still rises. FF/nmos_slvt is among them, so no SL cell can be built at ff, and the CI configuration builds no cell there.
 
 Each card's Jacobian gives the standard error of every free variable. Every card has 8 to 12 whose standard error passes 1% of the variable's range, widest `beta1` on the p cards and `pigcd` or `ud` on the n cards, and no pair correlates past 0.99. The fit writes such a card, and `quvana:fit:standard-errors` stands in `signoff/pending` for it.
 
 ### signoff
 
-The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present`, for the cards above, and the inverted-transmission fault, which no item catches. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
+The run ended `SIGNOFF OPEN asap7_ci`. The open items are `ff/present`, because no cell is built at ff, and the inverted-transmission fault, which no item catches. The table gives signoff's arcs items, where ngspice runs BSIM-CMG on the kit netlist. Each error is the Liberty value against ngspice.
 
 | item | INVx8_R at tt | INVx8_R at ss | INVx8_SL at tt | INVx8_SL at ss |
 |---|---|---|---|---|
-| delay A-Y fall | +1.7% (181.2 against 178.2 ps) | +1.3% (52.68 against 52.01 ps) | +1.7% (134.8 against 132.5 ps) | +1.1% (180.5 against 178.5 ps) |
-| slew A-Y fall | -0.1% (349.4 against 349.6 ps) | -0.3% (57.54 against 57.72 ps) | -0.5% (280.9 against 282.3 ps) | -1.0% (372.6 against 376.4 ps) |
-| delay A-Y fall, between points | +1.7% (33.48 against 32.93 ps) | +1.1% (226.1 against 223.6 ps) | +18.0% (11.66 against 9.88 ps) | +1.6% (102.9 against 101.3 ps) |
-| slew A-Y fall, between points | +0.2% (55.87 against 55.78 ps) | +0.3% (265.7 against 264.9 ps) | -0.2% (59.66 against 59.79 ps) | -0.7% (175 against 176.2 ps) |
-| delay A-Y rise | +0.4% (52.75 against 52.56 ps) | -0.1% (104.7 against 104.8 ps) | -0.0% (93.59 against 93.63 ps) | -0.4% (61.99 against 62.23 ps) |
-| slew A-Y rise | -0.2% (111.5 against 111.7 ps) | -1.1% (178.3 against 180.2 ps) | +0.5% (178.2 against 177.4 ps) | -0.6% (108.3 against 109 ps) |
-| delay A-Y rise, between points | +0.4% (135 against 134.5 ps) | -1.1% (33.2 against 33.56 ps) | +0.1% (10.35 against 10.34 ps) | -1.1% (97.28 against 98.34 ps) |
-| slew A-Y rise, between points | +0.1% (276.3 against 276.1 ps) | -0.3% (39.03 against 39.16 ps) | +0.5% (17.79 against 17.7 ps) | -0.6% (218.9 against 220.3 ps) |
-| leakage (!A&Y) | 286.9 against 283 pW | 2175 against 2146 pW | 2.381e+04 against 2.307e+04 pW | 1.11e+05 against 1.086e+05 pW |
-| leakage (A&!Y) | 315.5 against 311.8 pW | 6386 against 6452 pW | 3.25e+04 against 3.226e+04 pW | 2.607e+05 against 2.621e+05 pW |
-| capacitance A | 4.574 against 4.522 to 4.532 fF | 4.25 against 4.198 to 4.204 fF | 4.954 against 4.889 to 4.901 fF | 4.582 against 4.505 to 4.515 fF |
-| energy rise plus fall at 5 ps, 5.76 fF | 1.142 against 1.12 fJ | 0.9361 against 0.9162 fJ | 1.159 against 1.136 fJ | 0.8967 against 0.8998 fJ |
+| delay A-Y fall | -0.2% (177.8 against 178.2 ps) | +0.1% (52.07 against 52.01 ps) | -0.1% (132.3 against 132.5 ps) | -0.4% (177.7 against 178.5 ps) |
+| slew A-Y fall | -1.4% (344.6 against 349.6 ps) | -0.9% (57.17 against 57.72 ps) | -1.8% (277.2 against 282.3 ps) | -1.9% (369.5 against 376.4 ps) |
+| delay A-Y fall, between points | -0.1% (32.9 against 32.93 ps) | +0.0% (223.6 against 223.6 ps) | +10.8% (10.95 against 9.88 ps) | +0.1% (101.4 against 101.3 ps) |
+| slew A-Y fall, between points | -1.2% (55.1 against 55.78 ps) | -0.4% (263.7 against 264.9 ps) | -0.5% (59.5 against 59.79 ps) | -1.4% (173.7 against 176.2 ps) |
+| delay A-Y rise | -1.8% (51.6 against 52.55 ps) | -1.1% (103.7 against 104.8 ps) | -1.8% (91.98 against 93.63 ps) | -1.0% (61.6 against 62.23 ps) |
+| slew A-Y rise | -1.9% (109.6 against 111.7 ps) | -2.2% (176.4 against 180.4 ps) | -1.1% (175.4 against 177.4 ps) | -1.5% (107.4 against 109 ps) |
+| delay A-Y rise, between points | -1.7% (132.3 against 134.5 ps) | -1.5% (33.05 against 33.56 ps) | -1.6% (10.17 against 10.34 ps) | -2.9% (95.5 against 98.34 ps) |
+| slew A-Y rise, between points | -1.7% (271.6 against 276.2 ps) | -1.1% (38.71 against 39.16 ps) | -1.2% (17.49 against 17.7 ps) | -2.2% (215.5 against 220.3 ps) |
+| leakage (!A&Y) | 287.9 against 283 pW | 2181 against 2146 pW | 2.403e+04 against 2.307e+04 pW | 1.113e+05 against 1.086e+05 pW |
+| leakage (A&!Y) | 315.8 against 311.8 pW | 6361 against 6452 pW | 3.208e+04 against 3.226e+04 pW | 2.569e+05 against 2.621e+05 pW |
+| capacitance A | 4.583 against 4.522 to 4.532 fF | 4.255 against 4.198 to 4.204 fF | 4.963 against 4.889 to 4.901 fF | 4.585 against 4.505 to 4.515 fF |
+| energy rise plus fall at 5 ps, 5.76 fF | 1.142 against 1.12 fJ | 0.9367 against 0.9162 fJ | 1.159 against 1.136 fJ | 0.8976 against 0.8998 fJ |
 
-Against the kit's own tables, the median error of the delays and slews is 3.07% over 960 entries at tt and 3.62% over 960 entries at ss, where the bound for plain netlists is 25%. Three of the four planted faults were caught in 111 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
+Against the kit's own tables, the median error of the delays and slews is 1.95% over 960 entries at tt and 2.96% over 960 entries at ss, where the bound for plain netlists is 25%. Three of the four planted faults were caught in 100 s. signoff's leakage sums every source, the input's gate current among them, while Quvana's leakage is the VDD supply alone.
 
 ### Ring oscillator
 
@@ -134,16 +134,17 @@ Against the kit's own tables, the median error of the delays and slews is 3.07% 
 
 | check | bound | worst figure |
 |---|---|---|
-| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.00634 of the bound, on ids |
+| NumPy against the compiled module, n and p at -40, 25 and 125 C, V_ds of both signs | 1e-6 relative or 1e-18 A, 1e-24 C | 0.0105 of the bound, on ids |
 | refit of nmos_rvt and pmos_rvt at TT against the committed cards, and of pmos_rvt on NumPy's AVX2 kernels | 1% a parameter | 0 of 41 parameters differ in each |
 | refit from currents scaled by 1 + 1e-12 | 1% a parameter | 0 of 41 differ on nmos_rvt and on pmos_rvt |
-| device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 14 committed cards pass, 4 pending with no cell built on them |
-| ring oscillator period | 5% | 1.24% at tt |
-| leakage of each state against BSIM-CMG | 20% | 4.77%, INVx8_R at tt in (A * !Y) |
-| input capacitance of A, the charge of a whole input edge over VDD, both edges, against BSIM-CMG | 5% | 1.30%, INVx8_SL at ss |
-| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.16%, INVx8_SL at tt |
-| I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | I_on of nmos_rvt, -9.11% against -8.89% |
-| delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_R at ss, fall at 30 ps and 230.4 fF, +21.04 against +20.25 ps |
+| device gate over the 18 kit cards | 5% median on each unseen set, or a pending row and no built cell | 15 committed cards pass, 3 pending with no cell built on them |
+| ring oscillator period | 5% | -0.54% at tt |
+| leakage of each state against BSIM-CMG | 20% | 4.88%, INVx8_R at tt in (A * !Y) |
+| input capacitance of A, the charge of a whole input edge over VDD, both edges, against BSIM-CMG | 5% | 1.37%, INVx8_SL at ss |
+| rise plus fall energy plus C·VDD² against a BSIM-CMG full cycle | 5% | 0.22%, INVx8_SL at tt |
+| I_on and the current at V_gs = VDD/2 under +30 mV, nmos_rvt and pmos_rvt at TT | a fifth of BSIM-CMG's change | I_on of pmos_rvt, -9.80% against -9.46% |
+| delay change under +30 mV on both devices, two points a build | a fifth of BSIM-CMG's change or 0.5 ps | INVx8_SL at tt, fall at 30 ps and 230.4 fF, +4.92 against +4.71 ps |
+| Liberty `cell_fall` of INVx8_SL at tt and ss on the playback rows against BSIM-CMG | 5% or 2 ps, whichever is larger | +1.37 ps at 320 ps and 5.76 fF, INVx8_SL at tt, 0.68 of the bound |
 
 ### Refined grids
 
