@@ -188,7 +188,7 @@ def test_the_table_is_read_from_the_merged_library(build_folder):
 
 
 def test_a_missing_library_fails(build_folder):
-    with pytest.raises(playback.energy.EnergyError, match="no such Liberty file"):
+    with pytest.raises(playback.whatif.WhatIfError, match="no such Liberty file"):
         playback.written_table(playback.Row("INVx8_ASAP7_75t_SL", "ss", "A", "Y", "cell_fall", (240.0,)), "asap7")
 
 
@@ -196,7 +196,7 @@ def test_a_library_without_the_arc_fails(build_folder):
     path = build_folder / "lib" / "quvana_asap7_SL_tt.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(LIBERTY.replace('related_pin : "A"', 'related_pin : "B"'))
-    with pytest.raises(playback.PlaybackError, match="0 plain timing groups of Y from A"):
+    with pytest.raises(playback.PlaybackError, match="no plain timing group of Y from A"):
         playback.written_table(ROW, "asap7")
 
 

@@ -269,10 +269,7 @@ def test_cards_not_fitted_stop_the_vs_ring(build_folder, tmp_path, monkeypatch, 
     models = tmp_path / "models"
     shutil.copytree(paths.MODELS / "asap7", models, ignore=shutil.ignore_patterns("grids"))
     (models / "FF" / "pmos_rvt.json").unlink()
-    cards.write_kit_cards(models, build_folder / "models" / "asap7")
-    module = build_folder / "osdi" / "quvana_vs.osdi"
-    module.parent.mkdir(parents=True, exist_ok=True)
-    module.write_bytes(b"")
+    fitted_cards(build_folder, models)
 
     refuse_ngspice(monkeypatch)
     card = build_folder / "models" / "asap7" / "7nm_FF_vs.pm"

@@ -168,9 +168,9 @@ def garbled_run(tmp_path, monkeypatch, card):
     return re.escape(f"{path} line {line}: value '{value}' of phig in card {card} is not a number")
 
 
-def fitted_cards(build):
-    """The VS card files of the committed cards under build, beside an empty module file that no run loads."""
-    written = cards.write_kit_cards(paths.MODELS / "asap7", build / "models" / "asap7")
+def fitted_cards(build, models=None):
+    """VS card files of the committed cards, or of models, under build, beside an empty module file no run loads."""
+    written = cards.write_kit_cards(models or paths.MODELS / "asap7", build / "models" / "asap7")
     module = build / "osdi" / "quvana_vs.osdi"
     module.parent.mkdir(parents=True, exist_ok=True)
     module.write_bytes(b"")

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from quvana import cli, kit, paths
-from quvana.char import energy, function, grid, measure
+from quvana.char import function, grid, measure, whatif
 from quvana.char.function import FunctionError
 from quvana.char.waveform import WaveformError
 from quvana.kit import KitError, asap7
@@ -27,7 +27,7 @@ LIMIT_PS = 2.0
 ROW_KEYS = {"cell", "corner", "arc", "table", "slews"}
 
 FAILURES = (KitError, LibertyError, SpiceError, measure.MeasureError, FunctionError, WaveformError, grid.GridError,
-            energy.EnergyError)
+            whatif.WhatIfError)
 
 
 class PlaybackError(ValueError):
@@ -174,19 +174,11 @@ def worst(points: list[Point]) -> Point:
 def written_table(row: Row, kit_name: str):
     """The row's table in the merged library that make liberty writes."""
     path = merge.library_path(kit_name, asap7.flavour(row.cell), row.corner)
-    group = energy.cell_group(path, row.cell)
-    found = []
-    for pin in group.subgroups("pin"):
-        if pin.names != [row.output_pin]:
-            continue
-        for timing in pin.subgroups("timing"):
-            related = timing.attribute("related_pin")
-            if related is not None and related[1] == row.related_pin and timing.attribute("when") is None:
-                found.append(timing)
-    if len(found) != 1:
-        raise PlaybackError(f"{path}: {len(found)} plain timing groups of {row.output_pin} from {row.related_pin}"
-                            f" in {row.cell}, expected one")
-    return path, energy.power_table(found[0], row.table, str(path), f"{row.related_pin}->{row.output_pin}")
+    tables = whatif.timing_tables(path, row.cell, (row.table,))
+    key = (row.related_pin, row.output_pin, None)
+    if key not in tables:
+        raise PlaybackError(f"{path}: no plain timing group of {row.output_pin} from {row.related_pin} in {row.cell}")
+    return path, tables[key][row.table]
 
 
 def reference_figures(row: Row, entries, jobs=None) -> dict:

@@ -148,8 +148,8 @@ class Change:
                 f" of {self.allowed_ps:.3f} ps: {verdict}")
 
 
-def timing_tables(liberty_path: Path, cell: str) -> dict:
-    """Delay tables of each arc of a written cell, keyed by (related pin, output pin, when)."""
+def timing_tables(liberty_path: Path, cell: str, names=DELAYS) -> dict:
+    """The named tables of each arc of a written cell, keyed by (related pin, output pin, when)."""
     source = str(liberty_path)
     try:
         group = energy.cell_group(liberty_path, cell)
@@ -165,7 +165,7 @@ def timing_tables(liberty_path: Path, cell: str) -> dict:
             key = (related[1], pin.names[0], when[1] if when else None)
             where = f"timing of {pin.names[0]} from {related[1]}"
             try:
-                found[key] = {name: energy.power_table(timing, name, source, where) for name in DELAYS}
+                found[key] = {name: energy.power_table(timing, name, source, where) for name in names}
             except energy.EnergyError as error:
                 raise WhatIfError(str(error)) from None
     if not found:
